@@ -1,0 +1,45 @@
+# invariant-phase-ring
+
+CORNER ?= tt
+BAND ?= 0
+N ?= 8
+PYTHON := .venv/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: check test signoff pending stage ring drift loop plots clean
+
+.venv/ready: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: .venv/ready
+	$(PYTHON) -m pytest -q tests
+
+signoff: .venv/ready
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+
+check: test pending signoff
+
+stage: .venv/ready
+	$(PYTHON) -m phasering.benches.stage --corner $(CORNER)
+
+ring: .venv/ready
+	$(PYTHON) -m phasering.benches.ring --corner $(CORNER) --band $(BAND)
+
+drift: .venv/ready
+	$(PYTHON) -m phasering.benches.drift --corner $(CORNER)
+
+loop: .venv/ready
+	$(PYTHON) -m phasering.benches.whole_loop --corner $(CORNER) --divide $(N)
+
+plots: .venv/ready
+	$(PYTHON) -m phasering.plots
+
+clean:
+	rm -rf build

@@ -1,0 +1,165 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and
+the plan. They worked concrete cases through it and reported only faults they could show. The plan
+was fixed before design work began, and every fix below is built into the first-cut transistors
+from the start. A second review of the plan later added six cases, which are in the second table.
+
+Where the test that covers a finding belongs to work that is not built yet, the last column names
+it and signoff/pending lists it under the key given in brackets.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The reference stops while locked. The loss-of-reference flag is raised in the fb domain, but
+       hold, the lane enables and the status bit sat behind synchronisers that need reference
+       edges, so vctrl falls to the rail and the lanes keep running.
+     - blocks lor_flag and lor_parked
+     - The fb-domain flag sets cp_hold, parks the lanes through the selector's own en
+       synchroniser and sets the status bit with no reference. The selector's en synchroniser
+       runs on a ring phase, which keeps running while the lane is parked.
+     - Selector part: row selector_parked. Logic part: cocotb case with the reference stopped for
+       2 us at random phases (review-1).
+   * - 2
+     - In lock fb rises within picoseconds of the reference, so a synchroniser on fb that samples
+       a reference toggle reads a random level and raises false loss of reference.
+     - blocks lock, lor and relock rows
+     - The reference toggle is sampled on fb's falling edge. The divider holds fb high for about
+       half the divided period, so that edge is 4.96 ns from the reference edge at every N (tt).
+     - Divider duty: benches/divider.sp. Logic part: cocotb plant with fb jittered by 20 ps over
+       10,000 cycles (review-2).
+   * - 3
+     - During band search at ss a probe band near 400 MHz gives fb near 50 MHz, which aliases with
+       the reference toggle, and loss of reference fires with the reference present.
+     - blocks cold_lock at ss
+     - Loss of reference is armed only once the loop has closed.
+     - Logic bench with fb swept from 45 to 55 MHz during search (review-3).
+   * - 4
+     - A band of 1.45:1 span reaches only 1.18 times its vmid frequency, so a search that ends at
+       band 0 or 7 can declare failure although the target is reachable.
+     - blocks cold_lock after layout
+     - A search ending at band 0 or 7 counts again with vctrl preset to that end of the range.
+       The bias supplies vlo and vhi and the pump presets to either (second review, case 2).
+     - Hardware: rows preset_low and preset_high. Model cold start with the ring fit scaled from
+       0.90 to 1.00 at ss N = 8 and ff N = 5 (review-4).
+   * - 5
+     - The final pair of bands picked from 32-cycle counts can leave vctrl above 1.2 V, where the
+       pump no longer matches.
+     - costs margin at a corner
+     - The final pair is counted over 64 cycles and ties go to the faster band.
+     - Model cold start sweeping the target in 0.2% steps (review-5).
+   * - 6
+     - The loop-gain spread was understated, and the phase margin fell to 45.5 deg at ss.
+     - blocks phase_margin
+     - 1 + C1/C2 = 30 (7.3 kOhm, 60 pF, 2.0 pF) and a 30 uA pump set by a voltage across
+       res_high_po built from the filter resistor's own segment, so Icp R holds within 0.9% over
+       the corners and crossings (benches/chargepump.sp, schematic).
+     - Model bench, margin and jitter at both ends of every band, every N and corner (review-6).
+   * - 7
+     - With nfet_01v8 the V2I input is 80 mV below threshold at vctrl = 0.5 V at ff and -40 C,
+       and the margin at the bottom of a band collapses.
+     - blocks phase_margin at ff
+     - The input is an nfet_01v8_lvt with a standing share of the bias current. At ff and -40 C it
+       sits at gm/ID 24 /V at 0.5 V (moderate inversion); toward 1.2 V it goes into strong inversion,
+       where the degeneration sets the gain.
+     - Ring bench Kvco table at every corner, which gives Kvco/f from 0.5 to 0.6 V. Model margin at
+       each band's bottom edge (review-7).
+   * - 8
+     - In the selector an enable copied another enable, which at N = 5 and ff is updated first,
+       so the lane dies or goes metastable.
+     - blocks lane_pulse
+     - A one-hot next-phase register, loaded on the lane's rising edge from one synchronised
+       request, feeds all nine enables.
+     - Row selector_moves (all 18 moves at 800 MHz, every corner). Lanes bench at N = 5 and 8
+       driven by the ring (review-8).
+   * - 9
+     - The lane budget left out the phase-step error, so a move earlier can leave 0.345 T.
+     - costs margin on lane_pulse
+     - 49 ps over the row is split into 12 ps step error, 25 ps duty error and 12 ps margin.
+       The buffer and selector edges are balanced at ss and ff.
+     - Row selector_pulse (0.381 T worst at ss, 800 MHz, schematic). Lanes bench at ss and ff
+       driven by the ring (review-9).
+   * - 10
+     - A buffer input at L = 0.15 um alone uses the spacing budget through threshold mismatch.
+     - costs margin on spacing
+     - Buffer inputs at L = 0.3 um. Their 7.8 fF input is in the band plan.
+     - Spacing bench with 20 seeds, ring and buffer edges printed apart (review-10).
+   * - 11
+     - The band plan ignored wire and MIM parasitics, and a drawn ring runs at 0.45 to 0.8 of its
+       schematic.
+     - blocks f_max after layout
+     - wires_ring carries routing and MIM bottom-plate load, band spans are at least 1.5:1 and
+       steps at most 1.25:1. The band plan is to be re-centred on the extracted ring.
+     - make ring CORNER=ss BAND=0 on the schematic. The same on the extracted ring (review-11).
+   * - 12
+     - A closed loop of every block as transistors overruns signoff's 30-minute run limit.
+     - blocks lock_corners and the CI budget
+     - CI uses the two-run form: the settling run with behavioural ring and divider fitted in the
+       same run, and ten reference cycles of the whole transistor deck started in lock.
+     - make loop CORNER=tt N=8 records the whole deck's simulated ns per wall second
+       (doc/loop_record.rst). Per-bench times from report.json of a whole signoff run.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Case
+     - Outcome
+     - Row or test
+   * - 1
+     - The lock window sampled up and dn only on the ring edge after fb. A reference that leads
+       has already been reset by fb there, so lock was declared with the ring still slow.
+     - Held for the plan. Fixed in the divider: up is also sampled on the ring edge before fb, and
+       lockwin needs it low there. The second sample was moved to the falling edge after fb,
+       because at ss the rising edge left no room for the detector's reset pulse.
+     - Rows lockwin_lead, lockwin_lag and lockwin_aligned. The loop model's lock logic is not built
+       (review2-1).
+   * - 2
+     - The pump could preset vctrl only to vmid, so the end-band count of finding 4 read the same
+       frequency again.
+     - Held for the plan. Fixed: the bias gives vlo, vmid and vhi, and the pump takes a two-bit
+       preset code (01 vmid, 10 vlo, 11 vhi) that the pll top level brings out as cp_preset0 and
+       cp_preset1.
+     - Rows preset_low and preset_high. The sequencer and the model's preset codes are not built
+       (review2-2).
+   * - 3
+     - The selector's next-phase register had no reset, so a lane could power up dead or on an
+       unknown phase.
+     - Held for the plan. Fixed: the selector has an rst port, driven from rst_ring, that sets the
+       register to phase 0 and clears the enables, the step detector and the en synchroniser.
+     - Row selector_start. The control logic must clear its phase codes on rst_ring and lower its
+       step toggle with it (review2-3).
+   * - 4
+     - A reference lost during band search makes the fb count read too fast, so the search closes
+       the loop in a band that cannot reach the target.
+     - Held for the plan. Not built yet: the control logic does not exist. The rule is in the
+       control logic notes.
+     - Logic bench case with the reference stopped for 1 us during a count (review2-4).
+   * - 5
+     - A band picked at one temperature and supply extreme may leave the control range at the other.
+     - Not seen for the ring at tt process, with an ideal 10 uA bias current: the band picked cold
+       at 1.71 V still holds 500 and 800 MHz hot at 1.89 V, and the reverse. Not yet run with the
+       bias block, whose current rises with temperature, or at ss and ff process.
+     - Ring drift check with the bias block at every process corner (review2-5).
+   * - 6
+     - The lane figure passed if steps were ignored, reversed or repeated, and step signalling was
+       undefined.
+     - Held for the plan. Fixed in the selector: step is a toggle, one phase per change, and
+       dir = 1 moves to the later phase. The bench counts every move's direction, size and edges.
+     - Row selector_moves. The ring-driven lanes bench and the logic's toggle are not built
+       (review2-6).

@@ -1,0 +1,1 @@
+"""Python support for the invariant-phase-ring benches and model."""

@@ -1,0 +1,50 @@
+"""Drift check: a band picked at one temperature and supply extreme must still hold its target at the other."""
+
+import argparse
+import sys
+
+import numpy
+
+from .. import corners, measure, spice, waves
+from . import loop
+
+EXTREMES = {"cold": {"vdd": 1.71, "temp": -40.0}, "hot": {"vdd": 1.89, "temp": 125.0}}
+TARGETS = (500e6, 800e6)
+RUN = 80e-9
+
+
+def run_points(folder, corner, moved, points):
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.run(folder, "ring", loop.ring_deck(corner, points, moved=moved, run=RUN))
+    return loop.frequencies(folder, len(points), moved["vdd"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=corners.current())
+    args = parser.parse_args(argv)
+    folder = spice.work_folder("drift", args.corner)
+    vmid = {name: loop.bias_levels(folder / name, args.corner, moved)["vmid"] for name, moved in EXTREMES.items()}
+    at_vmid = {name: run_points(folder / name / "bands", args.corner, moved, [(band, vmid[name]) for band in range(8)])
+               for name, moved in EXTREMES.items()}
+
+    worst = numpy.inf
+    print(f"# drift at {args.corner} process, schematic with the bias block: band picked at vmid, range at the other extreme")
+    for picked, other in (("cold", "hot"), ("hot", "cold")):
+        for target in TARGETS:
+            band = loop.choose_band(at_vmid[picked], target)
+            low, high = run_points(folder / f"{picked}_{target / 1e6:.0f}", args.corner, EXTREMES[other], [(band, 0.5), (band, 1.2)])
+            margin = min(target / low, high / target) - 1
+            worst = min(worst, margin)
+            print(f"# {target / 1e6:.0f} MHz picked {picked}: band {band} ({at_vmid[picked][band] / 1e6:.0f} MHz at vmid), "
+                  f"{low / 1e6:.0f} to {high / 1e6:.0f} MHz {other}, margin {margin * 100:+.1f} %")
+    print(f"drift_margin_pct = {worst * 100:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, waves.WaveError, measure.MeasureError, corners.CornerError, ValueError) as error:
+        print(f"drift check failed: {error}", file=sys.stderr)
+        sys.exit(1)

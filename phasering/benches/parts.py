@@ -1,0 +1,51 @@
+"""Deck pieces that several benches share."""
+
+from .. import corners, spice
+
+PHASES = 9
+LEAVES_RING = ["stage", "v2i", "bias", "buffer"]
+
+
+def supplies(name):
+    """Supply, and the logic levels of a corner, as numbers for alter lines."""
+    values = corners.corner(name)
+    return values["vdd"]
+
+
+def band_bits(band):
+    if not 0 <= band <= 7:
+        raise ValueError(f"band {band} is outside 0 to 7")
+    return [(band >> bit) & 1 for bit in range(3)]
+
+
+def bias_lines():
+    """The bias block, its unused outputs loaded by receiver diodes as in the PLL."""
+    return "\n".join([
+        "Xbias vdd ibias_cp ibias_amp ibias_v2i vmid vlo vhi vdd 0 bias",
+        "Xcp_load ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Xamp_load ibias_amp ibias_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    ])
+
+
+def ring_lines(band_nodes=("b0", "b1", "b2")):
+    """The ring with its nine phase buffers and the phase bus wire load."""
+    phases = " ".join(f"p{k}" for k in range(PHASES))
+    lines = [f"Xring vctrl {' '.join(band_nodes)} rst ibias_v2i {phases} vdd 0 ring"]
+    lines += [f"Xbuffer{k} p{k} q{k} vdd 0 buffer" for k in range(PHASES)]
+    lines += [f"Xbus {' '.join(f'q{k}' for k in range(PHASES))} 0 wires_phase"]
+    lines += [f"Xclock_load{k} q{k} vdd 0 pll_clock_dummy" for k in range(PHASES)]
+    return "\n".join(lines)
+
+
+def control_sources(vdd, band):
+    """Band bits and the ring reset, driven through 100 Ohm like every bench input."""
+    lines = []
+    for bit, level in enumerate(band_bits(band)):
+        lines += [f"Vb{bit} b{bit}_drive 0 dc {level * vdd:g}", f"Rb{bit} b{bit}_drive b{bit} 100"]
+    lines += [f"Vrst rst_drive 0 pwl(0 {vdd:g} 0.5n {vdd:g} 0.6n 0)", "Rrst rst_drive rst 100"]
+    return "\n".join(lines)
+
+
+def deck(title, corner, leaves, upper, body, vdd=None, temp=None):
+    where = corner + "".join(f" {value:g} {unit}" for value, unit in ((vdd, "V"), (temp, "C")) if value is not None)
+    return "\n".join([f"* {title} at {where}", corners.header(corner, vdd, temp), spice.netlist(leaves), spice.upper(*upper), body, ".end", ""])

@@ -1,0 +1,50 @@
+"""The whole transistor deck: the pll top level driven as the control logic drives it."""
+
+from .. import corners, spice
+from . import parts
+
+FREF = 100e6
+LANES = 4
+LEAVES = ["stage", "v2i", "bias", "buffer", "divider", "pfd", "chargepump", "loopfilter", "selector"]
+PORTS = ("ref b0 b1 b2 n0 n1 rst_ring cp_hold cp_preset0 cp_preset1 lane_en0 lane_en1 lane_en2 lane_en3 "
+         "lane_step0 lane_step1 lane_step2 lane_step3 lane_dir0 lane_dir1 lane_dir2 lane_dir3 fb lockwin lane0 lane1 lane2 lane3")
+
+
+def level(vdd, bit):
+    return vdd if bit else 0.0
+
+
+def step(vdd, high_until, name, node):
+    """A control input that is high until a time and low after, through 100 Ohm."""
+    return [f"V{name} {node}_drive 0 pwl(0 {vdd:g} {high_until:g} {vdd:g} {high_until + 100e-12:g} 0)", f"R{name} {node}_drive {node} 100"]
+
+
+def constant(vdd, bit, name, node):
+    return [f"V{name} {node}_drive 0 dc {level(vdd, bit):g}", f"R{name} {node}_drive {node} 100"]
+
+
+def deck(title, corner, band, divide, ref_delay, reset_until, hold_until, preset_until, stop, saved, initial=None,
+         lanes_on=True, max_step=10e-12):
+    """The pll with its inputs; preset selects vmid until preset_until, and initial holds .ic values."""
+    vdd = parts.supplies(corner)
+    n = divide - 5
+    body = [f"Vdd vdd 0 dc {vdd:g}",
+            f"Vref ref_drive 0 pulse(0 {vdd:g} {ref_delay:g} 100p 100p {0.5 / FREF - 100e-12:g} {1 / FREF:g})", "Rref ref_drive ref 100"]
+    for bit, value in enumerate(parts.band_bits(band)):
+        body += constant(vdd, value, f"b{bit}", f"b{bit}")
+    body += constant(vdd, n & 1, "n0", "n0") + constant(vdd, n >> 1, "n1", "n1")
+    body += step(vdd, reset_until, "rst", "rst_ring") + step(vdd, hold_until, "hold", "cp_hold")
+    if preset_until:
+        body += step(vdd, preset_until, "preset0", "cp_preset0")
+    else:
+        body += constant(vdd, 0, "preset0", "cp_preset0")
+    body += constant(vdd, 0, "preset1", "cp_preset1")
+    for lane in range(LANES):
+        body += constant(vdd, lanes_on, f"en{lane}", f"lane_en{lane}")
+        body += constant(vdd, 0, f"step{lane}", f"lane_step{lane}") + constant(vdd, 1, f"dir{lane}", f"lane_dir{lane}")
+        body.append(f"Cload{lane} lane{lane} 0 50f")
+    body.append(f"Xpll {PORTS} vdd 0 pll")
+    if initial:
+        body.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
+    body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames", f"tran {max_step / 2:g} {stop:g} 0 {max_step:g}", f"wrdata whole.txt {' '.join(saved)}", "quit", ".endc"]
+    return parts.deck(title, corner, LEAVES, ["ring", "pll", "wires"], "\n".join(body))

@@ -1,0 +1,74 @@
+"""The datasheet plots, drawn from the run folders that make ring and make loop leave in build/."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy
+
+from . import corners
+
+ROOT = corners.ROOT
+PLOTS = ROOT / "doc" / "plots"
+CORNERS = ("ss", "tt", "ff")
+
+
+def need(path):
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; run the bench that writes it first")
+    return path
+
+
+def tuning_curves(pyplot):
+    figure, axes = pyplot.subplots(1, len(CORNERS), figsize=(9, 3.2), sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        path = need(ROOT / "build" / "ring" / corner / "tuning.csv")
+        control = [float(word) for word in path.read_text().split("\n")[0].lstrip("# ").split(",")[1:]]
+        table = numpy.loadtxt(path, delimiter=",")
+        for row in table:
+            axis.plot(control, row[1:], marker=".", label=f"band {int(row[0])}")
+        axis.axhspan(500, 800, color="0.9", zorder=0)
+        axis.set_title(f"{corner} (schematic)")
+        axis.set_xlabel("vctrl (V)")
+    axes[0].set_ylabel("ring frequency (MHz)")
+    axes[-1].legend(fontsize=6, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(PLOTS / "tuning_curves.png", dpi=90)
+
+
+def lock_transient(pyplot, run="tt_n8"):
+    folder = ROOT / "build" / "whole_loop" / run
+    time, vctrl = numpy.loadtxt(need(folder / "vctrl.txt"), unpack=True)
+    edges, errors = numpy.loadtxt(need(folder / "phase_errors.txt"), unpack=True)
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(7, 4.2), sharex=True)
+    upper.plot(time * 1e6, vctrl, linewidth=0.6)
+    upper.set_ylabel("vctrl (V)")
+    lower.plot(edges * 1e6, errors * 1e12, marker=".", markersize=2, linewidth=0.6)
+    lower.axhspan(-50, 50, color="0.9", zorder=0)
+    lower.set_ylabel("fb - ref (ps)")
+    lower.set_xlabel("time (us)")
+    upper.set_title(f"settling run, whole transistor deck, {run.replace('_n', ', N = ')} (schematic)")
+    figure.tight_layout()
+    figure.savefig(PLOTS / "lock_transient.png", dpi=90)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("plots", nargs="*", default=["tuning", "lock"])
+    args = parser.parse_args(argv)
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    makers = {"tuning": tuning_curves, "lock": lock_transient}
+    for name in args.plots:
+        makers[name](pyplot)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (FileNotFoundError, ValueError, KeyError) as error:
+        print(f"plots failed: {error}", file=sys.stderr)
+        sys.exit(1)

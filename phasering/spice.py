@@ -1,0 +1,87 @@
+"""Decks, ngspice runs and their logs."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import corners
+
+ROOT = corners.ROOT
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\n"
+FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|"
+                   r"unable to open|undefined parameter|too (few|many) parameters|could not find a valid modelname|"
+                   r"is not a valid .* line", re.I | re.M)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def work_folder(bench, corner):
+    """signoff's run folder, or build/BENCH/CORNER when run by hand."""
+    given = os.environ.get("SIGNOFF_DIR")
+    folder = Path(given) if given else ROOT / "build" / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def netlist(cells):
+    """The leaf blocks: signoff's netlist of the bench's cells, else the project's files."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return f'.include "{given}"\n'
+    lines = []
+    for cell in cells:
+        path = ROOT / "spice" / f"{cell}.spice"
+        if not path.is_file():
+            raise SpiceError(f"{path} is missing")
+        lines.append(f'.include "{path}"')
+    return "\n".join(lines) + "\n"
+
+
+def upper(*names):
+    """Levels above the leaf blocks, which benches include themselves."""
+    lines = []
+    for name in names:
+        path = ROOT / "spice" / f"{name}.spice"
+        if not path.is_file():
+            raise SpiceError(f"{path} is missing")
+        lines.append(f'.include "{path}"')
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, text, minutes=30):
+    """Run one deck in batch mode and return its log; any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text if text.rstrip().endswith(".end") else text + "\n.end\n")
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{deck} ran over {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    found = [line.strip() for line in text.split("\n") if FATAL.search(line)]
+    if done.returncode != 0 or found:
+        raise SpiceError(f"ngspice failed on {deck}: {(found or [f'exit code {done.returncode}'])[0]}")
+    return text
+
+
+def values(text):
+    """{name: float} of the lines 'name = number' that a deck printed."""
+    found = {}
+    for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        try:
+            found[name.lower()] = float(number)
+        except ValueError:
+            raise SpiceError(f"{name} = {number} is not a number") from None
+    return found
