@@ -72,7 +72,8 @@ First review
      - blocks phase_margin at ff
      - The input is an nfet_01v8_lvt with a standing share of the bias current. At ff and -40 C it
        sits at gm/ID 24 /V at 0.5 V (moderate inversion); toward 1.2 V it goes into strong inversion,
-       where the degeneration sets the gain.
+       where the degeneration sets the gain. Kvco/f still changes 1.6:1 to 1.9:1 across a band,
+       more than the 1.5:1 planned (ring-kvco-spread).
      - Ring bench Kvco table at every corner, which gives Kvco/f from 0.5 to 0.6 V. Model margin at
        each band's bottom edge (review-7).
    * - 8
@@ -152,10 +153,11 @@ Second review
      - Logic bench case with the reference stopped for 1 us during a count (review2-4).
    * - 5
      - A band picked at one temperature and supply extreme may leave the control range at the other.
-     - Not seen for the ring at tt process, with an ideal 10 uA bias current: the band picked cold
-       at 1.71 V still holds 500 and 800 MHz hot at 1.89 V, and the reverse. Not yet run with the
-       bias block, whose current rises with temperature, or at ss and ff process.
-     - Ring drift check with the bias block at every process corner (review2-5).
+     - Held. With the V2I's fixed share taken from the beta multiplier, the band picked for 500 MHz
+       at -40 C and 1.71 V started at 546 MHz at 125 C and 1.89 V (tt, schematic). Fixed in the
+       bias: the V2I now takes a copy of the pump's reference string current, which holds over
+       temperature, and the smallest margin became +13.6% at tt, +14.1% at ss and +8.5% at ff.
+     - Row drift_margin (bench drift, every process corner).
    * - 6
      - The lane figure passed if steps were ignored, reversed or repeated, and step signalling was
        undefined.

@@ -13,6 +13,13 @@ TARGETS = (500e6, 800e6)
 RUN = 80e-9
 
 
+def held(target, low, high):
+    """How far the target lies inside a band's range, as a share; negative outside."""
+    if not 0 < low < high:
+        raise measure.MeasureError(f"a band from {low:g} to {high:g} Hz is no range")
+    return min(target / low, high / target) - 1
+
+
 def run_points(folder, corner, moved, points):
     folder.mkdir(parents=True, exist_ok=True)
     spice.run(folder, "ring", loop.ring_deck(corner, points, moved=moved, run=RUN))
@@ -34,7 +41,7 @@ def main(argv=None):
         for target in TARGETS:
             band = loop.choose_band(at_vmid[picked], target)
             low, high = run_points(folder / f"{picked}_{target / 1e6:.0f}", args.corner, EXTREMES[other], [(band, 0.5), (band, 1.2)])
-            margin = min(target / low, high / target) - 1
+            margin = held(target, low, high)
             worst = min(worst, margin)
             print(f"# {target / 1e6:.0f} MHz picked {picked}: band {band} ({at_vmid[picked][band] / 1e6:.0f} MHz at vmid), "
                   f"{low / 1e6:.0f} to {high / 1e6:.0f} MHz {other}, margin {margin * 100:+.1f} %")

@@ -14,7 +14,7 @@ FIT_CONTROL = [0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
 INITIAL_ERROR = 500e-12
 REF_DELAY = 5e-9
 RELEASE = REF_DELAY + 2 / FREF - 0.3e-9
-CYCLES = 250
+CYCLES = 300
 LEAVES_FIT = ["stage", "v2i", "bias", "buffer", "divider"]
 LEAVES_SETTLING = ["bias", "pfd", "chargepump", "loopfilter"]
 
@@ -65,12 +65,14 @@ def frequencies(folder, count, vdd):
 
 
 def divider_delay(folder, index, vdd):
-    """Mean delay from the clock edge that ends a count to the rising edge of fb."""
     time, q0, fb = waves.require(waves.read_wrdata(folder / f"point{index}.txt"), "time", "v(q0)", "v(fb)")
-    clock = measure.crossings(time, q0, vdd / 2, "rise")
-    divided = measure.crossings(time, fb, vdd / 2, "rise")
-    if measure.count_errors(clock, divided, DIVIDE):
-        raise measure.MeasureError(f"the transistor divider did not divide by {DIVIDE} in the fit run")
+    return clock_to_fb(measure.crossings(time, q0, vdd / 2, "rise"), measure.crossings(time, fb, vdd / 2, "rise"), DIVIDE)
+
+
+def clock_to_fb(clock, divided, divide):
+    """Mean delay from the clock edge that ends a count to the rising edge of fb, once the count is right."""
+    if measure.count_errors(clock, divided, divide):
+        raise measure.MeasureError(f"the transistor divider did not divide by {divide} in the fit run")
     delays = [edge - clock[clock < edge][-1] for edge in divided[1:]]
     return float(numpy.mean(delays))
 

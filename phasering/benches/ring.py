@@ -40,6 +40,16 @@ def sweep_deck(corner, points, spacing_at=None):
     return parts.deck("ring bench", corner, parts.LEAVES_RING, ["ring", "pll", "wires"], "\n".join(body))
 
 
+def band_spread(freq, middle):
+    """Smallest span of a band over the control range, and largest step between adjacent bands at one vctrl."""
+    freq = numpy.asarray(freq, dtype=float)
+    if freq.ndim != 2 or len(freq) < 2 or numpy.any(freq <= 0):
+        raise measure.MeasureError("band_spread needs positive frequencies of two bands or more")
+    spans = freq[:, -1] / freq[:, 0]
+    steps = freq[:-1, middle] / freq[1:, middle]
+    return float(spans.min()), float(steps.max())
+
+
 def point_frequency(folder, index, vdd):
     time, p0 = waves.require(waves.read_wrdata(folder / f"point{index}.txt"), "time", "v(p0)")
     return measure.frequency(time, p0, vdd / 2, 8)
@@ -82,9 +92,9 @@ def main(argv=None):
         print(f"f_min_mhz = {figures['f_min'] / 1e6:.2f}")
         print(f"f_max_mhz = {figures['f_max'] / 1e6:.2f}")
         print(f"overlap_min_pct = {figures['overlap_min_pct']:.2f}")
-        spans = [row[-1] / row[0] for row in freq]
-        print(f"span_min = {min(spans):.3f}")
-        print(f"step_max = {max(freq[band][2] / freq[band + 1][2] for band in range(7)):.3f}")
+        span, step = band_spread(freq, CONTROL.index(VMID))
+        print(f"span_min = {span:.3f}")
+        print(f"step_max = {step:.3f}")
     else:
         steps, period = spacings(folder, vdd)
         print(f"freq_mhz = {1e-6 / period:.2f}")

@@ -1,0 +1,72 @@
+import numpy
+import pytest
+
+from phasering import measure
+from phasering.benches import drift, inlock, loop, ring
+
+
+@pytest.mark.parametrize("at_vmid, band", [
+    ([900e6, 820e6, 760e6, 700e6], 1),
+    ([700e6, 760e6, 820e6, 900e6], 2),
+    ([1000e6, 880e6, 727.3e6], 1),
+])
+def test_choose_band_nearest(at_vmid, band):
+    assert loop.choose_band(numpy.array(at_vmid), 800e6) == band
+
+
+def test_choose_band_tie_goes_to_faster_band():
+    assert loop.choose_band(numpy.array([880e6, 800e6 ** 2 / 880e6]), 800e6) == 0
+    assert loop.choose_band(numpy.array([600e6, 880e6, 800e6 ** 2 / 880e6]), 800e6) == 1
+
+
+def test_clock_to_fb_delay():
+    clock = numpy.arange(40) * 1.25e-9
+    divided = clock[4::8] + 250e-12
+    assert loop.clock_to_fb(clock, divided, 8) == pytest.approx(250e-12)
+
+
+def test_clock_to_fb_wrong_count_raises():
+    clock = numpy.arange(40) * 1.25e-9
+    with pytest.raises(measure.MeasureError):
+        loop.clock_to_fb(clock, clock[4::7] + 250e-12, 8)
+
+
+def test_secant_meets_target_on_a_line():
+    points = [(0.8, 780e6, 6.0e-9), (0.9, 820e6, 5.8e-9)]
+    vctrl, first = inlock.secant(points, 800e6)
+    assert vctrl == pytest.approx(0.85)
+    assert first == pytest.approx(5.9e-9)
+    assert inlock.secant(points[::-1], 800e6) == pytest.approx((vctrl, first))
+
+
+@pytest.mark.parametrize("target, low, high, expected", [
+    (500e6, 400e6, 800e6, 0.25),
+    (800e6, 400e6, 1000e6, 0.25),
+    (500e6, 550e6, 900e6, 500 / 550 - 1),
+    (800e6, 400e6, 700e6, 700 / 800 - 1),
+])
+def test_held(target, low, high, expected):
+    assert drift.held(target, low, high) == pytest.approx(expected)
+
+
+def test_held_garbled_range_raises():
+    with pytest.raises(measure.MeasureError):
+        drift.held(500e6, 800e6, 400e6)
+
+
+def test_band_spread_picks_worst_span_and_step():
+    freq = [[600, 800, 1200], [500, 700, 1000], [450, 560, 700]]
+    assert ring.band_spread(freq, 1) == pytest.approx((700 / 450, 700 / 560))
+    assert ring.band_spread(freq[::-1], 1)[0] == pytest.approx(700 / 450)
+
+
+def test_band_spread_garbled_raises():
+    with pytest.raises(measure.MeasureError):
+        ring.band_spread([[600, 800, 1200]], 1)
+    with pytest.raises(measure.MeasureError):
+        ring.band_spread([[600, 800, 1200], [0, 700, 1000]], 1)
+
+
+def test_band_spread_step_worst_first_pair():
+    freq = [[600, 900, 1200], [500, 700, 1000], [450, 620, 900]]
+    assert ring.band_spread(freq, 1)[1] == pytest.approx(900 / 700)

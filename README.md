@@ -22,17 +22,21 @@ built yet; signoff/pending lists everything still owed.
 ## Results
 
 Every figure is from the schematic with estimated wire loads (spice/wires.spice), simulated in
-ngspice 45. Nothing is extracted yet, and no figure comes from a model.
+ngspice 45 by one whole `signoff run signoff/pll.toml` (benches named in the last column), except
+the last row, which is the record of make loop. Nothing is extracted yet. In the settling run of
+bench loop the ring and divider are behavioural stand-ins fitted to the transistor ring of the
+same run, and the detector, pump, filter and bias are transistors. The loop model is not built,
+so no figure comes from it.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band at 0.5 V (MHz) | FMIN_TT | FMIN_SS | FMIN_FF | at most 500 | signoff bench ring |
-| highest frequency, fastest band at 1.2 V (MHz) | FMAX_TT | FMAX_SS | FMAX_FF | at least 800 | signoff bench ring |
-| smallest overlap of adjacent bands (%) | OVL_TT | OVL_SS | OVL_FF | at least 25 | signoff bench ring |
-| cycles held in lock, settling run (behavioural ring and divider) | LOCK_TT | LOCK_SS | LOCK_FF | at least 20 | signoff bench loop |
-| divided-clock count errors, whole deck in lock | CNT_TT | CNT_SS | CNT_FF | 0 | signoff bench inlock |
-| wrong corrections, whole deck in lock | WRONG_TT | WRONG_SS | WRONG_FF | 0 | signoff bench inlock |
-| power at 800 MHz, four lanes (mW) | PWR_TT | PWR_SS | PWR_FF | at most 12 at tt | signoff bench inlock |
+| lowest frequency, slowest band at 0.5 V (MHz) | 310.9 | 271.4 | 386.8 | at most 500 | ring |
+| highest frequency, fastest band at 1.2 V (MHz) | 1143.4 | 918.3 | 1411.3 | at least 800 | ring |
+| smallest overlap of adjacent bands (%) | 79.1 | 75.0 | 83.1 | at least 25 | ring |
+| cycles held in lock, settling run (behavioural ring and divider) | 108 | 37 | 153 | at least 20 | loop |
+| divided-clock count errors, whole deck in lock | 0 | 0 | 0 | 0 | inlock |
+| wrong corrections, whole deck in lock | 0 | 0 | 0 | 0 | inlock |
+| power at 800 MHz, four lanes (mW) | 5.93 | 5.32 | 6.84 | at most 12 at tt | inlock |
 | cycles held in lock, whole transistor deck | WHOLE_LOCK | | | at least 20 | make loop CORNER=tt N=8 |
 
 The project's own rows (lock window, preset levels, lane selector) and the Kvco table are in the
