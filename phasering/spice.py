@@ -51,29 +51,49 @@ def upper(*names):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, name, text, minutes=30):
-    """Run one deck in batch mode and return its log; any ngspice error raises."""
+def run(folder, name, text, minutes=30, progress=False):
+    """Run one deck in batch mode and return its log; any ngspice error raises.
+
+    With progress, ngspice prints its simulated time ('Reference value') into the log as it runs,
+    so a long run can be followed with progress_ns(log)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(text if text.rstrip().endswith(".end") else text + "\n.end\n")
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
-        (folder / ".spiceinit").write_text(SPICEINIT)
+        init = SPICEINIT.replace("set norefvalue\n", "") if progress else SPICEINIT
+        (folder / ".spiceinit").write_text(init)
         environment["SPICE_USERINIT_DIR"] = str(folder)
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True,
-                              timeout=minutes * 60)
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=stream,
+                                  stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{deck} ran over {minutes} minutes") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    text = log.read_text(errors="replace")
     found = [line.strip() for line in text.split("\n") if FATAL.search(line)]
     if done.returncode != 0 or found:
         raise SpiceError(f"ngspice failed on {deck}: {(found or [f'exit code {done.returncode}'])[0]}")
     return text
+
+
+REFERENCE_VALUE = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
+
+
+def progress_ns(log):
+    """The last simulated time (ns) that a running ngspice wrote into its log, or None before the first."""
+    try:
+        with open(log, "rb") as stream:
+            stream.seek(0, os.SEEK_END)
+            stream.seek(max(0, stream.tell() - 4096))
+            tail = stream.read().decode(errors="replace")
+    except FileNotFoundError:
+        return None
+    found = REFERENCE_VALUE.findall(tail)
+    return float(found[-1]) * 1e9 if found else None
 
 
 def values(text):

@@ -46,5 +46,5 @@ def deck(title, corner, band, divide, ref_delay, reset_until, hold_until, preset
     body.append(f"Xpll {PORTS} vdd 0 pll")
     if initial:
         body.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
-    body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames", f"tran {max_step / 2:g} {stop:g} 0 {max_step:g}", f"wrdata whole.txt {' '.join(saved)}", "quit", ".endc"]
+    body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames", f"tran {max_step / 2:g} {stop:.12g} 0 {max_step:g}", f"wrdata whole.txt {' '.join(saved)}", "quit", ".endc"]
     return parts.deck(title, corner, LEAVES, ["ring", "pll", "wires"], "\n".join(body))

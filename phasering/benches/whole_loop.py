@@ -3,6 +3,7 @@
 import argparse
 import json
 import sys
+import threading
 import time as clock
 
 import numpy
@@ -19,14 +20,42 @@ def main(argv=None):
     parser.add_argument("--corner", default=corners.current())
     parser.add_argument("--divide", type=int, default=8)
     parser.add_argument("--cycles", type=int, default=250)
+    parser.add_argument("--reuse", action="store_true", help="measure the waveforms of the last finished run again")
     args = parser.parse_args(argv)
     corner, vdd, divide = args.corner, parts.supplies(args.corner), args.divide
     if not 5 <= divide <= 8:
         raise ValueError(f"N = {divide} is outside 5 to 8")
     folder = spice.work_folder("whole_loop", f"{corner}_n{divide}")
-    target = divide * whole.FREF
     period = 1 / whole.FREF
 
+    if args.reuse:
+        setup = json.loads((folder / "setup.json").read_text())
+        if (setup["corner"], setup["divide"]) != (corner, divide):
+            raise ValueError(f"the last run in {folder} was at {setup['corner']}, N = {setup['divide']}")
+        release, stop = setup["release_ns"] * 1e-9, setup["stop_ns"] * 1e-9
+        wall = json.loads((folder / "wall.json").read_text())["wall_s"]
+    else:
+        release, stop, setup, text = prepare(folder, corner, divide, vdd, args.cycles)
+        started = clock.time()
+        with Progress(folder / "whole.log", stop, release, period):
+            spice.run(folder, "whole", text, minutes=600, progress=True)
+        wall = clock.time() - started
+        (folder / "wall.json").write_text(json.dumps({"wall_s": wall}) + "\n")
+    record = dict(setup, **analyse(folder, vdd, divide, release, stop, period, wall))
+    (folder / "record.json").write_text(json.dumps(record, indent=1) + "\n")
+    failed = [key for key, value in record.items() if isinstance(value, str) and value.startswith("failed:")]
+    for key, value in record.items():
+        print(f"{key} = {value}" if isinstance(value, str) else f"{key} = {value:.6g}")
+    if failed:
+        print(f"whole-deck settling run: the run finished but {', '.join(failed)} could not be measured", file=sys.stderr)
+        return 1
+    return 0
+
+
+def prepare(folder, corner, divide, vdd, cycles):
+    """Band preset at vmid, the ring's timing there, and the deck released with the reference INITIAL_ERROR early."""
+    target = divide * whole.FREF
+    period = 1 / whole.FREF
     # PRESET BAND AND TIMING AT VMID
     levels = loop.bias_levels(folder, corner)
     spice.run(folder, "bands", loop.ring_deck(corner, [(band, levels["vmid"]) for band in range(8)]))
@@ -41,36 +70,79 @@ def main(argv=None):
     # The first reference edge comes next to the first fb edge, so the detector pairs them from the start.
     ref_delay = reference - round((reference - first_fb) / period) * period - 50e-12
     release = reference - 300e-12
-    stop = release + args.cycles * period + 2e-9
+    stop = release + cycles * period + 2e-9
     initial = {"xpll.xpfd.qb_up": vdd, "xpll.xpfd.qb_dn": vdd}
-    saved = ["v(ref)", "v(fb)", "v(xpll.q0)", "v(xpll.vctrl)", "v(lane0)", "i(vdd)"]
+    saved = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(lane0)", "i(vdd)", "v(xpll.up)", "v(xpll.dn)"]
+    saved += [f"v(xpll.q{k})" for k in range(parts.PHASES)]  # the nine phases show the ring's token spacing
+    setup = {"corner": corner, "divide": divide, "band": band, "vmid": levels["vmid"], "ring_at_vmid_mhz": ring_frequency / 1e6,
+             "release_ns": release * 1e9, "stop_ns": stop * 1e9}
+    (folder / "setup.json").write_text(json.dumps(setup, indent=1) + "\n")
     text = whole.deck("whole-deck settling run", corner, band, divide, ref_delay, inlock.RESET_UNTIL, release, release,
                       stop, saved, initial, max_step=25e-12)
-    started = clock.time()
-    spice.run(folder, "whole", text, minutes=600)
-    wall = clock.time() - started
+    return release, stop, setup, text
 
+
+def figure(record, key, compute):
+    """One figure of the record; a figure that cannot be measured is written down as failed, with its reason."""
+    try:
+        record[key] = compute()
+    except (measure.MeasureError, waves.WaveError, ValueError, IndexError) as error:
+        record[key] = f"failed: {error}"
+
+
+def analyse(folder, vdd, divide, release, stop, period, wall):
+    """Figures of a finished run from its waveforms; each is measured on its own, so one failure spoils no other."""
     table = waves.read_wrdata(folder / "whole.txt")
     time, ref, fb, q0, vctrl, current = waves.require(table, "time", "v(ref)", "v(fb)", "v(xpll.q0)", "v(xpll.vctrl)", "i(vdd)")
+    end = float(time[-1])
     ref_edges = measure.crossings(time, ref, vdd / 2, "rise")
     fb_edges = measure.crossings(time, fb, vdd / 2, "rise")
-    errors = measure.phase_errors(ref_edges[ref_edges > release], fb_edges, period)
-    counted = fb_edges[fb_edges > stop - 21 * period]
-    record = {
-        "corner": corner, "divide": divide, "band": band, "vmid": levels["vmid"], "ring_at_vmid_mhz": ring_frequency / 1e6,
-        "cycles_run": len(errors), "initial_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12,
-        "lock_cycles": measure.lock_cycles(errors), "final_vctrl_v": float(vctrl[-1]),
-        "count_errors_last_20": measure.count_errors(measure.crossings(time, q0, vdd / 2, "rise"), counted, divide),
-        "power_mw_last_20": measure.average_power(time, -current, vdd, stop - 20 * period, stop) * 1e3,
-        "simulated_ns": stop * 1e9, "wall_s": wall, "ns_per_wall_s": stop * 1e9 / wall,
-    }
-    (folder / "record.json").write_text(json.dumps(record, indent=1) + "\n")
-    numpy.savetxt(folder / "phase_errors.txt", numpy.column_stack([ref_edges[ref_edges > release][:len(errors)], errors]))
+    released = ref_edges[ref_edges > release]
+    record = {"simulated_ns": end * 1e9, "wall_s": wall, "ns_per_wall_s": end * 1e9 / wall}
+    errors = measure.phase_errors(released, fb_edges, period)
+    numpy.savetxt(folder / "phase_errors.txt", numpy.column_stack([released[:len(errors)], errors]))
     step = max(1, len(time) // 20000)
     numpy.savetxt(folder / "vctrl.txt", numpy.column_stack([time[::step], vctrl[::step]]))
-    for key, value in record.items():
-        print(f"{key} = {value}" if isinstance(value, str) else f"{key} = {value:.6g}")
-    return 0
+    record.update({"cycles_run": len(errors), "initial_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12,
+                   "final_vctrl_v": float(vctrl[-1])})
+    figure(record, "lock_cycles", lambda: measure.lock_cycles(errors))
+    # The last 20 reference periods end at the last sample, whatever the deck's written stop time.
+    window = (end - 20 * period, end)
+    counted = fb_edges[fb_edges > window[0] - period]
+    figure(record, "count_errors_last_20",
+           lambda: measure.count_errors(measure.crossings(time, q0, vdd / 2, "rise"), counted, divide))
+    figure(record, "power_mw_last_20", lambda: measure.average_power(time, -current, vdd, *window) * 1e3)
+    return record
+
+
+class Progress:
+    """Prints simulated time, reference cycles done and the time left once a minute while ngspice runs."""
+
+    def __init__(self, log, stop, release, period, every=60):
+        self.log, self.stop, self.release, self.period, self.every = log, stop, release, period, every
+        self.done = threading.Event()
+
+    def __enter__(self):
+        self.started = clock.time()
+        self.thread = threading.Thread(target=self.report, daemon=True)
+        self.thread.start()
+        return self
+
+    def __exit__(self, *exc):
+        self.done.set()
+        self.thread.join()
+
+    def report(self):
+        while not self.done.wait(self.every):
+            now = spice.progress_ns(self.log)
+            elapsed = clock.time() - self.started
+            if now is None:
+                print(f"# {elapsed / 60:.0f} min: no simulated time yet", flush=True)
+                continue
+            cycles = max(0.0, (now * 1e-9 - self.release) / self.period)
+            left = (self.stop * 1e9 - now) / (now / elapsed) if now > 0 else float("inf")
+            print(f"# {elapsed / 60:.0f} min: {now:.1f} of {self.stop * 1e9:.1f} ns, {cycles:.0f} reference cycles done, "
+                  f"about {left / 60:.0f} min left", flush=True)
 
 
 if __name__ == "__main__":
