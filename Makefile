@@ -6,7 +6,7 @@ N ?= 8
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending stage ring drift loop plots clean
+.PHONY: check test signoff pending stage ring drift loop logic lanes deck plots clean
 
 .venv/ready: requirements.txt
 	python3 -m venv .venv
@@ -37,6 +37,16 @@ drift: .venv/ready
 
 loop: .venv/ready
 	$(PYTHON) -m phasering.benches.whole_loop --corner $(CORNER) --divide $(N)
+
+logic: .venv/ready
+	$(PYTHON) -m phasering.benches.logic
+
+lanes: .venv/ready
+	$(PYTHON) -m phasering.benches.lanes --corner $(CORNER)
+
+deck: .venv/ready
+	@test -n "$(DECK)" || { echo "name a bench deck, for example make deck DECK=benches/pfd.sp CORNER=ss"; exit 1; }
+	$(PYTHON) -m phasering.benches.deck $(DECK) --corner $(CORNER)
 
 plots: .venv/ready
 	$(PYTHON) -m phasering.plots

@@ -1,6 +1,5 @@
 bias bench: start-up from a supply ramp and from en, output currents, levels and power
 * CORNER
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param supply=1.8
 

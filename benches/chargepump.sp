@@ -1,6 +1,5 @@
 chargepump bench: steering currents, hold leakage, pulse charge and preset drive
 * CORNER
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param supply=1.8
 

@@ -1,5 +1,4 @@
 divider bench: division ratio and clk-to-fb delay for N = 5 to 8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param supply=1.8
 .temp 27
 .param fclk=800e6

@@ -1,5 +1,4 @@
 lockwin bench: lock-window flag over the reference offset, detector and divider at 800 MHz, N = 8, detector loaded by the pump
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param fclk=800e6
 .csparam fclk={fclk}

@@ -1,5 +1,4 @@
 pfd bench: up and dn pulse widths over five ref-to-fb offsets
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param supply=1.8
 .temp 27
 .option method=trap

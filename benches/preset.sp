@@ -1,5 +1,4 @@
 preset bench: vctrl preset to the ends of the control range, bias and pump on the loop filter
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param vstart=0.3
 .option method=trap

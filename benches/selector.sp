@@ -1,5 +1,4 @@
 selector bench: nine buffered phases into one lane selector, 18 moves, start-up and park
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param freq=800e6
 

@@ -1,5 +1,4 @@
 stage delays Dff, Drr and the Charlie delay
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param supply=1.8
 

@@ -1,63 +1,268 @@
 Control logic
 =============
 
-The control logic (pll_ctrl, SystemVerilog on sky130_fd_sc_hd) is not built yet. These notes hold
-the rules that it must meet at the analog ports as they are now built, so the RTL, its cocotb
-bench and the loop model start from the same reading. signoff/pending lists the logic and its
-rows.
+The control logic (pll_ctrl, SystemVerilog in rtl/, one module a file) starts the loop, finds the
+band, watches lock and the reference, and moves the four lane selectors to their phases. The
+reference clocks the sequencer, the register block and the lane steppers. fb clocks the band
+counter and the three fb-domain detectors. Levels cross between the domains through two-flop
+synchronisers, and the band count comes back through a toggle handshake. The loss-of-reference
+actions are the exception, because they must work with no reference edge. Every flop has an
+asynchronous reset from rst_n, released by a synchroniser in its own domain, and there are no
+latches (Yosys with read_slang finds none).
 
-Ports it drives
----------------
+Ports
+-----
 
 .. list-table::
    :header-rows: 1
 
    * - Port
+     - Direction
      - Meaning
-   * - band0 to band2 (b0 to b2)
-     - Band code, 0 fastest, 7 slowest.
-   * - n0, n1
-     - N = 5 + 2 n1 + n0.
+   * - rst_n
+     - in
+     - Asynchronous reset, active low.
+   * - ref_clk
+     - in
+     - Reference, 100 MHz.
+   * - fb, lockwin
+     - in
+     - Divided clock and lock window from the divider. lockwin is sampled on fb's falling edge.
+   * - reg_write, reg_address[1:0], reg_write_data[7:0]
+     - in
+     - Register write, taken on the reference rising edge while reg_write is high.
+   * - reg_read_data[7:0]
+     - out
+     - Register selected by reg_address, combinational.
+   * - band[2:0]
+     - out
+     - Band code, 0 fastest.
+   * - n[1:0]
+     - out
+     - N = 5 + n.
    * - rst_ring
-     - Holds the ring in its starting pattern, the divider with fb low, and every selector at phase 0
-       with its lane parked.
+     - out
+     - Ring, divider and selectors held in reset.
    * - cp_hold
-     - Parks both pump currents in the dummy branch.
-   * - cp_preset0, cp_preset1
-     - Preset code: 00 off, 01 vctrl to vmid, 10 to vlo (0.5 V), 11 to vhi (1.2 V). Any code but 00
-       also parks the pump currents.
-   * - lane_en0 to lane_en3
-     - Lane enable, synchronised inside the selector.
-   * - lane_step0 to lane_step3
-     - Toggle. Each change of level moves the lane by one phase.
-   * - lane_dir0 to lane_dir3
-     - 1 moves to the later phase (p to p + 1). Set before the toggle and held for at least three
-       lane periods after it.
+     - out
+     - Pump currents parked.
+   * - cp_preset[1:0]
+     - out
+     - 00 off, 01 vmid, 10 vlo, 11 vhi.
+   * - lane_en[3:0], lane_step[3:0], lane_dir[3:0]
+     - out
+     - Lane enable, step toggle and direction (1 is the later phase).
+   * - lock, lor, lol, cal_fail, band_found
+     - out
+     - Status, as in the status register.
 
-It reads fb (rising edge a fixed delay after the ring clock, high for about half the divided
-period) and lockwin (valid for one divided cycle, see below).
+Registers
+---------
 
-Rules
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+   * - 0
+     - CONTROL
+     - 0 enable, 2:1 N - 5, 3 band override, 6:4 override band
+     - enable 0, N = 8, no override
+   * - 1
+     - TARGETS_LOW
+     - 3:0 lane 0 target, 7:4 lane 1 target
+     - 0
+   * - 2
+     - TARGETS_HIGH
+     - 3:0 lane 2 target, 7:4 lane 3 target
+     - 0
+   * - 3
+     - STATUS
+     - 0 lock, 1 lor, 2 lol, 3 cal_fail, 4 band_found, 7:5 band (only bit 2 is written)
+     - 0
+
+A target above 8 is stored as 8. Writing CONTROL with a new N or a new override (on, off, or
+another band while on) parks the lanes and restarts from band search. Clearing enable returns to
+reset with the ring held, and setting it starts a cold start. The lol bit stays set until a one is
+written to it. The lor bit is the fb-domain flag itself, so it reads set with no reference.
+
+Start-up
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Outputs
+     - Exit
+   * - Bias
+     - rst_ring, cp_hold, preset 01
+     - 112 reference cycles
+   * - Band search
+     - cp_hold, preset 01, ring running
+     - band found, or calibration failure
+   * - End-band count
+     - cp_hold, preset 11 for band 0 or 10 for band 7
+     - 8 settle and 64 count cycles
+   * - Close
+     - preset off, hold off, detectors armed
+     - lock
+   * - Run
+     - lanes enabled
+     - loss of lock or of reference
+
+The bias block needs 0.96 us at ss, and the plant's vmid preset then moves vctrl from 0 V, so
+the bias step takes 112 cycles rather than the 100 that the bias alone needs.
+
+The search counts fb rising edges while a gate from the reference domain is open: 4 settle and
+32 count cycles at band 3, the same at band 1 or 5, then 4 and 64 at the even band of the
+bracketing pair and 4 and 64 at its partner. A band is fast enough when its count reaches the
+window length. The nearer of the final pair by count wins, ties to the faster band. A search that
+ends at band 0 or 7 counts once more with vctrl preset to that end, with eight settle cycles
+because the preset takes up to 76 ns, and raises cal_fail only if the target still lies beyond.
+With cal_fail the lanes stay parked, cp_hold stays set and vctrl returns to vmid.
+
+The whole search takes about 232 reference cycles, because each count comes back through a
+handshake of about six cycles. A count that does not come back within 16 cycles reads as zero.
+
+Lock is 32 consecutive fb cycles with lockwin set. Loss of lock is four misses in any 32 cycles
+(a sliding window), which parks the lanes, sets lol and waits for lock again.
+
+Loss of reference
+-----------------
+
+- During the search, two fb-clocked counters are held clear by the reference, one while it is
+  high and one while it is low, so a reference stopped at either level lets one count. Four fb
+  edges trip the flag. The fastest probe (band 0 at vhi, N = 5) gives at most two fb edges in half
+  a reference period, and the slowest (band 7 at vlo, N = 8, about 34 MHz at ss) trips within
+  about 13 reference periods. The flag spoils the count in flight, and the search restarts from
+  band 3 once the reference is back and the flag is cleared.
+- After the loop has closed, a flop toggled by the reference is sampled on fb's falling edge,
+  which lies half a reference period from the toggle in lock at every N. Eight fb cycles without a
+  change set the flag. The flag sets cp_hold, lowers every lane_en and sets lor, all as
+  combinational gating of the fb-domain flop, so no reference edge is needed. Band and vctrl are
+  kept.
+- When the reference is back the sequencer sees the flag through its synchroniser, counts four
+  reference edges, clears the flag, releases the hold and waits for lock before it enables the
+  lanes again.
+
+The second detector is armed only after close, because during the search fb can sit near
+50 MHz and alias with the reference toggle.
+
+Lanes
 -----
 
-- Sequence: bias settle with rst_ring, cp_hold and preset 01 asserted; band search with vctrl at
-  vmid; close; lock; lane enable. The bias block needs up to 0.96 us after en at ss
-  (benches/bias.sp, schematic), more than the 64 reference cycles first planned, so the bias step
-  must wait at least 100 reference cycles.
-- A search that ends at band 0 or 7 counts once more with preset 10 (band 7, slowest) or 11
-  (band 0, fastest), and raises calibration failure only if the target still lies beyond that
-  count. The pump holds vctrl within 10 mV of the level within 76 ns at every corner (rows
-  preset_low and preset_high hold the static error), so four reference cycles of settling
-  are enough before that count.
-- lockwin is 1 for a cycle only if up was low on the ring edge before fb rose and up and dn were
-  both low on the falling ring edge after it. The window is about -1.7 to +1.1 ns at tt, so lock
-  needs a small error of either sign.
-- During band search, loss of reference is detected with a counter clocked by fb and cleared by
-  each reference edge, sized for the slowest fb of any probe band. On a trip the flag is raised and
-  the search restarts when the reference returns. A search must never close the loop on a count
-  taken while the reference was missing.
-- After the loop has closed, loss of reference is the fb-domain detector of the plan: a reference
-  toggle sampled on fb's falling edge, eight fb cycles without a change raise the flag, and the
-  flag sets cp_hold and lowers every lane_en without waiting for a reference edge.
-- rst_ring clears the logic's current-phase codes to 0 and lowers every lane_step, because each
-  selector restarts at phase 0 with its step detector cleared.
+Each lane has a phase code (0 to 8) that follows the selector. The stepper takes the shorter way
+round the nine phases toward the target. It sets lane_dir one reference cycle before it toggles
+lane_step, and toggles at most every four reference cycles, so dir is held for at least 20 lane
+periods after each toggle. Steps are issued only while the lane's enable is on and from three
+reference cycles after it rose (at least 15 ring cycles at N = 5), because the selector's step
+synchroniser is clocked by the lane itself. The loss-of-reference flag clears that wait at once. A
+target written while a lane is parked is reached after the lane restarts. rst_ring clears the
+phase codes to 0 and lowers every lane_step.
+
+Verification
+------------
+
+The cocotb cases in tb/test_pll_ctrl.py run pll_ctrl in Icarus Verilog 13 with the loop model
+(phasering.model.Plant) as plant. tb/plant_adapter.py advances the plant one reference period at
+a time, plays the reference, fb and lockwin edges of that period from a buffer in tb/logic_top.sv,
+and applies the outputs to the plant at each period boundary. The fb-domain outputs therefore
+reach the plant up to one period late. It also models each selector: phase 0 after rst_ring, the
+lane running three ring periods after en rises, a step landing three lane periods after its
+toggle and counted only while the lane runs, dir held from the toggle to the landing, and a
+pulse shortened twice when two moves land within two lane periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What it checks
+   * - reset_outputs
+     - No X or Z on any output while reset is asserted and after it is released.
+   * - cold
+     - Cold start at each corner's fit, N = 5 to 8: lock within 8 us, a band within count
+       resolution of the nearest, lock point within 0.55 to 1.15 V, lanes at their targets.
+   * - lor
+     - Reference stopped for 2 us in lock, three times high and three times low at random phases:
+       flag and cp_hold within 16 periods, four lanes held low, vctrl held within 10 mV, relock
+       within 5 us, lanes back on their phases.
+   * - calibration
+     - Bands scaled 0.5 at N = 8 and 2.0 at N = 5: cal_fail, lanes never enabled.
+   * - scaled
+     - Fit scaled 0.90 to 1.00 in 1% steps at ss N = 8 and ff N = 5: lock where a band reaches
+       the target, calibration failure where none does.
+   * - target_sweep
+     - Target swept in 0.2% steps from band 0 to band 7 at vmid (tt, N = 8), each search
+       restarted by a write of N: lock point of the chosen band within 0.55 to 1.15 V.
+   * - jitter
+     - fb with 20 ps rms jitter for 10,000 cycles in lock: no lor, no lol, lanes kept.
+   * - fb_sweep
+     - fb swept 45 to 55 MHz by a stand-in during the search: no lor, search ends.
+   * - search_lor
+     - Reference lost for 1 us during the first and the last probe count: flag within 16 periods,
+       a whole search after the return, the right band, lock.
+   * - lol
+     - vctrl kicked by 0.1 V in lock: lol, lanes parked, relock, lol cleared by a write.
+   * - lane_moves
+     - The 18 one-phase moves on all four lanes, each once and the right way, with no lost step,
+       protocol error or shortened pulse.
+   * - parked_target
+     - Targets written while a write of N has the lanes parked are reached after the restart.
+
+``python -m phasering.benches.logic`` runs every case and prints failures (failed checks and
+cases that did not finish) and reset_unknowns. ``python -m phasering.logicbench --fit FIT.json
+--cases cold,lor`` runs the cold-start and loss-of-reference cases on one fit for the model bench.
+
+Results
+-------
+
+These figures come from the model (the loop model as plant, RTL in Icarus), with the stand-in fits
+in tests/cases/fit_tt.json, fit_ss.json and fit_ff.json. Those fits were rebuilt from the ring
+bench's Kvco table and band edges in the results notes and from design values, not measured by
+the model bench, so they must be regenerated from it and the runs repeated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - cold start to lock, worst over N = 5 to 8 (us)
+     - 3.85
+     - 6.08
+     - 5.31
+     - at most 8
+   * - loss of reference flag (reference periods)
+     - 13.04
+     - 12.09
+     - 13.74
+     - at most 16
+   * - lanes held low while the reference is missing
+     - 4
+     - 4
+     - 4
+     - 4
+   * - short lane pulses
+     - 0
+     - 0
+     - 0
+     - 0
+   * - relock after the reference returns (us)
+     - 0.78
+     - 0.84
+     - 0.74
+     - at most 5
+
+Each column is one run of ``.venv/bin/python -m phasering.logicbench --fit
+tests/cases/fit_CORNER.json``. The whole logic bench ran every case with no failed check and no
+unknown output after reset (51 s when run directly, 93 s under ``signoff sim``). Over the target sweep the lock point stayed within
+0.79 to 0.90 V. With the stand-in fits every scaled case can reach its target, so the scaled
+case has not yet shown a calibration failure. The lane figures come from the selector model
+above, not from transistors.
+
+The OpenROAD flow on sky130_fd_sc_hd is not run yet.

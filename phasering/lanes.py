@@ -1,4 +1,4 @@
-"""Lane-selector figures from the waveforms of the selector bench."""
+"""Lane-selector figures from the waveforms of the selector and lanes benches."""
 
 import os
 import sys
@@ -13,6 +13,7 @@ MOVES = 18
 STEP_TOLERANCE = 0.25  # share of one phase step T/9
 SYNC_PERIODS = 5  # lane periods the en and step synchronisers may take
 SETTLED_EDGES = 3  # last rising edges of a move window that must sit on the new tap
+MOVE_RISES = 6  # rising edges a move window must hold, so a move lands by the fourth
 RUNT_LOW, RUNT_HIGH = 0.1, 0.9  # rail bands as shares of the supply
 WAVE_FILE = "selector_wave.txt"
 
@@ -24,10 +25,10 @@ COLUMNS = ["time"] + CONTROLS + BUS + ENABLES
 
 # INPUT
 
-def read_lane_waves(path):
-    """Vectors of one selector bench run, with every vector the lane figures need."""
+def read_lane_waves(path, bus=BUS):
+    """Vectors of one bench run, with every vector the lane figures need."""
     waves = read_wrdata(path)
-    require(waves, *COLUMNS)
+    require(waves, *(["time"] + CONTROLS + list(bus) + ENABLES))
     return waves
 
 
@@ -53,12 +54,18 @@ def control_events(waves, half):
             "toggles": toggles, "later": later}
 
 
-def bus_period(waves, half):
-    """Median period of bus phase 0 over its rising edges."""
-    edges = crossings(waves["time"], waves["v(bus0)"], half, "rise")
+def bus_edges(waves, half, bus=BUS):
+    """Rising edges of bus phase 0."""
+    edges = crossings(waves["time"], waves[bus[0]], half, "rise")
     if len(edges) < 10:
         raise MeasureError(f"{len(edges)} rising edges on bus phase 0, need 10")
-    return float(numpy.median(numpy.diff(edges)))
+    return edges
+
+
+def local_period(bus_rises, times):
+    """Period of the bus phase-0 cycle that holds each time, the first or last cycle outside the edges."""
+    cycle = numpy.clip(numpy.searchsorted(bus_rises, times, side="right") - 1, 0, len(bus_rises) - 2)
+    return bus_rises[cycle + 1] - bus_rises[cycle], cycle
 
 
 # EDGES AND PULSES
@@ -80,9 +87,16 @@ def runt_times(time, value, supply):
     return numpy.sort(numpy.array(found))
 
 
-def tap_positions(rises, reference, reference_phase, step):
-    """Tap index (0 to 8) of each lane rising edge and its distance from that tap in phase steps."""
-    position = (rises - reference) / step + reference_phase
+def tap_positions(rises, bus_rises, reference, reference_phase):
+    """Tap index (0 to 8) of each lane rising edge and its distance from that tap in phase steps.
+
+    Each edge is placed within its own cycle of bus phase 0, so a ring that drifts by a few
+    per cent over the run does not pile up an error over a hundred cycles."""
+    def within(times):
+        period, cycle = local_period(bus_rises, times)
+        return (times - bus_rises[cycle]) / period * PHASES
+
+    position = within(numpy.asarray(rises, dtype=float)) - within(numpy.array([reference]))[0] + reference_phase
     nearest = numpy.round(position)
     return numpy.mod(nearest, PHASES).astype(int), numpy.abs(position - nearest)
 
@@ -107,7 +121,7 @@ def move_is_clean(rises, falls, begin, end, later, taps, distance, step, runts):
     """Whether the toggle at begin moved the lane by one step the way dir asked, by the next toggle at end."""
     before = rises < begin
     inside = (rises > begin) & (rises < end)
-    if not numpy.any(before) or numpy.count_nonzero(inside) < SYNC_PERIODS + 2:
+    if not numpy.any(before) or numpy.count_nonzero(inside) < MOVE_RISES:
         return False
     if numpy.any((runts > begin) & (runts < end)):
         return False
@@ -151,27 +165,30 @@ def park_edges(time, out, supply, windows):
     return count
 
 
-def min_pulse_t(rises, falls, running, runts, period):
-    """Shortest lane high or low time while the lane runs, in periods, a runt counting as zero."""
+def min_pulse_t(rises, falls, running, runts, bus_rises):
+    """Shortest lane high or low time while the lane runs, in periods of the bus cycle it starts in,
+    a runt counting as zero."""
     if any(numpy.any((runts > begin) & (runts < end)) for begin, end in running):
         return 0.0
     edges = numpy.sort(numpy.concatenate([rises, falls]))
-    pulses = [stop - start for start, stop in zip(edges[:-1], edges[1:])
+    pulses = [(start, stop - start) for start, stop in zip(edges[:-1], edges[1:])
               if any(begin < start and stop <= end for begin, end in running)]
     if not pulses:
         raise MeasureError("no complete lane pulse while the lane runs")
-    return float(min(pulses) / period)
+    starts, widths = numpy.array(pulses).T
+    return float(numpy.min(widths / local_period(bus_rises, starts)[0]))
 
 
-def lane_figures(waves):
-    """The four lane figures of one selector bench run."""
+def lane_figures(waves, bus=BUS):
+    """The four lane figures of one bench run; bus names the nine phase vectors in phase order."""
     time = waves["time"]
     supply = float(numpy.median(waves["v(vdd_lane)"]))
     if supply <= 0:
         raise MeasureError(f"lane supply {supply} V")
     half = supply / 2
     out = waves["v(out)"]
-    period = bus_period(waves, half)
+    bus_rises = bus_edges(waves, half, bus)
+    period = float(numpy.median(numpy.diff(bus_rises)))
     step = period / PHASES
     events = control_events(waves, half)
     en_rise, en_fall, toggles = events["en_rise"], events["en_fall"], events["toggles"]
@@ -185,7 +202,7 @@ def lane_figures(waves):
     runts = runt_times(time, out, supply)
 
     phase = start_phase(waves, first, half)
-    taps, distance = tap_positions(rises, first, max(phase, 0), step)
+    taps, distance = tap_positions(rises, bus_rises, first, max(phase, 0))
     ends = list(toggles[1:]) + [en_fall]
     bad = sum(not move_is_clean(rises, falls, begin, end, later, taps, distance, step, runts)
               for begin, end, later in zip(toggles, ends, events["later"]))
@@ -194,10 +211,26 @@ def lane_figures(waves):
     parked = [(time[0], en_rise[0]), (parked_from, en_rise[1])]
     running = [(en_rise[0], parked_from), (en_rise[1], time[-1])]
     return {
-        "min_pulse_t": min_pulse_t(rises, falls, running, runts, period),
+        "min_pulse_t": min_pulse_t(rises, falls, running, runts, bus_rises),
         "bad_moves": int(bad),
         "start_phase": phase,
         "park_edges": park_edges(time, out, supply, parked),
+    }
+
+
+def worst_figures(runs):
+    """The worst of several runs: shortest pulse, most bad moves and park edges, start phase farthest from 0."""
+    if not runs:
+        raise MeasureError("no run to take the worst of")
+    for run in runs:
+        missing = {"min_pulse_t", "bad_moves", "start_phase", "park_edges"} - set(run)
+        if missing:
+            raise MeasureError(f"a run lacks {sorted(missing)}")
+    return {
+        "min_pulse_t": min(run["min_pulse_t"] for run in runs),
+        "bad_moves": max(run["bad_moves"] for run in runs),
+        "start_phase": max((run["start_phase"] for run in runs), key=abs),
+        "park_edges": max(run["park_edges"] for run in runs),
     }
 
 

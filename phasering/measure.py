@@ -76,6 +76,21 @@ def frequency(time, value, level, periods):
     return periods / (edges[-1] - edges[-1 - periods])
 
 
+def high_times(time, value, level, start, stop):
+    """Widths of the high pulses that rise in [start, stop) and fall before the run ends."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    start, stop = float(start), float(stop)
+    if not start < stop:
+        raise MeasureError(f"window [{start}, {stop}] is empty")
+    widths = []
+    for rise in rises[(rises >= start) & (rises < stop)]:
+        later = falls[falls > rise]
+        if len(later):
+            widths.append(later[0] - rise)
+    return numpy.array(widths)
+
+
 # PHASE SPACING
 
 def phase_spacings(edges, period):

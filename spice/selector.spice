@@ -59,27 +59,6 @@ XNIS q q_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XPIS q q_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light local fanout
 .ends selector_sync
 
-.subckt selector_hold d ck ckb q q_b vdd vss
-* MASTER
-XNTM master ckb d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min pass gate
-XPTM master ck d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min pass gate
-XNIM master_b master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the slave through a pass gate
-XPIM master_b master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the slave through a pass gate
-XNFM hold_m master_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the state
-XPFM hold_m master_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ keeps the state
-XNTFM master ck hold_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min pass gate
-XPTFM master ckb hold_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min pass gate
-* SLAVE
-XNTS q_b ck master_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min pass gate
-XPTS q_b ckb master_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min pass gate
-XNIS q q_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light local fanout
-XPIS q q_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light local fanout
-XNFS hold_s q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the state
-XPFS hold_s q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ keeps the state
-XNTFS q_b ckb hold_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min pass gate
-XPTFS q_b ck hold_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min pass gate
-.ends selector_hold
-
 .subckt selector_hold_clear d ck ckb rst rstb q q_b vdd vss
 * MASTER
 XNTM master ckb d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min pass gate
@@ -317,7 +296,10 @@ XNSCB shift_clk_b shift_clk vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29
 XPSCB shift_clk_b shift_clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 27 pass gate inputs
 
 * LANE ENABLE SYNCHRONISER
-XF1 en p0_clock_b p0_clock en_sync1 en_sync1_b vdd vss selector_hold
+* Reset clears the first flop as well. The ring stops while rst is high, so this flop would
+* otherwise keep the en it saw before reset (or its power-up state) and start the lane for one
+* cycle after rst falls with en low.
+XF1 en p0_clock_b p0_clock rst rst_b en_sync1 en_sync1_b vdd vss selector_hold_clear
 XF2 en_sync1 p0_clock_b p0_clock rst rst_b en_early run_early_b vdd vss selector_hold_clear
 XF3 en_early p4_clock_b p4_clock rst rst_b en_late run_late_b vdd vss selector_hold_clear
 XNRST rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static

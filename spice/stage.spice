@@ -52,14 +52,21 @@ XMkn2 c cb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.4
 * Top plates on c, bottom plates on the switches. The bottom plate carries the larger substrate
 * capacitance, which then sits behind the MIM while the switch is open and on vss while it is
 * closed, and is never on c directly.
+* An open switch would leave its bottom plate floating, and the plate would keep the level that
+* the reset state of c gave it for microseconds, so stages started at 1 and at 0 would run at
+* different delays. A pfet on the band bit ties each open plate to c, so it follows c from the
+* start and the MIM carries no DC.
 XCb0_0 c sb0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.2 fF
 XMsb0 sb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Ron C about 25 ps, small junction when open
+XMtb0 sb0 b0 c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds the DC level
 XCb1_0 c sb1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
 XCb1_1 c sb1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
 XMsb1 sb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x Msb0
+XMtb1 sb1 b1 c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Mtb0
 XCb2_0 c sb2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
 XCb2_1 c sb2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
 XCb2_2 c sb2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
 XCb2_3 c sb2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
 XMsb2 sb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4x Msb0
+XMtb2 sb2 b2 c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Mtb0
 .ends stage

@@ -1,4 +1,4 @@
-"""Tests of the lane-selector figures on synthetic selector bench waveforms."""
+"""Tests of the lane figures on synthetic waveforms, and of the lanes bench timing and vctrl steps."""
 
 import subprocess
 import sys
@@ -8,6 +8,7 @@ import numpy
 import pytest
 
 from phasering import lanes
+from phasering.benches import lanes as bench
 from phasering.measure import MeasureError
 from phasering.waves import WaveError
 
@@ -87,8 +88,9 @@ def lane_edges(start=0, wrong_direction=None, missing=None, extra=None, dropped=
     return rises, falls
 
 
-def lane_run(start=0, enable=None, runt_at=None, extra_pulse_at=None, held_high=None, **faults):
-    """Vectors of one synthetic selector bench run."""
+def lane_run(start=0, enable=None, runt_at=None, extra_pulse_at=None, held_high=None, drift=0.0, **faults):
+    """Vectors of one synthetic selector bench run. drift stretches time so that the period grows
+    smoothly by a share of 2 drift over the run, as a ring does while its tokens settle."""
     time = numpy.arange(0, T_STOP, SAMPLE)
     waves = {"time": time, "v(vdd_lane)": numpy.full_like(time, SUPPLY)}
 
@@ -116,6 +118,9 @@ def lane_run(start=0, enable=None, runt_at=None, extra_pulse_at=None, held_high=
     on = {start} if enable is None else set(enable)
     for k in range(9):
         waves[f"v(xlane.enable{k})"] = numpy.full_like(time, SUPPLY if k in on else 0.0)
+    if drift:
+        stretched = time * (1 - drift * time / T_STOP)
+        waves = {name: vector if name == "time" else numpy.interp(stretched, time, vector) for name, vector in waves.items()}
     return waves
 
 
@@ -235,6 +240,72 @@ def test_short_pulse_is_the_worst(after):
     assert figures["min_pulse_t"] == pytest.approx(0.3, abs=2e-3)
 
 
+# RING DRIFT
+
+@pytest.mark.parametrize("drift", [0.02, -0.02])
+def test_drifting_ring_is_not_a_bad_move(drift):
+    # A 4% change of period over about 190 cycles would put the taps several steps off on one time base.
+    figures = lanes.lane_figures(lane_run(drift=drift))
+
+    assert figures["bad_moves"] == 0
+    assert figures["start_phase"] == 0
+    assert figures["park_edges"] == 0
+    assert figures["min_pulse_t"] == pytest.approx(CLEAN_MIN, abs=4e-3)
+
+
+def test_tap_positions_follow_the_local_cycle():
+    # periods 1, 1.2 and 1.5, the lane 0.9 steps after its tap, the last edge past the last cycle
+    bus = numpy.array([0.0, 1.0, 2.2, 3.7])
+    rises = numpy.array([0.1, 1 + 1.2 * 3.9 / 9, 2.2 + 1.5 * 8.9 / 9, 3.7 + 1.5 * 1.3 / 9])
+    taps, distance = lanes.tap_positions(rises, bus, 0.1, 0)
+
+    assert list(taps) == [0, 3, 8, 0]
+    assert distance == pytest.approx([0, 0, 0, 0.4], abs=1e-9)
+
+
+def test_tap_positions_before_the_first_bus_edge():
+    bus = numpy.array([1.0, 2.0, 3.0])
+    taps, distance = lanes.tap_positions(numpy.array([1 - 1.2 / 9, 1.5]), bus, 1.5, 4)
+
+    assert list(taps) == [7, 4]
+    assert distance == pytest.approx([0.3, 0], abs=1e-9)
+
+
+def test_local_period_of_each_time():
+    bus = numpy.array([0.0, 1.0, 3.0, 6.0])
+    period, cycle = lanes.local_period(bus, numpy.array([-0.5, 0.5, 1.0, 4.0, 7.0]))
+
+    assert list(period) == [1, 1, 2, 3, 3]
+    assert list(cycle) == [0, 0, 1, 2, 2]
+
+
+# WORST OF TWO RUNS
+
+FAST = {"min_pulse_t": 0.38, "bad_moves": 0, "start_phase": 0, "park_edges": 2}
+SLOW = {"min_pulse_t": 0.36, "bad_moves": 3, "start_phase": -1, "park_edges": 0}
+
+
+@pytest.mark.parametrize("runs", [[FAST, SLOW], [SLOW, FAST]], ids=["fast first", "slow first"])
+def test_worst_figures_in_both_orders(runs):
+    assert lanes.worst_figures(runs) == {"min_pulse_t": 0.36, "bad_moves": 3, "start_phase": -1, "park_edges": 2}
+
+
+@pytest.mark.parametrize("phases, worst", [([0, 3], 3), ([3, 0], 3), ([0, 0], 0), ([-1, 0], -1)])
+def test_worst_start_phase_is_farthest_from_zero(phases, worst):
+    runs = [dict(FAST, start_phase=phase) for phase in phases]
+    assert lanes.worst_figures(runs)["start_phase"] == worst
+
+
+def test_worst_of_no_run_raises():
+    with pytest.raises(MeasureError):
+        lanes.worst_figures([])
+
+
+def test_worst_of_a_run_without_its_figures_raises():
+    with pytest.raises(MeasureError, match="park_edges"):
+        lanes.worst_figures([FAST, {name: value for name, value in SLOW.items() if name != "park_edges"}])
+
+
 # INPUT FAULTS
 
 def test_missing_file_raises(tmp_path):
@@ -303,3 +374,48 @@ def test_module_exits_non_zero_on_missing_file(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "no such file" in result.stderr
+
+
+# LANES BENCH SET-UP
+
+def test_lock_vctrl_secant_in_log_frequency():
+    low, high = (0.8, 700e6), (0.9, 700e6 * numpy.exp(0.1))
+    target = 700e6 * numpy.exp(0.05)
+
+    assert bench.lock_vctrl(low, high, target) == pytest.approx(0.85)
+    assert bench.lock_vctrl(high, low, target) == pytest.approx(0.85)
+
+
+@pytest.mark.parametrize("second", [(0.9, 700e6), (0.9, 0.0), (0.9, -700e6)])
+def test_lock_vctrl_without_a_secant_raises(second):
+    with pytest.raises(MeasureError):
+        bench.lock_vctrl((0.8, 700e6), second, 800e6)
+
+
+def test_probe_moves_toward_the_target_and_stays_in_range():
+    assert bench.probe(0.84, 800e6, 800e6) == pytest.approx(0.89)
+    assert bench.probe(0.84, 800e6, 800e6 * numpy.exp(-0.01)) == pytest.approx(0.79)
+    assert bench.probe(0.84, 800e6, 800e6 * numpy.exp(0.1)) == pytest.approx(0.94)
+    assert bench.probe(0.84, 800e6, 800e6 * numpy.exp(-0.1)) == pytest.approx(0.74)
+    assert bench.probe(0.84, 800e6, 800e6 * numpy.exp(2)) == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("period", [1.25e-9, 2e-9])
+def test_schedule_follows_the_step_protocol(period):
+    times = bench.schedule(period)
+    toggles = times["toggles"]
+
+    assert len(toggles) == lanes.MOVES
+    assert times["en"] > bench.RESET_UNTIL
+    assert toggles[0] - times["en"] >= 8 * period
+    assert numpy.min(numpy.diff(toggles)) >= 6 * period
+    assert times["dir"] - toggles[8] == pytest.approx(3 * period)
+    assert toggles[9] - times["dir"] >= 3 * period
+    assert toggles[-1] < times["park"] < times["restart"] < times["stop"]
+
+
+def test_pwl_alternates_through_100_ohm():
+    source, resistor = bench.pwl("en", "en", 1.8, 0, [1e-9, 2e-9])
+
+    assert source == "Ven en_drive 0 pwl(0 0 1e-09 0 1.1e-09 1.8 2e-09 1.8 2.1e-09 0)"
+    assert resistor == "Ren en_drive en 100"

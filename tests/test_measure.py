@@ -356,3 +356,30 @@ def test_wrong_corrections(deltas, wrong):
 def test_wrong_corrections_bad_input(offsets, deltas):
     with pytest.raises(MeasureError):
         measure.wrong_corrections(offsets, deltas)
+
+
+# HIGH TIMES
+
+def test_high_times_of_known_pulses():
+    time = numpy.linspace(0, 10e-9, 10001)
+    value = ((time % 2e-9) < 0.3e-9).astype(float) * 1.8
+    widths = measure.high_times(time, value, 0.9, 1e-9, 9e-9)
+    assert len(widths) == 4
+    assert widths == pytest.approx(numpy.full(4, 0.3e-9), abs=2e-12)
+    inverted = measure.high_times(time, 1.8 - value, 0.9, 1e-9, 9e-9)
+    assert inverted == pytest.approx(numpy.full(len(inverted), 1.7e-9), abs=2e-12)
+
+
+def test_high_times_unequal_pulses_keep_their_order():
+    time = numpy.linspace(0, 4e-9, 4001)
+    value = numpy.where(((time > 0.5e-9) & (time < 0.7e-9)) | ((time > 2.5e-9) & (time < 2.9e-9)), 1.8, 0.0)
+    widths = measure.high_times(time, value, 0.9, 0, 4e-9)
+    assert widths == pytest.approx([0.2e-9, 0.4e-9], abs=2e-12)
+
+
+def test_high_times_empty_window_and_garbled_input_fail():
+    time = numpy.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.high_times(time, numpy.zeros(11), 0.9, 1e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.high_times(time, numpy.zeros(10), 0.9, 0, 1e-9)

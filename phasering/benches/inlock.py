@@ -5,7 +5,7 @@ import sys
 
 import numpy
 
-from .. import corners, measure, spice, waves
+from .. import agreement, corners, measure, model, spice, waves
 from . import loop, parts, whole
 
 DIVIDE = 8
@@ -41,6 +41,12 @@ def timing(folder, corner, band, vctrl, vdd):
     if len(divided) < 2:
         raise measure.MeasureError(f"the divider gave {len(divided)} rising edges in the timing run")
     return measure.frequency(time, q0, vdd / 2, 16), divided[0]
+
+
+def timing_delay(folder, vdd):
+    """Delay from the ring edge that ends a count to fb, in a timing run."""
+    time, q0, fb = waves.require(waves.read_wrdata(folder / "timing.txt"), "time", "v(q0)", "v(fb)")
+    return loop.clock_to_fb(measure.crossings(time, q0, vdd / 2, "rise"), measure.crossings(time, fb, vdd / 2, "rise"), DIVIDE)
 
 
 def lock_point(folder, corner, band, fitted, vdd):
@@ -99,6 +105,7 @@ def offset_run(folder, corner, band, vlock, first_fb, offset, vdd):
         "ring_mhz": DIVIDE / numpy.mean(numpy.diff(counted)) / 1e6,
         "power": measure.average_power(time, -current, vdd, release, release + CYCLES * period),
         "first_error": float(errors[numpy.argmin(numpy.abs(errors - offset))]),
+        "cycle_errors": agreement.cycle_errors(ref_edges[ref_edges >= start], divided, period, CYCLES),
     }
 
 
@@ -112,11 +119,16 @@ def main(argv=None):
 
     levels = loop.bias_levels(folder, corner)
     spice.run(folder, "bands", loop.ring_deck(corner, [(band, levels["vmid"]) for band in range(8)]))
-    band = loop.choose_band(loop.frequencies(folder, 8, vdd), target)
+    at_vmid = loop.frequencies(folder, 8, vdd)
+    band = loop.choose_band(at_vmid, target)
     (folder / "fit").mkdir(exist_ok=True)
     spice.run(folder / "fit", "fit", loop.ring_deck(corner, [(band, v) for v in loop.FIT_CONTROL]))
     fitted = loop.frequencies(folder / "fit", len(loop.FIT_CONTROL), vdd)
     vlock, first_fb, spread = lock_point(folder, corner, band, fitted, vdd)
+    figures, _ = loop.blocks(folder / "blocks", corner, vlock)
+    fit = loop.loop_fit(corner, levels, band, list(zip(loop.FIT_CONTROL, fitted)), at_vmid, figures,
+                        timing_delay(folder / "timing_0", vdd), f"inlock bench at {corner}, schematic with estimated wire loads")
+    fit.to_json(folder / "fit.json")
 
     runs = {}
     for sign in (1, -1):
@@ -126,15 +138,29 @@ def main(argv=None):
 
     offsets = [sign * OFFSET for sign in runs]
     deltas = [runs[sign]["delta"] for sign in runs]
+
+    # The deck starts a few tenths of a percent off frequency and relaxes toward its own static offset.
+    # Half the difference of the two runs cancels both to first order, so it is compared with the
+    # model's response to the offset alone, started from the same first error.
+    half = agreement.half_difference(runs[1]["cycle_errors"], runs[-1]["cycle_errors"])
+    response = model.response(fit, band, DIVIDE, float(half[0]), len(half))
+    numpy.savetxt(folder / "agreement.txt", numpy.column_stack([runs[1]["cycle_errors"], runs[-1]["cycle_errors"], half, response]),
+                  header="late_s early_s half_difference_s model_s")
     print(f"# band {band}, vctrl {vlock:.4f} V for {target / 1e6:.0f} MHz (nearest timing run {spread / 1e3:.0f} kHz off)")
     for sign, run in runs.items():
         print(f"# offset {sign * OFFSET * 1e12:+.0f} ps: first error {run['first_error'] * 1e12:+.0f} ps, "
               f"C1 moved {run['delta'] * 1e3:+.3f} mV in {RESPONSE_CYCLES} cycles, {run['periods']} fb periods counted "
               f"at {run['ring_mhz']:.2f} MHz, {run['power'] * 1e3:.2f} mW")
+    print(loop.describe(fit, vlock))
+    print(f"# half difference of the runs (ps): " + " ".join(f"{e * 1e12:.0f}" for e in half))
+    print(f"# half sum, the drift that the runs share (ps): "
+          + " ".join(f"{e * 1e12:.0f}" for e in (runs[1]["cycle_errors"] + runs[-1]["cycle_errors"]) / 2))
+    print(f"# model (ps): " + " ".join(f"{e * 1e12:.0f}" for e in response))
     print(f"band = {band}")
     print(f"count_errors = {sum(run['count_errors'] for run in runs.values())}")
     print(f"wrong_corrections = {measure.wrong_corrections(offsets, deltas)}")
     print(f"power_mw = {max(run['power'] for run in runs.values()) * 1e3:.3f}")
+    print(f"model_error_pct = {agreement.model_error_pct(response, half, OFFSET):.2f}")
     return 0
 
 

@@ -5,13 +5,19 @@ import sys
 
 import numpy
 
-from .. import corners, measure, spice, waves
+from .. import corners, measure, spice, tokens, waves
 from . import parts
 
 CONTROL = [0.5, 0.6, 0.85, 1.1, 1.2]
 VMID = 0.85
 RUN_NS = 40
 SPACING_RUN_NS = 30
+
+# TOKEN KICK
+DECAY_TARGET = 800e6
+KICK_NS = 15
+KICK_CURRENT = 40e-6
+KICK_CYCLES = 12
 
 
 def sweep_deck(corner, points, spacing_at=None):
@@ -29,7 +35,8 @@ def sweep_deck(corner, points, spacing_at=None):
     for index, (band, vctrl) in enumerate(points):
         for bit, level in enumerate(parts.band_bits(band)):
             body.append(f"alter vb{bit} dc = {level * vdd:g}")
-        body += [f"alter vctrl dc = {vctrl:g}", f"tran 5p {RUN_NS}n 0 14p", f"wrdata point{index}.txt v(p0)", "destroy all"]
+        phases = " ".join(f"v(p{k})" for k in range(parts.PHASES))
+        body += [f"alter vctrl dc = {vctrl:g}", f"tran 5p {RUN_NS}n 0 14p", f"wrdata point{index}.txt {phases}", "destroy all"]
     if spacing_at is not None:
         band, vctrl = spacing_at
         for bit, level in enumerate(parts.band_bits(band)):
@@ -55,6 +62,79 @@ def point_frequency(folder, index, vdd):
     return measure.frequency(time, p0, vdd / 2, 8)
 
 
+def smallest_step(folder, index, vdd):
+    """Smallest of the nine phase steps in the last cycle of a sweep point, as a share of T/9.
+
+    Four tokens give nine distinct phases, so every step is near T/9. A ring that lost or gained
+    a token shows coinciding phases (a step near 0) or stops."""
+    table = waves.read_wrdata(folder / f"point{index}.txt")
+    time = table["time"]
+    edges = [measure.crossings(time, waves.require(table, f"v(p{k})")[0], vdd / 2, "rise") for k in range(parts.PHASES)]
+    period = 1 / measure.frequency(time, waves.require(table, "v(p0)")[0], vdd / 2, 8)
+    return float(numpy.min(measure.phase_spacings(edges, period)) / (period / parts.PHASES))
+
+
+# TOKEN DECAY
+
+def twin_lines(vdd, band, vctrl):
+    """Two identical rings with their bias, buffers and loads, sharing supply, band bits and reset.
+
+    Both are solved on the same time steps, so their difference after a kick into one of them is
+    free of the time-step noise that two separate runs would leave."""
+    phases = " ".join(f"p{k}" for k in range(parts.PHASES))
+    lines = [".subckt ring_copy vctrl b0 b1 b2 rst vdd " + phases, parts.bias_lines(), parts.ring_lines(), ".ends ring_copy",
+             f"Vdd vdd 0 dc {vdd:g}", f"Vctrl vctrl 0 dc {vctrl:.6g}", parts.control_sources(vdd, band)]
+    for name in ("reference", "kicked"):
+        lines.append(f"X{name} vctrl b0 b1 b2 rst vdd " + " ".join(f"{name}_p{k}" for k in range(parts.PHASES)) + " ring_copy")
+    return lines
+
+
+def locate_deck(corner, band, vctrl):
+    """One ring up to just past the kick, for the time of the rising edge that the kick will meet."""
+    vdd = parts.supplies(corner)
+    body = twin_lines(vdd, band, vctrl)[:-1] + [
+        ".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
+        f"tran 4p {KICK_NS + 3}n 0 8p", "wrdata locate.txt v(reference_p0)", "quit", ".endc"]
+    return parts.deck("ring kick locate", corner, parts.LEAVES_RING, ["ring", "pll", "wires"], "\n".join(body))
+
+
+def kick_deck(corner, band, vctrl, edge, stop):
+    """Both rings, with a short current pulse drawn from the kicked ring's phase 0 during one rising edge."""
+    vdd = parts.supplies(corner)
+    ramp, flat = 10e-12, 20e-12
+    start = edge - flat / 2 - ramp
+    pulse = (f"0 0 {start:.6g} 0 {start + ramp:.6g} {KICK_CURRENT:g} {start + ramp + flat:.6g} {KICK_CURRENT:g} "
+             f"{start + 2 * ramp + flat:.6g} 0")
+    body = twin_lines(vdd, band, vctrl) + [
+        f"Ikick kicked_p0 0 pwl({pulse})",
+        ".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
+        f"tran 4p {stop:.6g} 0 8p", "wrdata kick.txt v(reference_p0) v(kicked_p0)", "quit", ".endc"]
+    return parts.deck("ring kick", corner, parts.LEAVES_RING, ["ring", "pll", "wires"], "\n".join(body))
+
+
+def token_decay(corner, band, vctrl, vdd):
+    """Decay of the rising-token offset on phase 0 after a kick delays one of its rising edges."""
+    folder = spice.work_folder("ring", corner) / "decay"
+    spice.run(folder, "locate", locate_deck(corner, band, vctrl), minutes=10)
+    time, p0 = waves.require(waves.read_wrdata(folder / "locate.txt"), "time", "v(reference_p0)")
+    rising = measure.crossings(time, p0, vdd / 2, "rise")
+    later = rising[rising >= KICK_NS * 1e-9]
+    if len(later) < 1 or len(rising) < 10:
+        raise measure.MeasureError(f"the ring gave {len(rising)} rising edges before the kick")
+    period = float(numpy.median(numpy.diff(rising[-8:])))
+    edge = float(later[0])
+    stop = edge + (KICK_CYCLES + 4) * period
+
+    spice.run(folder, "kick", kick_deck(corner, band, vctrl, edge, stop), minutes=20)
+    table = waves.read_wrdata(folder / "kick.txt")
+    time, reference, kicked = waves.require(table, "time", "v(reference_p0)", "v(kicked_p0)")
+    reference = measure.crossings(time, reference, vdd / 2, "rise")
+    kicked = measure.crossings(time, kicked, vdd / 2, "rise")
+    decay = tokens.token_decay(reference, kicked, edge, period, KICK_CYCLES)
+    _, shifts = tokens.edge_shifts(reference, kicked, edge - period / 4)
+    return decay, float(shifts[0]), period
+
+
 def spacings(folder, vdd):
     table = waves.read_wrdata(folder / "spacing.txt")
     time = table["time"]
@@ -76,6 +156,9 @@ def main(argv=None):
     spice.run(folder, "ring", sweep_deck(args.corner, points, spacing_at), minutes=25)
 
     freq = numpy.array([point_frequency(folder, index, vdd) for index in range(len(points))]).reshape(len(bands), len(CONTROL))
+    smallest = min(smallest_step(folder, index, vdd) for index in range(len(points)))
+    if smallest < 0.5:
+        raise measure.MeasureError(f"a sweep point has a phase step of {smallest:.2f} T/9, so the ring does not hold four spread tokens")
     numpy.savetxt(folder / "tuning.csv", numpy.column_stack([list(bands), freq / 1e6]), delimiter=",", fmt="%.3f",
                   header="band," + ",".join(f"{v:g}" for v in CONTROL))
     print(f"# ring frequency in MHz at {args.corner}, schematic with estimated wire loads")
@@ -95,6 +178,15 @@ def main(argv=None):
         span, step = band_spread(freq, CONTROL.index(VMID))
         print(f"span_min = {span:.3f}")
         print(f"step_max = {step:.3f}")
+        print(f"# smallest phase step over the sweep {smallest:.3f} T/9, nine distinct phases at every point")
+
+        band, vctrl = tokens.operating_point(CONTROL, freq, DECAY_TARGET, VMID)
+        decay, shift, period = token_decay(args.corner, band, vctrl, vdd)
+        print(f"# token kick in band {band} at vctrl {vctrl:.3f} V, {1e-6 / period:.1f} MHz, phase 0 edge moved {shift * 1e12:.2f} ps")
+        print(f"# token offset {decay.amplitude * 1e12:.2f} ps at the kicked edge, settling to {decay.settled * 1e12:.3f} ps, "
+              f"fit residual {decay.rms * 1e12:.3f} ps rms")
+        print(f"token_decay_ns = {decay.tau * 1e9:.3f}")
+        print(f"token_decay_cycles = {decay.tau / period:.2f}")
     else:
         steps, period = spacings(folder, vdd)
         print(f"freq_mhz = {1e-6 / period:.2f}")

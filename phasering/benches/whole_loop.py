@@ -112,7 +112,43 @@ def analyse(folder, vdd, divide, release, stop, period, wall):
     figure(record, "count_errors_last_20",
            lambda: measure.count_errors(measure.crossings(time, q0, vdd / 2, "rise"), counted, divide))
     figure(record, "power_mw_last_20", lambda: measure.average_power(time, -current, vdd, *window) * 1e3)
+
+    # A static phase offset balances the charge of unequal pump pulses, so the detector's pulse widths
+    # in lock say which side of the pump delivers more charge.
+    for name in ("up", "dn"):
+        figure(record, f"{name}_pulse_ps_last_20", lambda name=name: mean_high_time(table, f"v(xpll.{name})", vdd, window))
+
+    # The spacing of the nine buffered phases after each reference edge shows the ring's token pattern.
+    figure(record, "spacing", lambda: spacing_per_cycle(folder, table, vdd, released[1:], period / divide))
+    spacing = record.pop("spacing")
+    if isinstance(spacing, str):
+        record["spacing_error_ps_last_20"] = record["spacing_change_ps_last_20"] = spacing
+    else:
+        settled = spacing[-21:-1]
+        figure(record, "spacing_error_ps_last_20", lambda: float(numpy.max(settled)) * 1e12)
+        figure(record, "spacing_change_ps_last_20", lambda: float(numpy.ptp(settled)) * 1e12)
     return record
+
+
+def mean_high_time(table, name, vdd, window):
+    (time, node) = waves.require(table, "time", name)
+    widths = measure.high_times(time, node, vdd / 2, *window)
+    if not len(widths):
+        raise measure.MeasureError(f"{name} has no pulse in the window")
+    return float(numpy.mean(widths)) * 1e12
+
+
+def spacing_per_cycle(folder, table, vdd, edges, ring_period):
+    """Spacing error of the nine phases in the last ring cycle before each reference edge, written to a file."""
+    names = [f"v(xpll.q{k})" for k in range(parts.PHASES)]
+    time, *nodes = waves.require(table, "time", *names)
+    phases = [measure.crossings(time, node, vdd / 2, "rise") for node in nodes]
+    errors = []
+    for edge in edges:
+        steps = measure.phase_spacings([rises[rises < edge] for rises in phases], ring_period)
+        errors.append(measure.spacing_error(steps, ring_period))
+    numpy.savetxt(folder / "spacing_errors.txt", numpy.column_stack([edges, errors]))
+    return numpy.array(errors)
 
 
 class Progress:

@@ -1,0 +1,117 @@
+Whole-deck settling run
+=======================
+
+``make loop CORNER=tt N=8`` runs the settling run on the whole transistor deck: bias, ring with
+its V2I, nine buffers and the phase bus wires, divider, detector, pump with its amplifier, loop
+filter and four selectors with 50 fF lane loads, all as transistors from spice/. The band is
+preset at vmid as the band search would pick it, the ring is released from rst, and the
+reference is placed 500 ps ahead of the fb edge that follows the release of hold. The deck then
+runs 250 reference cycles. This is the record of that run. It is a schematic figure with the
+estimated wire loads of spice/wires.spice. Nothing here is extracted.
+
+Run
+---
+
+The run was made from the tree of commit b9aee82 (the first-cut ring with its start pattern
+1,0,1,0,1,1,1,1,1 and the first-cut 30 uA pump), on a machine shared with other ngspice jobs.
+``make loop CORNER=tt N=8`` printed the record below, and ``--reuse`` measured the same
+waveforms again once the pulse-width and spacing figures were added to the script.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - band preset at vmid (0.843 V)
+     - 1, ring at 761.1 MHz
+   * - reference cycles run
+     - 251
+   * - phase error at release, fb minus reference
+     - +487 ps
+   * - phase error at the end
+     - -64.4 ps
+   * - cycles held in lock at the end (window 50 ps, change below 5 ps a cycle)
+     - 0
+   * - divided-clock count errors, last 20 cycles
+     - 0
+   * - power, last 20 cycles
+     - 5.92 mW
+   * - vctrl at the end
+     - 0.894 V
+   * - up and dn pulse widths, mean of the last 20 cycles
+     - 205.9 ps and 275.0 ps
+   * - spacing error of the nine phases, worst of the last 20 cycles
+     - 8.96 ps
+   * - simulated time
+     - 2,531 ns
+   * - wall time
+     - 5,857 s (1 h 38 min)
+   * - simulated ns per wall second
+     - 0.43
+
+The lock transient is in plots/lock_transient.png. The ring starts 5% slow at vmid, so the error
+first grows to 2.6 ns before vctrl pulls the ring up. The tail then decays with the time constant
+of R and C1 (7.3 kOhm and 60 pF, 438 ns) and passes +5 ps near cycle 150.
+
+At 0.43 simulated ns per wall second a whole-deck settling run of 2.5 us takes over an hour and a
+half at one corner, so CI keeps to the two runs of the plan: the settling run with the ring and
+divider fitted at each corner, and ten cycles of the whole deck started in lock. An earlier run of
+the same deck ran at about 0.2 ns per second on a more heavily loaded machine.
+
+The run holds no cycle in lock at its end
+-----------------------------------------
+
+The error does not settle to one static offset. It moves in three steps of about -20 ps, each
+over three to five cycles, and does not come back after any of them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycles
+     - Error before and after
+     - up and dn pulse widths after the step
+   * - 152 to 156
+     - +4.7 ps to -14.7 ps
+     - 222 ps and 252 ps (before: 238 ps and 246 ps)
+   * - 181 to 185
+     - -19.6 ps to -40.2 ps
+     - 206 ps and 268 ps
+   * - 244 to 250
+     - -44 ps to -64 ps
+     - 208 ps and 294 ps
+
+In the last step vctrl moves by less than 0.4 mV, but the ring's period drops from 1250.0 ps to about
+1249.2 ps for two or three cycles and then returns to 1250.0 ps, which moves fb 20 ps earlier.
+The nine phase spacings show where this comes from. Through the whole hold the sorted phase steps
+alternate near 131 and 147 ps against the 138.9 ps of T/9, the signature of an offset between the
+two rising tokens. That pattern drifts slowly and then rearranges within a few cycles (before the
+last step the spacing error falls from 7.7 to 5.0 ps and rises again to 8.6 ps), and the ring's
+period moves while it does. This is the slow token-offset mode of the review's finding on the
+rising tokens, loaded at every reset by the start pattern that put all four tokens in stages 0
+to 3.
+
+A type-II loop should pull such a phase step back within a few cycles. This one does not, and the
+pulse widths show why. Zero net pump charge per cycle holds with the dn pulse 8 ps longer than up
+before the first step, 30 ps longer after it and 62 ps longer after the second, all at the same
+vctrl and so the same DC currents, which match within 5% over the control range. The pump's charge
+per pulse therefore barely follows the pulse width in this range. Near balance the pump behaves as
+if it had a soft dead zone tens of picoseconds wide, where the switch charge and the amplifier's
+recovery after each pulse outweigh the current times the width difference. Each event of the ring
+is left in place, and three of them walk the error out of the 50 ps lock window.
+
+Both causes are in the design, not in the script or the lock definition. The fixes follow this
+run: the ring now starts with its tokens spread (1,0,0,1,1,0,0,1,1), its token-offset decay time
+is measured by the ring bench, and the pump's charge per pulse must follow the pulse width down to
+a few picoseconds of difference (signoff/pending, loop-pump-dead-zone). The whole-deck settling
+run is to be repeated once those land.
+
+Script
+------
+
+An earlier run of the same deck simulated all 2,531 ns and then failed, because the deck wrote
+its stop time with six digits and the power window used the unrounded value. The script now
+writes the stop time with twelve digits, takes its windows from the last sample of the run,
+measures each figure on its own and writes every figure it could not measure as failed with its
+reason, so a finished run always leaves a record. It prints the simulated time, the reference
+cycles done and the time left once a minute while ngspice runs, and ``--reuse`` measures the
+waveforms of the last finished run again.

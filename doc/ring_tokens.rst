@@ -1,0 +1,153 @@
+Ring tokens and phase spacing
+=============================
+
+The ring holds four tokens and five bubbles. Reset loads 1,0,0,1,1,0,0,1,1 on stages 0 to 8,
+which places the tokens in stages 1, 3, 5 and 7 and leaves them spread round the ring. Stages 1,
+2, 5 and 6 start at 0 (set tied to vss) and the others start at 1 (rst tied to vss).
+
+Tokens alternate rising and falling, so the rising edges of one output come alternately from two
+rising tokens. The loop holds only one of them, and the offset of the other is restored by the
+Charlie coupling of the stages alone.
+
+Start-up
+--------
+
+The ring bench writes all nine phases at each of its 40 sweep points (eight bands, vctrl 0.5,
+0.6, 0.85, 1.1 and 1.2 V, 40 ns from rst) and fails unless every point shows nine distinct phases.
+The smallest step over the sweep was 0.995 T/9 at tt, 1.000 T/9 at ss and 0.980 T/9 at ff, so the
+ring started with four spread tokens in every band.
+
+Token-offset decay
+------------------
+
+We measure the decay time of the token offset as follows:
+
+- The band and vctrl nearest 800 MHz are taken from the sweep (the band whose interpolated vctrl
+  lies nearest 0.85 V).
+- Two copies of the ring with their bias, buffers and loads run in one deck, so both are solved
+  on the same time steps. A short run of one copy finds the phase 0 rising edge after 15 ns.
+- A 40 uA current pulse (10 ps ramps, 20 ps flat) is drawn from phase 0 of one copy during that
+  edge. This moves the edge by 4.6 to 5.4 ps.
+- On phase 0, each rising edge is compared with the mean of its two neighbours, which the other
+  rising token made, in the kicked copy against the other. An exponential is fitted to this
+  offset over 12 edges from the kicked one.
+
+Results on the schematic with estimated wire loads, no mismatch, from
+``.venv/bin/python -m phasering.benches.ring --corner X``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band, vctrl
+     - Frequency (MHz)
+     - Edge moved (ps)
+     - token_decay_ns
+     - Cycles
+   * - tt
+     - 0, 0.806 V
+     - 813.4
+     - 5.38
+     - 0.971
+     - 0.79
+   * - ss
+     - 0, 1.004 V
+     - 819.3
+     - 4.63
+     - 0.915
+     - 0.75
+   * - ff
+     - 2, 0.818 V
+     - 807.6
+     - 4.75
+     - 1.080
+     - 0.87
+
+The offset falls by about three times from one edge to the next and sits within 0.2 ps by the
+third, so the decay is at the resolution of one sample a cycle. The fit residual is 0.13 to
+0.17 ps rms. The plan asks for a few hundred ns at most, and the first-cut stage gives about
+1 ns at every corner. The Charlie action therefore needs no strengthening, and the stage was not
+resized for it.
+
+The same kick on the stage before the bottom-plate fix below gave 0.99 ns at tt (band 1,
+0.87 V, 140 ns runs with the kick at 38.4 ns). The slow settling that had been read as this mode
+came from the floating bottom plates of the open band capacitors, and is described in the
+failure note on them.
+
+Stage change and band plan
+--------------------------
+
+One change was made to the stage. A minimum pfet gated by each band bit ties the open bottom
+plates to c (see the failure note on floating bottom plates). Without mismatch at tt, band 1,
+vctrl 0.87 V, the ring's spacing error then fell to 0.14 ps by 17 ns and 0.01 ps by 36 ns, where
+before it was 2.6 ps at 35 ns and 2.3 ps at 137 ns. The added junctions slow the ring by about 2%.
+
+Band plan after the change, from the same ring bench runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - f_min_mhz
+     - 308.34
+     - 268.07
+     - 384.43
+     - at most 500
+   * - f_max_mhz
+     - 1111.13
+     - 893.98
+     - 1369.96
+     - at least 800
+   * - overlap_min_pct
+     - 80.95
+     - 76.98
+     - 84.56
+     - at least 25
+
+Band 0 now reaches 894 MHz at ss, further below the 1000 MHz that the plan keeps as margin for
+layout than the 918 MHz before.
+
+Spacing under mismatch
+----------------------
+
+Bench spacing runs the ring, its nine buffers, the phase bus wires, a copy of the divider's
+clock input on every phase and the input load of four parked lane selectors on every phase line.
+It finds the band by a binary search at vctrl 0.85 V, as the control logic does, and vctrl by a
+secant step from a second probe, each probe 18 ns long. The spacing run lasts 42 ns from rst
+with a maximum step of 6.25 ps (200 steps a cycle at 800 MHz). From 15 ns on, the nine steps of
+even and odd cycles are fitted with one shared exponential, and the settled steps give the
+error. The fit fails if its residuals still trend by more than 0.3 ps, so a run that has not
+settled cannot pass. ring_error_ps is taken on the stage outputs and error_ps on the buffered
+phases.
+
+Under signoff a sample takes its mismatch from the kit's tt_mm section and the seed in
+SIGNOFF_SEED. Run by hand, ``--seed N`` turns on the kit's mismatch switch with that seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Band, vctrl
+     - Frequency (MHz)
+     - ring_error_ps
+     - error_ps
+   * - 1
+     - 1, 0.899 V
+     - 793.3
+     - 8.97
+     - 11.84
+   * - 2
+     - 0, 0.853 V
+     - 789.7
+     - 16.44
+     - 18.73
+
+These come from ``.venv/bin/python -m phasering.benches.spacing --corner tt --seed N`` on the
+schematic at tt. The two seeds give different figures, so each sample carries mismatch. Seed 2
+misses the specification's 12 ps, and the ring alone is over the 6.9 ps that the plan gives it
+in both. The 20-sample run under signoff has not been made. One sample took 87 to 89 s of CPU
+time on a machine shared with other runs, over the minute that the plan allows it.

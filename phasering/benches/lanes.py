@@ -1,0 +1,184 @@
+"""Lanes bench: the ring, its buffers and the phase bus driving one selector through start-up, 18 moves, park and restart."""
+
+import argparse
+import sys
+import time
+
+import numpy
+
+from .. import corners, lanes, measure, spice, waves
+from . import loop, parts
+
+FREF = 100e6
+DIVIDES = (8, 5)
+OTHER_LANES = 3
+LEAVES = ["stage", "v2i", "bias", "buffer", "selector", "loopfilter"]
+BUS = [f"v(q{k})" for k in range(parts.PHASES)]
+SAVED = lanes.CONTROLS + BUS + lanes.ENABLES
+
+# BAND AND VCTRL RUNS
+# The ring slows by 2 to 3% over its first 30 cycles after reset, so the short band runs only pick
+# the band, and vctrl comes from runs of 40 cycles measured over their last eight.
+BAND_RUN = 20e-9
+BAND_PERIODS = 4
+VCTRL_CYCLES = 40
+VCTRL_PERIODS = 8
+PROBE_GAIN = 1.0  # Kvco/f per volt, first guess for the second vctrl probe
+PROBE_MIN_STEP = 0.05
+FREQUENCY_TOLERANCE = 0.03
+
+# LANE RUN TIMING
+# Times are in periods of N x 100 MHz. The control logic toggles at most every four reference
+# cycles and holds dir far longer than the selector needs; the moves here are packed as close as
+# the selector allows (dir held three lane periods, a move landing within four rising edges),
+# which costs less run time and leaves the selector less slack. The move spacing is not a whole
+# number of periods, so the toggles land at a new place in the lane cycle each time.
+RESET_UNTIL = 1e-9
+EN_AFTER = 4
+FIRST_STEP_AFTER = 8.5  # steps from eight ring cycles after en rose
+MOVE_SPACING = 6.3
+DIR_HOLD = 3
+PARK_PERIODS = 5.4
+RESTART_PERIODS = 7
+STEPS_PER_CYCLE = 50
+EDGE = 100e-12
+
+
+# BAND AND VCTRL
+
+def ring_frequencies(folder, corner, points, vdd, run, periods):
+    """Ring frequency over the last periods of a run at each (band, vctrl) point, from one ngspice run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.run(folder, "ring", loop.ring_deck(corner, points, run=run))
+    found = []
+    for index in range(len(points)):
+        time_, q0 = waves.require(waves.read_wrdata(folder / f"point{index}.txt"), "time", "v(q0)")
+        found.append(measure.frequency(time_, q0, vdd / 2, periods))
+    return numpy.array(found)
+
+
+def probe(vmid, at_vmid, target):
+    """Second vctrl to try, from the frequency at vmid and a typical gain, far enough from vmid for a secant."""
+    change = numpy.log(target / at_vmid) / PROBE_GAIN
+    if abs(change) < PROBE_MIN_STEP:
+        change = numpy.copysign(PROBE_MIN_STEP, change)
+    return float(numpy.clip(vmid + change, loop.FIT_CONTROL[0], loop.FIT_CONTROL[-1]))
+
+
+def lock_vctrl(first, second, target):
+    """vctrl where the frequency meets the target, by a secant in log frequency through two points."""
+    (v1, f1), (v2, f2) = first, second
+    if not (f1 > 0 and f2 > 0) or f1 == f2:
+        raise measure.MeasureError(f"ring frequencies {f1:g} and {f2:g} Hz give no secant")
+    return v1 + (v2 - v1) * numpy.log(target / f1) / numpy.log(f2 / f1)
+
+
+# LANE RUN
+
+def schedule(period):
+    """Times of the control edges for one lane run."""
+    en = RESET_UNTIL + EN_AFTER * period
+    toggles = en + FIRST_STEP_AFTER * period + MOVE_SPACING * period * numpy.arange(lanes.MOVES)
+    park = toggles[-1] + MOVE_SPACING * period
+    restart = park + PARK_PERIODS * period
+    return {"en": en, "toggles": toggles, "dir": toggles[lanes.MOVES // 2 - 1] + DIR_HOLD * period,
+            "park": park, "restart": restart, "stop": restart + RESTART_PERIODS * period}
+
+
+def pwl(name, node, vdd, start, edges):
+    """A control input through 100 Ohm, starting at level start (0 or 1) and changing at each time."""
+    points, level = ["0", f"{start * vdd:g}"], start
+    for when in edges:
+        points += [f"{when:.6g}", f"{level * vdd:g}", f"{when + EDGE:.6g}", f"{(1 - level) * vdd:g}"]
+        level = 1 - level
+    return [f"V{name} {node}_drive 0 pwl({' '.join(points)})", f"R{name} {node}_drive {node} 100"]
+
+
+def lane_deck(corner, band, vctrl, period, saved):
+    vdd = parts.supplies(corner)
+    times = schedule(period)
+    bus = " ".join(f"q{k}" for k in range(parts.PHASES))
+    body = [f"Vdd vdd 0 dc {vdd:g}", f"Vlane vdd_lane 0 dc {vdd:g}",
+            f"Vctrl vctrl_drive 0 dc {vctrl:.6g}", "Rctrl vctrl_drive vctrl 100", "Xfilter vctrl 0 loopfilter",
+            parts.bias_lines(), parts.ring_lines()]
+    for bit, level in enumerate(parts.band_bits(band)):
+        body += [f"Vb{bit} b{bit}_drive 0 dc {level * vdd:g}", f"Rb{bit} b{bit}_drive b{bit} 100"]
+
+    # CONTROL INPUTS
+    body += pwl("rst", "rst", vdd, 1, [RESET_UNTIL])
+    body += pwl("en", "en", vdd, 0, [times["en"], times["park"], times["restart"]])
+    body += pwl("dir", "dir", vdd, 1, [times["dir"]])
+    body += pwl("step", "step", vdd, 0, times["toggles"])
+
+    # LANE UNDER TEST
+    body += [f"Xlane {bus} en step dir rst out vdd_lane 0 selector", "Cout out 0 50f"]
+
+    # OTHER LANES
+    # They run on phase 0 with the lane under test's en, so the bus carries four running selectors as in the pll.
+    body += [f"Ren_other en_drive en_other 100", f"Vquiet quiet_drive 0 dc 0", "Rquiet quiet_drive quiet 100"]
+    for lane in range(OTHER_LANES):
+        body += [f"Xother{lane} {bus} en_other quiet quiet rst other{lane} vdd 0 selector", f"Cother{lane} other{lane} 0 50f"]
+
+    step = period / STEPS_PER_CYCLE
+    body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran {step:.4g} {times['stop']:.6g} 0 {step:.4g}", f"wrdata lanes.txt {' '.join(saved)}", "quit", ".endc"]
+    return parts.deck("lanes", corner, LEAVES, ["ring", "pll", "wires"], "\n".join(body))
+
+
+def lane_run(folder, corner, band, vctrl, period):
+    spice.run(folder, "lanes", lane_deck(corner, band, vctrl, period, SAVED))
+    found = lanes.read_lane_waves(folder / "lanes.txt", bus=BUS)
+    return found, lanes.lane_figures(found, bus=BUS)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=corners.current())
+    args = parser.parse_args(argv)
+    corner, vdd = args.corner, parts.supplies(args.corner)
+    folder = spice.work_folder("lanes", corner)
+    began = time.monotonic()
+
+    # BANDS AT VMID
+    levels = loop.bias_levels(folder, corner)
+    vmid = levels["vmid"]
+    at_vmid = ring_frequencies(folder / "bands", corner, [(band, vmid) for band in range(8)], vdd, BAND_RUN, BAND_PERIODS)
+    targets = {divide: divide * FREF for divide in DIVIDES}
+    bands = {divide: loop.choose_band(at_vmid, target) for divide, target in targets.items()}
+    print(f"# ring at vmid {vmid:.3f} V, first cycles (MHz, bands 0 to 7): " + " ".join(f"{f / 1e6:.0f}" for f in at_vmid))
+
+    # VCTRL FOR EACH N
+    vctrls = {}
+    for divide, target in targets.items():
+        points = [(bands[divide], vmid), (bands[divide], probe(vmid, at_vmid[bands[divide]], target))]
+        first, second = ring_frequencies(folder / f"vctrl_n{divide}", corner, points, vdd, VCTRL_CYCLES / target, VCTRL_PERIODS)
+        vctrls[divide] = float(lock_vctrl((points[0][1], first), (points[1][1], second), target))
+    print(f"# band and vctrl runs took {time.monotonic() - began:.0f} s")
+
+    # LANE RUNS
+    results = {}
+    for divide in DIVIDES:
+        started = time.monotonic()
+        run_folder = folder / f"n{divide}"
+        found, figures = lane_run(run_folder, corner, bands[divide], vctrls[divide], 1 / targets[divide])
+        bus_mhz = 1e-6 / float(numpy.median(numpy.diff(lanes.bus_edges(found, vdd / 2, BUS))))
+        print(f"# N = {divide}: band {bands[divide]}, vctrl {vctrls[divide]:.4f} V, bus at {bus_mhz:.1f} MHz, "
+              f"run took {time.monotonic() - started:.0f} s")
+        if abs(bus_mhz * 1e6 / targets[divide] - 1) > FREQUENCY_TOLERANCE:
+            raise measure.MeasureError(f"N = {divide}: the bus runs at {bus_mhz:.1f} MHz, more than "
+                                       f"{FREQUENCY_TOLERANCE:.0%} from {targets[divide] / 1e6:.0f} MHz")
+        results[divide] = figures
+
+    for divide in DIVIDES:
+        print("\n".join(lanes.format_figures({f"{name}_n{divide}": value for name, value in results[divide].items()})))
+    print("\n".join(lanes.format_figures(lanes.worst_figures(list(results.values())))))
+    print(f"# whole bench took {time.monotonic() - began:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, waves.WaveError, measure.MeasureError, corners.CornerError, ValueError) as error:
+        print(f"lanes bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

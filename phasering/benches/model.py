@@ -1,0 +1,344 @@
+"""Model bench: every block measured at one corner, the loop model fitted to them, margins and the logic's cases."""
+
+import argparse
+import subprocess
+import sys
+import time as clock
+
+import numpy
+
+from .. import corners, measure, spice, waves
+from ..model import FitError, LoopFit, extract, margins
+from ..model.fit import Curve
+from . import loop, parts
+
+FREF = 100e6
+DIVIDES = [5, 6, 7, 8]
+CONTROL = [0.5, 0.675, 0.85, 1.025, 1.2]
+LOCK_RANGE = (0.5, 1.2)
+RING_RUN = 24e-9
+STEP_AT = 24e-9
+STEP_RUN = 66e-9
+STEP_SIZE = 0.06
+PUMP_STEP = 0.05
+PRESET_START = 0.55
+PRESET_AT = 20e-9
+BIAS_AT = 10e-9
+LEAVES = ["stage", "v2i", "bias", "buffer", "divider", "pfd", "chargepump", "loopfilter"]
+LOGIC_FIGURES = ["cold_lock_us", "lor_flag_ref_periods", "lor_runt_pulses", "lor_lanes_parked_low", "relock_us"]
+DIODE = "sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+
+
+def drive(name, node, level):
+    """A static input through 100 Ohm."""
+    return [f"V{name} {node}_drive 0 dc {level:g}", f"R{name} {node}_drive {node} 100"]
+
+
+def control_lines(*names):
+    return [".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames", *names, "quit", ".endc"]
+
+
+# RING
+
+def ring_frequencies(folder, count, vdd):
+    """Frequency of each point over its last two periods, which cancels the two rising tokens."""
+    found = []
+    for index in range(count):
+        time, q0 = waves.require(waves.read_wrdata(folder / f"point{index}.txt"), "time", "v(q0)")
+        found.append(measure.frequency(time, q0, vdd / 2, 2))
+    return numpy.array(found)
+
+
+def step_deck(corner, band, vctrl):
+    """Ring, buffers and divider at N = 8, with vctrl stepped up once the ring has spread its tokens."""
+    vdd = parts.supplies(corner)
+    high = vctrl + STEP_SIZE
+    body = [f"Vdd vdd 0 dc {vdd:g}", f"Vctrl vctrl 0 pwl(0 {vctrl:g} {STEP_AT:g} {vctrl:g} {STEP_AT + 100e-12:g} {high:g})",
+            parts.control_sources(vdd, band), parts.bias_lines(), parts.ring_lines(),
+            *drive("n0", "n0", vdd), *drive("n1", "n1", vdd), f"Vdrst drst_drive 0 pwl(0 {vdd:g} 3n {vdd:g} 3.1n 0)",
+            "Rdrst drst_drive drst 100", "Vquiet quiet 0 dc 0", "Xdivider q0 n0 n1 drst quiet quiet fb lockwin vdd 0 divider",
+            ".option klu", *control_lines(f"tran 5p {STEP_RUN:g} 0 14p", "wrdata step.txt v(q0) v(fb)")]
+    return parts.deck("ring step and divider", corner, ["stage", "v2i", "bias", "buffer", "divider"], ["ring", "pll", "wires"], "\n".join(body))
+
+
+def step_figures(folder, vdd):
+    time, q0, fb = waves.require(waves.read_wrdata(folder / "step.txt"), "time", "v(q0)", "v(fb)")
+    clock_edges = measure.crossings(time, q0, vdd / 2, "rise")
+    divided = measure.crossings(time, fb, vdd / 2, "rise")
+    divided = divided[divided < STEP_AT]
+    if len(divided) < 2:
+        raise measure.MeasureError(f"the divider gave {len(divided)} rising edges before the step")
+    delay = loop.clock_to_fb(clock_edges, divided, 8)
+    return delay, extract.lag_time_constant(clock_edges, STEP_AT)
+
+
+# PUMP
+
+def pump_deck(corner):
+    """Pump fed by the bias block, its output held by a swept source, up and then dn steered to it."""
+    vdd = parts.supplies(corner)
+    body = [f"Vdd vdd 0 dc {vdd:g}", "Xbias vdd ibias_cp ibias_amp ibias_v2i vmid vlo vhi vdd 0 bias",
+            f"Xv2i_load ibias_v2i ibias_v2i 0 0 {DIODE}",
+            *drive("up", "up", 0), *drive("upb", "upb", vdd), *drive("dn", "dn", 0), *drive("dnb", "dnb", vdd),
+            *drive("hold", "hold", 0), *drive("p0", "preset0", 0), *drive("p1", "preset1", 0),
+            "Xpump up upb dn dnb out ibias_cp ibias_amp hold preset0 preset1 vmid vlo vhi vdd 0 chargepump",
+            "Vout out 0 dc 0"]
+    # The rails themselves are left out, where one of the two currents is zero.
+    sweep = f"dc vout {PUMP_STEP:g} {vdd - PUMP_STEP:.4g} {PUMP_STEP:g}"
+    body += control_lines(f"alter vup dc = {vdd:g}", f"alter vupb dc = 0", sweep, "wrdata pump_up.txt i(vout)",
+                          "alter vup dc = 0", f"alter vupb dc = {vdd:g}", f"alter vdn dc = {vdd:g}", "alter vdnb dc = 0",
+                          sweep, "wrdata pump_down.txt i(vout)")
+    return parts.deck("pump currents", corner, ["bias", "chargepump"], [], "\n".join(body))
+
+
+def pump_currents(folder):
+    curves = []
+    for name, sign in (("pump_up", 1), ("pump_down", -1)):
+        table = waves.read_wrdata(folder / f"{name}.txt")
+        vctrl, current = waves.require(table, next(iter(table)), "i(vout)")
+        current = sign * current
+        if numpy.any(current <= 0):
+            raise measure.MeasureError(f"{name}: the pump gives no current at {vctrl[current <= 0][0]:.2f} V")
+        curves.append([[float(v), float(i)] for v, i in zip(vctrl, current)])
+    return curves
+
+
+# FILTER
+
+def filter_deck(corner, vmid):
+    """Admittance at vctrl of the filter with its wire, from a small-signal sweep about vmid."""
+    vdd = parts.supplies(corner)
+    body = [f"Vdd vdd 0 dc {vdd:g}", f"Vtest vctrl 0 dc {vmid:.4f} ac 1", "Xfilter vctrl 0 loopfilter",
+            "Xwires vctrl up upb dn dnb fb 0 wires_loop", *control_lines(
+                "ac dec 10 1k 1g", "let y = -i(vtest)", "let y_real = real(y)", "let y_imag = imag(y)",
+                "let hz = real(frequency)", "wrdata filter.txt hz y_real y_imag")]
+    return parts.deck("loop filter admittance", corner, ["loopfilter"], ["wires"], "\n".join(body))
+
+
+def filter_parts(folder):
+    table = waves.read_wrdata(folder / "filter.txt")
+    hz, real, imag = waves.require(table, "hz", "y_real", "y_imag")
+    return extract.fit_filter(hz, real + 1j * imag)
+
+
+# DETECTOR
+
+def detector_deck(corner, vmid):
+    """Detector driving the pump, the reference 2 ns ahead of fb, both through 100 Ohm with 100 ps edges."""
+    vdd = parts.supplies(corner)
+    period = 1 / FREF
+    pulse = lambda delay: f"pulse(0 {vdd:g} {delay:g} 100p 100p {0.5 * period - 100e-12:g} {period:g})"
+    body = [f"Vdd vdd 0 dc {vdd:g}", "Xbias vdd ibias_cp ibias_amp ibias_v2i vmid vlo vhi vdd 0 bias",
+            f"Xv2i_load ibias_v2i ibias_v2i 0 0 {DIODE}",
+            f"Vref ref_drive 0 {pulse(3e-9)}", "Rref ref_drive ref 100", f"Vfb fb_drive 0 {pulse(5e-9)}", "Rfb fb_drive fb 100",
+            "Xpfd ref fb up upb dn dnb vdd 0 pfd",
+            *drive("hold", "hold", 0), *drive("p0", "preset0", 0), *drive("p1", "preset1", 0),
+            "Xpump up upb dn dnb vctrl ibias_cp ibias_amp hold preset0 preset1 vmid vlo vhi vdd 0 chargepump",
+            "Xfilter vctrl 0 loopfilter", "Xwires vctrl up upb dn dnb fb 0 wires_loop",
+            f".ic v(xpfd.qb_up)={vdd:g} v(xpfd.qb_dn)={vdd:g} v(vctrl)={vmid:.4f} v(xfilter.zero)={vmid:.4f}",
+            *control_lines(f"tran 2p {2 * period + 2e-9:g} 0 5p", "wrdata detector.txt v(ref) v(up) v(dn)")]
+    return parts.deck("detector pulses", corner, ["bias", "pfd", "chargepump", "loopfilter"], ["wires"], "\n".join(body))
+
+
+def detector_figures(folder, vdd):
+    """Reference-to-up delay and the width of the dn pulse, which ends with the reset, in the second period."""
+    time, ref, up, down = waves.require(waves.read_wrdata(folder / "detector.txt"), "time", "v(ref)", "v(up)", "v(dn)")
+    start = 1 / FREF
+    ref_edge = measure.crossings(time, ref, vdd / 2, "rise")
+    ref_edge = ref_edge[ref_edge > start][0]
+    up_rise, _ = extract.pulse_widths(time, up, vdd / 2, start)[0]
+    _, reset = extract.pulse_widths(time, down, vdd / 2, start)[0]
+    return up_rise - ref_edge, reset
+
+
+# PRESET AND BIAS
+
+def preset_deck(corner, levels):
+    """Two copies of bias, pump and filter, vctrl and C1 starting 0.55 V below and above vmid, preset to vmid at 20 ns."""
+    vdd = parts.supplies(corner)
+    body, starts = [f"Vdd vdd 0 dc {vdd:g}"], []
+    for copy, sign in (("a", -1), ("b", 1)):
+        start = levels["vmid"] + sign * PRESET_START
+        body += [f"Xbias_{copy} vdd ibias_cp_{copy} ibias_amp_{copy} ibias_v2i_{copy} vmid_{copy} vlo_{copy} vhi_{copy} vdd 0 bias",
+                 f"Xv2i_load_{copy} ibias_v2i_{copy} ibias_v2i_{copy} 0 0 {DIODE}",
+                 *drive(f"up_{copy}", f"up_{copy}", 0), *drive(f"upb_{copy}", f"upb_{copy}", vdd),
+                 *drive(f"dn_{copy}", f"dn_{copy}", 0), *drive(f"dnb_{copy}", f"dnb_{copy}", vdd),
+                 *drive(f"hold_{copy}", f"hold_{copy}", 0), *drive(f"p1_{copy}", f"preset1_{copy}", 0),
+                 f"Vp0_{copy} preset0_{copy}_drive 0 pwl(0 0 {PRESET_AT:g} 0 {PRESET_AT + 100e-12:g} {vdd:g})",
+                 f"Rp0_{copy} preset0_{copy}_drive preset0_{copy} 100",
+                 f"Xpump_{copy} up_{copy} upb_{copy} dn_{copy} dnb_{copy} vctrl_{copy} ibias_cp_{copy} ibias_amp_{copy} hold_{copy} "
+                 f"preset0_{copy} preset1_{copy} vmid_{copy} vlo_{copy} vhi_{copy} vdd 0 chargepump",
+                 f"Xfilter_{copy} vctrl_{copy} 0 loopfilter"]
+        starts.append(f"v(vctrl_{copy})={start:.4f} v(xfilter_{copy}.zero)={start:.4f}")
+    body += [".ic " + " ".join(starts), *control_lines(
+        "tran 20p 200n 0 100p", "wrdata preset.txt v(vctrl_a) v(vmid_a) v(vctrl_b) v(vmid_b)")]
+    return parts.deck("preset settling", corner, ["bias", "chargepump", "loopfilter"], [], "\n".join(body))
+
+
+def preset_settle(folder):
+    table = waves.read_wrdata(folder / "preset.txt")
+    found = []
+    for copy in ("a", "b"):
+        time, vctrl, vmid = waves.require(table, "time", f"v(vctrl_{copy})", f"v(vmid_{copy})")
+        found.append(extract.settle_time(time, vctrl, vmid[-1], 0.01, PRESET_AT))
+    return max(found)
+
+
+def bias_deck(corner):
+    """Bias block enabled at 10 ns through 100 Ohm, every output loaded as in the PLL."""
+    vdd = parts.supplies(corner)
+    body = [f"Vdd vdd 0 dc {vdd:g}", f"Ven en_drive 0 pwl(0 0 {BIAS_AT:g} 0 {BIAS_AT + 100e-12:g} {vdd:g})", "Ren en_drive en 100",
+            "Xbias en ibias_cp ibias_amp ibias_v2i vmid vlo vhi vdd 0 bias",
+            f"Xcp_load ibias_cp ibias_cp 0 0 {DIODE}", f"Xamp_load ibias_amp ibias_amp 0 0 {DIODE}",
+            f"Xv2i_load ibias_v2i ibias_v2i 0 0 {DIODE}",
+            *control_lines("tran 1n 3u 0 2n", "wrdata bias.txt v(vmid) v(vlo) v(vhi) v(ibias_cp) v(ibias_amp) v(ibias_v2i)")]
+    return parts.deck("bias start-up", corner, ["bias"], [], "\n".join(body))
+
+
+def bias_settle(folder):
+    """Last time after enable that a level leaves 5 mV of its final value (a bias current about 2%)."""
+    table = waves.read_wrdata(folder / "bias.txt")
+    names = ["v(vmid)", "v(vlo)", "v(vhi)", "v(ibias_cp)", "v(ibias_amp)", "v(ibias_v2i)"]
+    time = table["time"]
+    return max(extract.settle_time(time, value, value[-1], 0.005, BIAS_AT) for value in waves.require(table, *names))
+
+
+# MARGINS
+
+def margin_table(fit):
+    """Margins at each lock point of N x fref in every band that holds it, and at both ends of the band."""
+    rows = []
+    for divide in DIVIDES:
+        for band in range(8):
+            vlock = fit.lock_point(band, divide * fit.fref, *LOCK_RANGE)
+            if vlock is None:
+                continue
+            for where, vctrl in (("lock", vlock), ("low end", LOCK_RANGE[0]), ("high end", LOCK_RANGE[1])):
+                rows.append({"divide": divide, "band": band, "where": where, "vctrl": vctrl, **margins(fit, band, divide, vctrl)})
+    if not rows:
+        raise FitError("no band holds any N x fref inside the control range")
+    return rows
+
+
+def worst(rows):
+    return min(rows, key=lambda row: row["phase_margin_deg"])
+
+
+def print_table(rows):
+    print("# phase margin (deg) and crossover (MHz) by N and band: at the lock point, at 0.5 V and at 1.2 V")
+    print("#  N band vlock_V  kvco/f_1/V  icp_uA   pm_lock fc_lock   pm_0.5V fc_0.5V   pm_1.2V fc_1.2V")
+    for divide in DIVIDES:
+        for band in range(8):
+            group = {row["where"]: row for row in rows if row["divide"] == divide and row["band"] == band}
+            if not group:
+                continue
+            lock = group["lock"]
+            cells = " ".join(f"{group[where]['phase_margin_deg']:7.1f} {group[where]['crossover_hz'] / 1e6:7.2f}"
+                             for where in ("lock", "low end", "high end"))
+            print(f"# {divide:2d} {band:4d} {lock['vctrl']:7.3f} {lock['kvco_hz_v'] / lock['frequency_hz']:11.2f} "
+                  f"{lock['icp_a'] * 1e6:7.2f}   {cells}")
+
+
+# LOGIC CASES
+
+def logic_cases(fit_path):
+    """Cold start and loss of reference through the control logic's runner, its figures passed through."""
+    runner = corners.ROOT / "phasering" / "logicbench.py"
+    if not runner.is_file():
+        print("# phasering.logicbench is not built, so this bench prints no cold-start or loss-of-reference figure")
+        return
+    done = subprocess.run([sys.executable, "-m", "phasering.logicbench", "--fit", str(fit_path), "--cases", "cold,lor"],
+                          cwd=corners.ROOT, capture_output=True, text=True, timeout=20 * 60)
+    if done.returncode != 0:
+        raise spice.SpiceError(f"the logic runner failed: {(done.stderr or done.stdout).strip().splitlines()[-1:]}")
+    found = spice.values(done.stdout)
+    missing = [name for name in LOGIC_FIGURES if name not in found]
+    if missing:
+        raise spice.SpiceError(f"the logic runner printed no {missing}")
+    for line in done.stdout.splitlines():
+        if line.strip():
+            print(line if line.split("=")[0].strip() in LOGIC_FIGURES else f"# logic: {line}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=corners.current())
+    parser.add_argument("--no-logic", action="store_true", help="stop after the margins")
+    args = parser.parse_args(argv)
+    corner, vdd = args.corner, parts.supplies(args.corner)
+    folder = spice.work_folder("model", corner)
+    started = clock.process_time(), clock.time()
+
+    # BLOCK RUNS
+    levels = loop.bias_levels(folder, corner)
+    points = [(band, vctrl) for band in range(8) for vctrl in CONTROL]
+    (folder / "bands").mkdir(exist_ok=True)
+    spice.run(folder / "bands", "bands", loop.ring_deck(corner, points, run=RING_RUN), minutes=20)
+    frequency = ring_frequencies(folder / "bands", len(points), vdd).reshape(8, len(CONTROL))
+    bands = [[[v, float(f)] for v, f in zip(CONTROL, row)] for row in frequency]
+
+    spice.run(folder, "pump", pump_deck(corner))
+    icp_up, icp_dn = pump_currents(folder)
+    spice.run(folder, "filter", filter_deck(corner, levels["vmid"]))
+    r_ohm, c1_f, c2_f, misfit = filter_parts(folder)
+    spice.run(folder, "detector", detector_deck(corner, levels["vmid"]))
+    pfd_delay, pfd_reset = detector_figures(folder, vdd)
+    spice.run(folder, "preset", preset_deck(corner, levels))
+    preset_time = preset_settle(folder)
+    spice.run(folder, "bias", bias_deck(corner))
+    bias_time = bias_settle(folder)
+
+    # The step runs in the band the search would pick for 800 MHz, about its lock point.
+    at_vmid = numpy.array([numpy.interp(levels["vmid"], CONTROL, row) for row in frequency])
+    band = loop.choose_band(at_vmid, 8 * FREF)
+    curve = Curve(bands[band])
+    vstep = curve.solve(8 * FREF, CONTROL[0], CONTROL[-1])
+    if vstep is None:
+        raise FitError(f"band {band} does not reach 800 MHz inside {CONTROL[0]} to {CONTROL[-1]} V")
+    spice.run(folder, "step", step_deck(corner, band, round(vstep - 0.5 * STEP_SIZE, 4)))
+    divider_delay, lag = step_figures(folder, vdd)
+
+    fit = LoopFit(corner=corner, fref=FREF, vdd=vdd, bands=bands, icp_up=icp_up, icp_dn=icp_dn, r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f,
+                  pfd_reset_s=pfd_reset, pfd_delay_s=pfd_delay, divider_delay_s=divider_delay, vmid=levels["vmid"],
+                  vlo=levels["vlo"], vhi=levels["vhi"], preset_settle_s=preset_time, bias_settle_s=bias_time, ring_lag_s=lag,
+                  source=f"model bench at {corner}, schematic with estimated wire loads")
+    fit_path = folder / "fit.json"
+    fit.to_json(fit_path)
+
+    # MARGINS
+    rows = margin_table(fit)
+    lowest = worst(rows)
+    vlock = fit.lock_point(band, 8 * FREF, *LOCK_RANGE)
+    if vlock is None:
+        raise FitError(f"band {band} does not hold 800 MHz inside the control range")
+    nominal = margins(fit, band, 8, vlock)
+    print(f"# loop model at {corner}, fitted to block runs of the schematic with estimated wire loads")
+    print(f"# filter R {r_ohm / 1e3:.3f} kOhm, C1 {c1_f * 1e12:.2f} pF, C2 {c2_f * 1e12:.3f} pF (worst misfit {misfit * 100:.2f} %)")
+    print(f"# detector delay {pfd_delay * 1e12:.0f} ps, reset pulse {pfd_reset * 1e12:.0f} ps; divider delay {divider_delay * 1e12:.0f} ps; "
+          f"ring lag {lag * 1e9:.2f} ns")
+    print(f"# bias levels vlo {levels['vlo']:.3f}, vmid {levels['vmid']:.3f}, vhi {levels['vhi']:.3f} V; "
+          f"preset settles in {preset_time * 1e9:.1f} ns, bias in {bias_time * 1e9:.0f} ns")
+    print_table(rows)
+    print(f"# smallest margin at N = {lowest['divide']}, band {lowest['band']}, {lowest['where']} ({lowest['vctrl']:.3f} V)")
+    print(f"# 800 MHz in band {band} at {vlock:.3f} V: Icp {nominal['icp_a'] * 1e6:.2f} uA, Kvco {nominal['kvco_hz_v'] / 1e6:.0f} MHz/V")
+    print(f"phase_margin_deg = {lowest['phase_margin_deg']:.2f}")
+    print(f"crossover_mhz = {nominal['crossover_hz'] / 1e6:.3f}")
+    print(f"bandwidth_mhz = {nominal['bandwidth_hz'] / 1e6:.3f}")
+    print(f"nominal_margin_deg = {nominal['phase_margin_deg']:.2f}")
+    print(f"icp_ua = {nominal['icp_a'] * 1e6:.3f}")
+    print(f"ring_lag_ns = {lag * 1e9:.3f}")
+    sys.stdout.flush()
+
+    # LOGIC
+    if not args.no_logic:
+        logic_cases(fit_path)
+    print(f"# bench time {clock.time() - started[1]:.0f} s wall, model and logic {clock.process_time() - started[0]:.1f} s CPU in Python")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, waves.WaveError, measure.MeasureError, corners.CornerError, subprocess.TimeoutExpired, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,9 @@
+"""Sampled loop model: measured block figures, the plant for the control logic, step response and margins."""
+
+from .fit import FitError, LoopFit
+from .loop import margins
+from . import extract
+from .plant import Plant
+from .response import response, static_offset
+
+__all__ = ["FitError", "LoopFit", "Plant", "margins", "response", "static_offset"]

@@ -1,0 +1,67 @@
+"""Phase-step response of the loop, linearised about its lock point, through the event-driven detector."""
+
+import dataclasses
+
+import numpy
+
+from .fit import FitError
+from .plant import Plant
+
+LINEAR_SPAN = 0.25  # V each side of the lock point
+
+
+def linearised(fit, band, vctrl):
+    """A fit whose band is the straight tangent at vctrl and whose pump currents are those at vctrl."""
+    ring = fit.ring(band)
+    frequency, kvco = ring(vctrl), ring.derivative(vctrl)
+    if kvco <= 0:
+        raise FitError(f"band {band} has no positive gain at {vctrl} V")
+    span = min(LINEAR_SPAN, 0.5 * frequency / kvco)
+    bands = [list(points) for points in fit.bands]
+    bands[band] = [[vctrl - span, frequency - span * kvco], [vctrl + span, frequency + span * kvco]]
+    up, down = fit.pump()
+    flat = lambda current: [[0.0, current], [fit.vdd, current]]
+    return dataclasses.replace(fit, bands=bands, icp_up=flat(up(vctrl)), icp_dn=flat(down(vctrl)))
+
+
+def static_offset(fit, vctrl):
+    """Phase error (s) at which the up and down charges of one cycle balance, from the pump mismatch."""
+    up, down = fit.pump()
+    i_up, i_down = up(vctrl), down(vctrl)
+    if i_down >= i_up:
+        return fit.pfd_reset_s * (i_down - i_up) / i_up
+    return -fit.pfd_reset_s * (i_up - i_down) / i_down
+
+
+def response(fit, band, divide, initial_error_s, cycles, frequency_error=0.0, offset_s=0.0):
+    """Phase error of each reference cycle (s, fb late positive) after a phase step of initial_error_s.
+
+    The loop starts at the vctrl that gives divide x fref in band, with C1 settled. frequency_error
+    starts the ring that share fast, and offset_s skews the detector so that the loop settles with
+    fb that much later than it would from the pump mismatch alone."""
+    if not (isinstance(cycles, int) and cycles >= 1):
+        raise FitError(f"cycles must be a positive whole number, got {cycles!r}")
+    period = 1 / fit.fref
+    if abs(initial_error_s) >= 0.5 * period:
+        raise FitError(f"initial error {initial_error_s} s is not within half a reference period")
+    target = divide * fit.fref
+    ring = fit.ring(band)
+    vlock = ring.solve(target, float(ring.x[0]), float(ring.x[-1]))
+    if vlock is None:
+        raise FitError(f"band {band} does not reach {target / 1e6:.1f} MHz over its measured curve")
+
+    plant = Plant(linearised(fit, band, vlock), divide=divide)
+    plant.band = band
+    plant.hold, plant.preset = False, 0
+    plant._skew = offset_s
+    first = fit.bias_settle_s + 2 * period
+    plant.time = first - period
+    start = vlock + frequency_error * target / ring.derivative(vlock)
+    plant.start(start, first + initial_error_s)
+
+    edges = first + period * numpy.arange(cycles + 1)
+    plant.advance(edges[-1] + 0.25 * period, edges)
+    errors = [error for _, error in plant.errors]
+    if len(errors) < cycles:
+        raise FitError(f"only {len(errors)} of {cycles} cycles paired an fb edge with a reference edge")
+    return numpy.array(errors[:cycles])

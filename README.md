@@ -37,7 +37,7 @@ so no figure comes from it.
 | divided-clock count errors, whole deck in lock | 0 | 0 | 0 | 0 | inlock |
 | wrong corrections, whole deck in lock | 0 | 0 | 0 | 0 | inlock |
 | power at 800 MHz, four lanes (mW) | 5.93 | 5.32 | 6.84 | at most 12 at tt | inlock |
-| cycles held in lock, whole transistor deck | WHOLE_LOCK | | | at least 20 | make loop CORNER=tt N=8 |
+| cycles held in lock, whole transistor deck (ends at -64 ps, doc/loop_record.rst) | 0 | | | at least 20 | make loop CORNER=tt N=8 |
 
 The project's own rows (lock window, preset levels, lane selector) and the Kvco table are in the
 datasheet notes, doc/results.rst. Random jitter and phase noise are not estimated yet.
