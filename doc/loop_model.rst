@@ -72,20 +72,25 @@ Nominal bandwidth
 -----------------
 
 The ring follows a vctrl step with a time constant of 9.35 ns at tt, because its starving
-references settle slowly behind the stages' gate load. With the first-cut 30.7 uA pump this lag
-and the wide bands gave a 3.72 MHz crossover and 43.1 deg as the smallest margin. The pump mirror
-now runs at 3:2, which gives 15.4 uA with Icp R unchanged. Up and down currents match within 0.7%
-over 0.5 to 1.2 V at tt, ss and ff (benches/chargepump.sp, schematic).
+references settle slowly behind the stages' gate load. With the 30.7 uA pump this lag and the
+wide bands give a 3.72 MHz crossover and 43.1 deg as the smallest margin at tt, so the phase
+margin row is not met with the pump as it stands.
 
-A smaller pump turns the same residual charge per cycle into a larger static phase offset. The
-settling run at tt now ends at -48 ps with 61 cycles in lock, against -33 ps and 108 cycles at
-30.7 uA, which leaves 2 ps inside the 50 ps lock window. The cause of the offset is still open.
+We tried a 3:2 pump mirror, which gives 15.4 uA with Icp R unchanged and up and down currents
+matched within 0.7% over 0.5 to 1.2 V (benches/chargepump.sp, schematic). The model then met
+the margin at every corner (table below). The settling run did not hold with it. A smaller pump
+turns the same residual charge per cycle into a larger static phase offset: the settling run
+ended at -48 ps at tt and at -92.5 ps at ss, outside the 50 ps lock window, and the inlock bench
+at ss drove one offset the wrong way. Both rows were met at 30.7 uA, so the pump is back at 3:1.
+The residual charge comes from the pump's pulsed response near balance (see the whole-deck
+settling record), and the current can only be halved once that is mended.
 
 Results
 -------
 
 Every figure below is from the model fitted to the schematic with estimated wire loads, by
-``python -m phasering.benches.model --corner CORNER`` with the 3:2 pump. The tt run recorded the
+``python -m phasering.benches.model --corner CORNER`` with the 3:2 pump that was tried and
+withdrawn. The tt run recorded the
 ring lag over 22 ns after the step. At ss the lag (11.6 ns) needed a longer record, so the bench
 now records 42 ns after the step, and ss and ff were run that way. tt has not been rerun since.
 

@@ -10,12 +10,18 @@ point and up to 1.29/V elsewhere. The ring also follows a vctrl step with a time
 9.35 ns, because the starving references vbn and vbp settle slowly behind the nine stages'
 gate load. That lag costs 12 deg at 3.7 MHz and was not in the plan's margin budget.
 
-We changed the pump's mirror ratio from 3:1 to 3:2 by giving the reference and its copy for
+We tried changing the pump's mirror ratio from 3:1 to 3:2 by giving the reference and its copy for
 the PMOS side two units each, which halves the pump current to 15.4 uA. The current is still
 set across a res_high_po matched to the filter resistor, so Icp R holds at 112 mV at tt, ss
 and ff. The model at tt then gives a 1.99 MHz crossover with 58.9 deg at 800 MHz and 57.0 deg
 as the smallest margin. Up and down currents match within 0.7% over 0.5 to 1.2 V at all three
 corners.
+
+The change was withdrawn. At 15.4 uA the settling run at ss ended at -92.5 ps, outside the lock
+window, and the inlock bench at ss drove one offset the wrong way, because the pump's residual
+charge per cycle near balance now moves the phase twice as far. The pump is back at 30.7 uA and
+the phase margin row stays open until that residual charge is removed (see the pump dead-zone
+note).
 
 Runs: ``python -m phasering.benches.model --corner tt`` before and after the change (model
 fitted to the schematic), and benches/chargepump.sp at tt, ss and ff (schematic).

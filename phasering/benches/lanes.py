@@ -50,11 +50,7 @@ def ring_frequencies(folder, corner, points, vdd, run, periods):
     """Ring frequency over the last periods of a run at each (band, vctrl) point, from one ngspice run."""
     folder.mkdir(parents=True, exist_ok=True)
     spice.run(folder, "ring", loop.ring_deck(corner, points, run=run))
-    found = []
-    for index in range(len(points)):
-        time_, q0 = waves.require(waves.read_wrdata(folder / f"point{index}.txt"), "time", "v(q0)")
-        found.append(measure.frequency(time_, q0, vdd / 2, periods))
-    return numpy.array(found)
+    return loop.frequencies(folder, len(points), vdd, periods)
 
 
 def probe(vmid, at_vmid, target):

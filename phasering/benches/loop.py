@@ -65,11 +65,12 @@ def ring_deck(corner, points, divider=False, moved=None, run=40e-9):
                       **(moved or {}))
 
 
-def frequencies(folder, count, vdd):
+def frequencies(folder, count, vdd, periods=8):
+    """Ring frequency of each point of a ring_deck run over its last periods."""
     found = []
     for index in range(count):
         time, q0 = waves.require(waves.read_wrdata(folder / f"point{index}.txt"), "time", "v(q0)")
-        found.append(measure.frequency(time, q0, vdd / 2, 8))
+        found.append(measure.frequency(time, q0, vdd / 2, periods))
     return numpy.array(found)
 
 

@@ -42,11 +42,7 @@ def control_lines(*names):
 
 def ring_frequencies(folder, count, vdd):
     """Frequency of each point over its last two periods, which cancels the two rising tokens."""
-    found = []
-    for index in range(count):
-        time, q0 = waves.require(waves.read_wrdata(folder / f"point{index}.txt"), "time", "v(q0)")
-        found.append(measure.frequency(time, q0, vdd / 2, 2))
-    return numpy.array(found)
+    return loop.frequencies(folder, count, vdd, periods=2)
 
 
 def step_deck(corner, band, vctrl):
