@@ -3,10 +3,11 @@
 CORNER ?= tt
 BAND ?= 0
 N ?= 8
+SEED ?=
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending stage ring drift loop logic lanes deck plots clean
+.PHONY: check test signoff pending stage ring drift loop model logic lanes spacing pump deck plots clean
 
 .venv/ready: requirements.txt
 	python3 -m venv .venv
@@ -18,7 +19,11 @@ test: .venv/ready
 
 signoff: .venv/ready
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config; status=$$?; \
+	  $(PYTHON) -m phasering.benchtimes build/signoff/$$(basename $$config .toml) || status=1; \
+	  test $$status -eq 0 || exit 1; \
+	done
 
 pending:
 	@echo "== open items (signoff/pending)"
@@ -37,6 +42,15 @@ drift: .venv/ready
 
 loop: .venv/ready
 	$(PYTHON) -m phasering.benches.whole_loop --corner $(CORNER) --divide $(N)
+
+model: .venv/ready
+	$(PYTHON) -m phasering.benches.model --corner $(CORNER)
+
+spacing: .venv/ready
+	$(PYTHON) -m phasering.benches.spacing --corner $(CORNER) $(if $(SEED),--seed $(SEED))
+
+pump: .venv/ready
+	$(PYTHON) -m phasering.benches.pump --corner $(CORNER)
 
 logic: .venv/ready
 	$(PYTHON) -m phasering.benches.logic

@@ -128,29 +128,31 @@ Second review
      - Held for the plan. Fixed in the divider: up is also sampled on the ring edge before fb, and
        lockwin needs it low there. The second sample was moved to the falling edge after fb,
        because at ss the rising edge left no room for the detector's reset pulse.
-     - Rows lockwin_lead, lockwin_lag and lockwin_aligned. The loop model's lock logic is not built
-       (review2-1).
+     - Rows lockwin_lead, lockwin_lag and lockwin_aligned. The loop model samples lockwin on the
+       same two edges, so the cocotb benches see the divider's rule.
    * - 2
      - The pump could preset vctrl only to vmid, so the end-band count of finding 4 read the same
        frequency again.
      - Held for the plan. Fixed: the bias gives vlo, vmid and vhi, and the pump takes a two-bit
        preset code (01 vmid, 10 vlo, 11 vhi) that the pll top level brings out as cp_preset0 and
        cp_preset1.
-     - Rows preset_low and preset_high. The sequencer and the model's preset codes are not built
-       (review2-2).
+     - Rows preset_low and preset_high. The sequencer recounts an end band with preset 10 or 11,
+       and the logic bench's scaled-ring and target-sweep cases pass through it (row logic_bench).
    * - 3
      - The selector's next-phase register had no reset, so a lane could power up dead or on an
        unknown phase.
      - Held for the plan. Fixed: the selector has an rst port, driven from rst_ring, that sets the
        register to phase 0 and clears the enables, the step detector and the en synchroniser.
-     - Row selector_start. The control logic must clear its phase codes on rst_ring and lower its
-       step toggle with it (review2-3).
+     - Row selector_start, and row lanes_start on the ring. The control logic clears its phase
+       codes and lowers its step toggles on rst_ring, which the logic bench's reset case checks
+       (rows logic_bench and logic_reset).
    * - 4
      - A reference lost during band search makes the fb count read too fast, so the search closes
        the loop in a band that cannot reach the target.
-     - Held for the plan. Not built yet: the control logic does not exist. The rule is in the
-       control logic notes.
-     - Logic bench case with the reference stopped for 1 us during a count (review2-4).
+     - Held for the plan. Fixed in the control logic: the band search has its own fb-clocked
+       watch, cleared by each reference edge, which raises the flag and restarts the search once
+       the reference returns.
+     - Logic bench case with the reference lost for 1 us during a count (row logic_bench).
    * - 5
      - A band picked at one temperature and supply extreme may leave the control range at the other.
      - Held. With the V2I's fixed share taken from the beta multiplier, the band picked for 500 MHz
@@ -163,5 +165,88 @@ Second review
        undefined.
      - Held for the plan. Fixed in the selector: step is a toggle, one phase per change, and
        dir = 1 moves to the later phase. The bench counts every move's direction, size and edges.
-     - Row selector_moves. The ring-driven lanes bench and the logic's toggle are not built
-       (review2-6).
+     - Row selector_moves on pulse sources, and row lanes_moves with the lanes driven by the ring
+       at N = 5 and 8. The logic bench moves every lane through all 18 steps with the toggle
+       protocol (row logic_bench).
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed from its netlists, results and three extra ring runs. Each case
+below came with a failing run. No requirement was eased by any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Case
+     - Outcome
+     - Row or test
+   * - 13
+     - The two rising tokens that make alternate edges of every phase were pulled back together
+       over hundreds of cycles, so the loop, which holds only the token that fb counts, left the
+       other one's noise uncorrected, and a spacing sample judged from two windows of a run
+       still settling could not fail.
+     - Held in part. A token delayed by a charge kick returns with a time constant of about 1 ns
+       at every corner, so the Charlie action is strong. The slow settling came from the band
+       capacitors' bottom plates, left floating by an open band switch and charged over many
+       cycles. Small pfets now tie an open plate to the stage output, and the start pattern was
+       spread as well (case 14).
+     - Row token_decay (ring bench, every corner). The spacing bench fits one exponential to the
+       settling and judges the settled steps (row spacing). The token-offset mode in the jitter
+       estimate belongs to the jitter work (phase-noise).
+   * - 14
+     - The reset pattern put all four tokens in stages 0 to 3, which loads the slow mode of
+       case 13 at every rst_ring.
+     - Held. The stages reset to 1,0,0,1,1,0,0,1,1.
+     - Spacing and lanes benches, which start from rst (rows spacing and lanes_start).
+   * - 15
+     - The bands span 1.7:1 to 2.0:1 rather than 1.5:1, so Kvco/f is about 1.0/V at mid-band and
+       the 30 uA pump gives a crossover near 3.4 MHz against the nominal 2 MHz.
+     - Held. The model bench measures the crossover (3.72 MHz and 43.1 deg at tt with the 30 uA
+       pump) and the pump current is re-centred for the nominal bandwidth.
+     - Rows bandwidth and phase_margin (model bench).
+   * - 16
+     - The whole transistor deck starts a few tenths of a percent off frequency, so it drifts
+       away from a model that starts exactly in lock.
+     - Held. The inlock bench compares half the difference of the two offset runs with the
+       model's response to the offset alone, which removes the common drift.
+     - Row model_agreement_deck (inlock bench).
+   * - 17
+     - A lane step requested while the lane is parked is lost, because the selector's step
+       synchroniser runs on the lane clock.
+     - Held. The control logic steps a lane only while its enable is on, from eight ring cycles
+       after it rose, and a target written while the lanes are parked is reached after the
+       restart. The cocotb plant counts a step only while its lane runs.
+     - Logic bench case with a target written while the lanes are parked (row logic_bench).
+   * - 18
+     - The benches of this work add at least 130 CPU minutes to CI, and a fault on a long bench
+       reruns it at every corner.
+     - Held. Every bench prints its time, make check prints each bench's time and their sum
+       after the signoff run, and each fault runs on the shortest bench that holds its row.
+     - Bench times in the CI log.
+   * - 19
+     - The ring subcircuit held its own wire estimate, so the drawn ring's schematic would fail
+       LVS.
+     - Held. The wire estimate sits one level up, in the pll netlist and the benches' ring lines.
+     - LVS of the drawn ring (make-layout).
+   * - 20
+     - Benches named the kit by this machine's path, and the README's results table held a
+       placeholder for the whole-deck lock.
+     - Held. Decks take the kit from PDK_ROOT through make deck or signoff sim, and the README
+       gives the measured whole-deck record.
+     - make check on a clean clone; README results.
+   * - 21
+     - Bench time limits sat at about twice the measured time, so two whole runs on a loaded
+       machine failed by time-outs.
+     - Held. Every bench's limit is at least three times its measured time.
+     - A whole signoff run with other jobs on the machine.
+   * - 22
+     - The whole transistor deck at tt, N = 8, settled at -42 ps, then stepped to -64 ps in its
+       last cycles, so the settling run ended with no cycle in lock, and the script then failed
+       on a stop time written with six digits.
+     - Held. The script now writes the stop time exactly and reports every finished run. The
+       late steps were three 20 ps ring events that the loop did not pull back, because the
+       pump's net charge barely followed the pulse width near balance.
+     - make loop CORNER=tt N=8 record (doc/loop_record.rst).

@@ -101,9 +101,52 @@ is left in place, and three of them walk the error out of the 50 ps lock window.
 
 Both causes are in the design, not in the script or the lock definition. The fixes follow this
 run: the ring now starts with its tokens spread (1,0,0,1,1,0,0,1,1), its token-offset decay time
-is measured by the ring bench, and the pump's charge per pulse must follow the pulse width down to
-a few picoseconds of difference (signoff/pending, loop-pump-dead-zone). The whole-deck settling
-run is to be repeated once those land.
+is measured by the ring bench, and the pump was redesigned to balance near lock (second run and
+pump balance below).
+
+Second run, with the spread tokens and the tied bottom plates
+--------------------------------------------------------------
+
+The run was repeated from the tree of commit 75cc7be: the ring with its tokens spread
+(1,0,0,1,1,0,0,1,1) and the band capacitors' open bottom plates tied by pfets, and still the
+first-cut 30.7 uA pump. ``make loop CORNER=tt N=8`` printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - band preset at vmid (0.843 V)
+     - 0, ring at 832.1 MHz
+   * - reference cycles run
+     - 251
+   * - phase error at release, fb minus reference
+     - +449 ps
+   * - phase error at the end
+     - -45.0 ps
+   * - cycles held in lock at the end
+     - 58
+   * - divided-clock count errors, last 20 cycles
+     - 0
+   * - power, last 20 cycles
+     - 5.75 mW
+   * - vctrl at the end
+     - 0.813 V
+   * - up and dn pulse widths, mean of the last 20 cycles
+     - 217.7 ps and 272.9 ps
+   * - spacing error of the nine phases, worst of the last 20 cycles
+     - 10.0 ps
+   * - wall time, and simulated ns per wall second
+     - 10,706 s (2 h 58 min), 0.24 on a machine running seven other ngspice jobs
+
+The loop now holds 58 cycles at the end, inside the 50 ps window by 5 ps only. The static offset
+of about -45 ps is the 30.7 uA pump's own: the pump balance bench, written after the first run,
+found that pump's skew of zero net charge at +34 ps at 0.5 V and -29 ps and -42 ps at 0.85 and
+1.2 V (tt), moving with vctrl because the large PMOS switch's charge split changed with the
+output voltage. That, not a dead zone, is what the first run's pulse widths showed (see the
+failure note on the pump's charge per pulse near balance). The redesigned 15.4 uA pump balances
+within 6 ps at every corner and vctrl, and the settling run at tt now ends at -4.9 ps. The whole
+deck has not yet been run with that pump, which the pending list holds as loop-record-final-pump.
 
 Script
 ------

@@ -16,38 +16,49 @@ Xhigh high_b high vdd vss chargepump_inv
 
 * REFERENCE
 * ibias enters above 19 kOhm, which sets every NMOS and PMOS copy near 0.2 V Vds with its
-* cascode gate on the upper end. The reference unit shares that Vds, and the input biases
-* itself, so there is no state without current.
+* cascode gate on the upper end. The reference units share that Vds, and the input biases
+* itself, so there is no state without current. Two reference units against three pump units
+* give 1.5 ibias, and every cascode runs at the same current density as its copy.
 XR1 ibias gate_n vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 0.2 V across the NMOS units
-XMN0 gate_n ibias n_source_0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
-XMN1 n_source_0 gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, 2 um for matching and flicker
-XMP1 p_source_1 gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, low threshold leaves room for the NMOS cascodes at ss
-XMP2 gate_p cascode_p p_source_1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode
+XMN0 gate_n ibias n_source_0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, two thirds of MN7
+XMN1a n_source_0 gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, 2 um for matching and flicker
+XMN1b n_source_0 gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, 2 um for matching and flicker
+XMP1a p_source_1 gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, low threshold leaves room for the NMOS cascodes at ss
+XMP1b p_source_1 gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, low threshold leaves room for the NMOS cascodes at ss
+XMP2 gate_p cascode_p p_source_1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, two thirds of MP6
 XR2 gate_p cascode_p vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 0.2 V across the PMOS units
-XMN2 cascode_p ibias n_source_1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
-XMN3 n_source_1 gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit copy feeding the PMOS side
+XMN2 cascode_p ibias n_source_1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, as MN0
+XMN3a n_source_1 gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the reference for the PMOS side
+XMN3b n_source_1 gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the reference for the PMOS side
 
 * PUMP CURRENT SOURCES
-XMP5a up_source gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ three units, 30 uA, 2 um for matching and flicker
-XMP5b up_source gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ three units, 30 uA, 2 um for matching and flicker
-XMP5c up_source gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ three units, 30 uA, 2 um for matching and flicker
-XMP6 up_common cascode_p up_source vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ cascode
-XMN6a down_source gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, 30 uA, 2 um for matching and flicker
-XMN6b down_source gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, 30 uA, 2 um for matching and flicker
-XMN6c down_source gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, 30 uA, 2 um for matching and flicker
-XMN7 down_common ibias down_source vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode
+XMP5a up_source gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ three units, 15 uA, 2 um for matching and flicker
+XMP5b up_source gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ three units, 15 uA, 2 um for matching and flicker
+XMP5c up_source gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ three units, 15 uA, 2 um for matching and flicker
+XMP6 up_leg cascode_p up_source vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode, narrow to keep the steering node light
+XMN6a down_source gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, 15 uA, 2 um for matching and flicker
+XMN6b down_source gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, 15 uA, 2 um for matching and flicker
+XMN6c down_source gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, 15 uA, 2 um for matching and flicker
+XMN7 down_leg ibias down_source vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, narrow to keep the steering node light
 
 * STEERING
-* Hold and preset act on separate series and parallel switches, so up and dn reach their
-* steering switches with no gate in between.
-XMP7 up_middle upb up_common vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low threshold conducts at out = 0.5 V
-XMP8 out park up_middle vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ opens the out path on hold or preset
-XMP9 dummy up up_common vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to MP7
-XMP10 dummy run up_common vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ parks the current on hold or preset
-XMN8 down_middle dn down_common vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-XMN9 out run down_middle vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the out path on hold or preset
-XMN10 dummy dnb down_common vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to MN8
-XMN11 dummy park down_common vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the current on hold or preset
+* Each switch pair has its own skewed inverters: the NMOS pair gets fast rising edges and the
+* PMOS pair fast falling ones, so the incoming switch is on before the outgoing one turns off and
+* the common node never floats. The detector's own edges settle too slowly for this, and with
+* them the charge of a pulse moved with vctrl. Hold and preset open the current's path ahead of
+* the steering and park it on dummy, so no pulse passes a gate of theirs.
+Xdrive_up_on up up_on vdd vss chargepump_fall
+Xdrive_up_off upb up_off vdd vss chargepump_fall
+Xdrive_down_on dnb down_on vdd vss chargepump_rise
+Xdrive_down_off dn down_off vdd vss chargepump_rise
+XMP7 out up_on up_common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate and channel charge, low threshold conducts at out = 0.5 V
+XMP9 dummy up_off up_common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to MP7
+XMP8 up_common park up_leg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the current path on hold or preset, twice MP7 for headroom at ss
+XMP10 dummy run up_leg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parks the current on hold or preset
+XMN8 out down_on down_common vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate and channel charge
+XMN10 dummy down_off down_common vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to MN8
+XMN9 down_common run down_leg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the current path on hold or preset
+XMN11 dummy park down_leg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the current on hold or preset
 XC1 dummy vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, absorbs the steering steps
 
 * FOLLOWER AND PRESET
@@ -112,6 +123,16 @@ XM17 out gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 p
 XM18 out gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sinks over 150 uA
 XC1 gate_p out sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ Miller
 XC2 gate_n out sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ Miller
+.ends
+
+.subckt chargepump_fall a y vdd vss
+XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall turns the incoming PMOS switch on early
+XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise turns the outgoing one off late
+.ends
+
+.subckt chargepump_rise a y vdd vss
+XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall turns the outgoing NMOS switch off late
+XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise turns the incoming one on early
 .ends
 
 .subckt chargepump_switch a b on off vdd vss

@@ -221,16 +221,17 @@ def worst(rows):
 
 
 def print_table(rows):
-    print("# phase margin (deg) and crossover (MHz) by N and band: at the lock point, at 0.5 V and at 1.2 V")
-    print("#  N band vlock_V  kvco/f_1/V  icp_uA   pm_lock fc_lock   pm_0.5V fc_0.5V   pm_1.2V fc_1.2V")
+    print("# phase margin (deg), crossover and closed-loop bandwidth (MHz) by N and band: at the lock point, at 0.5 V and at 1.2 V")
+    print("#  N band vlock_V  kvco/f_1/V  icp_uA   pm_lock fc_lock bw_lock   pm_0.5V fc_0.5V   pm_1.2V fc_1.2V")
     for divide in DIVIDES:
         for band in range(8):
             group = {row["where"]: row for row in rows if row["divide"] == divide and row["band"] == band}
             if not group:
                 continue
             lock = group["lock"]
-            cells = " ".join(f"{group[where]['phase_margin_deg']:7.1f} {group[where]['crossover_hz'] / 1e6:7.2f}"
-                             for where in ("lock", "low end", "high end"))
+            cells = "   ".join(f"{group[where]['phase_margin_deg']:7.1f} {group[where]['crossover_hz'] / 1e6:7.2f}"
+                               + (f" {lock['bandwidth_hz'] / 1e6:7.2f}" if where == "lock" else "")
+                               for where in ("lock", "low end", "high end"))
             print(f"# {divide:2d} {band:4d} {lock['vctrl']:7.3f} {lock['kvco_hz_v'] / lock['frequency_hz']:11.2f} "
                   f"{lock['icp_a'] * 1e6:7.2f}   {cells}")
 

@@ -81,19 +81,25 @@ def probe(folder, corner, sample, band, vctrl, vdd):
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
+def checked(frequency, band):
+    if not numpy.isfinite(frequency) or frequency <= 0:
+        raise measure.MeasureError(f"band {band} gave a frequency of {frequency}")
+    return frequency
+
+
 def search_band(measured):
     """Binary search over band[2:0] at vmid, as the control logic does, with measured(band) the
     frequency of a band. The nearer of the last two probes wins, a tie going to the faster band."""
     low, high, seen = 0, 7, {}
     while low < high:
         middle = (low + high) // 2
-        seen[middle] = measured(middle)
+        seen[middle] = checked(measured(middle), middle)
         if seen[middle] > TARGET:
             low = middle + 1
         else:
             high = middle
     if low not in seen:
-        seen[low] = measured(low)
+        seen[low] = checked(measured(low), low)
     return min(seen, key=lambda band: (abs(numpy.log(seen[band] / TARGET)), band)), seen
 
 

@@ -41,6 +41,7 @@ class Plant:
         self.lockwin = False
         self.phase_error_s = 0.0
         self.errors = []               # (fb time, phase error) of every fb rising edge
+        self.fb_edges = []             # time of every fb rising edge
 
         self._ring_running = False
         self._rst_ring = True
@@ -274,6 +275,7 @@ class Plant:
             self.up = self.down = False
         elif kind == "fb_rise":
             self._pin("fb", True)
+            self.fb_edges.append(self.time)
             self._schedule(self.time + self.fit.pfd_delay_s + max(-self._skew, 0.0), "down")
             if self._last_ref is not None and self.time - self._last_ref < 0.5 / self.fit.fref:
                 self._record(self.time - self._last_ref)

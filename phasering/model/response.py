@@ -61,7 +61,17 @@ def response(fit, band, divide, initial_error_s, cycles, frequency_error=0.0, of
 
     edges = first + period * numpy.arange(cycles + 1)
     plant.advance(edges[-1] + 0.25 * period, edges)
-    errors = [error for _, error in plant.errors]
-    if len(errors) < cycles:
-        raise FitError(f"only {len(errors)} of {cycles} cycles paired an fb edge with a reference edge")
-    return numpy.array(errors[:cycles])
+    return in_turn(edges[:cycles], numpy.array(plant.fb_edges), period)
+
+
+def in_turn(ref, fb, period):
+    """fb edge minus reference edge, the fb edges taken in turn from the one nearest the first reference
+    edge, as the settling run's measurement takes them, so a slipped cycle keeps counting."""
+    if len(fb) == 0:
+        raise FitError("the model gave no fb edge")
+    first = int(numpy.argmin(numpy.abs(fb - ref[0])))
+    if abs(fb[first] - ref[0]) > 0.5 * period:
+        raise FitError(f"no fb edge within half a period of the first reference edge at {ref[0]:.4g} s")
+    if len(fb) - first < len(ref):
+        raise FitError(f"only {len(fb) - first} fb edges for {len(ref)} reference cycles")
+    return fb[first:first + len(ref)] - ref

@@ -1,0 +1,56 @@
+import os
+
+import pytest
+
+from phasering import benchtimes
+
+
+def make_run(root, bench, where, start, end, name="command"):
+    folder = root / bench / where
+    folder.mkdir(parents=True)
+    started, log = folder / f"{name}.log.cmd", folder / f"{name}.log"
+    started.write_text("cmd\n")
+    log.write_text("log\n")
+    os.utime(started, (start, start))
+    os.utime(log, (end, end))
+
+
+def test_known_times(tmp_path):
+    make_run(tmp_path, "spec/ring", "tt", 1000, 1600)
+    make_run(tmp_path, "spec/ring", "ss", 1000, 2200)
+    make_run(tmp_path, "spec/preset", "tt", 500, 530, name="run")
+    found = benchtimes.runs(tmp_path)
+    table = benchtimes.sums(found)
+    assert table["spec/ring"] == [1800.0, 2]
+    assert table["spec/preset"] == [30.0, 1]
+    assert benchtimes.longest(found) == ("spec/ring", "ss", 1200.0)
+
+
+def test_longest_either_order(tmp_path):
+    make_run(tmp_path, "spec/a", "tt", 0, 100)
+    make_run(tmp_path, "spec/b", "tt", 0, 300)
+    assert benchtimes.longest(benchtimes.runs(tmp_path))[0] == "spec/b"
+    found = list(reversed(benchtimes.runs(tmp_path)))
+    assert benchtimes.longest(found)[0] == "spec/b"
+
+
+def test_unfinished_run_fails(tmp_path):
+    folder = tmp_path / "spec" / "ring" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("cmd\n")
+    with pytest.raises(benchtimes.TimesError):
+        benchtimes.runs(tmp_path)
+
+
+def test_empty_or_missing_folder_fails(tmp_path):
+    with pytest.raises(benchtimes.TimesError):
+        benchtimes.runs(tmp_path)
+    with pytest.raises(benchtimes.TimesError):
+        benchtimes.runs(tmp_path / "absent")
+    assert benchtimes.main([str(tmp_path / "absent")]) == 1
+
+
+def test_log_older_than_start_fails(tmp_path):
+    make_run(tmp_path, "spec/ring", "tt", 2000, 1000)
+    with pytest.raises(benchtimes.TimesError):
+        benchtimes.runs(tmp_path)

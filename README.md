@@ -16,36 +16,23 @@ at a time.
 ```
 
 The analog blocks are hand-written SPICE on the kit's devices (spice/, one block a file, the reason
-for each size beside the device). The control logic, the loop model and the drawn ring are not
-built yet; signoff/pending lists everything still owed.
+for each size beside the device). The control logic `pll_ctrl` is synthesisable SystemVerilog
+(rtl/), simulated in Icarus through cocotb with the loop model as its plant (tb/). The loop model
+(phasering/model/) is a sampled model of detector, pump, filter, ring and divider whose every
+figure is measured by block benches at the corner it runs. The drawn ring, the logic's flow and
+the jitter estimate are not built yet; signoff/pending lists everything still owed.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads (spice/wires.spice), simulated in
-ngspice 45 by one whole `signoff run signoff/pll.toml` (benches named in the last column), except
-the last row, which is the record of make loop. Nothing is extracted yet. In the settling run of
-bench loop the ring and divider are behavioural stand-ins fitted to the transistor ring of the
-same run, and the detector, pump, filter and bias are transistors. The loop model is not built,
-so no figure comes from it.
-
-| Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|
-| lowest frequency, slowest band at 0.5 V (MHz) | 310.9 | 271.4 | 386.8 | at most 500 | ring |
-| highest frequency, fastest band at 1.2 V (MHz) | 1143.4 | 918.3 | 1411.3 | at least 800 | ring |
-| smallest overlap of adjacent bands (%) | 79.1 | 75.0 | 83.1 | at least 25 | ring |
-| cycles held in lock, settling run (behavioural ring and divider) | 108 | 37 | 153 | at least 20 | loop |
-| divided-clock count errors, whole deck in lock | 0 | 0 | 0 | 0 | inlock |
-| wrong corrections, whole deck in lock | 0 | 0 | 0 | 0 | inlock |
-| power at 800 MHz, four lanes (mW) | 5.93 | 5.32 | 6.84 | at most 12 at tt | inlock |
-| cycles held in lock, whole transistor deck (ends at -64 ps, doc/loop_record.rst) | 0 | | | at least 20 | make loop CORNER=tt N=8 |
-
-The project's own rows (lock window, preset levels, lane selector) and the Kvco table are in the
-datasheet notes, doc/results.rst. Random jitter and phase noise are not estimated yet.
+The results table is written from the last whole signoff run (see below).
 
 ## Tools
 
 - ngspice 45 and the SKY130 kit (sky130A) under `$PDK_ROOT`.
-- Python 3.11 with venv; `make` builds `.venv` from requirements.txt.
+- Icarus Verilog for the control logic's benches (`.ci/run` installs Debian's package where the
+  machine has none).
+- Python 3.11 with venv; `make` builds `.venv` from requirements.txt, which brings cocotb and
+  python-control (the `control` package, for the loop's margins and bandwidth).
 - `signoff`, the sign-off command installed on the design machines, which runs the benches of
   signoff/pll.toml at each corner and holds every figure to the locked limits. Only SIGNOFF PASS
   on its last line is signed off. While rows stand in signoff/pending it ends SIGNOFF OPEN.
@@ -57,10 +44,23 @@ make loop CORNER=tt N=8     # main job: the settling run on the whole transistor
 make check                  # tests: Python dependencies, pytest, then signoff run on every configuration
 ```
 
-Others: `make stage CORNER=ss` (Dff, Drr and the Charlie delay of one stage), `make ring CORNER=ff
-BAND=5` (frequency and Kvco over the control range, and the nine spacings at vmid), `make drift
-CORNER=tt` (a band picked at one temperature and supply extreme, checked at the other) and `make
-plots`. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+Others:
+
+| Command | What it runs |
+|---|---|
+| `make model CORNER=ss` | every block measured at the corner, the loop model's margin table, crossover and bandwidth, and the control logic's cold-start and loss-of-reference cases on that fit |
+| `make logic` | the control logic's cocotb benches in Icarus around the loop model |
+| `make lanes CORNER=ff` | ring, buffers and one selector driven by the ring at N = 5 and 8, start-up and all 18 moves |
+| `make spacing CORNER=tt SEED=3` | settled phase spacing of the ring and buffers at 800 MHz with one mismatch sample |
+| `make ring CORNER=ff BAND=5` | frequency and Kvco over the control range, the token-offset decay and the spacing at vmid |
+| `make stage CORNER=ss` | Dff, Drr and the Charlie delay of one stage |
+| `make drift CORNER=tt` | a band picked at one temperature and supply extreme, checked at the other |
+| `make pump CORNER=tt` | the detector driving the pump held at vctrl, net charge a cycle against fb skew: the balance offset and the gain's linearity near lock |
+| `make deck DECK=benches/pfd.sp CORNER=ss` | one block bench deck, with the kit taken from PDK_ROOT |
+| `make plots` | the plots in doc/plots from the run folders in build/ |
+
+`make check` prints the pending list, runs signoff and then prints the time of every bench run and
+their sum. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
 
 ## Layout
 
@@ -68,7 +68,9 @@ plots`. CI runs `bash .ci/run`, which installs what it needs and calls `make che
 |---|---|
 | spice/ | blocks, the pll top level, wire loads and the settling run's stand-ins |
 | benches/ | ngspice decks of the block benches |
-| phasering/ | measurements, corners, the command benches and the plots |
+| rtl/ | the control logic, one module a file |
+| tb/ | the control logic's cocotb benches and the plant adapter |
+| phasering/ | measurements, corners, the command benches, the loop model and the plots |
 | tests/ | pytest cases (cases/ holds inputs the project writes) |
 | signoff/ | pll.toml, the locked limits copy and the pending list |
 | doc/ | design review, loop record, results, control logic notes, failure notes and plots |
