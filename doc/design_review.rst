@@ -204,8 +204,9 @@ below came with a failing run. No requirement was eased by any fix.
    * - 15
      - The bands span 1.7:1 to 2.0:1 rather than 1.5:1, so Kvco/f is about 1.0/V at mid-band and
        the 30 uA pump gives a crossover near 3.4 MHz against the nominal 2 MHz.
-     - Held. The model bench measures the crossover (3.72 MHz and 43.1 deg at tt with the 30 uA
-       pump) and the pump current is re-centred for the nominal bandwidth.
+     - Held. The model bench measured 3.74 MHz and 44.4 deg at tt with the 30.7 uA pump. The
+       pump was redesigned to balance near lock and re-centred at 15.4 uA: 2.00 MHz at tt, and
+       smallest margins of 57.3, 58.3 and 50.4 deg at tt, ss and ff (doc/loop_model.rst).
      - Rows bandwidth and phase_margin (model bench).
    * - 16
      - The whole transistor deck starts a few tenths of a percent off frequency, so it drifts
@@ -223,8 +224,10 @@ below came with a failing run. No requirement was eased by any fix.
    * - 18
      - The benches of this work add at least 130 CPU minutes to CI, and a fault on a long bench
        reruns it at every corner.
-     - Held. Every bench prints its time, make check prints each bench's time and their sum
-       after the signoff run, and each fault runs on the shortest bench that holds its row.
+     - Held in part. make check prints each bench's time and their sum after the signoff run,
+       and each fault runs on the shortest bench that holds its row. The locked limits name the
+       frequency-plan rows by bench ring and the margin rows by bench model, and benches share
+       no results, so the two band sweeps could not be merged into one bench.
      - Bench times in the CI log.
    * - 19
      - The ring subcircuit held its own wire estimate, so the drawn ring's schematic would fail
@@ -247,6 +250,9 @@ below came with a failing run. No requirement was eased by any fix.
        last cycles, so the settling run ended with no cycle in lock, and the script then failed
        on a stop time written with six digits.
      - Held. The script now writes the stop time exactly and reports every finished run. The
-       late steps were three 20 ps ring events that the loop did not pull back, because the
-       pump's net charge barely followed the pulse width near balance.
+       pump balance bench showed that the 30.7 uA pump's skew of zero net charge moved with vctrl
+       from +34 to -42 ps at tt, which set both the static offset and the late steps. The pump
+       was redesigned and now balances within 6 ps at every corner and vctrl (rows pump_balance
+       and pump_gain). A second whole-deck run, with the spread tokens but the old pump, held 58
+       cycles at -45 ps.
      - make loop CORNER=tt N=8 record (doc/loop_record.rst).

@@ -51,8 +51,11 @@ def upper(*names):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, name, text, minutes=30, progress=False):
+def run(folder, name, text, minutes=180, progress=False):
     """Run one deck in batch mode and return its log; any ngspice error raises.
+
+    minutes is a backstop for runs by hand, set above every bench's limit, so that under signoff
+    the bench's own time-out decides and a loaded machine does not stop a deck that would finish.
 
     With progress, ngspice prints its simulated time ('Reference value') into the log as it runs,
     so a long run can be followed with progress_ns(log)."""

@@ -5,14 +5,14 @@ The second redesign put the steering switches at the rails, between the mirror u
 separate output cascode for out and for dummy. The switches then see a fixed voltage on both
 sides, and the net charge no longer moved with vctrl. It carried a fixed up excess instead.
 
-.. list-table:: Second redesign with 3/0.35 PMOS and 3/0.5 NMOS cascodes (skew of zero charge in ps, gain error in %)
+.. list-table:: Second redesign, 3/0.35 PMOS and 3/0.5 NMOS cascodes
    :header-rows: 1
 
    * - Corner
-     - 0.5 V
-     - 0.85 V
-     - 1.2 V
-     - gain error
+     - zero charge at 0.5 V (ps)
+     - at 0.85 V (ps)
+     - at 1.2 V (ps)
+     - gain error (%)
    * - tt
      - -18.9
      - -16.9
@@ -44,8 +44,8 @@ steady currents (13.87 and 12.85 uA at ss, 0.5 V).
 Fix
 ---
 
-The switches went back between the pump cascodes and out, with make-before-break drive, as the note on
-the pump's charge per pulse near balance describes.
+The switches went back between the pump cascodes and out, with make-before-break drive, as the
+note on the pump's charge per pulse near balance describes.
 
 Run: ``python -m phasering.benches.pump --corner CORNER`` on this design's netlist with a coarse
 grid of 15 skews (schematic).

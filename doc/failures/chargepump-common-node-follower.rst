@@ -6,14 +6,14 @@ switches small (1/0.35 PMOS, 1/0.15 NMOS) and gave the dummy path series devices
 hold switches of the out path. Up and down pulses from the detector then had equal widths at
 every vctrl, but the skew of zero net charge still moved with vctrl.
 
-.. list-table:: First redesign (skew of zero charge in ps, gain error in %)
+.. list-table:: First redesign
    :header-rows: 1
 
    * - Corner
-     - 0.5 V
-     - 0.85 V
-     - 1.2 V
-     - gain error
+     - zero charge at 0.5 V (ps)
+     - at 0.85 V (ps)
+     - at 1.2 V (ps)
+     - gain error (%)
    * - tt
      - +6.5
      - -18.0
@@ -44,16 +44,18 @@ crossing), and around the crossing both switches of a pair are off, which pulled
 common node down by up to 90 mV at 1.2 V. The node recovers through the switch over about
 100 ps, a large part of a 250 ps pulse, and the charge lost depends on vctrl.
 
-The detector's loading was not the cause. Its recorded waveforms, replayed into the pump from
-ideal sources, gave the same charges at 0.5, 0.85 and 1.2 V (-0.15, +0.14 and +0.25 fC), while
-ideal 40 ps edges gave -0.18, -0.15 and -0.14 fC and make-before-break edges (20 ps on the
-incoming gate, 80 ps on the outgoing one) gave -0.06, -0.05 and -0.06 fC.
+The detector's loading was not the cause. On the refined form, its recorded waveforms replayed
+into the pump from ideal sources gave the charges of the detector-driven run again at 0.5, 0.85
+and 1.2 V (-0.15, +0.14 and +0.25 fC). Ideal 40 ps edges gave -0.18, -0.15 and -0.14 fC, and
+make-before-break edges (20 ps on the incoming gate, 80 ps on the outgoing one) gave -0.06,
+-0.05 and -0.06 fC.
 
 Fix
 ---
 
 Each switch pair now has its own skewed inverters, so the incoming switch turns on before the
-outgoing one turns off (figures of the design as built are in the note on the pump's charge per pulse near balance).
+outgoing one turns off. The figures of the design as built are in the note on the pump's charge
+per pulse near balance.
 
 Runs: ``python -m phasering.benches.pump --corner CORNER`` on this design's netlist with a
 coarse grid of 15 skews (schematic), and short runs of the pump alone driven from ideal and

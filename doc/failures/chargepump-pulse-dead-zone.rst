@@ -15,14 +15,14 @@ and finds the fb skew of zero net charge per period. On the 30.7 uA pump it foun
 The charge followed the skew everywhere between -80 and +80 ps, with a local slope within 20 % of
 the pump current at tt and ss. What it did find is an offset that moves with vctrl.
 
-.. list-table:: 30.7 uA pump with 16/0.35 PMOS switches (skew of zero charge in ps, gain error in %)
+.. list-table:: 30.7 uA pump with 16/0.35 PMOS switches
    :header-rows: 1
 
    * - Corner
-     - 0.5 V
-     - 0.85 V
-     - 1.2 V
-     - gain error
+     - zero charge at 0.5 V (ps)
+     - at 0.85 V (ps)
+     - at 1.2 V (ps)
+     - gain error (%)
    * - tt
      - +34.0
      - -28.8
@@ -71,14 +71,14 @@ then on before the outgoing one turns off, the common node stays put, and the ch
 no longer depends on vctrl or on how slowly the detector's edges settle. The pump cascodes were
 narrowed to keep the steering nodes light.
 
-.. list-table:: 15.4 uA pump as built (skew of zero charge in ps, gain error in %)
+.. list-table:: 15.4 uA pump as built
    :header-rows: 1
 
    * - Corner
-     - 0.5 V
-     - 0.85 V
-     - 1.2 V
-     - gain error
+     - zero charge at 0.5 V (ps)
+     - at 0.85 V (ps)
+     - at 1.2 V (ps)
+     - gain error (%)
    * - tt
      - -0.3
      - -2.2
@@ -98,6 +98,13 @@ narrowed to keep the steering nodes light.
 The steady currents stay within 1.0 % of each other over 0.5 to 1.2 V at tt and 2.7 % at ss,
 where the up current falls at 1.2 V, and Icp R stays at 112 mV (tt) and 114 mV (ss).
 
-Runs: ``python -m phasering.benches.pump --corner CORNER`` at tt, ss and ff (schematic), before
-and after the change. The whole-deck settling run (make loop) has not been rerun with the new
+In the settling run with the new pump (bench loop, schematic with the ring and divider as fitted
+stand-ins) the loop at tt held the last 151 of 301 cycles in lock and ended at -4.9 ps. At ss the
+preset band runs 10 % slow at vmid, the loop slipped cycles twice during pull-in and held the last
+31 cycles, ending at +22 ps while still settling. The bench then stopped with an error because
+the model's response lost a cycle in the same pull-in, so that run gave no model agreement.
+
+Runs: ``python -m phasering.benches.pump --corner CORNER`` at tt, ss and ff before and after the
+change, benches/chargepump.sp at tt, ss and ff, and ``signoff sim signoff/pll.toml loop`` at tt
+and ss (all schematic). The whole-deck settling run (make loop) has not been rerun with the new
 pump.

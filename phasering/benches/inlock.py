@@ -86,7 +86,7 @@ def offset_run(folder, corner, band, vlock, first_fb, offset, vdd):
     initial = {"xpll.vctrl": vlock, "xpll.xfilter.zero": vlock, "xpll.xpfd.qb_up": vdd, "xpll.xpfd.qb_dn": vdd}
     saved = ["v(ref)", "v(fb)", "v(xpll.q0)", "v(xpll.xfilter.zero)", "v(xpll.vctrl)", "i(vdd)"]
     text = whole.deck("inlock", corner, band, DIVIDE, ref_delay, RESET_UNTIL, release, 0, stop, saved, initial, max_step=25e-12)
-    spice.run(folder, "whole", text, minutes=25)
+    spice.run(folder, "whole", text)
     table = waves.read_wrdata(folder / "whole.txt")
     time, ref, fb, q0, zero, current = waves.require(table, "time", "v(ref)", "v(fb)", "v(xpll.q0)", "v(xpll.xfilter.zero)", "i(vdd)")
     clock = measure.crossings(time, q0, vdd / 2, "rise")

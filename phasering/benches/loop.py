@@ -281,7 +281,7 @@ def main(argv=None):
                    f"loop bench at {corner}, schematic with estimated wire loads")
     fit.to_json(folder / "fit.json")
 
-    spice.run(folder, "settling", settling_deck(corner, (FIT_CONTROL, fitted), levels), minutes=25)
+    spice.run(folder, "settling", settling_deck(corner, (FIT_CONTROL, fitted), levels))
     errors, time, vctrl, run = phase_error_run(folder, vdd)
     numpy.savetxt(folder / "phase_errors.txt", errors)
     print(f"# preset band {band}, vmid {levels['vmid']:.3f} V, ring at vmid {at_vmid[band] / 1e6:.1f} MHz (transistors)")

@@ -270,7 +270,7 @@ def main(argv=None):
     levels = loop.bias_levels(folder, corner)
     points = [(band, vctrl) for band in range(8) for vctrl in CONTROL]
     (folder / "bands").mkdir(exist_ok=True)
-    spice.run(folder / "bands", "bands", loop.ring_deck(corner, points, run=RING_RUN), minutes=20)
+    spice.run(folder / "bands", "bands", loop.ring_deck(corner, points, run=RING_RUN))
     frequency = ring_frequencies(folder / "bands", len(points), vdd).reshape(8, len(CONTROL))
     bands = [[[v, float(f)] for v, f in zip(CONTROL, row)] for row in frequency]
 

@@ -135,7 +135,7 @@ def main(argv=None):
     folder = spice.work_folder("pump", corner)
 
     spice.run(folder, "currents", loop.pump_deck(corner, CONTROLS[1]))
-    spice.run(folder, "balance", balance_deck(corner), minutes=20)
+    spice.run(folder, "balance", balance_deck(corner))
 
     offsets, errors = [], []
     skews = numpy.array(SKEWS)

@@ -115,7 +115,7 @@ def kick_deck(corner, band, vctrl, edge, stop):
 def token_decay(corner, band, vctrl, vdd):
     """Decay of the rising-token offset on phase 0 after a kick delays one of its rising edges."""
     folder = spice.work_folder("ring", corner) / "decay"
-    spice.run(folder, "locate", locate_deck(corner, band, vctrl), minutes=10)
+    spice.run(folder, "locate", locate_deck(corner, band, vctrl))
     time, p0 = waves.require(waves.read_wrdata(folder / "locate.txt"), "time", "v(reference_p0)")
     rising = measure.crossings(time, p0, vdd / 2, "rise")
     later = rising[rising >= KICK_NS * 1e-9]
@@ -125,7 +125,7 @@ def token_decay(corner, band, vctrl, vdd):
     edge = float(later[0])
     stop = edge + (KICK_CYCLES + 4) * period
 
-    spice.run(folder, "kick", kick_deck(corner, band, vctrl, edge, stop), minutes=20)
+    spice.run(folder, "kick", kick_deck(corner, band, vctrl, edge, stop))
     table = waves.read_wrdata(folder / "kick.txt")
     time, reference, kicked = waves.require(table, "time", "v(reference_p0)", "v(kicked_p0)")
     reference = measure.crossings(time, reference, vdd / 2, "rise")
@@ -153,7 +153,7 @@ def main(argv=None):
     bands = range(8) if args.band is None else [args.band]
     points = [(band, vctrl) for band in bands for vctrl in CONTROL]
     spacing_at = None if args.band is None else (args.band, VMID)
-    spice.run(folder, "ring", sweep_deck(args.corner, points, spacing_at), minutes=25)
+    spice.run(folder, "ring", sweep_deck(args.corner, points, spacing_at))
 
     freq = numpy.array([point_frequency(folder, index, vdd) for index in range(len(points))]).reshape(len(bands), len(CONTROL))
     smallest = min(smallest_step(folder, index, vdd) for index in range(len(points)))

@@ -72,7 +72,7 @@ def deck(title, corner, sample, band, vctrl, stop, max_step, saved):
 def probe(folder, corner, sample, band, vctrl, vdd):
     """Frequency of the ring after PROBE_FROM_NS at one band and control voltage."""
     name = f"probe_b{band}_{vctrl:.4f}"
-    spice.run(folder / name, "probe", deck("spacing probe", corner, sample, band, vctrl, PROBE_NS * 1e-9, 25e-12, ["v(p0)"]), minutes=5)
+    spice.run(folder / name, "probe", deck("spacing probe", corner, sample, band, vctrl, PROBE_NS * 1e-9, 25e-12, ["v(p0)"]))
     time, p0 = waves.require(waves.read_wrdata(folder / name / "run.txt"), "time", "v(p0)")
     rising = measure.crossings(time, p0, vdd / 2, "rise")
     rising = rising[rising >= PROBE_FROM_NS * 1e-9]
@@ -128,8 +128,7 @@ def main(argv=None):
     band, vctrl = operating_point(folder, args.corner, args.seed, vdd)
     saved = [f"v(p{k})" for k in range(parts.PHASES)] + [f"v(q{k})" for k in range(parts.PHASES)]
     max_step = 1 / TARGET / STEPS_A_CYCLE
-    spice.run(folder / "spacing", "spacing", deck("spacing bench", args.corner, args.seed, band, vctrl, RUN_NS * 1e-9, max_step, saved),
-              minutes=10)
+    spice.run(folder / "spacing", "spacing", deck("spacing bench", args.corner, args.seed, band, vctrl, RUN_NS * 1e-9, max_step, saved))
     table = waves.read_wrdata(folder / "spacing" / "run.txt")
     time = table["time"]
     ring = [measure.crossings(time, waves.require(table, f"v(p{k})")[0], vdd / 2, "rise") for k in range(parts.PHASES)]
