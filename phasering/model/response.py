@@ -33,6 +33,9 @@ def static_offset(fit, vctrl):
     return -fit.pfd_reset_s * (i_up - i_down) / i_down
 
 
+SLIP_ROOM = 4
+
+
 def response(fit, band, divide, initial_error_s, cycles, frequency_error=0.0, offset_s=0.0):
     """Phase error of each reference cycle (s, fb late positive) after a phase step of initial_error_s.
 
@@ -59,7 +62,9 @@ def response(fit, band, divide, initial_error_s, cycles, frequency_error=0.0, of
     start = vlock + frequency_error * target / ring.derivative(vlock)
     plant.start(start, first + initial_error_s)
 
-    edges = first + period * numpy.arange(cycles + 1)
+    # A pull-in that slips cycles ends with fewer fb edges than reference edges, so the reference
+    # runs on a few periods past the cycles compared.
+    edges = first + period * numpy.arange(cycles + SLIP_ROOM + 1)
     plant.advance(edges[-1] + 0.25 * period, edges)
     return in_turn(edges[:cycles], numpy.array(plant.fb_edges), period)
 

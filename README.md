@@ -24,7 +24,32 @@ the jitter estimate are not built yet; signoff/pending lists everything still ow
 
 ## Results
 
-The results table is written from the last whole signoff run (see below).
+Every figure is from the schematic with estimated wire loads (spice/wires.spice), simulated in
+ngspice 45, or from the loop model fitted to block runs of that schematic. Nothing is extracted
+yet. The last column names the run. A whole signoff run of this tree has not finished on this
+machine yet (see doc/results.rst for the rows of the last whole run, on the first-cut ring and
+pump).
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| smallest phase margin over N = 5 to 8 and every band (deg, model) | 57.3 | 58.3 | 50.4 | at least 50 | `make model CORNER=X` |
+| crossover at N = 8, 800 MHz (MHz, model) | 2.00 | 1.17 | 2.31 | 1.6 to 2.4 at tt | `make model CORNER=X` |
+| cold start to lock (us, control logic on the model) | 6.92 | 7.62 | 5.55 | at most 8 | `make model CORNER=X` |
+| loss of reference flagged (reference periods) | 11.7 | 11.2 | 12.0 | at most 16 | `make model CORNER=X` |
+| relock (us) | 0.89 | 1.12 | 0.79 | at most 5 | `make model CORNER=X` |
+| pump balance, skew of zero net charge, worst of 0.5, 0.85, 1.2 V (ps) | -2.19 | +5.70 | -1.51 | within 10 | `make pump CORNER=X` |
+| pump gain error near balance (%) | 8.3 | 9.6 | 10.2 | at most 20 | `make pump CORNER=X` |
+| cycles held in lock, settling run (behavioural ring and divider) | 151 | | | at least 20 | `signoff sim signoff/pll.toml loop --corner tt` |
+| settling run, model against the run (%) | 5.97 | | | at most 20 | same |
+| inlock: count errors, wrong corrections, model against the deck (%) | | 0, 0, 5.94 | | 0, 0, 20 | `signoff sim signoff/pll.toml inlock --corner ss` |
+| shortest lane pulse, ring-driven (T) | 0.367 | 0.375 | 0.352 | at least 0.35 | `make lanes CORNER=X` (first-cut pump) |
+| control logic bench: failures, unknowns after reset | 0, 0 | | | 0, 0 | `make logic` (fits of the model runs above) |
+| phase spacing under mismatch, worst of 14 samples that ran (ps) | 29.4 | | | at most 12 | spacing bench in a signoff run of commit 84d3fab, 20 samples (6 ended with the steps still drifting) |
+| cycles held in lock, whole transistor deck | 58 (ends at -45 ps, 30.7 uA pump) | | | at least 20 | `make loop CORNER=tt N=8` (doc/loop_record.rst) |
+
+The frequency plan on the present ring (tt 308/1111 MHz, ss 268/894 MHz, ff 384/1370 MHz for the
+slowest band at 0.5 V and the fastest at 1.2 V) is in doc/ring_tokens.rst. Random jitter and
+phase noise are not estimated yet.
 
 ## Tools
 
