@@ -19,9 +19,11 @@ corners.
 
 The change was withdrawn. At 15.4 uA the settling run at ss ended at -92.5 ps, outside the lock
 window, and the inlock bench at ss drove one offset the wrong way, because the pump's residual
-charge per cycle near balance now moves the phase twice as far. The pump is back at 30.7 uA and
-the phase margin row stays open until that residual charge is removed (see the pump dead-zone
-note).
+charge per cycle near balance now moves the phase twice as far. The pump went back to 30.7 uA
+until that was mended. The pump was then redesigned to balance within 6 ps at every corner and
+vctrl (see the note on the pump's charge per pulse near balance), and the 3:2 mirror returned
+with it: 15.4 uA at tt, a 2.00 MHz crossover and 57.3, 58.3 and 50.4 deg as the smallest margins
+at tt, ss and ff.
 
 Runs: ``python -m phasering.benches.model --corner tt`` before and after the change (model
 fitted to the schematic), and benches/chargepump.sp at tt, ss and ff (schematic).
