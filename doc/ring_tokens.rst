@@ -125,29 +125,120 @@ settled cannot pass. ring_error_ps is taken on the stage outputs and error_ps on
 phases.
 
 Under signoff a sample takes its mismatch from the kit's tt_mm section and the seed in
-SIGNOFF_SEED. Run by hand, ``--seed N`` turns on the kit's mismatch switch with that seed.
+SIGNOFF_SEED, which runs from 1 to 20 for the 20 samples. Run by hand, ``--seed N`` loads the
+kit's tt section with its mismatch switch turned on and the seed N. The two sections differ only
+in that switch, and signoff lists the bench's cells in the order that the hand run includes
+them, so seed N by hand draws the same sample as sample N under signoff. A test of the bench
+holds the hand path to the kit's tt_mm cards. The 20 samples have not yet been run through
+signoff itself.
+
+Attempts
+~~~~~~~~
+
+Each attempt ran seeds 1 to 20 at tt. The error figures are the worst, mean and standard
+deviation over the samples whose fit succeeded. f_max is band 0 at vctrl 1.2 V at ss and f_min
+is band 7 at vctrl 0.5 V at ff.
 
 .. list-table::
    :header-rows: 1
 
-   * - Seed
-     - Band, vctrl
-     - Frequency (MHz)
-     - ring_error_ps
-     - error_ps
+   * - Attempt
+     - Change
+     - Fitted
+     - error_ps worst, mean, sigma
+     - ring_error_ps worst, mean, sigma
+     - f_max ss (MHz)
+     - f_min ff (MHz)
+   * - 0
+     - none
+     - 14 of 20
+     - 29.36, 18.21, 6.55
+     - 28.33, 15.97, 6.79
+     - 894.0
+     - 384.4
    * - 1
-     - 1, 0.899 V
-     - 793.3
-     - 8.97
-     - 11.84
+     - Mdn1, Mdn2 lvt nfets, 0.5 um by 0.15 um
+     - 19 of 20
+     - 24.41, 14.92, 6.62
+     - 22.55, 11.22, 4.96
+     - 912.5
+     - 375.0
    * - 2
-     - 0, 0.853 V
-     - 789.7
-     - 16.44
-     - 18.73
+     - 1, and Mpst 21 um by 0.7 um
+     - 2 of 20
+     - 25.98 and 10.70
+     - 12.29 and 9.20
+     - 942.2
+     - 378.3
+   * - 3
+     - 1, and buffer N1 2.2 um, P1 5.8 um, both 0.15 um long
+     - 20 of 20
+     - 21.69, 13.62, 5.15
+     - 21.45, 10.85, 4.43
+     - 882.2
+     - 362.9
 
-These come from ``.venv/bin/python -m phasering.benches.spacing --corner tt --seed N`` on the
-schematic at tt. The two seeds give different figures, so each sample carries mismatch. Seed 2
-misses the specification's 12 ps, and the ring alone is over the 6.9 ps that the plan gives it
-in both. The 20-sample run under signoff has not been made. One sample took 87 to 89 s of CPU
-time on a machine shared with other runs, over the minute that the plan allows it.
+The error figures come from ``.venv/bin/python -m phasering.benches.spacing --corner tt --seed N``
+on the schematic with estimated wire loads, with each attempt's netlist. The frequencies come
+from the ring bench's sweep deck run at those two points alone (a scratch driver). At attempt 0
+they equal the ring bench's f_max and f_min.
+
+At attempt 0, 11 of the 14 fitted samples are over the specification's 12 ps, and the other six
+failed the settling check of the fit. Runs with mismatch on one group of devices at a time showed that the
+xn pull-down devices of the stage set most of the spread, then the pull-up starving device and
+the buffer input pair (see the failure note on the late pull-down turn-off). Attempt 1 makes the
+xn pull-down devices lvt. It is also about 2% faster in band 0.
+
+Attempt 2 doubles the area of the pull-up starving device. Its gate area loads vbp, the bias
+then settles too slowly for the 42 ns run, and 18 samples failed the fit. Longer runs of six
+seeds showed no gain over attempt 1, so it was dropped (see the failure note on the starving
+device area).
+
+Attempt 3 keeps the buffer input gate area and halves its length, which cuts the buffer's share
+of the spread by about 40% and costs about 3% of band 0 speed at ss. Attempt 3 is the netlist in
+the project. Its worst sample is 21.7 ps, so the row stays open, and the ring alone reaches
+21.5 ps against the 6.9 ps that the plan gives it. The note on the spacing mismatch budget gives
+the area that 12 ps would need and why the stage and buffer cannot carry it.
+
+The ring bench on attempt 3 (``.venv/bin/python -m phasering.benches.ring --corner X``, schematic
+with estimated wire loads, run with its ngspice time limits raised to 90 minutes because the
+shared machine ran the sweep over the bench's 25 minutes) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - f_min_mhz
+     - 304.34
+     - 264.86
+     - 362.85
+     - at most 500
+   * - f_max_mhz
+     - 1081.48
+     - 882.18
+     - 1319.72
+     - at least 800
+   * - overlap_min_pct
+     - 81.73
+     - 77.51
+     - 85.33
+     - at least 25
+   * - token_decay_ns
+     - 1.056
+     - 0.979
+     - 1.160
+     - at most 100
+
+Band 0 at ss is now 882 MHz, 12 MHz below the band plan above and further from the 1000 MHz kept
+for layout. In the spacing deck without mismatch at tt (about 794 MHz), the buffered phases have
+a duty cycle of 0.49, where it was 0.52, and the ring, bias, buffers and their loads draw
+4.01 mW, where they drew 4.09 mW. Without mismatch the spacing bench gives 0.020 ps at attempt 3.
+The lanes bench and the whole-loop runs have not been repeated with the new buffer, and its skew
+from ss to ff has not been checked again.
+
+One sample took 87 to 89 s of CPU time at attempt 0 on a machine shared with other runs, over the
+minute that the plan allows it.

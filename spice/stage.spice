@@ -25,12 +25,15 @@ XMup4 xp rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * PULL-DOWN ENABLE
 * xn = not(f or rb) or rst, forced low by set
+* xn still falls a few ps after xp, so the threshold of Mdn1 and Mdn2 sets part of the rising
+* delay. Wider devices would fall earlier but fight Mdp2 and Mdp3 on the falling f ramp and
+* slow the ring.
 XMdp1 d1 set vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ opens the xn pull-up in set, 1.5x the stack
 XMdp2 d2 rb d1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ Lmin, a 0.3 um PMOS is too slow at 1.71 V
 XMdp3 xn f d2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as Mdp2
 XMdp4 xn rstb d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XMdn1 xn f d3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ turns the pull-down off before the pull-up starts
-XMdn2 xn rb d3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as Mdn1
+XMdn1 xn f d3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt, a standard nfet this small has 2x the mismatch
+XMdn2 xn rb d3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as Mdn1
 XMdn3 d3 rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the xn pull-down in rst, 2x the pair
 XMdn4 xn set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 

@@ -65,7 +65,7 @@ and rb is unchanged and the ring is about 1.5% faster. Two other sizes were trie
   (7.8 ps rms on q for both) at four times the gate load on f and rb.
 
 Over 20 seeds the worst error fell to 24.4 ps and the mean to 14.9 ps, still over the
-specification's 12 ps (see the ring token notes and the note on the spacing row).
+specification's 12 ps (see the ring token notes and the note on the spacing mismatch budget).
 
 Runs: ``.venv/bin/python -m phasering.benches.spacing --corner tt --seed N`` for seeds 1 to 20
 and, for the group runs, seeds 1 to 6 on scratch copies of the netlist and the kit's model
