@@ -68,7 +68,8 @@ Xin_lock lockwin vdd vss logic_input
 .control
 set num_threads=1
 let period = 1/fclk
-let tmax = period/200
+* 100 steps a clock period resolve the divider's 100 ps edges; the rows read a flag, not a time.
+let tmax = period/100
 set failed = 0
 
 * FB TIMING WITHOUT A REFERENCE

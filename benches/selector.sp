@@ -110,7 +110,8 @@ Co6 bus6 0 6.5f
 Co7 bus7 0 6.5f
 Co8 bus8 0 6.5f
 
-.tran {tper/200} {t_stop} 0 {tper/200}
+* 100 steps a period resolve a lane pulse to 0.01 T, well inside the 0.35 T row.
+.tran {tper/200} {t_stop} 0 {tper/100}
 
 .control
 set wr_singlescale

@@ -219,10 +219,12 @@ cases that did not finish) and reset_unknowns. ``python -m phasering.logicbench 
 Results
 -------
 
-These figures come from the model (the loop model as plant, RTL in Icarus), with the stand-in fits
-in tests/cases/fit_tt.json, fit_ss.json and fit_ff.json. Those fits were rebuilt from the ring
-bench's Kvco table and band edges in the results notes and from design values, not measured by
-the model bench, so they must be regenerated from it and the runs repeated.
+These figures come from the model (the loop model as plant, RTL in Icarus), each on the fit that
+the model bench measured at its corner, in the whole signoff run of ``bash .ci/run`` on a clean
+clone of commit 7a5ea41 (schematic with estimated wire loads). The model bench runs the cold-start
+and loss-of-reference cases through ``python -m phasering.logicbench --fit FIT.json --cases
+cold,lor``. Those three fits are copied into tests/cases/fit_tt.json, fit_ss.json and
+fit_ff.json for the logic bench.
 
 .. list-table::
    :header-rows: 1
@@ -233,14 +235,14 @@ the model bench, so they must be regenerated from it and the runs repeated.
      - ff
      - Limit
    * - cold start to lock, worst over N = 5 to 8 (us)
-     - 3.85
-     - 6.08
-     - 5.31
+     - 6.79
+     - 7.43
+     - 5.67
      - at most 8
    * - loss of reference flag (reference periods)
-     - 13.04
+     - 11.65
+     - 11.26
      - 12.09
-     - 13.74
      - at most 16
    * - lanes held low while the reference is missing
      - 4
@@ -253,16 +255,14 @@ the model bench, so they must be regenerated from it and the runs repeated.
      - 0
      - 0
    * - relock after the reference returns (us)
-     - 0.78
-     - 0.84
-     - 0.74
+     - 0.76
+     - 0.99
+     - 0.85
      - at most 5
 
-Each column is one run of ``.venv/bin/python -m phasering.logicbench --fit
-tests/cases/fit_CORNER.json``. The whole logic bench ran every case with no failed check and no
-unknown output after reset (51 s when run directly, 93 s under ``signoff sim``). Over the target sweep the lock point stayed within
-0.79 to 0.90 V. With the stand-in fits every scaled case can reach its target, so the scaled
-case has not yet shown a calibration failure. The lane figures come from the selector model
-above, not from transistors.
+The cold start at ss takes 7.43 us of the 8 allowed: the loop at ss is the slowest (crossover
+1.12 MHz) and its band runs 11% off 800 MHz at vmid, so the pull-in after the band search takes
+most of it. The logic bench's result on these fits is in the CI log of the run that the results
+notes name. The lane figures come from the selector model above, not from transistors.
 
 The OpenROAD flow on sky130_fd_sc_hd is not run yet.

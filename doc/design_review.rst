@@ -224,10 +224,14 @@ below came with a failing run. No requirement was eased by any fix.
    * - 18
      - The benches of this work add at least 130 CPU minutes to CI, and a fault on a long bench
        reruns it at every corner.
-     - Held in part. make check prints each bench's time and their sum after the signoff run,
-       and each fault runs on the shortest bench that holds its row. The locked limits name the
-       frequency-plan rows by bench ring and the margin rows by bench model, and benches share
-       no results, so the two band sweeps could not be merged into one bench.
+     - Held in part. make check prints each bench's time and their sum after the signoff run.
+       The locked limits name the frequency-plan rows by bench ring and the margin rows by bench
+       model, the settling rows by bench loop and the in-lock rows by bench inlock, and benches
+       share no results, so the band sweeps could not be merged. Each bench was cut instead to
+       what its rows read (the ring to three points a band, the band picks of loop and inlock to
+       short runs, the other lanes to their input devices), and the quarter-mirror fault runs on
+       the bandwidth row, which holds at tt alone (failure note on CI over its time limit). The
+       sum is still over the 240 CPU minutes aimed at (pending row ci-bench-time).
      - Bench times in the CI log.
    * - 19
      - The ring subcircuit held its own wire estimate, so the drawn ring's schematic would fail

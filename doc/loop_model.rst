@@ -71,22 +71,24 @@ on the same fit and prints their figures.
 Nominal bandwidth
 -----------------
 
-The ring follows a vctrl step with a time constant of 8.3 ns at tt, because its starving
+The ring follows a vctrl step with a time constant of 7.4 ns at tt, because its starving
 references settle slowly behind the stages' gate load. With the first 30.7 uA pump this lag and
 the wide bands gave a 3.74 MHz crossover at N = 8, 800 MHz, and 44.4 deg as the smallest margin
 at tt (model bench at tt on that pump). The pump mirror is now 3:2, which gives 15.4 uA at tt with
-Icp R unchanged, and the crossover sits at 2.0 MHz. A first try at this current was withdrawn
+Icp R unchanged, and the crossover sits at 1.87 MHz (2.00 MHz before the stage and buffer
+changes of the third spacing attempt). A first try at this current was withdrawn
 because the settling run then ended at -48 ps at tt and -92.5 ps at ss: the pump's net charge
 near balance moved with vctrl by tens of picoseconds of skew. The redesigned pump balances within
 6 ps at every corner and control voltage (section Pump balance below), and the settling run at
-tt now ends at -4.9 ps.
+tt now ends at -4.6 ps (loop bench in the run named under Results).
 
 Results
 -------
 
-Every figure below is from the model fitted to the schematic with estimated wire loads, by
-``python -m phasering.benches.model --corner CORNER`` on the 15.4 uA pump (one run a corner, the
-fits copied into tests/cases for the control logic's benches).
+Every figure below is from the model fitted to the schematic with estimated wire loads, by the
+model bench in the whole signoff run of ``bash .ci/run`` on a clean clone of commit 7a5ea41 (one
+run a corner; the three fits are copied into tests/cases for the control logic's benches). That
+tree has the 15.4 uA pump and the stage and buffers of the third spacing attempt.
 
 .. list-table::
    :header-rows: 1
@@ -97,24 +99,24 @@ fits copied into tests/cases for the control logic's benches).
      - ff
      - Limit
    * - smallest phase margin (deg)
-     - 57.3
-     - 58.3
-     - 50.4
+     - 57.6
+     - 59.0
+     - 50.7
      - at least 50
    * - crossover at N = 8, 800 MHz (MHz)
-     - 2.00
-     - 1.17
-     - 2.31
+     - 1.88
+     - 1.12
+     - 2.19
      - 1.6 to 2.4 at tt
    * - closed-loop bandwidth at N = 8, 800 MHz (MHz)
-     - 3.49
-     - 1.88
-     - 3.94
+     - 3.17
+     - 1.77
+     - 3.58
      -
    * - margin at N = 8, 800 MHz (deg)
-     - 59.6
-     - 61.7
-     - 60.0
+     - 60.8
+     - 62.4
+     - 61.5
      -
    * - pump current at that lock point (uA)
      - 15.4
@@ -122,34 +124,34 @@ fits copied into tests/cases for the control logic's benches).
      - 18.3
      -
    * - ring lag (ns)
-     - 8.32
-     - 11.6
-     - 5.86
+     - 7.38
+     - 10.03
+     - 4.30
      -
    * - cold start to lock (us)
-     - 6.92
-     - 7.62
-     - 5.55
+     - 6.79
+     - 7.42
+     - 5.67
      - at most 8
    * - loss of reference flagged (reference periods)
      - 11.7
-     - 11.2
-     - 12.0
+     - 11.3
+     - 12.1
      - at most 16
    * - relock (us)
-     - 0.89
-     - 1.12
-     - 0.79
+     - 0.76
+     - 0.99
+     - 0.85
      - at most 5
 
 The cold-start and loss-of-reference figures come from the control logic's cases on the same
 fit. In all three runs no lane pulse was shorter than 0.35 T and all four lanes stayed parked.
 
-The smallest margin at ff (50.4 deg) is at N = 8 in band 7 with vctrl at 0.5 V, where the gain
-is lowest and the crossover falls toward the filter zero. It meets the row by 0.4 deg only, so a
-drawn ring whose Kvco/f falls further at the bottom of a band will need the pump or the filter
-zero moved. Cold start at ss (7.62 us) leaves 0.38 us of the 8 us row, most of it spent in the
-bias settling and the 64-cycle counts of the band search.
+The smallest margin at ff (50.73 deg) is at N = 8, band 7, low end (0.500 V), where the gain is lowest
+and the crossover falls toward the filter zero. It meets the row by 0.73 deg only, so a drawn
+ring whose Kvco/f falls further at the bottom of a band will need the pump or the filter zero
+moved. Cold start at ss (7.42 us) leaves 0.58 us of the 8 us row, most of it spent in the bias
+settling, the 64-cycle counts of the band search and the pull-in from a band 11% off 800 MHz.
 
 The tables give, for every N and every band that holds N x 100 MHz inside 0.5 to 1.2 V, the
 margin, crossover and closed-loop bandwidth at the lock point and the margin and crossover at
@@ -157,84 +159,84 @@ both ends of the range, as the bench printed them.
 
 tt::
 
-
-    N band vlock_V  kvco/f_1/V  icp_uA   pm_lock fc_lock bw_lock   pm_0.5V fc_0.5V   pm_1.2V fc_1.2V
-    5    2   0.583        0.98   15.40      60.8    1.70    2.84      61.3    1.30      59.4    2.04
-    5    3   0.671        1.08   15.40      60.2    1.87    3.20      61.0    1.19      59.7    1.97
-    5    4   0.748        1.29   15.40      58.5    2.21    3.98      60.9    1.15      60.3    1.84
-    5    5   0.803        1.26   15.40      58.8    2.15    3.84      60.5    1.08      60.6    1.76
-    5    6   0.862        1.14   15.40      59.8    1.96    3.41      59.3    0.94      60.9    1.69
-    5    7   0.915        1.09   15.39      60.1    1.88    3.22      59.5    0.95      61.0    1.64
-    6    0   0.531        0.83   15.40      61.3    1.46    2.36      61.3    1.30      60.2    1.88
-    6    1   0.654        1.05   15.40      60.4    1.81    3.08      61.1    1.22      60.4    1.81
-    6    2   0.749        1.26   15.40      58.7    2.16    3.87      60.6    1.10      60.7    1.72
-    6    3   0.819        1.20   15.40      59.3    2.06    3.64      60.0    1.01      60.9    1.66
-    6    4   0.901        1.08   15.40      60.2    1.87    3.21      59.7    0.98      61.2    1.55
-    6    5   0.966        1.01   15.39      60.6    1.76    2.95      59.1    0.92      61.3    1.48
-    6    6   1.039        0.89   15.38      61.2    1.56    2.55      57.5    0.80      61.3    1.42
-    6    7   1.107        0.82   15.37      61.3    1.45    2.32      57.7    0.81      61.3    1.38
-    7    0   0.692        1.09   15.40      60.1    1.89    3.25      60.8    1.13      61.0    1.63
-    7    1   0.786        1.23   15.40      59.1    2.10    3.73      60.4    1.06      61.1    1.57
-    7    2   0.880        1.06   15.40      60.3    1.84    3.13      59.6    0.96      61.3    1.49
-    7    3   0.963        0.98   15.39      60.8    1.70    2.85      58.7    0.89      61.3    1.44
-    7    4   1.060        0.84   15.38      61.3    1.48    2.38      58.3    0.86      61.3    1.35
-    7    5   1.144        0.76   15.36      61.3    1.34    2.11      57.6    0.81      61.2    1.29
-    8    0   0.804        1.16   15.40      59.6    2.00    3.49      60.0    1.01      61.3    1.44
-    8    1   0.907        1.01   15.39      60.6    1.76    2.95      59.4    0.94      61.3    1.39
-    8    2   1.017        0.86   15.38      61.2    1.51    2.45      58.3    0.85      61.3    1.32
-    8    3   1.118        0.76   15.36      61.3    1.35    2.13      57.3    0.79      61.2    1.27
+     N band vlock_V  kvco/f_1/V  icp_uA   pm_lock fc_lock bw_lock   pm_0.5V fc_0.5V   pm_1.2V fc_1.2V
+     5    2   0.605        1.02   15.40      61.2    1.78    2.96      61.7    1.29      60.2    2.01
+     5    3   0.688        1.16   15.40      60.3    2.00    3.44      61.4    1.20      60.5    1.94
+     5    4   0.762        1.32   15.40      59.0    2.25    4.02      60.9    1.09      61.0    1.83
+     5    5   0.816        1.25   15.40      59.6    2.14    3.76      60.8    1.08      61.2    1.75
+     5    6   0.875        1.14   15.40      60.4    1.97    3.38      59.7    0.94      61.4    1.68
+     5    7   0.927        1.09   15.39      60.7    1.89    3.21      59.7    0.94      61.6    1.62
+     6    0   0.559        0.90   15.40      61.6    1.59    2.57      61.7    1.32      61.0    1.83
+     6    1   0.675        1.06   15.40      60.9    1.84    3.10      61.5    1.21      61.1    1.78
+     6    2   0.764        1.27   15.40      59.4    2.18    3.87      61.0    1.10      61.4    1.69
+     6    3   0.834        1.16   15.40      60.2    2.01    3.46      60.4    1.01      61.5    1.64
+     6    4   0.915        1.07   15.39      60.9    1.86    3.13      59.5    0.93      61.7    1.54
+     6    5   0.981        0.99   15.39      61.3    1.72    2.85      59.4    0.92      61.8    1.48
+     6    6   1.053        0.88   15.38      61.7    1.54    2.49      57.8    0.80      61.8    1.42
+     6    7   1.120        0.81   15.36      61.8    1.43    2.27      57.8    0.81      61.8    1.36
+     7    0   0.712        1.15   15.40      60.4    1.98    3.40      61.2    1.15      61.7    1.58
+     7    1   0.804        1.19   15.40      60.0    2.05    3.57      60.7    1.05      61.7    1.54
+     7    2   0.898        1.04   15.40      61.0    1.81    3.03      59.8    0.96      61.8    1.47
+     7    3   0.980        0.95   15.39      61.5    1.66    2.72      59.0    0.89      61.8    1.42
+     7    4   1.078        0.82   15.37      61.8    1.45    2.31      57.9    0.81      61.8    1.34
+     7    5   1.162        0.74   15.35      61.7    1.32    2.06      57.8    0.80      61.7    1.28
+     8    0   0.827        1.08   15.40      60.8    1.87    3.17      60.4    1.02      61.8    1.40
+     8    1   0.930        0.97   15.39      61.4    1.70    2.80      59.6    0.94      61.8    1.36
+     8    2   1.040        0.83   15.38      61.8    1.46    2.32      58.6    0.85      61.7    1.30
+     8    3   1.141        0.74   15.36      61.7    1.31    2.04      57.6    0.79      61.6    1.25
 
 ss::
 
-    N band vlock_V  kvco/f_1/V  icp_uA   pm_lock fc_lock bw_lock   pm_0.5V fc_0.5V   pm_1.2V fc_1.2V
-    5    1   0.576        0.86   13.16      60.2    1.51    2.60      61.2    1.31      61.1    1.33
-    5    2   0.708        1.01   13.17      58.4    1.75    3.15      61.6    1.18      61.4    1.25
-    5    3   0.797        1.02   13.16      58.3    1.77    3.19      61.8    1.10      61.5    1.23
-    5    4   0.901        0.89   13.15      59.9    1.55    2.70      61.7    0.99      61.7    1.13
-    5    5   0.986        0.79   13.14      60.8    1.39    2.34      61.7    0.99      61.8    1.08
-    5    6   1.088        0.67   13.10      61.6    1.19    1.92      61.6    0.93      61.8    1.07
-    5    7   1.182        0.59   13.02      61.8    1.05    1.66      61.3    0.87      61.8    1.03
-    6    0   0.645        0.87   13.17      60.1    1.52    2.62      61.6    1.21      61.7    1.15
-    6    1   0.772        0.99   13.17      58.7    1.72    3.07      61.8    1.11      61.7    1.12
-    6    2   0.896        0.85   13.15      60.3    1.48    2.54      61.7    0.99      61.8    1.06
-    6    3   1.009        0.72   13.13      61.3    1.28    2.10      61.6    0.93      61.8    1.04
-    6    4   1.155        0.56   13.05      61.7    1.01    1.59      61.1    0.84      61.6    0.95
-    7    0   0.811        0.90   13.16      59.7    1.58    2.75      61.8    1.05      61.7    1.00
-    7    1   0.950        0.76   13.14      61.1    1.34    2.23      61.7    0.96      61.7    0.98
-    7    2   1.115        0.57   13.08      61.8    1.03    1.62      61.2    0.86      61.5    0.92
-    8    0   0.986        0.65   13.14      61.7    1.17    1.88      61.5    0.93      61.3    0.88
-    8    1   1.167        0.50   13.04      61.5    0.91    1.40      61.2    0.85      61.2    0.86
+     N band vlock_V  kvco/f_1/V  icp_uA   pm_lock fc_lock bw_lock   pm_0.5V fc_0.5V   pm_1.2V fc_1.2V
+     5    1   0.595        0.89   13.16      60.8    1.55    2.65      62.0    1.30      61.9    1.33
+     5    2   0.721        1.04   13.17      59.0    1.81    3.23      62.3    1.17      62.1    1.27
+     5    3   0.809        1.02   13.16      59.3    1.77    3.13      62.4    1.08      62.2    1.23
+     5    4   0.913        0.90   13.15      60.7    1.56    2.68      62.3    0.99      62.4    1.13
+     5    5   0.997        0.79   13.13      61.7    1.38    2.29      62.3    1.00      62.4    1.08
+     5    6   1.100        0.67   13.09      62.3    1.18    1.88      62.1    0.93      62.4    1.08
+     5    7   1.193        0.59   13.00      62.4    1.05    1.64      61.7    0.86      62.4    1.04
+     6    0   0.664        0.88   13.17      60.8    1.55    2.64      62.3    1.21      62.4    1.11
+     6    1   0.784        1.00   13.17      59.5    1.74    3.07      62.4    1.10      62.4    1.13
+     6    2   0.910        0.84   13.15      61.2    1.47    2.48      62.3    0.99      62.4    1.07
+     6    3   1.022        0.71   13.13      62.1    1.25    2.02      62.0    0.92      62.4    1.04
+     6    4   1.169        0.56   13.04      62.3    1.00    1.54      61.5    0.83      62.2    0.95
+     7    0   0.828        0.87   13.16      60.9    1.53    2.60      62.4    1.05      62.2    0.97
+     7    1   0.966        0.73   13.14      62.0    1.29    2.10      62.2    0.95      62.2    0.98
+     7    2   1.132        0.57   13.07      62.3    1.02    1.58      61.7    0.86      62.1    0.93
+     8    0   1.007        0.63   13.13      62.4    1.12    1.77      62.1    0.93      61.7    0.85
+     8    1   1.190        0.48   13.01      61.8    0.88    1.33      61.6    0.84      61.7    0.86
 
 ff::
 
-    N band vlock_V  kvco/f_1/V  icp_uA   pm_lock fc_lock bw_lock   pm_0.5V fc_0.5V   pm_1.2V fc_1.2V
-    5    4   0.578        1.02   18.32      60.7    1.80    2.89      58.7    1.24      58.9    2.63
-    5    5   0.639        1.14   18.32      60.6    2.01    3.30      58.0    1.16      59.2    2.54
-    5    6   0.694        1.31   18.32      60.0    2.28    3.87      57.3    1.09      59.6    2.42
-    5    7   0.733        1.48   18.32      59.2    2.55    4.48      56.9    1.07      59.8    2.35
-    6    2   0.591        1.03   18.32      60.7    1.83    2.95      58.7    1.24      59.7    2.40
-    6    3   0.665        1.15   18.32      60.5    2.02    3.32      57.9    1.15      59.9    2.33
-    6    4   0.731        1.45   18.32      59.4    2.50    4.37      56.8    1.06      60.2    2.22
-    6    5   0.775        1.49   18.32      59.1    2.57    4.53      56.0    0.99      60.3    2.14
-    6    6   0.820        1.40   18.32      59.6    2.42    4.18      55.1    0.94      60.5    2.05
-    6    7   0.861        1.27   18.32      60.2    2.21    3.72      54.7    0.92      60.6    1.99
-    7    0   0.540        0.86   18.32      60.3    1.55    2.42      59.0    1.27      60.1    2.27
-    7    1   0.643        1.09   18.32      60.6    1.93    3.14      57.9    1.15      60.2    2.20
-    7    2   0.724        1.38   18.32      59.7    2.40    4.13      57.2    1.08      60.5    2.08
-    7    3   0.778        1.45   18.32      59.4    2.50    4.38      56.1    1.01      60.5    2.02
-    7    4   0.839        1.29   18.32      60.1    2.25    3.82      54.9    0.93      60.6    1.93
-    7    5   0.890        1.22   18.32      60.4    2.13    3.55      53.9    0.88      60.7    1.86
-    7    6   0.943        1.16   18.32      60.5    2.04    3.36      52.9    0.83      60.7    1.77
-    7    7   0.991        1.08   18.31      60.6    1.91    3.10      52.5    0.81      60.6    1.72
-    8    0   0.673        1.09   18.32      60.6    1.93    3.13      57.7    1.13      60.6    2.00
-    8    1   0.750        1.41   18.32      59.5    2.45    4.25      56.5    1.03      60.6    1.94
-    8    2   0.819        1.33   18.32      59.9    2.31    3.94      55.6    0.97      60.7    1.84
-    8    3   0.880        1.20   18.32      60.4    2.10    3.48      54.4    0.90      60.7    1.78
-    8    4   0.950        1.12   18.32      60.6    1.96    3.21      53.0    0.83      60.6    1.70
-    8    5   1.008        1.03   18.31      60.7    1.82    2.92      51.9    0.79      60.5    1.64
-    8    6   1.071        0.94   18.30      60.6    1.67    2.65      50.9    0.75      60.4    1.57
-    8    7   1.129        0.88   18.30      60.4    1.57    2.47      50.4    0.73      60.2    1.53
-
+     N band vlock_V  kvco/f_1/V  icp_uA   pm_lock fc_lock bw_lock   pm_0.5V fc_0.5V   pm_1.2V fc_1.2V
+     5    3   0.544        0.97   18.32      61.6    1.72    2.69      60.3    1.37      60.0    2.73
+     5    4   0.627        1.20   18.32      61.6    2.10    3.41      59.5    1.26      60.4    2.61
+     5    5   0.681        1.31   18.32      61.3    2.29    3.78      59.1    1.20      60.7    2.52
+     5    6   0.729        1.57   18.32      60.1    2.71    4.72      57.9    1.10      60.9    2.43
+     5    7   0.764        1.62   18.32      59.8    2.78    4.89      57.5    1.06      61.1    2.35
+     6    1   0.540        0.93   18.32      61.5    1.66    2.58      60.3    1.37      60.8    2.47
+     6    2   0.636        1.17   18.32      61.6    2.05    3.31      59.5    1.25      61.1    2.36
+     6    3   0.701        1.39   18.32      61.0    2.41    4.05      58.7    1.16      61.2    2.30
+     6    4   0.760        1.57   18.32      60.1    2.70    4.70      57.6    1.07      61.4    2.20
+     6    5   0.801        1.52   18.32      60.4    2.63    4.53      57.0    1.03      61.6    2.12
+     6    6   0.847        1.35   18.32      61.1    2.35    3.92      55.6    0.94      61.6    2.05
+     6    7   0.889        1.31   18.32      61.3    2.29    3.79      55.1    0.91      61.7    1.99
+     7    0   0.593        1.04   18.32      61.7    1.84    2.90      59.8    1.29      61.4    2.22
+     7    1   0.682        1.22   18.32      61.5    2.13    3.47      59.0    1.19      61.5    2.14
+     7    2   0.752        1.50   18.32      60.5    2.58    4.43      57.9    1.10      61.6    2.05
+     7    3   0.804        1.46   18.32      60.7    2.52    4.30      56.9    1.02      61.7    1.99
+     7    4   0.866        1.28   18.32      61.4    2.23    3.67      55.7    0.94      61.7    1.91
+     7    5   0.916        1.24   18.32      61.5    2.16    3.53      55.0    0.91      61.7    1.84
+     7    6   0.969        1.16   18.31      61.7    2.04    3.28      53.4    0.83      61.6    1.78
+     7    7   1.017        1.07   18.31      61.7    1.90    3.01      52.8    0.81      61.6    1.72
+     8    0   0.711        1.31   18.32      61.3    2.29    3.79      58.5    1.15      61.7    1.96
+     8    1   0.778        1.43   18.32      60.8    2.48    4.21      57.5    1.06      61.7    1.89
+     8    2   0.847        1.25   18.32      61.5    2.19    3.58      56.3    0.98      61.7    1.81
+     8    3   0.907        1.19   18.32      61.6    2.09    3.38      55.1    0.91      61.6    1.76
+     8    4   0.978        1.10   18.31      61.7    1.94    3.09      53.8    0.85      61.5    1.69
+     8    5   1.035        1.00   18.31      61.6    1.78    2.80      53.0    0.81      61.4    1.63
+     8    6   1.099        0.93   18.30      61.5    1.66    2.58      51.3    0.75      61.2    1.57
+     8    7   1.155        0.87   18.29      61.2    1.56    2.40      50.7    0.73      61.1    1.53
 
 Pump balance
 ------------

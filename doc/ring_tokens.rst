@@ -129,8 +129,9 @@ SIGNOFF_SEED, which runs from 1 to 20 for the 20 samples. Run by hand, ``--seed 
 kit's tt section with its mismatch switch turned on and the seed N. The two sections differ only
 in that switch, and signoff lists the bench's cells in the order that the hand run includes
 them, so seed N by hand draws the same sample as sample N under signoff. A test of the bench
-holds the hand path to the kit's tt_mm cards. The 20 samples have not yet been run through
-signoff itself.
+holds the hand path to the kit's tt_mm cards. Under signoff (the whole run of ``bash .ci/run``
+on a clean clone of commit 7a5ea41) the 20 samples gave the same figures as the hand runs of
+attempt 3 below: worst 21.69 ps (sample 13), mean 13.62 ps, 5 of 20 within 12 ps.
 
 Attempts
 ~~~~~~~~
@@ -237,8 +238,8 @@ Band 0 at ss is now 882 MHz, 12 MHz below the band plan above and further from t
 for layout. In the spacing deck without mismatch at tt (about 794 MHz), the buffered phases have
 a duty cycle of 0.49, where it was 0.52, and the ring, bias, buffers and their loads draw
 4.01 mW, where they drew 4.09 mW. Without mismatch the spacing bench gives 0.020 ps at attempt 3.
-The lanes bench and the whole-loop runs have not been repeated with the new buffer, and its skew
-from ss to ff has not been checked again.
+The lanes, loop and inlock benches ran on the new buffer in the signoff runs that the results
+notes name; the whole transistor deck (make loop) has not been run with it.
 
-One sample took 87 to 89 s of CPU time at attempt 0 on a machine shared with other runs, over the
-minute that the plan allows it.
+A sample takes 138 to 165 s of wall time under signoff with eight runs sharing eight cores (four
+probes of about 16 s and the spacing run of about 90 s), over the minute that the plan allows it.

@@ -10,7 +10,11 @@ from . import loop
 
 EXTREMES = {"cold": {"vdd": 1.71, "temp": -40.0}, "hot": {"vdd": 1.89, "temp": 125.0}}
 TARGETS = (500e6, 800e6)
-RUN = 80e-9
+# The band is picked from 40 ns runs at vmid, and the picked band's range at the other extreme is
+# read from 48 ns runs, each over its last eight periods, which start after the bias has settled
+# (about 10 ns) even at 300 MHz.
+PICK_RUN = 40e-9
+RANGE_RUN = 48e-9
 
 
 def held(target, low, high):
@@ -20,9 +24,9 @@ def held(target, low, high):
     return min(target / low, high / target) - 1
 
 
-def run_points(folder, corner, moved, points):
+def run_points(folder, corner, moved, points, run):
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(folder, "ring", loop.ring_deck(corner, points, moved=moved, run=RUN))
+    spice.run(folder, "ring", loop.ring_deck(corner, points, moved=moved, run=run))
     return loop.frequencies(folder, len(points), moved["vdd"])
 
 
@@ -32,7 +36,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = spice.work_folder("drift", args.corner)
     vmid = {name: loop.bias_levels(folder / name, args.corner, moved)["vmid"] for name, moved in EXTREMES.items()}
-    at_vmid = {name: run_points(folder / name / "bands", args.corner, moved, [(band, vmid[name]) for band in range(8)])
+    at_vmid = {name: run_points(folder / name / "bands", args.corner, moved, [(band, vmid[name]) for band in range(8)], PICK_RUN)
                for name, moved in EXTREMES.items()}
 
     worst = numpy.inf
@@ -40,7 +44,8 @@ def main(argv=None):
     for picked, other in (("cold", "hot"), ("hot", "cold")):
         for target in TARGETS:
             band = loop.choose_band(at_vmid[picked], target)
-            low, high = run_points(folder / f"{picked}_{target / 1e6:.0f}", args.corner, EXTREMES[other], [(band, 0.5), (band, 1.2)])
+            low, high = run_points(folder / f"{picked}_{target / 1e6:.0f}", args.corner, EXTREMES[other], [(band, 0.5), (band, 1.2)],
+                                   RANGE_RUN)
             margin = held(target, low, high)
             worst = min(worst, margin)
             print(f"# {target / 1e6:.0f} MHz picked {picked}: band {band} ({at_vmid[picked][band] / 1e6:.0f} MHz at vmid), "

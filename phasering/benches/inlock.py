@@ -118,8 +118,7 @@ def main(argv=None):
     target = DIVIDE * whole.FREF
 
     levels = loop.bias_levels(folder, corner)
-    spice.run(folder, "bands", loop.ring_deck(corner, [(band, levels["vmid"]) for band in range(8)]))
-    at_vmid = loop.frequencies(folder, 8, vdd)
+    at_vmid = loop.bands_at_vmid(folder, corner, levels, vdd)
     band = loop.choose_band(at_vmid, target)
     (folder / "fit").mkdir(exist_ok=True)
     spice.run(folder / "fit", "fit", loop.ring_deck(corner, [(band, v) for v in loop.FIT_CONTROL]))

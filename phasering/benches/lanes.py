@@ -11,10 +11,23 @@ from . import loop, parts
 
 FREF = 100e6
 DIVIDES = (8, 5)
-OTHER_LANES = 3
 LEAVES = ["stage", "v2i", "bias", "buffer", "selector", "loopfilter"]
 BUS = [f"v(q{k})" for k in range(parts.PHASES)]
 SAVED = lanes.CONTROLS + BUS + lanes.ENABLES
+
+OTHER_LANE_LOADS = """.subckt other_lane_inputs phase vdd vss
+* What one phase line drives in the three other lane selectors, each as one device of three
+* times the width: the and-or input pair and the first two inverters of the phase's own enable
+* clock, which switch every cycle in a running lane as in the selector itself.
+XMna pick_b phase pick_n vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three 0.84 um and-or inputs
+XMnb pick_n vss vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ their pick, off for a phase not selected
+XMpa pick_b phase vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three 0.5 um and-or inputs
+XMpb pick_b vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ their pick, holding pick_b high
+XMnc clock_b phase vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three 0.42 um clock inverters
+XMpc clock_b phase vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three 0.42 um clock inverters
+XMnd clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ their second inverters
+XMpd clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ their second inverters
+.ends other_lane_inputs"""
 
 # BAND AND VCTRL RUNS
 # The ring slows by 2 to 3% over its first 30 cycles after reset, so the short band runs only pick
@@ -110,10 +123,10 @@ def lane_deck(corner, band, vctrl, period, saved):
     body += [f"Xlane {bus} en step dir rst out vdd_lane 0 selector", "Cout out 0 50f"]
 
     # OTHER LANES
-    # They run on phase 0 with the lane under test's en, so the bus carries four running selectors as in the pll.
-    body += [f"Ren_other en_drive en_other 100", f"Vquiet quiet_drive 0 dc 0", "Rquiet quiet_drive quiet 100"]
-    for lane in range(OTHER_LANES):
-        body += [f"Xother{lane} {bus} en_other quiet quiet rst other{lane} vdd 0 selector", f"Cother{lane} other{lane} 0 50f"]
+    # The three other lanes load every phase line with the inputs that the selector hangs on it; their
+    # flip-flops, which do not touch the bus, are left out, since in earlier runs they cost most of
+    # the lane run's time.
+    body += [OTHER_LANE_LOADS] + [f"Xother{k} q{k} vdd 0 other_lane_inputs" for k in range(parts.PHASES)]
 
     step = period / STEPS_PER_CYCLE
     body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",

@@ -10,11 +10,18 @@ from . import parts
 
 FREF = 100e6
 DIVIDE = 8
-FIT_CONTROL = [0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
+# Six points hold the cubic stand-in over the control range; 0.8 V also gives the divider delay.
+FIT_CONTROL = [0.4, 0.6, 0.8, 1.0, 1.2, 1.3]
+# The runs at vmid only pick the band, as in the lanes bench: 20 ns, the last four periods.
+BAND_RUN = 20e-9
+BAND_PERIODS = 4
 INITIAL_ERROR = 500e-12
 REF_DELAY = 5e-9
 RELEASE = REF_DELAY + 2 / FREF - 0.3e-9
-CYCLES = 300
+# At ss the preset band runs about 11% slow at vmid, the loop slips cycles and then settles on the
+# tail of its filter zero (R C1 about 0.6 us), inside the lock window after about 290 cycles, so
+# the run goes on to 360 cycles to show it held.
+CYCLES = 360
 LEAVES_FIT = ["stage", "v2i", "bias", "buffer", "divider"]
 LEAVES_SETTLING = ["bias", "pfd", "chargepump", "loopfilter"]
 PUMP_SWEEP = (0.4, 1.3, 0.05)
@@ -85,6 +92,12 @@ def clock_to_fb(clock, divided, divide):
         raise measure.MeasureError(f"the transistor divider did not divide by {divide} in the fit run")
     delays = [edge - clock[clock < edge][-1] for edge in divided[1:]]
     return float(numpy.mean(delays))
+
+
+def bands_at_vmid(folder, corner, levels, vdd):
+    """Frequency of every band at vmid from short runs, for the band choice."""
+    spice.run(folder, "bands", ring_deck(corner, [(band, levels["vmid"]) for band in range(8)], run=BAND_RUN))
+    return frequencies(folder, 8, vdd, BAND_PERIODS)
 
 
 def choose_band(at_vmid, target):
@@ -211,6 +224,9 @@ def describe(fit, vctrl):
 # SETTLING RUN
 
 def settling_deck(corner, fit, levels):
+    """Bias, detector, pump and filter on transistors around the ring and divider stand-ins. Steps of at
+    most 20 ps: at tt, 40 ps steps saved a quarter of the time but moved the phase error by up to
+    15 ps (3% of the initial error) and the end point by 5 ps."""
     vdd = parts.supplies(corner)
     coefficients = numpy.polynomial.polynomial.polyfit(fit[0], fit[1], 3)
 
@@ -265,8 +281,7 @@ def main(argv=None):
     target = DIVIDE * FREF
 
     levels = bias_levels(folder, corner)
-    spice.run(folder, "bands", ring_deck(corner, [(band, levels["vmid"]) for band in range(8)]))
-    at_vmid = frequencies(folder, 8, vdd)
+    at_vmid = bands_at_vmid(folder, corner, levels, vdd)
     band = choose_band(at_vmid, target)
 
     (folder / "fit").mkdir(exist_ok=True)

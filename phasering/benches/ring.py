@@ -8,9 +8,14 @@ import numpy
 from .. import corners, measure, spice, tokens, waves
 from . import parts
 
-CONTROL = [0.5, 0.6, 0.85, 1.1, 1.2]
+# The rows read only the ends of each band and the spread at vmid, so three points a band serve.
+# Each point runs 24 ns, as in the model bench: the bias settles in about 10 ns, and the frequency
+# is taken over the last two periods, which cancels the two rising tokens of a phase. The model
+# bench measures the full tuning curve that the loop needs.
+CONTROL = [0.5, 0.85, 1.2]
 VMID = 0.85
-RUN_NS = 40
+RUN_NS = 24
+PERIODS = 2
 SPACING_RUN_NS = 30
 
 # TOKEN KICK
@@ -59,7 +64,7 @@ def band_spread(freq, middle):
 
 def point_frequency(folder, index, vdd):
     time, p0 = waves.require(waves.read_wrdata(folder / f"point{index}.txt"), "time", "v(p0)")
-    return measure.frequency(time, p0, vdd / 2, 8)
+    return measure.frequency(time, p0, vdd / 2, PERIODS)
 
 
 def smallest_step(folder, index, vdd):
@@ -70,7 +75,7 @@ def smallest_step(folder, index, vdd):
     table = waves.read_wrdata(folder / f"point{index}.txt")
     time = table["time"]
     edges = [measure.crossings(time, waves.require(table, f"v(p{k})")[0], vdd / 2, "rise") for k in range(parts.PHASES)]
-    period = 1 / measure.frequency(time, waves.require(table, "v(p0)")[0], vdd / 2, 8)
+    period = 1 / measure.frequency(time, waves.require(table, "v(p0)")[0], vdd / 2, PERIODS)
     return float(numpy.min(measure.phase_spacings(edges, period)) / (period / parts.PHASES))
 
 

@@ -1,0 +1,100 @@
+CI over its time limit
+======================
+
+The landing of the balanced pump, the model bench, the spacing bench and the pump bench did not
+finish within CI's 120 minutes. The last landed run had taken 42 minutes.
+
+Cause
+-----
+
+The new benches roughly tripled the CPU time of a whole signoff run. A whole run of
+``bash .ci/run`` on a clean clone of commit 7a5ea41, on eight cores, gave these times (wall
+time of each run, with eight runs sharing the machine, as make check prints them). For its last
+hour up to five single-bench runs shared the machine with it, which slowed the drift, lockwin,
+selector and fault runs. The spec check took 107 minutes and the faults about 15 more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes, all runs
+     - What costs the time
+   * - inlock
+     - 3
+     - 123.2
+     - two offset runs of the whole deck with four running selectors, 8 band and 10 fit points of 40 ns
+   * - loop
+     - 3
+     - 102.3
+     - 3 us settling run at 20 ps steps, 8 band and 10 fit points of 40 ns
+   * - lanes
+     - 3
+     - 94.5
+     - lane runs with three more selectors running on phase 0 as the other lanes
+   * - ring
+     - 3
+     - 79.8
+     - 40 sweep points of 40 ns
+   * - selector
+     - 3
+     - 65.5
+     - 270 ns at 200 steps a period
+   * - model
+     - 3
+     - 54.4
+     - 40 sweep points of 24 ns, which the loop model needs
+   * - spacing
+     - 20
+     - 50.3
+     - five runs a sample: four band and vctrl probes and the spacing run
+   * - lockwin
+     - 3
+     - 34.1
+     - five offsets of 75 ns at 200 steps a period
+   * - pump
+     - 3
+     - 19.0
+     -
+   * - preset, logic
+     - 4
+     - 5.3
+     -
+
+The drift bench (two sets of eight 80 ns band runs and eight 80 ns range runs a corner) and the
+two faults came on top. The quarter-mirror fault was aimed at the phase margin row, which holds at
+every corner, so it ran the model bench three more times.
+
+Fix
+---
+
+Each bench was cut to what its rows read, without easing a row or leaving a gate out of CI:
+
+- ring: three points a band (0.5, 0.85 and 1.2 V) of 24 ns, read over the last two periods as in
+  the model bench. The rows read the band ends and the spread at vmid; the model bench measures
+  the full tuning curve. At ss the sweep moved f_min from 264.9 to 266.7 MHz, f_max from 882.2 to
+  884.8 MHz and the overlap from 77.5 to 77.1 % (``signoff sim signoff/pll.toml ring --corner ss``).
+- loop and inlock: the band is picked from 20 ns runs at vmid over the last four periods, as in the
+  lanes bench, and the cubic stand-in is fitted to six points of 40 ns instead of ten.
+- lanes: the three other lanes are their input devices on each phase line (and-or pair and the
+  first two inverters of each enable clock) instead of three running selectors. At tt the lane
+  runs at N = 8 and 5 took 370 and 353 s instead of 645 and 773 s, and the smallest lane pulse
+  moved from 0.3933 to 0.3927 T (``signoff sim signoff/pll.toml lanes --corner tt``).
+- selector and lockwin: 100 steps a period instead of 200. Their rows read lane pulses to 0.35 T
+  and a flag.
+- drift: 40 ns runs to pick the band and 48 ns runs for the range at the other extreme, instead
+  of 80 ns for both.
+- the quarter-mirror fault is aimed at the nominal bandwidth row, held at tt alone, so it reruns
+  one model bench. The model on the tt fit at a quarter current gives a crossover of 0.59 MHz
+  against the row's 1.6 to 2.4 MHz.
+
+The settling run of the loop bench grew from 300 to 360 cycles, because at ss the loop now
+enters the lock window after about 290 cycles and the run of 7a5ea41 ended with 5 cycles held
+against the row's 20. With 360 cycles ``signoff sim signoff/pll.toml loop --corner ss`` held 64.
+Steps of 40 ps in the settling run were tried and dropped: at tt they saved a quarter of its time
+and moved the phase error by up to 15 ps.
+
+The drift bench at tt with its shorter runs took 14.6 minutes and gave a margin of 15.64 %
+(15.63 % before); the selector bench at ss 10.2 minutes instead of about 22.
+
+The figures after the fix are in the CI log that make check prints and in the results notes.
