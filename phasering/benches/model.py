@@ -248,13 +248,38 @@ def logic_cases(fit_path):
                           cwd=corners.ROOT, capture_output=True, text=True, timeout=20 * 60)
     if done.returncode != 0:
         raise spice.SpiceError(f"the logic runner failed: {(done.stderr or done.stdout).strip().splitlines()[-1:]}")
-    found = spice.values(done.stdout)
-    missing = [name for name in LOGIC_FIGURES if name not in found]
+    print("\n".join(logic_lines(done.stdout)))
+
+
+def logic_lines(text):
+    """The runner's output for this bench: its figures as printed, every other line as a comment.
+
+    A case that never locks gives inf, which is printed as inf: its row cannot be met, and the
+    margins printed above still stand. A figure missing, repeated or not a number is an error."""
+    lines, seen = [], set()
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if name in LOGIC_FIGURES:
+            value = value.strip()
+            try:
+                number = float(value)
+            except ValueError:
+                raise spice.SpiceError(f"the logic runner printed {name} = {value!r}") from None
+            if numpy.isnan(number) or name in seen:
+                raise spice.SpiceError(f"the logic runner printed {name} = {value!r} {'again' if name in seen else ''}".strip())
+            seen.add(name)
+            if numpy.isinf(number):
+                lines.append(f"# logic: {name} is infinite, the case never reached it")
+            lines.append(f"{name} = {value}")
+        else:
+            lines.append(f"# logic: {line}")
+    missing = [name for name in LOGIC_FIGURES if name not in seen]
     if missing:
         raise spice.SpiceError(f"the logic runner printed no {missing}")
-    for line in done.stdout.splitlines():
-        if line.strip():
-            print(line if line.split("=")[0].strip() in LOGIC_FIGURES else f"# logic: {line}")
+    return lines
 
 
 def main(argv=None):
