@@ -1,18 +1,28 @@
 Results
 =======
 
-All figures below come from one whole run of ``signoff run signoff/pll.toml`` on the schematic
-with estimated wire loads (spice/wires.spice), at the three corners of the locked limits: tt
-(1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low).
-Nothing is extracted and no figure comes from a model. The run ended SIGNOFF OPEN, with every
-failure on the pending list.
+Every figure below comes from one whole run of ``bash .ci/run`` (which runs ``make check`` and so
+``signoff run signoff/pll.toml``) on a clean clone of commit 17014a9, on eight cores. All are on
+the schematic with estimated wire loads (spice/wires.spice), at the three corners of the locked
+limits: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C,
+low). Nothing is extracted. Rows marked model come from the loop model fitted to block runs of
+the same corner in the same bench. The run ended SIGNOFF OPEN: every failure is on the pending
+list, and both faults were caught.
 
-Frequency plan
---------------
+Rows not met or not built
+-------------------------
 
-Bench ring sweeps every band at vctrl 0.5, 0.6, 0.85, 1.1 and 1.2 V, with the bias block feeding
-the V2I and each phase loaded by its buffer, the phase bus wire and a copy of the divider's clock
-input.
+- spacing: 20 mismatch samples at tt, worst 21.69 ps (sample 13), mean 13.62 ps, 5 of 20 within
+  the 12 ps row and 3 within the 6 ps stretch row. The three sizing attempts and the area that
+  12 ps would need are in the ring token notes and the note on the spacing mismatch budget.
+- model_agreement at ss: 2029 %. The settling run at ss starts in band 0 at 721 MHz (vmid), 10%
+  under 800 MHz, slips reference cycles during the pull-in and enters the lock window after about
+  290 cycles; the model slips a different number of times, so the two end whole periods apart.
+  At tt and ff the model follows within 1.80 and 1.65 %.
+- ref_spur, jitter, route, setup_slack and hold_slack: their benches are not built.
+
+Specification rows
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -22,127 +32,111 @@ input.
      - ss
      - ff
      - Limit
-   * - slowest band at 0.5 V (MHz)
-     - 310.9
-     - 271.4
-     - 386.8
+   * - slowest band at 0.5 V (MHz, ring)
+     - 304.6
+     - 266.7
+     - 359.8
      - at most 500
-   * - fastest band at 1.2 V (MHz)
-     - 1143.4
-     - 918.3
-     - 1411.3
+   * - fastest band at 1.2 V (MHz, ring)
+     - 1082.7
+     - 884.8
+     - 1318.7
      - at least 800
-   * - smallest overlap of adjacent bands (% of the larger span)
-     - 79.1
-     - 75.0
-     - 83.1
+   * - smallest overlap of adjacent bands (%, ring)
+     - 81.6
+     - 77.1
+     - 85.3
      - at least 25
-   * - smallest band span, f(1.2 V) / f(0.5 V)
-     - 1.91
-     - 1.69
-     - 2.03
-     - 1.5 planned
-   * - largest step between adjacent bands at 0.85 V
-     - 1.128
-     - 1.132
-     - 1.110
-     - 1.25 planned
-
-The plan's targets of 1000 MHz for band 0 at ss and 430 MHz for band 7 at ff are missed (918 and
-387 MHz). Both leave the rows met with margin on the schematic, but they were meant as the margin
-for layout, so the band plan must be re-centred once the ring is drawn.
-
-Kvco in MHz/V at the midpoints of the sweep intervals (0.55, 0.725, 0.975 and 1.15 V), with
-Kvco/f in 1/V in parentheses, from the same run:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Band
-     - tt
-     - ss
-     - ff
-   * - 0
-     - 492 (0.79), 865 (1.15), 842 (0.87), 701 (0.63)
-     - 424 (0.75), 617 (0.93), 546 (0.68), 428 (0.48)
-     - 550 (0.76), 1137 (1.27), 1120 (0.95), 966 (0.71)
-   * - 3
-     - 372 (0.84), 662 (1.22), 682 (0.96), 597 (0.72)
-     - 327 (0.84), 481 (1.03), 455 (0.78), 372 (0.56)
-     - 416 (0.78), 896 (1.34), 942 (1.05), 839 (0.79)
-   * - 7
-     - 272 (0.84), 504 (1.26), 536 (1.01), 483 (0.78)
-     - 237 (0.84), 359 (1.06), 356 (0.83), 305 (0.62)
-     - 316 (0.78), 700 (1.38), 760 (1.10), 696 (0.85)
-
-Kvco/f changes by 1.6:1 to 1.9:1 across a band, more than the 1.5:1 that the loop's margin
-allocation assumes. The phase margin row needs the loop model, which is not built, so this stands
-in signoff/pending until the model shows the margin.
-
-Closed loop
------------
-
-Bench loop is the settling run: the ring and divider are phase-domain stand-ins fitted from the
-transistor ring of the same run (a cubic over vctrl 0.4 to 1.3 V at the preset band), and the
-detector, pump, filter and bias are transistors. The loop starts with vctrl preset to vmid and fb
-500 ps behind the reference, and runs 250 reference cycles (the configuration now runs 300).
-Bench inlock runs the whole transistor deck, four lanes enabled with 50 fF each, started at the
-vctrl that gives 800 MHz, for ten reference cycles with the reference 300 ps ahead of fb and
-then 300 ps behind it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - preset band (nearest at vmid)
-     - 1
+   * - shortest lane pulse, ring-driven, N = 5 and 8 (T, lanes)
+     - 0.3927
+     - 0.3963
+     - 0.3898
+     - at least 0.35
+   * - bad lane moves of 18 (lanes)
      - 0
-     - 3
-     -
-   * - ring at vmid in that band (MHz)
-     - 758.9
-     - 741.4
-     - 771.1
-     -
-   * - cycles held in lock, settling run
-     - 108
-     - 37
-     - 153
+     - 0
+     - 0
+     - 0
+   * - lane start phase (lanes)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - lane pulses while parked (lanes)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - smallest phase margin over N = 5 to 8 and every band (deg, model)
+     - 57.58
+     - 59.03
+     - 50.73
+     - at least 50
+   * - cold start to lock (us, model with the control logic)
+     - 6.79
+     - 7.42
+     - 5.67
+     - at most 8
+   * - loss of reference flagged (reference periods, model)
+     - 11.65
+     - 11.26
+     - 12.09
+     - at most 16
+   * - short lane pulses at loss of reference (model)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - lanes held low without reference (model)
+     - 4
+     - 4
+     - 4
+     - 4
+   * - relock after the reference returns (us, model)
+     - 0.76
+     - 0.99
+     - 0.85
+     - at most 5
+   * - cycles held in lock at the end of the settling run (loop)
+     - 289
+     - 64
+     - 270
      - at least 20
-   * - static phase error at the end (ps, fb late positive)
-     - -33.0
-     - -9.4
-     - -22.1
+   * - settling run, model against the run (%, loop)
+     - 1.80
+     - 2029.08
+     - 1.65
+     - at most 20
+   * - whole deck in lock, model against the deck (%, inlock)
+     - 7.12
+     - 4.77
+     - 4.77
+     - at most 20
+   * - divided-clock count errors, whole deck (inlock)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - offsets corrected the wrong way, whole deck (inlock)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - supply power in lock at 800 MHz, four lanes (mW, inlock)
+     - 5.851
      -
-   * - divided-clock count errors, whole deck
-     - 0
-     - 0
-     - 0
-     - 0
-   * - wrong corrections, whole deck
-     - 0
-     - 0
-     - 0
-     - 0
-   * - C1 change in three cycles, +300 / -300 ps (mV)
-     - +0.241 / -0.294
-     - +0.134 / -0.211
-     - +0.410 / -0.388
      -
-   * - supply power, whole deck in lock at 800 MHz (mW)
-     - 5.93
-     - 5.32
-     - 6.84
      - at most 12 at tt
-
-At ss the preset band runs 7% slow at vmid, the phase error grows to 4.5 ns before the pump
-pulls the frequency in, and lock is reached after about 210 cycles. That is why the settling run
-was lengthened to 300 cycles. In the whole deck the ring ran 796 to 802 MHz against the 800 MHz
-aimed at, because the lock point is found on a smaller deck of ring, buffers and divider.
+   * - failed checks of the logic bench (logic, no corner)
+     - 0
+     -
+     -
+     - 0
+   * - outputs unknown after reset (logic, no corner)
+     - 0
+     -
+     -
+     - 0
 
 Project rows
 ------------
@@ -150,69 +144,167 @@ Project rows
 .. list-table::
    :header-rows: 1
 
-   * - Row (bench)
+   * - Figure
      - tt
      - ss
      - ff
      - Limit
-   * - lockwin with the reference 5 ns ahead (lockwin)
+   * - token offset decay time constant near 800 MHz (ns, ring)
+     - 1.058
+     - 0.974
+     - 1.158
+     - at most 100
+   * - crossover at N = 8, 800 MHz (MHz, model)
+     - 1.875
+     -
+     -
+     - 1.6 to 2.4 at tt
+   * - skew of zero net charge, worst of three vctrl (ps, pump)
+     - -2.19
+     - +5.70
+     - -1.51
+     - within 10
+   * - charge slope against pump current, largest error (%, pump)
+     - 8.3
+     - 9.6
+     - 10.2
+     - at most 20
+   * - lockwin flag, reference 5 ns ahead (lockwin)
      - 0
      - 0
      - 0
      - 0
-   * - lockwin with the reference 5 ns behind (lockwin)
+   * - lockwin flag, reference 5 ns behind (lockwin)
      - 0
      - 0
      - 0
      - 0
-   * - lockwin aligned (lockwin)
+   * - lockwin flag, aligned (lockwin)
      - 1
      - 1
      - 1
      - 1
-   * - vctrl error preset to vlo (preset, mV)
-     - 2.13
+   * - vctrl from vlo after preset (mV, preset)
+     - 2.14
      - 3.74
-     - 1.55
+     - 1.56
      - at most 10
-   * - vctrl error preset to vhi (preset, mV)
+   * - vctrl from vhi after preset (mV, preset)
      - 2.79
      - 4.52
      - 2.02
      - at most 10
-   * - bad moves of 18 (selector)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - start phase after rst (selector)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - lane pulses while parked (selector)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - shortest lane high or low time (selector, T)
-     - 0.390
-     - 0.381
-     - 0.403
+   * - shortest lane pulse, pulse-driven (T, selector)
+     - 0.4087
+     - 0.3972
+     - 0.4202
      - at least 0.35
-   * - band drift margin (drift, %)
-     - 13.6
-     - 14.1
-     - 8.5
+   * - bad moves of 18, pulse-driven (selector)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - start phase, pulse-driven (selector)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - pulses while parked, pulse-driven (selector)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - band drift margin over temperature and supply (%, drift)
+     - 15.64
+     - 3.26
+     - 12.64
      - at least 0
 
-The selector bench drives the nine phases from pulse sources through the real buffers, so its
-lane figure stands in for the lanes bench, which is not built. The reset pulse of the detector
-driving the pump is 233 ps at tt (bench lockwin).
+The lane rows come from the lanes bench: ring, buffers, the phase bus and one selector driven by
+the ring, with the three other lanes as their input devices on every phase line. The selector
+bench drives the phases from pulse sources through the real buffers. The lock-window rows come
+from the detector and divider at 800 MHz, N = 8; the reset pulse of the detector there is 252 ps at
+tt, 329 ps at ss and 192 ps at ff.
+
+Closed loop
+-----------
+
+Bench loop is the settling run: the ring and divider are phase-domain stand-ins fitted from the
+transistor ring of the same run (a cubic over vctrl 0.4 to 1.3 V at the preset band), and the
+bias, detector, pump and filter are transistors. The loop starts with vctrl preset to vmid and
+fb 500 ps behind the reference and runs 360 reference cycles. The preset bands were 0 at tt
+(817 MHz at vmid), 0 at ss (721 MHz) and 2 at ff (797 MHz). The runs ended at -4.53, +7.58 and
+-2.93 ps with 289, 64 and 270 cycles held.
+
+Bench inlock runs the whole transistor deck, four lanes enabled with 50 fF each, started at the
+vctrl that gives 800 MHz on a deck of ring, buffers and divider (within 227, 39 and 119 kHz at tt,
+ss and ff), for ten reference cycles with the reference 300 ps ahead of fb and then 300 ps behind
+it. Power is the whole deck's supply current in lock; it is held at tt, and was 5.44 mW at ss and
+6.87 mW at ff.
+
+The drift margin at ss (3.26 %) is set by 500 MHz picked cold in band 1 (534 MHz at vmid), whose
+range at 125 C and 1.89 V starts at 484 MHz.
+
+Control logic
+-------------
+
+The logic bench (cocotb in Icarus around the loop model, on the fits in tests/cases) ran 631
+checks in 12 cases in 194 s with no failure and no unknown output after reset.
 
 Run time
 --------
 
-The whole run took 27 minutes 45 seconds on eight cores, with one other simulation running. The
-longest benches were inlock (16 to 18.5 minutes a corner), loop (about 11), ring and drift (about
-10) and lockwin (about 7).
+The whole CI run took 84 minutes 55 seconds: the spec check 72.7 minutes and the two faults
+11 minutes. make check printed these bench times (wall time of each run, with up to eight runs
+sharing the eight cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes, all runs
+   * - inlock
+     - 3
+     - 96.2
+   * - loop
+     - 3
+     - 92.7
+   * - lanes
+     - 3
+     - 81.9
+   * - spacing
+     - 20
+     - 56.6
+   * - model
+     - 3
+     - 53.5
+   * - drift
+     - 3
+     - 38.6
+   * - ring
+     - 3
+     - 34.6
+   * - lockwin
+     - 3
+     - 34.3
+   * - selector
+     - 3
+     - 31.3
+   * - pump
+     - 3
+     - 18.5
+   * - logic, preset
+     - 4
+     - 5.3
+   * - faults (model at tt with the quarter mirror, logic with the counter at 64)
+     - 2
+     - 12.5
+
+make check in that run printed a sum of 568.8 minutes, because it counted each fault's own logs
+as well as the bench runs inside them; the script now leaves those wrapper logs out and gives
+556.3 minutes for the same folder (tests/test_benchtimes.py holds the case).
+
+The longest run was the lanes bench at ff (51.3 minutes). The sum, 556 minutes, is more
+than twice the 240 aimed at, and the run took longer than the 60 minutes aimed at on eight cores
+(pending row ci-bench-time). The note on CI over its time limit gives the cuts made so far.

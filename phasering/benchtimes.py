@@ -16,7 +16,13 @@ def runs(folder):
     if not folder.is_dir():
         raise TimesError(f"{folder} is not a folder")
     found = []
-    for started in sorted(folder.rglob("*.log.cmd")):
+    every = sorted(folder.rglob("*.log.cmd"))
+    # A fault reruns benches inside its own folder, and its own logs span those runs; a log whose
+    # folder holds other runs' logs further down is such a wrapper and is not counted again.
+    wrappers = {started.parent for started in every for other in every if started.parent in other.parent.parents}
+    for started in every:
+        if started.parent in wrappers:
+            continue
         log = started.with_suffix("")
         if not log.is_file():
             raise TimesError(f"{started} has no {log.name} beside it")

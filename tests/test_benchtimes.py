@@ -54,3 +54,15 @@ def test_log_older_than_start_fails(tmp_path):
     make_run(tmp_path, "spec/ring", "tt", 2000, 1000)
     with pytest.raises(benchtimes.TimesError):
         benchtimes.runs(tmp_path)
+
+
+def test_fault_wrapper_is_not_counted_twice(tmp_path):
+    # A fault's folder holds its patch and run logs, which span the bench it reruns further down.
+    make_run(tmp_path, "spec/model", "tt", 0, 600)
+    make_run(tmp_path, "faults", "quarter", 1000, 1700, name="run")
+    faults = tmp_path / "faults" / "quarter"
+    (faults / "patch.log.cmd").write_text("cmd\n")
+    (faults / "patch.log").write_text("log\n")
+    make_run(faults / "run", "spec/model", "tt", 1010, 1690)
+    table = benchtimes.sums(benchtimes.runs(tmp_path))
+    assert table == {"faults/quarter/run/spec/model": [680.0, 1], "spec/model": [600.0, 1]}

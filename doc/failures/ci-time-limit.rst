@@ -97,4 +97,8 @@ and moved the phase error by up to 15 ps.
 The drift bench at tt with its shorter runs took 14.6 minutes and gave a margin of 15.64 %
 (15.63 % before); the selector bench at ss 10.2 minutes instead of about 22.
 
-The figures after the fix are in the CI log that make check prints and in the results notes.
+After the fix a whole run of ``bash .ci/run`` on a clean clone of commit 17014a9 took 85 minutes
+on eight cores (spec check 72.7 minutes, faults 11) and its bench runs summed to 556 minutes,
+against 120 minutes and 751 before. That is under CI's limit but over the 60 minutes and 240 CPU
+minutes aimed at; the results notes give every bench's time, and the row stays on the pending
+list.

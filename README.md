@@ -25,31 +25,33 @@ the jitter estimate are not built yet; signoff/pending lists everything still ow
 ## Results
 
 Every figure is from the schematic with estimated wire loads (spice/wires.spice), simulated in
-ngspice 45, or from the loop model fitted to block runs of that schematic. Nothing is extracted
-yet. The last column names the run. A whole signoff run of this tree has not finished on this
-machine yet (see doc/results.rst for the rows of the last whole run, on the first-cut ring and
-pump).
+ngspice 45, or from the loop model fitted to block runs of that schematic in the same bench.
+Nothing is extracted yet. Unless the last column says otherwise, the run is the whole CI run
+(`bash .ci/run`) on a clean clone of commit 17014a9, which ended SIGNOFF OPEN with every failure
+on signoff/pending and both faults caught; doc/results.rst has every row of it.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| smallest phase margin over N = 5 to 8 and every band (deg, model) | 57.3 | 58.3 | 50.4 | at least 50 | `make model CORNER=X` |
-| crossover at N = 8, 800 MHz (MHz, model) | 2.00 | 1.17 | 2.31 | 1.6 to 2.4 at tt | `make model CORNER=X` |
-| cold start to lock (us, control logic on the model) | 6.92 | 7.62 | 5.55 | at most 8 | `make model CORNER=X` |
-| loss of reference flagged (reference periods) | 11.7 | 11.2 | 12.0 | at most 16 | `make model CORNER=X` |
-| relock (us) | 0.89 | 1.12 | 0.79 | at most 5 | `make model CORNER=X` |
-| pump balance, skew of zero net charge, worst of 0.5, 0.85, 1.2 V (ps) | -2.19 | +5.70 | -1.51 | within 10 | `make pump CORNER=X` |
-| pump gain error near balance (%) | 8.3 | 9.6 | 10.2 | at most 20 | `make pump CORNER=X` |
-| cycles held in lock, settling run (behavioural ring and divider) | 151 | | | at least 20 | `signoff sim signoff/pll.toml loop --corner tt` |
-| settling run, model against the run (%) | 5.97 | | | at most 20 | same |
-| inlock: count errors, wrong corrections, model against the deck (%) | | 0, 0, 5.94 | | 0, 0, 20 | `signoff sim signoff/pll.toml inlock --corner ss` |
-| shortest lane pulse, ring-driven (T) | 0.367 | 0.375 | 0.352 | at least 0.35 | `make lanes CORNER=X` (first-cut pump) |
-| control logic bench: failures, unknowns after reset | 0, 0 | | | 0, 0 | `make logic` (fits of the model runs above) |
-| phase spacing under mismatch, worst of 14 samples that ran (ps) | 29.4 | | | at most 12 | spacing bench in a signoff run of commit 84d3fab, 20 samples (6 ended with the steps still drifting) |
-| cycles held in lock, whole transistor deck | 58 (ends at -45 ps, 30.7 uA pump) | | | at least 20 | `make loop CORNER=tt N=8` (doc/loop_record.rst) |
+| slowest band at 0.5 V / fastest band at 1.2 V (MHz) | 304.7 / 1082.7 | 266.7 / 884.8 | 359.8 / 1318.7 | at most 500 / at least 800 | ring bench |
+| smallest phase margin over N = 5 to 8 and every band (deg, model) | 57.58 | 59.03 | 50.73 | at least 50 | model bench |
+| crossover at N = 8, 800 MHz (MHz, model) | 1.875 | 1.123 | 2.187 | 1.6 to 2.4 at tt | model bench |
+| cold start to lock (us, control logic on the model) | 6.79 | 7.43 | 5.67 | at most 8 | model bench |
+| loss of reference flagged (reference periods) / relock (us) | 11.65 / 0.76 | 11.26 / 0.99 | 12.09 / 0.85 | at most 16 / at most 5 | model bench |
+| cycles held in lock, settling run (behavioural ring and divider) | 289 | 64 | 270 | at least 20 | loop bench |
+| settling run, model against the run (%) | 1.80 | 2029 | 1.65 | at most 20 | loop bench (ss pending) |
+| whole deck in lock: count errors, wrong corrections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | inlock bench |
+| whole deck in lock, model against the deck (%) | 7.12 | 4.77 | 4.77 | at most 20 | inlock bench |
+| supply power in lock at 800 MHz, four lanes (mW) | 5.85 | 5.44 | 6.87 | at most 12 at tt | inlock bench |
+| shortest lane pulse, ring-driven, N = 5 and 8 (T) | 0.3927 | 0.3963 | 0.3898 | at least 0.35 | lanes bench |
+| phase spacing under mismatch, worst / mean of 20 samples (ps) | 21.69 / 13.62 | | | at most 12 | spacing bench (pending) |
+| pump balance, skew of zero net charge (ps) / gain error (%) | -2.19 / 8.3 | +5.70 / 9.6 | -1.51 / 10.2 | within 10 / at most 20 | pump bench |
+| band drift margin over temperature and supply (%) | 15.64 | 3.26 | 12.64 | at least 0 | drift bench |
+| control logic bench: failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench (631 checks, no corner) |
+| cycles held in lock, whole transistor deck | 58 (ends at -45 ps, 30.7 uA pump, older stage) | | | at least 20 | `make loop CORNER=tt N=8` (doc/loop_record.rst) |
 
-The frequency plan on the present ring (tt 308/1111 MHz, ss 268/894 MHz, ff 384/1370 MHz for the
-slowest band at 0.5 V and the fastest at 1.2 V) is in doc/ring_tokens.rst. Random jitter and
-phase noise are not estimated yet.
+The whole CI run took 85 minutes on eight cores and its bench runs sum to 556 minutes (pending
+row ci-bench-time). Random jitter and phase noise are not estimated yet, and the reference spur
+and the logic's flow are not built.
 
 ## Tools
 
@@ -65,7 +67,7 @@ phase noise are not estimated yet.
 ## Commands
 
 ```
-make loop CORNER=tt N=8     # main job: the settling run on the whole transistor deck (about two hours)
+make loop CORNER=tt N=8     # main job: the settling run on the whole transistor deck (about three hours)
 make check                  # tests: Python dependencies, pytest, then signoff run on every configuration
 ```
 
