@@ -99,6 +99,6 @@ The drift bench at tt with its shorter runs took 14.6 minutes and gave a margin 
 
 After the fix a whole run of ``bash .ci/run`` on a clean clone of commit 17014a9 took 85 minutes
 on eight cores (spec check 72.7 minutes, faults 11) and its bench runs summed to 556 minutes,
-against 120 minutes and 751 before. That is under CI's limit but over the 60 minutes and 240 CPU
+against 120 minutes and 737 before. That is under CI's limit but over the 60 minutes and 240 CPU
 minutes aimed at; the results notes give every bench's time, and the row stays on the pending
 list.
