@@ -80,6 +80,8 @@ Each bench was cut to what its rows read, without easing a row or leaving a gate
   first two inverters of each enable clock) instead of three running selectors. At tt the lane
   runs at N = 8 and 5 took 370 and 353 s instead of 645 and 773 s, and the smallest lane pulse
   moved from 0.3933 to 0.3927 T (``signoff sim signoff/pll.toml lanes --corner tt``).
+- lockwin: its limit of 15 minutes was below its time on a loaded machine (13 to 15 minutes in
+  the run of 7a5ea41, which failed its three rows by the time-out at tt); the limit is now 45.
 - selector and lockwin: 100 steps a period instead of 200. Their rows read lane pulses to 0.35 T
   and a flag.
 - drift: 40 ns runs to pick the band and 48 ns runs for the range at the other extreme, instead
@@ -102,3 +104,7 @@ on eight cores (spec check 72.7 minutes, faults 11) and its bench runs summed to
 against 120 minutes and 737 before. That is under CI's limit but over the 60 minutes and 240 CPU
 minutes aimed at; the results notes give every bench's time, and the row stays on the pending
 list.
+
+The bench-time table that make check prints counted each fault's own logs as well as the bench
+runs inside them (568.8 minutes printed for 556.3); the script now leaves a log out when runs lie
+further down in its folder, with a test.

@@ -32,8 +32,6 @@ XMpd clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.
 # BAND AND VCTRL RUNS
 # The ring slows by 2 to 3% over its first 30 cycles after reset, so the short band runs only pick
 # the band, and vctrl comes from runs of 40 cycles measured over their last eight.
-BAND_RUN = 20e-9
-BAND_PERIODS = 4
 VCTRL_CYCLES = 40
 VCTRL_PERIODS = 8
 PROBE_GAIN = 1.0  # Kvco/f per volt, first guess for the second vctrl probe
@@ -151,7 +149,8 @@ def main(argv=None):
     # BANDS AT VMID
     levels = loop.bias_levels(folder, corner)
     vmid = levels["vmid"]
-    at_vmid = ring_frequencies(folder / "bands", corner, [(band, vmid) for band in range(8)], vdd, BAND_RUN, BAND_PERIODS)
+    (folder / "bands").mkdir(parents=True, exist_ok=True)
+    at_vmid = loop.bands_at_vmid(folder / "bands", corner, levels, vdd)
     targets = {divide: divide * FREF for divide in DIVIDES}
     bands = {divide: loop.choose_band(at_vmid, target) for divide, target in targets.items()}
     print(f"# ring at vmid {vmid:.3f} V, first cycles (MHz, bands 0 to 7): " + " ".join(f"{f / 1e6:.0f}" for f in at_vmid))

@@ -12,7 +12,7 @@ FREF = 100e6
 DIVIDE = 8
 # Six points hold the cubic stand-in over the control range; 0.8 V also gives the divider delay.
 FIT_CONTROL = [0.4, 0.6, 0.8, 1.0, 1.2, 1.3]
-# The runs at vmid only pick the band, as in the lanes bench: 20 ns, the last four periods.
+# The runs at vmid only pick the band (loop, inlock and lanes benches): 20 ns, the last four periods.
 BAND_RUN = 20e-9
 BAND_PERIODS = 4
 INITIAL_ERROR = 500e-12

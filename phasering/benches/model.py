@@ -268,8 +268,10 @@ def logic_lines(text):
                 number = float(value)
             except ValueError:
                 raise spice.SpiceError(f"the logic runner printed {name} = {value!r}") from None
-            if numpy.isnan(number) or name in seen:
-                raise spice.SpiceError(f"the logic runner printed {name} = {value!r} {'again' if name in seen else ''}".strip())
+            if numpy.isnan(number):
+                raise spice.SpiceError(f"the logic runner printed {name} = {value!r}")
+            if name in seen:
+                raise spice.SpiceError(f"the logic runner printed {name} twice")
             seen.add(name)
             if numpy.isinf(number):
                 lines.append(f"# logic: {name} is infinite, the case never reached it")
