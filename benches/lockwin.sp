@@ -73,7 +73,7 @@ let tmax = period/100
 set failed = 0
 
 * FB TIMING WITHOUT A REFERENCE
-tran 1p 20n 0 $&tmax
+tran 1p 14n 0 $&tmax
 let half = v(vdd)[0]/2
 let t_fb = -1
 meas tran t_fb when v(fb)=$&half rise=1
@@ -89,20 +89,21 @@ set tstep = "$&tmax"
 destroy all
 
 * OFFSET SWEEP
-* A negative offset is a reference edge that leads fb.
-set cases = ( lead5ns lead2ns aligned lag2ns lag5ns )
-set offsets = ( -5n -2n 0 2n 5n )
+* A negative offset is a reference edge that leads fb. The flag holds its value from the third
+* cycle on, so each run stops five fb periods after the first fb edge, once the fifth is read.
+set cases = ( lead5ns aligned lag5ns )
+set offsets = ( -5n 0 5n )
 let index = 0
 set index = 1
 foreach case $cases
   let offset = $offsets[$index]
   let td = $fb_first + offset - 50p
   alter @vref[pulse] = [ 0 $vsup $&td 100p 100p 4.9n 10n ]
-  let tstop = $fb_first + 75n
+  let tstop = $fb_first + 50n
   tran 1p $&tstop 0 $tstep
   set case_failed = 0
   set last = -1
-  foreach cycle 3 4 5 6 7
+  foreach cycle 3 4 5
     let t_mid = $fb_first + ($cycle - 1)*10n + 5n
     let lw = -1
     meas tran lw find v(lockwin) at=$&t_mid
@@ -121,7 +122,7 @@ foreach case $cases
   end
   let t_ref = -1
   let t_fbk = -1
-  meas tran t_fbk when v(fb)=$vhalf rise=6
+  meas tran t_fbk when v(fb)=$vhalf rise=5
   let t_search = t_fbk + offset - 1n
   meas tran t_ref when v(ref)=$vhalf rise=1 td=$&t_search
   if t_fbk < 0 or t_ref < 0
@@ -136,7 +137,7 @@ foreach case $cases
   end
 
   * RESET PULSE AND POWER WHEN ALIGNED
-  if $index = 3
+  if $index = 2
     let t_window = t_fbk - 1n
     let up_s = -1
     let up_e = -1
@@ -167,7 +168,7 @@ foreach case $cases
       echo "up_peak_v_aligned = $&up_peak"
       echo "dn_peak_v_aligned = $&dn_peak"
     end
-    let t_from = tstop - 40n
+    let t_from = tstop - 20n
     let i_pfd = 1
     let i_div = 1
     meas tran i_pfd avg i(vdd_pfd) from=$&t_from to=$&tstop

@@ -7,15 +7,17 @@ selector bench: nine buffered phases into one lane selector, 18 moves, start-up 
 .option method=trap
 
 * TIMING
+* A move lands on the fourth lane rise after its toggle at the latest, so 7.3 periods between
+* toggles leave the three settled rises that each move is judged on.
 .param tper={1/freq}
 .param tedge=100p
-.param spacing={8.3*tper}
+.param spacing={7.3*tper}
 .param t_en={8*tper}
-.param t_step={20*tper}
+.param t_step={t_en+8*tper}
 .param t_dir={t_step+8.5*spacing}
-.param t_park={t_step+18*spacing+3*tper}
-.param t_restart={t_park+15.3*tper}
-.param t_stop={t_restart+15*tper}
+.param t_park={t_step+18*spacing}
+.param t_restart={t_park+10.3*tper}
+.param t_stop={t_restart+10*tper}
 
 * SUPPLIES
 Vbus vdd_bus 0 {vdd}

@@ -106,6 +106,9 @@ Start-up
    * - End-band count
      - cp_hold, preset 11 for band 0 or 10 for band 7
      - 8 settle and 64 count cycles
+   * - Back to vmid
+     - cp_hold, preset 01, only when the end-band count was not nearer the target
+     - 8 settle cycles
    * - Close
      - preset off, hold off, detectors armed
      - lock
@@ -122,7 +125,11 @@ bracketing pair and 4 and 64 at its partner. A band is fast enough when its coun
 window length. The nearer of the final pair by count wins, ties to the faster band. A search that
 ends at band 0 or 7 counts once more with vctrl preset to that end, with eight settle cycles
 because the preset takes up to 76 ns, and raises cal_fail only if the target still lies beyond.
-With cal_fail the lanes stay parked, cp_hold stays set and vctrl returns to vmid.
+With cal_fail the lanes stay parked, cp_hold stays set and vctrl returns to vmid. Otherwise the
+loop closes from the end level only if that count came strictly nearer the window than the band's
+count at vmid; else vctrl is preset back to vmid for eight cycles first. At tt band 0 is the
+800 MHz band and runs about 2% fast at vmid but 35% fast at vhi, and closing from vhi would leave
+the loop a long pull-in.
 
 The whole search takes about 232 reference cycles, because each count comes back through a
 handshake of about six cycles. A count that does not come back within 16 cycles reads as zero.

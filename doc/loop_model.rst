@@ -245,8 +245,8 @@ Near lock the detector and pump decide the static phase offset, and a pump whose
 period does not follow the skew would act as a dead zone. The pump balance bench
 (``python -m phasering.benches.pump --corner CORNER``) checks both on the schematic. The detector
 drives the pump through the loop's wire loads, the pump's output is held by a source at 0.5,
-0.85 and 1.2 V, and fb is skewed against the reference by -200 ps, by -80 to +80 ps (5 ps steps
-within 40 ps of zero, 10 ps beyond) and by +200 ps. Each skew runs two reference periods, and
+0.85 and 1.2 V, and fb is skewed against the reference by -80 to +80 ps (5 ps steps within
+40 ps of zero, 10 ps beyond). Each skew runs two reference periods, and
 the net charge of the second is taken from the source current. The whole sweep is one ngspice
 job.
 

@@ -58,7 +58,7 @@ module ctrl_sequencer #(
 
     state_t state;
     logic [6:0] timer;
-    logic [2:0] probe;                  // 0, 1 first probes, 2, 3 final pair, 4 end band
+    logic [2:0] probe;                  // 0, 1 first probes, 2, 3 final pair, 4 end band, 5 back to vmid
     logic [2:0] pair_band;
     logic [WIDTH-1:0] pair_count;
     logic done_last;
@@ -125,10 +125,13 @@ module ctrl_sequencer #(
                     SETTLE: begin
                         timer <= timer + 1'b1;
                         if (search_lor_seen) search_lost();
-                        else if (timer == 7'((probe == 3'd4 ? END_SETTLE_CYCLES : SETTLE_CYCLES) - 1)) begin
-                            state <= COUNT;
-                            timer <= '0;
-                            gate <= 1'b1;
+                        else if (timer == 7'((probe >= 3'd4 ? END_SETTLE_CYCLES : SETTLE_CYCLES) - 1)) begin
+                            if (probe == 3'd5) close_loop();
+                            else begin
+                                state <= COUNT;
+                                timer <= '0;
+                                gate <= 1'b1;
+                            end
                         end
                     end
 
@@ -265,6 +268,7 @@ module ctrl_sequencer #(
                     timer <= '0;
                     probe <= 3'd4;
                     band <= chosen_of(measured);
+                    pair_count <= chosen_of(measured) == band ? measured : pair_count;
                     preset <= chosen_of(measured) == 3'd0 ? PRESET_HIGH : PRESET_LOW;
                 end else begin
                     band <= chosen_of(measured);
@@ -277,14 +281,25 @@ module ctrl_sequencer #(
                     preset <= PRESET_MID;
                     search_arm <= 1'b0;
                     cal_fail <= 1'b1;
-                end else close_loop();
+                end else if (distance_of(measured) < distance_pair) close_loop();
+                else begin
+                    // The end band counted nearer the target at vmid, so the loop closes from there.
+                    state <= SETTLE;
+                    timer <= '0;
+                    probe <= 3'd5;
+                    preset <= PRESET_MID;
+                end
             end
         endcase
     endtask
 
+    function automatic logic [WIDTH-1:0] distance_of(input logic [WIDTH-1:0] measured);
+        return (measured >= window) ? measured - window : window - measured;
+    endfunction
+
     function automatic logic [2:0] chosen_of(input logic [WIDTH-1:0] measured);
         logic [WIDTH-1:0] distance;
-        distance = (measured >= window) ? measured - window : window - measured;
+        distance = distance_of(measured);
         if (distance < distance_pair || (distance == distance_pair && band < pair_band)) return band;
         return pair_band;
     endfunction

@@ -220,7 +220,7 @@ def write_table(path, columns):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
 
 
-def block_tables(folder, up_sign=1):
+def block_tables(folder, up_sign=1, skews=loop.BALANCE_SKEWS):
     sweep = numpy.arange(0.4, 1.31, 0.05)
     write_table(folder / "pump_up.txt", {"v-sweep": sweep, "i(vout_steer)": up_sign * (31e-6 - 2e-6 * sweep)})
     write_table(folder / "pump_down.txt", {"v-sweep": sweep, "i(vout_steer)": -(29e-6 + 2e-6 * sweep)})
@@ -230,7 +230,7 @@ def block_tables(folder, up_sign=1):
     # Up and down pulses of 30 uA, the loop balanced with fb 40 ps early.
     time = numpy.linspace(0, 35e-9, 35001)
     starts = 5e-9 + PERIOD * numpy.arange(3)
-    for index, skew in enumerate(loop.BALANCE_SKEWS):
+    for index, skew in enumerate(skews):
         up = square(time, starts + 270e-12, 240e-12 + skew + 40e-12)
         dn = square(time, starts + 270e-12, 240e-12)
         write_table(folder / f"detector{index}.txt", {"time": time, "v(ref)": square(time, starts, 5e-9), "v(up)": up,
@@ -254,11 +254,11 @@ def test_block_figures_swapped_pump_sign_or_missing_table_fails(tmp_path):
     with pytest.raises(MeasureError):
         loop.block_figures(tmp_path, 1.8)
     block_tables(tmp_path)
-    (tmp_path / "detector2.txt").write_text("time v(ref)\n")
+    (tmp_path / "detector1.txt").write_text("time v(ref)\n")
     with pytest.raises(waves.WaveError):
         loop.block_figures(tmp_path, 1.8)
     block_tables(tmp_path)
-    (tmp_path / "detector4.txt").unlink()
+    (tmp_path / f"detector{len(loop.BALANCE_SKEWS) - 1}.txt").unlink()
     with pytest.raises(waves.WaveError):
         loop.block_figures(tmp_path, 1.8)
 
@@ -273,3 +273,49 @@ def test_loop_fit_keeps_the_measured_band_and_scales_the_others():
     assert fit.bands[0][1] == pytest.approx([0.85, 900e6])
     assert fit.bands[7][2] == pytest.approx([1.3, 1000e6 * 450 / 760])
     assert fit.divider_delay_s == 300e-12
+
+
+def test_block_figures_from_the_aligned_run_alone(tmp_path):
+    block_tables(tmp_path, skews=(0.0,))
+    figures, charges = loop.block_figures(tmp_path, 1.8, skews=(0.0,))
+    assert len(charges) == 1 and charges[0] > 0
+    assert figures["pfd_reset_s"] == pytest.approx(260e-12, abs=1e-12)
+    assert figures["pfd_delay_s"] == pytest.approx(270e-12, abs=1e-12)
+    with pytest.raises(MeasureError):
+        loop.block_figures(tmp_path, 1.8, skews=(100e-12,))
+
+
+def test_blocks_need_the_aligned_case(tmp_path):
+    with pytest.raises(ValueError):
+        loop.blocks(tmp_path, "tt", 0.85, skews=(-100e-12, 100e-12))
+
+
+# START OF THE SETTLING RUN
+
+def test_start_preset_follows_the_sequencer():
+    target = 800e6
+    assert loop.start_preset(3, 700e6, 900e6, target) == "mid"
+    assert loop.start_preset(0, 817e6, 1080e6, target) == "mid"
+    assert loop.start_preset(0, 721e6, 882e6, target) == "high"
+    assert loop.start_preset(7, 900e6, 810e6, target) == "low"
+    assert loop.start_preset(7, 810e6, 900e6, target) == "mid"
+
+
+def test_start_preset_tie_closes_from_vmid():
+    assert loop.start_preset(0, 750e6, 850e6, 800e6) == "mid"
+    assert loop.start_preset(0, 850e6, 750e6, 800e6) == "mid"
+
+
+def test_start_preset_bad_inputs_fail():
+    with pytest.raises(ValueError):
+        loop.start_preset(8, 800e6, 800e6, 800e6)
+    with pytest.raises(ValueError):
+        loop.start_preset(0, 0.0, 800e6, 800e6)
+    with pytest.raises(ValueError):
+        loop.start_preset(0, float("nan"), 800e6, 800e6)
+
+
+def test_preset_bits_match_the_pump_codes():
+    assert loop.preset_bits("mid") == (1, 0)
+    assert loop.preset_bits("low") == (0, 1)
+    assert loop.preset_bits("high") == (1, 1)

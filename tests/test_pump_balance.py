@@ -158,3 +158,15 @@ def test_pump_at_reads_both_currents(tmp_path):
     (tmp_path / "pump_up.txt").unlink()
     with pytest.raises(waves.WaveError):
         pump.pump_at(tmp_path, 0.85)
+
+
+# BENCH SKEWS
+
+def test_bench_skews_span_the_slope_range_on_both_sides():
+    skews = numpy.array(pump.SKEWS)
+    assert numpy.all(numpy.diff(skews) > 0)
+    assert skews == pytest.approx(-skews[::-1], abs=1e-18)
+    assert 0.0 in skews
+    assert skews[0] == pytest.approx(-pump.SLOPE_RANGE[1]) and skews[-1] == pytest.approx(pump.SLOPE_RANGE[1])
+    at, _ = pump.local_slopes(skews, CURRENT * skews)
+    assert len(at) == len(skews) - 3

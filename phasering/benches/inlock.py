@@ -124,7 +124,7 @@ def main(argv=None):
     spice.run(folder / "fit", "fit", loop.ring_deck(corner, [(band, v) for v in loop.FIT_CONTROL]))
     fitted = loop.frequencies(folder / "fit", len(loop.FIT_CONTROL), vdd)
     vlock, first_fb, spread = lock_point(folder, corner, band, fitted, vdd)
-    figures, _ = loop.blocks(folder / "blocks", corner, vlock)
+    figures, _ = loop.blocks(folder / "blocks", corner, vlock, skews=(0.0,))
     fit = loop.loop_fit(corner, levels, band, list(zip(loop.FIT_CONTROL, fitted)), at_vmid, figures,
                         timing_delay(folder / "timing_0", vdd), f"inlock bench at {corner}, schematic with estimated wire loads")
     fit.to_json(folder / "fit.json")

@@ -16,17 +16,27 @@ BUS = [f"v(q{k})" for k in range(parts.PHASES)]
 SAVED = lanes.CONTROLS + BUS + lanes.ENABLES
 
 OTHER_LANE_LOADS = """.subckt other_lane_inputs phase vdd vss
-* What one phase line drives in the three other lane selectors, each as one device of three
-* times the width: the and-or input pair and the first two inverters of the phase's own enable
-* clock, which switch every cycle in a running lane as in the selector itself.
+* What one phase line drives in the three other lane selectors: the and-or input pair and the
+* first two inverters of the phase's own enable clock, which switch every cycle in a running lane
+* as in the selector itself. The and-or pair is lumped into one device of three times the width.
+* The clock inverters stay three devices at the selector's own sizes, because a lumped 1.26 um
+* nfet driving the unloaded clock node takes about four times the Newton iterations at ff, -40 C.
 XMna pick_b phase pick_n vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three 0.84 um and-or inputs
 XMnb pick_n vss vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ their pick, off for a phase not selected
 XMpa pick_b phase vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three 0.5 um and-or inputs
 XMpb pick_b vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ their pick, holding pick_b high
-XMnc clock_b phase vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three 0.42 um clock inverters
-XMpc clock_b phase vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three 0.42 um clock inverters
-XMnd clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ their second inverters
-XMpd clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ their second inverters
+XMnc0 clock_b phase vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMnc1 clock_b phase vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMnc2 clock_b phase vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpc0 clock_b phase vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpc1 clock_b phase vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpc2 clock_b phase vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMnd0 clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMnd1 clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMnd2 clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpd0 clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMpd1 clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMpd2 clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends other_lane_inputs"""
 
 # BAND AND VCTRL RUNS

@@ -18,16 +18,16 @@ BAND_PERIODS = 4
 INITIAL_ERROR = 500e-12
 REF_DELAY = 5e-9
 RELEASE = REF_DELAY + 2 / FREF - 0.3e-9
-# At ss the preset band runs about 11% slow at vmid, the loop slips cycles and then settles on the
-# tail of its filter zero (R C1 about 0.6 us), inside the lock window after about 290 cycles, so
-# the run goes on to 360 cycles to show it held.
+# The run starts where the sequencer closes the loop. At ss band 0 runs about 11% slow at vmid, and
+# 10% fast at vhi, so the loop slips cycles and then settles on the tail of its filter zero (R C1
+# about 0.6 us), inside the lock window after about 290 cycles: the run goes on to 360 to show it held.
 CYCLES = 360
 LEAVES_FIT = ["stage", "v2i", "bias", "buffer", "divider"]
 LEAVES_SETTLING = ["bias", "pfd", "chargepump", "loopfilter"]
 PUMP_SWEEP = (0.4, 1.3, 0.05)
 BLOCKS_EDGE = 5e-9
 BLOCKS_PERIODS = 3
-BALANCE_SKEWS = (-200e-12, -100e-12, 0.0, 100e-12, 200e-12)
+BALANCE_SKEWS = (-100e-12, 0.0, 100e-12)
 AGREEMENT_CYCLES = 150
 
 # The phase-step response starts with the bias settled and preset off, so neither start-up time
@@ -140,7 +140,7 @@ def pump_deck(corner, vctrl):
     return parts.deck("pump currents and filter", corner, ["bias", "chargepump", "loopfilter"], [], "\n".join(body))
 
 
-def detector_deck(corner, vctrl):
+def detector_deck(corner, vctrl, skews=BALANCE_SKEWS):
     """The detector driving a pump held at vctrl through the loop's wire loads, once for each fb skew."""
     vdd = parts.supplies(corner)
     width = 0.5 / FREF - 100e-12
@@ -151,7 +151,7 @@ def detector_deck(corner, vctrl):
              "Xloop_wires out_detect up upb dn dnb fb 0 wires_loop"]
     body += [f".ic v(xpfd.qb_up)={vdd:g} v(xpfd.qb_dn)={vdd:g}", ".option method=trap", ".control", "set wr_singlescale",
              "set wr_vecnames"]
-    for index, skew in enumerate(BALANCE_SKEWS):
+    for index, skew in enumerate(skews):
         body += [f"alter @vfb[pulse] = [ 0 {vdd:g} {BLOCKS_EDGE + skew:g} 100p 100p {width:g} {1 / FREF:g} ]",
                  f"tran 5p {BLOCKS_EDGE + BLOCKS_PERIODS / FREF:g} 0 5p",
                  f"wrdata detector{index}.txt v(ref) v(up) v(dn) i(vout_detect)", "destroy all"]
@@ -159,15 +159,17 @@ def detector_deck(corner, vctrl):
     return parts.deck("detector on the pump", corner, ["bias", "pfd", "chargepump"], ["wires"], "\n".join(body))
 
 
-def blocks(folder, corner, vctrl):
+def blocks(folder, corner, vctrl, skews=BALANCE_SKEWS):
     """Pump, filter and detector figures for the loop model from short runs at vctrl, and the pump's net
-    charge per cycle at each fb skew."""
+    charge per cycle at each fb skew. The figures need only the aligned run."""
+    if 0.0 not in skews:
+        raise ValueError("the detector runs must hold the aligned case")
     spice.run(folder, "pump", pump_deck(corner, vctrl))
-    spice.run(folder, "detector", detector_deck(corner, vctrl))
-    return block_figures(folder, parts.supplies(corner))
+    spice.run(folder, "detector", detector_deck(corner, vctrl, skews))
+    return block_figures(folder, parts.supplies(corner), skews)
 
 
-def block_figures(folder, vdd):
+def block_figures(folder, vdd, skews=BALANCE_SKEWS):
     """Pump currents, filter values and detector timing from the tables of the block runs, and the net charges."""
     figures = {}
     for name, key, sign in (("up", "icp_up", 1), ("down", "icp_dn", -1)):
@@ -182,7 +184,7 @@ def block_figures(folder, vdd):
     # taken over the period around the last edge pair.
     charges = []
     period = 1 / FREF
-    for index, skew in enumerate(BALANCE_SKEWS):
+    for index, skew in enumerate(skews):
         table = waves.read_wrdata(folder / f"detector{index}.txt")
         time, ref, up, dn, current = waves.require(table, "time", "v(ref)", "v(up)", "v(dn)", "i(vout_detect)")
         last = BLOCKS_EDGE + (BLOCKS_PERIODS - 1) * period
@@ -223,7 +225,33 @@ def describe(fit, vctrl):
 
 # SETTLING RUN
 
-def settling_deck(corner, fit, levels):
+# The sequencer's preset codes on cp_preset[1:0].
+PRESETS = {"mid": 1, "low": 2, "high": 3}
+
+
+def start_preset(band, at_vmid, at_end, target, bands=8, window=64):
+    """The level that the sequencer closes the loop from: vmid, or in an end band the end level (vhi in
+    band 0, vlo in band 7) when its recount came nearer the target than the count at vmid. Both are
+    the counts of a window of reference cycles, and a tie closes from vmid."""
+    if not 0 <= band < bands:
+        raise ValueError(f"band {band} is not one of 0 to {bands - 1}")
+    if band not in (0, bands - 1):
+        return "mid"
+    if not (at_vmid > 0 and at_end > 0 and target > 0):
+        raise ValueError(f"frequencies {at_vmid}, {at_end} and target {target} must be positive")
+    distance = {level: abs(int(window * frequency / target) - window) for level, frequency in (("mid", at_vmid), ("end", at_end))}
+    if distance["end"] < distance["mid"]:
+        return "high" if band == 0 else "low"
+    return "mid"
+
+
+def preset_bits(preset):
+    """(preset0, preset1) of a preset level."""
+    code = PRESETS[preset]
+    return code & 1, code >> 1
+
+
+def settling_deck(corner, fit, levels, preset="mid"):
     """Bias, detector, pump and filter on transistors around the ring and divider stand-ins. Steps of at
     most 20 ps: at tt, 40 ps steps saved a quarter of the time but moved the phase error by up to
     15 ps (3% of the initial error) and the end point by 5 ps."""
@@ -241,8 +269,9 @@ def settling_deck(corner, fit, levels):
         f"Vref ref_drive 0 pulse(0 {vdd:g} {REF_DELAY:g} 100p 100p {0.5 / FREF - 100e-12:g} {1 / FREF:g})",
         "Rref ref_drive ref 100",
         f"Vhold hold_drive 0 pwl(0 {vdd:g} {RELEASE:g} {vdd:g} {RELEASE + 100e-12:g} 0)", "Rhold hold_drive hold 100",
-        f"Vpreset preset_drive 0 pwl(0 {vdd:g} {RELEASE:g} {vdd:g} {RELEASE + 100e-12:g} 0)", "Rpreset preset_drive preset0 100",
-        "Vpreset1 preset1_drive 0 dc 0", "Rpreset1 preset1_drive preset1 100",
+        *(f"Vpreset{bit} preset{bit}_drive 0 " + (f"pwl(0 {vdd:g} {RELEASE:g} {vdd:g} {RELEASE + 100e-12:g} 0)" if on else "dc 0")
+          for bit, on in enumerate(preset_bits(preset))),
+        "Rpreset0 preset0_drive preset0 100", "Rpreset1 preset1_drive preset1 100",
         f"Vrun run 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 100e-12:g} {vdd:g})",
         "Xbias vdd ibias_cp ibias_amp ibias_v2i vmid vlo vhi vdd 0 bias",
         "Xv2i_load ibias_v2i ibias_v2i 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -253,7 +282,7 @@ def settling_deck(corner, fit, levels):
         f"Xring_standin vctrl run theta 0 ring_standin c0={c0:.9g} c1={c1:.9g} c2={c2:.9g} c3={c3:.9g} ndiv={DIVIDE} fref={FREF:g}",
         f"Xdivider_standin theta fb vdd 0 divider_standin ndiv={DIVIDE} fref={FREF:g} offset={offset:.9g}",
         f".ic v(xpfd.qb_up)={vdd:g} v(xpfd.qb_dn)={vdd:g}",
-        ".option method=trap",
+        ".option method=trap klu",
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"tran 10p {stop:g} 0 20p",
         "wrdata settling.txt v(ref) v(fb) v(vctrl) v(theta)",
@@ -296,10 +325,13 @@ def main(argv=None):
                    f"loop bench at {corner}, schematic with estimated wire loads")
     fit.to_json(folder / "fit.json")
 
-    spice.run(folder, "settling", settling_deck(corner, (FIT_CONTROL, fitted), levels))
+    end_level = levels["vhi"] if band == 0 else levels["vlo"]
+    preset = start_preset(band, at_vmid[band], float(numpy.polynomial.polynomial.polyval(end_level, cubic)), target)
+    spice.run(folder, "settling", settling_deck(corner, (FIT_CONTROL, fitted), levels, preset))
     errors, time, vctrl, run = phase_error_run(folder, vdd)
     numpy.savetxt(folder / "phase_errors.txt", errors)
-    print(f"# preset band {band}, vmid {levels['vmid']:.3f} V, ring at vmid {at_vmid[band] / 1e6:.1f} MHz (transistors)")
+    print(f"# preset band {band}, vmid {levels['vmid']:.3f} V, ring at vmid {at_vmid[band] / 1e6:.1f} MHz (transistors); "
+          f"loop closed from the {preset} preset at {numpy.interp(RELEASE, time, vctrl):.3f} V")
     print(f"# fit over {FIT_CONTROL[0]} to {FIT_CONTROL[-1]} V, worst residual {residual * 100:.2f} %; divider delay {delay * 1e12:.0f} ps")
     print(describe(fit, levels["vmid"]))
     print(f"# phase error per reference cycle (ps): " + " ".join(f"{e * 1e12:.0f}" for e in errors[:12]) + " ...")

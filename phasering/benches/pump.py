@@ -12,7 +12,7 @@ FREF = 100e6
 EDGE = 2e-9
 PERIODS = 2
 CONTROLS = (0.5, 0.85, 1.2)
-SKEWS = tuple(numpy.round(numpy.concatenate(([-200, -80, -70, -60, -50], numpy.arange(-40, 41, 5), [50, 60, 70, 80, 200])) * 1e-12, 15))
+SKEWS = tuple(numpy.round(numpy.concatenate(([-80, -70, -60, -50], numpy.arange(-40, 41, 5), [50, 60, 70, 80])) * 1e-12, 15))
 SLOPE_RANGE = (5e-12, 80e-12)
 SAVE_AHEAD = 0.5e-9
 

@@ -1,7 +1,7 @@
 """The whole transistor deck: the pll top level driven as the control logic drives it."""
 
 from .. import corners, spice
-from . import parts
+from . import loop, parts
 
 FREF = 100e6
 LANES = 4
@@ -24,8 +24,8 @@ def constant(vdd, bit, name, node):
 
 
 def deck(title, corner, band, divide, ref_delay, reset_until, hold_until, preset_until, stop, saved, initial=None,
-         lanes_on=True, max_step=10e-12):
-    """The pll with its inputs; preset selects vmid until preset_until, and initial holds .ic values."""
+         lanes_on=True, max_step=10e-12, preset="mid"):
+    """The pll with its inputs; preset selects its level until preset_until, and initial holds .ic values."""
     vdd = parts.supplies(corner)
     n = divide - 5
     body = [f"Vdd vdd 0 dc {vdd:g}",
@@ -34,11 +34,11 @@ def deck(title, corner, band, divide, ref_delay, reset_until, hold_until, preset
         body += constant(vdd, value, f"b{bit}", f"b{bit}")
     body += constant(vdd, n & 1, "n0", "n0") + constant(vdd, n >> 1, "n1", "n1")
     body += step(vdd, reset_until, "rst", "rst_ring") + step(vdd, hold_until, "hold", "cp_hold")
-    if preset_until:
-        body += step(vdd, preset_until, "preset0", "cp_preset0")
-    else:
-        body += constant(vdd, 0, "preset0", "cp_preset0")
-    body += constant(vdd, 0, "preset1", "cp_preset1")
+    for bit, on in enumerate(loop.preset_bits(preset)):
+        if preset_until and on:
+            body += step(vdd, preset_until, f"preset{bit}", f"cp_preset{bit}")
+        else:
+            body += constant(vdd, 0, f"preset{bit}", f"cp_preset{bit}")
     for lane in range(LANES):
         body += constant(vdd, lanes_on, f"en{lane}", f"lane_en{lane}")
         body += constant(vdd, 0, f"step{lane}", f"lane_step{lane}") + constant(vdd, 1, f"dir{lane}", f"lane_dir{lane}")

@@ -53,15 +53,27 @@ def main(argv=None):
 
 
 def prepare(folder, corner, divide, vdd, cycles):
-    """Band preset at vmid, the ring's timing there, and the deck released with the reference INITIAL_ERROR early."""
+    """Band and vctrl preset as the sequencer leaves them, the ring's timing there, and the deck released
+    with the reference INITIAL_ERROR early."""
     target = divide * whole.FREF
     period = 1 / whole.FREF
-    # PRESET BAND AND TIMING AT VMID
+
+    # PRESET BAND AND LEVEL
     levels = loop.bias_levels(folder, corner)
     spice.run(folder, "bands", loop.ring_deck(corner, [(band, levels["vmid"]) for band in range(8)]))
-    band = loop.choose_band(loop.frequencies(folder, 8, vdd), target)
+    at_vmid = loop.frequencies(folder, 8, vdd)
+    band = loop.choose_band(at_vmid, target)
+    preset = "mid"
+    if band in (0, 7):
+        end_level = levels["vhi"] if band == 0 else levels["vlo"]
+        (folder / "end").mkdir(exist_ok=True)
+        spice.run(folder / "end", "end", loop.ring_deck(corner, [(band, end_level)]))
+        preset = loop.start_preset(band, at_vmid[band], float(loop.frequencies(folder / "end", 1, vdd)[0]), target)
+    start_level = levels[{"mid": "vmid", "high": "vhi", "low": "vlo"}[preset]]
+
+    # TIMING AT THE START LEVEL
     (folder / "timing").mkdir(exist_ok=True)
-    ring_frequency, first_fb = inlock.timing(folder / "timing", corner, band, levels["vmid"], vdd)
+    ring_frequency, first_fb = inlock.timing(folder / "timing", corner, band, start_level, vdd)
 
     # The reference leads the fb edge that follows the release by INITIAL_ERROR.
     fb_period = divide / ring_frequency
@@ -74,11 +86,12 @@ def prepare(folder, corner, divide, vdd, cycles):
     initial = {"xpll.xpfd.qb_up": vdd, "xpll.xpfd.qb_dn": vdd}
     saved = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(lane0)", "i(vdd)", "v(xpll.up)", "v(xpll.dn)"]
     saved += [f"v(xpll.q{k})" for k in range(parts.PHASES)]  # the nine phases show the ring's token spacing
-    setup = {"corner": corner, "divide": divide, "band": band, "vmid": levels["vmid"], "ring_at_vmid_mhz": ring_frequency / 1e6,
+    setup = {"corner": corner, "divide": divide, "band": band, "preset": preset, "vctrl_start": start_level,
+             "ring_at_start_mhz": ring_frequency / 1e6,
              "release_ns": release * 1e9, "stop_ns": stop * 1e9}
     (folder / "setup.json").write_text(json.dumps(setup, indent=1) + "\n")
     text = whole.deck("whole-deck settling run", corner, band, divide, ref_delay, inlock.RESET_UNTIL, release, release,
-                      stop, saved, initial, max_step=25e-12)
+                      stop, saved, initial, max_step=25e-12, preset=preset)
     return release, stop, setup, text
 
 
