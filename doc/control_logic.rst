@@ -228,10 +228,10 @@ Results
 
 These figures come from the model (the loop model as plant, RTL in Icarus), each on the fit that
 the model bench measured at its corner, in the whole signoff run of ``bash .ci/run`` on a clean
-clone of commit 7a5ea41 (schematic with estimated wire loads). The model bench runs the cold-start
+clone of commit a3c72e9 (schematic with estimated wire loads). The model bench runs the cold-start
 and loss-of-reference cases through ``python -m phasering.logicbench --fit FIT.json --cases
-cold,lor``. Those three fits are copied into tests/cases/fit_tt.json, fit_ss.json and
-fit_ff.json for the logic bench.
+cold,lor``. The fits of the earlier run of commit 7a5ea41, with the same blocks, are copied into
+tests/cases/fit_tt.json, fit_ss.json and fit_ff.json for the logic bench.
 
 .. list-table::
    :header-rows: 1
@@ -242,9 +242,9 @@ fit_ff.json for the logic bench.
      - ff
      - Limit
    * - cold start to lock, worst over N = 5 to 8 (us)
-     - 6.79
-     - 7.43
-     - 5.67
+     - 6.50
+     - 7.12
+     - 5.47
      - at most 8
    * - loss of reference flag (reference periods)
      - 11.65
@@ -267,9 +267,10 @@ fit_ff.json for the logic bench.
      - 0.85
      - at most 5
 
-The cold start at ss takes 7.43 us of the 8 allowed: the loop at ss is the slowest (crossover
-1.12 MHz) and its band runs 11% off 800 MHz at vmid, so the pull-in after the band search takes
-most of it. The logic bench's result on these fits is in the CI log of the run that the results
+The cold start at ss takes 7.12 us of the 8 allowed: the loop at ss is the slowest (crossover
+1.12 MHz) and its band runs 11% off 800 MHz at vmid and at vhi alike, so the pull-in after the
+band search takes most of it. Before the loop closed from vmid after an end-band count that was
+not nearer, the cold starts took 6.79, 7.43 and 5.67 us. The logic bench's result on these fits is in the CI log of the run that the results
 notes name. The lane figures come from the selector model above, not from transistors.
 
 The OpenROAD flow on sky130_fd_sc_hd is not run yet.

@@ -230,8 +230,10 @@ below came with a failing run. No requirement was eased by any fix.
        share no results, so the band sweeps could not be merged. Each bench was cut instead to
        what its rows read (the ring to three points a band, the band picks of loop and inlock to
        short runs, the other lanes to their input devices), and the quarter-mirror fault runs on
-       the bandwidth row, which holds at tt alone (failure note on CI over its time limit). The
-       sum is still over the 240 CPU minutes aimed at (pending row ci-bench-time).
+       the bandwidth row, which holds at tt alone (failure note on CI over its time limit). A
+       second round cut the lanes bench at ff, the lockwin, selector and pump runs and the
+       detector runs of loop and inlock, to 79 minutes and 488 CPU minutes. Both are still over
+       the 60 minutes and 240 CPU minutes aimed at (pending row ci-bench-time).
      - Bench times in the CI log.
    * - 19
      - The ring subcircuit held its own wire estimate, so the drawn ring's schematic would fail

@@ -88,7 +88,9 @@ Results
 Every figure below is from the model fitted to the schematic with estimated wire loads, by the
 model bench in the whole signoff run of ``bash .ci/run`` on a clean clone of commit 7a5ea41 (one
 run a corner; the three fits are copied into tests/cases for the control logic's benches). That
-tree has the 15.4 uA pump and the stage and buffers of the third spacing attempt.
+tree has the 15.4 uA pump and the stage and buffers of the third spacing attempt. The cold-start
+row is from the run of commit a3c72e9, in which the sequencer closes the loop from vmid unless the
+end-band count is nearer; that run printed the same margins and crossover.
 
 .. list-table::
    :header-rows: 1
@@ -129,9 +131,9 @@ tree has the 15.4 uA pump and the stage and buffers of the third spacing attempt
      - 4.30
      -
    * - cold start to lock (us)
-     - 6.79
-     - 7.42
-     - 5.67
+     - 6.50
+     - 7.12
+     - 5.47
      - at most 8
    * - loss of reference flagged (reference periods)
      - 11.7

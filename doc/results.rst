@@ -2,7 +2,7 @@ Results
 =======
 
 Every figure below comes from one whole run of ``bash .ci/run`` (which runs ``make check`` and so
-``signoff run signoff/pll.toml``) on a clean clone of commit 17014a9, on eight cores. All are on
+``signoff run signoff/pll.toml``) on a clean clone of commit a3c72e9, on eight cores. All are on
 the schematic with estimated wire loads (spice/wires.spice), at the three corners of the locked
 limits: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C,
 low). Nothing is extracted. Rows marked model come from the loop model fitted to block runs of
@@ -48,9 +48,9 @@ Specification rows
      - 85.3
      - at least 25
    * - shortest lane pulse, ring-driven, N = 5 and 8 (T, lanes)
-     - 0.3927
-     - 0.3963
-     - 0.3898
+     - 0.3928
+     - 0.3964
+     - 0.3905
      - at least 0.35
    * - bad lane moves of 18 (lanes)
      - 0
@@ -73,9 +73,9 @@ Specification rows
      - 50.73
      - at least 50
    * - cold start to lock (us, model with the control logic)
-     - 6.79
-     - 7.42
-     - 5.67
+     - 6.50
+     - 7.12
+     - 5.47
      - at most 8
    * - loss of reference flagged (reference periods, model)
      - 11.65
@@ -231,8 +231,9 @@ Closed loop
 
 Bench loop is the settling run: the ring and divider are phase-domain stand-ins fitted from the
 transistor ring of the same run (a cubic over vctrl 0.4 to 1.3 V at the preset band), and the
-bias, detector, pump and filter are transistors. The loop starts with vctrl preset to vmid and
-fb 500 ps behind the reference and runs 360 reference cycles. The preset bands were 0 at tt
+bias, detector, pump and filter are transistors. The loop starts with vctrl preset where the
+sequencer closes the loop (vmid at every corner in this run; at ss the end-band count at vhi tied
+with the count at vmid) and fb 500 ps behind the reference, and runs 360 reference cycles. The preset bands were 0 at tt
 (817 MHz at vmid), 0 at ss (721 MHz) and 2 at ff (797 MHz). The runs ended at -4.53, +7.58 and
 -2.93 ps with 289, 64 and 270 cycles held.
 
@@ -249,14 +250,13 @@ Control logic
 -------------
 
 The logic bench (cocotb in Icarus around the loop model, on the fits in tests/cases) ran 631
-checks in 12 cases in 194 s with no failure and no unknown output after reset.
+checks in 12 cases with no failure and no unknown output after reset.
 
 Run time
 --------
 
-The whole CI run took 84 minutes 55 seconds: the spec check 72.7 minutes and the two faults
-11 minutes. make check printed these bench times (wall time of each run, with up to eight runs
-sharing the eight cores):
+The whole CI run took 79 minutes: the spec check 66.1 minutes and the two faults 12. make check
+printed these bench times (wall time of each run, with up to eight runs sharing the eight cores):
 
 .. list-table::
    :header-rows: 1
@@ -264,47 +264,58 @@ sharing the eight cores):
    * - Bench
      - Runs
      - Minutes, all runs
+     - tt, ss, ff
    * - inlock
      - 3
-     - 96.2
+     - 86.3
+     - 28.6, 25.9, 31.8
    * - loop
      - 3
-     - 92.7
-   * - lanes
-     - 3
-     - 81.9
+     - 80.2
+     - 25.2, 26.7, 28.3
    * - spacing
      - 20
-     - 56.6
+     - 57.1
+     - 2.9 a sample
    * - model
      - 3
-     - 53.5
+     - 56.8
+     - 19.3, 17.4, 20.1
+   * - lanes
+     - 3
+     - 54.6
+     - 17.6, 16.3, 20.7
    * - drift
      - 3
-     - 38.6
+     - 40.1
+     - 15.0, 12.3, 12.8
    * - ring
      - 3
-     - 34.6
-   * - lockwin
-     - 3
-     - 34.3
+     - 35.0
+     - 10.9, 11.4, 12.6
    * - selector
      - 3
-     - 31.3
+     - 28.1
+     - 8.7, 9.0, 10.3
    * - pump
      - 3
-     - 18.5
+     - 17.7
+     - 6.0, 5.3, 6.4
+   * - lockwin
+     - 3
+     - 14.8
+     - 4.9 each
    * - logic, preset
      - 4
-     - 5.3
+     - 4.2
+     -
    * - faults (model at tt with the quarter mirror, logic with the counter at 64)
      - 2
-     - 12.5
+     - 13.6
+     - 12.0 and 1.6
 
-make check in that run printed a sum of 568.8 minutes, because it counted each fault's own logs
-as well as the bench runs inside them; the script now leaves those wrapper logs out and gives
-556.3 minutes for the same folder (tests/test_benchtimes.py holds the case).
-
-The longest run was the lanes bench at ff (51.3 minutes). The sum, 556 minutes, is more
-than twice the 240 aimed at, and the run took longer than the 60 minutes aimed at on eight cores
-(pending row ci-bench-time). The note on CI over its time limit gives the cuts made so far.
+The sum is 488 minutes. The longest run was the inlock bench at ff (31.8 minutes), which the
+scheduler started about 18 minutes into the spec check, because it takes the benches in the
+order of the locked rows. Both the sum and the wall time are still over the 240 minutes and the
+60 minutes aimed at (pending row ci-bench-time). The note on CI over its time limit gives the
+cuts made so far and why the rest is not yet had.

@@ -108,3 +108,45 @@ list.
 The bench-time table that make check prints counted each fault's own logs as well as the bench
 runs inside them (568.8 minutes printed for 556.3); the script now leaves a log out when runs lie
 further down in its folder, with a test.
+
+Second round
+------------
+
+The run of 17014a9 was used to find where each bench spends its time (ngspice ``rusage all``
+after each transient, and the log times of every deck). We then made these cuts, each checked
+at one corner or more against the figures it printed before:
+
+- lanes: at ff the other lanes' lumped clock inverters cost about four times the Newton
+  iterations. They are now three devices at the selector's own sizes (note on the lanes bench at
+  ff), and a lane run at ff takes 6 to 8 minutes instead of 21 to 23.
+- lockwin: the three offsets that the rows read (5 ns ahead, aligned, 5 ns behind) instead of
+  five, each run 50 ns after the first fb edge instead of 75, since the flag holds its value from
+  the third cycle on. Flags, reset pulse and offsets were unchanged at tt and ss.
+- selector: toggles 7.3 periods apart instead of 8.3 (a move lands on the fourth lane rise at the
+  latest), the first toggle eight periods after en rises, and shorter parked and restart spans.
+  Every figure was unchanged at tt and ss.
+- pump: the skews of -200 and +200 ps, which no figure read, are left out.
+- inlock: the detector runs only with ref and fb aligned, the one case its figures read.
+- loop: three fb skews (-100, 0 and +100 ps) for the balance offset, which is interpolated
+  between the two that bracket it, and KLU in the settling run. At tt 300 ns of the settling
+  deck gave the same fb edges within 0.01 fs in 10% less time.
+
+A whole run of ``bash .ci/run`` on a clean clone of commit a3c72e9 then took 79 minutes (spec
+check 66.1, faults 12) and its bench runs summed to 488 minutes, against 85 and 556 before. The
+results notes give every bench's time.
+
+Cheaper ring frequency points were looked for and not found. We ran the model bench's band decks
+for bands 0 and 7 at each corner as separate 72 ns runs, and as one run with vctrl stepped
+through the five points. After a cold start the frequency settles with a time constant of 8 to
+10 ns, and after a vctrl step it falls 6 to 22% and recovers at the same rate. No shorter or
+stepped run held the 24 ns figures within 0.1 %, so the sweeps are unchanged (pending row
+ring-sweep-settling).
+
+What is left is set by the benches that the rows need. The locked rows read loop, inlock, ring
+and model figures from benches of those names, so the band sweeps of ring and model, and the
+band picks and fits of loop and inlock, cannot be merged into one run a corner. The settling run
+takes 15 to 20 minutes a corner and needs its 360 cycles for the 11% pull-in at ss, which waits
+on the ss band plan. The two offset runs of the whole deck take about 9 minutes each. The quarter-
+mirror fault reruns the model bench at tt (12 minutes). The 60 minutes aimed at need a sum near
+370 minutes with the long benches started first. In this run the benches started in the order
+of their rows, the locked rows first, so the inlock bench started about 18 minutes in.

@@ -27,7 +27,7 @@ the jitter estimate are not built yet; signoff/pending lists everything still ow
 Every figure is from the schematic with estimated wire loads (spice/wires.spice), simulated in
 ngspice 45, or from the loop model fitted to block runs of that schematic in the same bench.
 Nothing is extracted yet. Unless the last column says otherwise, the run is the whole CI run
-(`bash .ci/run`) on a clean clone of commit 17014a9, which ended SIGNOFF OPEN with every failure
+(`bash .ci/run`) on a clean clone of commit a3c72e9, which ended SIGNOFF OPEN with every failure
 on signoff/pending and both faults caught; doc/results.rst has every row of it.
 
 | Figure | tt | ss | ff | Limit | Run |
@@ -35,21 +35,21 @@ on signoff/pending and both faults caught; doc/results.rst has every row of it.
 | slowest band at 0.5 V / fastest band at 1.2 V (MHz) | 304.7 / 1082.7 | 266.7 / 884.8 | 359.8 / 1318.7 | at most 500 / at least 800 | ring bench |
 | smallest phase margin over N = 5 to 8 and every band (deg, model) | 57.58 | 59.03 | 50.73 | at least 50 | model bench |
 | crossover at N = 8, 800 MHz (MHz, model) | 1.875 | 1.123 | 2.187 | 1.6 to 2.4 at tt | model bench |
-| cold start to lock (us, control logic on the model) | 6.79 | 7.43 | 5.67 | at most 8 | model bench |
+| cold start to lock (us, control logic on the model) | 6.50 | 7.12 | 5.47 | at most 8 | model bench |
 | loss of reference flagged (reference periods) / relock (us) | 11.65 / 0.76 | 11.26 / 0.99 | 12.09 / 0.85 | at most 16 / at most 5 | model bench |
 | cycles held in lock, settling run (behavioural ring and divider) | 289 | 64 | 270 | at least 20 | loop bench |
 | settling run, model against the run (%) | 1.80 | 2029 | 1.65 | at most 20 | loop bench (ss pending) |
 | whole deck in lock: count errors, wrong corrections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | inlock bench |
 | whole deck in lock, model against the deck (%) | 7.12 | 4.77 | 4.77 | at most 20 | inlock bench |
 | supply power in lock at 800 MHz, four lanes (mW) | 5.85 | 5.44 | 6.87 | at most 12 at tt | inlock bench |
-| shortest lane pulse, ring-driven, N = 5 and 8 (T) | 0.3927 | 0.3963 | 0.3898 | at least 0.35 | lanes bench |
+| shortest lane pulse, ring-driven, N = 5 and 8 (T) | 0.3928 | 0.3964 | 0.3905 | at least 0.35 | lanes bench |
 | phase spacing under mismatch, worst / mean of 20 samples (ps) | 21.69 / 13.62 | | | at most 12 | spacing bench (pending) |
 | pump balance, skew of zero net charge (ps) / gain error (%) | -2.19 / 8.3 | +5.70 / 9.6 | -1.51 / 10.2 | within 10 / at most 20 | pump bench |
 | band drift margin over temperature and supply (%) | 15.64 | 3.26 | 12.64 | at least 0 | drift bench |
 | control logic bench: failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench (631 checks, no corner) |
 | cycles held in lock, whole transistor deck | 58 (ends at -45 ps, 30.7 uA pump, older stage) | | | at least 20 | `make loop CORNER=tt N=8` (doc/loop_record.rst) |
 
-The whole CI run took 85 minutes on eight cores and its bench runs sum to 556 minutes (pending
+The whole CI run took 79 minutes on eight cores and its bench runs sum to 488 minutes (pending
 row ci-bench-time). Random jitter and phase noise are not estimated yet, and the reference spur
 and the logic's flow are not built.
 
