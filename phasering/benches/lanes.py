@@ -25,18 +25,12 @@ XMna pick_b phase pick_n vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=
 XMnb pick_n vss vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ their pick, off for a phase not selected
 XMpa pick_b phase vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three 0.5 um and-or inputs
 XMpb pick_b vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ their pick, holding pick_b high
-XMnc0 clock_b phase vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMnc1 clock_b phase vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMnc2 clock_b phase vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpc0 clock_b phase vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpc1 clock_b phase vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpc2 clock_b phase vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMnd0 clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMnd1 clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMnd2 clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpd0 clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMpd1 clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMpd2 clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+""" + "\n".join(
+    f"XM{name}{copy} {drain} {gate} {rail} {rail} sky130_fd_pr__{kind}_01v8 w={width} l=0.15 ad={area} as={area} pd={perimeter} ps={perimeter}"
+    for name, drain, gate, rail, kind, width, area, perimeter in (
+        ("nc", "clock_b", "phase", "vss", "nfet", 0.42, 0.1218, 1.42), ("pc", "clock_b", "phase", "vdd", "pfet", 0.42, 0.1218, 1.42),
+        ("nd", "clock", "clock_b", "vss", "nfet", 0.42, 0.1218, 1.42), ("pd", "clock", "clock_b", "vdd", "pfet", 0.84, 0.2436, 2.26))
+    for copy in range(3)) + """
 .ends other_lane_inputs"""
 
 # BAND AND VCTRL RUNS

@@ -225,8 +225,9 @@ def describe(fit, vctrl):
 
 # SETTLING RUN
 
-# The sequencer's preset codes on cp_preset[1:0].
+# The sequencer's preset codes on cp_preset[1:0], and the bias levels they select.
 PRESETS = {"mid": 1, "low": 2, "high": 3}
+PRESET_LEVELS = {"mid": "vmid", "low": "vlo", "high": "vhi"}
 
 
 def start_preset(band, at_vmid, at_end, target, bands=8, window=64):
@@ -240,9 +241,12 @@ def start_preset(band, at_vmid, at_end, target, bands=8, window=64):
     if not (at_vmid > 0 and at_end > 0 and target > 0):
         raise ValueError(f"frequencies {at_vmid}, {at_end} and target {target} must be positive")
     distance = {level: abs(int(window * frequency / target) - window) for level, frequency in (("mid", at_vmid), ("end", at_end))}
-    if distance["end"] < distance["mid"]:
-        return "high" if band == 0 else "low"
-    return "mid"
+    return end_preset(band) if distance["end"] < distance["mid"] else "mid"
+
+
+def end_preset(band):
+    """The preset of an end band's recount: vhi in the fastest band 0, vlo in the slowest."""
+    return "high" if band == 0 else "low"
 
 
 def preset_bits(preset):
@@ -325,7 +329,7 @@ def main(argv=None):
                    f"loop bench at {corner}, schematic with estimated wire loads")
     fit.to_json(folder / "fit.json")
 
-    end_level = levels["vhi"] if band == 0 else levels["vlo"]
+    end_level = levels[PRESET_LEVELS[end_preset(band)]]
     preset = start_preset(band, at_vmid[band], float(numpy.polynomial.polynomial.polyval(end_level, cubic)), target)
     spice.run(folder, "settling", settling_deck(corner, (FIT_CONTROL, fitted), levels, preset))
     errors, time, vctrl, run = phase_error_run(folder, vdd)

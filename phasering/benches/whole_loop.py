@@ -65,11 +65,11 @@ def prepare(folder, corner, divide, vdd, cycles):
     band = loop.choose_band(at_vmid, target)
     preset = "mid"
     if band in (0, 7):
-        end_level = levels["vhi"] if band == 0 else levels["vlo"]
+        end_level = levels[loop.PRESET_LEVELS[loop.end_preset(band)]]
         (folder / "end").mkdir(exist_ok=True)
         spice.run(folder / "end", "end", loop.ring_deck(corner, [(band, end_level)]))
         preset = loop.start_preset(band, at_vmid[band], float(loop.frequencies(folder / "end", 1, vdd)[0]), target)
-    start_level = levels[{"mid": "vmid", "high": "vhi", "low": "vlo"}[preset]]
+    start_level = levels[loop.PRESET_LEVELS[preset]]
 
     # TIMING AT THE START LEVEL
     (folder / "timing").mkdir(exist_ok=True)
