@@ -283,7 +283,7 @@ module ctrl_sequencer #(
                     cal_fail <= 1'b1;
                 end else if (distance_of(measured) < distance_pair) close_loop();
                 else begin
-                    // The end band counted nearer the target at vmid, so the loop closes from there.
+                    // The recount at the end level came no nearer than the count at vmid, so the loop closes from vmid.
                     state <= SETTLE;
                     timer <= '0;
                     probe <= 3'd5;
