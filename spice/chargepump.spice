@@ -17,29 +17,31 @@ Xhigh high_b high vdd vss chargepump_inv
 * REFERENCE
 * ibias enters above 19 kOhm, which sets every NMOS and PMOS copy near 0.2 V Vds with its
 * cascode gate on the upper end. The reference units share that Vds, and the input biases
-* itself, so there is no state without current. Two reference units against three pump units
-* give 1.5 ibias, and every cascode runs at the same current density as its copy.
+* itself, so there is no state without current. Two reference units against four pump units
+* give 2 ibias, and every cascode runs at the same current density as its copy.
 XR1 ibias gate_n vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 0.2 V across the NMOS units
-XMN0 gate_n ibias n_source_0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, two thirds of MN7
+XMN0 gate_n ibias n_source_0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, half of MN7
 XMN1a n_source_0 gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, 2 um for matching and flicker
 XMN1b n_source_0 gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, 2 um for matching and flicker
 XMP1a p_source_1 gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, low threshold leaves room for the NMOS cascodes at ss
 XMP1b p_source_1 gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, low threshold leaves room for the NMOS cascodes at ss
-XMP2 gate_p cascode_p p_source_1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, two thirds of MP6
+XMP2 gate_p cascode_p p_source_1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, half of MP6
 XR2 gate_p cascode_p vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 0.2 V across the PMOS units
 XMN2 cascode_p ibias n_source_1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, as MN0
 XMN3a n_source_1 gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the reference for the PMOS side
 XMN3b n_source_1 gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the reference for the PMOS side
 
 * PUMP CURRENT SOURCES
-XMP5a up_source gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ three units, 15 uA, 2 um for matching and flicker
-XMP5b up_source gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ three units, 15 uA, 2 um for matching and flicker
-XMP5c up_source gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ three units, 15 uA, 2 um for matching and flicker
-XMP6 up_leg cascode_p up_source vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode, narrow to keep the steering node light
-XMN6a down_source gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, 15 uA, 2 um for matching and flicker
-XMN6b down_source gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, 15 uA, 2 um for matching and flicker
-XMN6c down_source gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, 15 uA, 2 um for matching and flicker
-XMN7 down_leg ibias down_source vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, narrow to keep the steering node light
+XMP5a up_source gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 20 uA for the nominal bandwidth, 2 um for matching and flicker
+XMP5b up_source gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 20 uA for the nominal bandwidth, 2 um for matching and flicker
+XMP5c up_source gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 20 uA for the nominal bandwidth, 2 um for matching and flicker
+XMP5d up_source gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 20 uA for the nominal bandwidth, 2 um for matching and flicker
+XMP6 up_leg cascode_p up_source vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, narrow to keep the steering node light
+XMN6a down_source gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units, 20 uA for the nominal bandwidth, 2 um for matching and flicker
+XMN6b down_source gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units, 20 uA for the nominal bandwidth, 2 um for matching and flicker
+XMN6c down_source gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units, 20 uA for the nominal bandwidth, 2 um for matching and flicker
+XMN6d down_source gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units, 20 uA for the nominal bandwidth, 2 um for matching and flicker
+XMN7 down_leg ibias down_source vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, narrow to keep the steering node light
 
 * STEERING
 * Each switch pair has its own skewed inverters: the NMOS pair gets fast rising edges and the

@@ -16,7 +16,4 @@ Xs5 p8 p3 p1 vbp vbn b0 b1 b2 vss rst vdd vss stage
 Xs6 p1 p5 p3 vbp vbn b0 b1 b2 vss rst vdd vss stage
 Xs7 p3 p7 p5 vbp vbn b0 b1 b2 rst vss vdd vss stage
 Xs8 p5 p0 p7 vbp vbn b0 b1 b2 rst vss vdd vss stage
-
-* WIRES
-Xw p0 p2 p4 p6 p8 p1 p3 p5 p7 vss wires_ring
 .ends ring

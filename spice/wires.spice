@@ -1,36 +1,36 @@
 .subckt wires_ring c0 c1 c2 c3 c4 c5 c6 c7 c8 vss
 
 * Ports are the stage outputs in stage order (c0 is stage 0, phase 0).
-* The tiles are folded in the order 0 8 1 7 2 6 3 5 4 at a 12 um pitch, which follows from a stage
-* of about 76 um of total gate width in two rows with its seven MIM units stacked above.
-* Each output net has a trunk across the tiles of its two neighbours, a 4 um drop into each of the
+* The tiles are folded in the order 0 8 1 7 2 6 3 5 4 at a 20 um pitch, which follows from a stage
+* of about 210 um of total gate width in four rows with its seven MIM units stacked above.
+* Each output net has a trunk across the tiles of its two neighbours, a 6 um drop into each of the
 * three tiles and a 10 um stub to its phase buffer. Shorter nets get a dummy stub in layout so that
-* every phase node carries the load of the longest one, 4 pitches or 70 um.
+* every phase node carries the load of the longest one, 4 pitches or 108 um.
 
 * ROUTING
-Cw0 c0 vss 7f $ stage 0: trunk 2 pitches, 46 um, 24 um pad
-Cw1 c1 vss 7f $ stage 1: trunk 4 pitches, 70 um
-Cw2 c2 vss 7f $ stage 2: trunk 4 pitches, 70 um
-Cw3 c3 vss 7f $ stage 3: trunk 4 pitches, 70 um
-Cw4 c4 vss 7f $ stage 4: trunk 2 pitches, 46 um, 24 um pad
-Cw5 c5 vss 7f $ stage 5: trunk 3 pitches, 58 um, 12 um pad
-Cw6 c6 vss 7f $ stage 6: trunk 4 pitches, 70 um
-Cw7 c7 vss 7f $ stage 7: trunk 4 pitches, 70 um
-Cw8 c8 vss 7f $ stage 8: trunk 3 pitches, 58 um, 12 um pad
+Cw0 c0 vss 11f $ stage 0: trunk 2 pitches, 68 um, 40 um pad
+Cw1 c1 vss 11f $ stage 1: trunk 4 pitches, 108 um
+Cw2 c2 vss 11f $ stage 2: trunk 4 pitches, 108 um
+Cw3 c3 vss 11f $ stage 3: trunk 4 pitches, 108 um
+Cw4 c4 vss 11f $ stage 4: trunk 2 pitches, 68 um, 40 um pad
+Cw5 c5 vss 11f $ stage 5: trunk 3 pitches, 88 um, 20 um pad
+Cw6 c6 vss 11f $ stage 6: trunk 4 pitches, 108 um
+Cw7 c7 vss 11f $ stage 7: trunk 4 pitches, 108 um
+Cw8 c8 vss 11f $ stage 8: trunk 3 pitches, 88 um, 20 um pad
 
 * MIM BOTTOM PLATE
 * The bottom plates sit on the switch side, so none is on these nets. An open switch still shows
-* its bottom plate to c through the MIM, about 0.55 fF a unit (met3 plate of 5.2 um2 and 9 um of
-* edge to substrate), so 3.85 fF for seven units. This is exact in band 0 and slightly high above.
-Cb0 c0 vss 3.85f
-Cb1 c1 vss 3.85f
-Cb2 c2 vss 3.85f
-Cb3 c3 vss 3.85f
-Cb4 c4 vss 3.85f
-Cb5 c5 vss 3.85f
-Cb6 c6 vss 3.85f
-Cb7 c7 vss 3.85f
-Cb8 c8 vss 3.85f
+* its bottom plate to c through the MIM, about 1.1 fF a unit (met3 plate of 10.7 um2 and 13 um of
+* edge to substrate), so 7.7 fF for seven units. This is exact in band 0 and slightly high above.
+Cb0 c0 vss 7.7f
+Cb1 c1 vss 7.7f
+Cb2 c2 vss 7.7f
+Cb3 c3 vss 7.7f
+Cb4 c4 vss 7.7f
+Cb5 c5 vss 7.7f
+Cb6 c6 vss 7.7f
+Cb7 c7 vss 7.7f
+Cb8 c8 vss 7.7f
 .ends wires_ring
 
 .subckt wires_phase q0 q1 q2 q3 q4 q5 q6 q7 q8 vss

@@ -34,9 +34,9 @@ XMpb pick_b vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 .ends other_lane_inputs"""
 
 # BAND AND VCTRL RUNS
-# The ring slows by 2 to 3% over its first 30 cycles after reset, so the short band runs only pick
-# the band, and vctrl comes from runs of 40 cycles measured over their last eight.
-VCTRL_CYCLES = 40
+# The ring's frequency settles within about ten cycles after reset, so the short band runs only
+# pick the band, and vctrl comes from runs of 24 cycles measured over their last eight.
+VCTRL_CYCLES = 24
 VCTRL_PERIODS = 8
 PROBE_GAIN = 1.0  # Kvco/f per volt, first guess for the second vctrl probe
 PROBE_MIN_STEP = 0.05

@@ -52,7 +52,7 @@ def bias_levels(folder, corner, moved=None):
 
 # TRANSISTOR RING AND DIVIDER
 
-def ring_deck(corner, points, divider=False, moved=None, run=40e-9):
+def ring_deck(corner, points, divider=False, moved=None, run=24e-9):
     """The ring with its buffers, and the divider on phase 0, at each (band, vctrl) point.
     moved holds a supply and temperature in place of the corner's, for checks outside signoff."""
     vdd = (moved or {}).get("vdd") or parts.supplies(corner)

@@ -28,9 +28,10 @@ def bias_lines():
 
 
 def ring_lines(band_nodes=("b0", "b1", "b2")):
-    """The ring with its nine phase buffers and the phase bus wire load."""
+    """The ring with its wire load, its nine phase buffers and the phase bus wire load."""
     phases = " ".join(f"p{k}" for k in range(PHASES))
     lines = [f"Xring vctrl {' '.join(band_nodes)} rst ibias_v2i {phases} vdd 0 ring"]
+    lines += [f"Xring_wires {' '.join(f'p{(2 * k) % PHASES}' for k in range(PHASES))} 0 wires_ring"]
     lines += [f"Xbuffer{k} p{k} q{k} vdd 0 buffer" for k in range(PHASES)]
     lines += [f"Xbus {' '.join(f'q{k}' for k in range(PHASES))} 0 wires_phase"]
     lines += [f"Xclock_load{k} q{k} vdd 0 pll_clock_dummy" for k in range(PHASES)]

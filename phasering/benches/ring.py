@@ -9,19 +9,23 @@ from .. import corners, measure, spice, tokens, waves
 from . import parts
 
 # The rows read only the ends of each band and the spread at vmid, so three points a band serve.
-# Each point runs 24 ns, as in the model bench: the bias settles in about 10 ns, and the frequency
-# is taken over the last two periods, which cancels the two rising tokens of a phase. The model
+# Each point runs 16 ns, as in the model bench: the bias settles in about 3 ns and the ring's
+# frequency within 0.1% by 12 ns, and the frequency is taken over the last two periods, which
+# cancels the two rising tokens of a phase. The model
 # bench measures the full tuning curve that the loop needs.
 CONTROL = [0.5, 0.85, 1.2]
 VMID = 0.85
-RUN_NS = 24
+RUN_NS = 16
 PERIODS = 2
-SPACING_RUN_NS = 30
+SPACING_RUN_NS = 20
 
 # TOKEN KICK
+# At 800 MHz for the row, and at 500 MHz, the bottom of the range, where the Charlie action is
+# weakest against the charge kept at the starving nodes.
 DECAY_TARGET = 800e6
+DECAY_LOW = 500e6
 KICK_NS = 15
-KICK_CURRENT = 40e-6
+KICK_CURRENT = 100e-6
 KICK_CYCLES = 12
 
 
@@ -117,9 +121,9 @@ def kick_deck(corner, band, vctrl, edge, stop):
     return parts.deck("ring kick", corner, parts.LEAVES_RING, ["ring", "pll", "wires"], "\n".join(body))
 
 
-def token_decay(corner, band, vctrl, vdd):
+def token_decay(corner, band, vctrl, vdd, name="decay"):
     """Decay of the rising-token offset on phase 0 after a kick delays one of its rising edges."""
-    folder = spice.work_folder("ring", corner) / "decay"
+    folder = spice.work_folder("ring", corner) / name
     spice.run(folder, "locate", locate_deck(corner, band, vctrl))
     time, p0 = waves.require(waves.read_wrdata(folder / "locate.txt"), "time", "v(reference_p0)")
     rising = measure.crossings(time, p0, vdd / 2, "rise")
@@ -192,6 +196,11 @@ def main(argv=None):
               f"fit residual {decay.rms * 1e12:.3f} ps rms")
         print(f"token_decay_ns = {decay.tau * 1e9:.3f}")
         print(f"token_decay_cycles = {decay.tau / period:.2f}")
+
+        band, vctrl = tokens.operating_point(CONTROL, freq, DECAY_LOW, VMID)
+        decay, shift, period = token_decay(args.corner, band, vctrl, vdd, "decay_low")
+        print(f"# token kick in band {band} at vctrl {vctrl:.3f} V, {1e-6 / period:.1f} MHz, phase 0 edge moved {shift * 1e12:.2f} ps")
+        print(f"token_decay_low_ns = {decay.tau * 1e9:.3f}")
     else:
         steps, period = spacings(folder, vdd)
         print(f"freq_mhz = {1e-6 / period:.2f}")

@@ -14,29 +14,20 @@ VMID = 0.85
 TOLERANCE = 0.02
 
 # PROBE AND SPACING RUNS
-# The starving references settle for about 10 ns after the ring starts, so the fit starts at
-# 15 ns and accepts a trend left in its residuals up to FIT_DRIFT, 2.5% of the spacing row.
-PROBE_NS = 18
-PROBE_FROM_NS = 11
+# The starving references settle in about 3 ns, and the spacing within about 10 ns of the ring's
+# start, so the probes read from 8 ns and the fit starts at 10 ns. The fit accepts a trend left in
+# its residuals up to FIT_DRIFT, 2.5% of the spacing row.
+PROBE_NS = 12
+PROBE_FROM_NS = 8
 SECOND_VCTRL_STEP = 0.1
-RUN_NS = 42
-FIT_FROM_NS = 15
+RUN_NS = 38
+FIT_FROM_NS = 10
 FIT_CYCLES = 10
 FIT_DRIFT = 0.3e-12
 STEPS_A_CYCLE = 200
 
-LANE_LOADS = """.subckt selector_inputs phase vdd vss
-* What one phase line drives in the four lane selectors: the and-or input pair of a parked lane
-* and the local clock inverter of one enable, four of each as one device of four times the width.
-XMna pick_b phase pick_n vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.04 ps=7.04 $ four 0.84 um and-or inputs
-XMnb pick_n vss vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.04 ps=7.04 $ enable low, lane parked
-XMpa pick_b phase vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four 0.5 um and-or inputs
-XMpb pick_b vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable low holds pick_b high
-XMnc clock_b phase vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four 0.42 um clock inverters
-XMpc clock_b phase vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four 0.42 um clock inverters
-XMnd clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ their second inverters
-XMpd clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.04 ps=7.04 $ their second inverters
-.ends selector_inputs"""
+LEAVES = parts.LEAVES_RING + ["selector"]
+LANES = 4
 
 
 def seed():
@@ -59,11 +50,13 @@ def header(corner, sample):
 def deck(title, corner, sample, band, vctrl, stop, max_step, saved):
     vdd = parts.supplies(corner)
     body = [f"Vdd vdd 0 dc {vdd:g}", f"Vctrl vctrl 0 dc {vctrl:.6g}", parts.control_sources(vdd, band), parts.bias_lines(),
-            parts.ring_lines(), LANE_LOADS]
-    body += [f"Xlanes{k} q{k} vdd 0 selector_inputs" for k in range(parts.PHASES)]
+            parts.ring_lines()]
+    # Each phase line carries what it drives in every lane selector. That load is the same whether
+    # a lane runs on the phase or is parked, so four copies stand for the four lanes in any state.
+    body += [f"Xlane{lane}_{k} q{k} vdd 0 selector_phase_load" for lane in range(LANES) for k in range(parts.PHASES)]
     body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {max_step / 2:.4g} {stop:.6g} 0 {max_step:.4g}", f"wrdata run.txt {' '.join(saved)}", "quit", ".endc"]
-    return "\n".join([f"* {title} at {corner}", header(corner, sample), spice.netlist(parts.LEAVES_RING),
+    return "\n".join([f"* {title} at {corner}", header(corner, sample), spice.netlist(LEAVES),
                       spice.upper("ring", "pll", "wires"), "\n".join(body), ".end", ""])
 
 
@@ -137,11 +130,14 @@ def main(argv=None):
     if abs(frequency / TARGET - 1) > TOLERANCE:
         raise measure.MeasureError(f"the ring ran at {frequency / 1e6:.1f} MHz, over {TOLERANCE:.0%} from {TARGET / 1e6:.0f} MHz")
 
-    ring_error, _, ring_tau = tokens.settled_spacing(ring, FIT_FROM_NS * 1e-9, FIT_CYCLES, FIT_DRIFT)
+    ring_error, ring_steps, ring_tau = tokens.settled_spacing(ring, FIT_FROM_NS * 1e-9, FIT_CYCLES, FIT_DRIFT)
     error, steps, tau = tokens.settled_spacing(buffered, FIT_FROM_NS * 1e-9, FIT_CYCLES, FIT_DRIFT)
     print(f"# band {band}, vctrl {vctrl:.4f} V, seed {args.seed}, schematic with estimated wire loads")
+    print("# settled ring steps in ps: " + " ".join(f"{step * 1e12:.2f}" for step in ring_steps))
     print("# settled buffered steps in ps: " + " ".join(f"{step * 1e12:.2f}" for step in steps))
     print(f"freq_mhz = {frequency / 1e6:.2f}")
+    for phase, step in enumerate(steps):
+        print(f"step{phase}_deviation_ps = {(step - numpy.mean(steps)) * 1e12:.3f}")
     print(f"ring_error_ps = {ring_error * 1e12:.3f}")
     print(f"error_ps = {error * 1e12:.3f}")
     print(f"settle_ns = {max(ring_tau, tau) * 1e9:.2f}")
