@@ -84,17 +84,25 @@ XNTFS q_b ckb hold_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XPTFS q_b ck hold_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min pass gate
 .ends selector_hold_clear
 
-.subckt selector_enable next_b run_b tap rst rstb enable clock clock_b vdd vss
+.subckt selector_enable next_b run_b tap rst rstb enable copy clock clock_b vdd vss
 * LOAD
 XNLDA load next_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min
 XNLDB load run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min
 XPLDB load_p run_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ min
 XPLDA load next_b load_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ min
+* PHASE COPY
+* The and-or input takes its phase from this copy, not from the bus, because an and-or input on
+* the bus draws more Miller charge when its lane picks that phase. The copy sits ahead of the
+* local clock, since the clocks of phases 0 and 4 also carry the en synchroniser.
+XNPB tap_b tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the only load on the phase bus
+XPPB tap_b tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the only load on the phase bus
+XNP copy tap_b vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ same fanout as the first inverter, for rise and fall balance
+XPP copy tap_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ same fanout as the first inverter, for rise and fall balance
 * LOCAL CLOCK
 * Both latches are dynamic because the taps only stop in reset, and reset drives whichever
 * latch floats.
-XNCKB clock_b tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the only load on the phase bus
-XPCKB clock_b tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the only load on the phase bus
+XNCKB clock_b copy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the phase copy
+XPCKB clock_b copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the phase copy
 XNCK clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four pass gates
 XPCK clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four pass gates
 * MASTER
@@ -115,41 +123,41 @@ XPR enable_b rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 .subckt selector p0 p1 p2 p3 p4 p5 p6 p7 p8 en step dir rst out vdd vss
 
 * AND-OR
-XNA0 pick0_b p0 pick0_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap next to the output
+XNA0 pick0_b p0_copy pick0_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap next to the output
 XNB0 pick0_n enable0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-XPA0 pick0_b p0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light phase bus load
+XPA0 pick0_b p0_copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on the phase copy
 XPB0 pick0_b enable0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static input
-XNA1 pick1_b p1 pick1_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap next to the output
+XNA1 pick1_b p1_copy pick1_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap next to the output
 XNB1 pick1_n enable1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-XPA1 pick1_b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light phase bus load
+XPA1 pick1_b p1_copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on the phase copy
 XPB1 pick1_b enable1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static input
-XNA2 pick2_b p2 pick2_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap next to the output
+XNA2 pick2_b p2_copy pick2_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap next to the output
 XNB2 pick2_n enable2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-XPA2 pick2_b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light phase bus load
+XPA2 pick2_b p2_copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on the phase copy
 XPB2 pick2_b enable2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static input
-XNA3 pick3_b p3 pick3_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap next to the output
+XNA3 pick3_b p3_copy pick3_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap next to the output
 XNB3 pick3_n enable3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-XPA3 pick3_b p3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light phase bus load
+XPA3 pick3_b p3_copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on the phase copy
 XPB3 pick3_b enable3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static input
-XNA4 pick4_b p4 pick4_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap next to the output
+XNA4 pick4_b p4_copy pick4_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap next to the output
 XNB4 pick4_n enable4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-XPA4 pick4_b p4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light phase bus load
+XPA4 pick4_b p4_copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on the phase copy
 XPB4 pick4_b enable4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static input
-XNA5 pick5_b p5 pick5_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap next to the output
+XNA5 pick5_b p5_copy pick5_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap next to the output
 XNB5 pick5_n enable5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-XPA5 pick5_b p5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light phase bus load
+XPA5 pick5_b p5_copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on the phase copy
 XPB5 pick5_b enable5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static input
-XNA6 pick6_b p6 pick6_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap next to the output
+XNA6 pick6_b p6_copy pick6_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap next to the output
 XNB6 pick6_n enable6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-XPA6 pick6_b p6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light phase bus load
+XPA6 pick6_b p6_copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on the phase copy
 XPB6 pick6_b enable6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static input
-XNA7 pick7_b p7 pick7_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap next to the output
+XNA7 pick7_b p7_copy pick7_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap next to the output
 XNB7 pick7_n enable7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-XPA7 pick7_b p7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light phase bus load
+XPA7 pick7_b p7_copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on the phase copy
 XPB7 pick7_b enable7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static input
-XNA8 pick8_b p8 pick8_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap next to the output
+XNA8 pick8_b p8_copy pick8_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap next to the output
 XNB8 pick8_n enable8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-XPA8 pick8_b p8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light phase bus load
+XPA8 pick8_b p8_copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on the phase copy
 XPB8 pick8_b enable8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static input
 XNG000 group0 pick0_b group0_n0a vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ rotated stacks give every phase the same path
 XNG001 group0_n0a pick1_b group0_n0b vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ rotated stacks give every phase the same path
@@ -207,15 +215,15 @@ XPOUT out lane_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 
 * ENABLES
 * Each enable takes the en copy that changes at least 4T/9 before its own sampling edge:
 * the copy clocked on phase 0 for enables 2 to 6, the one clocked on phase 4 for the rest.
-XE0 next0_b run_late_b p2 rst rst_b enable0 p2_clock p2_clock_b vdd vss selector_enable
-XE1 next1_b run_late_b p3 rst rst_b enable1 p3_clock p3_clock_b vdd vss selector_enable
-XE2 next2_b run_early_b p4 rst rst_b enable2 p4_clock p4_clock_b vdd vss selector_enable
-XE3 next3_b run_early_b p5 rst rst_b enable3 p5_clock p5_clock_b vdd vss selector_enable
-XE4 next4_b run_early_b p6 rst rst_b enable4 p6_clock p6_clock_b vdd vss selector_enable
-XE5 next5_b run_early_b p7 rst rst_b enable5 p7_clock p7_clock_b vdd vss selector_enable
-XE6 next6_b run_early_b p8 rst rst_b enable6 p8_clock p8_clock_b vdd vss selector_enable
-XE7 next7_b run_late_b p0 rst rst_b enable7 p0_clock p0_clock_b vdd vss selector_enable
-XE8 next8_b run_late_b p1 rst rst_b enable8 p1_clock p1_clock_b vdd vss selector_enable
+XE0 next0_b run_late_b p2 rst rst_b enable0 p2_copy p2_clock p2_clock_b vdd vss selector_enable
+XE1 next1_b run_late_b p3 rst rst_b enable1 p3_copy p3_clock p3_clock_b vdd vss selector_enable
+XE2 next2_b run_early_b p4 rst rst_b enable2 p4_copy p4_clock p4_clock_b vdd vss selector_enable
+XE3 next3_b run_early_b p5 rst rst_b enable3 p5_copy p5_clock p5_clock_b vdd vss selector_enable
+XE4 next4_b run_early_b p6 rst rst_b enable4 p6_copy p6_clock p6_clock_b vdd vss selector_enable
+XE5 next5_b run_early_b p7 rst rst_b enable5 p7_copy p7_clock p7_clock_b vdd vss selector_enable
+XE6 next6_b run_early_b p8 rst rst_b enable6 p8_copy p8_clock p8_clock_b vdd vss selector_enable
+XE7 next7_b run_late_b p0 rst rst_b enable7 p0_copy p0_clock p0_clock_b vdd vss selector_enable
+XE8 next8_b run_late_b p1 rst rst_b enable8 p1_copy p1_clock p1_clock_b vdd vss selector_enable
 
 * NEXT-PHASE REGISTER
 XNDIR dir_b dir vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
@@ -305,3 +313,11 @@ XF3 en_early p4_clock_b p4_clock rst rst_b en_late run_late_b vdd vss selector_h
 XNRST rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
 XPRST rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static
 .ends selector
+
+.subckt selector_phase_load phase vdd vss
+* What one phase line drives inside one selector, for benches that stand in for whole lanes
+XNPB tap_b phase vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in selector_enable
+XPPB tap_b phase vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as in selector_enable
+XNP copy tap_b vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ as in selector_enable
+XPP copy tap_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ as in selector_enable
+.ends selector_phase_load
