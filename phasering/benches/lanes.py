@@ -16,21 +16,8 @@ BUS = [f"v(q{k})" for k in range(parts.PHASES)]
 SAVED = lanes.CONTROLS + BUS + lanes.ENABLES
 
 OTHER_LANE_LOADS = """.subckt other_lane_inputs phase vdd vss
-* What one phase line drives in the three other lane selectors: the and-or input pair and the
-* first two inverters of the phase's own enable clock, which switch every cycle in a running lane
-* as in the selector itself. The and-or pair is lumped into one device of three times the width.
-* The clock inverters stay three devices at the selector's own sizes, because a lumped 1.26 um
-* nfet driving the unloaded clock node takes about four times the Newton iterations at ff, -40 C.
-XMna pick_b phase pick_n vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three 0.84 um and-or inputs
-XMnb pick_n vss vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ their pick, off for a phase not selected
-XMpa pick_b phase vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three 0.5 um and-or inputs
-XMpb pick_b vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ their pick, holding pick_b high
-""" + "\n".join(
-    f"XM{name}{copy} {drain} {gate} {rail} {rail} sky130_fd_pr__{kind}_01v8 w={width} l=0.15 ad={area} as={area} pd={perimeter} ps={perimeter}"
-    for name, drain, gate, rail, kind, width, area, perimeter in (
-        ("nc", "clock_b", "phase", "vss", "nfet", 0.42, 0.1218, 1.42), ("pc", "clock_b", "phase", "vdd", "pfet", 0.42, 0.1218, 1.42),
-        ("nd", "clock", "clock_b", "vss", "nfet", 0.42, 0.1218, 1.42), ("pd", "clock", "clock_b", "vdd", "pfet", 0.84, 0.2436, 2.26))
-    for copy in range(3)) + """
+* What one phase line drives in the three other lane selectors
+""" + "\n".join(f"Xlane{copy} phase vdd vss selector_phase_load" for copy in range(3)) + """
 .ends other_lane_inputs"""
 
 # BAND AND VCTRL RUNS
