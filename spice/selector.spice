@@ -94,10 +94,10 @@ XPLDA load next_b load_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 * The and-or input takes its phase from this copy, not from the bus, because an and-or input on
 * the bus draws more Miller charge when its lane picks that phase. The copy sits ahead of the
 * local clock, since the clocks of phases 0 and 4 also carry the en synchroniser.
-XNPB tap_b tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the only load on the phase bus
-XPPB tap_b tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the only load on the phase bus
-XNP copy tap_b vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ same fanout as the first inverter, for rise and fall balance
-XPP copy tap_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ same fanout as the first inverter, for rise and fall balance
+XNPB tap_b tap vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ the only bus load, sized to keep the lane duty over corners
+XPPB tap_b tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ the only bus load, sized to keep the lane duty over corners
+XNP copy tap_b vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ and-or input and local clock
+XPP copy tap_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ and-or input and local clock
 * LOCAL CLOCK
 * Both latches are dynamic because the taps only stop in reset, and reset drives whichever
 * latch floats.
@@ -316,8 +316,8 @@ XPRST rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 
 .subckt selector_phase_load phase vdd vss
 * What one phase line drives inside one selector, for benches that stand in for whole lanes
-XNPB tap_b phase vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in selector_enable
-XPPB tap_b phase vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as in selector_enable
+XNPB tap_b phase vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ as in selector_enable
+XPPB tap_b phase vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as in selector_enable
 XNP copy tap_b vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ as in selector_enable
 XPP copy tap_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ as in selector_enable
 .ends selector_phase_load
