@@ -100,17 +100,17 @@ Xlane bus0 bus1 bus2 bus3 bus4 bus5 bus6 bus7 bus8 en step dir rst out vdd_lane 
 Cout out 0 50f
 
 * OTHER LANES ON THE BUS
-* Three more selectors hang on every phase line. A selector draws 1.6 fF worth of charge per
-* edge from each line at tt, ss and ff, running or parked, so 4.8 fF stands in for the three.
-Co0 bus0 0 4.8f
-Co1 bus1 0 4.8f
-Co2 bus2 0 4.8f
-Co3 bus3 0 4.8f
-Co4 bus4 0 4.8f
-Co5 bus5 0 4.8f
-Co6 bus6 0 4.8f
-Co7 bus7 0 4.8f
-Co8 bus8 0 4.8f
+* Three more selectors hang on every phase line. A selector draws 2.4 fF worth of charge per
+* edge from each line at tt, ss and ff, running or parked, so 7.2 fF stands in for the three.
+Co0 bus0 0 7.2f
+Co1 bus1 0 7.2f
+Co2 bus2 0 7.2f
+Co3 bus3 0 7.2f
+Co4 bus4 0 7.2f
+Co5 bus5 0 7.2f
+Co6 bus6 0 7.2f
+Co7 bus7 0 7.2f
+Co8 bus8 0 7.2f
 
 * 100 steps a period resolve a lane pulse to 0.01 T, well inside the 0.35 T row.
 .tran {tper/200} {t_stop} 0 {tper/100}
