@@ -51,6 +51,17 @@ def upper(*names):
     return "\n".join(lines) + "\n"
 
 
+def subckt(cell, name):
+    """Definition of subcircuit name in the cell's schematic, for a deck that needs a part outside the cell's hierarchy."""
+    path = ROOT / "spice" / f"{cell}.spice"
+    if not path.is_file():
+        raise SpiceError(f"{path} is missing")
+    match = re.search(rf"^\.subckt {re.escape(name)}\s.*?^\.ends {re.escape(name)}[ \t]*$", path.read_text(), re.M | re.S)
+    if not match:
+        raise SpiceError(f"{path} has no subcircuit {name}")
+    return match[0]
+
+
 def run(folder, name, text, minutes=180, progress=False):
     """Run one deck in batch mode and return its log; any ngspice error raises.
 

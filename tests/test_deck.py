@@ -33,3 +33,16 @@ def test_missing_block_fails(tmp_path):
     path = write(tmp_path, "* bench\n.include ../blocks/absent.spice\n.end\n")
     with pytest.raises(spice.SpiceError):
         deck.deck(path, "tt")
+
+
+def test_subckt_gives_one_definition_from_the_schematic():
+    text = spice.subckt("selector", "selector_phase_load")
+    lines = text.split("\n")
+    assert lines[0] == ".subckt selector_phase_load phase vdd vss"
+    assert lines[-1] == ".ends selector_phase_load"
+    assert ".subckt" not in "\n".join(lines[1:])
+
+
+def test_subckt_absent_fails():
+    with pytest.raises(spice.SpiceError):
+        spice.subckt("selector", "absent")
