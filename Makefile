@@ -7,7 +7,7 @@ SEED ?=
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending stage ring drift loop model logic lanes spacing pump deck plots clean
+.PHONY: check test signoff pending stage ring drift loop model logic lanes spacing sensitivity pump deck plots clean
 
 .venv/ready: requirements.txt
 	python3 -m venv .venv
@@ -48,6 +48,9 @@ model: .venv/ready
 
 spacing: .venv/ready
 	$(PYTHON) -m phasering.benches.spacing --corner $(CORNER) $(if $(SEED),--seed $(SEED))
+
+sensitivity: .venv/ready
+	$(PYTHON) -m phasering.benches.sensitivity --corner $(CORNER) --jobs $(or $(JOBS),1)
 
 pump: .venv/ready
 	$(PYTHON) -m phasering.benches.pump --corner $(CORNER)

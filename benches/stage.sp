@@ -88,6 +88,14 @@ set dffr = $&dffr
 set dfff = $&dfff
 set drrr = $&drrr
 set drrf = $&drrf
+let srl = sr + 10e-12
+let srm = sr - 10e-12
+let sfl = sf + 10e-12
+let sfm = sf - 10e-12
+set srl = $&srl
+set srm = $&srm
+set sfl = $&sfl
+set sfm = $&sfm
 alterparam sepr = $&sr
 alterparam sepf = $&sf
 reset
@@ -112,9 +120,41 @@ let dff_ps = 0.5*($dffr + $dfff)*1e12
 let drr_ps = 0.5*($drrr + $drrf)*1e12
 let dcharlie_ps = 0.5*(dchr + dchf)*1e12
 let ratio = dff_ps/drr_ps
-echo dff_ps = $&dff_ps
-echo drr_ps = $&drr_ps
-echo dcharlie_ps = $&dcharlie_ps
-echo dff_over_drr = $&ratio
+set dff_ps = $&dff_ps
+set drr_ps = $&drr_ps
+set dcharlie_ps = $&dcharlie_ps
+set ratio = $&ratio
+
+* FORWARD WEIGHT
+* The joint edges of r move 10 ps earlier and then later about the joint point. The share of that
+* move that reaches c is the reverse input's weight, and the rest is the forward weight.
+alterparam sepr = $srl
+alterparam sepf = $sfl
+reset
+tran 2p 64n 0 2p
+let tc7 = -1
+let tc8 = -1
+meas tran tc7 when v(c)=$&vh rise=3
+meas tran tc8 when v(c)=$&vh fall=3
+set tc7 = $&tc7
+set tc8 = $&tc8
+alterparam sepr = $srm
+alterparam sepf = $sfm
+reset
+tran 2p 64n 0 2p
+let tc9 = -1
+let tc10 = -1
+meas tran tc9 when v(c)=$&vh rise=3
+meas tran tc10 when v(c)=$&vh fall=3
+if ($tc7 < 44n) | ($tc7 > 48n) | ($tc8 < 56n) | ($tc8 > 60n) | (tc9 < 44n) | (tc9 > 48n) | (tc10 < 56n) | (tc10 > 60n)
+  echo error: c did not follow the moved joint edges
+  quit 1
+end
+let forward_weight = 1 - 0.5*(($tc7 - tc9) + ($tc8 - tc10))/(-20e-12)
+echo dff_ps = $dff_ps
+echo drr_ps = $drr_ps
+echo dcharlie_ps = $dcharlie_ps
+echo dff_over_drr = $ratio
+echo forward_weight = $&forward_weight
 .endc
 .end

@@ -238,7 +238,9 @@ below came with a failing run. No requirement was eased by any fix.
    * - 19
      - The ring subcircuit held its own wire estimate, so the drawn ring's schematic would fail
        LVS.
-     - Held. The wire estimate sits one level up, in the pll netlist and the benches' ring lines.
+     - Held since finding 26. The first fix was recorded here as held while the ring subcircuit
+       still instanced wires_ring; the instance now sits in the pll netlist and the benches' ring
+       lines.
      - LVS of the drawn ring (make-layout).
    * - 20
      - Benches named the kit by this machine's path, and the README's results table held a
@@ -262,3 +264,56 @@ below came with a failing run. No requirement was eased by any fix.
        and pump_gain). A second whole-deck run, with the spread tokens but the old pump, held 58
        cycles at -45 ps.
      - make loop CORNER=tt N=8 record (doc/loop_record.rst).
+
+Review of the corners landing
+-----------------------------
+
+Three landings brought the control logic, the loop model and the spacing, lanes, pump, lockwin,
+preset and drift benches. Their netlists, benches, model and logic were read to break them, and
+a clean-clone CI run of commit 25c69f0 was timed. Findings 23, 24, 25 and 27 concern the lock
+definition, the whole deck's tolerances, the ring lag in the settling run and the agreement
+figure, and are taken up by the work on one lock definition; they are listed in signoff/pending
+under review2-23, review2-24, review2-25 and review2-27 until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Case
+     - Outcome
+     - Row or test
+   * - 26
+     - Finding 19 was still open. The ring subcircuit instanced its own wire estimate while this
+       table marked it held.
+     - Held. wires_ring is instanced in the pll netlist and in the benches' ring lines, and the
+       ring subcircuit holds devices only. The wire estimate was redone for the larger stage
+       (20 um tile pitch, 11 fF of routing and 7.7 fF of MIM bottom plate on each stage output).
+     - Ring netlist; LVS of the drawn ring (make-layout).
+   * - 28
+     - Spacing under mismatch was 21.7 ps worst over 20 samples against 12 ps, with an lvt
+       starving pfet, a V2I reference at 1/17 that settled in 15 to 26 ns, buffers over their
+       budget, and band 0 at 885 MHz at ss against the 1000 MHz kept for layout.
+     - Held. The ring was redesigned once for speed, settling and matching (ring token notes,
+       Redesign): standard-threshold starving pfet, V2I diodes at half a stage device (ring lag
+       2.0 to 3.4 ns), driver and band load 2.4 times the first cut, reverse inverter and the xn
+       pull-up at 0.2 um, buffer input nfet at 0.3 um. A wide starving pfet paired the rising
+       tokens at ff below 800 MHz, which set its W/L (failure note on token pairing).
+     - Rows spacing, f_max, f_min, band_overlap, token_decay and token_decay_low; the mismatch
+       table by device group (make sensitivity).
+   * - 29
+     - A clean-clone CI run took 41 minutes with 221 bench minutes, and the landings' own runs
+       73 to 90 minutes, so a two-core machine would need about 115 of CI's 120 minutes.
+     - The faster V2I shortened every ring run (ring and model points 16 ns, the loop bench's
+       fits 24 ns, lanes and drift runs), the spacing samples take shorter probes and runs, and
+       the settling run is 280 cycles. The bench sum and the longest run are in the results notes.
+     - Bench times printed by make check.
+   * - 30
+     - The whole deck's nine phases sat 5.1 ps from even with no mismatch, because a selector's
+       and-or input loaded its phase with more Miller charge when its lane ran on that phase,
+       while the spacing bench loaded every phase with parked lanes.
+     - Held. Each selector input now takes a local two-inverter copy of its phase, so the phase
+       line sees the same load in every lane state (3.79 ps of change before, 0.001 ps after, with
+       four lanes on phase 0 against all parked). The spacing bench loads every phase line with
+       four copies of that input, which is the load of four lanes in any state.
+     - Failure note on the selector's phase load; spacing bench; rows selector_* and lanes_*.

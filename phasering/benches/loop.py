@@ -18,10 +18,10 @@ BAND_PERIODS = 4
 INITIAL_ERROR = 500e-12
 REF_DELAY = 5e-9
 RELEASE = REF_DELAY + 2 / FREF - 0.3e-9
-# The run starts where the sequencer closes the loop. At ss band 0 runs about 11% slow at vmid, and
-# 10% fast at vhi, so the loop slips cycles and then settles on the tail of its filter zero (R C1
-# about 0.6 us), inside the lock window after about 290 cycles: the run goes on to 360 to show it held.
-CYCLES = 360
+# The run starts where the sequencer closes the loop. Every corner's band then runs within 4% of
+# 800 MHz at vmid; at ss the loop enters the lock window after about 220 cycles (slipping cycles
+# on the way), so the run goes on to 280 to show it held.
+CYCLES = 280
 LEAVES_FIT = ["stage", "v2i", "bias", "buffer", "divider"]
 LEAVES_SETTLING = ["bias", "pfd", "chargepump", "loopfilter"]
 PUMP_SWEEP = (0.4, 1.3, 0.05)

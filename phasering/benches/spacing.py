@@ -15,10 +15,10 @@ TOLERANCE = 0.02
 
 # PROBE AND SPACING RUNS
 # The starving references settle in about 3 ns, and the spacing within about 10 ns of the ring's
-# start, so the probes read from 8 ns and the fit starts at 10 ns. The fit accepts a trend left in
+# start, so the probes read from 6 ns and the fit starts at 10 ns. The fit accepts a trend left in
 # its residuals up to FIT_DRIFT, 2.5% of the spacing row.
-PROBE_NS = 12
-PROBE_FROM_NS = 8
+PROBE_NS = 14
+PROBE_FROM_NS = 6
 SECOND_VCTRL_STEP = 0.1
 RUN_NS = 38
 FIT_FROM_NS = 10
@@ -26,8 +26,14 @@ FIT_CYCLES = 10
 FIT_DRIFT = 0.3e-12
 STEPS_A_CYCLE = 200
 
-LEAVES = parts.LEAVES_RING + ["selector"]
 LANES = 4
+
+
+def lane_loads():
+    """What one phase line drives in the four lane selectors, read from the selector's schematic
+    because signoff's netlist of a bench holds only the hierarchy of its cells."""
+    return "\n".join([".subckt lane_loads phase vdd vss", spice.subckt("selector", "selector_phase_load")]
+                     + [f"Xlane{lane} phase vdd vss selector_phase_load" for lane in range(LANES)] + [".ends lane_loads"])
 
 
 def seed():
@@ -53,10 +59,10 @@ def deck(title, corner, sample, band, vctrl, stop, max_step, saved):
             parts.ring_lines()]
     # Each phase line carries what it drives in every lane selector. That load is the same whether
     # a lane runs on the phase or is parked, so four copies stand for the four lanes in any state.
-    body += [f"Xlane{lane}_{k} q{k} vdd 0 selector_phase_load" for lane in range(LANES) for k in range(parts.PHASES)]
+    body += [lane_loads()] + [f"Xlanes{k} q{k} vdd 0 lane_loads" for k in range(parts.PHASES)]
     body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {max_step / 2:.4g} {stop:.6g} 0 {max_step:.4g}", f"wrdata run.txt {' '.join(saved)}", "quit", ".endc"]
-    return "\n".join([f"* {title} at {corner}", header(corner, sample), spice.netlist(LEAVES),
+    return "\n".join([f"* {title} at {corner}", header(corner, sample), spice.netlist(parts.LEAVES_RING),
                       spice.upper("ring", "pll", "wires"), "\n".join(body), ".end", ""])
 
 

@@ -1,4 +1,4 @@
-"""Stage bench: Dff, Drr and the Charlie delay of one loaded stage, from benches/stage.sp."""
+"""Stage bench: Dff, Drr, the Charlie delay and the forward weight of one loaded stage, from benches/stage.sp."""
 
 import argparse
 import re
@@ -27,10 +27,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = spice.work_folder("stage", args.corner)
     found = spice.values(spice.run(folder, "stage", deck(args.corner)))
-    for name in ("dff_ps", "drr_ps", "dcharlie_ps", "dff_over_drr"):
+    for name in ("dff_ps", "drr_ps", "dcharlie_ps", "dff_over_drr", "forward_weight"):
         if name not in found:
             raise spice.SpiceError(f"the stage bench printed no {name}")
-        print(f"{name} = {found[name]:.2f}" if name != "dff_over_drr" else f"{name} = {found[name]:.3f}")
+        print(f"{name} = {found[name]:.2f}" if name.endswith("_ps") else f"{name} = {found[name]:.3f}")
     return 0
 
 
