@@ -230,8 +230,9 @@ These figures come from the model (the loop model as plant, RTL in Icarus), each
 the model bench measured at its corner, in the whole signoff run of ``bash .ci/run`` on a clean
 clone of commit a3c72e9 (schematic with estimated wire loads). The model bench runs the cold-start
 and loss-of-reference cases through ``python -m phasering.logicbench --fit FIT.json --cases
-cold,lor``. The fits of the earlier run of commit 7a5ea41, with the same blocks, are copied into
-tests/cases/fit_tt.json, fit_ss.json and fit_ff.json for the logic bench.
+cold,lor``. The fits of hand runs of the model bench on the netlists of commit 1fc1498 (the
+redesigned ring and the 20 uA pump) are copied into tests/cases/fit_tt.json, fit_ss.json and
+fit_ff.json for the logic bench.
 
 .. list-table::
    :header-rows: 1

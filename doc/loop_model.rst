@@ -59,8 +59,8 @@ What the bench measures
      - bias enabled through 100 Ohm with every output loaded, and its operating point
 
 Frequencies are taken over two periods, which cancels the alternation of the two rising tokens.
-The ring is still settling from reset at 24 ns, by about 0.5% on the slowest points, which
-the run time budget of the bench does not allow us to remove.
+Each point runs 16 ns from reset. The ring's starving references settle in about 3 ns and its
+frequency is within 0.1% of its final value by 12 ns.
 
 The phase margin row takes the smallest margin over N = 5 to 8 and every band that holds
 N x 100 MHz inside 0.5 to 1.2 V, at its lock point and at both ends of that range. The crossover
@@ -71,26 +71,21 @@ on the same fit and prints their figures.
 Nominal bandwidth
 -----------------
 
-The ring follows a vctrl step with a time constant of 7.4 ns at tt, because its starving
-references settle slowly behind the stages' gate load. With the first 30.7 uA pump this lag and
-the wide bands gave a 3.74 MHz crossover at N = 8, 800 MHz, and 44.4 deg as the smallest margin
-at tt (model bench at tt on that pump). The pump mirror is now 3:2, which gives 15.4 uA at tt with
-Icp R unchanged, and the crossover sits at 1.87 MHz (2.00 MHz before the stage and buffer
-changes of the third spacing attempt). A first try at this current was withdrawn
-because the settling run then ended at -48 ps at tt and -92.5 ps at ss: the pump's net charge
-near balance moved with vctrl by tens of picoseconds of skew. The redesigned pump balances within
-6 ps at every corner and control voltage (section Pump balance below), and the settling run at
-tt now ends at -4.6 ps (loop bench in the run named under Results).
+The redesigned ring follows a vctrl step with a time constant of 2.7 ns at tt (3.4 ns at ss and
+2.0 ns at ff), where the first cut took 7.4 ns. With the 15.4 uA pump of the first cut the model
+then put the crossover at N = 8, 800 MHz at 1.50 MHz at tt, under the 1.6 to 2.4 MHz of the
+nominal bandwidth row, because the redesigned bands have a lower Kvco/f at the tt lock point
+(0.85/V). The pump now has four output units instead of three (20.5 uA at tt, Icp R unchanged),
+and the crossover sits at 1.96 MHz. The pump bench holds its balance within 8.6 ps and its gain
+error within 10.3 % at every corner with four units (results notes).
 
 Results
 -------
 
 Every figure below is from the model fitted to the schematic with estimated wire loads, by the
-model bench in the whole signoff run of ``bash .ci/run`` on a clean clone of commit 7a5ea41 (one
-run a corner; the three fits are copied into tests/cases for the control logic's benches). That
-tree has the 15.4 uA pump and the stage and buffers of the third spacing attempt. The cold-start
-row is from the run of commit a3c72e9, in which the sequencer closes the loop from vmid unless the
-end-band count is nearer; that run printed the same margins and crossover.
+model bench in the whole signoff run of ``bash .ci/run`` on a clean clone of commit 825ad1c (one
+run a corner). The fits of hand runs of the model bench on the same netlists are copied into
+tests/cases for the control logic's benches.
 
 .. list-table::
    :header-rows: 1
@@ -101,59 +96,53 @@ end-band count is nearer; that run printed the same margins and crossover.
      - ff
      - Limit
    * - smallest phase margin (deg)
-     - 57.6
-     - 59.0
-     - 50.7
+     - 61.04
+     - 57.28
+     - 57.48
      - at least 50
    * - crossover at N = 8, 800 MHz (MHz)
-     - 1.88
-     - 1.12
-     - 2.19
+     - 1.961
+     - 1.259
+     - 2.475
      - 1.6 to 2.4 at tt
    * - closed-loop bandwidth at N = 8, 800 MHz (MHz)
-     - 3.17
-     - 1.77
-     - 3.58
+     - 3.124
+     - 1.904
+     - 3.993
      -
-   * - margin at N = 8, 800 MHz (deg)
-     - 60.8
-     - 62.4
-     - 61.5
-     -
-   * - pump current at that lock point (uA)
-     - 15.4
-     - 13.1
-     - 18.3
+   * - pump current (uA)
+     - 20.53
+     - 17.52
+     - 24.43
      -
    * - ring lag (ns)
-     - 7.38
-     - 10.03
-     - 4.30
+     - 2.70
+     - 3.44
+     - 1.95
      -
    * - cold start to lock (us)
-     - 6.50
-     - 7.12
-     - 5.47
+     - 5.85
+     - 4.55
+     - 5.39
      - at most 8
    * - loss of reference flagged (reference periods)
-     - 11.7
-     - 11.3
-     - 12.1
+     - 11.91
+     - 11.37
+     - 12.39
      - at most 16
    * - relock (us)
-     - 0.76
-     - 0.99
-     - 0.85
+     - 0.92
+     - 0.94
+     - 0.74
      - at most 5
 
 The cold-start and loss-of-reference figures come from the control logic's cases on the same
 fit. In all three runs no lane pulse was shorter than 0.35 T and all four lanes stayed parked.
+Every corner's 800 MHz band now runs within 4% of its target at vmid, so cold start at ss takes
+4.55 us where it took 7.12 us on the first cut.
 
-The smallest margin at ff (50.73 deg) is at N = 8, band 7, low end (0.500 V), where the gain is lowest
-and the crossover falls toward the filter zero. It meets the row by 0.73 deg only, so a drawn
-ring whose Kvco/f falls further at the bottom of a band will need the pump or the filter zero
-moved. Cold start at ss (7.42 us) leaves 0.58 us of the 8 us row, most of it spent in the bias
-settling, the 64-cycle counts of the band search and the pull-in from a band 11% off 800 MHz.
+The smallest margin is at N = 5, band 6, at its lock point (0.791 V) at tt; at N = 8, band 0,
+high end (1.200 V) at ss; and at N = 8, band 7, low end (0.500 V) at ff.
 
 The tables give, for every N and every band that holds N x 100 MHz inside 0.5 to 1.2 V, the
 margin, crossover and closed-loop bandwidth at the lock point and the margin and crossover at
@@ -162,83 +151,69 @@ both ends of the range, as the bench printed them.
 tt::
 
      N band vlock_V  kvco/f_1/V  icp_uA   pm_lock fc_lock bw_lock   pm_0.5V fc_0.5V   pm_1.2V fc_1.2V
-     5    2   0.605        1.02   15.40      61.2    1.78    2.96      61.7    1.29      60.2    2.01
-     5    3   0.688        1.16   15.40      60.3    2.00    3.44      61.4    1.20      60.5    1.94
-     5    4   0.762        1.32   15.40      59.0    2.25    4.02      60.9    1.09      61.0    1.83
-     5    5   0.816        1.25   15.40      59.6    2.14    3.76      60.8    1.08      61.2    1.75
-     5    6   0.875        1.14   15.40      60.4    1.97    3.38      59.7    0.94      61.4    1.68
-     5    7   0.927        1.09   15.39      60.7    1.89    3.21      59.7    0.94      61.6    1.62
-     6    0   0.559        0.90   15.40      61.6    1.59    2.57      61.7    1.32      61.0    1.83
-     6    1   0.675        1.06   15.40      60.9    1.84    3.10      61.5    1.21      61.1    1.78
-     6    2   0.764        1.27   15.40      59.4    2.18    3.87      61.0    1.10      61.4    1.69
-     6    3   0.834        1.16   15.40      60.2    2.01    3.46      60.4    1.01      61.5    1.64
-     6    4   0.915        1.07   15.39      60.9    1.86    3.13      59.5    0.93      61.7    1.54
-     6    5   0.981        0.99   15.39      61.3    1.72    2.85      59.4    0.92      61.8    1.48
-     6    6   1.053        0.88   15.38      61.7    1.54    2.49      57.8    0.80      61.8    1.42
-     6    7   1.120        0.81   15.36      61.8    1.43    2.27      57.8    0.81      61.8    1.36
-     7    0   0.712        1.15   15.40      60.4    1.98    3.40      61.2    1.15      61.7    1.58
-     7    1   0.804        1.19   15.40      60.0    2.05    3.57      60.7    1.05      61.7    1.54
-     7    2   0.898        1.04   15.40      61.0    1.81    3.03      59.8    0.96      61.8    1.47
-     7    3   0.980        0.95   15.39      61.5    1.66    2.72      59.0    0.89      61.8    1.42
-     7    4   1.078        0.82   15.37      61.8    1.45    2.31      57.9    0.81      61.8    1.34
-     7    5   1.162        0.74   15.35      61.7    1.32    2.06      57.8    0.80      61.7    1.28
-     8    0   0.827        1.08   15.40      60.8    1.87    3.17      60.4    1.02      61.8    1.40
-     8    1   0.930        0.97   15.39      61.4    1.70    2.80      59.6    0.94      61.8    1.36
-     8    2   1.040        0.83   15.38      61.8    1.46    2.32      58.6    0.85      61.7    1.30
-     8    3   1.141        0.74   15.36      61.7    1.31    2.04      57.6    0.79      61.6    1.25
+     5    3   0.504        0.77   20.52      64.1    1.79    2.79      64.2    1.77      64.3    1.57
+     5    4   0.631        0.96   20.53      63.0    2.21    3.63      64.3    1.61      64.3    1.55
+     5    5   0.720        1.16   20.53      61.2    2.62    4.53      64.3    1.50      64.3    1.51
+     5    6   0.791        1.17   20.53      61.0    2.65    4.58      64.2    1.39      64.3    1.47
+     5    7   0.858        1.01   20.53      62.6    2.30    3.83      64.0    1.32      64.2    1.42
+     6    2   0.578        0.86   20.53      63.7    1.99    3.19      64.3    1.64      64.1    1.36
+     6    3   0.704        1.06   20.53      62.1    2.42    4.09      64.3    1.49      64.0    1.32
+     6    4   0.800        1.10   20.53      61.8    2.50    4.25      64.1    1.36      63.9    1.31
+     6    5   0.888        0.94   20.52      63.1    2.16    3.53      63.8    1.27      63.8    1.28
+     6    6   0.977        0.82   20.51      63.9    1.89    2.98      63.4    1.18      63.7    1.24
+     6    7   1.073        0.65   20.49      64.3    1.52    2.30      63.0    1.12      63.5    1.20
+     7    1   0.591        0.84   20.53      63.8    1.94    3.08      64.3    1.57      63.3    1.16
+     7    2   0.740        1.08   20.53      61.9    2.46    4.17      64.2    1.42      63.3    1.18
+     7    3   0.849        0.91   20.53      63.3    2.10    3.40      63.9    1.29      63.2    1.15
+     7    4   0.966        0.79   20.51      64.0    1.84    2.89      63.4    1.18      63.1    1.13
+     7    5   1.089        0.59   20.48      64.2    1.39    2.09      62.8    1.10      62.9    1.11
+     8    0   0.551        0.76   20.53      64.2    1.76    2.73      64.3    1.57      61.9    0.99
+     8    1   0.737        1.03   20.53      62.4    2.35    3.94      64.2    1.39      62.3    1.03
+     8    2   0.875        0.85   20.53      63.8    1.96    3.12      63.7    1.25      62.4    1.04
+     8    3   1.014        0.65   20.50      64.3    1.52    2.30      63.1    1.14      62.2    1.02
+     8    4   1.194        0.42   20.43      62.2    1.02    1.50      62.4    1.05      62.0    1.01
 
 ss::
 
      N band vlock_V  kvco/f_1/V  icp_uA   pm_lock fc_lock bw_lock   pm_0.5V fc_0.5V   pm_1.2V fc_1.2V
-     5    1   0.595        0.89   13.16      60.8    1.55    2.65      62.0    1.30      61.9    1.33
-     5    2   0.721        1.04   13.17      59.0    1.81    3.23      62.3    1.17      62.1    1.27
-     5    3   0.809        1.02   13.16      59.3    1.77    3.13      62.4    1.08      62.2    1.23
-     5    4   0.913        0.90   13.15      60.7    1.56    2.68      62.3    0.99      62.4    1.13
-     5    5   0.997        0.79   13.13      61.7    1.38    2.29      62.3    1.00      62.4    1.08
-     5    6   1.100        0.67   13.09      62.3    1.18    1.88      62.1    0.93      62.4    1.08
-     5    7   1.193        0.59   13.00      62.4    1.05    1.64      61.7    0.86      62.4    1.04
-     6    0   0.664        0.88   13.17      60.8    1.55    2.64      62.3    1.21      62.4    1.11
-     6    1   0.784        1.00   13.17      59.5    1.74    3.07      62.4    1.10      62.4    1.13
-     6    2   0.910        0.84   13.15      61.2    1.47    2.48      62.3    0.99      62.4    1.07
-     6    3   1.022        0.71   13.13      62.1    1.25    2.02      62.0    0.92      62.4    1.04
-     6    4   1.169        0.56   13.04      62.3    1.00    1.54      61.5    0.83      62.2    0.95
-     7    0   0.828        0.87   13.16      60.9    1.53    2.60      62.4    1.05      62.2    0.97
-     7    1   0.966        0.73   13.14      62.0    1.29    2.10      62.2    0.95      62.2    0.98
-     7    2   1.132        0.57   13.07      62.3    1.02    1.58      61.7    0.86      62.1    0.93
-     8    0   1.007        0.63   13.13      62.4    1.12    1.77      62.1    0.93      61.7    0.85
-     8    1   1.190        0.48   13.01      61.8    0.88    1.33      61.6    0.84      61.7    0.86
+     5    3   0.643        0.84   17.54      62.6    1.94    3.24      64.1    1.65      63.7    0.86
+     5    4   0.771        0.93   17.54      61.4    2.14    3.66      64.7    1.48      63.6    0.84
+     5    5   0.882        0.74   17.52      63.8    1.71    2.76      64.9    1.38      63.4    0.82
+     5    6   1.008        0.55   17.47      65.1    1.30    1.97      65.1    1.30      63.1    0.80
+     5    7   1.165        0.36   17.27      63.7    0.86    1.25      65.1    1.23      62.5    0.75
+     6    1   0.518        0.74   17.53      63.8    1.71    2.77      63.9    1.68      61.7    0.70
+     6    2   0.713        0.87   17.54      62.2    2.00    3.37      64.5    1.53      62.0    0.72
+     6    3   0.856        0.70   17.53      64.2    1.63    2.59      64.9    1.39      62.1    0.73
+     6    4   1.038        0.46   17.45      65.0    1.10    1.63      65.1    1.25      61.9    0.71
+     7    1   0.722        0.81   17.54      62.9    1.88    3.12      64.8    1.45      59.9    0.61
+     7    2   0.918        0.59   17.51      64.9    1.38    2.13      65.0    1.33      60.2    0.63
+     7    3   1.172        0.29   17.25      61.9    0.71    1.03      65.1    1.21      60.4    0.64
+     8    0   0.678        0.68   17.54      64.3    1.59    2.52      64.8    1.43      57.3    0.52
+     8    1   0.917        0.53   17.52      65.1    1.26    1.90      65.1    1.28      58.1    0.55
 
 ff::
 
      N band vlock_V  kvco/f_1/V  icp_uA   pm_lock fc_lock bw_lock   pm_0.5V fc_0.5V   pm_1.2V fc_1.2V
-     5    3   0.544        0.97   18.32      61.6    1.72    2.69      60.3    1.37      60.0    2.73
-     5    4   0.627        1.20   18.32      61.6    2.10    3.41      59.5    1.26      60.4    2.61
-     5    5   0.681        1.31   18.32      61.3    2.29    3.78      59.1    1.20      60.7    2.52
-     5    6   0.729        1.57   18.32      60.1    2.71    4.72      57.9    1.10      60.9    2.43
-     5    7   0.764        1.62   18.32      59.8    2.78    4.89      57.5    1.06      61.1    2.35
-     6    1   0.540        0.93   18.32      61.5    1.66    2.58      60.3    1.37      60.8    2.47
-     6    2   0.636        1.17   18.32      61.6    2.05    3.31      59.5    1.25      61.1    2.36
-     6    3   0.701        1.39   18.32      61.0    2.41    4.05      58.7    1.16      61.2    2.30
-     6    4   0.760        1.57   18.32      60.1    2.70    4.70      57.6    1.07      61.4    2.20
-     6    5   0.801        1.52   18.32      60.4    2.63    4.53      57.0    1.03      61.6    2.12
-     6    6   0.847        1.35   18.32      61.1    2.35    3.92      55.6    0.94      61.6    2.05
-     6    7   0.889        1.31   18.32      61.3    2.29    3.79      55.1    0.91      61.7    1.99
-     7    0   0.593        1.04   18.32      61.7    1.84    2.90      59.8    1.29      61.4    2.22
-     7    1   0.682        1.22   18.32      61.5    2.13    3.47      59.0    1.19      61.5    2.14
-     7    2   0.752        1.50   18.32      60.5    2.58    4.43      57.9    1.10      61.6    2.05
-     7    3   0.804        1.46   18.32      60.7    2.52    4.30      56.9    1.02      61.7    1.99
-     7    4   0.866        1.28   18.32      61.4    2.23    3.67      55.7    0.94      61.7    1.91
-     7    5   0.916        1.24   18.32      61.5    2.16    3.53      55.0    0.91      61.7    1.84
-     7    6   0.969        1.16   18.31      61.7    2.04    3.28      53.4    0.83      61.6    1.78
-     7    7   1.017        1.07   18.31      61.7    1.90    3.01      52.8    0.81      61.6    1.72
-     8    0   0.711        1.31   18.32      61.3    2.29    3.79      58.5    1.15      61.7    1.96
-     8    1   0.778        1.43   18.32      60.8    2.48    4.21      57.5    1.06      61.7    1.89
-     8    2   0.847        1.25   18.32      61.5    2.19    3.58      56.3    0.98      61.7    1.81
-     8    3   0.907        1.19   18.32      61.6    2.09    3.38      55.1    0.91      61.6    1.76
-     8    4   0.978        1.10   18.31      61.7    1.94    3.09      53.8    0.85      61.5    1.69
-     8    5   1.035        1.00   18.31      61.6    1.78    2.80      53.0    0.81      61.4    1.63
-     8    6   1.099        0.93   18.30      61.5    1.66    2.58      51.3    0.75      61.2    1.57
-     8    7   1.155        0.87   18.29      61.2    1.56    2.40      50.7    0.73      61.1    1.53
+     5    5   0.504        0.72   24.42      63.0    1.71    2.58      62.9    1.67      62.8    2.52
+     5    6   0.600        1.00   24.43      63.2    2.33    3.71      62.6    1.58      63.0    2.45
+     5    7   0.669        1.11   24.43      62.8    2.55    4.15      62.3    1.51      63.1    2.37
+     6    4   0.613        0.97   24.43      63.3    2.27    3.58      62.2    1.50      63.3    2.19
+     6    5   0.695        1.17   24.43      62.4    2.70    4.45      61.8    1.42      63.4    2.13
+     6    6   0.757        1.35   24.43      61.3    3.07    5.27      61.3    1.34      63.4    2.06
+     6    7   0.810        1.30   24.43      61.6    2.97    5.04      60.8    1.28      63.4    2.00
+     7    2   0.543        0.78   24.42      63.3    1.85    2.82      62.3    1.52      63.4    1.96
+     7    3   0.662        1.00   24.43      63.2    2.32    3.69      61.7    1.41      63.4    1.95
+     7    4   0.751        1.29   24.43      61.7    2.95    4.99      61.0    1.30      63.3    1.89
+     7    5   0.816        1.23   24.43      62.1    2.82    4.71      60.4    1.24      63.3    1.84
+     7    6   0.883        1.11   24.42      62.8    2.55    4.15      59.8    1.17      63.2    1.79
+     7    7   0.945        1.04   24.42      63.0    2.41    3.86      59.2    1.12      63.1    1.73
+     8    1   0.548        0.77   24.43      63.2    1.82    2.77      62.1    1.48      63.1    1.75
+     8    2   0.689        1.06   24.43      63.0    2.45    3.94      61.3    1.35      63.1    1.74
+     8    3   0.777        1.25   24.43      62.0    2.86    4.81      60.5    1.25      63.0    1.72
+     8    4   0.862        1.07   24.43      62.9    2.47    3.99      59.6    1.16      62.9    1.67
+     8    5   0.938        1.01   24.42      63.2    2.34    3.73      58.9    1.10      62.8    1.63
+     8    6   1.016        0.85   24.41      63.4    2.00    3.09      58.2    1.05      62.6    1.58
+     8    7   1.097        0.74   24.40      63.1    1.75    2.66      57.5    1.00      62.4    1.53
 
 Pump balance
 ------------

@@ -9,6 +9,53 @@ Tokens alternate rising and falling, so the rising edges of one output come alte
 rising tokens. The loop holds only one of them, and the offset of the other is restored by the
 Charlie coupling of the stages alone.
 
+Redesign
+--------
+
+The first-cut ring met every band row but missed the spacing row (21.7 ps worst of 20 samples
+against 12 ps), reached only 885 MHz in band 0 at ss against the 1000 MHz kept for layout, and
+its V2I took 15 to 26 ns to settle. Speed, settling and matching were solved together in one
+redesign of the stage, the V2I and the buffer, paid for in ring current:
+
+- The starving pfet and the V2I's vbp diode are standard-threshold devices, which have about half
+  the mismatch coefficient of the lvt pfet. The pfet is 33.6 um by 0.5 um (W/L 67). A wider pfet
+  paired the rising tokens at ff at low current (failure note on token pairing).
+- The starving nfet is 43.2 um by 1 um, long for overdrive, so its current matches to about 0.3%.
+- The V2I's diodes are half of a stage's starving device and its front end carries 4.8 times the
+  first cut's current, so vbn and vbp follow a start or a vctrl step in about 3 ns. The model
+  bench measures a ring lag of 2.7 ns at tt, 3.4 ns at ss and 2.0 ns at ff (7.4, 10.0 and 4.3 ns
+  before).
+- Every other driver device and the band load are 2.4 times the first cut, which divides each
+  threshold's share of the spacing error by 2.4 at the same speed. The set and reset break
+  devices in the enable gates are three times their stack, which gave back 6% of speed, and the
+  output switches have two fingers that share the drain on c.
+- The reverse inverter and the xn pull-up devices, whose thresholds on the slow input ramps set
+  most of the remaining error, are 0.2 um long for area at the same drive ratio.
+- The buffer's input nfet, which alone makes the rising edge that the row reads, is 4.4 um by
+  0.3 um, four times the first cut's area at 0.6 times the threshold spread per area. Its pfet is
+  smaller, to keep the ring load down, and its second stage is 2.5 times wider.
+- The wire estimate follows the larger tile (20 um pitch, 11 fF of routing and 7.7 fF of MIM
+  bottom plate on every stage output), and it now sits one level above the ring.
+
+Each candidate was judged by a deterministic offset run on one device of stage 0 at a time, by
+20 mismatch samples of the spacing bench, by the band ends at ss and ff, and by runs of 40 to
+80 ns at low current that show whether the two rising tokens of a phase stay even. The one-stage
+runs showed that moving the operating point off the Charlie valley cuts the error as the linear
+model says, and what it costs: a reverse inverter of 0.3 um instead of 0.15 um took the predicted
+variance from 44 to 27 ps^2 but slowed band 0 at ss by 21%, and a ring of twice the first cut's
+size with it kept oscillating between spacing patterns at tt. The 0.2 um length is the compromise. The stage bench measures a
+forward weight of 0.76 and a Dff/Drr of 0.68 at tt, band 0, 0.85 V, at its joint point with ideal
+100 ps input edges.
+
+The spacing bench by hand (``.venv/bin/python -m phasering.benches.spacing --corner tt --seed N``,
+seeds 1 to 20, netlists of commit 825ad1c, schematic with estimated wire loads) gives a worst of
+11.02 ps (seed 5), a mean of 6.90 ps and a standard deviation of 1.89 ps on the buffered phases,
+and 7.89 ps worst and 5.07 ps mean on the stage outputs. Without mismatch the error is 0.025 ps.
+This is attempt 4 in the table below.
+
+The sections that follow describe the first-cut ring, kept as the record of why it was
+redesigned.
+
 Start-up
 --------
 
@@ -178,11 +225,19 @@ is band 7 at vctrl 0.5 V at ff.
      - 21.45, 10.85, 4.43
      - 882.2
      - 362.9
+   * - 4
+     - the redesign above
+     - 20 of 20
+     - 11.02, 6.90, 1.89
+     - 7.89, 5.07, 1.33
+     - 1008.3
+     - 424.0
 
 The error figures come from ``.venv/bin/python -m phasering.benches.spacing --corner tt --seed N``
 on the schematic with estimated wire loads, with each attempt's netlist. The frequencies come
 from the ring bench's sweep deck run at those two points alone (a scratch driver). At attempt 0
-they equal the ring bench's f_max and f_min.
+they equal the ring bench's f_max and f_min. Attempt 4's come from the ring bench itself, run by hand at ss and ff on
+the redesigned netlists with 24 ns points.
 
 At attempt 0, 11 of the 14 fitted samples are over the specification's 12 ps, and the other six
 failed the settling check of the fit. Runs with mismatch on one group of devices at a time showed that the

@@ -70,3 +70,9 @@ def test_band_spread_garbled_raises():
 def test_band_spread_step_worst_first_pair():
     freq = [[600, 900, 1200], [500, 700, 1000], [450, 620, 900]]
     assert ring.band_spread(freq, 1)[1] == pytest.approx(900 / 700)
+
+
+def test_kick_comes_after_twelve_periods_at_the_bottom_of_the_range():
+    assert ring.kick_time(800e6) == 15
+    assert ring.kick_time(500e6) == 24
+    assert ring.kick_time(300e6) == 40

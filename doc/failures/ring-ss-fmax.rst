@@ -13,3 +13,7 @@ ratio of band 0 at ss from about 1.5 to 1.7:1, and a ratio of 18 with the earlie
 
 Runs: ring band deck at ss, band 0, vctrl 0.5, 0.55, 1.15 and 1.2 V, mirror ratio 14, 17, 18 and
 20; the final figure is from the same deck at vctrl 1.2 V, 70 ns, last 30 ns measured.
+
+The redesign (ring token notes, Redesign) took band 0 at vctrl 1.2 V at ss to 1008 MHz by scaling
+the driver and band load with the ring current and by widening the enable gates' break devices,
+rather than by starving less.

@@ -45,3 +45,8 @@ each attempt and seeds 1 to 6 for the group runs (scratch copies of the netlist 
 model files); the ring bench's sweep deck at ss, band 0, vctrl 1.2 V, with and without 5 fF on
 every buffer input. The rms figures come from the bench's waveform file, as the mean of the last
 four cycles of each parity. All on the schematic with estimated wire loads.
+
+The redesign of the stage, the V2I and the buffer (ring token notes, Redesign) took that route:
+standard-threshold starving pfets fed by a V2I whose diodes are half a stage device, the whole
+driver 2.4 times larger in ring current, and the devices whose thresholds sense the slow ramps at
+0.2 and 0.3 um. Over the same 20 seeds by hand the worst sample is 11.02 ps and the mean 6.90 ps.

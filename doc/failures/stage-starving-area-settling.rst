@@ -32,3 +32,7 @@ on a scratch copy with the larger Mpst; the same bench with its probe, run and f
 lengthened as above (scratch driver) for seeds 1 to 6 of both stages; the ring bench's sweep
 deck at the two points; a 20 ns deck of the spacing bench without mismatch for vbp. All on the
 schematic with estimated wire loads.
+
+The redesign (ring token notes, Redesign) put the V2I's diodes at half of a stage's starving
+device, so vbp and vbn settle in about 3 ns whatever the starving area, and made the starving pfet
+a standard-threshold device of 33.6 um by 0.5 um.

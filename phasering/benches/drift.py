@@ -10,11 +10,11 @@ from . import loop
 
 EXTREMES = {"cold": {"vdd": 1.71, "temp": -40.0}, "hot": {"vdd": 1.89, "temp": 125.0}}
 TARGETS = (500e6, 800e6)
-# The band is picked from 32 ns runs at vmid, and the picked band's range at the other extreme is
-# read from 36 ns runs, each over its last eight periods, which start after the ring has settled
-# (about 8 ns) even at 300 MHz.
-PICK_RUN = 32e-9
-RANGE_RUN = 36e-9
+# The band is picked from 40 ns runs at vmid, and the picked band's range at the other extreme is
+# read from 48 ns runs, each over its last eight periods. The slowest band runs near 200 MHz at the
+# bottom of its range at the cold and hot extremes, so eight periods there take 40 ns.
+PICK_RUN = 40e-9
+RANGE_RUN = 48e-9
 
 
 def held(target, low, high):

@@ -25,6 +25,7 @@ SPACING_RUN_NS = 20
 DECAY_TARGET = 800e6
 DECAY_LOW = 500e6
 KICK_NS = 15
+KICK_PERIODS = 12  # the kick comes after at least this many periods, so the tokens have spread
 KICK_CURRENT = 100e-6
 KICK_CYCLES = 12
 
@@ -98,12 +99,17 @@ def twin_lines(vdd, band, vctrl):
     return lines
 
 
-def locate_deck(corner, band, vctrl):
+def kick_time(target):
+    """Time of the kick in ns for a ring near the target frequency."""
+    return max(KICK_NS, KICK_PERIODS * 1e9 / target)
+
+
+def locate_deck(corner, band, vctrl, kick_ns=KICK_NS):
     """One ring up to just past the kick, for the time of the rising edge that the kick will meet."""
     vdd = parts.supplies(corner)
     body = twin_lines(vdd, band, vctrl)[:-1] + [
         ".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
-        f"tran 4p {KICK_NS + 3}n 0 8p", "wrdata locate.txt v(reference_p0)", "quit", ".endc"]
+        f"tran 4p {kick_ns + 3:g}n 0 8p", "wrdata locate.txt v(reference_p0)", "quit", ".endc"]
     return parts.deck("ring kick locate", corner, parts.LEAVES_RING, ["ring", "pll", "wires"], "\n".join(body))
 
 
@@ -121,13 +127,14 @@ def kick_deck(corner, band, vctrl, edge, stop):
     return parts.deck("ring kick", corner, parts.LEAVES_RING, ["ring", "pll", "wires"], "\n".join(body))
 
 
-def token_decay(corner, band, vctrl, vdd, name="decay"):
+def token_decay(corner, band, vctrl, vdd, name="decay", target=DECAY_TARGET):
     """Decay of the rising-token offset on phase 0 after a kick delays one of its rising edges."""
     folder = spice.work_folder("ring", corner) / name
-    spice.run(folder, "locate", locate_deck(corner, band, vctrl))
+    kick_ns = kick_time(target)
+    spice.run(folder, "locate", locate_deck(corner, band, vctrl, kick_ns))
     time, p0 = waves.require(waves.read_wrdata(folder / "locate.txt"), "time", "v(reference_p0)")
     rising = measure.crossings(time, p0, vdd / 2, "rise")
-    later = rising[rising >= KICK_NS * 1e-9]
+    later = rising[rising >= kick_ns * 1e-9]
     if len(later) < 1 or len(rising) < 10:
         raise measure.MeasureError(f"the ring gave {len(rising)} rising edges before the kick")
     period = float(numpy.median(numpy.diff(rising[-8:])))
@@ -198,7 +205,7 @@ def main(argv=None):
         print(f"token_decay_cycles = {decay.tau / period:.2f}")
 
         band, vctrl = tokens.operating_point(CONTROL, freq, DECAY_LOW, VMID)
-        decay, shift, period = token_decay(args.corner, band, vctrl, vdd, "decay_low")
+        decay, shift, period = token_decay(args.corner, band, vctrl, vdd, "decay_low", DECAY_LOW)
         print(f"# token kick in band {band} at vctrl {vctrl:.3f} V, {1e-6 / period:.1f} MHz, phase 0 edge moved {shift * 1e12:.2f} ps")
         print(f"token_decay_low_ns = {decay.tau * 1e9:.3f}")
     else:

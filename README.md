@@ -27,29 +27,30 @@ the jitter estimate are not built yet; signoff/pending lists everything still ow
 Every figure is from the schematic with estimated wire loads (spice/wires.spice), simulated in
 ngspice 45, or from the loop model fitted to block runs of that schematic in the same bench.
 Nothing is extracted yet. Unless the last column says otherwise, the run is the whole CI run
-(`bash .ci/run`) on a clean clone of commit a3c72e9, which ended SIGNOFF OPEN with every failure
-on signoff/pending and both faults caught; doc/results.rst has every row of it.
+(`bash .ci/run`) on a clean clone of commit 825ad1c; doc/results.rst has every row of it and the
+two benches that run mended after it.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| slowest band at 0.5 V / fastest band at 1.2 V (MHz) | 304.7 / 1082.7 | 266.7 / 884.8 | 359.8 / 1318.7 | at most 500 / at least 800 | ring bench |
-| smallest phase margin over N = 5 to 8 and every band (deg, model) | 57.58 | 59.03 | 50.73 | at least 50 | model bench |
-| crossover at N = 8, 800 MHz (MHz, model) | 1.875 | 1.123 | 2.187 | 1.6 to 2.4 at tt | model bench |
-| cold start to lock (us, control logic on the model) | 6.50 | 7.12 | 5.47 | at most 8 | model bench |
-| loss of reference flagged (reference periods) / relock (us) | 11.65 / 0.76 | 11.26 / 0.99 | 12.09 / 0.85 | at most 16 / at most 5 | model bench |
-| cycles held in lock, settling run (behavioural ring and divider) | 289 | 64 | 270 | at least 20 | loop bench |
-| settling run, model against the run (%) | 1.80 | 2029 | 1.65 | at most 20 | loop bench (ss pending) |
+| slowest band at 0.5 V / fastest band at 1.2 V (MHz) | 342.1 / 1232.4 | 300.2 / 1008.5 | 424.0 / 1551.1 | at most 500 / at least 800 | ring bench |
+| phase spacing under mismatch, worst / mean of 20 samples (ps) | 11.02 / 6.90 | | | at most 12 | spacing bench |
+| smallest phase margin over N = 5 to 8 and every band (deg, model) | 61.04 | 57.28 | 57.48 | at least 50 | model bench |
+| crossover at N = 8, 800 MHz (MHz, model) | 1.961 | 1.259 | 2.475 | 1.6 to 2.4 at tt | model bench |
+| cold start to lock (us, control logic on the model) | 5.85 | 4.55 | 5.39 | at most 8 | model bench |
+| loss of reference flagged (reference periods) / relock (us) | 11.91 / 0.92 | 11.37 / 0.94 | 12.39 / 0.74 | at most 16 / at most 5 | model bench |
+| cycles held in lock, settling run (behavioural ring and divider) | 127 | 58 | 179 | at least 20 | loop bench |
+| settling run, model against the run (%) | 0.93 | 72.43 | 4.67 | at most 20 | loop bench (ss pending) |
 | whole deck in lock: count errors, wrong corrections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | inlock bench |
-| whole deck in lock, model against the deck (%) | 7.12 | 4.77 | 4.77 | at most 20 | inlock bench |
-| supply power in lock at 800 MHz, four lanes (mW) | 5.85 | 5.44 | 6.87 | at most 12 at tt | inlock bench |
-| shortest lane pulse, ring-driven, N = 5 and 8 (T) | 0.3928 | 0.3964 | 0.3905 | at least 0.35 | lanes bench |
-| phase spacing under mismatch, worst / mean of 20 samples (ps) | 21.69 / 13.62 | | | at most 12 | spacing bench (pending) |
-| pump balance, skew of zero net charge (ps) / gain error (%) | -2.19 / 8.3 | +5.70 / 9.6 | -1.51 / 10.2 | within 10 / at most 20 | pump bench |
-| band drift margin over temperature and supply (%) | 15.64 | 3.26 | 12.64 | at least 0 | drift bench |
-| control logic bench: failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench (631 checks, no corner) |
-| cycles held in lock, whole transistor deck | 58 (ends at -45 ps, 30.7 uA pump, older stage) | | | at least 20 | `make loop CORNER=tt N=8` (doc/loop_record.rst) |
+| whole deck in lock, model against the deck (%) | 5.64 | 3.83 | 2.60 | at most 20 | inlock bench |
+| supply power in lock at 800 MHz, four lanes (mW) | 11.02 | 9.75 | 12.96 | at most 12 at tt | inlock bench |
+| shortest lane pulse, ring-driven, N = 5 and 8 (T) | 0.4011 | 0.4024 | 0.3927 | at least 0.35 | lanes bench |
+| token offset decay near 800 MHz (ns) | 0.998 | 0.846 | 1.086 | at most 100 | ring bench |
+| pump balance, skew of zero net charge (ps) / gain error (%) | -2.36 / 8.4 | +8.57 / 9.1 | -1.37 / 10.3 | within 10 / at most 20 | pump bench |
+| band drift margin over temperature and supply (%) | -4.42 | -11.97 | -6.20 | at least 0 | drift bench (pending; ss by hand) |
+| control logic bench: failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench (706 checks, no corner) |
+| cycles held in lock, whole transistor deck | 124 (ends at -20.6 ps, before the ring's redesign) | | | at least 20 | `make loop CORNER=tt N=8` on a clean clone of commit 25c69f0 (design review, finding 30); not run on the redesigned ring |
 
-The whole CI run took 79 minutes on eight cores and its bench runs sum to 488 minutes (pending
+The whole CI run took 41 minutes on eight cores and its bench runs sum to 212 minutes (pending
 row ci-bench-time). Random jitter and phase noise are not estimated yet, and the reference spur
 and the logic's flow are not built.
 
@@ -79,8 +80,9 @@ Others:
 | `make logic` | the control logic's cocotb benches in Icarus around the loop model |
 | `make lanes CORNER=ff` | ring, buffers and one selector driven by the ring at N = 5 and 8, start-up and all 18 moves |
 | `make spacing CORNER=tt SEED=3` | settled phase spacing of the ring and buffers at 800 MHz with one mismatch sample |
+| `make sensitivity CORNER=tt JOBS=4` | the spacing deck with a threshold offset on one device of stage 0 or buffer 0 at a time, and with mismatch on one device group at a time (six samples each): each device's and each group's share of the phase-step variance |
 | `make ring CORNER=ff BAND=5` | frequency and Kvco over the control range, the token-offset decay and the spacing at vmid |
-| `make stage CORNER=ss` | Dff, Drr and the Charlie delay of one stage |
+| `make stage CORNER=ss` | Dff, Drr, the Charlie delay and the forward weight of one stage |
 | `make drift CORNER=tt` | a band picked at one temperature and supply extreme, checked at the other |
 | `make pump CORNER=tt` | the detector driving the pump held at vctrl, net charge a cycle against fb skew: the balance offset and the gain's linearity near lock |
 | `make deck DECK=benches/pfd.sp CORNER=ss` | one block bench deck, with the kit taken from PDK_ROOT |
