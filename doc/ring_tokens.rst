@@ -53,6 +53,70 @@ seeds 1 to 20, netlists of commit 825ad1c, schematic with estimated wire loads) 
 and 7.89 ps worst and 5.07 ps mean on the stage outputs. Without mismatch the error is 0.025 ps.
 This is attempt 4 in the table below.
 
+Mismatch by device group
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sensitivity CORNER=tt`` runs the spacing deck at the spacing bench's operating point (band
+2, vctrl 0.874 V, 800 MHz) in two ways. Each transistor of stage 0 and buffer 0 in turn gets two
+sigma of the kit's threshold mismatch as a source in series with its gate, and the ring's nine-fold
+symmetry turns the change of the nine steps into that device's share of the step variance in all
+nine stages (the linear column). Each device group in turn keeps the kit's mismatch while every
+other device of the deck is matched (mult=1e12, which the kit's models use only in their mismatch
+term), over seeds 1 to 6; the group's share is the mean square of the 18 settled step deviations
+of both rising tokens. The figures are the variance of one phase step on the buffered phases,
+from the run of that command on the netlists of commit ac2859d (schematic with estimated wire
+loads, six samples, so the sample figures carry about 60% of statistical spread).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Samples (ps^2)
+     - Linear (ps^2)
+     - Largest device (linear, ps^2)
+   * - starving devices
+     - 7.66
+     - 4.04
+     - Mpst 2.85
+   * - reverse inverter
+     - 3.48
+     - 6.68
+     - Mrp 4.11
+   * - buffer input
+     - 2.59
+     - 1.94
+     - N1 1.82
+   * - enable gates
+     - 1.37
+     - 2.54
+     - Mdp3 1.83
+   * - output switches
+     - 0.70
+     - 0.95
+     - Mpsw 0.52
+   * - buffer driver
+     - 0.34
+     - 0.48
+     - P2 0.48
+   * - band switches and MIM
+     - 0.10
+     - 0.02
+     -
+   * - keeper, set and reset
+     - 0.03
+     - 0.06
+     -
+   * - every device
+     - 19.75
+     - 16.70
+     -
+
+Every device gives a step rms of 4.4 ps from the samples and 4.1 ps from the linear sum, against
+the 4.4 ps that the 12 ps row needs at 2.7 times the rms over 20 samples. The 20-sample run of the
+spacing bench came out at 11.02 ps worst, 2.5 times the step rms of the samples above. The starving
+devices and the reverse inverter are the next levers; both cost bias settling or speed at ss
+(failure note on token pairing, and the reverse inverter length above).
+
 The sections that follow describe the first-cut ring, kept as the record of why it was
 redesigned.
 
@@ -71,10 +135,12 @@ We measure the decay time of the token offset as follows:
 
 - The band and vctrl nearest 800 MHz are taken from the sweep (the band whose interpolated vctrl
   lies nearest 0.85 V).
+- The same is done near 500 MHz (row token_decay_low), with the kick after twelve periods.
 - Two copies of the ring with their bias, buffers and loads run in one deck, so both are solved
   on the same time steps. A short run of one copy finds the phase 0 rising edge after 15 ns.
-- A 40 uA current pulse (10 ps ramps, 20 ps flat) is drawn from phase 0 of one copy during that
-  edge. This moves the edge by 4.6 to 5.4 ps.
+- A current pulse (10 ps ramps, 20 ps flat) is drawn from phase 0 of one copy during that
+  edge. It was 40 uA on the first cut, which moved the edge by 4.6 to 5.4 ps, and is 100 uA on
+  the redesigned ring, whose nodes carry 2.4 times the charge.
 - On phase 0, each rising edge is compared with the mean of its two neighbours, which the other
   rising token made, in the kicked copy against the other. An exponential is fitted to this
   offset over 12 edges from the kicked one.
