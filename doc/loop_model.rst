@@ -83,7 +83,7 @@ Results
 -------
 
 Every figure below is from the model fitted to the schematic with estimated wire loads, by the
-model bench in the whole signoff run of ``bash .ci/run`` on a clean clone of commit 825ad1c (one
+model bench in the whole signoff run of ``bash .ci/run`` on a clean clone of commit ac2859d (one
 run a corner). The fits of hand runs of the model bench on the same netlists are copied into
 tests/cases for the control logic's benches.
 

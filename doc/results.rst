@@ -1,26 +1,21 @@
 Results
 =======
 
-Every figure below comes from the whole run of ``bash .ci/run`` (which runs ``make check`` and so
-``signoff run signoff/pll.toml``) on a clean clone of commit 825ad1c, on eight cores, unless it
-says otherwise. All are on the schematic with estimated wire loads (spice/wires.spice), at the
-three corners of the locked limits: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors
-high) and ff (1.89 V, -40 C, low). Nothing is extracted. Rows marked model come from the loop model
-fitted to block runs of the same corner in the same bench.
-
-That run ended SIGNOFF FAIL for two reasons that were then mended. The ring bench printed its band
-and 800 MHz decay figures, given below, and then failed on its new token kick near 500 MHz,
-whose locate run was too short for ten edges at that frequency; and the drift bench's shortened
-runs were too short at ss for the slowest band near 200 MHz. Both benches are back in the final
-CI run that the closing record of this work names. Apart from the ring and drift benches, the
-deck texts of that final run are the same as in the run of 825ad1c.
+Every figure below comes from one whole run of ``bash .ci/run`` (which runs ``make check`` and so
+``signoff run signoff/pll.toml``) on a clean clone of commit ac2859d, on eight cores, which ended
+SIGNOFF OPEN with every failure on the pending list and both faults caught. All are on the
+schematic with estimated wire loads (spice/wires.spice), at the three corners of the locked
+limits: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
+-40 C, low). Nothing is extracted. Rows marked model come from the loop model fitted to block runs
+of the same corner in the same bench. An earlier run of commit 825ad1c, whose ring bench failed on
+a too short locate run for its 500 MHz kick and whose drift bench at ss had too short runs, gave
+the same figures for every other bench.
 
 Rows not met or not built
 -------------------------
 
 - drift_margin (project row): missed at every corner since the ring's redesign (note on band
-  drift after the redesign). The ss figure comes from the drift bench by hand on the netlists of
-  825ad1c with its 40 and 48 ns runs.
+  drift after the redesign).
 - model_agreement at ss: 72.43 %. The settling run at ss starts in band 1 at 770 MHz (vmid), 3.8%
   under 800 MHz, slips reference cycles during the pull-in and enters the lock window after about
   220 cycles; the model slips a different number of times. At tt and ff the model follows within
@@ -168,6 +163,11 @@ Project rows
      - 0.846
      - 1.086
      - at most 100
+   * - token offset decay time constant near 500 MHz (ns, ring)
+     - 1.718
+     - 1.493
+     - 2.068
+     - at most 100
    * - crossover at N = 8, 800 MHz (MHz, model)
      - 1.961
      -
@@ -229,9 +229,9 @@ Project rows
      - 0
      - 0
    * - band drift margin over temperature and supply (%, drift)
-     - -4.42
-     - -11.97 (by hand)
-     - -6.20
+     - -4.43
+     - -11.97
+     - -6.19
      - at least 0
 
 The lane rows come from the lanes bench: ring, buffers, the phase bus and one selector driven by
@@ -268,7 +268,7 @@ checks in 12 cases with no failure and no unknown output after reset.
 Run time
 --------
 
-The whole CI run of 825ad1c took 41 minutes. make check printed these bench times (wall time of
+The whole CI run of ac2859d took 38 minutes. make check printed these bench times (wall time of
 each run, with up to eight runs sharing the eight cores):
 
 .. list-table::
@@ -280,56 +280,56 @@ each run, with up to eight runs sharing the eight cores):
      - tt, ss, ff
    * - inlock
      - 3
-     - 58.3
-     - 18.0, 15.0, 25.3
+     - 51.7
+     - 16.0, 13.8, 21.8
    * - lanes
      - 3
-     - 30.2
-     - 8.9, 7.2, 14.1
+     - 27.8
+     - 8.6, 7.2, 12.1
    * - loop
      - 3
-     - 23.8
-     - 7.8, 7.5, 8.5
+     - 22.4
+     - 7.5, 7.3, 7.6
    * - spacing
      - 20
-     - 23.0
-     - 1.3 at most a sample
-   * - model
-     - 3
-     - 15.0
-     - 4.7, 4.6, 5.7
+     - 21.1
+     - 1.2 at most a sample
    * - drift
      - 3
-     - 15.0
-     - 4.9, 4.4, 5.7
-   * - selector
+     - 16.4
+     - 5.5, 5.3, 5.6
+   * - model
      - 3
-     - 15.1
-     - 4.9, 4.7, 5.6
+     - 14.4
+     - 4.7, 4.4, 5.3
    * - ring
      - 3
-     - 11.0
-     - 3.5, 3.5, 4.0
+     - 14.4
+     - 4.8, 4.6, 5.1
+   * - selector
+     - 3
+     - 11.8
+     - 3.7, 3.8, 4.3
    * - pump
      - 3
-     - 7.4
-     - 2.6, 2.2, 2.6
+     - 6.4
+     - 2.2, 1.9, 2.2
    * - lockwin
      - 3
-     - 5.6
-     - 2.0, 1.8, 1.8
+     - 5.4
+     - 1.9, 1.9, 1.7
    * - logic, preset
      - 4
-     - 2.3
+     - 2.2
      -
    * - faults (model at tt with the quarter mirror, logic with the counter at 64)
      - 2
-     - 5.7
-     - 4.5 and 1.2
+     - 5.5
+     - 4.4 and 1.1
 
-The sum is 212 minutes against the 180 aimed at, and the inlock bench at ff (25.3 minutes) and
-the lanes bench at ff (14.1) run over the 12 minutes aimed at for one run (pending row
-ci-bench-time). Against the 79 minutes and 488 bench minutes of the run of a3c72e9, the faster V2I
-cut the ring, model, drift and spacing runs, and the settling run went from 360 to 280 cycles. The
-inlock bench's two whole-deck runs of ten reference cycles take 5.5 to 10 minutes each, and its
-rows read both at every corner.
+The sum is 200 minutes against the 180 aimed at, and the inlock bench at tt, ss and ff (16.0, 13.8
+and 21.8 minutes) and the lanes bench at ff (12.1) run over the 12 minutes aimed at for one run
+(pending row ci-bench-time). Against the 79 minutes and 488 bench minutes of the run of a3c72e9,
+the faster V2I cut the ring, model, drift and spacing runs, and the settling run went from 360
+to 280 cycles. The inlock bench's two whole-deck runs of ten reference cycles take 5 to 9 minutes
+each, and its rows read both at every corner.

@@ -22,9 +22,9 @@ tt, ss and ff. The redesigned ring misses it.
      - +2.1 %
      - -6.0 % (band 7, 532 to 894 MHz hot)
 
-The tt and ff figures come from the whole CI run of commit 825ad1c, the ss figures from the
-drift bench by hand on the same netlists (in that CI run the bench's 36 ns runs were too short for
-the slowest band near 200 MHz, and they are back at 40 and 48 ns).
+The figures come from the whole CI run of commit ac2859d. In the earlier run of commit 825ad1c
+the bench's runs had been shortened to 32 and 36 ns, too short for the slowest band near 200 MHz
+at ss, and they are back at 40 and 48 ns.
 
 Two causes were found. At band 5 and vctrl 0.85 V at tt, the first-cut ring ran 1.29 times
 faster at 125 C, 1.89 V than at -40 C, 1.71 V, and the redesigned ring with an lvt starving pfet

@@ -27,8 +27,8 @@ the jitter estimate are not built yet; signoff/pending lists everything still ow
 Every figure is from the schematic with estimated wire loads (spice/wires.spice), simulated in
 ngspice 45, or from the loop model fitted to block runs of that schematic in the same bench.
 Nothing is extracted yet. Unless the last column says otherwise, the run is the whole CI run
-(`bash .ci/run`) on a clean clone of commit 825ad1c; doc/results.rst has every row of it and the
-two benches that run mended after it.
+(`bash .ci/run`) on a clean clone of commit ac2859d, which ended SIGNOFF OPEN with every failure
+on signoff/pending and both faults caught; doc/results.rst has every row of it.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -46,11 +46,11 @@ two benches that run mended after it.
 | shortest lane pulse, ring-driven, N = 5 and 8 (T) | 0.4011 | 0.4024 | 0.3927 | at least 0.35 | lanes bench |
 | token offset decay near 800 MHz (ns) | 0.998 | 0.846 | 1.086 | at most 100 | ring bench |
 | pump balance, skew of zero net charge (ps) / gain error (%) | -2.36 / 8.4 | +8.57 / 9.1 | -1.37 / 10.3 | within 10 / at most 20 | pump bench |
-| band drift margin over temperature and supply (%) | -4.42 | -11.97 | -6.20 | at least 0 | drift bench (pending; ss by hand) |
+| band drift margin over temperature and supply (%) | -4.43 | -11.97 | -6.19 | at least 0 | drift bench (pending) |
 | control logic bench: failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench (706 checks, no corner) |
 | cycles held in lock, whole transistor deck | 124 (ends at -20.6 ps, before the ring's redesign) | | | at least 20 | `make loop CORNER=tt N=8` on a clean clone of commit 25c69f0 (design review, finding 30); not run on the redesigned ring |
 
-The whole CI run took 41 minutes on eight cores and its bench runs sum to 212 minutes (pending
+The whole CI run took 38 minutes on eight cores and its bench runs sum to 200 minutes (pending
 row ci-bench-time). Random jitter and phase noise are not estimated yet, and the reference spur
 and the logic's flow are not built.
 
