@@ -16,15 +16,6 @@ BUS = [f"v(q{k})" for k in range(parts.PHASES)]
 SAVED = lanes.CONTROLS + BUS + lanes.ENABLES
 
 
-def other_lane_loads():
-    """What one phase line drives in the three other lane selectors.
-
-    signoff's netlist holds the selector's own hierarchy only, so selector_phase_load is defined
-    here from the schematic, nested so that it does not clash with the schematic itself."""
-    return "\n".join([".subckt other_lane_inputs phase vdd vss", spice.subckt("selector", "selector_phase_load")]
-                     + [f"Xlane{copy} phase vdd vss selector_phase_load" for copy in range(3)] + [".ends other_lane_inputs"])
-
-
 # BAND AND VCTRL RUNS
 # The ring's frequency settles within about ten cycles after reset, so the short band runs only
 # pick the band, and vctrl comes from runs of 24 cycles measured over their last eight.
@@ -120,7 +111,7 @@ def lane_deck(corner, band, vctrl, period, saved):
     # The three other lanes load every phase line with the inputs that the selector hangs on it; their
     # flip-flops, which do not touch the bus, are left out, since in earlier runs they cost most of
     # the lane run's time.
-    body += [other_lane_loads()] + [f"Xother{k} q{k} vdd 0 other_lane_inputs" for k in range(parts.PHASES)]
+    body += [parts.lane_loads("other_lane_inputs", 3)] + [f"Xother{k} q{k} vdd 0 other_lane_inputs" for k in range(parts.PHASES)]
 
     step = period / STEPS_PER_CYCLE
     body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",

@@ -50,3 +50,12 @@ def control_sources(vdd, band):
 def deck(title, corner, leaves, upper, body, vdd=None, temp=None):
     where = corner + "".join(f" {value:g} {unit}" for value, unit in ((vdd, "V"), (temp, "C")) if value is not None)
     return "\n".join([f"* {title} at {where}", corners.header(corner, vdd, temp), spice.netlist(leaves), spice.upper(*upper), body, ".end", ""])
+
+
+def lane_loads(name, copies):
+    """A subcircuit NAME (phase vdd vss) with what one phase line drives in COPIES lane selectors.
+
+    signoff's netlist holds the selector's own hierarchy only, so selector_phase_load is defined
+    here from the schematic, nested so that it does not clash with the schematic itself."""
+    return "\n".join([f".subckt {name} phase vdd vss", spice.subckt("selector", "selector_phase_load")]
+                     + [f"Xlane{copy} phase vdd vss selector_phase_load" for copy in range(copies)] + [f".ends {name}"])

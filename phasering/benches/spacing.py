@@ -29,13 +29,6 @@ STEPS_A_CYCLE = 200
 LANES = 4
 
 
-def lane_loads():
-    """What one phase line drives in the four lane selectors, read from the selector's schematic
-    because signoff's netlist of a bench holds only the hierarchy of its cells."""
-    return "\n".join([".subckt lane_loads phase vdd vss", spice.subckt("selector", "selector_phase_load")]
-                     + [f"Xlane{lane} phase vdd vss selector_phase_load" for lane in range(LANES)] + [".ends lane_loads"])
-
-
 def seed():
     """signoff's mismatch seed, or None for a run without mismatch."""
     given = os.environ.get("SIGNOFF_SEED", "").strip()
@@ -59,7 +52,7 @@ def deck(title, corner, sample, band, vctrl, stop, max_step, saved):
             parts.ring_lines()]
     # Each phase line carries what it drives in every lane selector. That load is the same whether
     # a lane runs on the phase or is parked, so four copies stand for the four lanes in any state.
-    body += [lane_loads()] + [f"Xlanes{k} q{k} vdd 0 lane_loads" for k in range(parts.PHASES)]
+    body += [parts.lane_loads("lane_loads", LANES)] + [f"Xlanes{k} q{k} vdd 0 lane_loads" for k in range(parts.PHASES)]
     body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {max_step / 2:.4g} {stop:.6g} 0 {max_step:.4g}", f"wrdata run.txt {' '.join(saved)}", "quit", ".endc"]
     return "\n".join([f"* {title} at {corner}", header(corner, sample), spice.netlist(parts.LEAVES_RING),
