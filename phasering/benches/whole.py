@@ -24,8 +24,9 @@ def constant(vdd, bit, name, node):
 
 
 def deck(title, corner, band, divide, ref_delay, reset_until, hold_until, preset_until, stop, saved, initial=None,
-         lanes_on=True, max_step=10e-12, preset="mid"):
-    """The pll with its inputs; preset selects its level until preset_until, and initial holds .ic values."""
+         lanes_on=True, max_step=10e-12, preset="mid", tolerances=None):
+    """The pll with its inputs; preset selects its level until preset_until, initial holds .ic values and
+    tolerances any .option values (reltol, chgtol, ...) beyond ngspice's defaults."""
     vdd = parts.supplies(corner)
     n = divide - 5
     body = [f"Vdd vdd 0 dc {vdd:g}",
@@ -46,5 +47,6 @@ def deck(title, corner, band, divide, ref_delay, reset_until, hold_until, preset
     body.append(f"Xpll {PORTS} vdd 0 pll")
     if initial:
         body.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
-    body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames", f"tran {max_step / 2:g} {stop:.12g} 0 {max_step:g}", f"wrdata whole.txt {' '.join(saved)}", "quit", ".endc"]
+    options = "".join(f" {name}={value:g}" for name, value in (tolerances or {}).items())
+    body += [f".option method=trap klu{options}", ".control", "set wr_singlescale", "set wr_vecnames", f"tran {max_step / 2:g} {stop:.12g} 0 {max_step:g}", f"wrdata whole.txt {' '.join(saved)}", "quit", ".endc"]
     return parts.deck(title, corner, LEAVES, ["ring", "pll", "wires"], "\n".join(body))
