@@ -2,7 +2,7 @@ import numpy
 import pytest
 
 from phasering import agreement
-from phasering.benches import loop
+from phasering.benches import blocks
 from phasering.measure import MeasureError
 
 PERIOD = 10e-9
@@ -220,7 +220,7 @@ def write_table(path, columns):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
 
 
-def block_tables(folder, up_sign=1, skews=loop.BALANCE_SKEWS):
+def block_tables(folder, up_sign=1, skews=blocks.BALANCE_SKEWS):
     sweep = numpy.arange(0.4, 1.31, 0.05)
     write_table(folder / "pump_up.txt", {"v-sweep": sweep, "i(vout_steer)": up_sign * (31e-6 - 2e-6 * sweep)})
     write_table(folder / "pump_down.txt", {"v-sweep": sweep, "i(vout_steer)": -(29e-6 + 2e-6 * sweep)})
@@ -239,8 +239,8 @@ def block_tables(folder, up_sign=1, skews=loop.BALANCE_SKEWS):
 
 def test_block_figures_known_tables(tmp_path):
     block_tables(tmp_path)
-    figures, charges = loop.block_figures(tmp_path, 1.8)
-    assert agreement.balance_offset(loop.BALANCE_SKEWS, charges) == pytest.approx(-40e-12, abs=0.5e-12)
+    figures, charges = blocks.block_figures(tmp_path, 1.8)
+    assert agreement.balance_offset(blocks.BALANCE_SKEWS, charges) == pytest.approx(-40e-12, abs=0.5e-12)
     assert figures["icp_up"][0] == pytest.approx([0.4, 30.2e-6])
     assert figures["icp_dn"][-1] == pytest.approx([1.3, 31.6e-6])
     assert (figures["r_ohm"], figures["c1_f"], figures["c2_f"]) == pytest.approx((7.3e3, 60e-12, 2e-12), rel=1e-4)
@@ -252,15 +252,15 @@ def test_block_figures_swapped_pump_sign_or_missing_table_fails(tmp_path):
     from phasering import waves
     block_tables(tmp_path, up_sign=-1)
     with pytest.raises(MeasureError):
-        loop.block_figures(tmp_path, 1.8)
+        blocks.block_figures(tmp_path, 1.8)
     block_tables(tmp_path)
     (tmp_path / "detector1.txt").write_text("time v(ref)\n")
     with pytest.raises(waves.WaveError):
-        loop.block_figures(tmp_path, 1.8)
+        blocks.block_figures(tmp_path, 1.8)
     block_tables(tmp_path)
-    (tmp_path / f"detector{len(loop.BALANCE_SKEWS) - 1}.txt").unlink()
+    (tmp_path / f"detector{len(blocks.BALANCE_SKEWS) - 1}.txt").unlink()
     with pytest.raises(waves.WaveError):
-        loop.block_figures(tmp_path, 1.8)
+        blocks.block_figures(tmp_path, 1.8)
 
 
 def test_loop_fit_keeps_the_measured_band_and_scales_the_others():
@@ -268,7 +268,7 @@ def test_loop_fit_keeps_the_measured_band_and_scales_the_others():
     at_vmid = numpy.array([900e6, 760e6, 700e6, 650e6, 600e6, 550e6, 500e6, 450e6])
     figures = {"icp_up": [[0.4, 30e-6], [1.3, 30e-6]], "icp_dn": [[0.4, 30e-6], [1.3, 30e-6]], "r_ohm": 7.3e3,
                "c1_f": 60e-12, "c2_f": 2e-12, "pfd_reset_s": 240e-12, "pfd_delay_s": 270e-12}
-    fit = loop.loop_fit("tt", {"vmid": 0.85, "vlo": 0.55, "vhi": 1.15}, 1, curve, at_vmid, figures, 300e-12, "test values")
+    fit = blocks.loop_fit("tt", {"vmid": 0.85, "vlo": 0.55, "vhi": 1.15}, 1, curve, at_vmid, figures, 300e-12, "test values")
     assert fit.bands[1] == curve
     assert fit.bands[0][1] == pytest.approx([0.85, 900e6])
     assert fit.bands[7][2] == pytest.approx([1.3, 1000e6 * 450 / 760])
@@ -277,45 +277,45 @@ def test_loop_fit_keeps_the_measured_band_and_scales_the_others():
 
 def test_block_figures_from_the_aligned_run_alone(tmp_path):
     block_tables(tmp_path, skews=(0.0,))
-    figures, charges = loop.block_figures(tmp_path, 1.8, skews=(0.0,))
+    figures, charges = blocks.block_figures(tmp_path, 1.8, skews=(0.0,))
     assert len(charges) == 1 and charges[0] > 0
     assert figures["pfd_reset_s"] == pytest.approx(260e-12, abs=1e-12)
     assert figures["pfd_delay_s"] == pytest.approx(270e-12, abs=1e-12)
     with pytest.raises(MeasureError):
-        loop.block_figures(tmp_path, 1.8, skews=(100e-12,))
+        blocks.block_figures(tmp_path, 1.8, skews=(100e-12,))
 
 
 def test_blocks_need_the_aligned_case(tmp_path):
     with pytest.raises(ValueError):
-        loop.blocks(tmp_path, "tt", 0.85, skews=(-100e-12, 100e-12))
+        blocks.run_blocks(tmp_path, "tt", 0.85, skews=(-100e-12, 100e-12))
 
 
 # START OF THE SETTLING RUN
 
 def test_start_preset_follows_the_sequencer():
     target = 800e6
-    assert loop.start_preset(3, 700e6, 900e6, target) == "mid"
-    assert loop.start_preset(0, 817e6, 1080e6, target) == "mid"
-    assert loop.start_preset(0, 721e6, 882e6, target) == "high"
-    assert loop.start_preset(7, 900e6, 810e6, target) == "low"
-    assert loop.start_preset(7, 810e6, 900e6, target) == "mid"
+    assert blocks.start_preset(3, 700e6, 900e6, target) == "mid"
+    assert blocks.start_preset(0, 817e6, 1080e6, target) == "mid"
+    assert blocks.start_preset(0, 721e6, 882e6, target) == "high"
+    assert blocks.start_preset(7, 900e6, 810e6, target) == "low"
+    assert blocks.start_preset(7, 810e6, 900e6, target) == "mid"
 
 
 def test_start_preset_tie_closes_from_vmid():
-    assert loop.start_preset(0, 750e6, 850e6, 800e6) == "mid"
-    assert loop.start_preset(0, 850e6, 750e6, 800e6) == "mid"
+    assert blocks.start_preset(0, 750e6, 850e6, 800e6) == "mid"
+    assert blocks.start_preset(0, 850e6, 750e6, 800e6) == "mid"
 
 
 def test_start_preset_bad_inputs_fail():
     with pytest.raises(ValueError):
-        loop.start_preset(8, 800e6, 800e6, 800e6)
+        blocks.start_preset(8, 800e6, 800e6, 800e6)
     with pytest.raises(ValueError):
-        loop.start_preset(0, 0.0, 800e6, 800e6)
+        blocks.start_preset(0, 0.0, 800e6, 800e6)
     with pytest.raises(ValueError):
-        loop.start_preset(0, float("nan"), 800e6, 800e6)
+        blocks.start_preset(0, float("nan"), 800e6, 800e6)
 
 
 def test_preset_bits_match_the_pump_codes():
-    assert loop.preset_bits("mid") == (1, 0)
-    assert loop.preset_bits("low") == (0, 1)
-    assert loop.preset_bits("high") == (1, 1)
+    assert blocks.preset_bits("mid") == (1, 0)
+    assert blocks.preset_bits("low") == (0, 1)
+    assert blocks.preset_bits("high") == (1, 1)

@@ -1,8 +1,11 @@
+import ast
+from pathlib import Path
+
 import numpy
 import pytest
 
 from phasering import measure
-from phasering.benches import drift, inlock, loop, ring
+from phasering.benches import drift, ring, ringruns
 
 
 @pytest.mark.parametrize("at_vmid, band", [
@@ -11,32 +14,32 @@ from phasering.benches import drift, inlock, loop, ring
     ([1000e6, 880e6, 727.3e6], 1),
 ])
 def test_choose_band_nearest(at_vmid, band):
-    assert loop.choose_band(numpy.array(at_vmid), 800e6) == band
+    assert ringruns.choose_band(numpy.array(at_vmid), 800e6) == band
 
 
 def test_choose_band_tie_goes_to_faster_band():
-    assert loop.choose_band(numpy.array([880e6, 800e6 ** 2 / 880e6]), 800e6) == 0
-    assert loop.choose_band(numpy.array([600e6, 880e6, 800e6 ** 2 / 880e6]), 800e6) == 1
+    assert ringruns.choose_band(numpy.array([880e6, 800e6 ** 2 / 880e6]), 800e6) == 0
+    assert ringruns.choose_band(numpy.array([600e6, 880e6, 800e6 ** 2 / 880e6]), 800e6) == 1
 
 
 def test_clock_to_fb_delay():
     clock = numpy.arange(40) * 1.25e-9
     divided = clock[4::8] + 250e-12
-    assert loop.clock_to_fb(clock, divided, 8) == pytest.approx(250e-12)
+    assert ringruns.clock_to_fb(clock, divided, 8) == pytest.approx(250e-12)
 
 
 def test_clock_to_fb_wrong_count_raises():
     clock = numpy.arange(40) * 1.25e-9
     with pytest.raises(measure.MeasureError):
-        loop.clock_to_fb(clock, clock[4::7] + 250e-12, 8)
+        ringruns.clock_to_fb(clock, clock[4::7] + 250e-12, 8)
 
 
 def test_secant_meets_target_on_a_line():
     points = [(0.8, 780e6, 6.0e-9), (0.9, 820e6, 5.8e-9)]
-    vctrl, first = inlock.secant(points, 800e6)
+    vctrl, first = ringruns.secant(points, 800e6)
     assert vctrl == pytest.approx(0.85)
     assert first == pytest.approx(5.9e-9)
-    assert inlock.secant(points[::-1], 800e6) == pytest.approx((vctrl, first))
+    assert ringruns.secant(points[::-1], 800e6) == pytest.approx((vctrl, first))
 
 
 @pytest.mark.parametrize("target, low, high, expected", [
@@ -76,3 +79,57 @@ def test_kick_comes_after_twelve_periods_at_the_bottom_of_the_range():
     assert ring.kick_time(800e6) == 15
     assert ring.kick_time(500e6) == 24
     assert ring.kick_time(300e6) == 40
+
+
+# BENCH IMPORTS
+
+BENCHES = Path(__file__).resolve().parents[1] / "phasering" / "benches"
+
+
+def syntax(path):
+    return ast.parse(path.read_text(), filename=str(path))
+
+
+def bench_scripts():
+    """Modules run as python -m phasering.benches.X, told apart by a main() at the top level."""
+    return {path.stem for path in BENCHES.glob("*.py")
+            if any(isinstance(node, ast.FunctionDef) and node.name == "main" for node in syntax(path).body)}
+
+
+def imported_benches(path):
+    """Names of the modules under phasering.benches that a file imports, wherever the import stands."""
+    package = ["phasering", "benches"]
+    found = set()
+    for node in ast.walk(syntax(path)):
+        if isinstance(node, ast.Import):
+            targets = [(alias.name.split("."), None) for alias in node.names]
+        elif isinstance(node, ast.ImportFrom):
+            base = package[:len(package) - node.level + 1] if node.level else []
+            targets = [(base + (node.module.split(".") if node.module else []), [alias.name for alias in node.names])]
+        else:
+            continue
+        for parts, names in targets:
+            if parts[:2] != package:
+                continue
+            if len(parts) > 2:
+                found.add(parts[2])
+            elif names:
+                found.update(names)
+    return found
+
+
+def test_bench_scripts_are_found():
+    assert {"loop", "inlock", "whole_loop", "model", "spacing", "sensitivity"} <= bench_scripts()
+    assert not {"parts", "ringruns", "blocks", "whole"} & bench_scripts()
+
+
+@pytest.mark.parametrize("path", sorted(BENCHES.glob("*.py")), ids=lambda path: path.stem)
+def test_no_module_imports_a_bench_script(path):
+    assert not imported_benches(path) & bench_scripts()
+
+
+def test_imported_benches_reads_every_form(tmp_path):
+    path = tmp_path / "sample.py"
+    path.write_text("from . import parts, loop\nfrom .inlock import timing\nimport phasering.benches.drift\n"
+                    "from phasering.benches import lanes\nfrom ..benches.model import step_deck\nfrom .. import spice\n")
+    assert imported_benches(path) == {"parts", "loop", "inlock", "drift", "lanes", "model"}

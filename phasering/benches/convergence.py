@@ -13,7 +13,7 @@ import time as clock
 import numpy
 
 from .. import corners, measure, spice, waves
-from . import inlock, loop, parts, whole, whole_loop
+from . import parts, ringruns, whole
 
 # ngspice's defaults with 25 ps steps are what bench inlock and make loop have used.
 SETTINGS = {
@@ -27,13 +27,13 @@ OFFSET = 300e-12
 
 def prepare(folder, corner, vdd):
     """Band, vctrl for 800 MHz and the first fb edge, as bench inlock finds them."""
-    levels = loop.bias_levels(folder, corner)
-    at_vmid = loop.bands_at_vmid(folder, corner, levels, vdd)
-    band = loop.choose_band(at_vmid, inlock.DIVIDE * whole.FREF)
+    levels = ringruns.bias_levels(folder, corner)
+    at_vmid = ringruns.bands_at_vmid(folder, corner, levels, vdd)
+    band = ringruns.choose_band(at_vmid, ringruns.DIVIDE * whole.FREF)
     (folder / "fit").mkdir(exist_ok=True)
-    spice.run(folder / "fit", "fit", loop.ring_deck(corner, [(band, v) for v in loop.FIT_CONTROL]))
-    fitted = loop.frequencies(folder / "fit", len(loop.FIT_CONTROL), vdd)
-    vlock, first_fb, _ = inlock.lock_point(folder, corner, band, fitted, vdd)
+    spice.run(folder / "fit", "fit", ringruns.ring_deck(corner, [(band, v) for v in ringruns.FIT_CONTROL]))
+    fitted = ringruns.frequencies(folder / "fit", len(ringruns.FIT_CONTROL), vdd)
+    vlock, first_fb, _ = ringruns.lock_point(folder, corner, band, fitted, vdd)
     point = {"corner": corner, "band": band, "vlock": vlock, "first_fb": first_fb}
     (folder / "lock.json").write_text(json.dumps(point, indent=1) + "\n")
     return point
@@ -49,7 +49,7 @@ def deck(point, vdd, cycles, setting):
     initial = {"xpll.vctrl": vlock, "xpll.xfilter.zero": vlock, "xpll.xpfd.qb_up": vdd, "xpll.xpfd.qb_dn": vdd}
     saved = ["v(ref)", "v(fb)", "v(xpll.xfilter.zero)", "v(xpll.vctrl)", "i(vdd)", "v(xpll.up)", "v(xpll.dn)"]
     saved += [f"v(xpll.q{k})" for k in range(parts.PHASES)]
-    text = whole.deck(f"convergence {setting}", point["corner"], point["band"], inlock.DIVIDE, ref_delay, inlock.RESET_UNTIL,
+    text = whole.deck(f"convergence {setting}", point["corner"], point["band"], ringruns.DIVIDE, ref_delay, ringruns.RESET_UNTIL,
                       release, 0, stop, saved, initial, max_step=max_step, tolerances=tolerances)
     return release, stop, text
 
@@ -63,12 +63,12 @@ def analyse(folder, vdd, release, stop):
     released = ref_edges[ref_edges > release]
     errors = measure.phase_errors(released, fb_edges, period)
     window = (float(time[-1]) - 10 * period, float(time[-1]))
-    spacing = whole_loop.spacing_per_cycle(folder, table, vdd, released[1:], period / inlock.DIVIDE)
+    spacing = whole.spacing_per_cycle(folder, table, vdd, released[1:], period / ringruns.DIVIDE)
     return {
         "errors_ps": [float(e) * 1e12 for e in errors],
         "spacing_ps": [float(e) * 1e12 for e in spacing],
-        "up_ps_last_10": whole_loop.mean_high_time(table, "v(xpll.up)", vdd, window),
-        "dn_ps_last_10": whole_loop.mean_high_time(table, "v(xpll.dn)", vdd, window),
+        "up_ps_last_10": whole.mean_high_time(table, "v(xpll.up)", vdd, window),
+        "dn_ps_last_10": whole.mean_high_time(table, "v(xpll.dn)", vdd, window),
         "zero_mv_change": float(zero[-1] - numpy.interp(release, time, zero)) * 1e3,
         "power_mw_last_10": measure.average_power(time, -current, vdd, *window) * 1e3,
         "time_points": len(time),
@@ -118,7 +118,7 @@ def main(argv=None):
     run_folder.mkdir(exist_ok=True)
     release, stop, text = deck(point, vdd, args.cycles, args.setting)
     started = clock.time()
-    with whole_loop.Progress(run_folder / "whole.log", stop, release, 1 / whole.FREF):
+    with whole.Progress(run_folder / "whole.log", stop, release, 1 / whole.FREF):
         spice.run(run_folder, "whole", text, minutes=900, progress=True)
     record = dict(analyse(run_folder, vdd, release, stop), setting=args.setting, wall_s=clock.time() - started)
     (run_folder / "record.json").write_text(json.dumps(record, indent=1) + "\n")

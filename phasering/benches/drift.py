@@ -6,7 +6,7 @@ import sys
 import numpy
 
 from .. import corners, measure, spice, waves
-from . import loop
+from . import ringruns
 
 EXTREMES = {"cold": {"vdd": 1.71, "temp": -40.0}, "hot": {"vdd": 1.89, "temp": 125.0}}
 TARGETS = (500e6, 800e6)
@@ -26,8 +26,8 @@ def held(target, low, high):
 
 def run_points(folder, corner, moved, points, run):
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(folder, "ring", loop.ring_deck(corner, points, moved=moved, run=run))
-    return loop.frequencies(folder, len(points), moved["vdd"])
+    spice.run(folder, "ring", ringruns.ring_deck(corner, points, moved=moved, run=run))
+    return ringruns.frequencies(folder, len(points), moved["vdd"])
 
 
 def main(argv=None):
@@ -35,7 +35,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=corners.current())
     args = parser.parse_args(argv)
     folder = spice.work_folder("drift", args.corner)
-    vmid = {name: loop.bias_levels(folder / name, args.corner, moved)["vmid"] for name, moved in EXTREMES.items()}
+    vmid = {name: ringruns.bias_levels(folder / name, args.corner, moved)["vmid"] for name, moved in EXTREMES.items()}
     at_vmid = {name: run_points(folder / name / "bands", args.corner, moved, [(band, vmid[name]) for band in range(8)], PICK_RUN)
                for name, moved in EXTREMES.items()}
 
@@ -43,7 +43,7 @@ def main(argv=None):
     print(f"# drift at {args.corner} process, schematic with the bias block: band picked at vmid, range at the other extreme")
     for picked, other in (("cold", "hot"), ("hot", "cold")):
         for target in TARGETS:
-            band = loop.choose_band(at_vmid[picked], target)
+            band = ringruns.choose_band(at_vmid[picked], target)
             low, high = run_points(folder / f"{picked}_{target / 1e6:.0f}", args.corner, EXTREMES[other], [(band, 0.5), (band, 1.2)],
                                    RANGE_RUN)
             margin = held(target, low, high)

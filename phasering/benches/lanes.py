@@ -7,7 +7,7 @@ import time
 import numpy
 
 from .. import corners, lanes, measure, spice, waves
-from . import loop, parts
+from . import parts, ringruns
 
 FREF = 100e6
 DIVIDES = (8, 5)
@@ -47,8 +47,8 @@ EDGE = 100e-12
 def ring_frequencies(folder, corner, points, vdd, run, periods):
     """Ring frequency over the last periods of a run at each (band, vctrl) point, from one ngspice run."""
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(folder, "ring", loop.ring_deck(corner, points, run=run))
-    return loop.frequencies(folder, len(points), vdd, periods)
+    spice.run(folder, "ring", ringruns.ring_deck(corner, points, run=run))
+    return ringruns.frequencies(folder, len(points), vdd, periods)
 
 
 def probe(vmid, at_vmid, target):
@@ -56,7 +56,7 @@ def probe(vmid, at_vmid, target):
     change = numpy.log(target / at_vmid) / PROBE_GAIN
     if abs(change) < PROBE_MIN_STEP:
         change = numpy.copysign(PROBE_MIN_STEP, change)
-    return float(numpy.clip(vmid + change, loop.FIT_CONTROL[0], loop.FIT_CONTROL[-1]))
+    return float(numpy.clip(vmid + change, ringruns.FIT_CONTROL[0], ringruns.FIT_CONTROL[-1]))
 
 
 def lock_vctrl(first, second, target):
@@ -134,12 +134,12 @@ def main(argv=None):
     began = time.monotonic()
 
     # BANDS AT VMID
-    levels = loop.bias_levels(folder, corner)
+    levels = ringruns.bias_levels(folder, corner)
     vmid = levels["vmid"]
     (folder / "bands").mkdir(parents=True, exist_ok=True)
-    at_vmid = loop.bands_at_vmid(folder / "bands", corner, levels, vdd)
+    at_vmid = ringruns.bands_at_vmid(folder / "bands", corner, levels, vdd)
     targets = {divide: divide * FREF for divide in DIVIDES}
-    bands = {divide: loop.choose_band(at_vmid, target) for divide, target in targets.items()}
+    bands = {divide: ringruns.choose_band(at_vmid, target) for divide, target in targets.items()}
     print(f"# ring at vmid {vmid:.3f} V, first cycles (MHz, bands 0 to 7): " + " ".join(f"{f / 1e6:.0f}" for f in at_vmid))
 
     # VCTRL FOR EACH N

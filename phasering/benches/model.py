@@ -10,16 +10,13 @@ import numpy
 from .. import corners, measure, spice, waves
 from ..model import FitError, LoopFit, extract, margins
 from ..model.fit import Curve
-from . import loop, parts
+from . import parts, ringruns
 
 FREF = 100e6
 DIVIDES = [5, 6, 7, 8]
 CONTROL = [0.5, 0.675, 0.85, 1.025, 1.2]
 LOCK_RANGE = (0.5, 1.2)
 RING_RUN = 16e-9
-STEP_AT = 24e-9
-STEP_RUN = 54e-9
-STEP_SIZE = 0.06
 PUMP_STEP = 0.05
 PRESET_START = 0.55
 PRESET_AT = 20e-9
@@ -29,43 +26,11 @@ LOGIC_FIGURES = ["cold_lock_us", "lor_flag_ref_periods", "lor_runt_pulses", "lor
 DIODE = "sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
 
-def drive(name, node, level):
-    """A static input through 100 Ohm."""
-    return [f"V{name} {node}_drive 0 dc {level:g}", f"R{name} {node}_drive {node} 100"]
-
-
-def control_lines(*names):
-    return [".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames", *names, "quit", ".endc"]
-
-
 # RING
 
 def ring_frequencies(folder, count, vdd):
     """Frequency of each point over its last two periods, which cancels the two rising tokens."""
-    return loop.frequencies(folder, count, vdd, periods=2)
-
-
-def step_deck(corner, band, vctrl):
-    """Ring, buffers and divider at N = 8, with vctrl stepped up once the ring has spread its tokens."""
-    vdd = parts.supplies(corner)
-    high = vctrl + STEP_SIZE
-    body = [f"Vdd vdd 0 dc {vdd:g}", f"Vctrl vctrl 0 pwl(0 {vctrl:g} {STEP_AT:g} {vctrl:g} {STEP_AT + 100e-12:g} {high:g})",
-            parts.control_sources(vdd, band), parts.bias_lines(), parts.ring_lines(),
-            *drive("n0", "n0", vdd), *drive("n1", "n1", vdd), f"Vdrst drst_drive 0 pwl(0 {vdd:g} 3n {vdd:g} 3.1n 0)",
-            "Rdrst drst_drive drst 100", "Vquiet quiet 0 dc 0", "Xdivider q0 n0 n1 drst quiet quiet fb lockwin vdd 0 divider",
-            ".option klu", *control_lines(f"tran 5p {STEP_RUN:g} 0 14p", "wrdata step.txt v(q0) v(fb)")]
-    return parts.deck("ring step and divider", corner, ["stage", "v2i", "bias", "buffer", "divider"], ["ring", "pll", "wires"], "\n".join(body))
-
-
-def step_figures(folder, vdd):
-    time, q0, fb = waves.require(waves.read_wrdata(folder / "step.txt"), "time", "v(q0)", "v(fb)")
-    clock_edges = measure.crossings(time, q0, vdd / 2, "rise")
-    divided = measure.crossings(time, fb, vdd / 2, "rise")
-    divided = divided[divided < STEP_AT]
-    if len(divided) < 2:
-        raise measure.MeasureError(f"the divider gave {len(divided)} rising edges before the step")
-    delay = loop.clock_to_fb(clock_edges, divided, 8)
-    return delay, extract.lag_time_constant(clock_edges, STEP_AT)
+    return ringruns.frequencies(folder, count, vdd, periods=2)
 
 
 # PUMP
@@ -75,15 +40,16 @@ def pump_deck(corner):
     vdd = parts.supplies(corner)
     body = [f"Vdd vdd 0 dc {vdd:g}", "Xbias vdd ibias_cp ibias_amp ibias_v2i vmid vlo vhi vdd 0 bias",
             f"Xv2i_load ibias_v2i ibias_v2i 0 0 {DIODE}",
-            *drive("up", "up", 0), *drive("upb", "upb", vdd), *drive("dn", "dn", 0), *drive("dnb", "dnb", vdd),
-            *drive("hold", "hold", 0), *drive("p0", "preset0", 0), *drive("p1", "preset1", 0),
+            *parts.drive("up", "up", 0), *parts.drive("upb", "upb", vdd),
+            *parts.drive("dn", "dn", 0), *parts.drive("dnb", "dnb", vdd),
+            *parts.drive("hold", "hold", 0), *parts.drive("p0", "preset0", 0), *parts.drive("p1", "preset1", 0),
             "Xpump up upb dn dnb out ibias_cp ibias_amp hold preset0 preset1 vmid vlo vhi vdd 0 chargepump",
             "Vout out 0 dc 0"]
     # The rails themselves are left out, where one of the two currents is zero.
     sweep = f"dc vout {PUMP_STEP:g} {vdd - PUMP_STEP:.4g} {PUMP_STEP:g}"
-    body += control_lines(f"alter vup dc = {vdd:g}", f"alter vupb dc = 0", sweep, "wrdata pump_up.txt i(vout)",
-                          "alter vup dc = 0", f"alter vupb dc = {vdd:g}", f"alter vdn dc = {vdd:g}", "alter vdnb dc = 0",
-                          sweep, "wrdata pump_down.txt i(vout)")
+    body += parts.control_lines(f"alter vup dc = {vdd:g}", f"alter vupb dc = 0", sweep, "wrdata pump_up.txt i(vout)",
+                                "alter vup dc = 0", f"alter vupb dc = {vdd:g}", f"alter vdn dc = {vdd:g}", "alter vdnb dc = 0",
+                                sweep, "wrdata pump_down.txt i(vout)")
     return parts.deck("pump currents", corner, ["bias", "chargepump"], [], "\n".join(body))
 
 
@@ -105,7 +71,7 @@ def filter_deck(corner, vmid):
     """Admittance at vctrl of the filter with its wire, from a small-signal sweep about vmid."""
     vdd = parts.supplies(corner)
     body = [f"Vdd vdd 0 dc {vdd:g}", f"Vtest vctrl 0 dc {vmid:.4f} ac 1", "Xfilter vctrl 0 loopfilter",
-            "Xwires vctrl up upb dn dnb fb 0 wires_loop", *control_lines(
+            "Xwires vctrl up upb dn dnb fb 0 wires_loop", *parts.control_lines(
                 "ac dec 10 1k 1g", "let y = -i(vtest)", "let y_real = real(y)", "let y_imag = imag(y)",
                 "let hz = real(frequency)", "wrdata filter.txt hz y_real y_imag")]
     return parts.deck("loop filter admittance", corner, ["loopfilter"], ["wires"], "\n".join(body))
@@ -128,11 +94,11 @@ def detector_deck(corner, vmid):
             f"Xv2i_load ibias_v2i ibias_v2i 0 0 {DIODE}",
             f"Vref ref_drive 0 {pulse(3e-9)}", "Rref ref_drive ref 100", f"Vfb fb_drive 0 {pulse(5e-9)}", "Rfb fb_drive fb 100",
             "Xpfd ref fb up upb dn dnb vdd 0 pfd",
-            *drive("hold", "hold", 0), *drive("p0", "preset0", 0), *drive("p1", "preset1", 0),
+            *parts.drive("hold", "hold", 0), *parts.drive("p0", "preset0", 0), *parts.drive("p1", "preset1", 0),
             "Xpump up upb dn dnb vctrl ibias_cp ibias_amp hold preset0 preset1 vmid vlo vhi vdd 0 chargepump",
             "Xfilter vctrl 0 loopfilter", "Xwires vctrl up upb dn dnb fb 0 wires_loop",
             f".ic v(xpfd.qb_up)={vdd:g} v(xpfd.qb_dn)={vdd:g} v(vctrl)={vmid:.4f} v(xfilter.zero)={vmid:.4f}",
-            *control_lines(f"tran 2p {2 * period + 2e-9:g} 0 5p", "wrdata detector.txt v(ref) v(up) v(dn)")]
+            *parts.control_lines(f"tran 2p {2 * period + 2e-9:g} 0 5p", "wrdata detector.txt v(ref) v(up) v(dn)")]
     return parts.deck("detector pulses", corner, ["bias", "pfd", "chargepump", "loopfilter"], ["wires"], "\n".join(body))
 
 
@@ -157,16 +123,16 @@ def preset_deck(corner, levels):
         start = levels["vmid"] + sign * PRESET_START
         body += [f"Xbias_{copy} vdd ibias_cp_{copy} ibias_amp_{copy} ibias_v2i_{copy} vmid_{copy} vlo_{copy} vhi_{copy} vdd 0 bias",
                  f"Xv2i_load_{copy} ibias_v2i_{copy} ibias_v2i_{copy} 0 0 {DIODE}",
-                 *drive(f"up_{copy}", f"up_{copy}", 0), *drive(f"upb_{copy}", f"upb_{copy}", vdd),
-                 *drive(f"dn_{copy}", f"dn_{copy}", 0), *drive(f"dnb_{copy}", f"dnb_{copy}", vdd),
-                 *drive(f"hold_{copy}", f"hold_{copy}", 0), *drive(f"p1_{copy}", f"preset1_{copy}", 0),
+                 *parts.drive(f"up_{copy}", f"up_{copy}", 0), *parts.drive(f"upb_{copy}", f"upb_{copy}", vdd),
+                 *parts.drive(f"dn_{copy}", f"dn_{copy}", 0), *parts.drive(f"dnb_{copy}", f"dnb_{copy}", vdd),
+                 *parts.drive(f"hold_{copy}", f"hold_{copy}", 0), *parts.drive(f"p1_{copy}", f"preset1_{copy}", 0),
                  f"Vp0_{copy} preset0_{copy}_drive 0 pwl(0 0 {PRESET_AT:g} 0 {PRESET_AT + 100e-12:g} {vdd:g})",
                  f"Rp0_{copy} preset0_{copy}_drive preset0_{copy} 100",
                  f"Xpump_{copy} up_{copy} upb_{copy} dn_{copy} dnb_{copy} vctrl_{copy} ibias_cp_{copy} ibias_amp_{copy} hold_{copy} "
                  f"preset0_{copy} preset1_{copy} vmid_{copy} vlo_{copy} vhi_{copy} vdd 0 chargepump",
                  f"Xfilter_{copy} vctrl_{copy} 0 loopfilter"]
         starts.append(f"v(vctrl_{copy})={start:.4f} v(xfilter_{copy}.zero)={start:.4f}")
-    body += [".ic " + " ".join(starts), *control_lines(
+    body += [".ic " + " ".join(starts), *parts.control_lines(
         "tran 20p 200n 0 100p", "wrdata preset.txt v(vctrl_a) v(vmid_a) v(vctrl_b) v(vmid_b)")]
     return parts.deck("preset settling", corner, ["bias", "chargepump", "loopfilter"], [], "\n".join(body))
 
@@ -187,7 +153,7 @@ def bias_deck(corner):
             "Xbias en ibias_cp ibias_amp ibias_v2i vmid vlo vhi vdd 0 bias",
             f"Xcp_load ibias_cp ibias_cp 0 0 {DIODE}", f"Xamp_load ibias_amp ibias_amp 0 0 {DIODE}",
             f"Xv2i_load ibias_v2i ibias_v2i 0 0 {DIODE}",
-            *control_lines("tran 1n 3u 0 2n", "wrdata bias.txt v(vmid) v(vlo) v(vhi) v(ibias_cp) v(ibias_amp) v(ibias_v2i)")]
+            *parts.control_lines("tran 1n 3u 0 2n", "wrdata bias.txt v(vmid) v(vlo) v(vhi) v(ibias_cp) v(ibias_amp) v(ibias_v2i)")]
     return parts.deck("bias start-up", corner, ["bias"], [], "\n".join(body))
 
 
@@ -294,10 +260,10 @@ def main(argv=None):
     started = clock.process_time(), clock.time()
 
     # BLOCK RUNS
-    levels = loop.bias_levels(folder, corner)
+    levels = ringruns.bias_levels(folder, corner)
     points = [(band, vctrl) for band in range(8) for vctrl in CONTROL]
     (folder / "bands").mkdir(exist_ok=True)
-    spice.run(folder / "bands", "bands", loop.ring_deck(corner, points, run=RING_RUN))
+    spice.run(folder / "bands", "bands", ringruns.ring_deck(corner, points, run=RING_RUN))
     frequency = ring_frequencies(folder / "bands", len(points), vdd).reshape(8, len(CONTROL))
     bands = [[[v, float(f)] for v, f in zip(CONTROL, row)] for row in frequency]
 
@@ -314,13 +280,13 @@ def main(argv=None):
 
     # The step runs in the band the search would pick for 800 MHz, about its lock point.
     at_vmid = numpy.array([numpy.interp(levels["vmid"], CONTROL, row) for row in frequency])
-    band = loop.choose_band(at_vmid, 8 * FREF)
+    band = ringruns.choose_band(at_vmid, 8 * FREF)
     curve = Curve(bands[band])
     vstep = curve.solve(8 * FREF, CONTROL[0], CONTROL[-1])
     if vstep is None:
         raise FitError(f"band {band} does not reach 800 MHz inside {CONTROL[0]} to {CONTROL[-1]} V")
-    spice.run(folder, "step", step_deck(corner, band, round(vstep - 0.5 * STEP_SIZE, 4)))
-    divider_delay, lag = step_figures(folder, vdd)
+    spice.run(folder, "step", ringruns.step_deck(corner, band, round(vstep - 0.5 * ringruns.STEP_SIZE, 4)))
+    divider_delay, lag = ringruns.step_figures(folder, vdd)
 
     fit = LoopFit(corner=corner, fref=FREF, vdd=vdd, bands=bands, icp_up=icp_up, icp_dn=icp_dn, r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f,
                   pfd_reset_s=pfd_reset, pfd_delay_s=pfd_delay, divider_delay_s=divider_delay, vmid=levels["vmid"],

@@ -12,6 +12,15 @@ def supplies(name):
     return values["vdd"]
 
 
+def drive(name, node, level):
+    """A static input through 100 Ohm."""
+    return [f"V{name} {node}_drive 0 dc {level:g}", f"R{name} {node}_drive {node} 100"]
+
+
+def control_lines(*names):
+    return [".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames", *names, "quit", ".endc"]
+
+
 def band_bits(band):
     if not 0 <= band <= 7:
         raise ValueError(f"band {band} is outside 0 to 7")

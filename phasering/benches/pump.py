@@ -6,7 +6,7 @@ import sys
 import numpy
 
 from .. import agreement, corners, measure, spice, waves
-from . import loop, parts
+from . import blocks, parts
 
 FREF = 100e6
 EDGE = 2e-9
@@ -32,10 +32,10 @@ def balance_deck(corner):
     period = 1 / FREF
     width = 0.5 * period - 100e-12
     start, stop = window()
-    body = loop.block_lines("balance", vdd, CONTROLS[0])
+    body = blocks.block_lines("balance", vdd, CONTROLS[0])
     body += [f"Vref ref_drive 0 pulse(0 {vdd:g} {EDGE:g} 100p 100p {width:g} {period:g})", "Rref ref_drive ref 100",
              f"Vfb fb_drive 0 pulse(0 {vdd:g} {EDGE:g} 100p 100p {width:g} {period:g})", "Rfb fb_drive fb 100",
-             "Xpfd ref fb up upb dn dnb vdd 0 pfd", loop.pump_text("balance", "up upb dn dnb"),
+             "Xpfd ref fb up upb dn dnb vdd 0 pfd", blocks.pump_text("balance", "up upb dn dnb"),
              "Xloop_wires out_balance up upb dn dnb fb 0 wires_loop", f".ic v(xpfd.qb_up)={vdd:g} v(xpfd.qb_dn)={vdd:g}"]
 
     # The net charge of a period is the small difference of two pulses of several fC, so the
@@ -116,7 +116,7 @@ def worst(values):
 
 
 def pump_at(folder, vctrl):
-    """Up and down currents at vctrl from the static sweep of loop.pump_deck."""
+    """Up and down currents at vctrl from the static sweep of blocks.pump_deck."""
     found = []
     for name, sign in (("up", 1), ("down", -1)):
         sweep, current = waves.require(waves.read_wrdata(folder / f"pump_{name}.txt"), "v-sweep", "i(vout_steer)")
@@ -134,7 +134,7 @@ def main(argv=None):
     corner, vdd = args.corner, parts.supplies(args.corner)
     folder = spice.work_folder("pump", corner)
 
-    spice.run(folder, "currents", loop.pump_deck(corner, CONTROLS[1]))
+    spice.run(folder, "currents", blocks.pump_deck(corner, CONTROLS[1]))
     spice.run(folder, "balance", balance_deck(corner))
 
     offsets, errors = [], []

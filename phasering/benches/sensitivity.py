@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy
 
 from .. import corners, measure, spice, tokens, waves
-from . import parts, spacing
+from . import parts, ringruns
 
 # DEVICE GROUPS
 # Keys are (subcircuit, instance) of the ring's stage and the phase buffer. Every other device in
@@ -141,13 +141,14 @@ def run_deck(folder, text, corner, node="q"):
     table = waves.read_wrdata(folder / "run.txt")
     vdd = parts.supplies(corner)
     edges = [measure.crossings(table["time"], waves.require(table, f"v({node}{k})")[0], vdd / 2, "rise") for k in range(parts.PHASES)]
-    return settled_deviations(edges, spacing.FIT_FROM_NS * 1e-9)
+    return settled_deviations(edges, ringruns.FIT_FROM_NS * 1e-9)
 
 
 def base_deck(corner, sample, band, vctrl):
     saved = [f"v(q{k})" for k in range(parts.PHASES)]
-    stop = spacing.RUN_NS * 1e-9
-    return flatten(spacing.deck("sensitivity", corner, sample, band, vctrl, stop, 1 / spacing.TARGET / spacing.STEPS_A_CYCLE, saved))
+    stop = ringruns.RUN_NS * 1e-9
+    max_step = 1 / ringruns.TARGET / ringruns.STEPS_A_CYCLE
+    return flatten(ringruns.spacing_deck("sensitivity", corner, sample, band, vctrl, stop, max_step, saved))
 
 
 def group_job(arguments):
@@ -190,7 +191,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = spice.work_folder("sensitivity", args.corner)
     vdd = parts.supplies(args.corner)
-    band, vctrl = spacing.operating_point(folder / "operating_point", args.corner, None, vdd)
+    band, vctrl = ringruns.operating_point(folder / "operating_point", args.corner, None, vdd)
     print(f"# band {band}, vctrl {vctrl:.4f} V at {args.corner}, schematic with estimated wire loads, no mismatch")
 
     # ONE DEVICE OFFSET AT A TIME

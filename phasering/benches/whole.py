@@ -1,7 +1,12 @@
 """The whole transistor deck: the pll top level driven as the control logic drives it."""
 
-from .. import corners, spice
-from . import loop, parts
+import threading
+import time as clock
+
+import numpy
+
+from .. import measure, spice, waves
+from . import blocks, parts
 
 FREF = 100e6
 LANES = 4
@@ -9,6 +14,8 @@ LEAVES = ["stage", "v2i", "bias", "buffer", "divider", "pfd", "chargepump", "loo
 PORTS = ("ref b0 b1 b2 n0 n1 rst_ring cp_hold cp_preset0 cp_preset1 lane_en0 lane_en1 lane_en2 lane_en3 "
          "lane_step0 lane_step1 lane_step2 lane_step3 lane_dir0 lane_dir1 lane_dir2 lane_dir3 fb lockwin lane0 lane1 lane2 lane3")
 
+
+# DECK
 
 def level(vdd, bit):
     return vdd if bit else 0.0
@@ -35,7 +42,7 @@ def deck(title, corner, band, divide, ref_delay, reset_until, hold_until, preset
         body += constant(vdd, value, f"b{bit}", f"b{bit}")
     body += constant(vdd, n & 1, "n0", "n0") + constant(vdd, n >> 1, "n1", "n1")
     body += step(vdd, reset_until, "rst", "rst_ring") + step(vdd, hold_until, "hold", "cp_hold")
-    for bit, on in enumerate(loop.preset_bits(preset)):
+    for bit, on in enumerate(blocks.preset_bits(preset)):
         if preset_until and on:
             body += step(vdd, preset_until, f"preset{bit}", f"cp_preset{bit}")
         else:
@@ -50,3 +57,57 @@ def deck(title, corner, band, divide, ref_delay, reset_until, hold_until, preset
     options = "".join(f" {name}={value:g}" for name, value in (tolerances or {}).items())
     body += [f".option method=trap klu{options}", ".control", "set wr_singlescale", "set wr_vecnames", f"tran {max_step / 2:g} {stop:.12g} 0 {max_step:g}", f"wrdata whole.txt {' '.join(saved)}", "quit", ".endc"]
     return parts.deck(title, corner, LEAVES, ["ring", "pll", "wires"], "\n".join(body))
+
+
+# RUN PROGRESS AND FIGURES
+
+def mean_high_time(table, name, vdd, window):
+    (time, node) = waves.require(table, "time", name)
+    widths = measure.high_times(time, node, vdd / 2, *window)
+    if not len(widths):
+        raise measure.MeasureError(f"{name} has no pulse in the window")
+    return float(numpy.mean(widths)) * 1e12
+
+
+def spacing_per_cycle(folder, table, vdd, edges, ring_period):
+    """Spacing error of the nine phases in the last ring cycle before each reference edge, written to a file."""
+    names = [f"v(xpll.q{k})" for k in range(parts.PHASES)]
+    time, *nodes = waves.require(table, "time", *names)
+    phases = [measure.crossings(time, node, vdd / 2, "rise") for node in nodes]
+    errors = []
+    for edge in edges:
+        steps = measure.phase_spacings([rises[rises < edge] for rises in phases], ring_period)
+        errors.append(measure.spacing_error(steps, ring_period))
+    numpy.savetxt(folder / "spacing_errors.txt", numpy.column_stack([edges, errors]))
+    return numpy.array(errors)
+
+
+class Progress:
+    """Prints simulated time, reference cycles done and the time left once a minute while ngspice runs."""
+
+    def __init__(self, log, stop, release, period, every=60):
+        self.log, self.stop, self.release, self.period, self.every = log, stop, release, period, every
+        self.done = threading.Event()
+
+    def __enter__(self):
+        self.started = clock.time()
+        self.thread = threading.Thread(target=self.report, daemon=True)
+        self.thread.start()
+        return self
+
+    def __exit__(self, *exc):
+        self.done.set()
+        self.thread.join()
+
+    def report(self):
+        while not self.done.wait(self.every):
+            now = spice.progress_ns(self.log)
+            elapsed = clock.time() - self.started
+            if now is None:
+                print(f"# {elapsed / 60:.0f} min: no simulated time yet", flush=True)
+                continue
+            cycles = max(0.0, (now * 1e-9 - self.release) / self.period)
+            left = (self.stop * 1e9 - now) / (now / elapsed) if now > 0 else float("inf")
+            print(f"# {elapsed / 60:.0f} min: {now:.1f} of {self.stop * 1e9:.1f} ns, {cycles:.0f} reference cycles done, "
+                  f"about {left / 60:.0f} min left", flush=True)
+

@@ -3,13 +3,12 @@
 import argparse
 import json
 import sys
-import threading
 import time as clock
 
 import numpy
 
 from .. import corners, measure, spice, waves
-from . import inlock, loop, parts, whole
+from . import blocks, parts, ringruns, whole
 
 INITIAL_ERROR = 500e-12
 RELEASE_EDGE = 3
@@ -37,7 +36,7 @@ def main(argv=None):
     else:
         release, stop, setup, text = prepare(folder, corner, divide, vdd, args.cycles)
         started = clock.time()
-        with Progress(folder / "whole.log", stop, release, period):
+        with whole.Progress(folder / "whole.log", stop, release, period):
             spice.run(folder, "whole", text, minutes=600, progress=True)
         wall = clock.time() - started
         (folder / "wall.json").write_text(json.dumps({"wall_s": wall}) + "\n")
@@ -59,21 +58,21 @@ def prepare(folder, corner, divide, vdd, cycles):
     period = 1 / whole.FREF
 
     # PRESET BAND AND LEVEL
-    levels = loop.bias_levels(folder, corner)
-    spice.run(folder, "bands", loop.ring_deck(corner, [(band, levels["vmid"]) for band in range(8)]))
-    at_vmid = loop.frequencies(folder, 8, vdd)
-    band = loop.choose_band(at_vmid, target)
+    levels = ringruns.bias_levels(folder, corner)
+    spice.run(folder, "bands", ringruns.ring_deck(corner, [(band, levels["vmid"]) for band in range(8)]))
+    at_vmid = ringruns.frequencies(folder, 8, vdd)
+    band = ringruns.choose_band(at_vmid, target)
     preset = "mid"
     if band in (0, 7):
-        end_level = levels[loop.PRESET_LEVELS[loop.end_preset(band)]]
+        end_level = levels[blocks.PRESET_LEVELS[blocks.end_preset(band)]]
         (folder / "end").mkdir(exist_ok=True)
-        spice.run(folder / "end", "end", loop.ring_deck(corner, [(band, end_level)]))
-        preset = loop.start_preset(band, at_vmid[band], float(loop.frequencies(folder / "end", 1, vdd)[0]), target)
-    start_level = levels[loop.PRESET_LEVELS[preset]]
+        spice.run(folder / "end", "end", ringruns.ring_deck(corner, [(band, end_level)]))
+        preset = blocks.start_preset(band, at_vmid[band], float(ringruns.frequencies(folder / "end", 1, vdd)[0]), target)
+    start_level = levels[blocks.PRESET_LEVELS[preset]]
 
     # TIMING AT THE START LEVEL
     (folder / "timing").mkdir(exist_ok=True)
-    ring_frequency, first_fb = inlock.timing(folder / "timing", corner, band, start_level, vdd)
+    ring_frequency, first_fb = ringruns.timing(folder / "timing", corner, band, start_level, vdd)
 
     # The reference leads the fb edge that follows the release by INITIAL_ERROR.
     fb_period = divide / ring_frequency
@@ -90,7 +89,7 @@ def prepare(folder, corner, divide, vdd, cycles):
              "ring_at_start_mhz": ring_frequency / 1e6,
              "release_ns": release * 1e9, "stop_ns": stop * 1e9}
     (folder / "setup.json").write_text(json.dumps(setup, indent=1) + "\n")
-    text = whole.deck("whole-deck settling run", corner, band, divide, ref_delay, inlock.RESET_UNTIL, release, release,
+    text = whole.deck("whole-deck settling run", corner, band, divide, ref_delay, ringruns.RESET_UNTIL, release, release,
                       stop, saved, initial, max_step=25e-12, preset=preset)
     return release, stop, setup, text
 
@@ -129,10 +128,10 @@ def analyse(folder, vdd, divide, release, stop, period, wall):
     # A static phase offset balances the charge of unequal pump pulses, so the detector's pulse widths
     # in lock say which side of the pump delivers more charge.
     for name in ("up", "dn"):
-        figure(record, f"{name}_pulse_ps_last_20", lambda name=name: mean_high_time(table, f"v(xpll.{name})", vdd, window))
+        figure(record, f"{name}_pulse_ps_last_20", lambda name=name: whole.mean_high_time(table, f"v(xpll.{name})", vdd, window))
 
     # The spacing of the nine buffered phases after each reference edge shows the ring's token pattern.
-    figure(record, "spacing", lambda: spacing_per_cycle(folder, table, vdd, released[1:], period / divide))
+    figure(record, "spacing", lambda: whole.spacing_per_cycle(folder, table, vdd, released[1:], period / divide))
     spacing = record.pop("spacing")
     if isinstance(spacing, str):
         record["spacing_error_ps_last_20"] = record["spacing_change_ps_last_20"] = spacing
@@ -141,57 +140,6 @@ def analyse(folder, vdd, divide, release, stop, period, wall):
         figure(record, "spacing_error_ps_last_20", lambda: float(numpy.max(settled)) * 1e12)
         figure(record, "spacing_change_ps_last_20", lambda: float(numpy.ptp(settled)) * 1e12)
     return record
-
-
-def mean_high_time(table, name, vdd, window):
-    (time, node) = waves.require(table, "time", name)
-    widths = measure.high_times(time, node, vdd / 2, *window)
-    if not len(widths):
-        raise measure.MeasureError(f"{name} has no pulse in the window")
-    return float(numpy.mean(widths)) * 1e12
-
-
-def spacing_per_cycle(folder, table, vdd, edges, ring_period):
-    """Spacing error of the nine phases in the last ring cycle before each reference edge, written to a file."""
-    names = [f"v(xpll.q{k})" for k in range(parts.PHASES)]
-    time, *nodes = waves.require(table, "time", *names)
-    phases = [measure.crossings(time, node, vdd / 2, "rise") for node in nodes]
-    errors = []
-    for edge in edges:
-        steps = measure.phase_spacings([rises[rises < edge] for rises in phases], ring_period)
-        errors.append(measure.spacing_error(steps, ring_period))
-    numpy.savetxt(folder / "spacing_errors.txt", numpy.column_stack([edges, errors]))
-    return numpy.array(errors)
-
-
-class Progress:
-    """Prints simulated time, reference cycles done and the time left once a minute while ngspice runs."""
-
-    def __init__(self, log, stop, release, period, every=60):
-        self.log, self.stop, self.release, self.period, self.every = log, stop, release, period, every
-        self.done = threading.Event()
-
-    def __enter__(self):
-        self.started = clock.time()
-        self.thread = threading.Thread(target=self.report, daemon=True)
-        self.thread.start()
-        return self
-
-    def __exit__(self, *exc):
-        self.done.set()
-        self.thread.join()
-
-    def report(self):
-        while not self.done.wait(self.every):
-            now = spice.progress_ns(self.log)
-            elapsed = clock.time() - self.started
-            if now is None:
-                print(f"# {elapsed / 60:.0f} min: no simulated time yet", flush=True)
-                continue
-            cycles = max(0.0, (now * 1e-9 - self.release) / self.period)
-            left = (self.stop * 1e9 - now) / (now / elapsed) if now > 0 else float("inf")
-            print(f"# {elapsed / 60:.0f} min: {now:.1f} of {self.stop * 1e9:.1f} ns, {cycles:.0f} reference cycles done, "
-                  f"about {left / 60:.0f} min left", flush=True)
 
 
 if __name__ == "__main__":

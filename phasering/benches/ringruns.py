@@ -1,0 +1,254 @@
+"""Transistor ring runs that several benches share."""
+
+import os
+
+import numpy
+
+from .. import corners, measure, spice, waves
+from ..model import extract
+from . import parts, whole
+
+# Six points hold the cubic stand-in over the control range; 0.8 V also gives the divider delay.
+FIT_CONTROL = [0.4, 0.6, 0.8, 1.0, 1.2, 1.3]
+# The runs at vmid only pick the band (loop, inlock and lanes benches): 20 ns, the last four periods.
+BAND_RUN = 20e-9
+BAND_PERIODS = 4
+LEAVES_FIT = ["stage", "v2i", "bias", "buffer", "divider"]
+
+# RING TIMING
+DIVIDE = 8
+RESET_UNTIL = 1e-9
+TIMING_RUN = 40e-9
+TIMING_RUNS = 3
+LEAVES_TIMING = ["stage", "v2i", "bias", "buffer", "divider"]
+
+# RING STEP
+STEP_AT = 24e-9
+STEP_RUN = 54e-9
+STEP_SIZE = 0.06
+
+# SPACING RUNS
+# The starving references settle in about 3 ns, and the spacing within about 10 ns of the ring's
+# start, so the probes read from 6 ns and the fit starts at 10 ns.
+TARGET = 800e6
+VMID = 0.85
+PROBE_NS = 14
+PROBE_FROM_NS = 6
+SECOND_VCTRL_STEP = 0.1
+RUN_NS = 38
+FIT_FROM_NS = 10
+STEPS_A_CYCLE = 200
+LANES = 4
+
+
+# BIAS LEVELS
+
+def levels_deck(corner, moved=None):
+    vdd = (moved or {}).get("vdd") or parts.supplies(corner)
+    body = [f"Vdd vdd 0 dc {vdd:g}", parts.bias_lines(), "Xv2i_load ibias_v2i ibias_v2i 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            ".control", "set wr_singlescale", "set wr_vecnames", "op", "print v(vmid) v(vlo) v(vhi)", "quit", ".endc"]
+    return parts.deck("bias levels", corner, ["bias"], [], "\n".join(body), **(moved or {}))
+
+
+def bias_levels(folder, corner, moved=None):
+    text = spice.run(folder, "levels", levels_deck(corner, moved))
+    found = spice.values(text.replace("v(", "").replace(")", ""))
+    return {name: found[name] for name in ("vmid", "vlo", "vhi")}
+
+
+# TRANSISTOR RING AND DIVIDER
+
+def ring_deck(corner, points, divider=False, moved=None, run=24e-9):
+    """The ring with its buffers, and the divider on phase 0, at each (band, vctrl) point.
+    moved holds a supply and temperature in place of the corner's, for checks outside signoff."""
+    vdd = (moved or {}).get("vdd") or parts.supplies(corner)
+    body = [f"Vdd vdd 0 dc {vdd:g}", "Vctrl vctrl 0 dc 0.85", parts.control_sources(vdd, 0), parts.bias_lines(), parts.ring_lines()]
+    if divider:
+        body += [f"Vn n_drive 0 dc {vdd:g}", "Rn0 n_drive n0 100", "Rn1 n_drive n1 100",
+                 f"Vdrst drst_drive 0 pwl(0 {vdd:g} 3n {vdd:g} 3.1n 0)", "Rdrst drst_drive drst 100",
+                 "Vquiet quiet 0 dc 0", "Xdivider q0 n0 n1 drst quiet quiet fb lockwin vdd 0 divider"]
+    body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, (band, vctrl) in enumerate(points):
+        for bit, level in enumerate(parts.band_bits(band)):
+            body.append(f"alter vb{bit} dc = {level * vdd:g}")
+        saved = "v(q0) v(fb)" if divider else "v(q0)"
+        body += [f"alter vctrl dc = {vctrl:g}", f"tran 5p {run:g} 0 14p", f"wrdata point{index}.txt {saved}", "destroy all"]
+    body += ["quit", ".endc"]
+    return parts.deck("ring fit", corner, LEAVES_FIT if divider else parts.LEAVES_RING, ["ring", "pll", "wires"], "\n".join(body),
+                      **(moved or {}))
+
+
+def frequencies(folder, count, vdd, periods=8):
+    """Ring frequency of each point of a ring_deck run over its last periods."""
+    found = []
+    for index in range(count):
+        time, q0 = waves.require(waves.read_wrdata(folder / f"point{index}.txt"), "time", "v(q0)")
+        found.append(measure.frequency(time, q0, vdd / 2, periods))
+    return numpy.array(found)
+
+
+def clock_to_fb(clock, divided, divide):
+    """Mean delay from the clock edge that ends a count to the rising edge of fb, once the count is right."""
+    if measure.count_errors(clock, divided, divide):
+        raise measure.MeasureError(f"the transistor divider did not divide by {divide} in the fit run")
+    delays = [edge - clock[clock < edge][-1] for edge in divided[1:]]
+    return float(numpy.mean(delays))
+
+
+def bands_at_vmid(folder, corner, levels, vdd):
+    """Frequency of every band at vmid from short runs, for the band choice."""
+    spice.run(folder, "bands", ring_deck(corner, [(band, levels["vmid"]) for band in range(8)], run=BAND_RUN))
+    return frequencies(folder, 8, vdd, BAND_PERIODS)
+
+
+def choose_band(at_vmid, target):
+    """The band nearest the target at vmid, ties to the faster band, as the band search picks."""
+    distance = numpy.abs(numpy.log(at_vmid / target))
+    return int(min(range(len(at_vmid)), key=lambda band: (round(distance[band], 4), band)))
+
+
+# RING TIMING
+
+def timing_deck(corner, band, vctrl):
+    """Ring, buffers and divider as in the pll, released from one reset, at a fixed vctrl."""
+    vdd = parts.supplies(corner)
+    body = [f"Vdd vdd 0 dc {vdd:g}", f"Vctrl vctrl 0 dc {vctrl:.6g}", parts.bias_lines(), parts.ring_lines()]
+    for bit, level in enumerate(parts.band_bits(band)):
+        body += [f"Vb{bit} b{bit}_drive 0 dc {level * vdd:g}", f"Rb{bit} b{bit}_drive b{bit} 100"]
+    body += whole.step(vdd, RESET_UNTIL, "rst", "rst")
+    body += [f"Vn n_drive 0 dc {vdd:g}", "Rn0 n_drive n0 100", "Rn1 n_drive n1 100", "Vquiet quiet 0 dc 0",
+             "Xdivider q0 n0 n1 rst quiet quiet fb lockwin vdd 0 divider",
+             ".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran 5p {TIMING_RUN:g} 0 10p", "wrdata timing.txt v(q0) v(fb)", "quit", ".endc"]
+    return parts.deck("ring timing", corner, LEAVES_TIMING, ["ring", "pll", "wires"], "\n".join(body))
+
+
+def timing(folder, corner, band, vctrl, vdd):
+    spice.run(folder, "timing", timing_deck(corner, band, vctrl))
+    time, q0, fb = waves.require(waves.read_wrdata(folder / "timing.txt"), "time", "v(q0)", "v(fb)")
+    divided = measure.crossings(time, fb, vdd / 2, "rise")
+    if len(divided) < 2:
+        raise measure.MeasureError(f"the divider gave {len(divided)} rising edges in the timing run")
+    return measure.frequency(time, q0, vdd / 2, 16), divided[0]
+
+
+def lock_point(folder, corner, band, fitted, vdd):
+    """vctrl for N x fref, refined by secant steps on timing runs, and the first fb edge after reset there."""
+    target = DIVIDE * whole.FREF
+    grid = numpy.linspace(FIT_CONTROL[0], FIT_CONTROL[-1], 2001)
+    curve = numpy.polynomial.polynomial.polyval(grid, numpy.polynomial.polynomial.polyfit(FIT_CONTROL, fitted, 3))
+    if not curve.min() < target < curve.max():
+        raise measure.MeasureError(f"band {band} does not reach {target / 1e6:.0f} MHz")
+    nearest = numpy.argmin(numpy.abs(curve - target))
+    guesses = [float(grid[nearest]), float(grid[nearest]) + 0.02 * target / numpy.gradient(curve, grid)[nearest]]
+    points = []
+    for run in range(TIMING_RUNS):
+        vctrl = guesses[run] if run < len(guesses) else secant(points[-2:], target)[0]
+        (folder / f"timing_{run}").mkdir(exist_ok=True)
+        points.append((vctrl, *timing(folder / f"timing_{run}", corner, band, vctrl, vdd)))
+    best = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+    vlock, first_fb = secant(best, target)
+    return vlock, first_fb, abs(best[0][1] - target)
+
+
+def secant(points, target):
+    """vctrl and first fb edge where the measured frequency meets the target, from two timing runs."""
+    (v1, f1, t1), (v2, f2, t2) = points
+    share = (target - f1) / (f2 - f1)
+    return v1 + share * (v2 - v1), t1 + share * (t2 - t1)
+
+
+# RING STEP
+
+def step_deck(corner, band, vctrl):
+    """Ring, buffers and divider at N = 8, with vctrl stepped up once the ring has spread its tokens."""
+    vdd = parts.supplies(corner)
+    high = vctrl + STEP_SIZE
+    body = [f"Vdd vdd 0 dc {vdd:g}", f"Vctrl vctrl 0 pwl(0 {vctrl:g} {STEP_AT:g} {vctrl:g} {STEP_AT + 100e-12:g} {high:g})",
+            parts.control_sources(vdd, band), parts.bias_lines(), parts.ring_lines(),
+            *parts.drive("n0", "n0", vdd), *parts.drive("n1", "n1", vdd), f"Vdrst drst_drive 0 pwl(0 {vdd:g} 3n {vdd:g} 3.1n 0)",
+            "Rdrst drst_drive drst 100", "Vquiet quiet 0 dc 0", "Xdivider q0 n0 n1 drst quiet quiet fb lockwin vdd 0 divider",
+            ".option klu", *parts.control_lines(f"tran 5p {STEP_RUN:g} 0 14p", "wrdata step.txt v(q0) v(fb)")]
+    return parts.deck("ring step and divider", corner, ["stage", "v2i", "bias", "buffer", "divider"], ["ring", "pll", "wires"], "\n".join(body))
+
+
+def step_figures(folder, vdd):
+    time, q0, fb = waves.require(waves.read_wrdata(folder / "step.txt"), "time", "v(q0)", "v(fb)")
+    clock_edges = measure.crossings(time, q0, vdd / 2, "rise")
+    divided = measure.crossings(time, fb, vdd / 2, "rise")
+    divided = divided[divided < STEP_AT]
+    if len(divided) < 2:
+        raise measure.MeasureError(f"the divider gave {len(divided)} rising edges before the step")
+    delay = clock_to_fb(clock_edges, divided, 8)
+    return delay, extract.lag_time_constant(clock_edges, STEP_AT)
+
+
+# SPACING RUNS
+
+def mismatch_header(corner, sample):
+    """Model lines: signoff's header when it runs the bench, else the corner with the kit's mismatch
+    switch on and the sample's seed, or without mismatch where sample is None."""
+    text = corners.header(corner)
+    if os.environ.get("SIGNOFF_HEADER") or sample is None:
+        return text
+    if ".param MC_MM_SWITCH=0" not in text or ".option seed=1" not in text:
+        raise corners.CornerError("the corner's model lines hold no mismatch switch to turn on")
+    return text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1").replace(".option seed=1", f".option seed={sample}")
+
+
+def spacing_deck(title, corner, sample, band, vctrl, stop, max_step, saved):
+    vdd = parts.supplies(corner)
+    body = [f"Vdd vdd 0 dc {vdd:g}", f"Vctrl vctrl 0 dc {vctrl:.6g}", parts.control_sources(vdd, band), parts.bias_lines(),
+            parts.ring_lines()]
+    # Each phase line carries what it drives in every lane selector. That load is the same whether
+    # a lane runs on the phase or is parked, so four copies stand for the four lanes in any state.
+    body += [parts.lane_loads("lane_loads", LANES)] + [f"Xlanes{k} q{k} vdd 0 lane_loads" for k in range(parts.PHASES)]
+    body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran {max_step / 2:.4g} {stop:.6g} 0 {max_step:.4g}", f"wrdata run.txt {' '.join(saved)}", "quit", ".endc"]
+    return "\n".join([f"* {title} at {corner}", mismatch_header(corner, sample), spice.netlist(parts.LEAVES_RING),
+                      spice.upper("ring", "pll", "wires"), "\n".join(body), ".end", ""])
+
+
+def spacing_probe(folder, corner, sample, band, vctrl, vdd):
+    """Frequency of the ring after PROBE_FROM_NS at one band and control voltage."""
+    name = f"probe_b{band}_{vctrl:.4f}"
+    spice.run(folder / name, "probe", spacing_deck("spacing probe", corner, sample, band, vctrl, PROBE_NS * 1e-9, 25e-12, ["v(p0)"]))
+    time, p0 = waves.require(waves.read_wrdata(folder / name / "run.txt"), "time", "v(p0)")
+    rising = measure.crossings(time, p0, vdd / 2, "rise")
+    rising = rising[rising >= PROBE_FROM_NS * 1e-9]
+    if len(rising) < 4:
+        raise measure.MeasureError(f"the probe at band {band}, {vctrl:.3f} V gave {len(rising)} rising edges")
+    return (len(rising) - 1) / (rising[-1] - rising[0])
+
+
+def checked(frequency, band):
+    if not numpy.isfinite(frequency) or frequency <= 0:
+        raise measure.MeasureError(f"band {band} gave a frequency of {frequency}")
+    return frequency
+
+
+def search_band(measured):
+    """Binary search over band[2:0] at vmid, as the control logic does, with measured(band) the
+    frequency of a band. The nearer of the last two probes wins, a tie going to the faster band."""
+    low, high, seen = 0, 7, {}
+    while low < high:
+        middle = (low + high) // 2
+        seen[middle] = checked(measured(middle), middle)
+        if seen[middle] > TARGET:
+            low = middle + 1
+        else:
+            high = middle
+    if low not in seen:
+        seen[low] = checked(measured(low), low)
+    return min(seen, key=lambda band: (abs(numpy.log(seen[band] / TARGET)), band)), seen
+
+
+def operating_point(folder, corner, sample, vdd):
+    band, seen = search_band(lambda band: spacing_probe(folder, corner, sample, band, VMID, vdd))
+    first = seen[band]
+    step = SECOND_VCTRL_STEP if first < TARGET else -SECOND_VCTRL_STEP
+    second = spacing_probe(folder, corner, sample, band, VMID + step, vdd)
+    if second == first:
+        raise measure.MeasureError(f"band {band} does not move with vctrl")
+    vctrl = VMID + step * (TARGET - first) / (second - first)
+    return band, float(numpy.clip(vctrl, 0.4, 1.3))
