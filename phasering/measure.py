@@ -171,6 +171,20 @@ def count_errors(clk_edges, fb_edges, n):
     return int(numpy.count_nonzero(counts != n))
 
 
+def flag_clear_cycles(time, flag, level, start, period, cycles):
+    """Cycles, of `cycles` periods from start, whose flag is below level half a period into the cycle."""
+    time = _vector(time, "time", 2)
+    if numpy.any(numpy.diff(time) < 0):
+        raise MeasureError("time: goes backwards")
+    flag = numpy.asarray(flag, dtype=float)
+    if flag.shape != time.shape:
+        raise MeasureError("flag and time differ in length")
+    samples = start + (numpy.arange(_count(cycles, "cycles")) + 0.5) * period
+    if samples[0] < time[0] or samples[-1] > time[-1]:
+        raise MeasureError(f"the flag's samples from {samples[0]:.4g} to {samples[-1]:.4g} s lie outside the run")
+    return int(numpy.count_nonzero(numpy.interp(samples, time, flag) < level))
+
+
 # POWER
 
 def average_power(time, supply_current, vdd, start, stop):

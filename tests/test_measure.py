@@ -383,3 +383,23 @@ def test_high_times_empty_window_and_garbled_input_fail():
         measure.high_times(time, numpy.zeros(11), 0.9, 1e-9, 1e-9)
     with pytest.raises(measure.MeasureError):
         measure.high_times(time, numpy.zeros(10), 0.9, 0, 1e-9)
+
+
+# LOCK-WINDOW FLAG
+
+def test_flag_clear_cycles_counts_low_cycles():
+    time = numpy.linspace(0, 100e-9, 10001)
+    flag = numpy.where((time > 20e-9) & (time < 40e-9), 0.0, 1.8)
+    assert measure.flag_clear_cycles(time, flag, 0.9, 0.0, 10e-9, 10) == 2
+    assert measure.flag_clear_cycles(time, 1.8 - flag, 0.9, 0.0, 10e-9, 10) == 8
+
+
+def test_flag_clear_cycles_fails_outside_run_or_garbled():
+    time = numpy.linspace(0, 50e-9, 501)
+    flag = numpy.full_like(time, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.flag_clear_cycles(time, flag, 0.9, 0.0, 10e-9, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.flag_clear_cycles(time, flag[:-1], 0.9, 0.0, 10e-9, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.flag_clear_cycles(time, flag, 0.9, 0.0, 10e-9, 0)

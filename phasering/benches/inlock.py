@@ -1,6 +1,7 @@
-"""Inlock bench: the whole transistor deck started in lock at 800 MHz, with a phase offset of each sign."""
+"""Inlock bench: the whole transistor deck started in lock at 800 MHz, aligned and with a phase offset of each sign."""
 
 import argparse
+import dataclasses
 import sys
 
 import numpy
@@ -11,32 +12,54 @@ from . import blocks, parts, ringruns, whole
 OFFSET = 300e-12
 CYCLES = 10
 RESPONSE_CYCLES = 3
+# The fit points only give the model its Kvco curve and the first vctrl guesses, so they run
+# half as long as the loop bench's.
+FIT_RUN = 16e-9
+FIT_PERIODS = 4
+TIMING_RUN = 28e-9
+MAX_STEP = 25e-12
 
 
 # RING TIMING
+# The timing runs are the offset runs' own deck with hold kept on, so vctrl stays at its .ic value
+# and the first fb edge falls where it will in the offset runs.
+
+def timing(folder, corner, band, vctrl, vdd):
+    """Ring frequency and the first fb edge of the deck with its lanes cut to their load, vctrl held."""
+    initial = {"xpll.vctrl": vctrl, "xpll.xfilter.zero": vctrl, "xpll.xpfd.qb_up": vdd, "xpll.xpfd.qb_dn": vdd}
+    text = whole.deck("inlock timing", corner, band, ringruns.DIVIDE, TIMING_RUN, ringruns.RESET_UNTIL, 2 * TIMING_RUN, 0,
+                      TIMING_RUN, ["v(xpll.q0)", "v(fb)"], initial, max_step=MAX_STEP, lanes="load")
+    spice.run(folder, "whole", text)
+    time, q0, fb = waves.require(waves.read_wrdata(folder / "whole.txt"), "time", "v(xpll.q0)", "v(fb)")
+    divided = measure.crossings(time, fb, vdd / 2, "rise")
+    if len(divided) < 2:
+        raise measure.MeasureError(f"the divider gave {len(divided)} rising edges in the timing run")
+    return measure.frequency(time, q0, vdd / 2, 16), divided[0]
+
 
 def timing_delay(folder, vdd):
     """Delay from the ring edge that ends a count to fb, in a timing run."""
-    time, q0, fb = waves.require(waves.read_wrdata(folder / "timing.txt"), "time", "v(q0)", "v(fb)")
+    time, q0, fb = waves.require(waves.read_wrdata(folder / "whole.txt"), "time", "v(xpll.q0)", "v(fb)")
     return ringruns.clock_to_fb(measure.crossings(time, q0, vdd / 2, "rise"), measure.crossings(time, fb, vdd / 2, "rise"),
                                 ringruns.DIVIDE)
 
 
 # WHOLE DECK
 
-def offset_run(folder, corner, band, vlock, first_fb, offset, vdd):
+def offset_run(folder, corner, band, vlock, first_fb, offset, vdd, lanes):
     """Reference edges offset from the divided clock; positive offset means fb is late."""
     period = 1 / whole.FREF
     ref_delay = first_fb - offset - 50e-12
     release = first_fb + 1e-9
     stop = release + CYCLES * period + 2e-9
     initial = {"xpll.vctrl": vlock, "xpll.xfilter.zero": vlock, "xpll.xpfd.qb_up": vdd, "xpll.xpfd.qb_dn": vdd}
-    saved = ["v(ref)", "v(fb)", "v(xpll.q0)", "v(xpll.xfilter.zero)", "v(xpll.vctrl)", "i(vdd)"]
+    saved = ["v(ref)", "v(fb)", "v(lockwin)", "v(xpll.q0)", "v(xpll.xfilter.zero)", "v(xpll.vctrl)", "i(vdd)"]
     text = whole.deck("inlock", corner, band, ringruns.DIVIDE, ref_delay, ringruns.RESET_UNTIL, release, 0, stop, saved, initial,
-                      max_step=25e-12)
+                      max_step=MAX_STEP, lanes=lanes)
     spice.run(folder, "whole", text)
     table = waves.read_wrdata(folder / "whole.txt")
-    time, ref, fb, q0, zero, current = waves.require(table, "time", "v(ref)", "v(fb)", "v(xpll.q0)", "v(xpll.xfilter.zero)", "i(vdd)")
+    time, ref, fb, lockwin, q0, zero, current = waves.require(table, "time", "v(ref)", "v(fb)", "v(lockwin)", "v(xpll.q0)",
+                                                              "v(xpll.xfilter.zero)", "i(vdd)")
     clock = measure.crossings(time, q0, vdd / 2, "rise")
     divided = measure.crossings(time, fb, vdd / 2, "rise")
     counted = divided[divided > release - period]
@@ -54,6 +77,8 @@ def offset_run(folder, corner, band, vlock, first_fb, offset, vdd):
         "power": measure.average_power(time, -current, vdd, release, release + CYCLES * period),
         "first_error": float(errors[numpy.argmin(numpy.abs(errors - offset))]),
         "cycle_errors": agreement.cycle_errors(ref_edges[ref_edges >= start], divided, period, CYCLES),
+        # The flag is read half a period before each of the ten reference edges from the release on.
+        "lockwin_clear": measure.flag_clear_cycles(time, lockwin, vdd / 2, start - period, period, CYCLES),
     }
 
 
@@ -65,24 +90,31 @@ def main(argv=None):
     folder = spice.work_folder("inlock", corner)
     target = ringruns.DIVIDE * whole.FREF
 
+    # BAND, KVCO AND LOCK POINT
     levels = ringruns.bias_levels(folder, corner)
     at_vmid = ringruns.bands_at_vmid(folder, corner, levels, vdd)
     band = ringruns.choose_band(at_vmid, target)
     (folder / "fit").mkdir(exist_ok=True)
-    spice.run(folder / "fit", "fit", ringruns.ring_deck(corner, [(band, v) for v in ringruns.FIT_CONTROL]))
-    fitted = ringruns.frequencies(folder / "fit", len(ringruns.FIT_CONTROL), vdd)
-    vlock, first_fb, spread = ringruns.lock_point(folder, corner, band, fitted, vdd)
+    spice.run(folder / "fit", "fit", ringruns.ring_deck(corner, [(band, v) for v in ringruns.FIT_CONTROL], run=FIT_RUN))
+    fitted = ringruns.frequencies(folder / "fit", len(ringruns.FIT_CONTROL), vdd, FIT_PERIODS)
+    vlock, first_fb, spread = ringruns.lock_point(folder, corner, band, fitted, vdd, run_timing=timing)
+
+    # LOOP MODEL
+    spice.run(folder / "step", "step", ringruns.step_deck(corner, band, vlock))
+    _, lag = ringruns.step_figures(folder / "step", vdd)
     figures, _ = blocks.run_blocks(folder / "blocks", corner, vlock, skews=(0.0,))
     fit = blocks.loop_fit(corner, levels, band, list(zip(ringruns.FIT_CONTROL, fitted)), at_vmid, figures,
                           timing_delay(folder / "timing_0", vdd), f"inlock bench at {corner}, schematic with estimated wire loads")
+    fit = dataclasses.replace(fit, ring_lag_s=lag)
     fit.to_json(folder / "fit.json")
 
-    runs = {}
-    for sign in (1, -1):
-        run_folder = folder / ("late" if sign > 0 else "early")
-        run_folder.mkdir(exist_ok=True)
-        runs[sign] = offset_run(run_folder, corner, band, vlock, first_fb, sign * OFFSET, vdd)
-
+    # WHOLE DECK
+    # The aligned run holds the whole deck with its four lanes running and gives the count, the
+    # power and the lock window. The offset runs read only the loop, so their lanes are cut to the
+    # load they put on the phase lines.
+    aligned = offset_run(folder / "aligned", corner, band, vlock, first_fb, 0.0, vdd, "transistors")
+    runs = {sign: offset_run(folder / ("late" if sign > 0 else "early"), corner, band, vlock, first_fb, sign * OFFSET, vdd, "load")
+            for sign in (1, -1)}
     offsets = [sign * OFFSET for sign in runs]
     deltas = [runs[sign]["delta"] for sign in runs]
 
@@ -93,20 +125,24 @@ def main(argv=None):
     response = model.response(fit, band, ringruns.DIVIDE, float(half[0]), len(half))
     numpy.savetxt(folder / "agreement.txt", numpy.column_stack([runs[1]["cycle_errors"], runs[-1]["cycle_errors"], half, response]),
                   header="late_s early_s half_difference_s model_s")
-    print(f"# band {band}, vctrl {vlock:.4f} V for {target / 1e6:.0f} MHz (nearest timing run {spread / 1e3:.0f} kHz off)")
-    for sign, run in runs.items():
-        print(f"# offset {sign * OFFSET * 1e12:+.0f} ps: first error {run['first_error'] * 1e12:+.0f} ps, "
-              f"C1 moved {run['delta'] * 1e3:+.3f} mV in {RESPONSE_CYCLES} cycles, {run['periods']} fb periods counted "
-              f"at {run['ring_mhz']:.2f} MHz, {run['power'] * 1e3:.2f} mW")
+    print(f"# band {band}, vctrl {vlock:.4f} V for {target / 1e6:.0f} MHz (nearest timing run {spread / 1e3:.0f} kHz off), "
+          f"ring lag {lag * 1e9:.2f} ns")
+    for name, run in [("aligned, whole deck", aligned)] + [(f"offset {sign * OFFSET * 1e12:+.0f} ps, lanes cut to their load", run)
+                                                           for sign, run in runs.items()]:
+        print(f"# {name}: first error {run['first_error'] * 1e12:+.0f} ps, C1 moved {run['delta'] * 1e3:+.3f} mV in "
+              f"{RESPONSE_CYCLES} cycles, {run['periods']} fb periods counted at {run['ring_mhz']:.2f} MHz, "
+              f"{run['power'] * 1e3:.2f} mW, lockwin clear in {run['lockwin_clear']} of {CYCLES} cycles")
+    print(f"# aligned run phase error (ps): " + " ".join(f"{e * 1e12:.0f}" for e in aligned["cycle_errors"]))
     print(blocks.describe(fit, vlock))
     print(f"# half difference of the runs (ps): " + " ".join(f"{e * 1e12:.0f}" for e in half))
     print(f"# half sum, the drift that the runs share (ps): "
           + " ".join(f"{e * 1e12:.0f}" for e in (runs[1]["cycle_errors"] + runs[-1]["cycle_errors"]) / 2))
     print(f"# model (ps): " + " ".join(f"{e * 1e12:.0f}" for e in response))
     print(f"band = {band}")
-    print(f"count_errors = {sum(run['count_errors'] for run in runs.values())}")
+    print(f"count_errors = {aligned['count_errors'] + sum(run['count_errors'] for run in runs.values())}")
     print(f"wrong_corrections = {measure.wrong_corrections(offsets, deltas)}")
-    print(f"power_mw = {max(run['power'] for run in runs.values()) * 1e3:.3f}")
+    print(f"power_mw = {aligned['power'] * 1e3:.3f}")
+    print(f"lockwin_clear_cycles = {aligned['lockwin_clear']}")
     print(f"model_error_pct = {agreement.model_error_pct(response, half, OFFSET):.2f}")
     return 0
 

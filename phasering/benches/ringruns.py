@@ -10,8 +10,8 @@ from . import parts, whole
 
 # Six points hold the cubic stand-in over the control range; 0.8 V also gives the divider delay.
 FIT_CONTROL = [0.4, 0.6, 0.8, 1.0, 1.2, 1.3]
-# The runs at vmid only pick the band (loop, inlock and lanes benches): 20 ns, the last four periods.
-BAND_RUN = 20e-9
+# The runs at vmid only pick the band (loop, inlock and lanes benches): 14 ns, the last four periods.
+BAND_RUN = 14e-9
 BAND_PERIODS = 4
 LEAVES_FIT = ["stage", "v2i", "bias", "buffer", "divider"]
 
@@ -132,11 +132,14 @@ def timing(folder, corner, band, vctrl, vdd):
     return measure.frequency(time, q0, vdd / 2, 16), divided[0]
 
 
-def lock_point(folder, corner, band, fitted, vdd):
-    """vctrl for N x fref, refined by secant steps on timing runs, and the first fb edge after reset there."""
+def lock_point(folder, corner, band, fitted, vdd, run_timing=None, control=None):
+    """vctrl for N x fref, refined by secant steps on timing runs, and the first fb edge after reset there.
+    run_timing replaces the ring-and-divider timing run, and control the fit points' vctrl values."""
+    run_timing = run_timing or timing
+    control = FIT_CONTROL if control is None else control
     target = DIVIDE * whole.FREF
-    grid = numpy.linspace(FIT_CONTROL[0], FIT_CONTROL[-1], 2001)
-    curve = numpy.polynomial.polynomial.polyval(grid, numpy.polynomial.polynomial.polyfit(FIT_CONTROL, fitted, 3))
+    grid = numpy.linspace(control[0], control[-1], 2001)
+    curve = numpy.polynomial.polynomial.polyval(grid, numpy.polynomial.polynomial.polyfit(control, fitted, 3))
     if not curve.min() < target < curve.max():
         raise measure.MeasureError(f"band {band} does not reach {target / 1e6:.0f} MHz")
     nearest = numpy.argmin(numpy.abs(curve - target))
@@ -145,7 +148,7 @@ def lock_point(folder, corner, band, fitted, vdd):
     for run in range(TIMING_RUNS):
         vctrl = guesses[run] if run < len(guesses) else secant(points[-2:], target)[0]
         (folder / f"timing_{run}").mkdir(exist_ok=True)
-        points.append((vctrl, *timing(folder / f"timing_{run}", corner, band, vctrl, vdd)))
+        points.append((vctrl, *run_timing(folder / f"timing_{run}", corner, band, vctrl, vdd)))
     best = sorted(points, key=lambda point: abs(point[1] - target))[:2]
     vlock, first_fb = secant(best, target)
     return vlock, first_fb, abs(best[0][1] - target)

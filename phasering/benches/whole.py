@@ -17,6 +17,29 @@ PORTS = ("ref b0 b1 b2 n0 n1 rst_ring cp_hold cp_preset0 cp_preset1 lane_en0 lan
 
 # DECK
 
+def lanes_cut():
+    """The pll subcircuit with each selector replaced by the load it puts on the nine phase lines.
+
+    A selector's phase inputs are local inverter copies whose load does not depend on the lane's state,
+    and its internals drive no loop node, so a run that reads only the loop can leave them out. The
+    selectors are about three quarters of the deck's simulation time. The lane outputs are held low
+    through 1 MOhm, and the selector's load on rst_ring is not kept, so the ring starts about 13 ps
+    later in the full deck at tt."""
+    source = spice.subckt("pll", "pll")
+    lines = [parts.lane_loads("pll_lane_load", 1)]
+    for line in source.split("\n"):
+        if line.startswith(".subckt pll "):
+            line = line.replace(".subckt pll ", ".subckt pll_lanes_cut ", 1)
+        elif line.startswith(".ends pll"):
+            line = ".ends pll_lanes_cut"
+        elif line.startswith("Xselector"):
+            lane = int(line.split()[0][len("Xselector"):])
+            lines += [f"Xlane_load{lane}_{phase} q{phase} vdd vss pll_lane_load" for phase in range(parts.PHASES)]
+            line = f"Rlane_park{lane} lane{lane} vss 1meg"
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def level(vdd, bit):
     return vdd if bit else 0.0
 
@@ -31,9 +54,12 @@ def constant(vdd, bit, name, node):
 
 
 def deck(title, corner, band, divide, ref_delay, reset_until, hold_until, preset_until, stop, saved, initial=None,
-         lanes_on=True, max_step=10e-12, preset="mid", tolerances=None):
+         lanes_on=True, max_step=10e-12, preset="mid", tolerances=None, lanes="transistors"):
     """The pll with its inputs; preset selects its level until preset_until, initial holds .ic values and
-    tolerances any .option values (reltol, chgtol, ...) beyond ngspice's defaults."""
+    tolerances any .option values (reltol, chgtol, ...) beyond ngspice's defaults. With lanes="load" the
+    four selectors are cut to the load they put on the phase lines (see lanes_cut)."""
+    if lanes not in ("transistors", "load"):
+        raise ValueError(f"lanes must be 'transistors' or 'load', not {lanes!r}")
     vdd = parts.supplies(corner)
     n = divide - 5
     body = [f"Vdd vdd 0 dc {vdd:g}",
@@ -51,7 +77,10 @@ def deck(title, corner, band, divide, ref_delay, reset_until, hold_until, preset
         body += constant(vdd, lanes_on, f"en{lane}", f"lane_en{lane}")
         body += constant(vdd, 0, f"step{lane}", f"lane_step{lane}") + constant(vdd, 1, f"dir{lane}", f"lane_dir{lane}")
         body.append(f"Cload{lane} lane{lane} 0 50f")
-    body.append(f"Xpll {PORTS} vdd 0 pll")
+    if lanes == "load":
+        body += [lanes_cut(), f"Xpll {PORTS} vdd 0 pll_lanes_cut"]
+    else:
+        body.append(f"Xpll {PORTS} vdd 0 pll")
     if initial:
         body.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
     options = "".join(f" {name}={value:g}" for name, value in (tolerances or {}).items())
