@@ -24,11 +24,11 @@ MAX_STEP = 25e-12
 # The timing runs are the offset runs' own deck with hold kept on, so vctrl stays at its .ic value
 # and the first fb edge falls where it will in the offset runs.
 
-def timing(folder, corner, band, vctrl, vdd):
+def timing(folder, corner, band, vctrl, vdd, tolerances=None):
     """Ring frequency and the first fb edge of the deck with its lanes cut to their load, vctrl held."""
     initial = {"xpll.vctrl": vctrl, "xpll.xfilter.zero": vctrl, "xpll.xpfd.qb_up": vdd, "xpll.xpfd.qb_dn": vdd}
     text = whole.deck("inlock timing", corner, band, ringruns.DIVIDE, TIMING_RUN, ringruns.RESET_UNTIL, 2 * TIMING_RUN, 0,
-                      TIMING_RUN, ["v(xpll.q0)", "v(fb)"], initial, max_step=MAX_STEP, lanes="load")
+                      TIMING_RUN, ["v(xpll.q0)", "v(fb)"], initial, max_step=MAX_STEP, lanes="load", tolerances=tolerances)
     spice.run(folder, "whole", text)
     time, q0, fb = waves.require(waves.read_wrdata(folder / "whole.txt"), "time", "v(xpll.q0)", "v(fb)")
     divided = measure.crossings(time, fb, vdd / 2, "rise")
@@ -46,7 +46,7 @@ def timing_delay(folder, vdd):
 
 # WHOLE DECK
 
-def offset_run(folder, corner, band, vlock, first_fb, offset, vdd, lanes):
+def offset_run(folder, corner, band, vlock, first_fb, offset, vdd, lanes, tolerances=None):
     """Reference edges offset from the divided clock; positive offset means fb is late."""
     period = 1 / whole.FREF
     ref_delay = first_fb - offset - 50e-12
@@ -55,7 +55,7 @@ def offset_run(folder, corner, band, vlock, first_fb, offset, vdd, lanes):
     initial = {"xpll.vctrl": vlock, "xpll.xfilter.zero": vlock, "xpll.xpfd.qb_up": vdd, "xpll.xpfd.qb_dn": vdd}
     saved = ["v(ref)", "v(fb)", "v(lockwin)", "v(xpll.q0)", "v(xpll.xfilter.zero)", "v(xpll.vctrl)", "i(vdd)"]
     text = whole.deck("inlock", corner, band, ringruns.DIVIDE, ref_delay, ringruns.RESET_UNTIL, release, 0, stop, saved, initial,
-                      max_step=MAX_STEP, lanes=lanes)
+                      max_step=MAX_STEP, lanes=lanes, tolerances=tolerances)
     spice.run(folder, "whole", text)
     table = waves.read_wrdata(folder / "whole.txt")
     time, ref, fb, lockwin, q0, zero, current = waves.require(table, "time", "v(ref)", "v(fb)", "v(lockwin)", "v(xpll.q0)",
@@ -85,9 +85,11 @@ def offset_run(folder, corner, band, vlock, first_fb, offset, vdd, lanes):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=corners.current())
+    parser.add_argument("--chgtol", type=float, help="ngspice chgtol for the whole-deck runs, for convergence checks by hand")
     args = parser.parse_args(argv)
     corner, vdd = args.corner, parts.supplies(args.corner)
     folder = spice.work_folder("inlock", corner)
+    tolerances = {"chgtol": args.chgtol} if args.chgtol else None
     target = ringruns.DIVIDE * whole.FREF
 
     # BAND, KVCO AND LOCK POINT
@@ -97,7 +99,8 @@ def main(argv=None):
     (folder / "fit").mkdir(exist_ok=True)
     spice.run(folder / "fit", "fit", ringruns.ring_deck(corner, [(band, v) for v in ringruns.FIT_CONTROL], run=FIT_RUN))
     fitted = ringruns.frequencies(folder / "fit", len(ringruns.FIT_CONTROL), vdd, FIT_PERIODS)
-    vlock, first_fb, spread = ringruns.lock_point(folder, corner, band, fitted, vdd, run_timing=timing)
+    vlock, first_fb, spread = ringruns.lock_point(folder, corner, band, fitted, vdd,
+                                                  run_timing=lambda *point: timing(*point, tolerances=tolerances))
 
     # LOOP MODEL
     spice.run(folder / "step", "step", ringruns.step_deck(corner, band, vlock))
@@ -112,9 +115,9 @@ def main(argv=None):
     # The aligned run holds the whole deck with its four lanes running and gives the count, the
     # power and the lock window. The offset runs read only the loop, so their lanes are cut to the
     # load they put on the phase lines.
-    aligned = offset_run(folder / "aligned", corner, band, vlock, first_fb, 0.0, vdd, "transistors")
-    runs = {sign: offset_run(folder / ("late" if sign > 0 else "early"), corner, band, vlock, first_fb, sign * OFFSET, vdd, "load")
-            for sign in (1, -1)}
+    aligned = offset_run(folder / "aligned", corner, band, vlock, first_fb, 0.0, vdd, "transistors", tolerances)
+    runs = {sign: offset_run(folder / ("late" if sign > 0 else "early"), corner, band, vlock, first_fb, sign * OFFSET, vdd, "load",
+                             tolerances) for sign in (1, -1)}
     offsets = [sign * OFFSET for sign in runs]
     deltas = [runs[sign]["delta"] for sign in runs]
 

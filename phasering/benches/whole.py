@@ -83,6 +83,9 @@ def deck(title, corner, band, divide, ref_delay, reset_until, hold_until, preset
         body.append(f"Xpll {PORTS} vdd 0 pll")
     if initial:
         body.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
+    # Only the written vectors are kept, since ngspice otherwise holds every node of the deck in memory
+    # (7.5 GB for 190 ns at 10 ps steps).
+    body.append(".save " + " ".join(saved))
     options = "".join(f" {name}={value:g}" for name, value in (tolerances or {}).items())
     body += [f".option method=trap klu{options}", ".control", "set wr_singlescale", "set wr_vecnames", f"tran {max_step / 2:g} {stop:.12g} 0 {max_step:g}", f"wrdata whole.txt {' '.join(saved)}", "quit", ".endc"]
     return parts.deck(title, corner, LEAVES, ["ring", "pll", "wires"], "\n".join(body))
