@@ -148,6 +148,59 @@ failure note on the pump's charge per pulse near balance). The redesigned 15.4 u
 within 6 ps at every corner and vctrl, and the settling run at tt now ends at -4.9 ps. The whole
 deck has not yet been run with that pump, which the pending list holds as loop-record-final-pump.
 
+Tolerances of the whole deck
+----------------------------
+
+One pump pulse in lock carries about 5 fC (20.5 uA for the 250 ps reset pulse), and 20 ps of
+skew about 0.4 fC, while ngspice's default chgtol is 10 fC. We therefore ran the inlock deck at
+tt for 30 reference cycles at several tolerance settings (``python -m
+phasering.benches.convergence``, from the tree of commit 25dbb25 with the schematic and its
+estimated wire loads). Each run starts in lock at band 2 and 0.874 V with the reference 300 ps
+early and ends at the deck's own static offset. The lock point came from the ring-and-divider
+timing runs, so the first error is about 380 ps rather than 300 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Time points
+     - Wall time
+     - Error at cycle 10
+     - Error at cycle 30
+     - up and dn pulses, last 10 cycles
+   * - defaults, 50 ps steps
+     - 13,736
+     - 20 min
+     - +84.6 ps
+     - -42.3 ps
+     - 244.9 and 261.2 ps
+   * - defaults, 25 ps steps (inlock and make loop so far)
+     - 13,705
+     - 15 min
+     - +74.4 ps
+     - -54.8 ps
+     - 245.3 and 277.9 ps
+   * - chgtol 1e-16, 25 ps steps
+     - 42,363
+     - 41 min
+     - +72.8 ps
+     - -70.7 ps
+     - 246.0 and 295.2 ps
+   * - TIGHT_ROW
+
+The maximum step does not bind at the defaults (both runs take about 13,700 points), but the two
+runs still end 12 ps apart, and chgtol 1e-16 moves the end by another 16 ps. The static offset,
+the dn pulse width and the slow tail of the response are therefore below what the default
+tolerances resolve, as the review found. The first ten cycles, which the inlock bench reads, move
+much less (10 ps at the first cycle, 2 ps at cycle 10 on a 300 ps response), and power moves by
+0.2%.
+
+Two finer settings did not finish. At reltol 1e-5, chgtol 1e-16 and 5 ps steps ngspice stalled at
+29.6 ns, taking steps of a few femtoseconds for 15 minutes, and was stopped. A run at reltol
+1e-4, chgtol 1e-15 and 10 ps steps was stopped by the machine's memory limit at cycle 18
+(ngspice held every node of the deck, 7.5 GB); the whole deck now keeps only the vectors that it
+writes.
+
 Script
 ------
 
