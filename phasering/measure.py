@@ -162,6 +162,31 @@ def lock_cycles(errors, window=50e-12, step=5e-12):
     return count
 
 
+def lock_entry(errors, window=50e-12, step=5e-12):
+    """Index of the cycle from which the errors hold the lock definition to the end, or None if the last
+    cycle is out of it. An entry at index 0 is never given, since the first cycle has no change to judge."""
+    count = lock_cycles(errors, window, step)
+    return len(errors) - count if count else None
+
+
+def slipped_cycles(errors, period):
+    """Whole reference periods that fb has lost (positive) or gained by the last cycle, from errors taken
+    in turn, each fb edge against its own reference edge. An excursion past half a period that comes
+    back is no slip, since the detector still reads it the right way."""
+    period = _positive(period, "period")
+    errors = _vector(errors, "errors", 1)
+    return int(numpy.round(errors[-1] / period))
+
+
+def later_time(flag, phase):
+    """A time to lock under the one lock definition: the later of the lock flag and the phase error
+    entering the definition for good. Either missing (None or infinite) leaves no lock."""
+    times = [float("inf") if value is None else float(value) for value in (flag, phase)]
+    if any(numpy.isnan(value) for value in times):
+        raise MeasureError(f"lock times must be numbers, got flag {flag} and phase {phase}")
+    return max(times)
+
+
 def count_errors(clk_edges, fb_edges, n):
     """Number of feedback periods that do not hold exactly n clock rising edges."""
     n = _count(n, "n")

@@ -225,6 +225,55 @@ def test_lock_cycles_bad_input(errors):
         measure.lock_cycles(errors)
 
 
+# LOCK ENTRY, SLIPS AND LOCK TIMES
+
+@pytest.mark.parametrize("errors, entry", [
+    pytest.param([300, 200, 100, 40, 30, 31, 32, 33], 5, id="settling"),
+    pytest.param([-300, -200, -100, -40, -30, -31, -32, -33], 5, id="settling from early"),
+    pytest.param([0, 0, 0, 60], None, id="last outside window"),
+    pytest.param([0, 0, 200, 0, 0, 0, 0], 4, id="left and came back"),
+    pytest.param([10, 10, 10, 10], 1, id="in from the start"),
+])
+def test_lock_entry(errors, entry):
+    assert measure.lock_entry(numpy.array(errors) * PS) == entry
+
+
+def test_lock_entry_bad_input():
+    with pytest.raises(MeasureError):
+        measure.lock_entry([])
+    with pytest.raises(MeasureError):
+        measure.lock_entry([0, NAN, 0])
+
+
+def test_slipped_cycles_give_the_whole_periods_lost_or_gained():
+    period = 10e-9
+    slow = numpy.array([0.3, 3, 6, 9, 10.2, 10.1, 10.0]) * 1e-9
+    assert measure.slipped_cycles(slow, period) == 1
+    assert measure.slipped_cycles(-slow, period) == -1
+    assert measure.slipped_cycles(numpy.array([0.3, 6, 16, 26, 24, 20.02]) * 1e-9, period) == 2
+    assert measure.slipped_cycles(numpy.array([0.5, 7.9, 4.0, 0.01]) * 1e-9, period) == 0
+
+
+def test_slipped_cycles_bad_input():
+    with pytest.raises(MeasureError):
+        measure.slipped_cycles([0, NAN], 10e-9)
+    with pytest.raises(MeasureError):
+        measure.slipped_cycles([0, 1e-9], 0)
+
+
+@pytest.mark.parametrize("flag, phase, later", [(3.0, 4.5, 4.5), (4.5, 3.0, 4.5), (2.0, None, float("inf")),
+                                                (None, 2.0, float("inf")), (float("inf"), 1.0, float("inf"))])
+def test_later_time_takes_the_later_of_both_orders(flag, phase, later):
+    assert measure.later_time(flag, phase) == later
+
+
+def test_later_time_garbled_fails():
+    with pytest.raises(MeasureError):
+        measure.later_time(NAN, 1.0)
+    with pytest.raises(ValueError):
+        measure.later_time("soon", 1.0)
+
+
 CLK = numpy.arange(80) * T + 0.1e-9
 
 

@@ -8,8 +8,10 @@ import numpy
 import pytest
 
 from phasering.measure import MeasureError
-from phasering.model import FitError, LoopFit, Plant, extract, margins, response, static_offset
+from phasering import measure
+from phasering.model import FitError, LoopFit, Plant, extract, margins, pull_in, response, static_offset
 from phasering.model.loop import gain_margins, open_loop
+from phasering.model.plant import LOCK_HELD, LOCK_WINDOW_S
 
 FREF = 100e6
 PERIOD = 1 / FREF
@@ -235,6 +237,65 @@ def test_lockwin_follows_the_phase_error(error, lockwin):
     assert plant.phase_error_s == pytest.approx(error, abs=2e-12)
 
 
+@pytest.mark.parametrize("edge", [-1, 1])
+@pytest.mark.parametrize("inside", [True, False])
+def test_lockwin_follows_the_window_edge(edge, inside):
+    fit = example_fit()
+    plant = Plant(fit)
+    plant.band, plant.hold = 2, True
+    error = edge * LOCK_WINDOW_S * (0.9 if inside else 1.1)
+    plant.start(fit.lock_point(2, 800e6), 400e-9 + error)
+
+    plant.advance(1e-6, reference(300e-9 - 1e-12, 69))
+
+    assert plant.lockwin == inside
+
+
+def closed_from(offset_v, seconds=1.5e-6):
+    """The example loop closed in band 2 with vctrl offset_v from its lock point, run for seconds."""
+    fit = example_fit()
+    plant = Plant(fit)
+    plant.band = 2
+    plant.hold, plant.preset = False, 0
+    plant.time = 290e-9
+    plant.start(fit.lock_point(2, 800e6) + offset_v, 400e-9 + 100e-12)
+    plant.advance(seconds, reference(300e-9 - 1e-12, int((seconds - 300e-9) * FREF)))
+    return plant
+
+
+@pytest.mark.parametrize("offset_v", [-0.02, 0.02])
+def test_lock_entry_runs_a_copy_to_the_lock_definition(offset_v):
+    plant = closed_from(offset_v)
+    time, count = plant.time, len(plant.errors)
+
+    entered = plant.lock_entry(0.0, 10e-6)
+    longer = closed_from(offset_v, 8e-6)
+    times = [when for when, _ in longer.errors]
+    errors = [error for _, error in longer.errors]
+    expected = times[measure.lock_entry(errors)]
+
+    assert plant.time == time and len(plant.errors) == count
+    assert entered == pytest.approx(expected, abs=1e-12)
+    assert entered > 1.5e-6
+    assert measure.lock_cycles(errors[:times.index(expected) + LOCK_HELD]) == LOCK_HELD
+
+
+def test_lock_entry_counts_from_since_and_gives_inf_past_the_limit():
+    plant = closed_from(-0.02, 5e-6)
+    entered = plant.lock_entry(0.0, 10e-6)
+
+    assert entered < 5e-6
+    assert plant.lock_entry(4.9e-6, 10e-6) >= 4.9e-6
+    assert plant.lock_entry(0.0, plant.time + 1e-9) == entered
+    assert math.isinf(closed_from(-0.02).lock_entry(0.0, 1.6e-6))
+
+
+def test_lock_entry_needs_a_reference():
+    plant = Plant(example_fit())
+    with pytest.raises(FitError):
+        plant.lock_entry(0.0, 1e-6)
+
+
 def test_band_change_moves_the_ring():
     plant = Plant(example_fit())
     plant.hold = True
@@ -317,6 +378,27 @@ def test_detector_skew_adds_to_the_offset():
     errors = response(example_fit(), 2, 8, 0.0, 800, offset_s=-40e-12)
 
     assert errors[-1] == pytest.approx(-40e-12, abs=2e-12)
+
+
+def test_pull_in_from_the_lock_point_matches_the_linear_response():
+    fit = example_fit()
+    linear = response(fit, 2, 8, 300e-12, 60)
+    full = pull_in(fit, 2, 8, fit.lock_point(2, 800e6), 300e-12, 60)
+
+    assert full == pytest.approx(linear, abs=0.02 * 300e-12)
+
+
+@pytest.mark.parametrize("offset_v, sign", [(-0.2, 1), (0.2, -1)])
+def test_pull_in_slips_the_way_the_ring_is_off(offset_v, sign):
+    fit = example_fit()
+
+    errors = pull_in(fit, 2, 8, fit.lock_point(2, 800e6) + offset_v, 0.0, 300)
+
+    # A slow ring brings fb later each cycle until whole periods slip, and the loop locks three
+    # periods on.
+    assert sign * errors[5] > 0
+    assert measure.slipped_cycles(errors, PERIOD) == 3 * sign
+    assert abs(errors[-1] - 3 * sign * PERIOD) < 5e-12
 
 
 def test_response_refuses_a_target_out_of_band():

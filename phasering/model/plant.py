@@ -1,10 +1,12 @@
 """The sampled loop as a plant for the control logic: detector, pump, filter, ring and divider."""
 
+import copy
 import heapq
 import math
 
 import numpy
 
+from ..measure import lock_cycles
 from .fit import BANDS, FitError
 
 GAUSS = [(float(node), float(weight)) for node, weight in zip(*numpy.polynomial.legendre.leggauss(4))]
@@ -12,6 +14,11 @@ LONGEST_STEP = 2e-9     # s, pump current and V2I are held over a step
 PHASE_TOLERANCE = 1e-9  # ring cycles
 PRESET_START = 0.55     # V, distance from its level that the preset settling time is measured over
 PRESET_BAND = 0.01      # V, band that it must settle into
+
+# The divider samples up and dn on short delayed copies of fb and ref, so lockwin is set when the
+# cycle's phase error lies within the copies' delay. Keep this at the divider's designed edge.
+LOCK_WINDOW_S = 150e-12
+LOCK_HELD = 20          # reference cycles that the lock definition must hold
 
 
 class Plant:
@@ -51,7 +58,6 @@ class Plant:
         self._order = 0
         self._last_ref = None
         self._fb_waiting = None
-        self._up_before = False
         self._skew = 0.0               # s, detector skew: the loop settles with fb this much late
         self._output = []
 
@@ -107,8 +113,7 @@ class Plant:
         else:
             self._ring_running = True
             self._phase = 0.0
-            self._up_before = False
-            self._milestones = [(self.divide - 1.0, "before"), (float(self.divide), "launch")]
+            self._milestones = [(float(self.divide), "launch")]
 
     # READ-ONLY FIGURES
 
@@ -130,8 +135,7 @@ class Plant:
         self.v_c2 = self.v_c1 = self.v_ring = float(vctrl)
         launch = fb_at - self.fit.divider_delay_s
         self._phase = self.divide - self.frequency * (launch - self.time)
-        self._milestones = [(self.divide - 1.0, "before"), (float(self.divide), "launch")]
-        self._up_before = True
+        self._milestones = [(float(self.divide), "launch")]
 
     # FILTER
 
@@ -286,19 +290,23 @@ class Plant:
         elif kind.startswith("lockwin"):
             self._pin("lockwin", kind.endswith("1"))
 
+    def _within_window(self):
+        """Whether this cycle's fb edge has met its reference edge within the lock window."""
+        if not self.fb_edges or not self.errors:
+            return False
+        time, error = self.errors[-1]
+        return time >= self.fb_edges[-1] and abs(error) <= LOCK_WINDOW_S
+
     def _milestone(self, phase, kind):
         delay = self.fit.divider_delay_s
-        if kind == "before":
-            self._up_before = not self.up
-        elif kind == "launch":
+        if kind == "launch":
             jitter = self.jitter_s * self.random.standard_normal() if self.jitter_s else 0.0
             self._schedule(self.time + delay + jitter, "fb_rise")
             count = self.divide
-            self._milestones += [(phase + 1.5, "after"), (phase + 0.5 * count, "fall"),
-                                 (phase + count - 1.0, "before"), (phase + count, "launch")]
+            self._milestones += [(phase + 1.5, "after"), (phase + 0.5 * count, "fall"), (phase + count, "launch")]
             self._milestones.sort()
         elif kind == "after":
-            settled = self._up_before and not self.up and not self.down
+            settled = self._within_window()
             self._schedule(self.time + delay, "lockwin_1" if settled else "lockwin_0")
         elif kind == "fall":
             self._schedule(self.time + delay, "fb_fall")
@@ -350,3 +358,36 @@ class Plant:
         output += self._output
         self._output = []
         return output
+
+    # LOCK DEFINITION
+
+    def lock_entry(self, since, limit_s):
+        """Time at which the phase error entered the lock definition for good, counting only the cycles
+        compared from since on, or inf if it has not held LOCK_HELD cycles by limit_s.
+
+        A copy runs on with the controls held as they are and the reference on its grid, so the
+        plant itself is left where it was. The later cycles decide whether an early entry held."""
+        if self._last_ref is None:
+            raise FitError("the plant has seen no reference edge to continue the grid from")
+        if limit_s <= self.time:
+            raise FitError(f"limit {limit_s} s is not after the plant's time {self.time} s")
+        plant = self._copy()
+        period = 1 / self.fit.fref
+        while True:
+            times = [time for time, _ in plant.errors if time >= since]
+            errors = [error for time, error in plant.errors if time >= since]
+            held = lock_cycles(errors) if errors else 0
+            if held >= LOCK_HELD:
+                return times[len(errors) - held]
+            if plant.time >= limit_s:
+                return math.inf
+            until = min(plant.time + 10 * period, limit_s)
+            first = plant._last_ref + period * math.ceil((plant.time - plant._last_ref) / period + 1e-9)
+            plant.advance(until, list(numpy.arange(first, until, period)))
+
+    def _copy(self):
+        plant = copy.copy(self)
+        plant.random = copy.deepcopy(self.random)
+        for name in ("errors", "fb_edges", "_milestones", "_timed", "_output"):
+            setattr(plant, name, list(getattr(self, name)))
+        return plant

@@ -42,29 +42,45 @@ def response(fit, band, divide, initial_error_s, cycles, frequency_error=0.0, of
     The loop starts at the vctrl that gives divide x fref in band, with C1 settled. frequency_error
     starts the ring that share fast, and offset_s skews the detector so that the loop settles with
     fb that much later than it would from the pump mismatch alone."""
-    if not (isinstance(cycles, int) and cycles >= 1):
-        raise FitError(f"cycles must be a positive whole number, got {cycles!r}")
-    period = 1 / fit.fref
-    if abs(initial_error_s) >= 0.5 * period:
-        raise FitError(f"initial error {initial_error_s} s is not within half a reference period")
+    ring = fit.ring(band)
+    vlock = _lock_point(fit, band, divide)
+    start = vlock + frequency_error * divide * fit.fref / ring.derivative(vlock)
+    return _run(linearised(fit, band, vlock), band, divide, start, initial_error_s, cycles, offset_s, SLIP_ROOM)
+
+
+def pull_in(fit, band, divide, vctrl, initial_error_s, cycles, offset_s=0.0, slip_room=40):
+    """Phase error of each reference cycle, in turn, of the loop closed at vctrl with C1 settled there,
+    on the measured curves (not linearised), so that it slips cycles as the fitted loop would."""
+    return _run(fit, band, divide, vctrl, initial_error_s, cycles, offset_s, slip_room)
+
+
+def _lock_point(fit, band, divide):
     target = divide * fit.fref
     ring = fit.ring(band)
     vlock = ring.solve(target, float(ring.x[0]), float(ring.x[-1]))
     if vlock is None:
         raise FitError(f"band {band} does not reach {target / 1e6:.1f} MHz over its measured curve")
+    return vlock
 
-    plant = Plant(linearised(fit, band, vlock), divide=divide)
+
+def _run(fit, band, divide, vctrl, initial_error_s, cycles, offset_s, slip_room):
+    if not (isinstance(cycles, int) and cycles >= 1):
+        raise FitError(f"cycles must be a positive whole number, got {cycles!r}")
+    period = 1 / fit.fref
+    if abs(initial_error_s) >= 0.5 * period:
+        raise FitError(f"initial error {initial_error_s} s is not within half a reference period")
+
+    plant = Plant(fit, divide=divide)
     plant.band = band
     plant.hold, plant.preset = False, 0
     plant._skew = offset_s
     first = fit.bias_settle_s + 2 * period
     plant.time = first - period
-    start = vlock + frequency_error * target / ring.derivative(vlock)
-    plant.start(start, first + initial_error_s)
+    plant.start(vctrl, first + initial_error_s)
 
     # A pull-in that slips cycles ends with fewer fb edges than reference edges, so the reference
     # runs on a few periods past the cycles compared.
-    edges = first + period * numpy.arange(cycles + SLIP_ROOM + 1)
+    edges = first + period * numpy.arange(cycles + slip_room + 1)
     plant.advance(edges[-1] + 0.25 * period, edges)
     return in_turn(edges[:cycles], numpy.array(plant.fb_edges), period)
 
