@@ -119,14 +119,15 @@ def block_figures(folder, vdd, skews=BALANCE_SKEWS):
 
 # LOOP MODEL
 
-def loop_fit(corner, levels, band, curve, at_vmid, figures, divider_delay, source):
+def loop_fit(corner, levels, band, curve, at_vmid, figures, divider_delay, source, ring_lag_s=0.0):
     """The model's figures from this run. Every other band is the measured band's curve scaled to its own
-    frequency at vmid, since a phase-step response in one band reads no other."""
+    frequency at vmid, since a phase-step response in one band reads no other. ring_lag_s is the ring's
+    lag measured by the same bench, where it has one."""
     bands = [[[float(v), float(f * at_vmid[other] / at_vmid[band])] for v, f in curve] for other in range(len(at_vmid))]
     bands[band] = [[float(v), float(f)] for v, f in curve]
     return model.LoopFit(corner=corner, fref=FREF, vdd=parts.supplies(corner), bands=bands, divider_delay_s=divider_delay,
                          vmid=levels["vmid"], vlo=levels["vlo"], vhi=levels["vhi"], preset_settle_s=START_UP,
-                         bias_settle_s=START_UP, source=source, **figures)
+                         bias_settle_s=START_UP, ring_lag_s=ring_lag_s, source=source, **figures)
 
 
 def describe(fit, vctrl):
@@ -134,7 +135,7 @@ def describe(fit, vctrl):
     return (f"# model fit: R {fit.r_ohm / 1e3:.2f} kOhm, C1 {fit.c1_f * 1e12:.1f} pF, C2 {fit.c2_f * 1e12:.2f} pF, "
             f"up {up(vctrl) * 1e6:.2f} uA, down {down(vctrl) * 1e6:.2f} uA at {vctrl:.3f} V, reset pulse "
             f"{fit.pfd_reset_s * 1e12:.0f} ps, detector delay {fit.pfd_delay_s * 1e12:.0f} ps, "
-            f"divider delay {fit.divider_delay_s * 1e12:.0f} ps")
+            f"divider delay {fit.divider_delay_s * 1e12:.0f} ps, ring lag {fit.ring_lag_s * 1e9:.2f} ns")
 
 
 # PRESET LEVELS
