@@ -22,7 +22,11 @@ PRESET_START = 0.55
 PRESET_AT = 20e-9
 BIAS_AT = 10e-9
 LEAVES = ["stage", "v2i", "bias", "buffer", "divider", "pfd", "chargepump", "loopfilter"]
-LOGIC_FIGURES = ["cold_lock_us", "lor_flag_ref_periods", "lor_runt_pulses", "lor_lanes_parked_low", "relock_us"]
+LOGIC_FIGURES = ["cold_lock_flag_us", "cold_lock_phase_us", "lor_flag_ref_periods", "lor_runt_pulses", "lor_lanes_parked_low",
+                 "relock_flag_us", "relock_phase_us"]
+# A time to lock is the later of the flag and the phase error entering the lock definition for good.
+# Each figure is the worst over the runs, and the worst of the later times is the later of the worsts.
+LOCK_TIMES = {"cold_lock_us": ("cold_lock_flag_us", "cold_lock_phase_us"), "relock_us": ("relock_flag_us", "relock_phase_us")}
 DIODE = "sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
 
@@ -218,11 +222,12 @@ def logic_cases(fit_path):
 
 
 def logic_lines(text):
-    """The runner's output for this bench: its figures as printed, every other line as a comment.
+    """The runner's output for this bench: its figures as printed, every other line as a comment, and
+    each time to lock from its flag and phase times.
 
     A case that never locks gives inf, which is printed as inf: its row cannot be met, and the
     margins printed above still stand. A figure missing, repeated or not a number is an error."""
-    lines, seen = [], set()
+    lines, seen, numbers = [], set(), {}
     for line in text.splitlines():
         if not line.strip():
             continue
@@ -239,6 +244,7 @@ def logic_lines(text):
             if name in seen:
                 raise spice.SpiceError(f"the logic runner printed {name} twice")
             seen.add(name)
+            numbers[name] = number
             if numpy.isinf(number):
                 lines.append(f"# logic: {name} is infinite, the case never reached it")
             lines.append(f"{name} = {value}")
@@ -247,6 +253,11 @@ def logic_lines(text):
     missing = [name for name in LOGIC_FIGURES if name not in seen]
     if missing:
         raise spice.SpiceError(f"the logic runner printed no {missing}")
+    for name, (flag, phase) in LOCK_TIMES.items():
+        later = measure.later_time(numbers[flag], numbers[phase])
+        if numpy.isinf(later):
+            lines.append(f"# logic: {name} is infinite, the case never reached it")
+        lines.append(f"{name} = {later:.4g}")
     return lines
 
 
