@@ -272,8 +272,9 @@ Three landings brought the control logic, the loop model and the spacing, lanes,
 preset and drift benches. Their netlists, benches, model and logic were read to break them, and
 a clean-clone CI run of commit 25c69f0 was timed. Findings 23, 24, 25 and 27 concern the lock
 definition, the whole deck's tolerances, the ring lag in the settling run and the agreement
-figure, and are taken up by the work on one lock definition; they are listed in signoff/pending
-under review2-23, review2-24, review2-25 and review2-27 until then.
+figure, and are taken up by the work on one lock definition. The rows below give the state of
+23, 25 and 27, and signoff/pending lists what stays open under review2-23, review2-24 and
+review2-25.
 
 .. list-table::
    :header-rows: 1
@@ -283,6 +284,32 @@ under review2-23, review2-24, review2-25 and review2-27 until then.
      - Case
      - Outcome
      - Row or test
+   * - 23
+     - The lock window sampled up and dn on ring edges and spanned about -1.7 to +1.2 ns at tt,
+       while the lockwin bench tried only -5, 0 and +5 ns. cold_lock and relock were taken at the
+       lock flag, which in the model rose with 0.46 to 1.67 ns of phase error left.
+     - Model part held, divider and cocotb parts open. The plant sets lockwin for a cycle whose
+       phase error lies within one window constant, 150 ps each side, which follows the
+       divider's designed edge. A time to lock is the later of the flag and the phase error
+       entering the lock definition for good, found on a copy of the plant run on past the flag
+       (Loop model, Lock times). The model bench prints both times beside cold_lock_us and
+       relock_us and fails while the cocotb cases give no phase time. With the 150 ps window
+       the logic bench's scaled case at ss, N = 8 reaches the flag at 8.13 and 8.22 us for the
+       ring fit scaled to 95 and 96 %, over the 8 us of cold_lock (logic bench on commit
+       86edc4e).
+     - Tests of the lock entry and the later time (measure), of the window edge and the plant's
+       lock entry (model), and of the model bench's lock times. Divider, lockwin bench and
+       cocotb cases: review2-23.
+   * - 25
+     - The settling run's stand-in ring integrated f(vctrl) with no lag, and the loop and inlock
+       models had no ring lag, so model_agreement compared two loops that shared the omission.
+     - Held for the loop bench. It runs the ring step at its corner, which gives the ring lag
+       and the divider delay. The stand-in reads vctrl through a first-order lag of that time
+       constant, and the model gets the same ring_lag_s (2.63, 3.31 and 1.99 ns at tt, ss and
+       ff). The shared model fit takes ring_lag_s, zero unless a bench passes its own, and the
+       inlock bench does not pass one yet.
+     - Loop bench ring_lag_ns and model_error_pct at every corner (Loop model, Settling run and
+       model agreement); test of the settling deck's lag. Inlock part: review2-25.
    * - 26
      - Finding 19 was still open. The ring subcircuit instanced its own wire estimate while this
        table marked it held.
@@ -290,6 +317,17 @@ under review2-23, review2-24, review2-25 and review2-27 until then.
        ring subcircuit holds devices only. The wire estimate was redone for the larger stage
        (20 um tile pitch, 11 fF of routing and 7.7 fF of MIM bottom plate on each stage output).
      - Ring netlist; LVS of the drawn ring (make-layout).
+   * - 27
+     - At ss the settling run started 3.8 % slow, slipped cycles in the pull-in and entered the
+       lock window after about 220 cycles, and model_agreement compared that pull-in with a
+       model linearised about the lock point (72 %).
+     - Held. model_error_pct is taken over 60 cycles after a 250 ps reference step at cycle
+       260, once the run has held the lock definition: 1.22, 5.37 and 1.13 % at tt, ss and ff.
+       The pull-in is printed beside it against the unlinearised model from the run's own
+       start. On the re-centred ring neither slips a cycle at any corner, and both reach the
+       lock definition within 0.04 us of each other (2.23 and 2.27 us at ss).
+     - Row model_agreement (loop bench at every corner); pull-in figures in Loop model,
+       Settling run and model agreement.
    * - 28
      - Spacing under mismatch was 21.7 ps worst over 20 samples against 12 ps, with an lvt
        starving pfet, a V2I reference at 1/17 that settled in 15 to 26 ns, buffers over their

@@ -18,9 +18,11 @@ current, and the voltage across R relaxes with the time constant R C1 C2 / (C1 +
 
 The ring runs at f(v) of its band, a shape-preserving cubic through the measured points, and v
 follows vctrl through a first-order lag of the measured ring time constant. The divider launches
-fb on every Nth rising ring edge and fb rises one divider delay later. lockwin is sampled as the
-divider does it: up low on the ring edge before the launch, up and dn low on the falling edge one
-and a half periods after it. Hold parks both currents. A preset code pulls vctrl to its level
+fb on every Nth rising ring edge and fb rises one divider delay later. The divider samples up and
+dn on short delayed copies of fb and ref, so lockwin is set for a cycle whose phase error lies
+within the lock window, 150 ps each side. The window is one constant in the plant
+(LOCK_WINDOW_S), which must follow the divider's designed edge. lockwin changes one and a half
+ring periods after the launch, as before. Hold parks both currents. A preset code pulls vctrl to its level
 with the measured settling time (read as an exponential that settles 0.55 V into 10 mV), and C1
 follows through R. Before the measured bias settling time the pump and the preset do nothing.
 
@@ -67,6 +69,133 @@ N x 100 MHz inside 0.5 to 1.2 V, at its lock point and at both ends of that rang
 and bandwidth rows are read at N = 8 and 800 MHz in the band that the band search picks (the
 nearest at vmid). The bench then runs the control logic's cold-start and loss-of-reference cases
 on the same fit and prints their figures.
+
+Lock times
+----------
+
+The project has one lock definition: the phase error within 50 ps and changing by less than 5 ps
+a cycle, held for 20 consecutive reference cycles. The lock flag comes from the control logic
+counting lockwin, and it can rise while the phase error is still outside the definition, so a
+time to lock is the later of two times:
+
+- the lock flag (cold_lock_flag_us, relock_flag_us)
+- the phase error entering the lock definition for good (cold_lock_phase_us, relock_phase_us)
+
+The second time is found at the flag on a copy of the plant, which runs on with the controls held
+and the reference on its grid until the definition has held 20 cycles. The entry is the first of
+the cycles that then hold it to the end, counted from the enable for a cold start and from the
+reference's return for a relock. Each figure is the worst over the cases, and cold_lock_us and
+relock_us are the later of the two worsts, which equals the worst of the later times. The model
+bench prints all three of each, and it fails when the logic runner gives no phase time.
+
+Settling run and model agreement
+--------------------------------
+
+The loop bench (``phasering.benches.loop``) compares the model with a run in which the bias,
+detector, pump and filter are transistors and the ring and divider are behavioural stand-ins
+fitted at the same corner. The run is built as follows:
+
+- The band that the search picks for 800 MHz is run at six control voltages from 0.4 to 1.3 V
+  with its buffers, phase bus and the divider on q0, and a cubic is fitted to the frequencies.
+  The stand-in ring integrates this cubic, and the model's band is the same cubic sampled every
+  50 mV, so both loops run the same ring.
+- The ring step run (vctrl stepped by 60 mV about the cubic's lock point, divider at N = 8)
+  gives the ring lag and the divider delay. The stand-in reads vctrl through a first-order lag
+  of that time constant (a buffered 1 kOhm and capacitor), and the model gets the same
+  ring_lag_s.
+- The loop is closed from the sequencer's preset with a phase error of about 500 ps. The
+  settling run ends at reference cycle 260, and lock_cycles counts the cycles held in lock just
+  before it.
+- At cycle 260 the reference is delayed by 250 ps, which both loops answer linearly. The model
+  starts in lock from the run's first error after the step, with its detector skewed by the
+  static offset that the detector run shows beyond the pump mismatch.
+
+model_error_pct is the largest difference of the per-cycle phase error of model and run over the
+60 cycles from the step, as a share of the 250 ps step. The response has a slow tail from C1
+that still stands at about 10 % of the step 40 cycles on, which is why 60 cycles are compared.
+
+The cold-start row rests on the model's pull-in, so the bench also prints the pull-in of the run
+and of the unlinearised model started from the run's own vctrl and first error. The pull-in
+figures are the whole reference periods slipped (fb late positive) and the time from the release
+to the lock definition.
+
+The figures below are from hand runs of the loop bench on commit 86edc4e, one run a corner
+(``python -m phasering.benches.loop --corner CORNER``). The run has the bias, detector, pump and
+filter as schematic transistors with estimated wire loads and the ring and divider as fitted
+stand-ins; the model is fitted in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - band
+     - 2
+     - 1
+     - 4
+     -
+   * - ring lag, ring step run (ns)
+     - 2.63
+     - 3.31
+     - 1.99
+     -
+   * - divider delay, ring step run (ps)
+     - 232
+     - 303
+     - 179
+     -
+   * - cycles held in lock before the step (run)
+     - 107
+     - 37
+     - 158
+     - at least 20
+   * - phase error before the step (ps, run)
+     - -0.44
+     - 19.03
+     - -2.59
+     -
+   * - step response, model against run (%)
+     - 1.22
+     - 5.37
+     - 1.13
+     - at most 20
+   * - cycles slipped in the pull-in, run and model
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     -
+   * - pull-in to the lock definition, run (us)
+     - 1.53
+     - 2.23
+     - 1.02
+     -
+   * - pull-in to the lock definition, unlinearised model (us)
+     - 1.55
+     - 2.27
+     - 1.03
+     -
+   * - largest pull-in difference, model against run (ps)
+     - 15.7
+     - 8.9
+     - 23.8
+     -
+   * - bench CPU time (minutes)
+     - 9.8
+     - 9.7
+     - 10.1
+     -
+
+The three runs went side by side on a shared eight-core machine with a load of about nine. An
+earlier set of the same bench on the same machine at a load of six to eight took 8.0, 7.9 and
+8.6 minutes, where the bench of commit 1c5d60c, without the ring step and the reference step,
+took 6.4 and 6.3 minutes at tt and ss.
+
+On the re-centred ring the pull-in at ss peaks at 4.3 ns of phase error and does not slip, so the
+cycle slips of the earlier ss run are gone, and the unlinearised model follows the run's pull-in
+to within 9 ps. The largest step-response difference at ss falls 20 cycles after the step.
 
 Nominal bandwidth
 -----------------
@@ -120,7 +249,7 @@ tests/cases for the control logic's benches.
      - 3.44
      - 1.95
      -
-   * - cold start to lock (us)
+   * - cold start to the lock flag (us)
      - 5.85
      - 4.55
      - 5.39
@@ -130,14 +259,15 @@ tests/cases for the control logic's benches.
      - 11.37
      - 12.39
      - at most 16
-   * - relock (us)
+   * - relock, reference return to the lock flag (us)
      - 0.92
      - 0.94
      - 0.74
      - at most 5
 
 The cold-start and loss-of-reference figures come from the control logic's cases on the same
-fit. In all three runs no lane pulse was shorter than 0.35 T and all four lanes stayed parked.
+fit. The lock times of this table are at the lock flag alone, with lockwin sampled on ring edges,
+and predate the lock times above. In all three runs no lane pulse was shorter than 0.35 T and all four lanes stayed parked.
 Every corner's 800 MHz band now runs within 4% of its target at vmid, so cold start at ss takes
 4.55 us where it took 7.12 us on the first cut.
 
