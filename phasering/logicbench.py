@@ -16,8 +16,8 @@ TOP = "logic_top"
 TEST_MODULE = "test_pll_ctrl"
 RUNNER_CASES = {"cold": ["cold"], "lor": ["lor"]}
 RUNNER_FIGURES = {
-    "cold": ["cold_lock_us"],
-    "lor": ["lor_flag_ref_periods", "lor_runt_pulses", "lor_lanes_parked_low", "relock_us"],
+    "cold": ["cold_lock_flag_us", "cold_lock_phase_us"],
+    "lor": ["lor_flag_ref_periods", "lor_runt_pulses", "lor_lanes_parked_low", "relock_flag_us", "relock_phase_us"],
 }
 SIMULATION_MINUTES = 20
 

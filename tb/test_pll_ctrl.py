@@ -8,6 +8,7 @@ from pathlib import Path
 
 import cocotb
 
+from phasering.measure import later_time
 from phasering.model import LoopFit, Plant
 from plant_adapter import (CONTROL, FREF, LANES, PERIOD_PS, STATUS, TARGETS_HIGH, TARGETS_LOW, AdapterError,
                            Harness, Reference, control_word, decode)
@@ -99,8 +100,12 @@ async def cold_start(dut, record, fit, divide, label):
     harness, enabled = await start(dut, fit, divide)
     locked = await harness.run_until(lambda fields: fields["lock"], RUN_LIMIT_S)
     fields = harness.read_outputs()
-    ok = record.check(f"{label}_lock", locked is not None and locked - enabled <= COLD_LOCK_S,
-                      f"lock {'never' if locked is None else f'at {(locked - enabled) * 1e6:.2f} us'}")
+
+    # The phase error's entry into the lock definition comes from a copy of the plant run on past the flag.
+    flag = locked - enabled if locked is not None else math.inf
+    phase = harness.plant.lock_entry(enabled, enabled + RUN_LIMIT_S) - enabled
+    record.check(f"{label}_lock", later_time(flag, phase) <= COLD_LOCK_S,
+                 f"lock flag at {flag * 1e6:.2f} us, phase error in lock at {phase * 1e6:.2f} us")
     expected = fair_bands(fit, target)
     record.check(f"{label}_band", fields["band"] in expected, f"band {fields['band']}, nearest at vmid {expected}")
     lock_point = fit.lock_point(fields["band"], target, 0.0, fit.vdd)
@@ -115,7 +120,7 @@ async def cold_start(dut, record, fit, divide, label):
     record.check(f"{label}_lanes", at_targets is not None,
                  f"lane phases {[lane.phase for lane in harness.lanes]} against {TARGETS}")
     lane_faults(record, harness, label)
-    return harness, locked - enabled
+    return harness, (flag, phase)
 
 
 # CASES
@@ -148,13 +153,15 @@ async def reset_outputs(dut):
 async def cold(dut):
     """Cold start at each corner's fit and each N: lock within the limit, lanes at their targets."""
     record = Record("cold")
-    worst = 0.0
+    worst_flag = worst_phase = 0.0
     for corner in corners():
         fit = LoopFit.from_json(fit_path(corner))
         for divide in divides():
-            _, lock_time = await cold_start(dut, record, fit, divide, f"{corner}_n{divide}")
-            worst = max(worst, lock_time if lock_time is not None else float("inf"))
-    record.figure("cold_lock_us", worst * 1e6)
+            _, times = await cold_start(dut, record, fit, divide, f"{corner}_n{divide}")
+            flag, phase = times if times is not None else (math.inf, math.inf)
+            worst_flag, worst_phase = max(worst_flag, flag), max(worst_phase, phase)
+    record.figure("cold_lock_flag_us", worst_flag * 1e6)
+    record.figure("cold_lock_phase_us", worst_phase * 1e6)
     record.done()
 
 
@@ -170,7 +177,7 @@ def stop_start(harness, generator, level):
 
 
 async def reference_stop(harness, record, generator, level, label, length_s=2e-6):
-    """Stop the reference in lock; returns (flag periods, parked lanes, relock s, runts)."""
+    """Stop the reference in lock; returns (flag periods, parked lanes, (relock flag s, relock phase s), runts)."""
     start_s = stop_start(harness, generator, level)
     harness.reference.stop(start_s, length_s, level)
     last_edge = harness.reference.last_rise_before(start_s)
@@ -205,13 +212,15 @@ async def reference_stop(harness, record, generator, level, label, length_s=2e-6
     # Return: hold released, lock, lanes back on their phases.
     relocked = await harness.run_until(lambda fields: fields["lock"] and fields["lane_en"] == 0xF, RUN_LIMIT_S)
     relock = harness.stamp("lock_rise") - back if relocked is not None else math.inf
-    record.check(f"{label}_relock", relock <= RELOCK_S, f"relock {relock * 1e6:.2f} us after the reference returned")
+    relock_phase = harness.plant.lock_entry(back, back + RUN_LIMIT_S) - back
+    record.check(f"{label}_relock", later_time(relock, relock_phase) <= RELOCK_S,
+                 f"relock flag {relock * 1e6:.2f} us, phase error in lock {relock_phase * 1e6:.2f} us after the reference returned")
     fields = harness.read_outputs()
     record.check(f"{label}_flag_cleared", not fields["lor"], f"lor {fields['lor']} after relock")
     await harness.run_for(0.2e-6)
     record.check(f"{label}_lane_phases", lanes_at(harness, TARGETS), f"lane phases {[lane.phase for lane in harness.lanes]}")
     runts = sum(lane.runts for lane in harness.lanes) - runts_before
-    return periods, parked, relock, runts
+    return periods, parked, (relock, relock_phase), runts
 
 
 @cocotb.test()
@@ -219,26 +228,27 @@ async def lor(dut):
     """Reference stopped for 2 us in lock at random phases, high and low."""
     record = Record("lor")
     generator = random.Random(REFERENCE_STOP_SEED)
-    worst_periods, fewest_parked, worst_relock, runts = 0.0, LANES, 0.0, 0
+    worst_periods, fewest_parked, worst_relock, worst_phase, runts = 0.0, LANES, 0.0, 0.0, 0
     given = os.environ.get("LOGIC_DIVIDE")
     for corner in corners():
         fit = LoopFit.from_json(fit_path(corner))
         divide = int(given) if given else 8
         harness, lock_time = await cold_start(dut, record, fit, divide, f"{corner}_n{divide}_start")
         if lock_time is None:
-            worst_periods, fewest_parked, worst_relock = math.inf, 0, math.inf
+            worst_periods, fewest_parked, worst_relock, worst_phase = math.inf, 0, math.inf, math.inf
             continue
         for index, level in enumerate([1, 0, 1, 0, 1, 0]):
             periods, parked, relock, extra = await reference_stop(
                 harness, record, generator, level, f"{corner}_n{divide}_stop{index}_{'high' if level else 'low'}")
             worst_periods = max(worst_periods, periods)
             fewest_parked = min(fewest_parked, parked)
-            worst_relock = max(worst_relock, relock)
+            worst_relock, worst_phase = max(worst_relock, relock[0]), max(worst_phase, relock[1])
             runts += extra
         lane_faults(record, harness, f"{corner}_n{divide}_lor")
     record.figure("lor_flag_ref_periods", worst_periods)
     record.figure("lor_lanes_parked_low", fewest_parked)
-    record.figure("relock_us", worst_relock * 1e6)
+    record.figure("relock_flag_us", worst_relock * 1e6)
+    record.figure("relock_phase_us", worst_phase * 1e6)
     record.figure("lor_runt_pulses", runts)
     record.done()
 
@@ -289,9 +299,11 @@ async def scaled(dut):
                 harness, enabled = await start(dut, fit, divide)
                 locked = await harness.run_until(lambda fields: fields["lock"] or fields["cal_fail"], RUN_LIMIT_S)
                 fields = harness.read_outputs()
-                record.check(f"{label}_lock", locked is not None and fields["lock"] and locked - enabled <= COLD_LOCK_S,
-                             f"lock {fields['lock']} cal_fail {fields['cal_fail']} at "
-                             f"{(harness.time - enabled) * 1e6:.2f} us")
+                flag = locked - enabled if locked is not None and fields["lock"] else math.inf
+                phase = harness.plant.lock_entry(enabled, enabled + RUN_LIMIT_S) - enabled
+                record.check(f"{label}_lock", later_time(flag, phase) <= COLD_LOCK_S,
+                             f"lock {fields['lock']} cal_fail {fields['cal_fail']}, flag at {flag * 1e6:.2f} us, "
+                             f"phase error in lock at {phase * 1e6:.2f} us")
             else:
                 await expect_failure(dut, record, fit, divide, label)
     record.done()

@@ -1,7 +1,6 @@
 """Inlock bench: the whole transistor deck started in lock at 800 MHz, aligned and with a phase offset of each sign."""
 
 import argparse
-import dataclasses
 import sys
 
 import numpy
@@ -107,8 +106,8 @@ def main(argv=None):
     _, lag = ringruns.step_figures(folder / "step", vdd)
     figures, _ = blocks.run_blocks(folder / "blocks", corner, vlock, skews=(0.0,))
     fit = blocks.loop_fit(corner, levels, band, list(zip(ringruns.FIT_CONTROL, fitted)), at_vmid, figures,
-                          timing_delay(folder / "timing_0", vdd), f"inlock bench at {corner}, schematic with estimated wire loads")
-    fit = dataclasses.replace(fit, ring_lag_s=lag)
+                          timing_delay(folder / "timing_0", vdd), f"inlock bench at {corner}, schematic with estimated wire loads",
+                          ring_lag_s=lag)
     fit.to_json(folder / "fit.json")
 
     # WHOLE DECK

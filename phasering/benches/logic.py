@@ -29,7 +29,8 @@ def main(argv=None):
     for case in unfinished:
         print(f"# case {case} did not finish; see {folder / 'simulation.log'}")
     checks = sum(1 for entry in entries if "check" in entry)
-    for name in ("cold_lock_us", "lor_flag_ref_periods", "relock_us", "sweep_vctrl_low", "sweep_vctrl_high"):
+    for name in ("cold_lock_flag_us", "cold_lock_phase_us", "lor_flag_ref_periods", "relock_flag_us", "relock_phase_us",
+                 "sweep_vctrl_low", "sweep_vctrl_high"):
         if name in figures:
             print(f"# {name} {figures[name]:.4g}")
     if "reset_outputs" in cases and "reset_unknowns" not in figures:
