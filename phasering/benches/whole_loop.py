@@ -11,6 +11,10 @@ from .. import corners, measure, spice, waves
 from . import blocks, parts, ringruns, whole
 
 INITIAL_ERROR = 500e-12
+# The static offset and the dn pulse width move by 16 ps between the default chgtol and 1e-16 in the
+# whole-deck tolerance runs (Whole-deck settling run, Tolerances of the whole deck), so the record
+# is taken at the finer charge tolerance.
+TOLERANCES = {"chgtol": 1e-16}
 RELEASE_EDGE = 3
 
 
@@ -85,12 +89,12 @@ def prepare(folder, corner, divide, vdd, cycles):
     initial = {"xpll.xpfd.qb_up": vdd, "xpll.xpfd.qb_dn": vdd}
     saved = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(lane0)", "i(vdd)", "v(xpll.up)", "v(xpll.dn)"]
     saved += [f"v(xpll.q{k})" for k in range(parts.PHASES)]  # the nine phases show the ring's token spacing
-    setup = {"corner": corner, "divide": divide, "band": band, "preset": preset, "vctrl_start": start_level,
+    setup = {"corner": corner, "divide": divide, "band": band, "preset": preset, "vctrl_start": start_level, "chgtol": TOLERANCES["chgtol"],
              "ring_at_start_mhz": ring_frequency / 1e6,
              "release_ns": release * 1e9, "stop_ns": stop * 1e9}
     (folder / "setup.json").write_text(json.dumps(setup, indent=1) + "\n")
     text = whole.deck("whole-deck settling run", corner, band, divide, ref_delay, ringruns.RESET_UNTIL, release, release,
-                      stop, saved, initial, max_step=25e-12, preset=preset)
+                      stop, saved, initial, max_step=25e-12, preset=preset, tolerances=TOLERANCES)
     return release, stop, setup, text
 
 
