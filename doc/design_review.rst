@@ -300,16 +300,31 @@ review2-25.
      - Tests of the lock entry and the later time (measure), of the window edge and the plant's
        lock entry (model), and of the model bench's lock times. Divider, lockwin bench and
        cocotb cases: review2-23.
+   * - 24
+     - The whole deck ran at ngspice's default tolerances, with a chgtol of 10 fC against pump
+       pulses of about 5 fC, so the loop record's static offset and pulse widths could be
+       numerical error.
+     - Confirmed and held for the record. Thirty cycles of the inlock deck at tt end at -42, -55
+       and -71 ps for the defaults at 50 and 25 ps steps and for chgtol 1e-16, so the static
+       offset and the dn pulse width are not resolved at the defaults (Whole-deck settling run,
+       Tolerances of the whole deck). make loop now runs at chgtol 1e-16. The inlock bench stays
+       at the defaults because its own figures keep their verdicts at chgtol 1e-16 (a run by hand
+       at tt: model_error_pct 3.19 against 0.80 %, power 10.98 against 10.96 mW, counts,
+       corrections and the lock window unchanged). A run at reltol 1e-5 and 5 ps steps stalled
+       and one at reltol 1e-4 ran out of memory, so the finest setting that confirms chgtol
+       1e-16 is TIGHT_NOTE.
+     - Convergence runs (python -m phasering.benches.convergence) and the inlock bench with
+       --chgtol, recorded in the loop record.
    * - 25
      - The settling run's stand-in ring integrated f(vctrl) with no lag, and the loop and inlock
        models had no ring lag, so model_agreement compared two loops that shared the omission.
-     - Held for the loop bench. It runs the ring step at its corner, which gives the ring lag
+     - Held. The loop bench runs the ring step at its corner, which gives the ring lag
        and the divider delay. The stand-in reads vctrl through a first-order lag of that time
        constant, and the model gets the same ring_lag_s (2.63, 3.31 and 1.99 ns at tt, ss and
-       ff). The shared model fit takes ring_lag_s, zero unless a bench passes its own, and the
-       inlock bench does not pass one yet.
+       ff). The shared model fit takes ring_lag_s, and the inlock bench passes the lag of
+       its own ring step run (2.62 ns at tt).
      - Loop bench ring_lag_ns and model_error_pct at every corner (Loop model, Settling run and
-       model agreement); test of the settling deck's lag. Inlock part: review2-25.
+       model agreement); test of the settling deck's lag; inlock bench model_error_pct.
    * - 26
      - Finding 19 was still open. The ring subcircuit instanced its own wire estimate while this
        table marked it held.
