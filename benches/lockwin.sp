@@ -26,8 +26,11 @@ Vclk clk_src 0 pulse(0 {vdd} 3.5n {edge} {edge} {period/2-edge} {period})
 Rclk clk_src clk 100
 Vrst rst_src 0 pulse({vdd} 0 3n {edge} {edge} 1 2)
 Rrst rst_src rst 100
-Vref ref_src 0 pulse(0 {vdd} 1 {edge} {edge} {5n-edge} 10n)
+Vref ref_src ref_step pulse(0 {vdd} 1 {edge} {edge} {5n-edge} 10n)
 Rref ref_src ref 100
+* The edge run moves the reference edge from one cycle to the next with Vstep, in series with
+* Vref, which is then held at zero.
+Vstep ref_step 0 pwl(0 0 1 0)
 * n0 and n1 sit on 100 Ohm from the supply (N = 8).
 Vhigh high_src 0 {vdd}
 Rhigh high_src high 100
@@ -186,6 +189,54 @@ foreach case $cases
   destroy all
   let index = $index + 1
   set index = "$&index"
+end
+
+* WINDOW EDGES
+* One run gives every cycle its own offset: two aligned cycles, then just inside and just outside
+* the designed edge on the leading side and on the lagging side. A cycle's flag follows that
+* cycle's detector edges alone, and inside and outside cases alternate, so a flag that sticks
+* fails a row. 55 ps lies about 30 ps inside the lowest edge that the edges deck measured at tt,
+* ss and ff, and 155 ps about 30 ps outside the highest.
+set edge_cases = ( lead_inside lead_outside lag_inside lag_outside )
+set edge_offsets = ( -55p -155p 55p 155p )
+set points = ( 0 0 )
+let cycle = 0
+foreach step 0 0 $edge_offsets
+  let shift = $step
+  let rise_start = $fb_first + cycle*10n + shift - 50p
+  let rise_end = rise_start + 100p
+  let fall_start = rise_start + 5n
+  let fall_end = fall_start + 100p
+  set points = ( $points $&rise_start 0 $&rise_end $vsup $&fall_start $vsup $&fall_end 0 )
+  let cycle = cycle + 1
+end
+alter @vref[pulse] = [ 0 0 1 100p 100p 4.9n 10n ]
+alter @vstep[pwl] = [ $points ]
+let tstop = $fb_first + cycle*10n - 4n
+tran 1p $&tstop 0 $tstep
+let cycle = 2
+foreach case $edge_cases
+  let t_mid = $fb_first + cycle*10n + 5n
+  let t_search = $fb_first + cycle*10n - 1n
+  let lw = -1
+  let t_fbk = -1
+  let t_ref = -1
+  meas tran lw find v(lockwin) at=$&t_mid
+  meas tran t_fbk when v(fb)=$vhalf rise=1 td=$&t_search
+  meas tran t_ref when v(ref)=$vhalf rise=1 td=$&t_search
+  if lw < -0.5 or t_fbk < 0 or t_ref < 0
+    echo "measurement failed for $case"
+    set failed = 1
+  else
+    let bit = 0
+    if lw > $vhalf
+      let bit = 1
+    end
+    let seen_ps = (t_ref - t_fbk)*1e12
+    echo "offset_ps_{$case} = $&seen_ps"
+    echo "lockwin_{$case} = $&bit"
+  end
+  let cycle = cycle + 1
 end
 
 if $failed = 1
