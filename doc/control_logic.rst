@@ -137,6 +137,50 @@ handshake of about six cycles. A count that does not come back within 16 cycles 
 Lock is 32 consecutive fb cycles with lockwin set. Loss of lock is four misses in any 32 cycles
 (a sliding window), which parks the lanes, sets lol and waits for lock again.
 
+Lock window
+-----------
+
+The divider sets lockwin for a cycle when neither detector output rose earlier than the other by
+more than the window edge, and both are low again at the falling clock edge one and a half
+periods after the fb launch. The flag is taken at that edge and holds until the same edge of the
+next cycle, so it is settled at fb's falling edge. Each edge is the difference of two delays in
+the divider, so it moves with the corner, and the divider's sampling flip-flops add 10 to 20 ps
+of hysteresis. An offset moving out clears the flag at the outer edge, and one moving back sets
+it again at the inner edge.
+
+We measured the edges on the schematic at 800 MHz, N = 8, with the detector driving the pump
+(``make deck DECK=benches/lockwin_edges.sp CORNER=tt``, and ss and ff, on commit c4b15aa). The
+deck steps the reference 10 ps a cycle, and each edge is the midpoint of the two offsets between
+which the flag changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reference ahead, outer (ps)
+     - Reference ahead, inner (ps)
+     - Reference behind, outer (ps)
+     - Reference behind, inner (ps)
+   * - tt
+     - 114.0
+     - 104.2
+     - 116.1
+     - 95.7
+   * - ss
+     - 114.1
+     - 95.1
+     - 125.7
+     - 105.1
+   * - ff
+     - 94.0
+     - 84.3
+     - 85.7
+     - 75.4
+
+Every edge lies outside the loop's 50 ps lock definition. The lockwin bench holds the flag set
+with the reference 55 ps ahead and behind and clear at 155 ps, about 30 ps inside the lowest
+outer edge and outside the highest.
+
 Loss of reference
 -----------------
 
