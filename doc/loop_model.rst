@@ -20,7 +20,7 @@ The ring runs at f(v) of its band, a shape-preserving cubic through the measured
 follows vctrl through a first-order lag of the measured ring time constant. The divider launches
 fb on every Nth rising ring edge and fb rises one divider delay later. The divider samples up and
 dn on short delayed copies of fb and ref, so lockwin is set for a cycle whose phase error lies
-within the lock window, 150 ps each side. The window is one constant in the plant
+within the lock window, 115 ps each side, the divider's outer edges at tt. The window is one constant in the plant
 (LOCK_WINDOW_S), which must follow the divider's designed edge. lockwin changes one and a half
 ring periods after the launch, as before. Hold parks both currents. A preset code pulls vctrl to its level
 with the measured settling time (read as an exponential that settles 0.55 V into 10 mV), and C1

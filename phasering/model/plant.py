@@ -16,8 +16,9 @@ PRESET_START = 0.55     # V, distance from its level that the preset settling ti
 PRESET_BAND = 0.01      # V, band that it must settle into
 
 # The divider samples up and dn on short delayed copies of fb and ref, so lockwin is set when the
-# cycle's phase error lies within the copies' delay. Keep this at the divider's designed edge.
-LOCK_WINDOW_S = 150e-12
+# cycle's phase error lies within the copies' delay. Keep this at the divider's designed edge
+# (Control logic, Lock window: outer edges 114 and 116 ps at tt, 86 to 126 ps over the corners).
+LOCK_WINDOW_S = 115e-12
 LOCK_HELD = 20          # reference cycles that the lock definition must hold
 
 
