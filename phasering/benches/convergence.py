@@ -15,7 +15,7 @@ import numpy
 from .. import corners, measure, spice, waves
 from . import parts, ringruns, whole
 
-# ngspice's defaults with 25 ps steps are what bench inlock and make loop have used.
+# ngspice's defaults with 25 ps steps are what bench inlock uses; make loop runs at chgtol 1e-16.
 SETTINGS = {
     "loose": ({}, 50e-12),
     "coarse": ({}, 25e-12),
