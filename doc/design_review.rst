@@ -304,15 +304,16 @@ review2-25.
      - The whole deck ran at ngspice's default tolerances, with a chgtol of 10 fC against pump
        pulses of about 5 fC, so the loop record's static offset and pulse widths could be
        numerical error.
-     - Confirmed and held for the record. Thirty cycles of the inlock deck at tt end at -42, -55
-       and -71 ps for the defaults at 50 and 25 ps steps and for chgtol 1e-16, so the static
-       offset and the dn pulse width are not resolved at the defaults (Whole-deck settling run,
-       Tolerances of the whole deck). make loop now runs at chgtol 1e-16. The inlock bench stays
-       at the defaults because its own figures keep their verdicts at chgtol 1e-16 (a run by hand
-       at tt: model_error_pct 3.19 against 0.80 %, power 10.98 against 10.96 mW, counts,
-       corrections and the lock window unchanged). A run at reltol 1e-5 and 5 ps steps stalled
-       and one at reltol 1e-4 ran out of memory, so the finest setting that confirms chgtol
-       1e-16 is TIGHT_NOTE.
+     - Held. Thirty cycles of the inlock deck at tt end at -42, -55 and -71 ps for the defaults
+       at 50 and 25 ps steps and for chgtol 1e-16, but none has settled. Read from the net
+       charge per cycle, the static offset is -22.5 and -21.1 ps at the defaults and at chgtol
+       1e-16, so the tolerances move the slow transient by up to 16 ps and the static offset by
+       about 1 ps (Whole-deck settling run, Tolerances of the whole deck). That offset came from
+       the divider's slow fb edge and is now -3.3 ps. make loop runs at chgtol 1e-16. The inlock
+       bench keeps the defaults, because its figures keep their verdicts at chgtol 1e-16 (a run
+       by hand at tt: model_error_pct 0.80 against 3.19 %, power 10.96 against 10.98 mW, counts,
+       corrections and lock-window cycles unchanged). A run at reltol 1e-5 and 5 ps steps stalled
+       and one at reltol 1e-4 ran out of memory. TIGHT_NOTE
      - Convergence runs (python -m phasering.benches.convergence) and the inlock bench with
        --chgtol, recorded in the loop record.
    * - 25

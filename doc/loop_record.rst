@@ -188,12 +188,19 @@ timing runs, so the first error is about 380 ps rather than 300 ps.
      - 246.0 and 295.2 ps
    * - TIGHT_ROW
 
-The maximum step does not bind at the defaults (both runs take about 13,700 points), but the two
-runs still end 12 ps apart, and chgtol 1e-16 moves the end by another 16 ps. The static offset,
-the dn pulse width and the slow tail of the response are therefore below what the default
-tolerances resolve, as the review found. The first ten cycles, which the inlock bench reads, move
-much less (10 ps at the first cycle, 2 ps at cycle 10 on a 300 ps response), and power moves by
-0.2%.
+The maximum step does not bind at the defaults (both runs take about 13,700 points), yet the
+two runs end 12 ps apart, and chgtol 1e-16 moves the end by another 16 ps. None of these ends
+is a static offset. After 30 cycles C1 still holds 0.7 to 0.8 mV more than the ring needs and
+the error sits in the loop's undershoot, whose tail decays with R C1 (438 ns). Read from the
+net charge per cycle against the phase error instead, the static offset of the default and the
+chgtol 1e-16 runs is -22.5 and -21.1 ps (note on the static offset from the divider's slow fb
+edge). The tolerances therefore move the slow transient by up to 16 ps and the static offset by
+about 1 ps. make loop, whose lock figure reads that transient against 50 ps, now runs at chgtol
+1e-16. The first ten cycles, which the inlock bench reads, move much less (10 ps at the first
+cycle and 2 ps at cycle 10 on a 300 ps response). A run of the inlock bench by hand at tt with
+``--chgtol 1e-16`` gave model_error_pct 0.80 % against 3.19 % at the defaults, power 10.96
+against 10.98 mW, and the same counts, corrections and lock-window cycles, so the inlock bench
+keeps the defaults.
 
 Two finer settings did not finish. At reltol 1e-5, chgtol 1e-16 and 5 ps steps ngspice stalled at
 29.6 ns, taking steps of a few femtoseconds for 15 minutes, and was stopped. A run at reltol
