@@ -149,7 +149,8 @@ of hysteresis. An offset moving out clears the flag at the outer edge, and one m
 it again at the inner edge.
 
 We measured the edges on the schematic at 800 MHz, N = 8, with the detector driving the pump
-(``make deck DECK=benches/lockwin_edges.sp CORNER=tt``, and ss and ff, on commit c4b15aa). The
+(``make deck DECK=benches/lockwin_edges.sp CORNER=tt``, and ss and ff, on commit 70aff13, with the
+divider's widened fb pull-up). The
 deck steps the reference 10 ps a cycle, and each edge is the midpoint of the two offsets between
 which the flag changes.
 
@@ -162,24 +163,25 @@ which the flag changes.
      - Reference behind, outer (ps)
      - Reference behind, inner (ps)
    * - tt
-     - 114.0
-     - 104.2
-     - 116.1
-     - 95.7
+     - 124.0
+     - 105.0
+     - 105.4
+     - 94.9
    * - ss
-     - 114.1
-     - 95.1
-     - 125.7
-     - 105.1
+     - 123.9
+     - 104.6
+     - 116.3
+     - 95.6
    * - ff
-     - 94.0
-     - 84.3
-     - 85.7
-     - 75.4
+     - 104.1
+     - 85.3
+     - 85.2
+     - 64.8
 
 Every edge lies outside the loop's 50 ps lock definition. The lockwin bench holds the flag set
-with the reference 55 ps ahead and behind and clear at 155 ps, about 30 ps inside the lowest
-outer edge and outside the highest.
+with the reference 55 ps ahead and behind and clear at 155 ps, inside the lowest inner edge
+(64.8 ps at ff) and 31 ps outside the highest outer edge. The faster fb edge moved the edges by
+up to 10 ps from those measured before it (114.0, 104.2, 116.1 and 95.7 ps at tt).
 
 Loss of reference
 -----------------

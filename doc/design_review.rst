@@ -304,7 +304,7 @@ review2-25.
      - The whole deck ran at ngspice's default tolerances, with a chgtol of 10 fC against pump
        pulses of about 5 fC, so the loop record's static offset and pulse widths could be
        numerical error.
-     - Held. Thirty cycles of the inlock deck at tt end at -42, -55 and -71 ps for the defaults
+     - Held for the inlock bench, open for make loop. Thirty cycles of the inlock deck at tt end at -42, -55 and -71 ps for the defaults
        at 50 and 25 ps steps and for chgtol 1e-16, but none has settled. Read from the net
        charge per cycle, the static offset is -22.5 and -21.1 ps at the defaults and at chgtol
        1e-16, so the tolerances move the slow transient by up to 16 ps and the static offset by
@@ -313,7 +313,9 @@ review2-25.
        bench keeps the defaults, because its figures keep their verdicts at chgtol 1e-16 (a run
        by hand at tt: model_error_pct 0.80 against 3.19 %, power 10.96 against 10.98 mW, counts,
        corrections and lock-window cycles unchanged). A run at reltol 1e-5 and 5 ps steps stalled
-       and one at reltol 1e-4 ran out of memory. TIGHT_NOTE
+       and one at reltol 1e-4 ran out of memory. At reltol 1e-4, chgtol 1e-16 and 10 ps steps (144
+       minutes for 30 cycles) the transient still moves by 8 to 10 ps against chgtol 1e-16 alone,
+       so the settings for make loop remain open (review2-24).
      - Convergence runs (python -m phasering.benches.convergence) and the inlock bench with
        --chgtol, recorded in the loop record.
    * - 25

@@ -186,7 +186,12 @@ timing runs, so the first error is about 380 ps rather than 300 ps.
      - +72.8 ps
      - -70.7 ps
      - 246.0 and 295.2 ps
-   * - TIGHT_ROW
+   * - reltol 1e-4, chgtol 1e-16, 10 ps steps
+     - 133,302
+     - 144 min
+     - +62.9 ps
+     - -78.8 ps
+     - 246.6 and 305.0 ps
 
 The maximum step does not bind at the defaults (both runs take about 13,700 points), yet the
 two runs end 12 ps apart, and chgtol 1e-16 moves the end by another 16 ps. None of these ends
@@ -202,11 +207,15 @@ cycle and 2 ps at cycle 10 on a 300 ps response). A run of the inlock bench by h
 against 10.98 mW, and the same counts, corrections and lock-window cycles, so the inlock bench
 keeps the defaults.
 
-Two finer settings did not finish. At reltol 1e-5, chgtol 1e-16 and 5 ps steps ngspice stalled at
-29.6 ns, taking steps of a few femtoseconds for 15 minutes, and was stopped. A run at reltol
-1e-4, chgtol 1e-15 and 10 ps steps was stopped by the machine's memory limit at cycle 18
-(ngspice held every node of the deck, 7.5 GB); the whole deck now keeps only the vectors that it
-writes.
+The finest setting that finished, reltol 1e-4 with chgtol 1e-16 and 10 ps steps, still moves
+the transient by 10 ps at cycle 10 and 8 ps at cycle 30 against chgtol 1e-16 alone, and took
+nearly ten times as long as the defaults. So the slow transient has not stopped moving at any
+setting that runs in reasonable time, while power (10.96 mW) and the spacing of the nine phases
+(within 0.3 ps) have. Two finer settings did not finish. At reltol 1e-5, chgtol 1e-16 and 5 ps
+steps ngspice stalled at 29.6 ns, taking steps of a few femtoseconds for 15 minutes, and was
+stopped. A run at reltol 1e-4, chgtol 1e-15 and 10 ps steps was stopped by the machine's memory
+limit at cycle 18 (ngspice held every node of the deck, 7.5 GB), and the whole deck now keeps
+only the vectors that it writes. The choice of settings for make loop therefore stays open.
 
 Script
 ------
