@@ -2,24 +2,25 @@ Results
 =======
 
 Every figure below comes from one whole run of ``bash .ci/run`` (which runs ``make check`` and so
-``signoff run signoff/pll.toml``) on a clean clone of commit ac2859d, on eight cores, which ended
-SIGNOFF OPEN with every failure on the pending list and both faults caught. All are on the
-schematic with estimated wire loads (spice/wires.spice), at the three corners of the locked
+``signoff run signoff/pll.toml``) on a clean clone of commit 70aff13, on eight cores. All are on
+the schematic with estimated wire loads (spice/wires.spice), at the three corners of the locked
 limits: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
 -40 C, low). Nothing is extracted. Rows marked model come from the loop model fitted to block runs
-of the same corner in the same bench. An earlier run of commit 825ad1c, whose ring bench failed on
-a too short locate run for its 500 MHz kick and whose drift bench at ss had too short runs, gave
-the same figures for every other bench.
+of the same corner in the same bench. That run ended SIGNOFF FAIL for one reason: the planted
+loss-of-reference counter fault aims at the logic bench, which now fails three cold starts of its
+own (below), so the fault could not be shown caught, and it was not yet on the pending list. It is
+listed now (pll:faults:lor_counter_64). The run shared the machine with a long convergence run,
+so its bench times are not those of an idle machine.
 
 Rows not met or not built
 -------------------------
 
+- logic_bench: with cold start timed to the one lock definition (the later of the lock flag and
+  the phase error entering 50 ps for good), the scaled cold starts at ss, N = 8 with the ring fit
+  at 94, 95 and 96 % reach lock at 8.16, 8.32 and 8.41 us against the 8 us of cold_lock. The other
+  703 checks pass.
 - drift_margin (project row): missed at every corner since the ring's redesign (note on band
   drift after the redesign).
-- model_agreement at ss: 72.43 %. The settling run at ss starts in band 1 at 770 MHz (vmid), 3.8%
-  under 800 MHz, slips reference cycles during the pull-in and enters the lock window after about
-  220 cycles; the model slips a different number of times. At tt and ff the model follows within
-  0.93 and 4.67 %.
 - ref_spur, jitter, route, setup_slack and hold_slack: their benches are not built.
 
 Specification rows
@@ -56,7 +57,7 @@ Specification rows
    * - shortest lane pulse, ring-driven, N = 5 and 8 (T, lanes)
      - 0.4011
      - 0.4024
-     - 0.3927
+     - 0.3926
      - at least 0.35
    * - bad lane moves of 18 (lanes)
      - 0
@@ -74,19 +75,19 @@ Specification rows
      - 0
      - 0
    * - smallest phase margin over N = 5 to 8 and every band (deg, model)
-     - 61.04
+     - 61.05
      - 57.28
      - 57.48
      - at least 50
    * - cold start to lock (us, model with the control logic)
+     - 6.95
      - 5.85
-     - 4.55
-     - 5.39
+     - 6.15
      - at most 8
    * - loss of reference flagged (reference periods, model)
-     - 11.91
-     - 11.37
-     - 12.39
+     - 11.85
+     - 11.28
+     - 12.35
      - at most 16
    * - short lane pulses at loss of reference (model)
      - 0
@@ -99,24 +100,24 @@ Specification rows
      - 4
      - 4
    * - relock after the reference returns (us, model)
-     - 0.92
-     - 0.94
-     - 0.74
+     - 1.71
+     - 1.88
+     - 1.45
      - at most 5
    * - cycles held in lock at the end of the settling run (loop)
-     - 127
-     - 58
-     - 179
+     - 107
+     - 37
+     - 158
      - at least 20
    * - settling run, model against the run (%, loop)
-     - 0.93
-     - 72.43
-     - 4.67
+     - 1.22
+     - 5.38
+     - 1.13
      - at most 20
    * - whole deck in lock, model against the deck (%, inlock)
-     - 5.64
-     - 3.83
-     - 2.60
+     - 2.64
+     - 2.16
+     - 1.31
      - at most 20
    * - divided-clock count errors, whole deck (inlock)
      - 0
@@ -129,12 +130,12 @@ Specification rows
      - 0
      - 0
    * - supply power in lock at 800 MHz, four lanes (mW, inlock)
-     - 11.02
+     - 10.98
      -
      -
      - at most 12 at tt
    * - failed checks of the logic bench (logic, no corner)
-     - 0
+     - 3
      -
      -
      - 0
@@ -198,6 +199,21 @@ Project rows
      - 1
      - 1
      - 1
+   * - lockwin flag, reference 55 ps ahead and 55 ps behind (lockwin)
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+   * - lockwin flag, reference 155 ps ahead and 155 ps behind (lockwin)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - cycles with lockwin clear, aligned whole deck in lock (inlock)
+     - 0
+     - 0
+     - 0
+     - 0
    * - vctrl from vlo after preset (mV, preset)
      - 2.14
      - 3.74
@@ -244,92 +260,44 @@ Closed loop
 -----------
 
 Bench loop is the settling run: the ring and divider are phase-domain stand-ins fitted from the
-transistor ring of the same run (a cubic over vctrl 0.4 to 1.3 V at the preset band), and the
-bias, detector, pump and filter are transistors. The loop starts with vctrl preset at vmid, where
-the sequencer closes the loop at every corner, and fb 500 ps behind the reference, and runs 280
-reference cycles. The preset bands were 2 at tt, 1 at ss and 4 at ff, within 4% of 800 MHz at
-vmid. The runs ended at -3.52, +9.54 and -2.63 ps with 127, 58 and 179 cycles held.
+transistor ring of the same run (a cubic over vctrl 0.4 to 1.3 V at the preset band), read
+through a first-order lag of the ring lag that the bench's own ring step measures (2.63, 3.31 and
+1.99 ns at tt, ss and ff), and the bias, detector, pump and filter are transistors. The loop
+starts with vctrl preset at vmid and fb 500 ps behind the reference. No cycle slipped in the
+pull-in at any corner, and run and unlinearised model entered the lock definition at 1.53 and
+1.55 us (tt), 2.23 and 2.27 us (ss) and 1.02 and 1.03 us (ff). Lock is counted over the 260
+cycles before a 250 ps reference step applied in lock, and model_error_pct is taken over 60
+cycles of the response to that step.
 
-Bench inlock runs the whole transistor deck, four lanes enabled with 50 fF each, started at the
-vctrl that gives 800 MHz on a deck of ring, buffers and divider, for ten reference cycles with the
-reference 300 ps ahead of fb and then 300 ps behind it. Power is the whole deck's supply current
-in lock; it is held at tt, and was 9.75 mW at ss and 12.96 mW at ff. The redesigned ring, its V2I
-and buffers took the power at tt from 5.85 to 11.02 mW.
+Bench inlock finds its lock point on the deck of its offset runs, with hold on, so the first
+errors land within 3 ps of the applied offsets. Its aligned run is the whole transistor deck,
+four lanes enabled with 50 fF each, for ten reference cycles: it gives the count, the power
+(10.98 mW at tt, 9.74 at ss and 12.89 at ff) and the lock window, which stayed set in every cycle
+at every corner. The two offset runs, with the reference 300 ps ahead of fb and 300 ps behind,
+read only the loop, so the four selectors are cut to the load they put on the phase lines; their
+half difference is compared with the model, which carries the ring lag of the bench's own step.
 
 The model bench's pump current is 20.5, 17.5 and 24.4 uA, its crossover at N = 8, 800 MHz 1.96,
-1.26 and 2.48 MHz, and the ring lag it measures 2.70, 3.44 and 1.95 ns at tt, ss and ff.
+1.26 and 2.48 MHz, and the ring lag it measures 2.70, 3.44 and 1.95 ns at tt, ss and ff. Its
+cold start and relock times are the later of the lock flag and the phase error entering the lock
+definition for good.
 
 Control logic
 -------------
 
 The logic bench (cocotb in Icarus around the loop model, on the fits in tests/cases) ran 706
-checks in 12 cases with no failure and no unknown output after reset.
+checks in 12 cases. Three fail, the scaled cold starts at ss listed above, and no output is
+unknown after reset.
 
 Run time
 --------
 
-The whole CI run of ac2859d took 38 minutes. make check printed these bench times (wall time of
-each run, with up to eight runs sharing the eight cores):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - Minutes, all runs
-     - tt, ss, ff
-   * - inlock
-     - 3
-     - 51.7
-     - 16.0, 13.8, 21.8
-   * - lanes
-     - 3
-     - 27.8
-     - 8.6, 7.2, 12.1
-   * - loop
-     - 3
-     - 22.4
-     - 7.5, 7.3, 7.6
-   * - spacing
-     - 20
-     - 21.1
-     - 1.2 at most a sample
-   * - drift
-     - 3
-     - 16.4
-     - 5.5, 5.3, 5.6
-   * - model
-     - 3
-     - 14.4
-     - 4.7, 4.4, 5.3
-   * - ring
-     - 3
-     - 14.4
-     - 4.8, 4.6, 5.1
-   * - selector
-     - 3
-     - 11.8
-     - 3.7, 3.8, 4.3
-   * - pump
-     - 3
-     - 6.4
-     - 2.2, 1.9, 2.2
-   * - lockwin
-     - 3
-     - 5.4
-     - 1.9, 1.9, 1.7
-   * - logic, preset
-     - 4
-     - 2.2
-     -
-   * - faults (model at tt with the quarter mirror, logic with the counter at 64)
-     - 2
-     - 5.5
-     - 4.4 and 1.1
-
-The sum is 200 minutes against the 180 aimed at, and the inlock bench at tt, ss and ff (16.0, 13.8
-and 21.8 minutes) and the lanes bench at ff (12.1) run over the 12 minutes aimed at for one run
-(pending row ci-bench-time). Against the 79 minutes and 488 bench minutes of the run of a3c72e9,
-the faster V2I cut the ring, model, drift and spacing runs, and the settling run went from 360
-to 280 cycles. The inlock bench's two whole-deck runs of ten reference cycles take 5 to 9 minutes
-each, and its rows read both at every corner.
+The whole CI run of 70aff13 took 43 minutes and its runs summed 262 bench minutes, but it shared
+the machine with a 144-minute convergence run, and benches whose decks did not change ran 1.4 to
+1.8 times longer than in the idle run of ac2859d (ring 23.4 against 13.0 minutes, spacing 34.1
+against 19.7). Its inlock bench took 51.4 minutes for three corners and 21.2 at ff, its loop
+bench 32.9 and its lanes bench 35.9. Against the idle run, the inlock bench now spends one
+whole-deck run with the selectors instead of two, and the loop bench adds a ring step and a
+phase step in lock. The budget of 180 bench minutes and 12 minutes a run is not met
+(pending row ci-bench-time): the inlock bench's aligned whole-deck run of ten cycles with the
+four selectors takes 7 to 11 minutes alone at ff.

@@ -27,31 +27,33 @@ the jitter estimate are not built yet; signoff/pending lists everything still ow
 Every figure is from the schematic with estimated wire loads (spice/wires.spice), simulated in
 ngspice 45, or from the loop model fitted to block runs of that schematic in the same bench.
 Nothing is extracted yet. Unless the last column says otherwise, the run is the whole CI run
-(`bash .ci/run`) on a clean clone of commit ac2859d, which ended SIGNOFF OPEN with every failure
-on signoff/pending and both faults caught; doc/results.rst has every row of it.
+(`bash .ci/run`) on a clean clone of commit 70aff13; doc/results.rst has every row of it. That run
+ended SIGNOFF FAIL only because the loss-of-reference fault could not be shown caught while the
+logic bench fails three cold starts of its own; the fault is now on signoff/pending.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | slowest band at 0.5 V / fastest band at 1.2 V (MHz) | 342.1 / 1232.4 | 300.2 / 1008.5 | 424.0 / 1551.1 | at most 500 / at least 800 | ring bench |
 | phase spacing under mismatch, worst / mean of 20 samples (ps) | 11.02 / 6.90 | | | at most 12 | spacing bench |
-| smallest phase margin over N = 5 to 8 and every band (deg, model) | 61.04 | 57.28 | 57.48 | at least 50 | model bench |
+| smallest phase margin over N = 5 to 8 and every band (deg, model) | 61.05 | 57.28 | 57.48 | at least 50 | model bench |
 | crossover at N = 8, 800 MHz (MHz, model) | 1.961 | 1.259 | 2.475 | 1.6 to 2.4 at tt | model bench |
-| cold start to lock (us, control logic on the model) | 5.85 | 4.55 | 5.39 | at most 8 | model bench |
-| loss of reference flagged (reference periods) / relock (us) | 11.91 / 0.92 | 11.37 / 0.94 | 12.39 / 0.74 | at most 16 / at most 5 | model bench |
-| cycles held in lock, settling run (behavioural ring and divider) | 127 | 58 | 179 | at least 20 | loop bench |
-| settling run, model against the run (%) | 0.93 | 72.43 | 4.67 | at most 20 | loop bench (ss pending) |
+| cold start to lock, later of flag and phase in 50 ps (us, control logic on the model) | 6.95 | 5.85 | 6.15 | at most 8 | model bench |
+| loss of reference flagged (reference periods) / relock (us) | 11.85 / 1.71 | 11.28 / 1.88 | 12.35 / 1.45 | at most 16 / at most 5 | model bench |
+| cycles held in lock, settling run (behavioural ring and divider with the ring lag) | 107 | 37 | 158 | at least 20 | loop bench |
+| settling run, model against the run on a 250 ps step in lock (%) | 1.22 | 5.38 | 1.13 | at most 20 | loop bench |
 | whole deck in lock: count errors, wrong corrections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | inlock bench |
-| whole deck in lock, model against the deck (%) | 5.64 | 3.83 | 2.60 | at most 20 | inlock bench |
-| supply power in lock at 800 MHz, four lanes (mW) | 11.02 | 9.75 | 12.96 | at most 12 at tt | inlock bench |
-| shortest lane pulse, ring-driven, N = 5 and 8 (T) | 0.4011 | 0.4024 | 0.3927 | at least 0.35 | lanes bench |
+| whole deck in lock, model against the deck (%) | 2.64 | 2.16 | 1.31 | at most 20 | inlock bench |
+| whole deck in lock, cycles with the lock window clear | 0 | 0 | 0 | 0 | inlock bench |
+| supply power in lock at 800 MHz, four lanes (mW) | 10.98 | 9.74 | 12.89 | at most 12 at tt | inlock bench |
+| shortest lane pulse, ring-driven, N = 5 and 8 (T) | 0.4011 | 0.4024 | 0.3926 | at least 0.35 | lanes bench |
 | token offset decay near 800 MHz (ns) | 0.998 | 0.846 | 1.086 | at most 100 | ring bench |
 | pump balance, skew of zero net charge (ps) / gain error (%) | -2.36 / 8.4 | +8.57 / 9.1 | -1.37 / 10.3 | within 10 / at most 20 | pump bench |
 | band drift margin over temperature and supply (%) | -4.43 | -11.97 | -6.19 | at least 0 | drift bench (pending) |
-| control logic bench: failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench (706 checks, no corner) |
-| cycles held in lock, whole transistor deck | 124 (ends at -20.6 ps, before the ring's redesign) | | | at least 20 | `make loop CORNER=tt N=8` on a clean clone of commit 25c69f0 (design review, finding 30); not run on the redesigned ring |
+| control logic bench: failures, unknowns after reset | 3, 0 | | | 0, 0 | logic bench (706 checks, no corner; pending) |
+| cycles held in lock, whole transistor deck | 124 (ends at -20.6 ps, before the ring's redesign) | | | at least 20 | `make loop CORNER=tt N=8` on a clean clone of commit 25c69f0 (design review, finding 30); not run on the redesigned ring, since at chgtol 1e-16 it needs about six hours |
 
-The whole CI run took 38 minutes on eight cores and its bench runs sum to 200 minutes (pending
-row ci-bench-time). Random jitter and phase noise are not estimated yet, and the reference spur
+The whole CI run took 43 minutes on eight cores, sharing the machine with a long convergence run,
+and its bench runs sum to 262 minutes (pending row ci-bench-time). Random jitter and phase noise are not estimated yet, and the reference spur
 and the logic's flow are not built.
 
 ## Tools
