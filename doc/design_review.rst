@@ -270,11 +270,10 @@ Review of the corners landing
 
 Three landings brought the control logic, the loop model and the spacing, lanes, pump, lockwin,
 preset and drift benches. Their netlists, benches, model and logic were read to break them, and
-a clean-clone CI run of commit 25c69f0 was timed. Findings 23, 24, 25 and 27 concern the lock
-definition, the whole deck's tolerances, the ring lag in the settling run and the agreement
-figure, and are taken up by the work on one lock definition. The rows below give the state of
-23, 25 and 27, and signoff/pending lists what stays open under review2-23, review2-24 and
-review2-25.
+a clean-clone CI run of commit 25c69f0 was timed. Findings 23, 25 and 27, on the lock
+definition, the ring lag in the settling run and the agreement figure, are held. Finding 24, on
+the whole deck's tolerances, is held for the inlock bench and open for make loop, under
+review2-24 in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -288,18 +287,19 @@ review2-25.
      - The lock window sampled up and dn on ring edges and spanned about -1.7 to +1.2 ns at tt,
        while the lockwin bench tried only -5, 0 and +5 ns. cold_lock and relock were taken at the
        lock flag, which in the model rose with 0.46 to 1.67 ns of phase error left.
-     - Model part held, divider and cocotb parts open. The plant sets lockwin for a cycle whose
-       phase error lies within one window constant, 150 ps each side, which follows the
-       divider's designed edge. A time to lock is the later of the flag and the phase error
-       entering the lock definition for good, found on a copy of the plant run on past the flag
-       (Loop model, Lock times). The model bench prints both times beside cold_lock_us and
-       relock_us and fails while the cocotb cases give no phase time. With the 150 ps window
-       the logic bench's scaled case at ss, N = 8 reaches the flag at 8.13 and 8.22 us for the
-       ring fit scaled to 95 and 96 %, over the 8 us of cold_lock (logic bench on commit
-       86edc4e).
-     - Tests of the lock entry and the later time (measure), of the window edge and the plant's
-       lock entry (model), and of the model bench's lock times. Divider, lockwin bench and
-       cocotb cases: review2-23.
+     - Held. The divider judges up and dn against delayed copies of each other's rising edge, so
+       the window's outer edges lie at 85 to 124 ps and its inner edges at 65 to 105 ps over the
+       corners (Control logic, Lock window), and the lockwin bench holds the flag set at 55 ps
+       and clear at 155 ps on both sides. The plant's window constant follows it (115 ps). A
+       time to lock is the later of the flag and the phase error entering the lock definition
+       for good, in the model bench and the cocotb cases. With it, three scaled cold starts at
+       ss, N = 8 reach lock at 8.16 to 8.41 us, over the 8 us of cold_lock, which is the miss
+       the finding foresaw (pll:spec:logic_bench in signoff/pending). The whole deck in the
+       inlock bench kept lockwin set in each of its ten aligned cycles at every corner.
+     - lockwin bench rows lockwin_lead_inside, lockwin_lag_inside, lockwin_lead_outside and
+       lockwin_lag_outside; inlock row inlock_lockwin; tests of the lock entry and the later
+       time (measure), of the window edge and the plant's lock entry (model); model and logic
+       benches.
    * - 24
      - The whole deck ran at ngspice's default tolerances, with a chgtol of 10 fC against pump
        pulses of about 5 fC, so the loop record's static offset and pulse widths could be
