@@ -87,6 +87,10 @@ Others:
 | `make stage CORNER=ss` | Dff, Drr, the Charlie delay and the forward weight of one stage |
 | `make drift CORNER=tt` | a band picked at one temperature and supply extreme, checked at the other |
 | `make pump CORNER=tt` | the detector driving the pump held at vctrl, net charge a cycle against fb skew: the balance offset and the gain's linearity near lock |
+| `make loop CORNER=tt N=8` | the settling run on the whole transistor deck at chgtol 1e-16 (hours), with its record |
+| `python -m phasering.benches.convergence --corner tt --prepare`, then `--setting charge` and `--compare` | the inlock deck for 30 reference cycles at one tolerance setting a run, and each setting's distance from the finest finished one |
+| `python -m phasering.benches.offset --corner tt --setting charge` | the deck with the selectors cut to their load for 25 cycles from the convergence study's lock point, and the static offset read from the net charge per cycle |
+| `make deck DECK=benches/lockwin_edges.sp CORNER=ss` | the lock window's four edges, the reference stepped 10 ps a cycle |
 | `make deck DECK=benches/pfd.sp CORNER=ss` | one block bench deck, with the kit taken from PDK_ROOT |
 | `make plots` | the plots in doc/plots from the run folders in build/ |
 
