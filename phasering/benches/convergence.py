@@ -15,15 +15,7 @@ import numpy
 from .. import corners, measure, spice, waves
 from . import parts, ringruns, whole
 
-# ngspice's defaults with 25 ps steps are what bench inlock uses; make loop runs at chgtol 1e-16.
-SETTINGS = {
-    "loose": ({}, 50e-12),
-    "coarse": ({}, 25e-12),
-    "charge": ({"chgtol": 1e-16}, 25e-12),
-    "mid": ({"reltol": 1e-4, "chgtol": 1e-15}, 10e-12),
-    "tight": ({"reltol": 1e-4, "chgtol": 1e-16}, 10e-12),
-    "fine": ({"reltol": 1e-5, "chgtol": 1e-16}, 5e-12),
-}
+SETTINGS = whole.TOLERANCE_SETTINGS
 OFFSET = 300e-12
 
 

@@ -22,8 +22,7 @@ C1 = 33 * 1.82e-12
 C2 = 2 * 1.0e-12 + 25e-15
 SAMPLE_AHEAD = 1e-9
 
-# The convergence study's coarse and charge settings: 25 ps steps, chgtol default or 1e-16.
-SETTINGS = {"coarse": ({}, 25e-12), "charge": ({"chgtol": 1e-16}, 25e-12)}
+SETTINGS = {name: whole.TOLERANCE_SETTINGS[name] for name in ("coarse", "charge")}
 
 
 # CHARGE PER CYCLE

@@ -10,6 +10,16 @@ from . import blocks, parts
 
 FREF = 100e6
 LANES = 4
+# Tolerance settings of the whole-deck studies, each (.option values, max step). ngspice's defaults
+# with 25 ps steps are what bench inlock uses; make loop runs at chgtol 1e-16.
+TOLERANCE_SETTINGS = {
+    "loose": ({}, 50e-12),
+    "coarse": ({}, 25e-12),
+    "charge": ({"chgtol": 1e-16}, 25e-12),
+    "mid": ({"reltol": 1e-4, "chgtol": 1e-15}, 10e-12),
+    "tight": ({"reltol": 1e-4, "chgtol": 1e-16}, 10e-12),
+    "fine": ({"reltol": 1e-5, "chgtol": 1e-16}, 5e-12),
+}
 LEAVES = ["stage", "v2i", "bias", "buffer", "divider", "pfd", "chargepump", "loopfilter", "selector"]
 PORTS = ("ref b0 b1 b2 n0 n1 rst_ring cp_hold cp_preset0 cp_preset1 lane_en0 lane_en1 lane_en2 lane_en3 "
          "lane_step0 lane_step1 lane_step2 lane_step3 lane_dir0 lane_dir1 lane_dir2 lane_dir3 fb lockwin lane0 lane1 lane2 lane3")
