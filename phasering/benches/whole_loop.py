@@ -24,6 +24,8 @@ def main(argv=None):
     parser.add_argument("--divide", type=int, default=8)
     parser.add_argument("--cycles", type=int, default=250)
     parser.add_argument("--reuse", action="store_true", help="measure the waveforms of the last finished run again")
+    parser.add_argument("--chgtol", type=float, default=TOLERANCES["chgtol"],
+                        help="ngspice chgtol of the run (ngspice's own default is 1e-14)")
     args = parser.parse_args(argv)
     corner, vdd, divide = args.corner, parts.supplies(args.corner), args.divide
     if not 5 <= divide <= 8:
@@ -38,7 +40,7 @@ def main(argv=None):
         release, stop = setup["release_ns"] * 1e-9, setup["stop_ns"] * 1e-9
         wall = json.loads((folder / "wall.json").read_text())["wall_s"]
     else:
-        release, stop, setup, text = prepare(folder, corner, divide, vdd, args.cycles)
+        release, stop, setup, text = prepare(folder, corner, divide, vdd, args.cycles, dict(TOLERANCES, chgtol=args.chgtol))
         started = clock.time()
         with whole.Progress(folder / "whole.log", stop, release, period):
             spice.run(folder, "whole", text, minutes=600, progress=True)
@@ -55,7 +57,7 @@ def main(argv=None):
     return 0
 
 
-def prepare(folder, corner, divide, vdd, cycles):
+def prepare(folder, corner, divide, vdd, cycles, tolerances):
     """Band and vctrl preset as the sequencer leaves them, the ring's timing there, and the deck released
     with the reference INITIAL_ERROR early."""
     target = divide * whole.FREF
@@ -89,12 +91,12 @@ def prepare(folder, corner, divide, vdd, cycles):
     initial = {"xpll.xpfd.qb_up": vdd, "xpll.xpfd.qb_dn": vdd}
     saved = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(lane0)", "i(vdd)", "v(xpll.up)", "v(xpll.dn)"]
     saved += [f"v(xpll.q{k})" for k in range(parts.PHASES)]  # the nine phases show the ring's token spacing
-    setup = {"corner": corner, "divide": divide, "band": band, "preset": preset, "vctrl_start": start_level, "chgtol": TOLERANCES["chgtol"],
+    setup = {"corner": corner, "divide": divide, "band": band, "preset": preset, "vctrl_start": start_level, "chgtol": tolerances["chgtol"],
              "ring_at_start_mhz": ring_frequency / 1e6,
              "release_ns": release * 1e9, "stop_ns": stop * 1e9}
     (folder / "setup.json").write_text(json.dumps(setup, indent=1) + "\n")
     text = whole.deck("whole-deck settling run", corner, band, divide, ref_delay, ringruns.RESET_UNTIL, release, release,
-                      stop, saved, initial, max_step=25e-12, preset=preset, tolerances=TOLERANCES)
+                      stop, saved, initial, max_step=25e-12, preset=preset, tolerances=tolerances)
     return release, stop, setup, text
 
 
