@@ -253,6 +253,8 @@ module ctrl_sequencer #(
     // partner. The nearer of the final pair wins, ties to the faster band.
     task automatic decide(input logic [WIDTH-1:0] measured);
         logic enough;
+        logic [2:0] chosen;
+        logic [WIDTH-1:0] chosen_count;
         enough = measured >= window;
         case (probe)
             3'd0: next_probe(enough ? 3'd5 : 3'd1);
@@ -263,15 +265,20 @@ module ctrl_sequencer #(
                 next_probe(enough ? band + 1'b1 : (band == 3'd0 ? 3'd1 : band - 1'b1));
             end
             3'd3: begin
-                if (chosen_of(measured) == 3'd0 || chosen_of(measured) == 3'd7) begin
+                chosen = chosen_of(measured);
+                chosen_count = chosen == band ? measured : pair_count;
+
+                // An end band is recounted at its end level only when the target lies beyond it at vmid.
+                // The recount drags C1 toward that level, and the loop would start from there.
+                if ((chosen == 3'd0 && chosen_count < window) || (chosen == 3'd7 && chosen_count > window)) begin
                     state <= SETTLE;
                     timer <= '0;
                     probe <= 3'd4;
-                    band <= chosen_of(measured);
-                    pair_count <= chosen_of(measured) == band ? measured : pair_count;
-                    preset <= chosen_of(measured) == 3'd0 ? PRESET_HIGH : PRESET_LOW;
+                    band <= chosen;
+                    pair_count <= chosen_count;
+                    preset <= chosen == 3'd0 ? PRESET_HIGH : PRESET_LOW;
                 end else begin
-                    band <= chosen_of(measured);
+                    band <= chosen;
                     close_loop();
                 end
             end
