@@ -78,6 +78,12 @@ async def start(dut, fit, divide, targets=TARGETS, reference=None, jitter_s=0.0)
     return harness, harness.time - 0.5 / FREF
 
 
+def closed_at(harness, since):
+    """Time from since to the first output word with band_found set, which the sequencer raises as it closes the loop."""
+    times = [time for time, fields in harness.history if time >= since and fields["band_found"]]
+    return times[0] - since if times else math.inf
+
+
 def lanes_at(harness, targets):
     return all(lane.phase == target and lane.en for lane, target in zip(harness.lanes, targets))
 
@@ -104,8 +110,10 @@ async def cold_start(dut, record, fit, divide, label):
     # The phase error's entry into the lock definition comes from a copy of the plant run on past the flag.
     flag = locked - enabled if locked is not None else math.inf
     phase = harness.plant.lock_entry(enabled, enabled + RUN_LIMIT_S) - enabled
+    closed = closed_at(harness, enabled)
     record.check(f"{label}_lock", later_time(flag, phase) <= COLD_LOCK_S,
-                 f"lock flag at {flag * 1e6:.2f} us, phase error in lock at {phase * 1e6:.2f} us")
+                 f"lock flag at {flag * 1e6:.2f} us, phase error in lock at {phase * 1e6:.2f} us, "
+                 f"loop closed at {closed * 1e6:.2f} us")
     expected = fair_bands(fit, target)
     record.check(f"{label}_band", fields["band"] in expected, f"band {fields['band']}, nearest at vmid {expected}")
     lock_point = fit.lock_point(fields["band"], target, 0.0, fit.vdd)
@@ -301,9 +309,10 @@ async def scaled(dut):
                 fields = harness.read_outputs()
                 flag = locked - enabled if locked is not None and fields["lock"] else math.inf
                 phase = harness.plant.lock_entry(enabled, enabled + RUN_LIMIT_S) - enabled
+                closed = closed_at(harness, enabled)
                 record.check(f"{label}_lock", later_time(flag, phase) <= COLD_LOCK_S,
                              f"lock {fields['lock']} cal_fail {fields['cal_fail']}, flag at {flag * 1e6:.2f} us, "
-                             f"phase error in lock at {phase * 1e6:.2f} us")
+                             f"phase error in lock at {phase * 1e6:.2f} us, loop closed at {closed * 1e6:.2f} us")
             else:
                 await expect_failure(dut, record, fit, divide, label)
     record.done()

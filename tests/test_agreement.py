@@ -301,6 +301,14 @@ def test_start_preset_follows_the_sequencer():
     assert blocks.start_preset(7, 810e6, 900e6, target) == "mid"
 
 
+def test_start_preset_without_recount_closes_from_vmid():
+    # An end band on the near side of the target at vmid is not recounted, whatever its end level gives.
+    assert blocks.start_preset(0, 820e6, 801e6, 800e6) == "mid"
+    assert blocks.start_preset(7, 780e6, 799e6, 800e6) == "mid"
+    assert blocks.start_preset(0, 780e6, 799e6, 800e6) == "high"
+    assert blocks.start_preset(7, 820e6, 801e6, 800e6) == "low"
+
+
 def test_start_preset_tie_closes_from_vmid():
     assert blocks.start_preset(0, 750e6, 850e6, 800e6) == "mid"
     assert blocks.start_preset(0, 850e6, 750e6, 800e6) == "mid"

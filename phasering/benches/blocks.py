@@ -142,15 +142,20 @@ def describe(fit, vctrl):
 
 def start_preset(band, at_vmid, at_end, target, bands=8, window=64):
     """The level that the sequencer closes the loop from: vmid, or in an end band the end level (vhi in
-    band 0, vlo in band 7) when its recount came nearer the target than the count at vmid. Both are
-    the counts of a window of reference cycles, and a tie closes from vmid."""
+    band 0, vlo in band 7) when its recount came nearer the target than the count at vmid. The
+    sequencer recounts only when the count at vmid puts the target beyond the band. Both are the
+    counts of a window of reference cycles, and a tie closes from vmid."""
     if not 0 <= band < bands:
         raise ValueError(f"band {band} is not one of 0 to {bands - 1}")
     if band not in (0, bands - 1):
         return "mid"
     if not (at_vmid > 0 and at_end > 0 and target > 0):
         raise ValueError(f"frequencies {at_vmid}, {at_end} and target {target} must be positive")
-    distance = {level: abs(int(window * frequency / target) - window) for level, frequency in (("mid", at_vmid), ("end", at_end))}
+    counts = {level: int(window * frequency / target) for level, frequency in (("mid", at_vmid), ("end", at_end))}
+    beyond = counts["mid"] < window if band == 0 else counts["mid"] > window
+    if not beyond:
+        return "mid"
+    distance = {level: abs(count - window) for level, count in counts.items()}
     return end_preset(band) if distance["end"] < distance["mid"] else "mid"
 
 
