@@ -104,7 +104,8 @@ Start-up
      - cp_hold, preset 01, ring running
      - band found, or calibration failure
    * - End-band count
-     - cp_hold, preset 11 for band 0 or 10 for band 7
+     - cp_hold, preset 11 for band 0 or 10 for band 7, only when the target lies beyond the band
+       at vmid
      - 8 settle and 64 count cycles
    * - Back to vmid
      - cp_hold, preset 01, only when the end-band count was not nearer the target
@@ -122,17 +123,54 @@ the bias step takes 112 cycles rather than the 100 that the bias alone needs.
 The search counts fb rising edges while a gate from the reference domain is open: 4 settle and
 32 count cycles at band 3, the same at band 1 or 5, then 4 and 64 at the even band of the
 bracketing pair and 4 and 64 at its partner. A band is fast enough when its count reaches the
-window length. The nearer of the final pair by count wins, ties to the faster band. A search that
-ends at band 0 or 7 counts once more with vctrl preset to that end, with eight settle cycles
-because the preset takes up to 76 ns, and raises cal_fail only if the target still lies beyond.
-With cal_fail the lanes stay parked, cp_hold stays set and vctrl returns to vmid. Otherwise the
-loop closes from the end level only if that count came strictly nearer the window than the band's
-count at vmid; else vctrl is preset back to vmid for eight cycles first. At tt band 0 is the
-800 MHz band and runs about 2% fast at vmid but 35% fast at vhi, and closing from vhi would leave
-the loop a long pull-in.
+window length. The nearer of the final pair by count wins, ties to the faster band.
 
-The whole search takes about 232 reference cycles, because each count comes back through a
-handshake of about six cycles. A count that does not come back within 16 cycles reads as zero.
+A search that ends at band 0 with a count below the window, or at band 7 with a count above it,
+has its target beyond that band at vmid. It counts once more with vctrl preset to that end, with
+eight settle cycles because the preset takes up to 76 ns, and raises cal_fail only if the target
+still lies beyond. With cal_fail the lanes stay parked, cp_hold stays set and vctrl returns to
+vmid. Otherwise the loop closes from the end level only if that count came strictly nearer the
+window than the band's count at vmid, and else vctrl is preset back to vmid for eight cycles
+first. An end band whose count at vmid lies on the near side of the window closes from vmid at
+once, because its lock point then lies between vmid and the other end, where a recount can only
+come farther.
+
+Note that a preset drives vctrl but reaches C1 only through R. During a recount C1 moves most of
+the way to the end level (78 cycles against R C1 of 0.44, 0.59 and 0.33 us at tt, ss and ff in
+the fits of tests/cases), and the eight cycles back at vmid return vctrl alone. After every
+recount the loop therefore starts with C1 most of the way to the end level, whichever level it
+closes from.
+
+The counts set the search's length. A count of W cycles is off by at most one edge, so a probe
+misjudges "fast enough" only within 1/W of the target. The first two probes only pick the
+bracketing pair, and a band misjudged there is still the nearer of its pair as long as 1/W stays
+below half the smallest step between adjacent bands at vmid (7.0% between bands 6 and 7 at ff,
+7.5% at tt and 7.8% at ss in the fits of tests/cases). W = 32 gives 3.1% against 3.5%, and
+W = 16 would give 6.3%. The final pair's 64 cycles give the count resolution of 2/64 that the
+cold and scaled cases allow the band choice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Reference cycles
+   * - Enable write to the start of bias
+     - 2
+   * - Bias
+     - 112
+   * - Band search, four counts, each with a handshake of about six cycles
+     - about 232
+   * - End-band count with its handshake, when the target lies beyond the band
+     - about 78
+   * - Back to vmid, when the end-band count was not nearer
+     - 8
+   * - Lock count after the phase error has settled
+     - 32 fb cycles
+
+A count that does not come back within 16 cycles reads as zero. In the cold and scaled cases of
+the logic bench the loop closes 3.40 to 3.46 us after enable without a recount and 4.15 to
+4.26 us after one, and the pull-in from the close to the lock definition takes 0.55 to 2.64 us
+(Results).
 
 Lock is 32 consecutive fb cycles with lockwin set. Loss of lock is four misses in any 32 cycles
 (a sliding window), which parks the lanes, sets lol and waits for lock again.
@@ -272,13 +310,151 @@ cases that did not finish) and reset_unknowns. ``python -m phasering.logicbench 
 Results
 -------
 
-These figures come from the model (the loop model as plant, RTL in Icarus), each on the fit that
-the model bench measured at its corner, in the whole signoff run of ``bash .ci/run`` on a clean
-clone of commit a3c72e9 (schematic with estimated wire loads). The model bench runs the cold-start
-and loss-of-reference cases through ``python -m phasering.logicbench --fit FIT.json --cases
-cold,lor``. The fits of hand runs of the model bench on the netlists of commit 1fc1498 (the
-redesigned ring and the 20 uA pump) are copied into tests/cases/fit_tt.json, fit_ss.json and
-fit_ff.json for the logic bench.
+These figures come from the model (the loop model as plant, RTL in Icarus). The cold starts
+below are from the logic bench (``python -m phasering.benches.logic``) on the fits in
+tests/cases, which are copies of hand runs of the model bench on the netlists of commit 1fc1498
+(the redesigned ring and the 20 uA pump). Each time is the later of the lock flag and the phase
+error's entry into the lock definition, counted from enable. The whole bench gave 706 checks
+with 3 failures on commit 7464d79 and none on commit e08ee20. The times after are from the run on
+e08ee20, and those before from the cold and scaled cases (``--cases cold,scaled``) on 7464d79
+with the testbench of e08ee20, which only adds the close time to the checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N
+     - Cold start before (us)
+     - Loop closed after (us)
+     - Cold start after (us)
+   * - tt
+     - 5
+     - 6.95
+     - 3.40
+     - 4.43
+   * - tt
+     - 6
+     - 5.04
+     - 3.43
+     - 5.04
+   * - tt
+     - 7
+     - 4.41
+     - 3.44
+     - 4.41
+   * - tt
+     - 8
+     - 5.14
+     - 3.43
+     - 5.14
+   * - ss
+     - 5
+     - 4.69
+     - 3.43
+     - 4.69
+   * - ss
+     - 6
+     - 5.05
+     - 3.43
+     - 5.05
+   * - ss
+     - 7
+     - 5.85
+     - 3.42
+     - 5.85
+   * - ss
+     - 8
+     - 5.55
+     - 3.42
+     - 5.55
+   * - ff
+     - 5
+     - 5.72
+     - 4.16
+     - 5.72
+   * - ff
+     - 6
+     - 6.14
+     - 4.26
+     - 6.14
+   * - ff
+     - 7
+     - 3.97
+     - 3.42
+     - 3.97
+   * - ff
+     - 8
+     - 4.67
+     - 3.42
+     - 4.67
+
+Only tt, N = 5 changed among these. Its band 7 ran 1.6% slow at vmid, so the target lay inside
+the band, but it was recounted at vlo. ff, N = 5 and 6 still recount at vlo, because band 7 runs
+fast at vmid there. The worst cold start is now 6.14 us (ff, N = 6), against 6.95 us (tt, N = 5)
+before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ss, N = 8, ring fit scaled to (%)
+     - Cold start before (us)
+     - Loop closed after (us)
+     - Cold start after (us)
+   * - 90
+     - 7.61
+     - 3.46
+     - 5.44
+   * - 91
+     - 7.74
+     - 3.43
+     - 5.71
+   * - 92
+     - 7.91
+     - 3.44
+     - 5.77
+   * - 93
+     - 7.98
+     - 3.42
+     - 5.93
+   * - 94
+     - 8.16
+     - 3.44
+     - 5.87
+   * - 95
+     - 8.32
+     - 3.42
+     - 6.05
+   * - 96
+     - 8.41
+     - 3.43
+     - 6.07
+   * - 97
+     - 5.65
+     - 3.44
+     - 5.65
+   * - 98
+     - 5.74
+     - 3.43
+     - 5.74
+   * - 99
+     - 5.41
+     - 3.42
+     - 5.41
+   * - 100
+     - 5.55
+     - 3.42
+     - 5.55
+
+From 90 to 96% the search ends at band 0, 1.2 to 8.0% fast at vmid, which was recounted at vhi
+before (note on the end-band recount). The scaled cases at ff, N = 5 recount band 7 at vlo and
+are unchanged at 5.72 to 5.94 us.
+
+The model bench at ss (``signoff sim signoff/pll.toml model --corner ss``, commit bc16c55, which
+has the RTL of e08ee20, on its own fit of the schematic) gave a cold start of 5.85 us (flag at
+5.82 us), a loss-of-reference flag after 11.28 reference periods, four lanes held low, no short
+lane pulse and relock within 1.88 us. The model bench was not rerun at tt and ff. The last
+figures from a whole signoff run (``bash .ci/run`` on a clean clone of commit a3c72e9, schematic
+with estimated wire loads) predate the change and are kept for those corners.
 
 .. list-table::
    :header-rows: 1
@@ -314,10 +490,8 @@ fit_ff.json for the logic bench.
      - 0.85
      - at most 5
 
-The cold start at ss takes 7.12 us of the 8 allowed: the loop at ss is the slowest (crossover
-1.12 MHz) and its band runs 11% off 800 MHz at vmid and at vhi alike, so the pull-in after the
-band search takes most of it. Before the loop closed from vmid after an end-band count that was
-not nearer, the cold starts took 6.79, 7.43 and 5.67 us. The logic bench's result on these fits is in the CI log of the run that the results
-notes name. The lane figures come from the selector model above, not from transistors.
+The lane figures come from the selector model above, not from transistors. The planted fault
+lor_counter_64, applied to a copy of commit bc16c55 as its fault entry does, failed 36 checks of
+the logic bench (the flag after 78 to 94 reference periods).
 
 The OpenROAD flow on sky130_fd_sc_hd is not run yet.

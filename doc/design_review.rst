@@ -294,8 +294,10 @@ review2-24 in signoff/pending.
        time to lock is the later of the flag and the phase error entering the lock definition
        for good, in the model bench and the cocotb cases. With it, three scaled cold starts at
        ss, N = 8 reach lock at 8.16 to 8.41 us, over the 8 us of cold_lock, which is the miss
-       the finding foresaw (pll:spec:logic_bench in signoff/pending). The whole deck in the
-       inlock bench kept lockwin set in each of its ten aligned cycles at every corner.
+       the finding foresaw. The sequencer now recounts an end band only when its target lies
+       beyond it at vmid, and those cases lock at 5.87 to 6.07 us (note on the end-band
+       recount). The whole deck in the inlock bench kept lockwin set in each of its ten aligned
+       cycles at every corner.
      - lockwin bench rows lockwin_lead_inside, lockwin_lag_inside, lockwin_lead_outside and
        lockwin_lag_outside; inlock row inlock_lockwin; tests of the lock entry and the later
        time (measure), of the window edge and the plant's lock entry (model); model and logic
