@@ -38,7 +38,12 @@ every case.
 
 A recount that is needed still leaves C1 most of the way to the end level, whichever level the
 loop closes from. Those cold starts (ff, N = 5 and 6, and the scaled cases at ff, N = 5) close at
-4.15 to 4.26 us and lock by 6.14 us.
+4.15 to 4.26 us and lock by 6.14 us. The bench's scaled cases do not reach band 0 slow at vmid
+at ss. By-hand runs of a scratch cocotb case outside the project (the scaled case's sequence) on
+commit bc16c55 at ss, N = 8 with the fit at 80.5 to 88.2 %, where band 0 is recounted at vhi,
+locked at 5.87 to 7.22 us. The slowest were 80.5 % (7.22 us), with the lock point near the top of
+the control range, and 88.2 % (6.98 us), with the lock point just above vmid and C1 left near
+1.1 V by the recount.
 
 Runs
 ----
