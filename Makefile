@@ -5,9 +5,10 @@ BAND ?= 0
 N ?= 8
 SEED ?=
 PYTHON := .venv/bin/python
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending stage ring drift loop model logic lanes spacing sensitivity pump deck plots clean
+.PHONY: check test signoff pending layout draw stage ring drift loop model logic lanes spacing sensitivity pump deck plots clean
 
 .venv/ready: requirements.txt
 	python3 -m venv .venv
@@ -17,13 +18,21 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: .venv/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: .venv/ready
+signoff: .venv/ready draw
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config; status=$$?; \
 	  $(PYTHON) -m phasering.benchtimes build/signoff/$$(basename $$config .toml) || status=1; \
 	  test $$status -eq 0 || exit 1; \
 	done
+
+# The layout is drawn afresh each time, since GDS is never committed.
+draw:
+	$(KLAYOUT_PYTHON) layout/ring.py
+
+layout: draw
+	@test -f signoff/ring.toml || { echo "signoff/ring.toml is missing"; exit 1; }
+	signoff run signoff/ring.toml --only drc,lvs
 
 pending:
 	@echo "== open items (signoff/pending)"
