@@ -27,33 +27,27 @@ ORDER = [0, 8, 1, 7, 2, 6, 3, 5, 4]
 STARTS_HIGH = {0, 3, 4, 7, 8}  # set tied to rst, rst tied to vss; the others the other way round
 
 # ROW PLANS
-# P devices left, n devices right, lvt devices grouped under one lvtn
-STAGE_ROW = [
-    ("tie", "vdd"),
-    ("pmos", ["Mpst", "Mpsw", "Mup1", "Mup2", "Mup3", "Mup4", "Mdp1", "Mdp2", "Mdp3", "Mdp4",
-              "Mrp", "Msp", "Mip", "Mkp0", "Mkp1", "Mkp2", "Mtb0", "Mtb1", "Mtb2"]),
-    ("tie", "vdd"),
-    ("tie", "vss"),
-    ("nmos", ["Msb0", "Msb1", "Msb2", "Mkn2", "Mkn1", "Mkn0", "Min", "Msn", "Mrn", "Mdn4", "Mdn3",
-              "Mnsw", "Mnst"]),
-    ("nlvt", ["Mdn2", "Mdn1", "Mun4", "Mun3", "Mun2", "Mun1"]),
-    ("tie", "vss"),
-]
-V2I_ROW = [
-    ("tie", "vdd"),
-    ("plvt", ["Mma", "Mda"]),
-    ("pmos", ["Mdp"]),
-    ("tie", "vdd"),
-    ("tie", "vss"),
-    ("nmos", ["Mdn", "Mcn", "Mfix", "Mib"]),
-    ("nlvt", ["Min"]),
-    ("res", ["R"]),
-    ("tie", "vss"),
-]
+# n devices below the channel, p devices mirrored above it; lvt devices grouped under one lvtn
+STAGE_ROWS = {
+    "n": [("tie", "vss"),
+          ("nmos", ["Mnst", "Mnsw", "Mkn2", "Mkn1", "Mkn0", "Msb0", "Msb1", "Msb2", "Mrn", "Msn", "Min",
+                    "Mdn4", "Mdn3"]),
+          ("nlvt", ["Mdn2", "Mdn1", "Mun1", "Mun2", "Mun3", "Mun4"]),
+          ("tie", "vss")],
+    "p": [("tie", "vdd"),
+          ("pmos", ["Mpst", "Mpsw", "Mkp2", "Mkp1", "Mkp0", "Mtb0", "Mtb1", "Mtb2", "Mrp", "Msp", "Mip",
+                    "Mdp4", "Mdp1", "Mdp2", "Mdp3", "Mup2", "Mup3", "Mup1", "Mup4"]),
+          ("tie", "vdd")],
+}
+V2I_ROWS = {
+    "n": [("tie", "vss"), ("nmos", ["Mdn", "Mcn", "Mfix", "Mib"]), ("nlvt", ["Min"]), ("res", ["R"]), ("tie", "vss")],
+    "p": [("tie", "vdd"), ("plvt", ["Mma", "Mda"]), ("pmos", ["Mdp"]), ("tie", "vdd")],
+}
 
-GLOBAL_TRACKS = ["vdd", "vss", "vbp", "vbn", "b0", "b1", "b2"]
+# Global tracks sit in the lowest rows of every channel, so they run straight through the tiles.
+GLOBAL_TRACKS = ["vbn", "vss", "b0", "b1", "b2", "vdd", "vbp"]
 STAGE_PORTS = ["f", "r", "c", "set", "rst", "vss"]  # nets taken up into the ring zone
-MIM_NETS = ["sb2", "sb1", "sb0"]
+MIM_ARRAYS = [("sb2", 2, 2), ("sb1", 2, 1), ("sb0", 1, 1)]  # bottom-plate net, units across, units up
 
 # RULES (nm)
 WMAX = 5000           # finger width limit when folding
@@ -62,6 +56,7 @@ STUB_PITCH = 630
 TRACK = 280           # met2 track height (via2 enclosure)
 TRACK_PITCH = 420
 TRACK_GAP = 400       # between two nets sharing a track
+RING_PITCH = 840      # ring wires kept apart to cut their coupling
 SLOT_MARGIN = 70      # metal kept inside its own slot
 DEVICE_GAP = 400      # between device cores
 GROUP_GAP = 1200      # between well or threshold groups
@@ -141,9 +136,9 @@ def generator_call(key):
         return (f"magic::gencell sky130::sky130_fd_pr__{match[1]} inst_{key} w {int(match[2]) / 1000} "
                 f"l {int(match[3]) / 1000} nf {match[4]} guard 0 topc 1 botc 0 min_allc 0")
     if key.startswith("cap_mim"):
-        match = re.search(r"_w(\d+)_l(\d+)_n(\d+)$", key)
+        match = re.search(r"_w(\d+)_l(\d+)_x(\d+)_y(\d+)$", key)
         return (f"magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 inst_{key} "
-                f"w {int(match[1]) / 1000} l {int(match[2]) / 1000} nx {match[3]}")
+                f"w {int(match[1]) / 1000} l {int(match[2]) / 1000} nx {match[3]} ny {match[4]}")
     if key.startswith("res_high_po"):
         length = int(key.rsplit("_l", 1)[1])
         return f"magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 inst_{key} l {length / 1000} guard 0"
@@ -166,18 +161,25 @@ def make_devices(keys, out):
 
 
 # GEOMETRY
+# GEOMETRY
 class Drawing:
     def __init__(self, layout, cell):
         self.layout = layout
         self.cell = cell
         self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.mirror = None  # y of the axis that the p row is mirrored about
+
+    def y(self, value):
+        return value if self.mirror is None else self.mirror - value
 
     def box(self, layer, x0, y0, x1, y1):
-        if x1 < x0:
-            x0, x1 = x1, x0
-        if y1 < y0:
-            y0, y1 = y1, y0
+        y0, y1 = sorted((self.y(y0), self.y(y1)))
+        x0, x1 = sorted((x0, x1))
         self.cell.shapes(self.index[layer]).insert(db.Box(x0, y0, x1, y1))
+
+    def instance(self, cell, dx, dy, turn=0):
+        mirrored = self.mirror is not None
+        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(turn, mirrored, dx, self.y(dy))))
 
     def around(self, layer, x, y, half_x, half_y):
         self.box(layer, x - half_x, y - half_y, x + half_x, y + half_y)
@@ -229,81 +231,132 @@ class Geometry:
             for b in shapes_of(layout, cell, layer):
                 core += b
         self.core = core
+        self.top = self.pads[0].top - diff.bottom + 200 if self.pads else 0
         if len(self.stripes) < 2 or not self.pads:
             raise SystemExit(f"unexpected geometry in {cell.name}")
 
 
+def terminals(device, kind):
+    """Gate, the net on the stripes taken up on met2, the net on the stripes taken down, and
+    whether the latter is the row's supply, which then joins the rail."""
+    drain, gate, source, _ = device["nodes"]
+    power = "vdd" if kind.startswith("p") else "vss"
+    if source == power or drain != power:
+        return gate, drain, source, source == power
+    return gate, source, drain, True
+
+
 # TILE
 class Tile:
-    def __init__(self, layout, library, name, devices, row):
+    """n row, channel, ring zone and mirrored p row, with the MIM units above the p row."""
+
+    def __init__(self, layout, library, name, devices, rows):
         self.layout = layout
-        self.cell = layout.create_cell(name)
-        self.draw = Drawing(layout, self.cell)
         self.library = library
         self.devices = devices
-        self.stubs = []      # (x, y_from, net)
-        self.rail_ends = []
-        self.columns = {}    # net -> x of the column that goes up into the ring zone
-        self.groups = []
-        x = 0
+        self.rows = rows
+        self.cell = layout.create_cell(name)
+        self.draw = Drawing(layout, self.cell)
+        self.stubs = []      # (x, y where it leaves its device, net, side)
+        self.columns = {}    # net -> column taken up into the ring zone
+        self.rank = self.ranks()
         self.top = 0
-        placed = []
-        for kind, content in row:
+        self.placed = {"n": self.row("n")}
+
+    def stub_nets(self, side):
+        for kind, content in self.rows[side]:
             if kind == "tie":
-                x = self.tie(x, content)
+                yield content
+            elif kind == "res":
+                yield from self.devices[content[0]]["nodes"][:2]
+            else:
+                for name in content:
+                    gate, top, bottom, on_rail = terminals(self.devices[name], kind)
+                    yield from [gate, top] + ([] if on_rail else [bottom])
+
+    def ranks(self):
+        """Track order: globals, then nets by the share of their stubs that come from the p row,
+        so a p stub and an n stub can share a column wherever the p net's track lies higher."""
+        count = {}
+        for side in ("n", "p"):
+            for net in self.stub_nets(side):
+                count.setdefault(net, {"n": 0, "p": 0})[side] += 1
+        if "c" in count:
+            count["c"]["p"] += 1
+            for net, _, _ in MIM_ARRAYS:
+                count[net]["p"] += 1
+        local = sorted((n for n in count if n not in GLOBAL_TRACKS),
+                       key=lambda n: (count[n]["p"] / (count[n]["n"] + count[n]["p"]), n))
+        return {net: index for index, net in enumerate(GLOBAL_TRACKS + local)}
+
+    def fits(self, x, net, side):
+        for other_x, _, other, other_side in self.stubs:
+            if abs(x - other_x) >= STUB_PITCH:
+                continue
+            if other_side == side:
+                return False
+            upper, lower = (net, other) if side == "p" else (other, net)
+            if self.rank[upper] - self.rank[lower] < 2:
+                return False
+        return True
+
+    def column(self, x, net, side):
+        while not self.fits(x, net, side):
+            x += 10
+        return x
+
+    def row(self, side):
+        x = 0
+        placed = []
+        for kind, content in self.rows[side]:
+            if kind == "tie":
+                x = self.tie(x, content, side)
                 continue
             x += GROUP_GAP if placed else 0
             start = x
             for name in content:
-                x = self.place(x, name, kind)
+                x = self.place_resistor(x, name) if kind == "res" else self.place(x, name, kind, side)
             placed.append((kind, start, x))
-        self.width = x + GROUP_GAP
-        self.wells(placed)
+        return placed, x
 
-    # a rail tie: one stub from the power rail up to the net's track
-    def tie(self, x, net):
-        column = x + STUB_PITCH
-        self.draw.via1(column, (RAIL[0] + RAIL[1]) // 2)
-        self.draw.via2(column, (RAIL[0] + RAIL[1]) // 2)
-        self.stubs.append((column, (RAIL[0] + RAIL[1]) // 2, net))
-        self.rail_ends.append((net, column))
-        return x + 2 * STUB_PITCH
+    def stub(self, x, y, net, side):
+        self.stubs.append((x, self.draw.y(y), net, side))
 
-    def place(self, x, name, kind):
+    def tie(self, x, net, side):
+        column = self.column(x + STUB_PITCH, net, side)
+        y = (RAIL[0] + RAIL[1]) // 2
+        self.draw.via1(column, y)
+        self.draw.via2(column, y)
+        self.stub(column, y, net, side)
+        self.ties = getattr(self, "ties", []) + [(side, column)]
+        return column + STUB_PITCH
+
+    def place(self, x, name, kind, side):
         device = self.devices[name]
-        key = device["key"]
-        if kind == "res":
-            return self.place_resistor(x, name)
-        cell = self.library[key]
+        cell = self.library[device["key"]]
         geometry = cell.geometry
-        drain, gate, source, _ = device["nodes"]
-        power = "vdd" if kind.startswith("p") else "vss"
-        fingers = len(geometry.stripes) - 1
-        if source == power or drain != power:
-            bottom_net, top_net = source, drain
-        else:
-            bottom_net, top_net = drain, source
-        on_rail = bottom_net == power
+        gate, top_net, bottom_net, on_rail = terminals(device, kind)
         nets = [("gate", gate), ("top", top_net)] + ([] if on_rail else [("bottom", bottom_net)])
+        columns = {}
+        column = x + STUB_PITCH // 2
+        for role, net in nets:
+            column = self.column(column, net, side)
+            columns[role] = column
+            column += STUB_PITCH
         core_width = geometry.core.width()
-        slot = max(core_width + DEVICE_GAP, len(nets) * STUB_PITCH)
-        dx = grid(x + (slot - core_width) // 2 - geometry.core.left)
+        end = max(x + core_width + DEVICE_GAP, column - STUB_PITCH // 2)
+        dx = grid(x + (end - x - core_width) // 2 - geometry.core.left)
         dy = -geometry.diff.bottom
-        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
-        lo, hi = x + SLOT_MARGIN, x + slot - SLOT_MARGIN
-        columns = {role: x + STUB_PITCH // 2 + k * STUB_PITCH for k, (role, _) in enumerate(nets)}
-
-        def moved(b):
-            return b.moved(dx, dy)
-
-        stripes = [moved(b) for b in geometry.stripes]
-        pads = [moved(b) for b in geometry.pads]
+        self.draw.instance(cell, dx, dy)
+        lo, hi = x + SLOT_MARGIN, end - SLOT_MARGIN
+        stripes = [b.moved(dx, dy) for b in geometry.stripes]
+        pads = [b.moved(dx, dy) for b in geometry.pads]
         diff_top = geometry.diff.height()
 
         # gate comb
-        if fingers > 1:
-            poly = [moved(b) for b in geometry.poly_pads]
-            li = [moved(b) for b in geometry.li_pads]
+        if len(stripes) > 2:
+            poly = [b.moved(dx, dy) for b in geometry.poly_pads]
+            li = [b.moved(dx, dy) for b in geometry.li_pads]
             if len(poly) > 1:
                 self.draw.box("poly", poly[0].left, poly[0].bottom, poly[-1].right, poly[0].top)
             if len(li) > 1:
@@ -314,9 +367,9 @@ class Tile:
                       max(pads[-1].right, columns["gate"] + 170), pad.top)
         self.draw.via1(columns["gate"], gate_y)
         self.draw.via2(columns["gate"], gate_y)
-        self.stubs.append((columns["gate"], gate_y, gate))
+        self.stub(columns["gate"], gate_y, gate, side)
 
-        # bottom stripes down to the bar or the rail
+        # stripes taken down, to their bar or to the rail
         bottom = stripes[0::2]
         top = stripes[1::2]
         reach = RAIL[1] - 100 if on_rail else BBAR[0]
@@ -329,11 +382,10 @@ class Tile:
             y = (BBAR[0] + BBAR[1]) // 2
             self.draw.via1(column, y)
             self.draw.via2(column, y)
-            self.stubs.append((column, y, bottom_net))
+            self.stub(column, y, bottom_net, side)
 
-        # top stripes on a met2 bar
-        y = min(diff_top // 2, diff_top - 210) if diff_top > 420 else diff_top // 2
-        y = max(y, 160)
+        # stripes taken up, on a met2 bar
+        y = max(min(diff_top // 2, diff_top - 210) if diff_top > 420 else diff_top // 2, 160)
         for stripe in top:
             self.draw.around("via1", stripe.center().x, y, 75, 75)
             self.draw.around("m1", stripe.center().x, y, 130, 160)
@@ -341,58 +393,121 @@ class Tile:
         self.draw.box("m2", max(lo, min(top[0].center().x - 160, column - 185)), y - TRACK // 2,
                       min(hi, max(top[-1].center().x + 160, column + 185)), y + TRACK // 2)
         self.draw.via2(column, y)
-        self.stubs.append((column, y, top_net))
+        self.stub(column, y, top_net, side)
 
-        self.top = max(self.top, pad.top + 200)
-        return x + slot
+        self.top = max(self.top, geometry.top)
+        return end
 
     def place_resistor(self, x, name):
         device = self.devices[name]
         cell = self.library[device["key"]]
         pads = sorted(shapes_of(self.layout, cell, "m1"), key=lambda b: b.bottom)
-        whole = cell.bbox()
-        # lying on its side, bottom pad to the left
-        trans = db.Trans(3, False, 0, 0)
-        turned = whole.transformed(trans)
+        turned = cell.bbox().transformed(db.Trans(3, False, 0, 0))
         dx = grid(x + DEVICE_GAP // 2 - turned.left)
         dy = grid(200 - turned.bottom)
+        self.draw.instance(cell, dx, dy, turn=3)
         placed = db.Trans(3, False, dx, dy)
-        self.cell.insert(db.CellInstArray(cell.cell_index(), placed))
-        ends = [pad.transformed(placed) for pad in pads]
-        nets = device["nodes"][:2]
-        for pad, net in zip(ends, nets):
-            x_pad, y_pad = grid(pad.center().x), grid(pad.center().y)
+        for pad, net in zip(pads, device["nodes"][:2]):
+            centre = pad.transformed(placed).center()
+            x_pad = self.column(grid(centre.x), net, "n")
+            if x_pad != grid(centre.x):
+                raise SystemExit(f"{self.cell.name}: resistor pad column taken")
+            y_pad = grid(centre.y)
             self.draw.via1(x_pad, y_pad)
             self.draw.via2(x_pad, y_pad)
-            self.stubs.append((x_pad, y_pad, net))
+            self.stub(x_pad, y_pad, net, "n")
         self.top = max(self.top, turned.height() + 400)
         return x + turned.width() + DEVICE_GAP
 
-    def wells(self, placed):
+    def finish(self, base, ports, mim, ring_tracks):
+        """Channel from base up, ring zone, then the p row mirrored above them."""
+        draw = self.draw
+        if base < self.top + 300:
+            raise SystemExit(f"{self.cell.name}: channel base below the n row")
+        self.track_y = {net: base + rank * TRACK_PITCH + TRACK // 2 for net, rank in self.rank.items()}
+        self.ring_base = base + len(self.rank) * TRACK_PITCH + 300
+        self.ring_top = self.ring_base + ring_tracks * RING_PITCH
+        p_top = max(self.library[self.devices[name]["key"]].geometry.top
+                    for kind, content in self.rows["p"] if kind != "tie" for name in content)
+        draw.mirror = self.ring_top + 300 + p_top
+        self.top = 0
+        self.placed["p"] = self.row("p")
+        p_row_mirror = draw.mirror
+        draw.mirror = None
+
+        # ports and MIM columns come down from above, like the p row's stubs
+        mim_columns = {}
+        if mim:
+            x = 600
+            for net, across, up in MIM_ARRAYS:
+                column = self.column(x, net, "p")
+                self.stubs.append((column, None, net, "p"))
+                cell = self.library[f"cap_mim_m3_1_w3100_l3100_x{across}_y{up}"]
+                mim_columns[net] = (column, cell)
+                x = column - 400 + cell.bbox().width() + 1800
+            column = self.column(x + 1000, "c", "p")
+            self.stubs.append((column, None, "c", "p"))
+            mim_columns["c"] = (column, None)
+            x = column + 1000
+        for net in ports:
+            self.columns[net] = self.column(600, net, "p")
+            self.stubs.append((self.columns[net], None, net, "p"))
+
+        self.width = max(end for _, end in self.placed.values()) + GROUP_GAP
+        if mim:
+            self.width = max(self.width, mim_columns["c"][0] + GROUP_GAP)
+        for side in ("n", "p"):
+            draw.mirror = p_row_mirror if side == "p" else None
+            self.wells(side, self.placed[side][0])
+        draw.mirror = None
+
+        # tracks and stubs
+        nets = {}
+        for x, _, net, _ in self.stubs:
+            nets.setdefault(net, []).append(x)
+        self.spans = {net: (0, self.width) if net in GLOBAL_TRACKS else (min(xs) - 185, max(xs) + 185)
+                      for net, xs in nets.items()}
+        for net, (x0, x1) in self.spans.items():
+            y = self.track_y[net]
+            draw.box("m2", x0, y - TRACK // 2, x1, y + TRACK // 2)
+        for x, y0, net, _ in self.stubs:
+            if y0 is None:
+                continue
+            y = self.track_y[net]
+            draw.box("m3", x - STUB // 2, y0 - STUB // 2, x + STUB // 2, y + STUB // 2)
+            draw.via2(x, y)
+        for net, column in self.columns.items():
+            y = self.track_y[net]
+            draw.via2(column, y)
+            draw.box("m3", column - STUB // 2, y - STUB // 2, column + STUB // 2, self.ring_top)
+        self.height = p_row_mirror - TAP[0] + 500
+        if mim:
+            self.mim_row(mim_columns, p_row_mirror - RAIL[0] + 2500)
+        self.bottom = TAP[0] - 500
+
+    def wells(self, side, placed):
         draw = self.draw
         for kind, start, end in placed:
             if kind in ("pmos", "plvt", "nmos", "nlvt"):
-                self.implants(kind, start, end)
-        # rails and taps, one per supply side
-        pside = [(s, e) for k, s, e in placed if k in ("pmos", "plvt")]
-        nside = [(s, e) for k, s, e in placed if k in ("nmos", "nlvt", "res")]
-        for net, spans in (("vdd", pside), ("vss", nside)):
-            if not spans:
-                continue
-            ends = [c for n, c in self.rail_ends if n == net]
-            start = min([spans[0][0]] + [c - 300 for c in ends])
-            end = max([spans[-1][1]] + [c + 300 for c in ends])
-            draw.box("m1", start, RAIL[0], end, RAIL[1])
-            tap_start, tap_end = spans[0][0], spans[-1][1]
-            self.tap(net, tap_start, tap_end)
-            if net == "vdd":
-                draw.box("nwell", tap_start - 400, TAP[0] - 300, tap_end + 400, self.top + 200)
+                implant = "psdm" if kind.startswith("p") else "nsdm"
+                draw.box(implant, start - 200, IMPLANT_SPLIT, end + 200, self.top_of(side))
+                if kind.endswith("lvt"):
+                    draw.box("lvtn", start - 200, IMPLANT_SPLIT + 200, end + 200, self.top_of(side) - 100)
+        net = "vdd" if side == "p" else "vss"
+        spans = [(s, e) for k, s, e in placed]
+        ends = [c for s, c in self.ties if s == side]
+        draw.box("m1", min([spans[0][0]] + [c - 300 for c in ends]), RAIL[0],
+                 max([spans[-1][1]] + [c + 300 for c in ends]), RAIL[1])
+        self.tap(net, spans[0][0], spans[-1][1])
+        if side == "p":
+            draw.box("nwell", 0, TAP[0] - 300, self.width, self.top_of(side) + 200)
 
-    def implants(self, kind, start, end):
-        implant = "psdm" if kind.startswith("p") else "nsdm"
-        self.draw.box(implant, start - 200, IMPLANT_SPLIT, end + 200, self.top)
-        if kind.endswith("lvt"):
-            self.draw.box("lvtn", start - 200, IMPLANT_SPLIT + 200, end + 200, self.top - 100)
+    def top_of(self, side):
+        rows = [name for kind, content in self.rows[side] if kind not in ("tie", "res") for name in content]
+        tops = [self.library[self.devices[name]["key"]].geometry.top for name in rows]
+        if any(kind == "res" for kind, _ in self.rows[side]):
+            tops.append(self.top)
+        return max(tops)
 
     def tap(self, net, start, end):
         draw = self.draw
@@ -407,101 +522,37 @@ class Tile:
             draw.around("mcon", x, centre, 85, 85)
             x += 510
 
-    def channel(self, base, ports, mim, ring_tracks):
+    def mim_row(self, columns, bottom):
         draw = self.draw
-        if base < self.top + 300:
-            raise SystemExit(f"{self.cell.name}: channel base below the devices")
-        nets = {}
-        for x, _, net in self.stubs:
-            nets.setdefault(net, []).append(x)
-        # free columns for the MIM plates and the ring ports
-        taken = sorted(x for x, _, _ in self.stubs)
-
-        def free(after):
-            x = max(after, STUB_PITCH // 2 + 300)
-            while x < self.width - STUB_PITCH:
-                if all(abs(x - t) >= STUB_PITCH for t in taken):
-                    taken.append(x)
-                    return x
-                x += 5
-            raise SystemExit(f"{self.cell.name}: no free column after {after}")
-
-        mim_columns = {}
-        if mim:
-            x = 600
-            for net, units in mim:
-                mim_columns[net] = (free(x), units)
-                x = mim_columns[net][0] + units * 6160 + 1400
-            mim_columns["c"] = (free(x + 1500), 0)
-            for net, (column, _) in mim_columns.items():
-                nets.setdefault(net, []).append(column)
-        for net in ports:
-            column = free(600)
-            self.columns[net] = column
-            nets[net].append(column)
-
-        # tracks: globals first at fixed rows, then left-edge packing
-        rows = {net: index for index, net in enumerate(GLOBAL_TRACKS)}
-        spans = {net: (0, self.width) if net in rows else (min(xs) - 185, max(xs) + 185)
-                 for net, xs in nets.items()}
-        ends = []
-        for net in sorted((n for n in spans if n not in rows), key=lambda n: spans[n][0]):
-            for index, end in enumerate(ends):
-                if end + TRACK_GAP <= spans[net][0]:
-                    ends[index] = spans[net][1]
-                    rows[net] = len(GLOBAL_TRACKS) + index
-                    break
-            else:
-                ends.append(spans[net][1])
-                rows[net] = len(GLOBAL_TRACKS) + len(ends) - 1
-        self.track_y = {net: base + rows[net] * TRACK_PITCH + TRACK // 2 for net in spans}
-        self.spans = spans
-        count = len(GLOBAL_TRACKS) + len(ends)
-        for net, (x0, x1) in spans.items():
-            y = self.track_y[net]
-            draw.box("m2", x0, y - TRACK // 2, x1, y + TRACK // 2)
-        for x, y0, net in self.stubs:
-            y = self.track_y[net]
-            draw.box("m3", x - STUB // 2, y0 - STUB // 2, x + STUB // 2, y + STUB // 2)
-            draw.via2(x, y)
-
-        # ring zone above the channel, then the MIM row
-        self.ring_base = base + count * TRACK_PITCH + 200
-        self.ring_top = self.ring_base + ring_tracks * TRACK_PITCH
-        for net, column in self.columns.items():
-            y = self.track_y[net]
-            draw.via2(column, y)
-            draw.box("m3", column - STUB // 2, y - STUB // 2, column + STUB // 2, self.ring_top)
-        self.height = self.ring_top
-        if mim:
-            self.mim_row(mim_columns)
-        self.bottom = TAP[0] - 500
-
-    def mim_row(self, columns):
-        draw = self.draw
-        bottom = self.ring_top + 1500
         bar = None
-        for net, (column, units) in columns.items():
+        top = bottom
+        for net, (column, cell) in columns.items():
             if net == "c":
                 continue
-            cell = self.library[f"cap_mim_m3_1_w3100_l3100_n{units}"]
             box = cell.bbox()
             dx = grid(column - 400 - box.left)
             dy = grid(bottom - box.bottom)
             self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
             plates = [b.moved(dx, dy) for b in shapes_of(self.layout, cell, "m3")]
-            tops = [b.moved(dx, dy) for b in shapes_of(self.layout, cell, "m4") if b.height() < 3000]
-            for left, right in zip(plates, plates[1:]):
-                draw.box("m3", left.right - 10, left.bottom, right.left + 10, left.top)
+            for one in plates:
+                for other in plates:
+                    if one.bottom == other.bottom and one.right < other.left:
+                        draw.box("m3", one.right - 10, one.bottom, other.left + 10, one.top)
+                    if one.left == other.left and one.top < other.bottom:
+                        draw.box("m3", one.left, one.top - 10, one.right, other.bottom + 10)
             y = self.track_y[net]
             draw.via2(column, y)
-            draw.box("m3", column - STUB // 2, y - STUB // 2, column + STUB // 2, bottom + 100)
-            for plate in tops:
-                draw.box("m4", plate.left, plate.top - 100, plate.right, bottom + box.height() + 500)
+            plate_bottom = min(b.bottom for b in plates)
+            draw.box("m3", column - STUB // 2, y - STUB // 2, column + STUB // 2, plate_bottom + 100)
+            top = max(top, bottom + box.height())
+            tops = [b.moved(dx, dy) for b in shapes_of(self.layout, cell, "m4") if b.width() > 1000]
+            self.mim_tops = getattr(self, "mim_tops", []) + tops
             span = (min(p.left for p in tops), max(p.right for p in tops))
             bar = span if bar is None else (min(bar[0], span[0]), max(bar[1], span[1]))
+        y_bar = top + 500
+        for plate in self.mim_tops:
+            draw.box("m4", plate.left, plate.top - 100, plate.right, y_bar + 100)
         column = columns["c"][0]
-        y_bar = bottom + cell.bbox().height() + 500
         draw.box("m4", bar[0], y_bar, column + 190, y_bar + 600)
         draw.via3(column, y_bar + 300)
         y = self.track_y["c"]
@@ -519,11 +570,11 @@ def build(out_dir, only_stage):
         for device in devices.values():
             device["key"] = device_key(device["model"], device["params"])
     keys = {d["key"] for d in list(stage.values()) + list(v2i.values()) if "cap_mim" not in d["key"]}
-    mim = []
-    for net in MIM_NETS:
-        units = sum(1 for d in stage.values() if "cap_mim" in d["key"] and d["nodes"][1] == net)
-        mim.append((net, units))
-        keys.add(f"cap_mim_m3_1_w3100_l3100_n{units}")
+    for net, across, up in MIM_ARRAYS:
+        units = sum(1 for d in stage.values() if "cap_mim" in d["key"] and d["nodes"] == ["c", net])
+        if units != across * up:
+            raise SystemExit(f"{units} MIM units on {net} in the schematic, {across} x {up} in the plan")
+        keys.add(f"cap_mim_m3_1_w3100_l3100_x{across}_y{up}")
     unit = {d["key"] for d in stage.values() if "cap_mim" in d["key"]}
     if unit != {"cap_mim_m3_1_w3100_l3100"}:
         raise SystemExit(f"MIM units other than 3.1 x 3.1 um: {unit}")
@@ -543,13 +594,13 @@ def build(out_dir, only_stage):
         library[key] = cell
 
     ring_tracks = ring_plan(None)
-    tile = Tile(layout, library, "stage", stage, STAGE_ROW)
-    bias = Tile(layout, library, "v2i", v2i, V2I_ROW)
+    tile = Tile(layout, library, "stage", stage, STAGE_ROWS)
+    bias = Tile(layout, library, "v2i", v2i, V2I_ROWS)
     base = max(tile.top, bias.top) + 300
-    tile.channel(base, STAGE_PORTS, mim, ring_tracks)
-    bias.channel(base, [], None, 0)
+    tile.finish(base, STAGE_PORTS, True, ring_tracks)
+    bias.finish(base, [], False, 0)
     for net in ["f", "r", "c", "set", "rst", "vbp", "vbn", "b0", "b1", "b2", "vdd", "vss"]:
-        tile.draw.label(net, 400 if net not in tile.columns else tile.columns[net], tile.track_y[net])
+        tile.draw.label(net, tile.columns.get(net, 400), tile.track_y[net])
     write(layout, tile.cell, out_dir / "stage.gds")
     report = {"stage": (tile.width, tile.height - tile.bottom)}
     if not only_stage:
@@ -567,7 +618,7 @@ def write(layout, cell, path):
 
 
 def ring_plan(tile):
-    """Ring wires as spans over tile positions, packed into ring-zone tracks."""
+    """Ring wires by tile position; without a tile, the ring-zone tracks that they need."""
     nets = {}
     for position, stage in enumerate(ORDER):
         phase = lambda k: f"p{(2 * k) % 9}"
@@ -596,7 +647,7 @@ def assemble(layout, tile, bias, ring_tracks):
 
     # ring zone: vss and rst lines across every tile, then the phase wires
     rows = {"vss": 0, "rst": 1}
-    y = {net: tile.ring_base + row * TRACK_PITCH + TRACK // 2 for net, row in rows.items()}
+    y = {net: tile.ring_base + row * RING_PITCH + TRACK // 2 for net, row in rows.items()}
     for net in rows:
         draw.box("m2", origin, y[net] - TRACK // 2, right, y[net] + TRACK // 2)
     nets = ring_plan(tile)
@@ -613,7 +664,7 @@ def assemble(layout, tile, bias, ring_tracks):
         else:
             ends.append(spans[net][1])
             rows[net] = 1 + len(ends)
-        y[net] = tile.ring_base + rows[net] * TRACK_PITCH + TRACK // 2
+        y[net] = tile.ring_base + rows[net] * RING_PITCH + TRACK // 2
         draw.box("m2", spans[net][0], y[net] - TRACK // 2, spans[net][1], y[net] + TRACK // 2)
     if 2 + len(ends) > ring_tracks:
         raise SystemExit("ring zone too small")
@@ -639,8 +690,8 @@ def assemble(layout, tile, bias, ring_tracks):
         pass
     result = Ring()
     result.cell = ring
-    result.width = right + GROUP_GAP
-    result.height = tile.height - tile.bottom
+    result.width = right
+    result.height = max(tile.height, bias.height) - min(tile.bottom, bias.bottom)
     return result
 
 
