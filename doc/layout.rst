@@ -1,0 +1,92 @@
+Drawn ring
+==========
+
+The ring is drawn by one script, ``layout/ring.py``, which ``make draw`` runs into ``build/layout``
+(``stage.gds``, ``ring.gds`` and the generated devices). GDS is never committed, so every sign-off
+run draws it afresh. ``make layout`` draws it and runs DRC and LVS of the ring configuration
+(``signoff run signoff/ring.toml --only drc,lvs``).
+
+Stage tile
+----------
+
+Every transistor and MIM array comes from the kit's Magic device generators
+(``magic::gencell sky130::...``), which Magic writes to ``devices.gds``. The script reads them with
+``klayout.db``, places them and draws the wiring by hand. Devices wider than 5 um are folded into
+equal fingers, and the gate contacts of a folded device all sit on the channel side, joined in a
+comb of poly, li and met1.
+
+The tile has two rows about one routing channel:
+
+- the n devices below the channel, the p devices above it mirrored, each row on its own tap and
+  met1 rail (vss below, vdd above);
+- every device terminal goes to the channel on a met3 stub, and every net has its own met2 track;
+- a p stub and an n stub share a column only where the p net's track lies at least two tracks
+  above the n net's, so the stubs never touch (the track order sorts nets by the share of their
+  stubs that come from the p row);
+- the seven MIM units sit above the p row as three arrays (4, 2 and 1 units, one per band bit),
+  their top plates joined on met4 to c;
+- a ring zone of met2 between the channel and the p row is left empty in the tile, and the
+  stage's f, r, c, set, rst and vss go up into it on columns of their own.
+
+The supply, bias and band tracks (vbn, vss, b0, b1, b2, vdd, vbp) are the lowest seven tracks of
+every channel, so they run straight through abutted tiles. The V2I is drawn the same way in a tile
+of its own, placed left of the stages, whose vbp and vbn tracks meet the stages' tracks.
+
+Ring
+----
+
+The nine tiles are placed in the folded order 0 8 1 7 2 6 3 5 4, so neighbouring stages are at
+most two tiles apart. The ring zone carries a vss line, the rst line and the phase wires p0 to p8,
+which the script packs into six tracks at a pitch of 0.84 um to keep their coupling down. Each
+stage ties its set and rst to the rst or vss line as the schematic's reset pattern asks. Every port
+of the ring is labelled on met2 in the top cell.
+
+Sizes and results
+-----------------
+
+The figures below come from commit 201cc5e, drawn by ``make draw``. DRC, LVS and extraction are
+from ``signoff run signoff/ring.toml -j 2``, and the stage's from a scratch configuration with the
+same checks on the stage alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - DRC (Magic full, KLayout)
+     - LVS
+   * - stage
+     - 62.64 x 46.23
+     - 2873
+     - 0 and 0
+     - 45 devices and 12 ports match
+   * - ring (nine stages and the V2I)
+     - 607.09 x 46.23
+     - 27844
+     - 0 and 0
+     - 414 devices and 17 ports match
+
+The areas are signoff's ``area_um2`` figures. Magic's extraction gives 4797 fF of wiring in the
+whole ring and 123 to 147 fF on each phase node, where the schematic's estimate in the wire-load
+file is 18.7 fF (11 fF of routing and 7.7 fF of MIM bottom plate). A third of it or more is
+coupling, 23 to 45 fF to the other phase nodes.
+
+The ring-alone bench (``phasering.benches.ring_alone``) runs the extracted ring with the bias
+block and a buffer on every phase, and nothing else. At tt it finds band 0 at 354 MHz and 0.85 V
+and 390 MHz at 0.95 V, and at vctrl 1.3 V, the top of its range, the ring runs at 479 MHz
+(``signoff sim signoff/ring.toml ring_alone --corner tt``, extracted layout). No band reaches
+800 MHz, so spacing_drawn is not measured and stays pending. The cause and the planned fix are in
+the note on the drawn ring's speed.
+
+Not drawn yet
+-------------
+
+- The compact tile. The wire-load estimate assumed a 20 um pitch with four device rows and the MIM
+  units stacked above. The tile is 62.6 um wide, and the internal nets of a stage run the tile's
+  width too.
+- Dummy stubs on the shorter phase wires, so that every phase node carries the same load.
+- The nine phase buffers, the bias and the rest of the PLL. The ring configuration simulates them
+  from their schematics.
+- Density fill, a LEF view and antenna checks (signoff does not run antenna rules).
+- The ring's layout key in the PLL configuration, and the loop benches on the extracted ring.

@@ -93,6 +93,7 @@ Others:
 | `make deck DECK=benches/lockwin_edges.sp CORNER=ss` | the lock window's four edges, the reference stepped 10 ps a cycle |
 | `make deck DECK=benches/pfd.sp CORNER=ss` | one block bench deck, with the kit taken from PDK_ROOT |
 | `make plots` | the plots in doc/plots from the run folders in build/ |
+| `make layout` | the drawn ring into build/layout (Magic's device generators and klayout.db), then its DRC and LVS |
 
 `make check` prints the pending list, runs signoff and then prints the time of every bench run and
 their sum. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
@@ -107,5 +108,6 @@ their sum. CI runs `bash .ci/run`, which installs what it needs and calls `make 
 | tb/ | the control logic's cocotb benches and the plant adapter |
 | phasering/ | measurements, corners, the command benches, the loop model and the plots |
 | tests/ | pytest cases (cases/ holds inputs the project writes) |
-| signoff/ | pll.toml, the locked limits copy and the pending list |
-| doc/ | design review, loop record, results, control logic notes, failure notes and plots |
+| layout/ | the ring's layout script |
+| signoff/ | pll.toml, ring.toml for the drawn ring, the locked limits copies and the pending list |
+| doc/ | design review, loop record, results, control logic notes, the drawn ring, failure notes and plots |
