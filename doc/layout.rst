@@ -37,9 +37,9 @@ Ring
 
 The nine tiles are placed in the folded order 0 8 1 7 2 6 3 5 4, so neighbouring stages are at
 most two tiles apart. The ring zone carries a vss line, the rst line and the phase wires p0 to p8,
-which the script packs into six tracks at a pitch of 0.84 um to keep their coupling down. Each
-stage ties its set and rst to the rst or vss line as the schematic's reset pattern asks. Every port
-of the ring is labelled on met2 in the top cell.
+which the script packs into five tracks. The seven tracks of the zone are 0.84 um apart to keep
+the coupling down. Each stage ties its set and rst to the rst or vss line as the schematic's reset
+pattern asks. Every port of the ring is labelled on met2 in the top cell.
 
 Sizes and results
 -----------------

@@ -449,8 +449,10 @@ class Tile:
             self.stubs.append((column, None, "c", "p"))
             mim_columns["c"] = (column, None)
             x = column + 1000
+        # each port column starts its search at the net's first stub, to keep its track short
         for net in ports:
-            self.columns[net] = self.column(600, net, "p")
+            first = min(x for x, _, other, _ in self.stubs if other == net)
+            self.columns[net] = self.column(max(first, 600), net, "p")
             self.stubs.append((self.columns[net], None, net, "p"))
 
         self.width = max(end for _, end in self.placed.values()) + GROUP_GAP
@@ -700,7 +702,7 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build/layout"))
     parser.add_argument("--stage", action="store_true", help="draw the stage tile alone")
     args = parser.parse_args()
-    build(Path(args.out), args.stage)
+    build(Path(args.out).resolve(), args.stage)
 
 
 if __name__ == "__main__":

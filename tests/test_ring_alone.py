@@ -18,7 +18,7 @@ def test_deck_is_the_ring_and_nine_buffers_alone(monkeypatch):
     assert "Xring vctrl b0 b1 b2 rst ibias_v2i p0 p1 p2 p3 p4 p5 p6 p7 p8 vdd 0 ring" in text
     assert sum(line.startswith("Xbuffer") for line in text.splitlines()) == 9
     assert "wires_ring" not in text and "lane_loads" not in text and "wires_phase" not in text
-    assert "spice/ring.spice" in text and "spice/stage.spice" in text
+    assert "spice/ring.spice" in text and "spice/stage.spice" in text and "spice/buffer.spice" in text
     assert "Vctrl vctrl 0 dc 0.9" in text
 
 

@@ -8,7 +8,7 @@ import numpy
 from .. import corners, measure, spice, tokens, waves
 from . import parts, ringruns
 
-CELLS = ["ring", "stage", "v2i", "buffer", "bias"]
+CELLS = ["ring", "stage", "v2i"]
 FIT_CYCLES = 10
 FIT_DRIFT = 0.3e-12
 TOLERANCE = 0.02
@@ -17,7 +17,8 @@ PROBE_NS = 24
 
 
 def deck(title, corner, band, vctrl, stop, max_step, saved):
-    """The ring's own netlist (the extracted one under signoff) with a buffer on every phase and nothing else."""
+    """The ring's own netlist (the extracted one under signoff) with a buffer on every phase and nothing else.
+    The buffers and the bias are not drawn yet, so they come from their schematics."""
     vdd = parts.supplies(corner)
     phases = " ".join(f"p{k}" for k in range(parts.PHASES))
     body = [f"Vdd vdd 0 dc {vdd:g}", f"Vctrl vctrl 0 dc {vctrl:.6g}", parts.control_sources(vdd, band), parts.bias_lines(),
@@ -25,7 +26,7 @@ def deck(title, corner, band, vctrl, stop, max_step, saved):
     body += [f"Xbuffer{k} p{k} q{k} vdd 0 buffer" for k in range(parts.PHASES)]
     body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {max_step / 2:.4g} {stop:.6g} 0 {max_step:.4g}", f"wrdata run.txt {' '.join(saved)}", "quit", ".endc"]
-    return "\n".join([f"* {title} at {corner}", corners.header(corner), spice.netlist(CELLS), "\n".join(body), ".end", ""])
+    return "\n".join([f"* {title} at {corner}", corners.header(corner), spice.netlist(CELLS), spice.upper("buffer", "bias"), "\n".join(body), ".end", ""])
 
 
 def probe(folder, corner, band, vctrl, vdd):
