@@ -44,9 +44,10 @@ pattern asks. Every port of the ring is labelled on met2 in the top cell.
 Sizes and results
 -----------------
 
-The figures below come from commit 201cc5e, drawn by ``make draw``. DRC, LVS and extraction are
-from ``signoff run signoff/ring.toml -j 2``, and the stage's from a scratch configuration with the
-same checks on the stage alone.
+The figures below come from commit 153ffd4, drawn by ``make draw``. DRC, LVS and extraction are
+from ``signoff run signoff/ring.toml -j 2`` (SIGNOFF OPEN, with spacing_drawn pending), and the
+stage's from ``signoff run CONFIG --only drc,lvs`` with a scratch configuration of kind analog that
+holds the stage alone (``build/layout/stage.gds`` against ``spice/stage.spice``).
 
 .. list-table::
    :header-rows: 1
@@ -67,17 +68,38 @@ same checks on the stage alone.
      - 0 and 0
      - 414 devices and 17 ports match
 
-The areas are signoff's ``area_um2`` figures. Magic's extraction gives 4797 fF of wiring in the
-whole ring and 123 to 147 fF on each phase node, where the schematic's estimate in the wire-load
-file is 18.7 fF (11 fF of routing and 7.7 fF of MIM bottom plate). A third of it or more is
-coupling, 23 to 45 fF to the other phase nodes.
+The areas are signoff's ``area_um2`` figures. Magic's extraction gives 4018 fF of wiring in the
+whole ring (``ring.wiring_fF``) and 104 to 133 fF on each phase node, where the schematic's
+estimate in the wire-load file is 18.7 fF (11 fF of routing and 7.7 fF of MIM bottom plate). Of
+that, 12 to 31 fF is coupling to the other phase nodes.
 
 The ring-alone bench (``phasering.benches.ring_alone``) runs the extracted ring with the bias
-block and a buffer on every phase, and nothing else. At tt it finds band 0 at 354 MHz and 0.85 V
-and 390 MHz at 0.95 V, and at vctrl 1.3 V, the top of its range, the ring runs at 479 MHz
-(``signoff sim signoff/ring.toml ring_alone --corner tt``, extracted layout). No band reaches
-800 MHz, so spacing_drawn is not measured and stays pending. The cause and the planned fix are in
-the note on the drawn ring's speed.
+block and a buffer on every phase, and nothing else (``signoff run signoff/ring.toml -j 2``,
+extracted layout). The probe frequencies below were read from that run's probe waveforms. No band
+reaches 800 MHz at any corner, so spacing_drawn is not measured and stays pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0 at 0.85 V (MHz)
+     - Band 0 at 0.95 V (MHz)
+     - Band 0 at 1.3 V (MHz)
+   * - tt
+     - 391
+     - 428
+     - 520
+   * - ss
+     - 348
+     - 373
+     - 428
+   * - ff
+     - 460
+     - 514
+     - 653
+
+The 1.3 V column is the frequency that the bench reports when it stops, at the top of its control
+range. The cause and the planned fix are in the note on the drawn ring's speed.
 
 Not drawn yet
 -------------
