@@ -6,6 +6,10 @@ from collections import defaultdict
 from pathlib import Path
 
 
+# Folders where signoff runs Magic, KLayout and netgen on a drawn cell; no bench runs there.
+DRAWN_CHECKS = {"drc", "cells", "lef", "abutment", "original", "routed"}
+
+
 class TimesError(Exception):
     pass
 
@@ -16,7 +20,8 @@ def runs(folder):
     if not folder.is_dir():
         raise TimesError(f"{folder} is not a folder")
     found = []
-    every = sorted(folder.rglob("*.log.cmd"))
+    every = sorted(started for started in folder.rglob("*.log.cmd")
+                   if started.relative_to(folder).parts[0] not in DRAWN_CHECKS)
     # A fault reruns benches inside its own folder, and its own logs span those runs; a log whose
     # folder holds other runs' logs further down is such a wrapper and is not counted again.
     wrappers = {started.parent for started in every for other in every if started.parent in other.parent.parents}

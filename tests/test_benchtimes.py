@@ -26,6 +26,23 @@ def test_known_times(tmp_path):
     assert benchtimes.longest(found) == ("spec/ring", "ss", 1200.0)
 
 
+def test_layout_tools_are_not_bench_runs(tmp_path):
+    make_run(tmp_path, "spec/ring_alone", "tt", 0, 90)
+    make_run(tmp_path, "cells", "ring", 0, 5, name="extract")
+    (tmp_path / "drc").mkdir()
+    for name in ("magic_drc", "main"):
+        (tmp_path / "drc" / f"{name}.log.cmd").write_text("cmd\n")
+        (tmp_path / "drc" / f"{name}.log").write_text("log\n")
+    found = benchtimes.runs(tmp_path)
+    assert found == [("spec/ring_alone", "tt", 90.0)]
+
+
+def test_only_layout_tools_is_no_bench_run(tmp_path):
+    make_run(tmp_path, "cells", "ring", 0, 5, name="extract")
+    with pytest.raises(benchtimes.TimesError):
+        benchtimes.runs(tmp_path)
+
+
 def test_longest_either_order(tmp_path):
     make_run(tmp_path, "spec/a", "tt", 0, 100)
     make_run(tmp_path, "spec/b", "tt", 0, 300)
