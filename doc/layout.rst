@@ -101,6 +101,12 @@ reaches 800 MHz at any corner, so spacing_drawn is not measured and stays pendin
 The 1.3 V column is the frequency that the bench reports when it stops, at the top of its control
 range. The cause and the planned fix are in the note on the drawn ring's speed.
 
+The same bench on the schematic ring, without any wire load, meets the row: band 3 at 0.874 V runs
+at 800.84 MHz with a spacing error of 0.021 ps (``signoff sim signoff/ring.toml ring_alone --corner
+tt --schematic``, commit 5bbf441). Its probes give 1036 MHz in band 1 and 890 MHz in band 2 at
+0.85 V, so the drawn ring has to come within about a factor of 1.5 of the schematic's speed before
+band 0 reaches 800 MHz.
+
 Not drawn yet
 -------------
 
