@@ -42,6 +42,48 @@ def test_secant_meets_target_on_a_line():
     assert ringruns.secant(points[::-1], 800e6) == pytest.approx((vctrl, first))
 
 
+# SHORT RUNS
+
+def ring_wave(period, stop, change=None, step=2e-12):
+    """Phase 0 of a ring at one period, or changing to a second period at time change[0]."""
+    time = numpy.arange(0, stop, step)
+    cycles = time / period
+    if change is not None:
+        when, later = change
+        cycles = numpy.where(time < when, cycles, when / period + (time - when) / later)
+    return time, 0.9 - 0.9 * numpy.cos(2 * numpy.pi * cycles)
+
+
+def test_settled_frequency_reads_the_last_periods():
+    time, value = ring_wave(1.25e-9, 20e-9)
+    assert ringruns.settled_frequency(time, value, 0.9, 2, 12e-9) == pytest.approx(800e6, rel=1e-4)
+    time, value = ring_wave(1.25e-9, 20e-9, (10e-9, 0.625e-9))
+    assert ringruns.settled_frequency(time, value, 0.9, 2, 12e-9) == pytest.approx(1.6e9, rel=1e-4)
+
+
+def test_settled_frequency_refuses_periods_before_settling():
+    time, value = ring_wave(4e-9, 20e-9)
+    with pytest.raises(measure.MeasureError, match="before the ring settles"):
+        ringruns.settled_frequency(time, value, 0.9, 2, 12e-9)
+    assert ringruns.settled_frequency(time, value, 0.9, 2, 8e-9) == pytest.approx(250e6, rel=1e-3)
+
+
+def test_settled_frequency_garbled_wave_raises():
+    time, value = ring_wave(1.25e-9, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        ringruns.settled_frequency(time, numpy.zeros_like(time), 0.9, 2, 12e-9)
+    with pytest.raises(measure.MeasureError):
+        ringruns.settled_frequency(time[::-1], value, 0.9, 2, 12e-9)
+
+
+def test_ring_deck_runs_each_point_for_its_own_length():
+    text = ringruns.ring_deck("tt", [(0, 0.5), (7, 1.2)], runs=[26e-9, 20e-9])
+    assert [line for line in text.split("\n") if line.startswith("tran")] == ["tran 5p 2.6e-08 0 14p", "tran 5p 2e-08 0 14p"]
+    assert ringruns.ring_deck("tt", [(0, 0.5), (7, 1.2)], run=24e-9) == ringruns.ring_deck("tt", [(0, 0.5), (7, 1.2)], runs=[24e-9] * 2)
+    with pytest.raises(ValueError):
+        ringruns.ring_deck("tt", [(0, 0.5), (7, 1.2)], runs=[26e-9])
+
+
 @pytest.mark.parametrize("target, low, high, expected", [
     (500e6, 400e6, 800e6, 0.25),
     (800e6, 400e6, 1000e6, 0.25),

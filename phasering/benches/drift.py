@@ -10,11 +10,13 @@ from . import ringruns
 
 EXTREMES = {"cold": {"vdd": 1.71, "temp": -40.0}, "hot": {"vdd": 1.89, "temp": 125.0}}
 TARGETS = (500e6, 800e6)
-# The band is picked from 40 ns runs at vmid, and the picked band's range at the other extreme is
-# read from 48 ns runs, each over its last eight periods. The slowest band runs near 200 MHz at the
-# bottom of its range at the cold and hot extremes, so eight periods there take 40 ns.
-PICK_RUN = 40e-9
-RANGE_RUN = 48e-9
+# The band is picked from runs at vmid, and the picked band's range at the other extreme is read
+# from runs at 0.5 and 1.2 V, each over its last two periods, which cancels the two rising tokens.
+# The points at 0.5 V run near 200 MHz and settle last, so they run longest.
+PICK_RUN = 20e-9
+RANGE = (0.5, 1.2)
+RANGE_RUNS = (26e-9, 20e-9)
+PERIODS = 2
 
 
 def held(target, low, high):
@@ -24,10 +26,10 @@ def held(target, low, high):
     return min(target / low, high / target) - 1
 
 
-def run_points(folder, corner, moved, points, run):
+def run_points(folder, corner, moved, points, runs):
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(folder, "ring", ringruns.ring_deck(corner, points, moved=moved, run=run))
-    return ringruns.frequencies(folder, len(points), moved["vdd"])
+    spice.run(folder, "ring", ringruns.ring_deck(corner, points, moved=moved, runs=runs))
+    return ringruns.frequencies(folder, len(points), moved["vdd"], PERIODS, ringruns.SETTLE)
 
 
 def main(argv=None):
@@ -36,7 +38,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = spice.work_folder("drift", args.corner)
     vmid = {name: ringruns.bias_levels(folder / name, args.corner, moved)["vmid"] for name, moved in EXTREMES.items()}
-    at_vmid = {name: run_points(folder / name / "bands", args.corner, moved, [(band, vmid[name]) for band in range(8)], PICK_RUN)
+    at_vmid = {name: run_points(folder / name / "bands", args.corner, moved, [(band, vmid[name]) for band in range(8)], [PICK_RUN] * 8)
                for name, moved in EXTREMES.items()}
 
     worst = numpy.inf
@@ -44,8 +46,8 @@ def main(argv=None):
     for picked, other in (("cold", "hot"), ("hot", "cold")):
         for target in TARGETS:
             band = ringruns.choose_band(at_vmid[picked], target)
-            low, high = run_points(folder / f"{picked}_{target / 1e6:.0f}", args.corner, EXTREMES[other], [(band, 0.5), (band, 1.2)],
-                                   RANGE_RUN)
+            low, high = run_points(folder / f"{picked}_{target / 1e6:.0f}", args.corner, EXTREMES[other],
+                                   [(band, vctrl) for vctrl in RANGE], RANGE_RUNS)
             margin = held(target, low, high)
             worst = min(worst, margin)
             print(f"# {target / 1e6:.0f} MHz picked {picked}: band {band} ({at_vmid[picked][band] / 1e6:.0f} MHz at vmid), "

@@ -15,6 +15,12 @@ BAND_RUN = 14e-9
 BAND_PERIODS = 4
 LEAVES_FIT = ["stage", "v2i", "bias", "buffer", "divider"]
 
+# SHORT RUNS
+# A ring released from reset settles as its tokens spread, slowest at 0.5 V and at the hot
+# extreme. Benches that read a point over its last two periods refuse a reading that starts
+# before SETTLE, which catches a ring far slower than the run length was set for.
+SETTLE = 12e-9
+
 # RING TIMING
 DIVIDE = 8
 RESET_UNTIL = 1e-9
@@ -58,9 +64,13 @@ def bias_levels(folder, corner, moved=None):
 
 # TRANSISTOR RING AND DIVIDER
 
-def ring_deck(corner, points, divider=False, moved=None, run=24e-9):
+def ring_deck(corner, points, divider=False, moved=None, run=24e-9, runs=None):
     """The ring with its buffers, and the divider on phase 0, at each (band, vctrl) point.
-    moved holds a supply and temperature in place of the corner's, for checks outside signoff."""
+    moved holds a supply and temperature in place of the corner's, for checks outside signoff,
+    and runs a run length for each point in place of run."""
+    runs = [run] * len(points) if runs is None else list(runs)
+    if len(runs) != len(points):
+        raise ValueError(f"{len(runs)} run lengths for {len(points)} points")
     vdd = (moved or {}).get("vdd") or parts.supplies(corner)
     body = [f"Vdd vdd 0 dc {vdd:g}", "Vctrl vctrl 0 dc 0.85", parts.control_sources(vdd, 0), parts.bias_lines(), parts.ring_lines()]
     if divider:
@@ -68,23 +78,37 @@ def ring_deck(corner, points, divider=False, moved=None, run=24e-9):
                  f"Vdrst drst_drive 0 pwl(0 {vdd:g} 3n {vdd:g} 3.1n 0)", "Rdrst drst_drive drst 100",
                  "Vquiet quiet 0 dc 0", "Xdivider q0 n0 n1 drst quiet quiet fb lockwin vdd 0 divider"]
     body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, (band, vctrl) in enumerate(points):
+    for index, ((band, vctrl), stop) in enumerate(zip(points, runs)):
         for bit, level in enumerate(parts.band_bits(band)):
             body.append(f"alter vb{bit} dc = {level * vdd:g}")
         saved = "v(q0) v(fb)" if divider else "v(q0)"
-        body += [f"alter vctrl dc = {vctrl:g}", f"tran 5p {run:g} 0 14p", f"wrdata point{index}.txt {saved}", "destroy all"]
+        body += [f"alter vctrl dc = {vctrl:g}", f"tran 5p {stop:g} 0 14p", f"wrdata point{index}.txt {saved}", "destroy all"]
     body += ["quit", ".endc"]
     return parts.deck("ring fit", corner, LEAVES_FIT if divider else parts.LEAVES_RING, ["ring", "pll", "wires"], "\n".join(body),
                       **(moved or {}))
 
 
-def frequencies(folder, count, vdd, periods=8):
-    """Ring frequency of each point of a ring_deck run over its last periods."""
+def frequencies(folder, count, vdd, periods=8, settle=None):
+    """Ring frequency of each point of a ring_deck run over its last periods, which must start
+    after settle where it is given."""
     found = []
     for index in range(count):
         time, q0 = waves.require(waves.read_wrdata(folder / f"point{index}.txt"), "time", "v(q0)")
-        found.append(measure.frequency(time, q0, vdd / 2, periods))
+        if settle is None:
+            found.append(measure.frequency(time, q0, vdd / 2, periods))
+        else:
+            found.append(settled_frequency(time, q0, vdd / 2, periods, settle))
     return numpy.array(found)
+
+
+def settled_frequency(time, value, level, periods, settle):
+    """Frequency over the last periods of a run, refused where they start before settle."""
+    frequency = measure.frequency(time, value, level, periods)
+    start = measure.crossings(time, value, level, "rise")[-1 - periods]
+    if start < settle:
+        raise measure.MeasureError(f"the last {periods} periods start at {start * 1e9:.2f} ns, "
+                                   f"before the ring settles at {settle * 1e9:g} ns")
+    return frequency
 
 
 def clock_to_fb(clock, divided, divide):
