@@ -17,10 +17,11 @@ SAVED = lanes.CONTROLS + BUS + lanes.ENABLES
 
 
 # BAND AND VCTRL RUNS
-# The ring's frequency settles within about ten cycles after reset, so the short band runs only
-# pick the band, and vctrl comes from runs of 24 cycles measured over their last eight.
-VCTRL_CYCLES = 24
-VCTRL_PERIODS = 8
+# The short band runs only pick the band. vctrl comes from runs read over their last two periods,
+# which run five target periods past the ring's settling, so a point up to 5/3 of the target
+# period still reads settled periods.
+VCTRL_CYCLES = 5
+VCTRL_PERIODS = 2
 PROBE_GAIN = 1.0  # Kvco/f per volt, first guess for the second vctrl probe
 PROBE_MIN_STEP = 0.05
 FREQUENCY_TOLERANCE = 0.03
@@ -48,7 +49,7 @@ def ring_frequencies(folder, corner, points, vdd, run, periods):
     """Ring frequency over the last periods of a run at each (band, vctrl) point, from one ngspice run."""
     folder.mkdir(parents=True, exist_ok=True)
     spice.run(folder, "ring", ringruns.ring_deck(corner, points, run=run))
-    return ringruns.frequencies(folder, len(points), vdd, periods)
+    return ringruns.frequencies(folder, len(points), vdd, periods, ringruns.SETTLE)
 
 
 def probe(vmid, at_vmid, target):
@@ -146,7 +147,8 @@ def main(argv=None):
     vctrls = {}
     for divide, target in targets.items():
         points = [(bands[divide], vmid), (bands[divide], probe(vmid, at_vmid[bands[divide]], target))]
-        first, second = ring_frequencies(folder / f"vctrl_n{divide}", corner, points, vdd, VCTRL_CYCLES / target, VCTRL_PERIODS)
+        run = ringruns.SETTLE + VCTRL_CYCLES / target
+        first, second = ring_frequencies(folder / f"vctrl_n{divide}", corner, points, vdd, run, VCTRL_PERIODS)
         vctrls[divide] = float(lock_vctrl((points[0][1], first), (points[1][1], second), target))
     print(f"# band and vctrl runs took {time.monotonic() - began:.0f} s")
 
