@@ -301,3 +301,110 @@ whole-deck run with the selectors instead of two, and the loop bench adds a ring
 phase step in lock. The budget of 180 bench minutes and 12 minutes a run is not met
 (pending row ci-bench-time): the inlock bench's aligned whole-deck run of ten cycles with the
 four selectors takes 7 to 11 minutes alone at ff.
+
+Ring run lengths
+----------------
+
+A ring released from reset settles as its tokens spread. We ran each band of the model bench's
+ring deck at tt for 40 ns at 7 ps steps, at 0.5 and 1.2 V, and read the frequency over every
+pair of periods (the deck that ``signoff sim signoff/pll.toml model --corner tt`` wrote at
+commit 7464d79, run by hand in ngspice, schematic). A pair is within 0.1 % of the settled
+frequency once it starts after 6 to 9 ns at 1.2 V and after 12.6 to 14.4 ns at 0.5 V. At the
+drift bench's hot extreme the 0.5 V points settle later still, near 19 ns. Two benches ran well
+past what their points need, and now stop sooner:
+
+- drift: the band runs at vmid take 20 ns instead of 40, and the range runs 26 ns at 0.5 V and
+  20 ns at 1.2 V instead of 48, each read over its last two periods instead of eight. An even
+  number of periods cancels the two rising tokens of a phase.
+- lanes: the vctrl runs stop five target periods after 12 ns (22 ns at N = 5, 18.25 ns at
+  N = 8) instead of after 24 target periods, read over two periods instead of eight.
+
+Both benches refuse a reading whose two periods start before 12 ns, so a ring far slower than
+the run was set for fails the bench instead of giving an unsettled figure.
+
+Each bench ran before and after with ``signoff sim signoff/pll.toml BENCH --corner C -j 1``, at
+commit 7464d79 and at the commits that changed it (drift 25c85d7, lanes 2665948), on the
+schematic with estimated wire loads. Times are the CPU seconds of the whole command as
+``/usr/bin/time`` gives them, on the eight-core machine with three to six other ngspice runs
+beside it. Every point's frequency agreed with the long run within 0.072 % for drift (24 points
+a corner, worst hot band 7 at vmid at ss) and 0.042 % for lanes (4 points a corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - CPU min before
+     - CPU min after
+     - Figures before
+     - Figures after
+   * - drift
+     - tt
+     - 4.59
+     - 2.73
+     - margin -4.43 %
+     - margin -4.42 %
+   * - drift
+     - ss
+     - 4.73
+     - 2.52
+     - margin -11.97 %
+     - margin -11.98 %
+   * - drift
+     - ff
+     - 4.89
+     - 2.60
+     - margin -6.19 %
+     - margin -6.19 %
+   * - lanes
+     - tt
+     - 7.56
+     - 6.27
+     - min pulse 0.4011 T
+     - min pulse 0.4003 T
+   * - lanes
+     - ss
+     - 5.44
+     - 4.77
+     - min pulse 0.4024 T
+     - min pulse 0.4026 T
+   * - lanes
+     - ff
+     - 9.09
+     - 9.09
+     - min pulse 0.3926 T
+     - min pulse 0.3927 T
+
+The drift bench picked the same bands in every case, and its row stays missed at every corner
+(pending row pll:spec:drift_margin). The lanes bench kept 0 bad moves, start phase 0 and 0 parked
+pulses at every corner. Its vctrl moved by 0.1 mV at tt, by 0.8 and 0.3 mV at ss and not at ff,
+and the smallest lane pulse of one N moved by up to 0.0014 T (N = 5 at tt, 0.4017 to 0.4003 T).
+The lane runs themselves are unchanged, and their time moved by up to 20 % from one run to the
+next with the machine's load. The part that changed, the band and vctrl runs, took 86, 82 and
+96 s at tt, ss and ff before and 62, 54 and 67 s after (the bench's own print). The cuts save
+about 7.7 CPU minutes over the three corners, 6.4 of them in the drift bench, against the 30
+that the budget of 180 bench minutes needs (pending row ci-bench-time).
+
+Other runs were looked at and left as they are:
+
+- The model and ring sweeps read each point over the last two periods of 16 ns at 14 ps steps.
+  That is short of settled already. Against the 40 ns runs at 7 ps, the 0.5 V points read 0.09
+  to 0.35 % high at tt and the 1.2 V points 0.04 to 0.12 % low. Ending the model's runs at 14 ns
+  instead of 16 moves its 0.5 V points by up to 0.53 % at tt, 1.10 % at ss and 0.05 % at ff.
+  Only the 1.2 V points could end sooner (14 ns, within 0.05 %), which would save about 5 s a
+  run. The fastest point at ff (band 0 at 1.2 V, 1551 MHz) gets 46 steps a cycle of 14 ps,
+  under the 50 of the tool notes (pending row ring-sweep-reading).
+- A max step that follows the period does not hold 0.1 %. At tt, band 7 at 0.5 V (342 MHz) in
+  a 16 ns run of the same deck read +0.003, +0.09 and +0.50 % against 7 ps steps with 14, 28 and
+  56 ps, for 5.1, 4.1 and 4.0 CPU seconds, of which about 1.1 s is loading the deck. Band 0 at
+  1.2 V read 0.13 % low with 14 ps against 7 ps.
+- The selector deck of commit 7464d79 at 50 steps a period instead of 100, run by hand in
+  ngspice, took 207 s instead of 214 s at tt (30150 time points against 33160), with
+  min_pulse_t 0.3842 against 0.3841 T. The solver's own steps at the phase edges set its time,
+  so its step is unchanged.
+- The ring bench's token kick could come at 11 ns instead of 15 ns while its locate run keeps ten
+  rising edges, which saves about 11 s a corner. It is left as it is.
+- One spacing sample at tt (``signoff sim signoff/pll.toml spacing --corner tt --samples 2``)
+  took four probes of about 6 s and its 38 ns run about 34 s. The first probe needs 14 ns to
+  hold four rising edges after 6 ns in band 3, and the fit needs twenty cycles after 10 ns, so
+  neither was cut.
