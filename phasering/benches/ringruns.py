@@ -17,8 +17,8 @@ LEAVES_FIT = ["stage", "v2i", "bias", "buffer", "divider"]
 
 # SHORT RUNS
 # A ring released from reset settles as its tokens spread, slowest at 0.5 V and at the hot
-# extreme. Benches that read a point over its last two periods refuse a reading that starts
-# before SETTLE, which catches a ring far slower than the run length was set for.
+# extreme. Benches whose runs stop soon after that refuse a reading that starts before SETTLE,
+# which catches a ring far slower than the run length was set for.
 SETTLE = 12e-9
 
 # RING TIMING
