@@ -67,6 +67,18 @@ def crossings(time, value, level, edge):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def crossing_in(time, value, level, edge, start, stop):
+    """The one crossing of level on edge in [start, stop)."""
+    start, stop = float(start), float(stop)
+    if not start < stop:
+        raise MeasureError(f"window [{start}, {stop}] is empty")
+    times = crossings(time, value, level, edge)
+    found = times[(times >= start) & (times < stop)]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} {edge} crossings from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, need exactly one")
+    return float(found[0])
+
+
 def frequency(time, value, level, periods):
     """Mean frequency over the last periods full periods between rising crossings."""
     periods = _count(periods, "periods")

@@ -6,7 +6,8 @@ import sys
 import numpy
 
 from .. import corners, measure, spice, tokens, waves
-from . import parts
+from ..model import charlie
+from . import parts, stagedelays
 
 # The rows read only the ends of each band and the spread at vmid, so three points a band serve.
 # Each point runs 16 ns, as in the model bench: the bias settles in about 3 ns and the ring's
@@ -159,6 +160,28 @@ def spacings(folder, vdd):
     return measure.phase_spacings(edges, period), period
 
 
+# CHARLIE MODEL
+
+def charlie_rows(corner, folder, points, freq):
+    """Charlie-model period of every sweep point beside the ring's, from stage figures measured in this run."""
+    periods = [1 / f for f in numpy.ravel(freq)]
+    stages, _, _ = stagedelays.stage_delays(corner, folder / "charlie", points, [stagedelays.input_gap(period) for period in periods])
+    return [(band, vctrl, figures, charlie.period(figures), period)
+            for (band, vctrl), figures, period in zip(points, stages, periods)]
+
+
+def print_charlie(corner, rows):
+    print(f"# Charlie model at {corner} (equation 3-16, NT = {charlie.TOKENS}, NB = {charlie.BUBBLES}), stage driven by stages "
+          "and loaded as in the ring, schematic with estimated wire loads")
+    print("# band  vctrl     Dff     Drr  Dcharlie   T model   T ring  error")
+    errors = []
+    for band, vctrl, figures, model, measured in rows:
+        errors.append(charlie.error_pct(model, measured))
+        print(f"# {band:4d} {vctrl:6.2f} {figures.dff * 1e12:7.1f} {figures.drr * 1e12:7.1f} {figures.dcharlie * 1e12:9.1f} "
+              f"{model * 1e12:9.1f} {measured * 1e12:8.1f} {errors[-1]:+6.2f}%")
+    print(f"charlie_error_pct = {charlie.worst(errors):.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=corners.current())
@@ -185,6 +208,7 @@ def main(argv=None):
     for band, row in zip(bands, freq):
         middle, kvco, relative = measure.kvco_table(CONTROL, row)
         print(f"# {band:4d} " + " ".join(f"{k / 1e6:6.0f}({r:4.2f})" for k, r in zip(kvco, relative)))
+    print_charlie(args.corner, charlie_rows(args.corner, folder, points, freq))
 
     if args.band is None:
         figures = measure.band_figures([(row[0], row[-1]) for row in freq])
