@@ -117,6 +117,117 @@ spacing bench came out at 11.02 ps worst, 2.5 times the step rms of the samples 
 devices and the reverse inverter are the next levers; both cost bias settling or speed at ss
 (failure note on token pairing, and the reverse inverter length above).
 
+Charlie model
+-------------
+
+The ring bench prints the period that the Charlie model predicts beside every period it measures.
+The model is Charlie(R) of "Asynchronous Ring Oscillators: from Theory to Practice" (chapter 3,
+section 3.4, equation 3-16) with NT = 4 and NB = 5, and the period is four times Charlie(R)
+(equation 3-12). Its code reproduces the model column of Table 3-2 of that work within 0.05 %.
+
+The bench measures Dff, Drr and Dcharlie at each sweep point in the same run, on one stage as it
+sits in the ring:
+
+- The stage's forward and reverse inputs come from two stages of its own kind, whose own inputs
+  are 100 ps ramps. The output and both inputs each carry a ring neighbour's input, the ring wire
+  estimate and a phase buffer with its bus load. The V2I carries nine stages, four of them idle.
+- Input edges are one ring period apart (1 ns at least). Dff and Drr are the static delays at
+  vdd/2, with the other input settled a period before.
+- Dcharlie is the height of the Charlie diagram above Dmean at s = smin. The joint edges are
+  placed from the static run and land up to about 12 ps off smin, because a driving stage's edge
+  depends on what its load does when both inputs move. Equation 3-6 takes the miss out.
+- Each figure is the mean of a rising and a falling output edge.
+
+The two decks of one transient a point add 123 s at tt, 122 s at ss and 129 s at ff to the ring
+bench's 24 sweep points (runs on a shared machine), and about 16 s to ``make ring`` for one band.
+
+With ideal 100 ps input edges on a lighter load (the stage bench's own deck), the model gives
+702 ps at tt, band 0, 0.85 V, 27 % short of the ring's 967 ps, because the slow ring edges
+lengthen every delay. ``make stage`` prints both forms at band 0, 0.85 V, with input edges 2 ns
+apart:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dff (ps)
+     - Drr (ps)
+     - Dcharlie (ps)
+     - Model period (ps)
+     - Model period, ideal edges (ps)
+   * - tt
+     - 163.92
+     - 243.84
+     - 25.69
+     - 935.7
+     - 702.1
+   * - ss
+     - 193.84
+     - 289.11
+     - 29.08
+     - 1104.2
+     - 826.9
+   * - ff
+     - 130.10
+     - 198.93
+     - 20.73
+     - 759.3
+     - 589.0
+
+The ring bench's error, model period against the ring's, in % at vctrl 0.5, 0.85 and 1.2 V, from
+``.venv/bin/python -m phasering.benches.ring --corner X`` on commit 338a6ab (schematic with
+estimated wire loads, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - tt
+     - ss
+     - ff
+   * - 0
+     - -6.11 / -3.83 / -1.02
+     - -2.54 / -1.27 / -0.09
+     - -8.89 / -6.14 / -2.04
+   * - 1
+     - -6.21 / -4.17 / -1.34
+     - -2.52 / -1.45 / -0.31
+     - -9.05 / -6.47 / -2.39
+   * - 2
+     - -6.41 / -4.17 / -1.32
+     - -2.35 / -1.29 / -0.16
+     - -9.22 / -6.55 / -2.40
+   * - 3
+     - -6.22 / -4.09 / -1.13
+     - -1.90 / -0.86 / +0.19
+     - -9.59 / -6.54 / -2.21
+   * - 4
+     - -6.08 / -3.89 / -0.80
+     - -1.35 / -0.68 / +0.45
+     - -9.88 / -6.54 / -2.08
+   * - 5
+     - -5.99 / -3.65 / -0.43
+     - -1.06 / -0.19 / +0.86
+     - -10.02 / -6.41 / -1.83
+   * - 6
+     - -5.58 / -3.38 / -0.04
+     - -0.31 / +0.34 / +1.25
+     - -10.10 / -6.30 / -1.49
+   * - 7
+     - -5.59 / -3.03 / +0.35
+     - -0.02 / +0.78 / +1.65
+     - -10.22 / -6.21 / -1.18
+
+The printed figure charlie_error_pct is the error of largest magnitude, -6.41 % at tt, -2.54 % at
+ss and -10.22 % at ff. ``make ring`` on the same commit prints the band 0 rows above at every
+corner. The model runs short of the ring at low current, most at ff, and comes within 2.4 % at
+1.2 V. The bench's stages switch within a few hundred ps of each other, so they kick vbp and vbn
+harder than the ring's evenly spread edges do, and the idle stages only partly offset that. A
+study outside the product (the deck of commit 338a6ab by hand, with vbp and vbn held by ideal
+sources at the ring's mean levels) took ff, band 7, 0.5 V from -10.2 % to -3.7 %. The product
+keeps the V2I, because no ideal source may stand between the IP's blocks. No gate holds this
+figure, because the specification sets no limit on it.
+
 The sections that follow describe the first-cut ring, kept as the record of why it was
 redesigned.
 
