@@ -134,7 +134,7 @@ sits in the ring:
 - Input edges are one ring period apart (1 ns at least). Dff and Drr are the static delays at
   vdd/2, with the other input settled a period before.
 - Dcharlie is the height of the Charlie diagram above Dmean at s = smin. The joint edges are
-  placed from the static run and land up to about 12 ps off smin, because a driving stage's edge
+  placed from the static run and land a few ps off smin (up to about 12 ps at tt), because a driving stage's edge
   depends on what its load does when both inputs move. Equation 3-6 takes the miss out.
 - Each figure is the mean of a rising and a falling output edge.
 

@@ -160,9 +160,9 @@ def joint_shifts(static):
 def joint_delays(table, vdd, gap, static):
     """Dcharlie of a rising and a falling c, each from its joint edge by equation 3-6.
 
-    The joint edges land up to about 12 ps off smin, because a driving stage's edge depends on
-    what its load does when both inputs move. Equation 3-6 takes the miss out, which changes
-    Dcharlie by under 2% at a miss of a fifth of it, and a miss over half fails."""
+    The joint edges land a few ps off smin (up to about 12 ps at tt), because a driving stage's
+    edge depends on what its load does when both inputs move. Equation 3-6 takes the miss out,
+    which moves Dcharlie by about 2% at a miss of a fifth of it, and a miss over half fails."""
     at = _crossings(table, vdd, gap, start(gap), 1, 1)
     found = {}
     for edge, slot, forward, reverse in (("rise", JOINT_SLOTS[0], "rise", "fall"), ("fall", JOINT_SLOTS[1], "fall", "rise")):
