@@ -262,7 +262,8 @@ below came with a failing run. No requirement was eased by any fix.
        from +34 to -42 ps at tt, which set both the static offset and the late steps. The pump
        was redesigned and now balances within 6 ps at every corner and vctrl (rows pump_balance
        and pump_gain). A second whole-deck run, with the spread tokens but the old pump, held 58
-       cycles at -45 ps.
+       cycles at -45 ps. The third, on the redesigned ring and pump at ngspice's default chgtol,
+       held 108 cycles and ended at +1.5 ps with no late step.
      - make loop CORNER=tt N=8 record (doc/loop_record.rst).
 
 Review of the corners landing
@@ -317,7 +318,9 @@ review2-24 in signoff/pending.
        corrections and lock-window cycles unchanged). A run at reltol 1e-5 and 5 ps steps stalled
        and one at reltol 1e-4 ran out of memory. At reltol 1e-4, chgtol 1e-16 and 10 ps steps (144
        minutes for 30 cycles) the transient still moves by 8 to 10 ps against chgtol 1e-16 alone,
-       so the settings for make loop remain open (review2-24).
+       so the settings for make loop remain open (review2-24). At chgtol 1e-16 make loop runs
+       at 0.13 simulated ns per second, over five hours, so the whole-deck record of the
+       redesigned ring was taken at the defaults: 108 cycles held, ending at +1.5 ps.
      - Convergence runs (python -m phasering.benches.convergence) and the inlock bench with
        --chgtol, recorded in the loop record.
    * - 25

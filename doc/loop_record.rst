@@ -146,7 +146,59 @@ found that pump's skew of zero net charge at +34 ps at 0.5 V and -29 ps and -42 
 output voltage. That, not a dead zone, is what the first run's pulse widths showed (see the
 failure note on the pump's charge per pulse near balance). The redesigned 15.4 uA pump balances
 within 6 ps at every corner and vctrl, and the settling run at tt now ends at -4.9 ps. The whole
-deck has not yet been run with that pump, which the pending list holds as loop-record-final-pump.
+deck with the redesigned ring and pump is the third run below.
+
+Third run, on the redesigned ring
+---------------------------------
+
+The run was repeated from a clean clone of commit 614d22f: the redesigned ring and V2I, the
+20.5 uA pump, the selectors' phase copies, the divider's 115 ps lock window and its faster fb
+edge. A run at chgtol 1e-16, the setting that make loop takes by default, was started first
+from commit 7464d79 and stopped after 168 ns. It ran at 0.13 simulated ns per wall second, so its
+2.5 us would have taken about 5.3 hours. The record below is therefore taken at ngspice's
+default chgtol (``python -m phasering.benches.whole_loop --corner tt --divide 8 --chgtol 1e-14``,
+the script of make loop with its chgtol given), and the choice of tolerance for make loop stays
+open (next section). The figures are schematic figures with the estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - band preset at vmid (0.843 V)
+     - 2, ring at 777.4 MHz
+   * - reference cycles run
+     - 251
+   * - phase error at release, fb minus reference
+     - +602 ps
+   * - largest phase error in the pull-in
+     - +2013 ps at cycle 12
+   * - first cycle of the final lock
+     - 143
+   * - cycles held in lock at the end
+     - 108
+   * - phase error at the end
+     - +1.5 ps
+   * - divided-clock count errors, last 20 cycles
+     - 0
+   * - power, last 20 cycles
+     - 10.98 mW
+   * - vctrl at the end
+     - 0.875 V
+   * - up and dn pulse widths, mean of the last 20 cycles
+     - 257.5 ps and 249.6 ps
+   * - spacing error of the nine phases, worst of the last 20 cycles
+     - 1.49 ps
+   * - wall time, and simulated ns per wall second
+     - 6,627 s (1 h 50 min), 0.38 on a machine running two to nine other ngspice jobs
+
+The ring starts 2.8 % slow, so the error first grows to 2 ns while vctrl climbs, and then falls
+without a slipped cycle. It enters the 50 ps window at cycle 143 and stays there. From cycle 215
+to 247 it sits between +3.3 and +3.5 ps, and the last three cycles read 2.6, 2.0 and 1.5 ps, a
+drift of about 0.6 ps a cycle that the lock definition's 5 ps allows. The late step of the
+first run, and the 5.1 ps of spacing error that the lanes' load gave the second, are gone: the
+nine phases end 1.49 ps from even with all four lanes running on phase 0. Power matches the inlock
+bench's aligned run at tt (10.98 mW in the clean-clone run of commit 70aff13).
 
 Tolerances of the whole deck
 ----------------------------
@@ -215,7 +267,9 @@ setting that runs in reasonable time, while power (10.96 mW) and the spacing of 
 steps ngspice stalled at 29.6 ns, taking steps of a few femtoseconds for 15 minutes, and was
 stopped. A run at reltol 1e-4, chgtol 1e-15 and 10 ps steps was stopped by the machine's memory
 limit at cycle 18 (ngspice held every node of the deck, 7.5 GB), and the whole deck now keeps
-only the vectors that it writes. The choice of settings for make loop therefore stays open.
+only the vectors that it writes. The choice of settings for make loop therefore stays open. At
+chgtol 1e-16 make loop runs at about 0.13 simulated ns per second, so one run of its 2.5 us
+takes over five hours, and the third run above was taken at the defaults.
 
 Script
 ------

@@ -50,7 +50,7 @@ logic bench fails three cold starts of its own; the fault is now on signoff/pend
 | pump balance, skew of zero net charge (ps) / gain error (%) | -2.36 / 8.4 | +8.57 / 9.1 | -1.37 / 10.3 | within 10 / at most 20 | pump bench |
 | band drift margin over temperature and supply (%) | -4.43 | -11.97 | -6.19 | at least 0 | drift bench (pending) |
 | control logic bench: failures, unknowns after reset | 3, 0 | | | 0, 0 | logic bench (706 checks, no corner; pending) |
-| cycles held in lock, whole transistor deck | 124 (ends at -20.6 ps, before the ring's redesign) | | | at least 20 | `make loop CORNER=tt N=8` on a clean clone of commit 25c69f0 (design review, finding 30); not run on the redesigned ring, since at chgtol 1e-16 it needs about six hours |
+| cycles held in lock, whole transistor deck | 108 (ends at +1.5 ps; 10.98 mW; phases 1.49 ps from even) | | | at least 20 | settling run of `make loop CORNER=tt N=8` at the default chgtol, on a clean clone of commit 614d22f (loop record, third run; 1 h 50 min) |
 
 The whole CI run took 43 minutes on eight cores, sharing the machine with a long convergence run,
 and its bench runs sum to 262 minutes (pending row ci-bench-time). Random jitter and phase noise are not estimated yet, and the reference spur
@@ -70,7 +70,7 @@ and the logic's flow are not built.
 ## Commands
 
 ```
-make loop CORNER=tt N=8     # main job: the settling run on the whole transistor deck (about three hours)
+make loop CORNER=tt N=8     # main job: the settling run on the whole transistor deck (about two hours at the default chgtol, over five at chgtol 1e-16)
 make check                  # tests: Python dependencies, pytest, then signoff run on every configuration
 ```
 
