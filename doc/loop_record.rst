@@ -49,7 +49,7 @@ waveforms again once the pulse-width and spacing figures were added to the scrip
    * - simulated ns per wall second
      - 0.43
 
-The lock transient is in plots/lock_transient.png. The ring starts 5% slow at vmid, so the error
+The ring starts 5% slow at vmid, so the error
 first grows to 2.6 ns before vctrl pulls the ring up. The tail then decays with the time constant
 of R and C1 (7.3 kOhm and 60 pF, 438 ns) and passes +5 ps near cycle 150.
 
@@ -197,7 +197,8 @@ without a slipped cycle. It enters the 50 ps window at cycle 143 and stays there
 to 247 it sits between +3.3 and +3.5 ps, and the last three cycles read 2.6, 2.0 and 1.5 ps, a
 drift of about 0.6 ps a cycle that the lock definition's 5 ps allows. The late step of the
 first run, and the 5.1 ps of spacing error that the lanes' load gave the second, are gone: the
-nine phases end 1.49 ps from even with all four lanes running on phase 0. Power matches the inlock
+nine phases end 1.49 ps from even with all four lanes running on phase 0. The lock transient of
+this run is in plots/lock_transient.png (``make plots`` in the run's clone). Power matches the inlock
 bench's aligned run at tt (10.98 mW in the clean-clone run of commit 70aff13).
 
 Tolerances of the whole deck
