@@ -18,7 +18,7 @@ LAYERS = {
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "capm": (89, 44),
-    "m2label": (69, 5), "m2pin": (69, 16),
+    "m2label": (69, 5), "m2pin": (69, 16), "m4label": (71, 5), "m4pin": (71, 16),
 }
 
 # FOLDED ORDER
@@ -27,27 +27,35 @@ ORDER = [0, 8, 1, 7, 2, 6, 3, 5, 4]
 STARTS_HIGH = {0, 3, 4, 7, 8}  # set tied to rst, rst tied to vss; the others the other way round
 
 # ROW PLANS
-# n devices below the channel, p devices mirrored above it; lvt devices grouped under one lvtn
-STAGE_ROWS = {
+# The stage is two halves stacked about the ring zone: the driver half below it (n row, channel,
+# p row) and the logic half above it, drawn the same way and mirrored, so both p rows face the zone.
+# Gate partners share a column across the channel where the row orders line them up.
+DRIVE_ROWS = {
+    "n": [("tie", "vss"), ("nmos", ["Msb0", "Msb1", "Msb2", "Mkn0", "Mkn1", "Mkn2", "Mnsw", "Mnst"]), ("tie", "vss")],
+    "p": [("tie", "vdd"), ("pmos", ["Mtb0", "Mtb1", "Mtb2", "Mkp0", "Mkp1", "Mkp2", "Mpsw", "Mpst"]), ("tie", "vdd")],
+}
+LOGIC_ROWS = {
     "n": [("tie", "vss"),
-          ("nmos", ["Mnst", "Mnsw", "Mkn2", "Mkn1", "Mkn0", "Msb0", "Msb1", "Msb2", "Mrn", "Msn", "Min",
-                    "Mdn4", "Mdn3"]),
-          ("nlvt", ["Mdn2", "Mdn1", "Mun1", "Mun2", "Mun3", "Mun4"]),
+          ("nmos", ["Msn", "Min", "Mrn", "Mdn3", "Mdn4"]),
+          ("nlvt", ["Mdn2", "Mdn1", "Mun1", "Mun2", "Mun4", "Mun3"]),
           ("tie", "vss")],
     "p": [("tie", "vdd"),
-          ("pmos", ["Mpst", "Mpsw", "Mkp2", "Mkp1", "Mkp0", "Mtb0", "Mtb1", "Mtb2", "Mrp", "Msp", "Mip",
-                    "Mdp4", "Mdp1", "Mdp2", "Mdp3", "Mup2", "Mup3", "Mup1", "Mup4"]),
+          ("pmos", ["Msp", "Mip", "Mrp", "Mdp1", "Mdp4", "Mdp2", "Mdp3", "Mup2", "Mup3", "Mup1", "Mup4"]),
           ("tie", "vdd")],
 }
 V2I_ROWS = {
     "n": [("tie", "vss"), ("nmos", ["Mdn", "Mcn", "Mfix", "Mib"]), ("nlvt", ["Min"]), ("res", ["R"]), ("tie", "vss")],
     "p": [("tie", "vdd"), ("plvt", ["Mma", "Mda"]), ("pmos", ["Mdp"]), ("tie", "vdd")],
 }
+FINGERS = {"Mnst": 6, "Mpst": 6, "Mdp1": 6, "Mun4": 4, "Mpsw": 4}  # taller fingers than WMAX for the widest devices
 
-# Global tracks sit in the lowest rows of every channel, so they run straight through the tiles.
+# Global tracks sit in the lowest rows of the driver and V2I channels, so they run straight through the tiles.
 GLOBAL_TRACKS = ["vbn", "vss", "b0", "b1", "b2", "vdd", "vbp"]
-STAGE_PORTS = ["f", "r", "c", "set", "rst", "vss"]  # nets taken up into the ring zone
-MIM_ARRAYS = [("sb2", 2, 2), ("sb1", 2, 1), ("sb0", 1, 1)]  # bottom-plate net, units across, units up
+CROSSING = ["xp", "xn", "vdd", "vss"]            # across the ring zone from half to half
+DRIVE_UP = ["c"] + CROSSING                       # up through the p row into the ring zone
+DRIVE_DOWN = ["sb2", "sb1", "sb0", "c"]           # down through the n row to the MIM units
+LOGIC_UP = ["f", "r", "set", "rst"] + CROSSING
+MIM_ARRAYS = [("sb2", 2, 2), ("sb1", 1, 2), ("sb0", 1, 1)]  # bottom-plate net, units across, units up
 
 # RULES (nm)
 WMAX = 5000           # finger width limit when folding
@@ -56,7 +64,12 @@ STUB_PITCH = 630
 TRACK = 280           # met2 track height (via2 enclosure)
 TRACK_PITCH = 420
 TRACK_GAP = 400       # between two nets sharing a track
-RING_PITCH = 840      # ring wires kept apart to cut their coupling
+ZONE_PITCH = 1200     # met4 lines of the ring zone, kept apart to cut their coupling
+ZONE_MARGIN = 800
+ZONE_GAP = 1000       # between two phase wires sharing a line
+LINE = 300            # met4 line width
+MIM_GAP = 1600        # between plates, for the MIM's spacing to other met3
+ZONE_COLUMN = 700     # between columns in the ring zone, with their via3 pads
 SLOT_MARGIN = 70      # metal kept inside its own slot
 DEVICE_GAP = 400      # between device cores
 GROUP_GAP = 1200      # between well or threshold groups
@@ -107,7 +120,11 @@ def read_subckt(path, name):
     return devices
 
 
-def fold(width_nm):
+def fold(width_nm, fingers=None):
+    if fingers:
+        if width_nm % (10 * fingers):
+            raise SystemExit(f"w={width_nm} nm does not split into {fingers} fingers")
+        return fingers, width_nm // fingers
     if width_nm <= WMAX:
         return 1, width_nm
     for fingers in range(2, 200):
@@ -116,10 +133,10 @@ def fold(width_nm):
     raise SystemExit(f"cannot fold w={width_nm} nm")
 
 
-def device_key(model, params):
+def device_key(model, params, fingers=None):
     short = model.replace("sky130_fd_pr__", "")
     if short.startswith(("nfet", "pfet")):
-        fingers, finger = fold(um(params["w"]))
+        fingers, finger = fold(um(params["w"]), fingers)
         return f"{short}_w{finger}_l{um(params['l'])}_nf{fingers}"
     if short.startswith("cap_mim"):
         return f"{short}_w{um(params['w'])}_l{um(params['l'])}"
@@ -199,10 +216,11 @@ class Drawing:
         self.around("m3", x, y, 190, 190)
         self.around("m4", x, y, 190, 190)
 
-    def label(self, net, x, y):
-        self.around("m2", x, y, 185, TRACK // 2)
-        self.around("m2pin", x, y, 185, TRACK // 2)
-        self.cell.shapes(self.index["m2label"]).insert(db.Text(net, db.Trans(x, y)))
+    def label(self, net, x, y, metal="m2"):
+        half = TRACK // 2 if metal == "m2" else LINE // 2
+        self.around(metal, x, y, 185, half)
+        self.around(f"{metal}pin", x, y, 185, half)
+        self.cell.shapes(self.index[f"{metal}label"]).insert(db.Text(net, db.Trans(x, y)))
 
 
 def shapes_of(layout, cell, layer, merged=True):
@@ -247,19 +265,20 @@ def terminals(device, kind):
 
 
 # TILE
-class Tile:
-    """n row, channel, ring zone and mirrored p row, with the MIM units above the p row."""
+class Half:
+    """n row, channel and mirrored p row. Through columns leave the channel across a row to its edge."""
 
-    def __init__(self, layout, library, name, devices, rows):
+    def __init__(self, layout, library, name, devices, rows, globals_, up=(), down=(), high=()):
         self.layout = layout
         self.library = library
         self.devices = devices
         self.rows = rows
+        self.globals = globals_ + list(high)
         self.cell = layout.create_cell(name)
         self.draw = Drawing(layout, self.cell)
-        self.stubs = []      # (x, y where it leaves its device, net, side)
-        self.columns = {}    # net -> column taken up into the ring zone
-        self.rank = self.ranks()
+        self.stubs = []      # (x, y where it leaves its device or None for a through column, net, side)
+        self.through = []    # (x, net, side)
+        self.rank = self.ranks(up, down, globals_, list(high))
         self.top = 0
         self.placed = {"n": self.row("n")}
 
@@ -274,24 +293,20 @@ class Tile:
                     gate, top, bottom, on_rail = terminals(self.devices[name], kind)
                     yield from [gate, top] + ([] if on_rail else [bottom])
 
-    def ranks(self):
-        """Track order: globals, then nets by the share of their stubs that come from the p row,
-        so a p stub and an n stub can share a column wherever the p net's track lies higher."""
+    def ranks(self, up, down, low, high):
+        """Track order: low globals, nets by the share of their stubs that come from the p row, high
+        globals, so a p stub and an n stub can share a column wherever the p net's track lies higher."""
         count = {}
-        for side in ("n", "p"):
-            for net in self.stub_nets(side):
+        for side, extra in (("n", down), ("p", up)):
+            for net in list(self.stub_nets(side)) + list(extra):
                 count.setdefault(net, {"n": 0, "p": 0})[side] += 1
-        if "c" in count:
-            count["c"]["p"] += 1
-            for net, _, _ in MIM_ARRAYS:
-                count[net]["p"] += 1
-        local = sorted((n for n in count if n not in GLOBAL_TRACKS),
+        local = sorted((n for n in count if n not in self.globals),
                        key=lambda n: (count[n]["p"] / (count[n]["n"] + count[n]["p"]), n))
-        return {net: index for index, net in enumerate(GLOBAL_TRACKS + local)}
+        return {net: index for index, net in enumerate(low + local + high)}
 
     def fits(self, x, net, side):
         for other_x, _, other, other_side in self.stubs:
-            if abs(x - other_x) >= STUB_PITCH:
+            if abs(x - other_x) >= STUB_PITCH or (other == net and other_x == x):
                 continue
             if other_side == side:
                 return False
@@ -301,6 +316,11 @@ class Tile:
         return True
 
     def column(self, x, net, side):
+        """First free column from x, or a column of the same net from the other row close by."""
+        for other_x, _, other, other_side in self.stubs:
+            if other == net and other_side != side and x <= other_x <= x + 2 * STUB_PITCH \
+                    and self.fits(other_x, net, side):
+                return other_x
         while not self.fits(x, net, side):
             x += 10
         return x
@@ -419,55 +439,38 @@ class Tile:
         self.top = max(self.top, turned.height() + 400)
         return x + turned.width() + DEVICE_GAP
 
-    def finish(self, base, ports, mim, ring_tracks):
-        """Channel from base up, ring zone, then the p row mirrored above them."""
-        draw = self.draw
+    def finish_rows(self, base):
+        """Channel from base up, then the p row mirrored above it."""
         if base < self.top + 300:
             raise SystemExit(f"{self.cell.name}: channel base below the n row")
         self.track_y = {net: base + rank * TRACK_PITCH + TRACK // 2 for net, rank in self.rank.items()}
-        self.ring_base = base + len(self.rank) * TRACK_PITCH + 300
-        self.ring_top = self.ring_base + ring_tracks * RING_PITCH
         p_top = max(self.library[self.devices[name]["key"]].geometry.top
                     for kind, content in self.rows["p"] if kind != "tie" for name in content)
-        draw.mirror = self.ring_top + 300 + p_top
+        self.draw.mirror = base + len(self.rank) * TRACK_PITCH + 300 + p_top
         self.top = 0
         self.placed["p"] = self.row("p")
-        p_row_mirror = draw.mirror
-        draw.mirror = None
+        self.p_mirror = self.draw.mirror
+        self.draw.mirror = None
+        self.height = self.p_mirror - TAP[0] + 500
+        self.bottom = TAP[0] - 500
+        self.end = max(end for _, end in self.placed.values())
 
-        # ports and MIM columns come down from above, like the p row's stubs
-        mim_columns = {}
-        if mim:
-            x = 600
-            for net, across, up in MIM_ARRAYS:
-                column = self.column(x, net, "p")
-                self.stubs.append((column, None, net, "p"))
-                cell = self.library[f"cap_mim_m3_1_w3100_l3100_x{across}_y{up}"]
-                mim_columns[net] = (column, cell)
-                x = column - 400 + cell.bbox().width() + 1800
-            column = self.column(x + 1000, "c", "p")
-            self.stubs.append((column, None, "c", "p"))
-            mim_columns["c"] = (column, None)
-            x = column + 1000
-        # each port column starts its search at the net's first stub, to keep its track short
-        for net in ports:
-            first = min(x for x, _, other, _ in self.stubs if other == net)
-            self.columns[net] = self.column(max(first, 600), net, "p")
-            self.stubs.append((self.columns[net], None, net, "p"))
+    def first(self, net):
+        return min(x for x, _, other, _ in self.stubs if other == net)
 
-        self.width = max(end for _, end in self.placed.values()) + GROUP_GAP
-        if mim:
-            self.width = max(self.width, mim_columns["c"][0] + GROUP_GAP)
+    def route(self, width):
+        draw = self.draw
+        self.width = width
         for side in ("n", "p"):
-            draw.mirror = p_row_mirror if side == "p" else None
+            draw.mirror = self.p_mirror if side == "p" else None
             self.wells(side, self.placed[side][0])
         draw.mirror = None
 
-        # tracks and stubs
+        # tracks, stubs and through columns
         nets = {}
         for x, _, net, _ in self.stubs:
             nets.setdefault(net, []).append(x)
-        self.spans = {net: (0, self.width) if net in GLOBAL_TRACKS else (min(xs) - 185, max(xs) + 185)
+        self.spans = {net: (0, self.width) if net in self.globals else (min(xs) - 185, max(xs) + 185)
                       for net, xs in nets.items()}
         for net, (x0, x1) in self.spans.items():
             y = self.track_y[net]
@@ -478,14 +481,11 @@ class Tile:
             y = self.track_y[net]
             draw.box("m3", x - STUB // 2, y0 - STUB // 2, x + STUB // 2, y + STUB // 2)
             draw.via2(x, y)
-        for net, column in self.columns.items():
+        for x, net, side in self.through:
             y = self.track_y[net]
-            draw.via2(column, y)
-            draw.box("m3", column - STUB // 2, y - STUB // 2, column + STUB // 2, self.ring_top)
-        self.height = p_row_mirror - TAP[0] + 500
-        if mim:
-            self.mim_row(mim_columns, p_row_mirror - RAIL[0] + 2500)
-        self.bottom = TAP[0] - 500
+            draw.via2(x, y)
+            edge = self.height if side == "p" else self.bottom
+            draw.box("m3", x - STUB // 2, y, x + STUB // 2, edge)
 
     def wells(self, side, placed):
         draw = self.draw
@@ -524,43 +524,96 @@ class Tile:
             draw.around("mcon", x, centre, 85, 85)
             x += 510
 
-    def mim_row(self, columns, bottom):
-        draw = self.draw
-        bar = None
-        top = bottom
-        for net, (column, cell) in columns.items():
-            if net == "c":
-                continue
+
+
+def through_column(net, wants, start, zone, limit=10 ** 6):
+    """A column for net free in every (half, side) of wants and clear of the ring zone's columns."""
+    free = lambda x: all(half.fits(x, net, side) for half, side in wants) and all(abs(x - z) >= ZONE_COLUMN for z in zone)
+    own = sorted(x for half, _ in wants for x, _, other, _ in half.stubs if other == net and start <= x <= limit)
+    x = next((x for x in own if free(x)), start)
+    while not free(x):
+        x += 10
+        if x > limit:
+            raise SystemExit(f"no column for {net} below {limit}")
+    for half, side in wants:
+        half.stubs.append((x, None, net, side))
+        half.through.append((x, net, side))
+    return x
+
+
+# STAGE
+class Stage:
+    """Driver half below the ring zone, logic half mirrored above it, MIM units below the driver half."""
+
+    def __init__(self, layout, library, drive, logic, zone_lines):
+        self.cell = layout.create_cell("stage")
+        draw = Drawing(layout, self.cell)
+        self.zone = {}
+        for net in CROSSING:
+            start = max(min(drive.first(net), logic.first(net)), 600)
+            self.zone[net] = through_column(net, [(drive, "p"), (logic, "p")], start, self.zone.values())
+        self.zone["c"] = through_column("c", [(drive, "p")], drive.first("c"), self.zone.values())
+        for net in ["f", "r", "set", "rst"]:
+            self.zone[net] = through_column(net, [(logic, "p")], max(logic.first(net), 600), self.zone.values())
+
+        # MIM units under the driver half, each array's bottom plates reached by a column on its top row
+        arrays = []
+        x = 0
+        for net, across, up in MIM_ARRAYS:
+            cell = library[f"cap_mim_m3_1_w3100_l3100_x{across}_y{up}"]
+            plates = shapes_of(layout, cell, "m3")
+            dx = grid(x - min(b.left for b in plates))
+            top_row = max(b.top for b in plates)
+            column = None
+            for plate in sorted(b.moved(dx, 0) for b in plates if b.top == top_row):
+                try:
+                    column = through_column(net, [(drive, "n")], plate.left + 300, [], plate.right - 300)
+                    break
+                except SystemExit:
+                    continue
+            if column is None:
+                raise SystemExit(f"no column for {net} over its MIM array")
+            arrays.append((net, column, cell, dx))
+            x = max(b.right for b in plates) + dx + MIM_GAP
+        c_down = through_column("c", [(drive, "n")], drive.first("c"), [])
+        mim_right = x - MIM_GAP
+        self.width = max(drive.end, logic.end, mim_right, c_down + 600) + GROUP_GAP
+        drive.route(self.width)
+        logic.route(self.width)
+        self.zone_bottom = drive.height
+        self.zone_top = drive.height + 2 * ZONE_MARGIN + (zone_lines - 1) * ZONE_PITCH
+        self.cell.insert(db.CellInstArray(drive.cell.cell_index(), db.Trans(0, 0)))
+        self.cell.insert(db.CellInstArray(logic.cell.cell_index(),
+                                          db.Trans(db.Trans.M0, 0, self.zone_top + logic.height)))
+        for net in CROSSING:
+            x = self.zone[net]
+            draw.box("m3", x - STUB // 2, self.zone_bottom - 10, x + STUB // 2, self.zone_top + 10)
+
+        # MIM arrays with their top plates joined on met4 to the c column
+        bar_y = drive.bottom - 900
+        arrays_top = bar_y - 500
+        tops = []
+        for net, column, cell, dx in arrays:
             box = cell.bbox()
-            dx = grid(column - 400 - box.left)
-            dy = grid(bottom - box.bottom)
+            dy = grid(arrays_top - box.top)
             self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
-            plates = [b.moved(dx, dy) for b in shapes_of(self.layout, cell, "m3")]
+            plates = [b.moved(dx, dy) for b in shapes_of(layout, cell, "m3")]
             for one in plates:
                 for other in plates:
                     if one.bottom == other.bottom and one.right < other.left:
                         draw.box("m3", one.right - 10, one.bottom, other.left + 10, one.top)
                     if one.left == other.left and one.top < other.bottom:
                         draw.box("m3", one.left, one.top - 10, one.right, other.bottom + 10)
-            y = self.track_y[net]
-            draw.via2(column, y)
-            plate_bottom = min(b.bottom for b in plates)
-            draw.box("m3", column - STUB // 2, y - STUB // 2, column + STUB // 2, plate_bottom + 100)
-            top = max(top, bottom + box.height())
-            tops = [b.moved(dx, dy) for b in shapes_of(self.layout, cell, "m4") if b.width() > 1000]
-            self.mim_tops = getattr(self, "mim_tops", []) + tops
-            span = (min(p.left for p in tops), max(p.right for p in tops))
-            bar = span if bar is None else (min(bar[0], span[0]), max(bar[1], span[1]))
-        y_bar = top + 500
-        for plate in self.mim_tops:
-            draw.box("m4", plate.left, plate.top - 100, plate.right, y_bar + 100)
-        column = columns["c"][0]
-        draw.box("m4", bar[0], y_bar, column + 190, y_bar + 600)
-        draw.via3(column, y_bar + 300)
-        y = self.track_y["c"]
-        draw.via2(column, y)
-        draw.box("m3", column - STUB // 2, y - STUB // 2, column + STUB // 2, y_bar + 490)
-        self.height = y_bar + 600
+            plate_top = max(b.top for b in plates)
+            draw.box("m3", column - STUB // 2, plate_top - 100, column + STUB // 2, drive.bottom + 10)
+            tops += [b.moved(dx, dy) for b in shapes_of(layout, cell, "m4") if b.width() > 1000]
+        for plate in tops:
+            draw.box("m4", plate.left, plate.bottom, plate.right, bar_y + 100)
+        draw.box("m4", min(c_down - 190, min(p.left for p in tops)), bar_y, max(c_down + 190, max(p.right for p in tops)), bar_y + 600)
+        draw.box("m3", c_down - STUB // 2, bar_y + 300 - 190, c_down + STUB // 2, drive.bottom + 10)
+        draw.via3(c_down, bar_y + 300)
+        self.bottom = min(arrays_top - max(cell.bbox().height() for _, _, cell, _ in arrays), drive.bottom)
+        self.height = self.zone_top + logic.height - logic.bottom
 
 
 # TOP
@@ -569,8 +622,8 @@ def build(out_dir, only_stage):
     stage = read_subckt(ROOT / "spice/stage.spice", "stage")
     v2i = read_subckt(ROOT / "spice/v2i.spice", "v2i")
     for devices in (stage, v2i):
-        for device in devices.values():
-            device["key"] = device_key(device["model"], device["params"])
+        for name, device in devices.items():
+            device["key"] = device_key(device["model"], device["params"], FINGERS.get(name) if devices is stage else None)
     keys = {d["key"] for d in list(stage.values()) + list(v2i.values()) if "cap_mim" not in d["key"]}
     for net, across, up in MIM_ARRAYS:
         units = sum(1 for d in stage.values() if "cap_mim" in d["key"] and d["nodes"] == ["c", net])
@@ -580,6 +633,11 @@ def build(out_dir, only_stage):
     unit = {d["key"] for d in stage.values() if "cap_mim" in d["key"]}
     if unit != {"cap_mim_m3_1_w3100_l3100"}:
         raise SystemExit(f"MIM units other than 3.1 x 3.1 um: {unit}")
+    placed = {n for rows in (DRIVE_ROWS, LOGIC_ROWS) for side in rows.values() for kind, content in side
+              if kind != "tie" for n in content}
+    missing = {n for n, d in stage.items() if "cap_mim" not in d["key"]} ^ placed
+    if missing:
+        raise SystemExit(f"devices not placed exactly once: {sorted(missing)}")
 
     devices_gds = out_dir / "devices.gds"
     make_devices(keys, devices_gds)
@@ -595,18 +653,20 @@ def build(out_dir, only_stage):
             cell.geometry = Geometry(layout, cell)
         library[key] = cell
 
-    ring_tracks = ring_plan(None)
-    tile = Tile(layout, library, "stage", stage, STAGE_ROWS)
-    bias = Tile(layout, library, "v2i", v2i, V2I_ROWS)
-    base = max(tile.top, bias.top) + 300
-    tile.finish(base, STAGE_PORTS, True, ring_tracks)
-    bias.finish(base, [], False, 0)
-    for net in ["f", "r", "c", "set", "rst", "vbp", "vbn", "b0", "b1", "b2", "vdd", "vss"]:
-        tile.draw.label(net, tile.columns.get(net, 400), tile.track_y[net])
+    zone_lines = 2 + ring_plan(None)
+    drive = Half(layout, library, "stage_drive", stage, DRIVE_ROWS, GLOBAL_TRACKS, DRIVE_UP, DRIVE_DOWN)
+    logic = Half(layout, library, "stage_logic", stage, LOGIC_ROWS, ["vss"], LOGIC_UP, high=["vdd"])
+    bias = Half(layout, library, "v2i", v2i, V2I_ROWS, GLOBAL_TRACKS)
+    base = max(drive.top, bias.top) + 300
+    drive.finish_rows(base)
+    bias.finish_rows(base)
+    logic.finish_rows(logic.top + 300)
+    tile = Stage(layout, library, drive, logic, zone_lines)
+    bias.route(bias.end + GROUP_GAP)
     write(layout, tile.cell, out_dir / "stage.gds")
     report = {"stage": (tile.width, tile.height - tile.bottom)}
     if not only_stage:
-        ring = assemble(layout, tile, bias, ring_tracks)
+        ring = assemble(layout, tile, drive, bias, zone_lines)
         write(layout, ring.cell, out_dir / "ring.gds")
         report["ring"] = (ring.width, ring.height)
     for name, (width, height) in report.items():
@@ -620,7 +680,7 @@ def write(layout, cell, path):
 
 
 def ring_plan(tile):
-    """Ring wires by tile position; without a tile, the ring-zone tracks that they need."""
+    """Ring wires by tile position; without a tile, the phase tracks that they need."""
     nets = {}
     for position, stage in enumerate(ORDER):
         phase = lambda k: f"p{(2 * k) % 9}"
@@ -632,61 +692,72 @@ def ring_plan(tile):
         longest = max(abs(ORDER.index(k) - ORDER.index((k + 1) % 9)) for k in range(9))
         if longest > 2:
             raise SystemExit(f"neighbouring stages {longest} tiles apart")
-        return 2 + max(sum(1 for a, b in spans.values() if a <= p <= b) for p in range(9))
+        return max(sum(1 for a, b in spans.values() if a <= p <= b) for p in range(9))
     return nets
 
 
-def assemble(layout, tile, bias, ring_tracks):
+def assemble(layout, tile, drive, bias, zone_lines):
     ring = layout.create_cell("ring")
     draw = Drawing(layout, ring)
-    if bias.track_y["vbp"] != tile.track_y["vbp"]:
+    if bias.track_y["vbp"] != drive.track_y["vbp"]:
         raise SystemExit("v2i and stage channels do not line up")
     ring.insert(db.CellInstArray(bias.cell.cell_index(), db.Trans(0, 0)))
     origin = bias.width
     for position in range(9):
         ring.insert(db.CellInstArray(tile.cell.cell_index(), db.Trans(origin + position * tile.width, 0)))
     right = origin + 9 * tile.width
+    line_y = lambda row: tile.zone_bottom + ZONE_MARGIN + row * ZONE_PITCH
 
-    # ring zone: vss and rst lines across every tile, then the phase wires
-    rows = {"vss": 0, "rst": 1}
-    y = {net: tile.ring_base + row * RING_PITCH + TRACK // 2 for net, row in rows.items()}
-    for net in rows:
-        draw.box("m2", origin, y[net] - TRACK // 2, right, y[net] + TRACK // 2)
+    # ring zone: phase wires packed from the bottom, then the rst and vss lines
     nets = ring_plan(tile)
-    column = lambda position, port: origin + position * tile.width + tile.columns[port]
-    spans = {net: (min(column(p, port) for p, port in ends) - 185, max(column(p, port) for p, port in ends) + 185)
+    column = lambda position, port: origin + position * tile.width + tile.zone[port]
+    spans = {net: (min(column(p, port) for p, port in ends) - 190, max(column(p, port) for p, port in ends) + 190)
              for net, ends in nets.items()}
+    rows = {}
     ends = []
     for net in sorted(spans, key=lambda n: spans[n][0]):
         for index, end in enumerate(ends):
-            if end + TRACK_GAP <= spans[net][0]:
+            if end + ZONE_GAP <= spans[net][0]:
                 ends[index] = spans[net][1]
-                rows[net] = 2 + index
+                rows[net] = index
                 break
         else:
+            rows[net] = len(ends)
             ends.append(spans[net][1])
-            rows[net] = 1 + len(ends)
-        y[net] = tile.ring_base + rows[net] * RING_PITCH + TRACK // 2
-        draw.box("m2", spans[net][0], y[net] - TRACK // 2, spans[net][1], y[net] + TRACK // 2)
-    if 2 + len(ends) > ring_tracks:
+    if len(ends) + 2 > zone_lines:
         raise SystemExit("ring zone too small")
+    rows["rst"] = zone_lines - 2
+    rows["vss"] = zone_lines - 1
+    y = {net: line_y(row) for net, row in rows.items()}
+    for net in ["rst", "vss"]:
+        draw.box("m4", origin, y[net] - LINE // 2, right, y[net] + LINE // 2)
+    for net, (x0, x1) in spans.items():
+        draw.box("m4", x0, y[net] - LINE // 2, x1, y[net] + LINE // 2)
+
+    # port columns from the zone's edge to their line
+    def drop(x, port, net):
+        if port != "vss":
+            edge = tile.zone_bottom - 10 if port == "c" else tile.zone_top + 10
+            draw.box("m3", x - STUB // 2, min(edge, y[net] - 190), x + STUB // 2, max(edge, y[net] + 190))
+        draw.via3(x, y[net])
+
     for net, ends_ in nets.items():
         for position, port in ends_:
-            draw.via2(column(position, port), y[net])
+            drop(column(position, port), port, net)
     for position, stage in enumerate(ORDER):
-        draw.via2(column(position, "vss"), y["vss"])
         high = stage in STARTS_HIGH
-        draw.via2(column(position, "set"), y["rst" if high else "vss"])
-        draw.via2(column(position, "rst"), y["vss" if high else "rst"])
+        drop(column(position, "vss"), "vss", "vss")
+        drop(column(position, "set"), "set", "rst" if high else "vss")
+        drop(column(position, "rst"), "rst", "vss" if high else "rst")
 
     # ports
     for net in ["vctrl", "ibias"]:
         draw.label(net, bias.spans[net][0] + 185, bias.track_y[net])
     for net in ["b0", "b1", "b2", "vdd", "vss"]:
-        draw.label(net, origin + 400, tile.track_y[net])
-    draw.label("rst", origin + 400, y["rst"])
+        draw.label(net, origin + 400, drive.track_y[net])
+    draw.label("rst", origin + 400, y["rst"], "m4")
     for net in nets:
-        draw.label(net, spans[net][0] + 185, y[net])
+        draw.label(net, spans[net][0] + 190, y[net], "m4")
 
     class Ring:
         pass
