@@ -31,23 +31,23 @@ STARTS_HIGH = {0, 3, 4, 7, 8}  # set tied to rst, rst tied to vss; the others th
 # p row) and the logic half above it, drawn the same way and mirrored, so both p rows face the zone.
 # Gate partners share a column across the channel where the row orders line them up.
 DRIVE_ROWS = {
-    "n": [("tie", "vss"), ("nmos", ["Msb0", "Msb1", "Msb2", "Mkn0", "Mkn1", "Mkn2", "Mnsw", "Mnst"]), ("tie", "vss")],
-    "p": [("tie", "vdd"), ("pmos", ["Mtb0", "Mtb1", "Mtb2", "Mkp0", "Mkp1", "Mkp2", "Mpsw", "Mpst"]), ("tie", "vdd")],
+    "n": [("tie", "vss"), ("nmos", ["Mkn0", "Mkn1", "Msb2", "Msb1", "Msb0", "Mnsw", "Mkn2", "Mnst"]), ("tie", "vss")],
+    "p": [("tie", "vdd"), ("pmos", ["Mkp0", "Mkp1", "Mtb2", "Mtb1", "Mtb0", "Mpsw", "Mkp2", "Mpst"]), ("tie", "vdd")],
 }
 LOGIC_ROWS = {
     "n": [("tie", "vss"),
-          ("nmos", ["Msn", "Min", "Mrn", "Mdn3", "Mdn4"]),
+          ("nmos", ["Msn", "Min", "Mrn", "Mdn4", "Mdn3"]),
           ("nlvt", ["Mdn2", "Mdn1", "Mun1", "Mun2", "Mun4", "Mun3"]),
           ("tie", "vss")],
     "p": [("tie", "vdd"),
-          ("pmos", ["Msp", "Mip", "Mrp", "Mdp1", "Mdp4", "Mdp2", "Mdp3", "Mup2", "Mup3", "Mup1", "Mup4"]),
+          ("pmos", ["Msp", "Mip", "Mrp", "Mdp1", "Mdp4", "Mdp2", "Mdp3", "Mup2", "Mup3", "Mup4", "Mup1"]),
           ("tie", "vdd")],
 }
 V2I_ROWS = {
     "n": [("tie", "vss"), ("nmos", ["Mdn", "Mcn", "Mfix", "Mib"]), ("nlvt", ["Min"]), ("res", ["R"]), ("tie", "vss")],
     "p": [("tie", "vdd"), ("plvt", ["Mma", "Mda"]), ("pmos", ["Mdp"]), ("tie", "vdd")],
 }
-FINGERS = {"Mnst": 6, "Mpst": 6, "Mdp1": 6, "Mun4": 4, "Mpsw": 4}  # taller fingers than WMAX for the widest devices
+FINGERS = {"Mnst": 6, "Mpst": 6, "Mdp1": 6, "Mun4": 6, "Mpsw": 4}  # taller fingers than WMAX for the widest devices
 
 # Global tracks sit in the lowest rows of the driver and V2I channels, so they run straight through the tiles.
 GLOBAL_TRACKS = ["vbn", "vss", "b0", "b1", "b2", "vdd", "vbp"]
@@ -280,6 +280,7 @@ class Half:
         self.through = []    # (x, net, side)
         self.rank = self.ranks(up, down, globals_, list(high))
         self.top = 0
+        self.last = None
         self.placed = {"n": self.row("n")}
 
     def stub_nets(self, side):
@@ -315,9 +316,9 @@ class Half:
                 return False
         return True
 
-    def column(self, x, net, side):
+    def column(self, x, net, side, share=True):
         """First free column from x, or a column of the same net from the other row close by."""
-        for other_x, _, other, other_side in self.stubs:
+        for other_x, _, other, other_side in self.stubs if share else []:
             if other == net and other_side != side and x <= other_x <= x + 2 * STUB_PITCH \
                     and self.fits(other_x, net, side):
                 return other_x
@@ -334,6 +335,7 @@ class Half:
                 continue
             x += GROUP_GAP if placed else 0
             start = x
+            self.last = None
             for name in content:
                 x = self.place_resistor(x, name) if kind == "res" else self.place(x, name, kind, side)
             placed.append((kind, start, x))
@@ -343,7 +345,7 @@ class Half:
         self.stubs.append((x, self.draw.y(y), net, side))
 
     def tie(self, x, net, side):
-        column = self.column(x + STUB_PITCH, net, side)
+        column = self.column(x + STUB_PITCH, net, side, share=False)
         y = (RAIL[0] + RAIL[1]) // 2
         self.draw.via1(column, y)
         self.draw.via2(column, y)
@@ -356,7 +358,19 @@ class Half:
         cell = self.library[device["key"]]
         geometry = cell.geometry
         gate, top_net, bottom_net, on_rail = terminals(device, kind)
-        nets = [("gate", gate), ("top", top_net)] + ([] if on_rail else [("bottom", bottom_net)])
+        diff_top = geometry.diff.height()
+        y = max(min(diff_top // 2, diff_top - 210) if diff_top > 420 else diff_top // 2, 160)
+
+        # a series or shared net of the device to the left joins on its bar, without a column
+        last = self.last or {}
+        swapped = not on_rail and (top_net == last.get("bottom") or (bottom_net == last.get("top") and y == last.get("top_y"))) \
+            and bottom_net != last.get("bottom")
+        if swapped:
+            top_net, bottom_net = bottom_net, top_net
+        join_bottom = not on_rail and bottom_net == last.get("bottom")
+        join_top = top_net == last.get("top") and y == last.get("top_y")
+        nets = [("gate", gate)] + ([] if join_top else [("top", top_net)]) + \
+            ([] if on_rail or join_bottom else [("bottom", bottom_net)])
         columns = {}
         column = x + STUB_PITCH // 2
         for role, net in nets:
@@ -371,7 +385,6 @@ class Half:
         lo, hi = x + SLOT_MARGIN, end - SLOT_MARGIN
         stripes = [b.moved(dx, dy) for b in geometry.stripes]
         pads = [b.moved(dx, dy) for b in geometry.pads]
-        diff_top = geometry.diff.height()
 
         # gate comb
         if len(stripes) > 2:
@@ -395,26 +408,36 @@ class Half:
         reach = RAIL[1] - 100 if on_rail else BBAR[0]
         for stripe in bottom:
             self.draw.box("m1", stripe.left, reach, stripe.right, stripe.bottom)
-        if not on_rail:
+        bar_right = None
+        if join_bottom:
+            self.draw.box("m1", last["bottom_right"] - 10, BBAR[0], bottom[-1].right, BBAR[1])
+            bar_right = bottom[-1].right
+        elif not on_rail:
             column = columns["bottom"]
-            self.draw.box("m1", min(bottom[0].left, column - 170), BBAR[0],
-                          max(bottom[-1].right, column + 170), BBAR[1])
-            y = (BBAR[0] + BBAR[1]) // 2
-            self.draw.via1(column, y)
-            self.draw.via2(column, y)
-            self.stub(column, y, bottom_net, side)
+            bar_right = max(bottom[-1].right, column + 170)
+            self.draw.box("m1", min(bottom[0].left, column - 170), BBAR[0], bar_right, BBAR[1])
+            bar_y = (BBAR[0] + BBAR[1]) // 2
+            self.draw.via1(column, bar_y)
+            self.draw.via2(column, bar_y)
+            self.stub(column, bar_y, bottom_net, side)
 
         # stripes taken up, on a met2 bar
-        y = max(min(diff_top // 2, diff_top - 210) if diff_top > 420 else diff_top // 2, 160)
         for stripe in top:
             self.draw.around("via1", stripe.center().x, y, 75, 75)
             self.draw.around("m1", stripe.center().x, y, 130, 160)
-        column = columns["top"]
-        self.draw.box("m2", max(lo, min(top[0].center().x - 160, column - 185)), y - TRACK // 2,
-                      min(hi, max(top[-1].center().x + 160, column + 185)), y + TRACK // 2)
-        self.draw.via2(column, y)
-        self.stub(column, y, top_net, side)
+        if join_top:
+            top_right = top[-1].center().x + 160
+            self.draw.box("m2", last["top_right"] - 10, y - TRACK // 2, top_right, y + TRACK // 2)
+        else:
+            column = columns["top"]
+            top_right = min(hi, max(top[-1].center().x + 160, column + 185))
+            self.draw.box("m2", max(lo, min(top[0].center().x - 160, column - 185)), y - TRACK // 2,
+                          top_right, y + TRACK // 2)
+            self.draw.via2(column, y)
+            self.stub(column, y, top_net, side)
 
+        self.last = {"bottom": None if on_rail else bottom_net, "bottom_right": bar_right,
+                     "top": top_net, "top_y": y, "top_right": top_right}
         self.top = max(self.top, geometry.top)
         return end
 
@@ -654,9 +677,9 @@ def build(out_dir, only_stage):
         library[key] = cell
 
     zone_lines = 2 + ring_plan(None)
+    bias = Half(layout, library, "v2i", v2i, V2I_ROWS, GLOBAL_TRACKS)
     drive = Half(layout, library, "stage_drive", stage, DRIVE_ROWS, GLOBAL_TRACKS, DRIVE_UP, DRIVE_DOWN)
     logic = Half(layout, library, "stage_logic", stage, LOGIC_ROWS, ["vss"], LOGIC_UP, high=["vdd"])
-    bias = Half(layout, library, "v2i", v2i, V2I_ROWS, GLOBAL_TRACKS)
     base = max(drive.top, bias.top) + 300
     drive.finish_rows(base)
     bias.finish_rows(base)
