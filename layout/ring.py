@@ -31,16 +31,19 @@ STARTS_HIGH = {0, 3, 4, 7, 8}  # set tied to rst, rst tied to vss; the others th
 # p row) and the logic half above it, drawn the same way and mirrored, so both p rows face the zone.
 # Gate partners share a column across the channel where the row orders line them up.
 DRIVE_ROWS = {
-    "n": [("tie", "vss"), ("nmos", ["Mkn0", "Mkn1", "Msb2", "Msb1", "Msb0", "Mnsw", "Mkn2", "Mnst"]), ("tie", "vss")],
-    "p": [("tie", "vdd"), ("pmos", ["Mkp0", "Mkp1", "Mtb2", "Mtb1", "Mtb0", "Mpsw", "Mkp2", "Mpst"]), ("tie", "vdd")],
+    "n": [("tie", "vss"), ("nmos", ["Mkn0", "Mkn1", "Msb2", "Msb1", "Msb0", "Mkn2", "Mnst"]), ("tie", "vss")],
+    "p": [("tie", "vdd"), ("pmos", ["Mkp0", "Mkp1", "Mtb2", "Mtb1", "Mtb0", "Mkp2", "Mpst"]), ("tie", "vdd")],
 }
 LOGIC_ROWS = {
     "n": [("tie", "vss"),
-          ("nmos", ["Msn", "Min", "Mrn", "Mdn4", "Mdn3"]),
-          ("nlvt", ["Mdn2", "Mdn1", "Mun1", "Mun2", "Mun4", "Mun3"]),
+          ("nmos", ["Msn", "Min"]),
+          ("nlvt", ["Mun4", "Mun2", "Mun1", "Mun3"]),
+          ("nmos", ["Mrn"]),
+          ("nlvt", ["Mdn1", "Mdn2"]),
+          ("nmos", ["Mdn3", "Mdn4", "Mnsw"]),
           ("tie", "vss")],
     "p": [("tie", "vdd"),
-          ("pmos", ["Msp", "Mip", "Mrp", "Mdp1", "Mdp4", "Mdp2", "Mdp3", "Mup2", "Mup3", "Mup4", "Mup1"]),
+          ("pmos", ["Msp", "Mip", "Mup1", "Mup2", "Mup3", "Mup4", "Mpsw", "Mrp", "Mdp1", "Mdp4", "Mdp2", "Mdp3"]),
           ("tie", "vdd")],
 }
 V2I_ROWS = {
@@ -51,8 +54,8 @@ FINGERS = {"Mnst": 6, "Mpst": 6, "Mdp1": 6, "Mun4": 6, "Mpsw": 4}  # taller fing
 
 # Global tracks sit in the lowest rows of the driver and V2I channels, so they run straight through the tiles.
 GLOBAL_TRACKS = ["vbn", "vss", "b0", "b1", "b2", "vdd", "vbp"]
-CROSSING = ["xp", "xn", "vdd", "vss"]            # across the ring zone from half to half
-DRIVE_UP = ["c"] + CROSSING                       # up through the p row into the ring zone
+CROSSING = ["c", "pm", "nm", "vdd", "vss"]       # across the ring zone from half to half
+DRIVE_UP = CROSSING                               # up through the p row into the ring zone
 DRIVE_DOWN = ["sb2", "sb1", "sb0", "c"]           # down through the n row to the MIM units
 LOGIC_UP = ["f", "r", "set", "rst"] + CROSSING
 MIM_ARRAYS = [("sb2", 2, 2), ("sb1", 1, 2), ("sb0", 1, 1)]  # bottom-plate net, units across, units up
@@ -575,7 +578,6 @@ class Stage:
         for net in CROSSING:
             start = max(min(drive.first(net), logic.first(net)), 600)
             self.zone[net] = through_column(net, [(drive, "p"), (logic, "p")], start, self.zone.values())
-        self.zone["c"] = through_column("c", [(drive, "p")], drive.first("c"), self.zone.values())
         for net in ["f", "r", "set", "rst"]:
             self.zone[net] = through_column(net, [(logic, "p")], max(logic.first(net), 600), self.zone.values())
 
@@ -759,7 +761,7 @@ def assemble(layout, tile, drive, bias, zone_lines):
 
     # port columns from the zone's edge to their line
     def drop(x, port, net):
-        if port != "vss":
+        if port not in CROSSING:
             edge = tile.zone_bottom - 10 if port == "c" else tile.zone_top + 10
             draw.box("m3", x - STUB // 2, min(edge, y[net] - 190), x + STUB // 2, max(edge, y[net] + 190))
         draw.via3(x, y[net])
