@@ -18,7 +18,8 @@ LAYERS = {
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "capm": (89, 44),
-    "m2label": (69, 5), "m2pin": (69, 16), "m4label": (71, 5), "m4pin": (71, 16),
+    "m2label": (69, 5), "m2pin": (69, 16), "m3label": (70, 5), "m3pin": (70, 16),
+    "m4label": (71, 5), "m4pin": (71, 16),
 }
 
 # FOLDED ORDER
@@ -220,7 +221,7 @@ class Drawing:
         self.around("m4", x, y, 190, 190)
 
     def label(self, net, x, y, metal="m2"):
-        half = TRACK // 2 if metal == "m2" else LINE // 2
+        half = {"m2": TRACK // 2, "m3": STUB // 2}.get(metal, LINE // 2)
         self.around(metal, x, y, 185, half)
         self.around(f"{metal}pin", x, y, 185, half)
         self.cell.shapes(self.index[f"{metal}label"]).insert(db.Text(net, db.Trans(x, y)))
@@ -688,7 +689,16 @@ def build(out_dir, only_stage):
     logic.finish_rows(logic.top + 300)
     tile = Stage(layout, library, drive, logic, zone_lines)
     bias.route(bias.end + GROUP_GAP)
+    # the stage's own ports, for checks of the tile alone; the ring's top cell carries its own
+    draw = Drawing(layout, tile.cell)
+    for net, x in tile.zone.items():
+        if net in ("f", "r", "c", "set", "rst", "vss", "vdd"):
+            draw.label(net, x, tile.zone_bottom + ZONE_MARGIN if net in CROSSING else tile.zone_top + 200, "m3")
+    for net in ["vbp", "vbn", "b0", "b1", "b2"]:
+        draw.label(net, 400, drive.track_y[net], "m2")
     write(layout, tile.cell, out_dir / "stage.gds")
+    for layer in ("m2label", "m2pin", "m3label", "m3pin"):
+        tile.cell.shapes(layout.layer(*LAYERS[layer])).clear()
     report = {"stage": (tile.width, tile.height - tile.bottom)}
     if not only_stage:
         ring = assemble(layout, tile, drive, bias, zone_lines)
