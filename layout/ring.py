@@ -37,14 +37,14 @@ DRIVE_ROWS = {
 }
 LOGIC_ROWS = {
     "n": [("tie", "vss"),
-          ("nmos", ["Msn", "Min"]),
-          ("nlvt", ["Mun4", "Mun2", "Mun1", "Mun3"]),
-          ("nmos", ["Mrn"]),
+          ("nmos", ["Msn", "Min", "Mrn"]),
+          ("nlvt", ["Mun3", "Mun4", "Mun2", "Mun1"]),
+          ("nmos", ["Mnsw"]),
           ("nlvt", ["Mdn1", "Mdn2"]),
-          ("nmos", ["Mdn3", "Mdn4", "Mnsw"]),
+          ("nmos", ["Mdn3", "Mdn4"]),
           ("tie", "vss")],
     "p": [("tie", "vdd"),
-          ("pmos", ["Msp", "Mip", "Mup1", "Mup2", "Mup3", "Mup4", "Mpsw", "Mrp", "Mdp1", "Mdp4", "Mdp2", "Mdp3"]),
+          ("pmos", ["Msp", "Mip", "Mrp", "Mup1", "Mup4", "Mup3", "Mup2", "Mpsw", "Mdp3", "Mdp2", "Mdp1", "Mdp4"]),
           ("tie", "vdd")],
 }
 V2I_ROWS = {
@@ -553,9 +553,14 @@ class Half:
 
 
 
-def through_column(net, wants, start, zone, limit=10 ** 6):
-    """A column for net free in every (half, side) of wants and clear of the ring zone's columns."""
+def through_column(net, wants, start, zone, limit=10 ** 6, cheapest=False):
+    """A column for net free in every (half, side) of wants and clear of the ring zone's columns:
+    the first from start, or the one that lengthens the net's tracks least."""
     free = lambda x: all(half.fits(x, net, side) for half, side in wants) and all(abs(x - z) >= ZONE_COLUMN for z in zone)
+    if cheapest:
+        ends = [[x for x, _, other, _ in half.stubs if other == net] for half, _ in wants]
+        cost = lambda x: sum(max(xs + [x]) - min(xs + [x]) for xs in ends if xs)
+        start = min((x for x in range(start, max(half.end for half, _ in wants), 10) if free(x)), key=cost)
     own = sorted(x for half, _ in wants for x, _, other, _ in half.stubs if other == net and start <= x <= limit)
     x = next((x for x in own if free(x)), start)
     while not free(x):
@@ -577,8 +582,7 @@ class Stage:
         draw = Drawing(layout, self.cell)
         self.zone = {}
         for net in CROSSING:
-            start = max(min(drive.first(net), logic.first(net)), 600)
-            self.zone[net] = through_column(net, [(drive, "p"), (logic, "p")], start, self.zone.values())
+            self.zone[net] = through_column(net, [(drive, "p"), (logic, "p")], 600, self.zone.values(), cheapest=True)
         for net in ["f", "r", "set", "rst"]:
             self.zone[net] = through_column(net, [(logic, "p")], max(logic.first(net), 600), self.zone.values())
 
