@@ -68,7 +68,7 @@ STUB_PITCH = 630
 TRACK = 280           # met2 track height (via2 enclosure)
 TRACK_PITCH = 420
 TRACK_GAP = 400       # between two nets sharing a track
-ZONE_PITCH = 2000     # met4 lines of the ring zone, kept apart to cut their coupling
+ZONE_PITCH = 1700     # met4 lines of the ring zone, kept apart to cut their coupling
 ZONE_MARGIN = 800
 ZONE_GAP = 1000       # between two phase wires sharing a line
 LINE = 300            # met4 line width
@@ -683,7 +683,7 @@ def build(out_dir, only_stage):
             cell.geometry = Geometry(layout, cell)
         library[key] = cell
 
-    zone_lines = 2 + ring_plan(None)
+    zone_lines = 3 + ring_plan(None)  # one line more than the wires alone need, for the dummy stubs
     bias = Half(layout, library, "v2i", v2i, V2I_ROWS, GLOBAL_TRACKS)
     drive = Half(layout, library, "stage_drive", stage, DRIVE_ROWS, GLOBAL_TRACKS, DRIVE_UP, DRIVE_DOWN)
     logic = Half(layout, library, "stage_logic", stage, LOGIC_ROWS, ["vss"], LOGIC_UP, high=["vdd"])
@@ -752,25 +752,33 @@ def assemble(layout, tile, drive, bias, zone_lines):
     column = lambda position, port: origin + position * tile.width + tile.zone[port]
     spans = {net: (min(column(p, port) for p, port in ends) - 190, max(column(p, port) for p, port in ends) + 190)
              for net, ends in nets.items()}
+    # dummy stubs: every phase wire runs on to the longest one's length, over the V2I too where needed,
+    # and the wires are packed into lines, each placed as far left as its line allows
+    longest = max(x1 - x0 for x0, x1 in spans.values())
     rows = {}
+    reach = {}
     ends = []
     for net in sorted(spans, key=lambda n: spans[n][0]):
-        for index, end in enumerate(ends):
-            if end + ZONE_GAP <= spans[net][0]:
-                ends[index] = spans[net][1]
-                rows[net] = index
+        x0, x1 = spans[net]
+        for index in range(len(ends) + 1):
+            start = max(x1 - longest, 0 if index == len(ends) else ends[index] + ZONE_GAP)
+            if start <= x0 and start + longest <= right:
                 break
         else:
-            rows[net] = len(ends)
-            ends.append(spans[net][1])
+            raise SystemExit(f"no room for the dummy stub of {net}")
+        if index == len(ends):
+            ends.append(0)
+        ends[index] = start + longest
+        rows[net] = index
+        reach[net] = (start, start + longest)
     if len(ends) + 2 > zone_lines:
-        raise SystemExit("ring zone too small")
+        raise SystemExit(f"ring zone too small: {len(ends)} phase lines")
     rows["rst"] = zone_lines - 2
     rows["vss"] = zone_lines - 1
     y = {net: line_y(row) for net, row in rows.items()}
     for net in ["rst", "vss"]:
         draw.box("m4", origin, y[net] - LINE // 2, right, y[net] + LINE // 2)
-    for net, (x0, x1) in spans.items():
+    for net, (x0, x1) in reach.items():
         draw.box("m4", x0, y[net] - LINE // 2, x1, y[net] + LINE // 2)
 
     # port columns from the zone's edge to their line
