@@ -41,7 +41,7 @@ LOGIC_ROWS = {
           ("nlvt", ["Mun3", "Mun4", "Mun2", "Mun1"]),
           ("nmos", ["Mnsw"]),
           ("nlvt", ["Mdn1", "Mdn2"]),
-          ("nmos", ["Mdn3", "Mdn4"]),
+          ("nmos", ["Mdn4", "Mdn3"]),
           ("tie", "vss")],
     "p": [("tie", "vdd"),
           ("pmos", ["Msp", "Mip", "Mrp", "Mup1", "Mup4", "Mup3", "Mup2", "Mpsw", "Mdp3", "Mdp2", "Mdp1", "Mdp4"]),
@@ -560,7 +560,7 @@ def through_column(net, wants, start, zone, limit=10 ** 6, cheapest=False):
     if cheapest:
         ends = [[x for x, _, other, _ in half.stubs if other == net] for half, _ in wants]
         cost = lambda x: sum(max(xs + [x]) - min(xs + [x]) for xs in ends if xs)
-        start = min((x for x in range(start, max(half.end for half, _ in wants), 10) if free(x)), key=cost)
+        start = min((x for x in range(start, max(half.end for half, _ in wants) + 5000, 10) if free(x)), key=cost)
     own = sorted(x for half, _ in wants for x, _, other, _ in half.stubs if other == net and start <= x <= limit)
     x = next((x for x in own if free(x)), start)
     while not free(x):
