@@ -23,14 +23,16 @@ LAYERS = {
 }
 
 # FOLDED ORDER
-# Stage k sits in tile position ORDER.index(k), so no ring wire spans more than two tiles.
+# Stage k sits in tile position ORDER.index(k), so neighbouring stages are at most two tiles apart.
 ORDER = [0, 8, 1, 7, 2, 6, 3, 5, 4]
 STARTS_HIGH = {0, 3, 4, 7, 8}  # set tied to rst, rst tied to vss; the others the other way round
 
 # ROW PLANS
 # The stage is two halves stacked about the ring zone: the driver half below it (n row, channel,
-# p row) and the logic half above it, drawn the same way and mirrored, so both p rows face the zone.
-# Gate partners share a column across the channel where the row orders line them up.
+# p row) with the starving pair, keeper and band switches, and the logic half above it, drawn the same way
+# and mirrored, so both p rows face the zone. The logic half holds the input inverter, both enable
+# gates and the switch pair in signal order, so f, xp and xn stay inside it and only c, pm and nm
+# cross the zone. Gate partners share a column across a channel where the row orders line them up.
 DRIVE_ROWS = {
     "n": [("tie", "vss"), ("nmos", ["Mkn0", "Mkn1", "Msb2", "Msb1", "Msb0", "Mkn2", "Mnst"]), ("tie", "vss")],
     "p": [("tie", "vdd"), ("pmos", ["Mkp0", "Mkp1", "Mtb2", "Mtb1", "Mtb0", "Mkp2", "Mpst"]), ("tie", "vdd")],
@@ -51,7 +53,7 @@ V2I_ROWS = {
     "n": [("tie", "vss"), ("nmos", ["Mdn", "Mcn", "Mfix", "Mib"]), ("nlvt", ["Min"]), ("res", ["R"]), ("tie", "vss")],
     "p": [("tie", "vdd"), ("plvt", ["Mma", "Mda"]), ("pmos", ["Mdp"]), ("tie", "vdd")],
 }
-FINGERS = {"Mnst": 6, "Mpst": 6, "Mdp1": 6, "Mun4": 6, "Mpsw": 4}  # taller fingers than WMAX for the widest devices
+FINGERS = {"Mnst": 6, "Mpst": 6, "Mdp1": 6, "Mun4": 6, "Mpsw": 4}  # fingers chosen for the row height, not WMAX
 
 # Global tracks sit in the lowest rows of the driver and V2I channels, so they run straight through the tiles.
 GLOBAL_TRACKS = ["vbn", "vss", "b0", "b1", "b2", "vdd", "vbp"]
@@ -67,7 +69,6 @@ STUB = 330            # met3 stub width (via2 enclosure)
 STUB_PITCH = 630
 TRACK = 280           # met2 track height (via2 enclosure)
 TRACK_PITCH = 420
-TRACK_GAP = 400       # between two nets sharing a track
 ZONE_PITCH = 2000     # met4 lines of the ring zone, kept apart to cut their coupling
 ZONE_MARGIN = 800
 ZONE_GAP = 1000       # between two phase wires sharing a line
