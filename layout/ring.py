@@ -69,7 +69,7 @@ STUB = 330            # met3 stub width (via2 enclosure)
 STUB_PITCH = 630
 TRACK = 280           # met2 track height (via2 enclosure)
 TRACK_PITCH = 420
-ZONE_PITCH = 2000     # met4 lines of the ring zone, kept apart to cut their coupling
+ZONE_PITCH = 1000     # met4 lines of the ring zone, phase lines and vss shields in turn
 ZONE_MARGIN = 800
 ZONE_GAP = 1000       # between two phase wires sharing a line
 LINE = 300            # met4 line width
@@ -684,7 +684,7 @@ def build(out_dir, only_stage):
             cell.geometry = Geometry(layout, cell)
         library[key] = cell
 
-    zone_lines = 3 + ring_plan(None)  # one line more than the wires alone need, for the dummy stubs
+    zone_lines = 2 * (1 + ring_plan(None)) + 2  # phase lines (one more for the dummy stubs), shields and rst
     bias = Half(layout, library, "v2i", v2i, V2I_ROWS, GLOBAL_TRACKS)
     drive = Half(layout, library, "stage_drive", stage, DRIVE_ROWS, GLOBAL_TRACKS, DRIVE_UP, DRIVE_DOWN)
     logic = Half(layout, library, "stage_logic", stage, LOGIC_ROWS, ["vss"], LOGIC_UP, high=["vdd"])
@@ -770,23 +770,28 @@ def assemble(layout, tile, drive, bias, zone_lines):
         if index == len(ends):
             ends.append(0)
         ends[index] = start + longest
-        rows[net] = index
+        rows[net] = 2 * index + 1
         reach[net] = (start, start + longest)
-    if len(ends) + 2 > zone_lines:
+    if 2 * len(ends) + 2 > zone_lines:
         raise SystemExit(f"ring zone too small: {len(ends)} phase lines")
-    rows["rst"] = zone_lines - 2
-    rows["vss"] = zone_lines - 1
+
+    # a vss line either side of every phase line, so that no two phases couple through the zone
+    shields = list(range(0, zone_lines - 1, 2))
+    rows["rst"] = zone_lines - 1
+    rows["vss"] = shields[-1]
     y = {net: line_y(row) for net, row in rows.items()}
-    for net in ["rst", "vss"]:
-        draw.box("m4", origin, y[net] - LINE // 2, right, y[net] + LINE // 2)
+    for row in shields + [rows["rst"]]:
+        draw.box("m4", origin, line_y(row) - LINE // 2, right, line_y(row) + LINE // 2)
     for net, (x0, x1) in reach.items():
         draw.box("m4", x0, y[net] - LINE // 2, x1, y[net] + LINE // 2)
 
     # port columns from the zone's edge to their line
+    # f and r columns cross the whole zone, as c does, whatever line they land on
     def drop(x, port, net):
-        if port not in CROSSING:
-            edge = tile.zone_bottom - 10 if port == "c" else tile.zone_top + 10
-            draw.box("m3", x - STUB // 2, min(edge, y[net] - 190), x + STUB // 2, max(edge, y[net] + 190))
+        if port in ("f", "r"):
+            draw.box("m3", x - STUB // 2, tile.zone_bottom + ZONE_MARGIN // 2, x + STUB // 2, tile.zone_top + 10)
+        elif port not in CROSSING:
+            draw.box("m3", x - STUB // 2, y[net] - 190, x + STUB // 2, tile.zone_top + 10)
         draw.via3(x, y[net])
 
     for net, ends_ in nets.items():
@@ -794,7 +799,8 @@ def assemble(layout, tile, drive, bias, zone_lines):
             drop(column(position, port), port, net)
     for position, stage in enumerate(ORDER):
         high = stage in STARTS_HIGH
-        drop(column(position, "vss"), "vss", "vss")
+        for row in shields:
+            draw.via3(column(position, "vss"), line_y(row))
         drop(column(position, "set"), "set", "rst" if high else "vss")
         drop(column(position, "rst"), "rst", "vss" if high else "rst")
 
