@@ -12,42 +12,48 @@ Stage tile
 Every transistor and MIM array comes from the kit's Magic device generators
 (``magic::gencell sky130::...``), which Magic writes to ``devices.gds``. The script reads them with
 ``klayout.db``, places them and draws the wiring by hand. Devices wider than 5 um are folded into
-equal fingers, and the gate contacts of a folded device all sit on the channel side, joined in a
-comb of poly, li and met1.
+equal fingers (the starving pair, Mdp1, Mun4 and Mpsw have finger counts of their own, chosen for
+the row height), and LVS merges the fingers back into the schematic's device.
 
-The tile has two rows about one routing channel:
+The tile is two halves stacked about the ring zone. Each half is an n row, a routing channel and a
+mirrored p row, and both p rows face the zone:
 
-- the n devices below the channel, the p devices above it mirrored, each row on its own tap and
-  met1 rail (vss below, vdd above);
-- every device terminal goes to the channel on a met3 stub, and every net has its own met2 track;
-- a p stub and an n stub share a column only where the p net's track lies at least two tracks
-  above the n net's, so the stubs never touch (the track order sorts nets by the share of their
-  stubs that come from the p row);
-- the seven MIM units sit above the p row as three arrays (4, 2 and 1 units, one per band bit),
-  their top plates joined on met4 to c;
-- a ring zone of met2 between the channel and the p row is left empty in the tile, and the
-  stage's f, r, c, set, rst and vss go up into it on columns of their own.
+- the driver half, below the zone, holds the starving pair (Mnst, Mpst), the keeper and the band
+  switches (Msb, Mtb), with the seven MIM units under its n row as three arrays (4, 2 and 1 units);
+- the logic half, above the zone and mirrored, holds the input inverter, both enable gates and the
+  switch pair (Mpsw, Mnsw) in signal order, so that f, r, xp, xn and rb stay inside it;
+- only c, pm, nm, vdd and vss cross the zone, each on one met3 column;
+- a device terminal reaches its channel track on a met3 stub, but a series or shared net of two
+  neighbouring devices (u1, u3, d1, d3, the c of the Mtb switches, kn, kp) joins on their bars
+  instead, and a p and an n terminal of the same net share one column where they line up;
+- each crossing column is put where it lengthens the net's tracks least.
 
 The supply, bias and band tracks (vbn, vss, b0, b1, b2, vdd, vbp) are the lowest seven tracks of
-every channel, so they run straight through abutted tiles. The V2I is drawn the same way in a tile
-of its own, placed left of the stages, whose vbp and vbn tracks meet the stages' tracks.
+the driver half's channel, so they run straight through abutted tiles. The V2I is drawn as one half
+of its own, left of the stages, whose vbp and vbn tracks meet the stages' tracks.
 
 Ring
 ----
 
 The nine tiles are placed in the folded order 0 8 1 7 2 6 3 5 4, so neighbouring stages are at
-most two tiles apart. The ring zone carries a vss line, the rst line and the phase wires p0 to p8,
-which the script packs into five tracks. The seven tracks of the zone are 0.84 um apart to keep
-the coupling down. Each stage ties its set and rst to the rst or vss line as the schematic's reset
-pattern asks. Every port of the ring is labelled on met2 in the top cell.
+most two tiles apart and a phase wire spans up to four tiles. The phase wires run on met4 in the
+ring zone, one line each, with a vss line on either side of every phase line, so that no two
+phases couple through the zone. Every phase wire is carried on as a dummy stub to the length of the
+longest (126.9 um), over the V2I where its line has no room on the right, and the f and r columns
+cross the whole zone as c does, so every phase node carries nearly the same wire. This needs six
+phase lines where the wires alone fit in five. The rst line sits at the top of the zone, and each
+stage ties its set and rst to the rst line or to the top vss line as the schematic's reset pattern
+asks. The ring's ports are labelled on met2 (V2I and channel tracks) and met4 (rst and the phases)
+in the top cell.
 
 Sizes and results
 -----------------
 
-The figures below come from commit 153ffd4, drawn by ``make draw``. DRC, LVS and extraction are
-from ``signoff run signoff/ring.toml -j 2`` (SIGNOFF OPEN, with spacing_drawn pending), and the
-stage's from ``signoff run CONFIG --only drc,lvs`` with a scratch configuration of kind analog that
-holds the stage alone (``build/layout/stage.gds`` against ``spice/stage.spice``).
+The figures below come from commit c2841d0, drawn by ``make draw``. DRC, LVS, extraction and the
+ring-alone bench are from ``signoff run signoff/ring.toml -j 2`` (SIGNOFF OPEN, with spacing_drawn
+pending), and the stage's from ``signoff run CONFIG --only drc,lvs`` with a scratch configuration
+of kind analog that holds the stage alone (``build/layout/stage.gds`` against
+``spice/stage.spice``).
 
 .. list-table::
    :header-rows: 1
@@ -58,62 +64,106 @@ holds the stage alone (``build/layout/stage.gds`` against ``spice/stage.spice``)
      - DRC (Magic full, KLayout)
      - LVS
    * - stage
-     - 62.64 x 46.23
-     - 2873
+     - 29.12 x 72.51
+     - 2101
      - 0 and 0
-     - 45 devices and 12 ports match
+     - match
    * - ring (nine stages and the V2I)
-     - 607.09 x 46.23
-     - 27844
+     - 305.41 x 72.51
+     - 22032
      - 0 and 0
-     - 414 devices and 17 ports match
+     - match
 
-The areas are signoff's ``area_um2`` figures. Magic's extraction gives 4018 fF of wiring in the
-whole ring (``ring.wiring_fF``) and 104 to 133 fF on each phase node, where the schematic's
-estimate in the wire-load file is 18.7 fF (11 fF of routing and 7.7 fF of MIM bottom plate). Of
-that, 12 to 31 fF is coupling to the other phase nodes.
+The areas are signoff's ``area_um2`` figures. Magic's extraction gives 3047 fF of wiring in the
+whole ring (``ring.wiring_fF``). The extraction is of capacitance only and is the same netlist at
+every corner.
 
-The ring-alone bench (``phasering.benches.ring_alone``) runs the extracted ring with the bias
-block and a buffer on every phase, and nothing else (``signoff run signoff/ring.toml -j 2``,
-extracted layout). The probe frequencies below were read from that run's probe waveforms. No band
-reaches 800 MHz at any corner, so spacing_drawn is not measured and stays pending.
+.. list-table:: Extracted wiring on each node (fF), commit c2841d0
+   :header-rows: 1
 
-.. list-table::
+   * - Node
+     - This layout
+     - First layout (153ffd4)
+   * - phase node (p0 to p8)
+     - 79.8 to 83.7
+     - 104 to 133
+   * - of which coupling to other phases
+     - 5.0 to 6.2
+     - 12 to 31
+   * - of which coupling to the MIM bottom plates
+     - 15.2
+     - not split out
+   * - xp, xn, rb
+     - 14.0, 14.0, 16.6
+     - 34, 27, 26
+   * - pm, nm
+     - 15.0, 19.8
+     - 14, 13.5
+   * - sb0, sb1, sb2 (MIM bottom plates)
+     - 11.5, 14.3, 19.5
+     - 12.8, 17.4, 28.9
+   * - u1 to u3, d1 to d3
+     - 4.8 to 11.5
+     - 7.7 to 18.4
+
+Seven of the phase nodes carry 83.4 to 83.7 fF. Phases 0 and 7, whose wires touch the tile beside
+the V2I and whose dummy stubs run over the V2I, carry 79.8 and 80.8 fF. The coupling from c to the
+bottom plates sits in parallel with the MIM units and costs little speed. The estimate in the
+wire-load file is 18.7 fF on a phase node.
+
+The ring-alone bench runs the extracted ring with the bias block and a buffer on every phase, and
+nothing else. The probe frequencies below were read from the probe waveforms of that run, and the
+schematic's from ``signoff sim signoff/ring.toml ring_alone --corner CORNER --schematic`` at the
+same commit (the schematic has not changed since commit 5bbf441).
+
+.. list-table:: Ring-alone bench, extracted layout of commit c2841d0
    :header-rows: 1
 
    * - Corner
      - Band 0 at 0.85 V (MHz)
      - Band 0 at 0.95 V (MHz)
-     - Band 0 at 1.3 V (MHz)
+     - Band 0 at the bench's stop (MHz)
+     - Extracted over schematic at 0.85 V
    * - tt
-     - 391
-     - 428
-     - 520
+     - 571
+     - 621
+     - 733 at 1.3 V
+     - 0.51 (band 1: 530 against 1036)
    * - ss
-     - 348
-     - 373
-     - 428
+     - 501
+     - 533
+     - 600 at 1.3 V
+     - 0.52 (band 1: 462 against 885), 0.60 (band 3: 394 against 661)
    * - ff
-     - 460
-     - 514
-     - 653
+     - 681
+     - 751
+     - 796 at 1.021 V
+     - 0.57 (band 3: 560 against 980)
 
-The 1.3 V column is the frequency that the bench reports when it stops, at the top of its control
-range. The cause and the planned fix are in the note on the drawn ring's speed.
+The tt schematic figure for band 1 is that of commit 5bbf441, since the later ff run of the
+schematic reused its folder. The first layout gave 391, 348 and 460 MHz in band 0 at 0.85 V.
 
-The same bench on the schematic ring, without any wire load, meets the row: band 3 at 0.874 V runs
-at 800.84 MHz with a spacing error of 0.021 ps (``signoff sim signoff/ring.toml ring_alone --corner
-tt --schematic``, commit 5bbf441). Its probes give 1036 MHz in band 1 and 890 MHz in band 2 at
-0.85 V, so the drawn ring has to come within about a factor of 1.5 of the schematic's speed before
-band 0 reaches 800 MHz.
+At ff band 0 reaches 800 MHz, so the bench measures the row there: 795.6 MHz at vctrl 1.021 V, with
+a spacing error of 14.48 ps against the row's 12 ps, settled steps of 125.2 to 153.9 ps. The
+schematic gives 0.016 ps at ff. At tt and ss no band reaches 800 MHz, so the row is not measured
+there, and spacing_drawn stays pending. A shorter run of the same layout before the f and r
+columns were carried across the zone (commit 20ee294, unshielded zone) gave 13.20 ps at ff, and one
+with the shields but short columns gave 11.97 ps (``signoff sim signoff/ring.toml ring_alone
+--corner ff``). The uneven steps are not explained by the phase loads, which differ by 5 %, and the
+cause has not been found yet.
+
+How the wire load divides was measured by taking groups of extracted capacitors out of the tt probe
+deck of band 0 at 0.85 V (ngspice on the bench's own probe deck, not a sign-off figure, commit
+e647ae3 at 596 MHz): without the phase nodes' wiring the ring ran at 877 MHz, without that of xp and
+xn at 704 MHz, without that of the bottom plates at 660 MHz and without that of rb at 637 MHz. With
+no extracted wiring at all it ran at 1174 MHz (commit d406cc0).
 
 Not drawn yet
 -------------
 
-- The compact tile. The wire-load estimate assumed a 20 um pitch with four device rows and the MIM
-  units stacked above. The tile is 62.6 um wide, and the internal nets of a stage run the tile's
-  width too.
-- Dummy stubs on the shorter phase wires, so that every phase node carries the same load.
+- A tile near the 20 um pitch. The tile is 29.1 um wide, set by the met3 stub columns and the
+  four l = 4 um keeper devices, and 72.5 um tall, much of it the 15 um ring zone that c, pm and nm
+  cross.
 - The nine phase buffers, the bias and the rest of the PLL. The ring configuration simulates them
   from their schematics.
 - Density fill, a LEF view and antenna checks (signoff does not run antenna rules).

@@ -1,23 +1,42 @@
 Drawn ring too slow for 800 MHz
 ===============================
 
-The first drawn ring does not reach 800 MHz in any band. With the layout of commit 153ffd4 the
-ring-alone bench at tt finds band 0 at 391 MHz at 0.85 V, and the ring runs at 520 MHz at vctrl
-1.3 V, the top of the bench's range (428 MHz at ss and 653 MHz at ff; ``signoff run
-signoff/ring.toml -j 2``, extracted layout).
-Earlier layouts reached 399.8 MHz in one row (commit 4c0dd96) and 479 MHz in two rows with the
-ports taken up at the tile's left end (commit 201cc5e), both with the bench of commit 201cc5e
-(``signoff sim signoff/ring.toml ring_alone --corner tt``).
+The drawn ring reaches 800 MHz only at ff. With the layout of commit c2841d0 the ring-alone bench
+at tt finds band 0 at 571 MHz at 0.85 V, and the ring runs at 733 MHz at vctrl 1.3 V, the top of
+the bench's range (600 MHz at ss; at ff band 0 reaches 800 MHz at 1.02 V; ``signoff run
+signoff/ring.toml -j 2``, extracted layout). The extracted ring runs at 0.51 to 0.60 of the
+schematic at the same band and control voltage.
 
-The cause is wire load. Each phase node carries 104 to 133 fF of extracted wiring, against the
-18.7 fF of the estimate, and 12 to 31 fF of it is coupling to other phase nodes. The tile gives
-every device terminal its own met3 column and every net its own met2 track across the tile, so its
-width is set by the number of terminals, not by the devices. The tile is 62.6 um wide against the
-20 um pitch that the estimate assumed, a phase wire spans up to four pitches, and the f, r and c
-tracks of a stage run side by side across its tile. The stage's inner nets (xp, xn, rb and the
-stacks) carry the same long tracks, which slows the stage as well.
+The first drawn ring (commit 153ffd4) reached 391 MHz at tt, 0.85 V. Its tile was 62.6 um wide
+because every device terminal had its own met3 column and every net its own met2 track across the
+tile, and each phase node carried 104 to 133 fF of wiring.
 
-The fix is the floorplan that the estimate was made for, not yet drawn: four device rows in a
-tile about 20 um wide, the MIM units stacked above, series and shared nodes joined in diffusion
-or met1 beside their devices instead of through the channel, and the phase wires spaced or
-shielded. The loop is then designed from the drawn ring's measured oscillator gain.
+Cause
+-----
+
+Wire load, on the phase nodes and on the stage's inner nodes alike. The present tile (29.1 x 72.5
+um, two halves about a met4 ring zone) carries 80 to 84 fF on each phase node and 14 to 17 fF on
+xp, xn and rb, against the 18.7 fF of the estimate on a phase node and nothing on the inner nodes.
+Taking the extracted capacitors of a group out of the tt probe deck shows where the speed goes
+(band 0, 0.85 V, layout of commit e647ae3 at 596 MHz): 877 MHz without the phase nodes' wiring,
+704 MHz without that of xp and xn, 660 MHz without that of the MIM bottom plates, 1174 MHz with no
+wiring at all. A phase node's wire is set mostly inside its tiles: c runs from the switch pair in
+the logic half across the 15 um ring zone to the keeper and band switches in the driver half and
+down to the MIM units, and the phase wires of the folded order span up to four tiles (126.9 um).
+
+Fix
+---
+
+Shorter c, xp and xn than this floorplan allows. The next layout should draw the switch pair,
+keeper, band switches and MIM units together beside one half, with the ring zone on the far side
+of the logic half, so that c no longer crosses the zone, and turn the four 4 um long keeper devices on end
+to cut the tile's width towards the 20 um pitch of the estimate. The loop is then designed from
+the drawn ring's measured oscillator gain.
+
+Phase spacing
+-------------
+
+At ff, where band 0 reaches 800 MHz, the spacing error is 14.48 ps against the row's 12 ps, with
+settled steps from 125.2 to 153.9 ps. The schematic gives 0.016 ps. The phase loads differ by 5 %
+and the phases no longer couple through the zone, so neither explains the uneven steps, and their
+cause is still open.
