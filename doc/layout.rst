@@ -147,9 +147,9 @@ At ff band 0 reaches 800 MHz, so the bench measures the row there: 795.6 MHz at 
 a spacing error of 14.48 ps against the row's 12 ps, settled steps of 125.2 to 153.9 ps. The
 schematic gives 0.016 ps at ff. At tt and ss no band reaches 800 MHz, so the row is not measured
 there, and spacing_drawn stays pending. A shorter run of the same layout before the f and r
-columns were carried across the zone (commit 20ee294, unshielded zone) gave 13.20 ps at ff, and one
-with the shields but short columns gave 11.97 ps (``signoff sim signoff/ring.toml ring_alone
---corner ff``). The uneven steps are not explained by the phase loads, which differ by 5 %, and the
+columns were carried across the zone and without the shields (commit 20ee294, ``signoff run
+signoff/ring.toml -j 2``) gave 13.20 ps at ff, and a variant with the shields but short columns,
+which was not committed, gave 11.97 ps (``signoff sim signoff/ring.toml ring_alone --corner ff``). The uneven steps are not explained by the phase loads, which differ by 5 %, and the
 cause has not been found yet.
 
 How the wire load divides was measured by taking groups of extracted capacitors out of the tt probe
