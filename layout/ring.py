@@ -18,36 +18,50 @@ LAYERS = {
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "capm": (89, 44),
-    "m2label": (69, 5), "m2pin": (69, 16),
+    "m2label": (69, 5), "m2pin": (69, 16), "m3label": (70, 5), "m3pin": (70, 16),
+    "m4label": (71, 5), "m4pin": (71, 16),
 }
 
 # FOLDED ORDER
-# Stage k sits in tile position ORDER.index(k), so no ring wire spans more than two tiles.
+# Stage k sits in tile position ORDER.index(k), so neighbouring stages are at most two tiles apart.
 ORDER = [0, 8, 1, 7, 2, 6, 3, 5, 4]
 STARTS_HIGH = {0, 3, 4, 7, 8}  # set tied to rst, rst tied to vss; the others the other way round
 
 # ROW PLANS
-# n devices below the channel, p devices mirrored above it; lvt devices grouped under one lvtn
-STAGE_ROWS = {
+# The stage is two halves stacked about the ring zone: the driver half below it (n row, channel,
+# p row) with the starving pair, keeper and band switches, and the logic half above it, drawn the same way
+# and mirrored, so both p rows face the zone. The logic half holds the input inverter, both enable
+# gates and the switch pair in signal order, so f, xp and xn stay inside it and only c, pm and nm
+# cross the zone. Gate partners share a column across a channel where the row orders line them up.
+DRIVE_ROWS = {
+    "n": [("tie", "vss"), ("nmos", ["Mkn0", "Mkn1", "Msb2", "Msb1", "Msb0", "Mkn2", "Mnst"]), ("tie", "vss")],
+    "p": [("tie", "vdd"), ("pmos", ["Mkp0", "Mkp1", "Mtb2", "Mtb1", "Mtb0", "Mkp2", "Mpst"]), ("tie", "vdd")],
+}
+LOGIC_ROWS = {
     "n": [("tie", "vss"),
-          ("nmos", ["Mnst", "Mnsw", "Mkn2", "Mkn1", "Mkn0", "Msb0", "Msb1", "Msb2", "Mrn", "Msn", "Min",
-                    "Mdn4", "Mdn3"]),
-          ("nlvt", ["Mdn2", "Mdn1", "Mun1", "Mun2", "Mun3", "Mun4"]),
+          ("nmos", ["Msn", "Min", "Mrn"]),
+          ("nlvt", ["Mun3", "Mun4", "Mun2", "Mun1"]),
+          ("nmos", ["Mnsw"]),
+          ("nlvt", ["Mdn1", "Mdn2"]),
+          ("nmos", ["Mdn4", "Mdn3"]),
           ("tie", "vss")],
     "p": [("tie", "vdd"),
-          ("pmos", ["Mpst", "Mpsw", "Mkp2", "Mkp1", "Mkp0", "Mtb0", "Mtb1", "Mtb2", "Mrp", "Msp", "Mip",
-                    "Mdp4", "Mdp1", "Mdp2", "Mdp3", "Mup2", "Mup3", "Mup1", "Mup4"]),
+          ("pmos", ["Msp", "Mip", "Mrp", "Mup1", "Mup4", "Mup3", "Mup2", "Mpsw", "Mdp3", "Mdp2", "Mdp1", "Mdp4"]),
           ("tie", "vdd")],
 }
 V2I_ROWS = {
     "n": [("tie", "vss"), ("nmos", ["Mdn", "Mcn", "Mfix", "Mib"]), ("nlvt", ["Min"]), ("res", ["R"]), ("tie", "vss")],
     "p": [("tie", "vdd"), ("plvt", ["Mma", "Mda"]), ("pmos", ["Mdp"]), ("tie", "vdd")],
 }
+FINGERS = {"Mnst": 6, "Mpst": 6, "Mdp1": 6, "Mun4": 6, "Mpsw": 4}  # fingers chosen for the row height, not WMAX
 
-# Global tracks sit in the lowest rows of every channel, so they run straight through the tiles.
+# Global tracks sit in the lowest rows of the driver and V2I channels, so they run straight through the tiles.
 GLOBAL_TRACKS = ["vbn", "vss", "b0", "b1", "b2", "vdd", "vbp"]
-STAGE_PORTS = ["f", "r", "c", "set", "rst", "vss"]  # nets taken up into the ring zone
-MIM_ARRAYS = [("sb2", 2, 2), ("sb1", 2, 1), ("sb0", 1, 1)]  # bottom-plate net, units across, units up
+CROSSING = ["c", "pm", "nm", "vdd", "vss"]       # across the ring zone from half to half
+DRIVE_UP = CROSSING                               # up through the p row into the ring zone
+DRIVE_DOWN = ["sb2", "sb1", "sb0", "c"]           # down through the n row to the MIM units
+LOGIC_UP = ["f", "r", "set", "rst"] + CROSSING
+MIM_ARRAYS = [("sb2", 2, 2), ("sb1", 1, 2), ("sb0", 1, 1)]  # bottom-plate net, units across, units up
 
 # RULES (nm)
 WMAX = 5000           # finger width limit when folding
@@ -55,8 +69,12 @@ STUB = 330            # met3 stub width (via2 enclosure)
 STUB_PITCH = 630
 TRACK = 280           # met2 track height (via2 enclosure)
 TRACK_PITCH = 420
-TRACK_GAP = 400       # between two nets sharing a track
-RING_PITCH = 840      # ring wires kept apart to cut their coupling
+ZONE_PITCH = 1000     # met4 lines of the ring zone, phase lines and vss shields in turn
+ZONE_MARGIN = 800
+ZONE_GAP = 1000       # between two phase wires sharing a line
+LINE = 300            # met4 line width
+MIM_GAP = 1600        # between plates, for the MIM's spacing to other met3
+ZONE_COLUMN = 700     # between columns in the ring zone, with their via3 pads
 SLOT_MARGIN = 70      # metal kept inside its own slot
 DEVICE_GAP = 400      # between device cores
 GROUP_GAP = 1200      # between well or threshold groups
@@ -107,7 +125,11 @@ def read_subckt(path, name):
     return devices
 
 
-def fold(width_nm):
+def fold(width_nm, fingers=None):
+    if fingers:
+        if width_nm % (10 * fingers):
+            raise SystemExit(f"w={width_nm} nm does not split into {fingers} fingers")
+        return fingers, width_nm // fingers
     if width_nm <= WMAX:
         return 1, width_nm
     for fingers in range(2, 200):
@@ -116,10 +138,10 @@ def fold(width_nm):
     raise SystemExit(f"cannot fold w={width_nm} nm")
 
 
-def device_key(model, params):
+def device_key(model, params, fingers=None):
     short = model.replace("sky130_fd_pr__", "")
     if short.startswith(("nfet", "pfet")):
-        fingers, finger = fold(um(params["w"]))
+        fingers, finger = fold(um(params["w"]), fingers)
         return f"{short}_w{finger}_l{um(params['l'])}_nf{fingers}"
     if short.startswith("cap_mim"):
         return f"{short}_w{um(params['w'])}_l{um(params['l'])}"
@@ -199,10 +221,11 @@ class Drawing:
         self.around("m3", x, y, 190, 190)
         self.around("m4", x, y, 190, 190)
 
-    def label(self, net, x, y):
-        self.around("m2", x, y, 185, TRACK // 2)
-        self.around("m2pin", x, y, 185, TRACK // 2)
-        self.cell.shapes(self.index["m2label"]).insert(db.Text(net, db.Trans(x, y)))
+    def label(self, net, x, y, metal="m2"):
+        half = {"m2": TRACK // 2, "m3": STUB // 2}.get(metal, LINE // 2)
+        self.around(metal, x, y, 185, half)
+        self.around(f"{metal}pin", x, y, 185, half)
+        self.cell.shapes(self.index[f"{metal}label"]).insert(db.Text(net, db.Trans(x, y)))
 
 
 def shapes_of(layout, cell, layer, merged=True):
@@ -247,20 +270,22 @@ def terminals(device, kind):
 
 
 # TILE
-class Tile:
-    """n row, channel, ring zone and mirrored p row, with the MIM units above the p row."""
+class Half:
+    """n row, channel and mirrored p row. Through columns leave the channel across a row to its edge."""
 
-    def __init__(self, layout, library, name, devices, rows):
+    def __init__(self, layout, library, name, devices, rows, globals_, up=(), down=(), high=()):
         self.layout = layout
         self.library = library
         self.devices = devices
         self.rows = rows
+        self.globals = globals_ + list(high)
         self.cell = layout.create_cell(name)
         self.draw = Drawing(layout, self.cell)
-        self.stubs = []      # (x, y where it leaves its device, net, side)
-        self.columns = {}    # net -> column taken up into the ring zone
-        self.rank = self.ranks()
+        self.stubs = []      # (x, y where it leaves its device or None for a through column, net, side)
+        self.through = []    # (x, net, side)
+        self.rank = self.ranks(up, down, globals_, list(high))
         self.top = 0
+        self.last = None
         self.placed = {"n": self.row("n")}
 
     def stub_nets(self, side):
@@ -274,24 +299,20 @@ class Tile:
                     gate, top, bottom, on_rail = terminals(self.devices[name], kind)
                     yield from [gate, top] + ([] if on_rail else [bottom])
 
-    def ranks(self):
-        """Track order: globals, then nets by the share of their stubs that come from the p row,
-        so a p stub and an n stub can share a column wherever the p net's track lies higher."""
+    def ranks(self, up, down, low, high):
+        """Track order: low globals, nets by the share of their stubs that come from the p row, high
+        globals, so a p stub and an n stub can share a column wherever the p net's track lies higher."""
         count = {}
-        for side in ("n", "p"):
-            for net in self.stub_nets(side):
+        for side, extra in (("n", down), ("p", up)):
+            for net in list(self.stub_nets(side)) + list(extra):
                 count.setdefault(net, {"n": 0, "p": 0})[side] += 1
-        if "c" in count:
-            count["c"]["p"] += 1
-            for net, _, _ in MIM_ARRAYS:
-                count[net]["p"] += 1
-        local = sorted((n for n in count if n not in GLOBAL_TRACKS),
+        local = sorted((n for n in count if n not in self.globals),
                        key=lambda n: (count[n]["p"] / (count[n]["n"] + count[n]["p"]), n))
-        return {net: index for index, net in enumerate(GLOBAL_TRACKS + local)}
+        return {net: index for index, net in enumerate(low + local + high)}
 
     def fits(self, x, net, side):
         for other_x, _, other, other_side in self.stubs:
-            if abs(x - other_x) >= STUB_PITCH:
+            if abs(x - other_x) >= STUB_PITCH or (other == net and other_x == x):
                 continue
             if other_side == side:
                 return False
@@ -300,7 +321,12 @@ class Tile:
                 return False
         return True
 
-    def column(self, x, net, side):
+    def column(self, x, net, side, share=True):
+        """First free column from x, or a column of the same net from the other row close by."""
+        for other_x, _, other, other_side in self.stubs if share else []:
+            if other == net and other_side != side and x <= other_x <= x + 2 * STUB_PITCH \
+                    and self.fits(other_x, net, side):
+                return other_x
         while not self.fits(x, net, side):
             x += 10
         return x
@@ -314,6 +340,7 @@ class Tile:
                 continue
             x += GROUP_GAP if placed else 0
             start = x
+            self.last = None
             for name in content:
                 x = self.place_resistor(x, name) if kind == "res" else self.place(x, name, kind, side)
             placed.append((kind, start, x))
@@ -323,7 +350,7 @@ class Tile:
         self.stubs.append((x, self.draw.y(y), net, side))
 
     def tie(self, x, net, side):
-        column = self.column(x + STUB_PITCH, net, side)
+        column = self.column(x + STUB_PITCH, net, side, share=False)
         y = (RAIL[0] + RAIL[1]) // 2
         self.draw.via1(column, y)
         self.draw.via2(column, y)
@@ -336,7 +363,19 @@ class Tile:
         cell = self.library[device["key"]]
         geometry = cell.geometry
         gate, top_net, bottom_net, on_rail = terminals(device, kind)
-        nets = [("gate", gate), ("top", top_net)] + ([] if on_rail else [("bottom", bottom_net)])
+        diff_top = geometry.diff.height()
+        y = max(min(diff_top // 2, diff_top - 210) if diff_top > 420 else diff_top // 2, 160)
+
+        # a series or shared net of the device to the left joins on its bar, without a column
+        last = self.last or {}
+        swapped = not on_rail and (top_net == last.get("bottom") or (bottom_net == last.get("top") and y == last.get("top_y"))) \
+            and bottom_net != last.get("bottom")
+        if swapped:
+            top_net, bottom_net = bottom_net, top_net
+        join_bottom = not on_rail and bottom_net == last.get("bottom")
+        join_top = top_net == last.get("top") and y == last.get("top_y")
+        nets = [("gate", gate)] + ([] if join_top else [("top", top_net)]) + \
+            ([] if on_rail or join_bottom else [("bottom", bottom_net)])
         columns = {}
         column = x + STUB_PITCH // 2
         for role, net in nets:
@@ -351,7 +390,6 @@ class Tile:
         lo, hi = x + SLOT_MARGIN, end - SLOT_MARGIN
         stripes = [b.moved(dx, dy) for b in geometry.stripes]
         pads = [b.moved(dx, dy) for b in geometry.pads]
-        diff_top = geometry.diff.height()
 
         # gate comb
         if len(stripes) > 2:
@@ -375,26 +413,36 @@ class Tile:
         reach = RAIL[1] - 100 if on_rail else BBAR[0]
         for stripe in bottom:
             self.draw.box("m1", stripe.left, reach, stripe.right, stripe.bottom)
-        if not on_rail:
+        bar_right = None
+        if join_bottom:
+            self.draw.box("m1", last["bottom_right"] - 10, BBAR[0], bottom[-1].right, BBAR[1])
+            bar_right = bottom[-1].right
+        elif not on_rail:
             column = columns["bottom"]
-            self.draw.box("m1", min(bottom[0].left, column - 170), BBAR[0],
-                          max(bottom[-1].right, column + 170), BBAR[1])
-            y = (BBAR[0] + BBAR[1]) // 2
-            self.draw.via1(column, y)
-            self.draw.via2(column, y)
-            self.stub(column, y, bottom_net, side)
+            bar_right = max(bottom[-1].right, column + 170)
+            self.draw.box("m1", min(bottom[0].left, column - 170), BBAR[0], bar_right, BBAR[1])
+            bar_y = (BBAR[0] + BBAR[1]) // 2
+            self.draw.via1(column, bar_y)
+            self.draw.via2(column, bar_y)
+            self.stub(column, bar_y, bottom_net, side)
 
         # stripes taken up, on a met2 bar
-        y = max(min(diff_top // 2, diff_top - 210) if diff_top > 420 else diff_top // 2, 160)
         for stripe in top:
             self.draw.around("via1", stripe.center().x, y, 75, 75)
             self.draw.around("m1", stripe.center().x, y, 130, 160)
-        column = columns["top"]
-        self.draw.box("m2", max(lo, min(top[0].center().x - 160, column - 185)), y - TRACK // 2,
-                      min(hi, max(top[-1].center().x + 160, column + 185)), y + TRACK // 2)
-        self.draw.via2(column, y)
-        self.stub(column, y, top_net, side)
+        if join_top:
+            top_right = top[-1].center().x + 160
+            self.draw.box("m2", last["top_right"] - 10, y - TRACK // 2, top_right, y + TRACK // 2)
+        else:
+            column = columns["top"]
+            top_right = min(hi, max(top[-1].center().x + 160, column + 185))
+            self.draw.box("m2", max(lo, min(top[0].center().x - 160, column - 185)), y - TRACK // 2,
+                          top_right, y + TRACK // 2)
+            self.draw.via2(column, y)
+            self.stub(column, y, top_net, side)
 
+        self.last = {"bottom": None if on_rail else bottom_net, "bottom_right": bar_right,
+                     "top": top_net, "top_y": y, "top_right": top_right}
         self.top = max(self.top, geometry.top)
         return end
 
@@ -419,55 +467,38 @@ class Tile:
         self.top = max(self.top, turned.height() + 400)
         return x + turned.width() + DEVICE_GAP
 
-    def finish(self, base, ports, mim, ring_tracks):
-        """Channel from base up, ring zone, then the p row mirrored above them."""
-        draw = self.draw
+    def finish_rows(self, base):
+        """Channel from base up, then the p row mirrored above it."""
         if base < self.top + 300:
             raise SystemExit(f"{self.cell.name}: channel base below the n row")
         self.track_y = {net: base + rank * TRACK_PITCH + TRACK // 2 for net, rank in self.rank.items()}
-        self.ring_base = base + len(self.rank) * TRACK_PITCH + 300
-        self.ring_top = self.ring_base + ring_tracks * RING_PITCH
         p_top = max(self.library[self.devices[name]["key"]].geometry.top
                     for kind, content in self.rows["p"] if kind != "tie" for name in content)
-        draw.mirror = self.ring_top + 300 + p_top
+        self.draw.mirror = base + len(self.rank) * TRACK_PITCH + 300 + p_top
         self.top = 0
         self.placed["p"] = self.row("p")
-        p_row_mirror = draw.mirror
-        draw.mirror = None
+        self.p_mirror = self.draw.mirror
+        self.draw.mirror = None
+        self.height = self.p_mirror - TAP[0] + 500
+        self.bottom = TAP[0] - 500
+        self.end = max(end for _, end in self.placed.values())
 
-        # ports and MIM columns come down from above, like the p row's stubs
-        mim_columns = {}
-        if mim:
-            x = 600
-            for net, across, up in MIM_ARRAYS:
-                column = self.column(x, net, "p")
-                self.stubs.append((column, None, net, "p"))
-                cell = self.library[f"cap_mim_m3_1_w3100_l3100_x{across}_y{up}"]
-                mim_columns[net] = (column, cell)
-                x = column - 400 + cell.bbox().width() + 1800
-            column = self.column(x + 1000, "c", "p")
-            self.stubs.append((column, None, "c", "p"))
-            mim_columns["c"] = (column, None)
-            x = column + 1000
-        # each port column starts its search at the net's first stub, to keep its track short
-        for net in ports:
-            first = min(x for x, _, other, _ in self.stubs if other == net)
-            self.columns[net] = self.column(max(first, 600), net, "p")
-            self.stubs.append((self.columns[net], None, net, "p"))
+    def first(self, net):
+        return min(x for x, _, other, _ in self.stubs if other == net)
 
-        self.width = max(end for _, end in self.placed.values()) + GROUP_GAP
-        if mim:
-            self.width = max(self.width, mim_columns["c"][0] + GROUP_GAP)
+    def route(self, width):
+        draw = self.draw
+        self.width = width
         for side in ("n", "p"):
-            draw.mirror = p_row_mirror if side == "p" else None
+            draw.mirror = self.p_mirror if side == "p" else None
             self.wells(side, self.placed[side][0])
         draw.mirror = None
 
-        # tracks and stubs
+        # tracks, stubs and through columns
         nets = {}
         for x, _, net, _ in self.stubs:
             nets.setdefault(net, []).append(x)
-        self.spans = {net: (0, self.width) if net in GLOBAL_TRACKS else (min(xs) - 185, max(xs) + 185)
+        self.spans = {net: (0, self.width) if net in self.globals else (min(xs) - 185, max(xs) + 185)
                       for net, xs in nets.items()}
         for net, (x0, x1) in self.spans.items():
             y = self.track_y[net]
@@ -478,14 +509,11 @@ class Tile:
             y = self.track_y[net]
             draw.box("m3", x - STUB // 2, y0 - STUB // 2, x + STUB // 2, y + STUB // 2)
             draw.via2(x, y)
-        for net, column in self.columns.items():
+        for x, net, side in self.through:
             y = self.track_y[net]
-            draw.via2(column, y)
-            draw.box("m3", column - STUB // 2, y - STUB // 2, column + STUB // 2, self.ring_top)
-        self.height = p_row_mirror - TAP[0] + 500
-        if mim:
-            self.mim_row(mim_columns, p_row_mirror - RAIL[0] + 2500)
-        self.bottom = TAP[0] - 500
+            draw.via2(x, y)
+            edge = self.height if side == "p" else self.bottom
+            draw.box("m3", x - STUB // 2, y, x + STUB // 2, edge)
 
     def wells(self, side, placed):
         draw = self.draw
@@ -524,43 +552,99 @@ class Tile:
             draw.around("mcon", x, centre, 85, 85)
             x += 510
 
-    def mim_row(self, columns, bottom):
-        draw = self.draw
-        bar = None
-        top = bottom
-        for net, (column, cell) in columns.items():
-            if net == "c":
-                continue
+
+
+def through_column(net, wants, start, zone, limit=10 ** 6, cheapest=False):
+    """A column for net free in every (half, side) of wants and clear of the ring zone's columns:
+    the first from start, or the one that lengthens the net's tracks least."""
+    free = lambda x: all(half.fits(x, net, side) for half, side in wants) and all(abs(x - z) >= ZONE_COLUMN for z in zone)
+    if cheapest:
+        ends = [[x for x, _, other, _ in half.stubs if other == net] for half, _ in wants]
+        cost = lambda x: sum(max(xs + [x]) - min(xs + [x]) for xs in ends if xs)
+        start = min((x for x in range(start, max(half.end for half, _ in wants) + 5000, 10) if free(x)), key=cost)
+    own = sorted(x for half, _ in wants for x, _, other, _ in half.stubs if other == net and start <= x <= limit)
+    x = next((x for x in own if free(x)), start)
+    while not free(x):
+        x += 10
+        if x > limit:
+            raise SystemExit(f"no column for {net} below {limit}")
+    for half, side in wants:
+        half.stubs.append((x, None, net, side))
+        half.through.append((x, net, side))
+    return x
+
+
+# STAGE
+class Stage:
+    """Driver half below the ring zone, logic half mirrored above it, MIM units below the driver half."""
+
+    def __init__(self, layout, library, drive, logic, zone_lines):
+        self.cell = layout.create_cell("stage")
+        draw = Drawing(layout, self.cell)
+        self.zone = {}
+        for net in CROSSING:
+            self.zone[net] = through_column(net, [(drive, "p"), (logic, "p")], 600, self.zone.values(), cheapest=True)
+        for net in ["f", "r", "set", "rst"]:
+            self.zone[net] = through_column(net, [(logic, "p")], max(logic.first(net), 600), self.zone.values())
+
+        # MIM units under the driver half, each array's bottom plates reached by a column on its top row
+        arrays = []
+        x = 0
+        for net, across, up in MIM_ARRAYS:
+            cell = library[f"cap_mim_m3_1_w3100_l3100_x{across}_y{up}"]
+            plates = shapes_of(layout, cell, "m3")
+            dx = grid(x - min(b.left for b in plates))
+            top_row = max(b.top for b in plates)
+            column = None
+            for plate in sorted(b.moved(dx, 0) for b in plates if b.top == top_row):
+                try:
+                    column = through_column(net, [(drive, "n")], plate.left + 300, [], plate.right - 300)
+                    break
+                except SystemExit:
+                    continue
+            if column is None:
+                raise SystemExit(f"no column for {net} over its MIM array")
+            arrays.append((net, column, cell, dx))
+            x = max(b.right for b in plates) + dx + MIM_GAP
+        c_down = through_column("c", [(drive, "n")], drive.first("c"), [])
+        mim_right = x - MIM_GAP
+        self.width = max(drive.end, logic.end, mim_right, c_down + 600) + GROUP_GAP
+        drive.route(self.width)
+        logic.route(self.width)
+        self.zone_bottom = drive.height
+        self.zone_top = drive.height + 2 * ZONE_MARGIN + (zone_lines - 1) * ZONE_PITCH
+        self.cell.insert(db.CellInstArray(drive.cell.cell_index(), db.Trans(0, 0)))
+        self.cell.insert(db.CellInstArray(logic.cell.cell_index(),
+                                          db.Trans(db.Trans.M0, 0, self.zone_top + logic.height)))
+        for net in CROSSING:
+            x = self.zone[net]
+            draw.box("m3", x - STUB // 2, self.zone_bottom - 10, x + STUB // 2, self.zone_top + 10)
+
+        # MIM arrays with their top plates joined on met4 to the c column
+        bar_y = drive.bottom - 900
+        arrays_top = bar_y - 500
+        tops = []
+        for net, column, cell, dx in arrays:
             box = cell.bbox()
-            dx = grid(column - 400 - box.left)
-            dy = grid(bottom - box.bottom)
+            dy = grid(arrays_top - box.top)
             self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
-            plates = [b.moved(dx, dy) for b in shapes_of(self.layout, cell, "m3")]
+            plates = [b.moved(dx, dy) for b in shapes_of(layout, cell, "m3")]
             for one in plates:
                 for other in plates:
                     if one.bottom == other.bottom and one.right < other.left:
                         draw.box("m3", one.right - 10, one.bottom, other.left + 10, one.top)
                     if one.left == other.left and one.top < other.bottom:
                         draw.box("m3", one.left, one.top - 10, one.right, other.bottom + 10)
-            y = self.track_y[net]
-            draw.via2(column, y)
-            plate_bottom = min(b.bottom for b in plates)
-            draw.box("m3", column - STUB // 2, y - STUB // 2, column + STUB // 2, plate_bottom + 100)
-            top = max(top, bottom + box.height())
-            tops = [b.moved(dx, dy) for b in shapes_of(self.layout, cell, "m4") if b.width() > 1000]
-            self.mim_tops = getattr(self, "mim_tops", []) + tops
-            span = (min(p.left for p in tops), max(p.right for p in tops))
-            bar = span if bar is None else (min(bar[0], span[0]), max(bar[1], span[1]))
-        y_bar = top + 500
-        for plate in self.mim_tops:
-            draw.box("m4", plate.left, plate.top - 100, plate.right, y_bar + 100)
-        column = columns["c"][0]
-        draw.box("m4", bar[0], y_bar, column + 190, y_bar + 600)
-        draw.via3(column, y_bar + 300)
-        y = self.track_y["c"]
-        draw.via2(column, y)
-        draw.box("m3", column - STUB // 2, y - STUB // 2, column + STUB // 2, y_bar + 490)
-        self.height = y_bar + 600
+            plate_top = max(b.top for b in plates)
+            draw.box("m3", column - STUB // 2, plate_top - 100, column + STUB // 2, drive.bottom + 10)
+            tops += [b.moved(dx, dy) for b in shapes_of(layout, cell, "m4") if b.width() > 1000]
+        for plate in tops:
+            draw.box("m4", plate.left, plate.bottom, plate.right, bar_y + 100)
+        draw.box("m4", min(c_down - 190, min(p.left for p in tops)), bar_y, max(c_down + 190, max(p.right for p in tops)), bar_y + 600)
+        draw.box("m3", c_down - STUB // 2, bar_y + 300 - 190, c_down + STUB // 2, drive.bottom + 10)
+        draw.via3(c_down, bar_y + 300)
+        self.bottom = min(arrays_top - max(cell.bbox().height() for _, _, cell, _ in arrays), drive.bottom)
+        self.height = self.zone_top + logic.height - logic.bottom
 
 
 # TOP
@@ -569,8 +653,8 @@ def build(out_dir, only_stage):
     stage = read_subckt(ROOT / "spice/stage.spice", "stage")
     v2i = read_subckt(ROOT / "spice/v2i.spice", "v2i")
     for devices in (stage, v2i):
-        for device in devices.values():
-            device["key"] = device_key(device["model"], device["params"])
+        for name, device in devices.items():
+            device["key"] = device_key(device["model"], device["params"], FINGERS.get(name) if devices is stage else None)
     keys = {d["key"] for d in list(stage.values()) + list(v2i.values()) if "cap_mim" not in d["key"]}
     for net, across, up in MIM_ARRAYS:
         units = sum(1 for d in stage.values() if "cap_mim" in d["key"] and d["nodes"] == ["c", net])
@@ -580,6 +664,11 @@ def build(out_dir, only_stage):
     unit = {d["key"] for d in stage.values() if "cap_mim" in d["key"]}
     if unit != {"cap_mim_m3_1_w3100_l3100"}:
         raise SystemExit(f"MIM units other than 3.1 x 3.1 um: {unit}")
+    placed = {n for rows in (DRIVE_ROWS, LOGIC_ROWS) for side in rows.values() for kind, content in side
+              if kind != "tie" for n in content}
+    missing = {n for n, d in stage.items() if "cap_mim" not in d["key"]} ^ placed
+    if missing:
+        raise SystemExit(f"devices not placed exactly once: {sorted(missing)}")
 
     devices_gds = out_dir / "devices.gds"
     make_devices(keys, devices_gds)
@@ -595,18 +684,29 @@ def build(out_dir, only_stage):
             cell.geometry = Geometry(layout, cell)
         library[key] = cell
 
-    ring_tracks = ring_plan(None)
-    tile = Tile(layout, library, "stage", stage, STAGE_ROWS)
-    bias = Tile(layout, library, "v2i", v2i, V2I_ROWS)
-    base = max(tile.top, bias.top) + 300
-    tile.finish(base, STAGE_PORTS, True, ring_tracks)
-    bias.finish(base, [], False, 0)
-    for net in ["f", "r", "c", "set", "rst", "vbp", "vbn", "b0", "b1", "b2", "vdd", "vss"]:
-        tile.draw.label(net, tile.columns.get(net, 400), tile.track_y[net])
+    zone_lines = 2 * (1 + ring_plan(None)) + 2  # phase lines (one more for the dummy stubs), shields and rst
+    bias = Half(layout, library, "v2i", v2i, V2I_ROWS, GLOBAL_TRACKS)
+    drive = Half(layout, library, "stage_drive", stage, DRIVE_ROWS, GLOBAL_TRACKS, DRIVE_UP, DRIVE_DOWN)
+    logic = Half(layout, library, "stage_logic", stage, LOGIC_ROWS, ["vss"], LOGIC_UP, high=["vdd"])
+    base = max(drive.top, bias.top) + 300
+    drive.finish_rows(base)
+    bias.finish_rows(base)
+    logic.finish_rows(logic.top + 300)
+    tile = Stage(layout, library, drive, logic, zone_lines)
+    bias.route(bias.end + GROUP_GAP)
+    # the stage's own ports, for checks of the tile alone; the ring's top cell carries its own
+    draw = Drawing(layout, tile.cell)
+    for net, x in tile.zone.items():
+        if net in ("f", "r", "c", "set", "rst", "vss", "vdd"):
+            draw.label(net, x, tile.zone_bottom + ZONE_MARGIN if net in CROSSING else tile.zone_top + 200, "m3")
+    for net in ["vbp", "vbn", "b0", "b1", "b2"]:
+        draw.label(net, 400, drive.track_y[net], "m2")
     write(layout, tile.cell, out_dir / "stage.gds")
+    for layer in ("m2label", "m2pin", "m3label", "m3pin"):
+        tile.cell.shapes(layout.layer(*LAYERS[layer])).clear()
     report = {"stage": (tile.width, tile.height - tile.bottom)}
     if not only_stage:
-        ring = assemble(layout, tile, bias, ring_tracks)
+        ring = assemble(layout, tile, drive, bias, zone_lines)
         write(layout, ring.cell, out_dir / "ring.gds")
         report["ring"] = (ring.width, ring.height)
     for name, (width, height) in report.items():
@@ -620,7 +720,7 @@ def write(layout, cell, path):
 
 
 def ring_plan(tile):
-    """Ring wires by tile position; without a tile, the ring-zone tracks that they need."""
+    """Ring wires by tile position; without a tile, the phase tracks that they need."""
     nets = {}
     for position, stage in enumerate(ORDER):
         phase = lambda k: f"p{(2 * k) % 9}"
@@ -632,61 +732,86 @@ def ring_plan(tile):
         longest = max(abs(ORDER.index(k) - ORDER.index((k + 1) % 9)) for k in range(9))
         if longest > 2:
             raise SystemExit(f"neighbouring stages {longest} tiles apart")
-        return 2 + max(sum(1 for a, b in spans.values() if a <= p <= b) for p in range(9))
+        return max(sum(1 for a, b in spans.values() if a <= p <= b) for p in range(9))
     return nets
 
 
-def assemble(layout, tile, bias, ring_tracks):
+def assemble(layout, tile, drive, bias, zone_lines):
     ring = layout.create_cell("ring")
     draw = Drawing(layout, ring)
-    if bias.track_y["vbp"] != tile.track_y["vbp"]:
+    if bias.track_y["vbp"] != drive.track_y["vbp"]:
         raise SystemExit("v2i and stage channels do not line up")
     ring.insert(db.CellInstArray(bias.cell.cell_index(), db.Trans(0, 0)))
     origin = bias.width
     for position in range(9):
         ring.insert(db.CellInstArray(tile.cell.cell_index(), db.Trans(origin + position * tile.width, 0)))
     right = origin + 9 * tile.width
+    line_y = lambda row: tile.zone_bottom + ZONE_MARGIN + row * ZONE_PITCH
 
-    # ring zone: vss and rst lines across every tile, then the phase wires
-    rows = {"vss": 0, "rst": 1}
-    y = {net: tile.ring_base + row * RING_PITCH + TRACK // 2 for net, row in rows.items()}
-    for net in rows:
-        draw.box("m2", origin, y[net] - TRACK // 2, right, y[net] + TRACK // 2)
+    # ring zone: phase wires packed from the bottom, then the rst and vss lines
     nets = ring_plan(tile)
-    column = lambda position, port: origin + position * tile.width + tile.columns[port]
-    spans = {net: (min(column(p, port) for p, port in ends) - 185, max(column(p, port) for p, port in ends) + 185)
+    column = lambda position, port: origin + position * tile.width + tile.zone[port]
+    spans = {net: (min(column(p, port) for p, port in ends) - 190, max(column(p, port) for p, port in ends) + 190)
              for net, ends in nets.items()}
+    # dummy stubs: every phase wire runs on to the longest one's length, over the V2I too where needed,
+    # and the wires are packed into lines, each placed as far left as its line allows
+    longest = max(x1 - x0 for x0, x1 in spans.values())
+    rows = {}
+    reach = {}
     ends = []
     for net in sorted(spans, key=lambda n: spans[n][0]):
-        for index, end in enumerate(ends):
-            if end + TRACK_GAP <= spans[net][0]:
-                ends[index] = spans[net][1]
-                rows[net] = 2 + index
+        x0, x1 = spans[net]
+        for index in range(len(ends) + 1):
+            start = max(x1 - longest, 0 if index == len(ends) else ends[index] + ZONE_GAP)
+            if start <= x0 and start + longest <= right:
                 break
         else:
-            ends.append(spans[net][1])
-            rows[net] = 1 + len(ends)
-        y[net] = tile.ring_base + rows[net] * RING_PITCH + TRACK // 2
-        draw.box("m2", spans[net][0], y[net] - TRACK // 2, spans[net][1], y[net] + TRACK // 2)
-    if 2 + len(ends) > ring_tracks:
-        raise SystemExit("ring zone too small")
+            raise SystemExit(f"no room for the dummy stub of {net}")
+        if index == len(ends):
+            ends.append(0)
+        ends[index] = start + longest
+        rows[net] = 2 * index + 1
+        reach[net] = (start, start + longest)
+    if 2 * len(ends) + 2 > zone_lines:
+        raise SystemExit(f"ring zone too small: {len(ends)} phase lines")
+
+    # a vss line either side of every phase line, so that no two phases couple through the zone
+    shields = list(range(0, zone_lines - 1, 2))
+    rows["rst"] = zone_lines - 1
+    rows["vss"] = shields[-1]
+    y = {net: line_y(row) for net, row in rows.items()}
+    for row in shields + [rows["rst"]]:
+        draw.box("m4", origin, line_y(row) - LINE // 2, right, line_y(row) + LINE // 2)
+    for net, (x0, x1) in reach.items():
+        draw.box("m4", x0, y[net] - LINE // 2, x1, y[net] + LINE // 2)
+
+    # port columns from the zone's edge to their line
+    # f and r columns cross the whole zone, as c does, whatever line they land on
+    def drop(x, port, net):
+        if port in ("f", "r"):
+            draw.box("m3", x - STUB // 2, tile.zone_bottom + ZONE_MARGIN // 2, x + STUB // 2, tile.zone_top + 10)
+        elif port not in CROSSING:
+            draw.box("m3", x - STUB // 2, y[net] - 190, x + STUB // 2, tile.zone_top + 10)
+        draw.via3(x, y[net])
+
     for net, ends_ in nets.items():
         for position, port in ends_:
-            draw.via2(column(position, port), y[net])
+            drop(column(position, port), port, net)
     for position, stage in enumerate(ORDER):
-        draw.via2(column(position, "vss"), y["vss"])
         high = stage in STARTS_HIGH
-        draw.via2(column(position, "set"), y["rst" if high else "vss"])
-        draw.via2(column(position, "rst"), y["vss" if high else "rst"])
+        for row in shields:
+            draw.via3(column(position, "vss"), line_y(row))
+        drop(column(position, "set"), "set", "rst" if high else "vss")
+        drop(column(position, "rst"), "rst", "vss" if high else "rst")
 
     # ports
     for net in ["vctrl", "ibias"]:
         draw.label(net, bias.spans[net][0] + 185, bias.track_y[net])
     for net in ["b0", "b1", "b2", "vdd", "vss"]:
-        draw.label(net, origin + 400, tile.track_y[net])
-    draw.label("rst", origin + 400, y["rst"])
+        draw.label(net, origin + 400, drive.track_y[net])
+    draw.label("rst", origin + 400, y["rst"], "m4")
     for net in nets:
-        draw.label(net, spans[net][0] + 185, y[net])
+        draw.label(net, spans[net][0] + 190, y[net], "m4")
 
     class Ring:
         pass
