@@ -158,6 +158,57 @@ e647ae3 at 596 MHz): without the phase nodes' wiring the ring ran at 877 MHz, wi
 xn at 704 MHz, without that of the bottom plates at 660 MHz and without that of rb at 637 MHz. With
 no extracted wiring at all it ran at 1174 MHz (commit d406cc0).
 
+Wire load the ring can carry
+----------------------------
+
+We measured how much wiring the ring can take on its phase nodes before the band plan's corner
+points move, with the wire-load study (``python -m phasering.benches.wireload --corner C`` on
+commit 3baa776, schematic). It adds the same capacitance to ground on each of the nine stage
+outputs, on top of the wire estimate, and runs the band runs' ring deck for 20 ns.
+
+.. list-table:: Ring frequency (MHz) against wiring added to every phase node (schematic)
+   :header-rows: 1
+
+   * - Added (fF)
+     - tt, band 0, 0.85 V
+     - tt, band 0, 1.2 V
+     - ss, band 0, 1.2 V
+     - ff, band 0, 1.2 V
+     - ff, band 7, 0.5 V
+   * - 0
+     - 1034.0
+     - 1232.3
+     - 1008.4
+     - 1551.1
+     - 424.0
+   * - 20
+     - 882.0
+     - 1075.2
+     - 886.0
+     - 1346.8
+     - 388.1
+   * - 40
+     - 771.4
+     - 956.1
+     - 792.2
+     - 1193.5
+     - 357.7
+   * - 80
+     - 620.8
+     - 787.8
+     - 657.2
+     - 978.7
+     - 309.2
+
+The fastest band at ss falls below 800 MHz with about 38 fF more than the estimate on each phase
+node, and it loses the 1000 MHz kept for layout with any added wiring at all. A drawn ring must
+therefore keep each phase node within about 20 fF of the estimate's 18.7 fF, or the stage must
+gain speed before the loop moves onto the extracted ring. The drawn ring above carries 79.8 to
+83.7 fF on each phase node, about 62 fF more than the estimate. With 80 fF added the table gives
+621 MHz at tt, band 0, 0.85 V, against 571 MHz on the extracted ring, whose inner nodes carry
+wiring too. The inner nodes are not in this study. At ss with 40 and 80 fF added, and at tt with
+80 fF, band 7 at 0.5 V gave fewer than five rising edges in the 20 ns run and was not measured.
+
 Not drawn yet
 -------------
 
