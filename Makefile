@@ -8,7 +8,7 @@ PYTHON := .venv/bin/python
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending layout draw stage ring drift loop model logic lanes spacing sensitivity pump deck plots clean
+.PHONY: check test signoff pending layout draw stage ring drift loop model logic lanes spacing sensitivity pump spur deck plots clean
 
 .venv/ready: requirements.txt
 	python3 -m venv .venv
@@ -63,6 +63,9 @@ sensitivity: .venv/ready
 
 pump: .venv/ready
 	$(PYTHON) -m phasering.benches.pump --corner $(CORNER)
+
+spur: .venv/ready
+	$(PYTHON) -m phasering.benches.spur --corner $(CORNER)
 
 logic: .venv/ready
 	$(PYTHON) -m phasering.benches.logic

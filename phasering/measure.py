@@ -273,3 +273,64 @@ def wrong_corrections(offsets, deltas):
     if numpy.any(offsets == 0):
         raise MeasureError("a zero offset has no expected correction")
     return int(numpy.count_nonzero(numpy.sign(deltas) != numpy.sign(offsets)))
+
+
+# REFERENCE SPUR
+
+def reference_spur(time, value, fref, kvco, periods, spread=0.1, steps_a_period=50):
+    """Reference spur (dBc) of a ring whose control carries value, from the fref component of the last
+    periods whole reference periods of the record. Returns the spur, the component's peak amplitude (V),
+    the drift taken out (V/s) and the largest departure of one period's component from their mean,
+    as a share of the mean, which must stay within spread."""
+    time = _increasing(time, "time", 2)
+    value = _vector(value, "value")
+    if len(value) != len(time):
+        raise MeasureError(f"value has {len(value)} points, time {len(time)}")
+    if fref is None or kvco is None:
+        raise MeasureError("fref and kvco must be given")
+    fref, kvco = _positive(fref, "fref"), _positive(kvco, "kvco")
+    periods = _count(periods, "periods")
+    if periods < 2:
+        raise MeasureError("two or more periods are needed to show the ripple repeats")
+    period = 1 / fref
+    start = time[-1] - periods * period
+    if start < time[0]:
+        raise MeasureError(f"the record holds {(time[-1] - time[0]) / period:.2f} reference periods, need {periods}")
+
+    # One period's samples, with its ends interpolated
+    def window(index):
+        low, high = start + index * period, start + (index + 1) * period
+        inside = (time > low) & (time < high)
+        t = numpy.concatenate(([low], time[inside], [high]))
+        v = numpy.concatenate(([numpy.interp(low, time, value)], value[inside], [numpy.interp(high, time, value)]))
+        if numpy.max(numpy.diff(t)) > period / steps_a_period:
+            raise MeasureError(f"period {index} has a step over 1/{steps_a_period} of the reference period")
+        return t, v
+
+    def integral(t, v):
+        return numpy.sum(numpy.diff(t) * (v[1:] + v[:-1]) / 2)
+
+    cycles = [window(index) for index in range(periods)]
+
+    # Drift
+    # A slow settling tail leaks into the fref sum, so the straight line through the period means is
+    # taken out first. A record that repeats has equal means, and loses nothing.
+    middles = start + (numpy.arange(periods) + 0.5) * period
+    means = numpy.array([integral(t, v) / period for t, v in cycles])
+    slope = float(numpy.polyfit(middles, means, 1)[0])
+
+    # Fourier sum at fref
+    omega = 2 * numpy.pi * fref
+    components = numpy.array([2 / period * integral(t, (v - slope * t) * numpy.exp(-1j * omega * t)) for t, v in cycles])
+    mean = numpy.mean(components)
+    amplitude = float(abs(mean))
+    if amplitude == 0:
+        raise MeasureError("the record has no component at fref")
+    departure = float(numpy.max(numpy.abs(components - mean)) / amplitude)
+    if departure > spread:
+        raise MeasureError(f"the fref component moves by {departure * 100:.1f} % of its mean between periods, "
+                           f"more than {spread * 100:g} %: the record does not repeat")
+
+    # Narrowband FM: each sideband stands at half the peak phase deviation Kvco Vpeak / fref.
+    dbc = 20 * numpy.log10(kvco * amplitude / (2 * fref))
+    return {"dbc": float(dbc), "amplitude_v": amplitude, "slope_v_s": slope, "departure": departure}

@@ -452,3 +452,86 @@ def test_flag_clear_cycles_fails_outside_run_or_garbled():
         measure.flag_clear_cycles(time, flag[:-1], 0.9, 0.0, 10e-9, 3)
     with pytest.raises(measure.MeasureError):
         measure.flag_clear_cycles(time, flag, 0.9, 0.0, 10e-9, 0)
+
+
+# REFERENCE SPUR
+
+FREF = 100e6
+KVCO = 680e6
+
+
+def ripple(amplitude, periods=12, drift=0.0, frequency=FREF, growth=0.0, points=400):
+    """vctrl at 0.8 V with a ripple at frequency, its second harmonic, a drift (V/s) and a growth of the
+    ripple over the record, sampled unevenly as ngspice does."""
+    rng = numpy.random.default_rng(7)
+    steps = rng.uniform(0.5, 1.5, periods * points) / (FREF * points)
+    time = numpy.concatenate(([0.0], numpy.cumsum(steps)))
+    scale = 1 + growth * time / time[-1]
+    value = (0.8 + drift * time + scale * amplitude * numpy.sin(2 * numpy.pi * frequency * time + 0.4)
+             + 0.5 * amplitude * numpy.sin(4 * numpy.pi * frequency * time))
+    return time, value
+
+
+def test_reference_spur_known_ripple():
+    time, value = ripple(1e-3, drift=2e3)
+
+    found = measure.reference_spur(time, value, FREF, KVCO, 10)
+
+    assert found["amplitude_v"] == pytest.approx(1e-3, rel=1e-3)
+    assert found["dbc"] == pytest.approx(20 * numpy.log10(KVCO * 1e-3 / (2 * FREF)), abs=0.1)
+    assert found["slope_v_s"] == pytest.approx(2e3, rel=1e-3)
+
+
+def test_reference_spur_doubles_with_amplitude():
+    small = measure.reference_spur(*ripple(0.5e-3), FREF, KVCO, 10)["dbc"]
+    large = measure.reference_spur(*ripple(1e-3), FREF, KVCO, 10)["dbc"]
+
+    assert large - small == pytest.approx(20 * numpy.log10(2), abs=0.05)
+
+
+def test_reference_spur_follows_kvco():
+    low = measure.reference_spur(*ripple(1e-3), FREF, KVCO / 2, 10)["dbc"]
+    high = measure.reference_spur(*ripple(1e-3), FREF, KVCO, 10)["dbc"]
+
+    assert high - low == pytest.approx(20 * numpy.log10(2), abs=0.05)
+
+
+@pytest.mark.parametrize("change", [
+    pytest.param({"growth": 1.0}, id="ripple grows"),
+    pytest.param({"frequency": 1.25 * FREF}, id="not a reference harmonic"),
+])
+def test_reference_spur_refuses_record_that_does_not_repeat(change):
+    with pytest.raises(MeasureError, match="does not repeat"):
+        measure.reference_spur(*ripple(1e-3, **change), FREF, KVCO, 10)
+
+
+def test_reference_spur_refuses_short_record():
+    with pytest.raises(MeasureError, match="reference periods"):
+        measure.reference_spur(*ripple(1e-3, periods=6), FREF, KVCO, 10)
+
+
+def test_reference_spur_refuses_coarse_steps():
+    time, value = ripple(1e-3, points=30)
+    with pytest.raises(MeasureError, match="step"):
+        measure.reference_spur(time, value, FREF, KVCO, 10)
+
+
+@pytest.mark.parametrize("time, value, fref, kvco, periods", [
+    pytest.param(None, [0.8, 0.8], FREF, KVCO, 2, id="no time"),
+    pytest.param([0, 1e-9], None, FREF, KVCO, 2, id="no value"),
+    pytest.param([0, 1e-9], [], FREF, KVCO, 2, id="empty value"),
+    pytest.param([0, 1e-9], [0.8, NAN], FREF, KVCO, 2, id="nan value"),
+    pytest.param([0, 1e-9], [0.8, 0.8], None, KVCO, 2, id="no fref"),
+    pytest.param([0, 1e-9], [0.8, 0.8], FREF, None, 2, id="no kvco"),
+    pytest.param([0, 1e-9], [0.8, 0.8], FREF, -KVCO, 2, id="negative kvco"),
+    pytest.param([0, 1e-9], [0.8, 0.8], FREF, KVCO, 1, id="one period"),
+])
+def test_reference_spur_bad_input(time, value, fref, kvco, periods):
+    with pytest.raises(MeasureError):
+        measure.reference_spur(time, value, fref, kvco, periods)
+
+
+def test_reference_spur_flat_record():
+    time = numpy.linspace(0, 12 / FREF, 6001)
+    with pytest.raises(MeasureError):
+        measure.reference_spur(time, numpy.full_like(time, 0.8), FREF, KVCO, 10)
