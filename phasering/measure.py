@@ -277,11 +277,13 @@ def wrong_corrections(offsets, deltas):
 
 # REFERENCE SPUR
 
-def reference_spur(time, value, fref, kvco, periods, spread=0.1, steps_a_period=50):
+def reference_spur(time, value, fref, kvco, periods, spread=0.1, floor_dbc=-80.0, steps_a_period=50):
     """Reference spur (dBc) of a ring whose control carries value, from the fref component of the last
     periods whole reference periods of the record. Returns the spur, the component's peak amplitude (V),
     the drift taken out (V/s) and the largest departure of one period's component from their mean,
-    as a share of the mean, which must stay within spread."""
+    as a share of the mean. The record repeats when that departure stays within spread of the mean,
+    or within the amplitude of a floor_dbc spur, so that a ripple far below any limit that still
+    creeps with the loop's slow tail is read."""
     time = _increasing(time, "time", 2)
     value = _vector(value, "value")
     if len(value) != len(time):
@@ -324,13 +326,15 @@ def reference_spur(time, value, fref, kvco, periods, spread=0.1, steps_a_period=
     components = numpy.array([2 / period * integral(t, (v - slope * t) * numpy.exp(-1j * omega * t)) for t, v in cycles])
     mean = numpy.mean(components)
     amplitude = float(abs(mean))
-    if amplitude == 0:
-        raise MeasureError("the record has no component at fref")
+    if amplitude < 1e-9:
+        raise MeasureError(f"the record's fref component is {amplitude:.3g} V, below 1 nV: a flat record")
     departure = float(numpy.max(numpy.abs(components - mean)) / amplitude)
-    if departure > spread:
+    floor = 2 * fref * 10 ** (floor_dbc / 20) / kvco
+    if departure * amplitude > max(spread * amplitude, floor):
         raise MeasureError(f"the fref component moves by {departure * 100:.1f} % of its mean between periods, "
                            f"more than {spread * 100:g} %: the record does not repeat")
 
-    # Narrowband FM: each sideband stands at half the peak phase deviation Kvco Vpeak / fref.
+    # Narrowband FM: each sideband stands at half the peak phase deviation Kvco Vpeak / fref, so
+    # the spur is 20 log10(Kvco Vpeak / (2 fref)), and floor above is its inverse.
     dbc = 20 * numpy.log10(kvco * amplitude / (2 * fref))
     return {"dbc": float(dbc), "amplitude_v": amplitude, "slope_v_s": slope, "departure": departure}

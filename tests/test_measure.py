@@ -505,6 +505,20 @@ def test_reference_spur_refuses_record_that_does_not_repeat(change):
         measure.reference_spur(*ripple(1e-3, **change), FREF, KVCO, 10)
 
 
+def test_reference_spur_reads_creeping_ripple_below_the_floor():
+    # A 2 uV ripple at 680 MHz/V is a -103 dBc spur; growing by half over the record moves each
+    # period by about 0.4 uV, under the -80 dBc floor's 29 uV.
+    found = measure.reference_spur(*ripple(2e-6, growth=0.5), FREF, KVCO, 10)
+
+    assert found["departure"] > 0.1
+    assert found["dbc"] == pytest.approx(20 * numpy.log10(KVCO * 2e-6 * 1.29 / (2 * FREF)), abs=1.0)
+
+
+def test_reference_spur_floor_moves_with_kvco():
+    with pytest.raises(MeasureError, match="does not repeat"):
+        measure.reference_spur(*ripple(2e-6, growth=0.5), FREF, KVCO, 10, floor_dbc=-120)
+
+
 def test_reference_spur_refuses_short_record():
     with pytest.raises(MeasureError, match="reference periods"):
         measure.reference_spur(*ripple(1e-3, periods=6), FREF, KVCO, 10)
