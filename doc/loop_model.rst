@@ -345,6 +345,110 @@ ff::
      8    6   1.016        0.85   24.41      63.4    2.00    3.09      58.2    1.05      62.6    1.58
      8    7   1.097        0.74   24.40      63.1    1.75    2.66      57.5    1.00      62.4    1.53
 
+Reference spur
+--------------
+
+The spur bench (``phasering.benches.spur``, ``make spur CORNER=tt``) holds the loop in lock at
+800 MHz (N = 8, 100 MHz reference) with the bias, detector, pump and filter as schematic
+transistors, and reads the reference spur from the ripple on the ring's control. The ring and
+divider are the loop bench's stand-ins, fitted in the same run at the same corner:
+
+- The band nearest 800 MHz at vmid is run at the six fit points from 0.4 to 1.3 V (16 ns, the
+  last four periods) and a cubic is fitted. The lock point is where the cubic meets 800 MHz, and
+  Kvco is its slope there.
+- A ring step run about the lock point gives the ring lag. The stand-in reads vctrl through
+  that lag, because the transistor ring reads vctrl through its V2I.
+- The run starts at the lock point with both filter capacitors at the lock-point voltage and fb
+  aligned to the reference. The loop settles its own static offset for 40 reference cycles, and
+  the last 10 whole periods are read. Steps are at most 20 ps at ngspice's default tolerances,
+  as in the loop bench's settling run.
+
+The fref component of the ripple is a Fourier sum over each of the ten periods, after the
+straight line through the period means is taken out. Narrowband FM then gives the spur as
+20 log10(Kvco Vpeak / (2 fref)). The bench refuses a record whose component moves from period to
+period by more than 10 % of its mean, unless that movement is below the amplitude of a -80 dBc
+spur. The balance of the detector block run at the lock point (+4.8 ps at tt) does not predict
+this loop's offset (-5.2 ps at tt, with the stand-in's fb edge), so the run does not start from it.
+
+The row is read after the lag, where the ring takes its control. vctrl itself is printed beside
+it and reads 4.2 to 7.3 dB higher. Either meets the -35 dBc of the specification by over 55 dB.
+
+The figures below are from ``signoff sim signoff/pll.toml spur --corner CORNER`` on commit
+5011371, schematic with estimated wire loads and the ring and divider as fitted stand-ins. tt
+and ss ran side by side, ff alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - band
+     - 2
+     - 1
+     - 4
+     -
+   * - lock point on the ring's cubic (V)
+     - 0.8844
+     - 0.9268
+     - 0.8685
+     -
+   * - Kvco at the lock point (MHz/V)
+     - 705.6
+     - 458.0
+     - 887.9
+     -
+   * - ring lag (ns)
+     - 2.63
+     - 3.31
+     - 2.00
+     -
+   * - vctrl ripple, peak to peak (mV)
+     - 0.240
+     - 0.303
+     - 0.235
+     -
+   * - vctrl ripple at fref, peak (uV)
+     - 3.77
+     - 8.75
+     - 1.44
+     -
+   * - ring control ripple at fref, peak (uV)
+     - 1.95
+     - 3.79
+     - 0.89
+     -
+   * - phase error at the end (ps)
+     - -5.18
+     - -5.96
+     - -2.84
+     -
+   * - spur from vctrl, without the lag (dBc)
+     - -97.51
+     - -93.96
+     - -103.88
+     -
+   * - reference spur (dBc)
+     - -103.27
+     - -101.24
+     - -108.03
+     - at most -35
+   * - bench time (minutes)
+     - 2.2
+     - 2.1
+     - 2.7
+     -
+
+At ff the fref component still creeps by up to 13 % from period to period with the loop's slow
+tail, which the -80 dBc floor lets through. That is about 1 dB on a spur 73 dB inside the limit.
+
+The default tolerances were checked at tt on the bench's own deck, run by hand at reltol 1e-4,
+chgtol 1e-16 and 10 ps steps, and at reltol 1e-5, chgtol 1e-16 and 5 ps steps. The spur read
+-103.27, -104.97 and -104.98 dBc, and the vctrl component 3.77, 2.96 and 3.06 uV. The defaults
+read 1.7 dB high, on the safe side, so the bench keeps the loop bench's settings.
+
 Pump balance
 ------------
 

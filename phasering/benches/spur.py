@@ -15,10 +15,10 @@ FREF = 100e6
 DIVIDE = 8
 REF_DELAY = 5e-9
 EDGE = 100e-12
-# The run starts at the lock point with fb aligned to the reference. The detector bench's balance
-# does not give the offset in this loop (+4.8 ps there, -5.4 ps here at tt, from the stand-in's fb
-# edge), and the fref component moves with the offset, so the loop settles its own offset for 40
-# cycles before the last READ_CYCLES whole periods are read.
+# The run starts at the lock point with fb aligned to the reference. The detector block run's
+# balance does not give this loop's offset (+4.8 ps there, -5.2 ps here at tt, with the stand-in's
+# fb edge), and the fref component moves with the offset, so the loop settles its own offset for
+# 40 cycles before the last READ_CYCLES whole periods are read.
 SETTLE_CYCLES = 40
 READ_CYCLES = 10
 LEAVES = ["bias", "pfd", "chargepump", "loopfilter"]

@@ -48,13 +48,14 @@ logic bench fails three cold starts of its own; the fault is now on signoff/pend
 | shortest lane pulse, ring-driven, N = 5 and 8 (T) | 0.4011 | 0.4024 | 0.3926 | at least 0.35 | lanes bench |
 | token offset decay near 800 MHz (ns) | 0.998 | 0.846 | 1.086 | at most 100 | ring bench |
 | pump balance, skew of zero net charge (ps) / gain error (%) | -2.36 / 8.4 | +8.57 / 9.1 | -1.37 / 10.3 | within 10 / at most 20 | pump bench |
+| reference spur at 800 MHz (dBc) | -103.27 | -101.24 | -108.03 | at most -35 | spur bench, `signoff sim signoff/pll.toml spur --corner CORNER` on commit 5011371 |
 | band drift margin over temperature and supply (%) | -4.43 | -11.97 | -6.19 | at least 0 | drift bench (pending) |
 | control logic bench: failures, unknowns after reset | 3, 0 | | | 0, 0 | logic bench (706 checks, no corner; pending) |
 | cycles held in lock, whole transistor deck | 124 (ends at -20.6 ps, before the ring's redesign) | | | at least 20 | `make loop CORNER=tt N=8` on a clean clone of commit 25c69f0 (design review, finding 30); not run on the redesigned ring, since at chgtol 1e-16 it needs about six hours |
 
 The whole CI run took 43 minutes on eight cores, sharing the machine with a long convergence run,
-and its bench runs sum to 262 minutes (pending row ci-bench-time). Random jitter and phase noise are not estimated yet, and the reference spur
-and the logic's flow are not built.
+and its bench runs sum to 262 minutes (pending row ci-bench-time). Random jitter and phase noise are not estimated yet, and the logic's flow
+is not built.
 
 ## Tools
 
@@ -86,6 +87,7 @@ Others:
 | `make ring CORNER=ff BAND=5` | frequency and Kvco over the control range, the token-offset decay and the spacing at vmid |
 | `make stage CORNER=ss` | Dff, Drr, the Charlie delay and the forward weight of one stage |
 | `make drift CORNER=tt` | a band picked at one temperature and supply extreme, checked at the other |
+| `make spur CORNER=ss` | the loop in lock at 800 MHz with transistor detector, pump and filter around the fitted ring, and the reference spur from the control ripple |
 | `make pump CORNER=tt` | the detector driving the pump held at vctrl, net charge a cycle against fb skew: the balance offset and the gain's linearity near lock |
 | `make loop CORNER=tt N=8` | the settling run on the whole transistor deck at chgtol 1e-16 (hours), with its record |
 | `python -m phasering.benches.convergence --corner tt --prepare`, then `--setting charge` and `--compare` | the inlock deck for 30 reference cycles at one tolerance setting a run, and each setting's distance from the finest finished one |
