@@ -66,6 +66,7 @@ pump: .venv/ready
 
 logic: .venv/ready
 	$(PYTHON) -m phasering.benches.logic
+	$(PYTHON) -m phasering.benches.flow
 
 lanes: .venv/ready
 	$(PYTHON) -m phasering.benches.lanes --corner $(CORNER)

@@ -14,23 +14,27 @@ module lock_detect #(
     localparam int RUN_WIDTH = $clog2(LOCK_CYCLES + 1);
     localparam int MISS_WIDTH = $clog2(WINDOW + 1);
 
-    logic arm_first, armed, miss;
+    logic arm_first, armed, taken, miss;
     logic [RUN_WIDTH-1:0] run;
     logic [WINDOW-1:0] history;
     logic [MISS_WIDTH-1:0] misses, misses_next;
 
-    assign miss = !lockwin;
+    // lockwin settles only 1.5 ring periods after fb rises, so it is taken into a flop at the
+    // falling edge and counted one fb cycle later, which leaves the count a whole fb period.
+    assign miss = !taken;
     assign misses_next = misses + miss - history[WINDOW-1];
 
     always_ff @(negedge fb or negedge reset_n)
         if (!reset_n) begin
             {armed, arm_first} <= 2'b00;
+            taken <= 1'b0;
             run <= '0;
             history <= '0;
             misses <= '0;
             locked <= 1'b0;
         end else begin
             {armed, arm_first} <= {arm_first, arm};
+            taken <= lockwin;
             if (!armed) begin
                 run <= '0;
                 history <= '0;
