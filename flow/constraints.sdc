@@ -35,8 +35,8 @@ set_false_path -from [get_ports rst_n]
 
 # LOSS OF REFERENCE ACTIONS
 # The fb-domain flags gate cp_hold, lane_en and the lor status bit with no reference edge, and
-# nothing that takes these outputs is clocked by the reference, so they are held to a bound of
-# half a reference period from the flag's clock pin in place of the reference budget.
+# nothing that takes these outputs is clocked by the reference. They are held to half a reference
+# period from the flag's clock pin, output budget included, in place of the reference budget.
 set loss_flags [get_cells {loop_loss.flag* search_loss.flag*}]
 set loss_outputs [get_ports {cp_hold lane_en[*] lor reg_read_data[1]}]
 set_max_delay 5.0 -ignore_clock_latency -from $loss_flags -to $loss_outputs
