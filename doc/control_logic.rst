@@ -494,4 +494,55 @@ The lane figures come from the selector model above, not from transistors. The p
 lor_counter_64, applied to a copy of commit bc16c55 as its fault entry does, failed 36 checks of
 the logic bench (the flag after 78 to 94 reference periods).
 
-The OpenROAD flow on sky130_fd_sc_hd is not run yet.
+Place and route
+---------------
+
+pll_ctrl goes through the stock OpenROAD flow on sky130_fd_sc_hd with flow/config.mk and
+flow/constraints.sdc. ``python -m phasering.benches.flow`` runs it in build/flow (bench flow in
+signoff) and reads route violations, slack and area from the flow's final reports. Timing is
+judged at two Liberty corners, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), with a 5%
+early and late derate, 0.2 ns of setup and 0.05 ns of hold uncertainty.
+
+The constraints hold the reference and fb at 100 MHz. No lane clock reaches the block, because
+lane_step and lane_dir are taken up by each selector's own synchroniser. False paths stand only
+at the first flop of each two-flop synchroniser, on the band count behind its toggle handshake, on
+the reference level that clears the search's fb counters, and on rst_n. The other crossings stay
+timed as if the clocks were related. The loss-of-reference outputs (cp_hold, lane_en, lor and
+bit 1 of reg_read_data) are held to 5 ns from the flag's clock pin, their 2 ns output budget
+included, since nothing that takes them is clocked by the reference.
+
+The first run missed setup by 0.72 ns at the slow corner. lockwin settles only 1.5 ring periods
+after fb rises, and the lock detector added it into its miss count within the half period to
+fb's falling edge. lock_detect now takes lockwin into a flop at that edge and counts it one fb
+cycle later. The logic bench gave 706 checks with no failure after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Route violations (DRC and antenna)
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast (ns)
+     - 0.27
+     - at least 0
+   * - Worst hold slack, slow and fast (ns)
+     - 0.11
+     - at least 0
+   * - Standard-cell area, taps included (um2)
+     - 15,064
+     -
+   * - Die (um)
+     - 200 x 200
+     -
+
+These come from ``python -m phasering.benches.flow --cores 2`` on commit 44620b6, a routed layout
+of the stock flow (not a transistor corner). ``signoff sim signoff/pll.toml flow --corner tt`` on
+the same commit, with the bench's one core, gave the same figures in 6.7 minutes and met rows
+route, setup_slack and hold_slack. The worst setup slack is the loss-of-reference bound
+at the slow corner, and the worst hold slack is in the fb domain at the fast corner. The fb domain
+closes at 5.80 ns (172 MHz) at the slow corner. The flow times fb at 100 MHz only. During the
+band search fb runs at the probed band's frequency over N, which can be higher, and the band
+counter's timing at those rates is not judged by this run.
