@@ -514,7 +514,8 @@ included, since nothing that takes them is clocked by the reference.
 The first run missed setup by 0.72 ns at the slow corner. lockwin settles only 1.5 ring periods
 after fb rises, and the lock detector added it into its miss count within the half period to
 fb's falling edge. lock_detect now takes lockwin into a flop at that edge and counts it one fb
-cycle later. The logic bench gave 706 checks with no failure after the change.
+cycle later. The logic bench (``python -m phasering.benches.logic``, with the RTL of commit
+5b6b5b5) gave 706 checks with no failure after the change.
 
 .. list-table::
    :header-rows: 1
