@@ -69,6 +69,7 @@ spur: .venv/ready
 
 logic: .venv/ready
 	$(PYTHON) -m phasering.benches.logic
+	$(PYTHON) -m phasering.benches.flow
 
 lanes: .venv/ready
 	$(PYTHON) -m phasering.benches.lanes --corner $(CORNER)
