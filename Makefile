@@ -1,7 +1,7 @@
 # invariant-phase-ring
 
 CORNER ?= tt
-BAND ?= 0
+BAND ?=
 N ?= 8
 SEED ?=
 PYTHON := .venv/bin/python
@@ -44,7 +44,7 @@ stage: .venv/ready
 	$(PYTHON) -m phasering.benches.stage --corner $(CORNER)
 
 ring: .venv/ready
-	$(PYTHON) -m phasering.benches.ring --corner $(CORNER) --band $(BAND)
+	$(PYTHON) -m phasering.benches.ring --corner $(CORNER) $(if $(BAND),--band $(BAND)) --charlie
 
 drift: .venv/ready
 	$(PYTHON) -m phasering.benches.drift --corner $(CORNER)

@@ -90,3 +90,83 @@ def test_garbled_seed_raises(monkeypatch):
 def test_search_band_garbled_frequency_raises(broken):
     with pytest.raises(measure.MeasureError):
         ringruns.search_band(lambda band: broken if band == 3 else 900e6)
+
+
+# BAND AND FIRST GUESS FROM SHORT RUNS
+
+def test_search_band_takes_its_target():
+    measured = bands(1400, 1200, 1000, 800, 650, 520, 430, 360)
+    assert ringruns.search_band(measured, 500e6)[0] == 5
+    assert ringruns.search_band(measured, 1200e6)[0] == 1
+
+
+def test_band_and_guess_runs_only_the_probed_bands(monkeypatch, tmp_path):
+    table = [1400, 1200, 1000, 780, 650, 520, 430, 360]
+    calls = []
+
+    def probe(folder, corner, band, vctrl, vdd):
+        calls.append((band, round(vctrl, 4)))
+        return (table[band] + 200 * (vctrl - 0.85)) * 1e6
+
+    monkeypatch.setattr(ringruns, "band_probe", probe)
+    band, guess = ringruns.band_and_guess(tmp_path, "tt", 0.85, 1.8)
+    assert band == 3
+    assert guess == pytest.approx(0.95)
+    assert len(calls) <= 5 and (3, 0.95) in calls
+
+
+def test_band_and_guess_steps_down_from_a_fast_band(monkeypatch, tmp_path):
+    table = [2000, 1800, 1600, 1400, 1200, 1000, 900, 830]
+    monkeypatch.setattr(ringruns, "band_probe", lambda folder, corner, band, vctrl, vdd: (table[band] + 300 * (vctrl - 0.8)) * 1e6)
+    band, guess = ringruns.band_and_guess(tmp_path, "tt", 0.8, 1.8)
+    assert band == 7
+    assert guess == pytest.approx(0.7)
+
+
+def test_band_and_guess_fails_where_vctrl_does_nothing(monkeypatch, tmp_path):
+    monkeypatch.setattr(ringruns, "band_probe", lambda folder, corner, band, vctrl, vdd: 700e6)
+    with pytest.raises(measure.MeasureError):
+        ringruns.band_and_guess(tmp_path, "tt", 0.85, 1.8)
+
+
+# STEP RUN LINE
+
+def test_window_frequency_takes_an_even_number_of_periods():
+    # Two rising tokens: odd edges 20 ps late. An odd count of periods would read 2% off.
+    edges = numpy.arange(12) * 1.25e-9 + numpy.where(numpy.arange(12) % 2, 20e-12, 0.0)
+    assert ringruns.window_frequency(edges) == pytest.approx(800e6, rel=1e-9)
+    assert ringruns.window_frequency(edges[1:]) == pytest.approx(800e6, rel=1e-9)
+
+
+def test_window_frequency_garbled_edges_raise():
+    with pytest.raises(measure.MeasureError):
+        ringruns.window_frequency([1e-9, 2e-9, 3e-9])
+    with pytest.raises(measure.MeasureError):
+        ringruns.window_frequency(numpy.arange(9)[::-1] * 1e-9)
+
+
+def step_wave(tmp_path, before, after, lag=2e-9):
+    """q0 of a ring whose frequency moves from before to after at STEP_AT with a first-order lag."""
+    time = numpy.arange(0, ringruns.STEP_RUN, 2e-12)
+    late = numpy.maximum(time - ringruns.STEP_AT, 0)
+    rate = numpy.where(time < ringruns.STEP_AT, before, after - (after - before) * numpy.exp(-late / lag))
+    phase = numpy.cumsum(rate) * 2e-12
+    value = 0.9 - 0.9 * numpy.cos(2 * numpy.pi * phase)
+    numpy.savetxt(tmp_path / "step.txt", numpy.column_stack([time, value]), header="time v(q0)", comments="")
+
+
+def test_step_line_reads_frequency_and_gain(tmp_path):
+    step_wave(tmp_path, 780e6, 840e6)
+    frequency, gain = ringruns.step_line(tmp_path, 1.8, 0.8)
+    assert frequency == pytest.approx(780e6, rel=1e-4)
+    assert gain == pytest.approx(60e6 / ringruns.STEP_SIZE, rel=2e-3)
+
+
+def test_step_line_gain_keeps_its_sign(tmp_path):
+    step_wave(tmp_path, 840e6, 780e6)
+    assert ringruns.step_line(tmp_path, 1.8, 0.8)[1] == pytest.approx(-60e6 / ringruns.STEP_SIZE, rel=2e-3)
+
+
+def test_step_line_missing_file_raises(tmp_path):
+    with pytest.raises(Exception):
+        ringruns.step_line(tmp_path, 1.8, 0.8)

@@ -1,4 +1,4 @@
-"""Tests of the spur bench's lock point and deck."""
+"""Tests of the spur bench's lock point."""
 
 import numpy
 import pytest
@@ -6,33 +6,27 @@ import pytest
 from phasering.benches import spur
 from phasering.measure import MeasureError
 
-CONTROL = [0.4, 0.6, 0.8, 1.0, 1.2, 1.3]
+
+def test_tangent_meets_the_target():
+    vlock, cubic = spur.tangent(0.82, 780e6, 650e6, 800e6)
+
+    assert vlock == pytest.approx(0.82 + 20 / 650)
+    assert numpy.polynomial.polynomial.polyval(vlock, cubic) == pytest.approx(800e6)
+    assert numpy.polynomial.polynomial.polyval(0.82, cubic) == pytest.approx(780e6)
+    assert cubic[2] == 0 and cubic[3] == 0
 
 
-def test_lock_point_on_a_known_cubic():
-    # f = 800 MHz + 650 MHz/V (v - 0.85) + 100 MHz/V^3 (v - 0.85)^3
-    shift = numpy.polynomial.polynomial.polyfromroots([0.85])
-    cubic = numpy.polynomial.polynomial.polyadd(
-        numpy.polynomial.polynomial.polyadd([800e6], 650e6 * shift),
-        100e6 * numpy.polynomial.polynomial.polypow(shift, 3))
-
-    vlock, kvco = spur.lock_point(cubic, 800e6, CONTROL)
-
-    assert vlock == pytest.approx(0.85, abs=1e-9)
-    assert kvco == pytest.approx(650e6, rel=1e-9)
+def test_tangent_from_above_steps_down():
+    vlock, _ = spur.tangent(0.82, 820e6, 500e6, 800e6)
+    assert vlock == pytest.approx(0.78)
 
 
-def test_lock_point_slope_follows_the_curve():
-    vlock, kvco = spur.lock_point(numpy.array([400e6, 500e6, 0, 0]), 800e6, CONTROL)
-
-    assert vlock == pytest.approx(0.8)
-    assert kvco == pytest.approx(500e6)
-
-
-@pytest.mark.parametrize("cubic", [
-    pytest.param([100e6, 500e6, 0, 0], id="never reaches the target"),
-    pytest.param([1460e6, -1700e6, 1e9, 0], id="meets the target twice"),
+@pytest.mark.parametrize("frequency, kvco", [
+    pytest.param(780e6, -650e6, id="falling gain"),
+    pytest.param(780e6, 0.0, id="no gain"),
+    pytest.param(0.0, 650e6, id="no frequency"),
+    pytest.param(400e6, 650e6, id="lock point far from the run"),
 ])
-def test_lock_point_refuses_curve_without_one_crossing(cubic):
+def test_tangent_refuses_a_garbled_line(frequency, kvco):
     with pytest.raises(MeasureError):
-        spur.lock_point(numpy.array(cubic, dtype=float), 800e6, CONTROL)
+        spur.tangent(0.82, frequency, kvco, 800e6)

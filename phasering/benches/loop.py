@@ -138,7 +138,8 @@ def main(argv=None):
     band = ringruns.choose_band(at_vmid, target)
 
     (folder / "fit").mkdir(exist_ok=True)
-    spice.run(folder / "fit", "fit", ringruns.ring_deck(corner, [(band, v) for v in ringruns.FIT_CONTROL], divider=True))
+    # The divider delay comes from the step run, so the fit points run the ring and buffers alone.
+    spice.run(folder / "fit", "fit", ringruns.ring_deck(corner, [(band, v) for v in ringruns.FIT_CONTROL]))
     fitted = ringruns.frequencies(folder / "fit", len(ringruns.FIT_CONTROL), vdd)
     cubic, curve = ring_curve(fitted)
     residual = numpy.max(numpy.abs(numpy.polynomial.polynomial.polyval(ringruns.FIT_CONTROL, cubic) / fitted - 1))

@@ -186,6 +186,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=corners.current())
     parser.add_argument("--band", type=int, help="one band, with its nine spacings at vmid")
+    parser.add_argument("--charlie", action="store_true", help="the Charlie-model period beside every sweep point")
     args = parser.parse_args(argv)
     vdd = parts.supplies(args.corner)
     folder = spice.work_folder("ring", args.corner + ("" if args.band is None else f"_band{args.band}"))
@@ -208,7 +209,9 @@ def main(argv=None):
     for band, row in zip(bands, freq):
         middle, kvco, relative = measure.kvco_table(CONTROL, row)
         print(f"# {band:4d} " + " ".join(f"{k / 1e6:6.0f}({r:4.2f})" for k, r in zip(kvco, relative)))
-    print_charlie(args.corner, charlie_rows(args.corner, folder, points, freq))
+    # No row reads the Charlie-model error, so signoff's runs leave it out; make ring prints it.
+    if args.charlie:
+        print_charlie(args.corner, charlie_rows(args.corner, folder, points, freq))
 
     if args.band is None:
         figures = measure.band_figures([(row[0], row[-1]) for row in freq])

@@ -8,12 +8,11 @@ from .. import corners, measure, spice, waves
 from ..model import extract
 from . import parts, whole
 
-# Six points hold the cubic stand-in over the control range; 0.8 V also gives the divider delay.
+# Six points hold the cubic stand-in over the control range.
 FIT_CONTROL = [0.4, 0.6, 0.8, 1.0, 1.2, 1.3]
 # The runs at vmid only pick the band (loop, inlock and lanes benches): 14 ns, the last four periods.
 BAND_RUN = 14e-9
 BAND_PERIODS = 4
-LEAVES_FIT = ["stage", "v2i", "bias", "buffer", "divider"]
 
 # SHORT RUNS
 # A ring released from reset settles as its tokens spread, slowest at 0.5 V and at the hot
@@ -32,6 +31,7 @@ LEAVES_TIMING = ["stage", "v2i", "bias", "buffer", "divider"]
 STEP_AT = 24e-9
 STEP_RUN = 54e-9
 STEP_SIZE = 0.06
+STEP_SETTLE = 20e-9  # about six ring lags at ss
 
 # SPACING RUNS
 # The starving references settle in about 3 ns, and the spacing within about 10 ns of the ring's
@@ -64,8 +64,8 @@ def bias_levels(folder, corner, moved=None):
 
 # TRANSISTOR RING AND DIVIDER
 
-def ring_deck(corner, points, divider=False, moved=None, run=24e-9, runs=None):
-    """The ring with its buffers, and the divider on phase 0, at each (band, vctrl) point.
+def ring_deck(corner, points, moved=None, run=24e-9, runs=None):
+    """The ring with its buffers at each (band, vctrl) point.
     moved holds a supply and temperature in place of the corner's, for checks outside signoff,
     and runs a run length for each point in place of run."""
     runs = [run] * len(points) if runs is None else list(runs)
@@ -73,19 +73,13 @@ def ring_deck(corner, points, divider=False, moved=None, run=24e-9, runs=None):
         raise ValueError(f"{len(runs)} run lengths for {len(points)} points")
     vdd = (moved or {}).get("vdd") or parts.supplies(corner)
     body = [f"Vdd vdd 0 dc {vdd:g}", "Vctrl vctrl 0 dc 0.85", parts.control_sources(vdd, 0), parts.bias_lines(), parts.ring_lines()]
-    if divider:
-        body += [f"Vn n_drive 0 dc {vdd:g}", "Rn0 n_drive n0 100", "Rn1 n_drive n1 100",
-                 f"Vdrst drst_drive 0 pwl(0 {vdd:g} 3n {vdd:g} 3.1n 0)", "Rdrst drst_drive drst 100",
-                 "Vquiet quiet 0 dc 0", "Xdivider q0 n0 n1 drst quiet quiet fb lockwin vdd 0 divider"]
     body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames"]
     for index, ((band, vctrl), stop) in enumerate(zip(points, runs)):
         for bit, level in enumerate(parts.band_bits(band)):
             body.append(f"alter vb{bit} dc = {level * vdd:g}")
-        saved = "v(q0) v(fb)" if divider else "v(q0)"
-        body += [f"alter vctrl dc = {vctrl:g}", f"tran 5p {stop:g} 0 14p", f"wrdata point{index}.txt {saved}", "destroy all"]
+        body += [f"alter vctrl dc = {vctrl:g}", f"tran 5p {stop:g} 0 14p", f"wrdata point{index}.txt v(q0)", "destroy all"]
     body += ["quit", ".endc"]
-    return parts.deck("ring fit", corner, LEAVES_FIT if divider else parts.LEAVES_RING, ["ring", "pll", "wires"], "\n".join(body),
-                      **(moved or {}))
+    return parts.deck("ring fit", corner, parts.LEAVES_RING, ["ring", "pll", "wires"], "\n".join(body), **(moved or {}))
 
 
 def frequencies(folder, count, vdd, periods=8, settle=None):
@@ -117,6 +111,26 @@ def clock_to_fb(clock, divided, divide):
         raise measure.MeasureError(f"the transistor divider did not divide by {divide} in the fit run")
     delays = [edge - clock[clock < edge][-1] for edge in divided[1:]]
     return float(numpy.mean(delays))
+
+
+def band_probe(folder, corner, band, vctrl, vdd):
+    """Ring frequency at one band and vctrl from a BAND_RUN run, over its last BAND_PERIODS periods."""
+    where = folder / f"probe_b{band}_{vctrl:.4f}"
+    spice.run(where, "probe", ring_deck(corner, [(band, vctrl)], run=BAND_RUN))
+    return float(frequencies(where, 1, vdd, BAND_PERIODS)[0])
+
+
+def band_and_guess(folder, corner, vmid, vdd, target=TARGET):
+    """The band that the control logic's search picks at vmid, probing only the bands it visits, and
+    a first vctrl for the target by a secant through one more run SECOND_VCTRL_STEP away."""
+    band, seen = search_band(lambda band: band_probe(folder, corner, band, vmid, vdd), target)
+    first = seen[band]
+    step = SECOND_VCTRL_STEP if first < target else -SECOND_VCTRL_STEP
+    second = checked(band_probe(folder, corner, band, vmid + step, vdd), band)
+    if second == first:
+        raise measure.MeasureError(f"band {band} does not move with vctrl")
+    guess = vmid + step * (target - first) / (second - first)
+    return band, float(numpy.clip(guess, FIT_CONTROL[0], FIT_CONTROL[-1]))
 
 
 def bands_at_vmid(folder, corner, levels, vdd):
@@ -199,6 +213,27 @@ def step_deck(corner, band, vctrl):
     return parts.deck("ring step and divider", corner, ["stage", "v2i", "bias", "buffer", "divider"], ["ring", "pll", "wires"], "\n".join(body))
 
 
+def window_frequency(edges):
+    """Frequency over the rising edges given, taken over an even number of periods so that the two
+    rising tokens of a phase cancel."""
+    edges = numpy.asarray(edges, dtype=float)
+    if len(edges) % 2 == 0:
+        edges = edges[1:]
+    if len(edges) < 5 or numpy.any(numpy.diff(edges) <= 0):
+        raise measure.MeasureError(f"{len(edges)} rising edges, or edges out of order, give no frequency")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def step_line(folder, vdd, vctrl):
+    """Frequency at vctrl and the gain (Hz/V) of a step run, from the settled periods before its step
+    and those from STEP_SETTLE after it."""
+    time, q0 = waves.require(waves.read_wrdata(folder / "step.txt"), "time", "v(q0)")
+    rising = measure.crossings(time, q0, vdd / 2, "rise")
+    below = window_frequency(rising[(rising >= SETTLE) & (rising < STEP_AT)])
+    above = window_frequency(rising[rising >= STEP_AT + STEP_SETTLE])
+    return below, (above - below) / STEP_SIZE
+
+
 def step_figures(folder, vdd):
     time, q0, fb = waves.require(waves.read_wrdata(folder / "step.txt"), "time", "v(q0)", "v(fb)")
     clock_edges = measure.crossings(time, q0, vdd / 2, "rise")
@@ -254,20 +289,20 @@ def checked(frequency, band):
     return frequency
 
 
-def search_band(measured):
+def search_band(measured, target=TARGET):
     """Binary search over band[2:0] at vmid, as the control logic does, with measured(band) the
     frequency of a band. The nearer of the last two probes wins, a tie going to the faster band."""
     low, high, seen = 0, 7, {}
     while low < high:
         middle = (low + high) // 2
         seen[middle] = checked(measured(middle), middle)
-        if seen[middle] > TARGET:
+        if seen[middle] > target:
             low = middle + 1
         else:
             high = middle
     if low not in seen:
         seen[low] = checked(measured(low), low)
-    return min(seen, key=lambda band: (abs(numpy.log(seen[band] / TARGET)), band)), seen
+    return min(seen, key=lambda band: (abs(numpy.log(seen[band] / target)), band)), seen
 
 
 def operating_point(folder, corner, sample, vdd):

@@ -22,24 +22,19 @@ EDGE = 100e-12
 SETTLE_CYCLES = 40
 READ_CYCLES = 10
 LEAVES = ["bias", "pfd", "chargepump", "loopfilter"]
-# The fit points give only the stand-in's cubic near the lock point, so they run as long as the
-# inlock bench's.
-FIT_RUN = 16e-9
-FIT_PERIODS = 4
 
 
 # LOCK POINT
 
-def lock_point(cubic, target, control=ringruns.FIT_CONTROL):
-    """vctrl at which the stand-in's cubic gives the target, and its slope there (Hz/V)."""
-    roots = numpy.polynomial.polynomial.polyroots(cubic - numpy.array([target, 0, 0, 0]))
-    inside = [root.real for root in roots if abs(root.imag) < 1e-9 and control[0] <= root.real <= control[-1]]
-    if len(inside) != 1:
-        raise measure.MeasureError(f"the ring's cubic meets {target / 1e6:.0f} MHz {len(inside)} times "
-                                   f"between {control[0]} and {control[-1]} V")
-    vlock = float(inside[0])
-    kvco = float(numpy.polynomial.polynomial.polyval(vlock, numpy.polynomial.polynomial.polyder(cubic)))
-    return vlock, kvco
+def tangent(vctrl, frequency, kvco, target):
+    """Lock point of the line through (vctrl, frequency) with slope kvco (Hz/V), and the line as the
+    stand-in's cubic coefficients."""
+    if not (kvco > 0 and frequency > 0):
+        raise measure.MeasureError(f"the step run gave {frequency / 1e6:.1f} MHz and a gain of {kvco / 1e6:.0f} MHz/V")
+    vlock = vctrl + (target - frequency) / kvco
+    if abs(vlock - vctrl) > 4 * ringruns.STEP_SIZE:
+        raise measure.MeasureError(f"the lock point {vlock:.3f} V lies far from the step run at {vctrl:.3f} V")
+    return vlock, numpy.array([frequency - kvco * vctrl, kvco, 0.0, 0.0])
 
 
 # RUN IN LOCK
@@ -92,16 +87,15 @@ def main(argv=None):
     started = clock.time()
 
     # BAND, KVCO AND LAG
+    # The run stays within microvolts of its lock point, so the stand-in is the ring's tangent there,
+    # taken from a step run that straddles a first guess of the lock point.
     levels = ringruns.bias_levels(folder, corner)
-    at_vmid = ringruns.bands_at_vmid(folder, corner, levels, vdd)
-    band = ringruns.choose_band(at_vmid, target)
-    (folder / "fit").mkdir(exist_ok=True)
-    spice.run(folder / "fit", "fit", ringruns.ring_deck(corner, [(band, v) for v in ringruns.FIT_CONTROL], run=FIT_RUN))
-    fitted = ringruns.frequencies(folder / "fit", len(ringruns.FIT_CONTROL), vdd, FIT_PERIODS)
-    cubic = numpy.polynomial.polynomial.polyfit(ringruns.FIT_CONTROL, fitted, 3)
-    vlock, kvco = lock_point(cubic, target)
-    spice.run(folder / "step", "step", ringruns.step_deck(corner, band, round(vlock - 0.5 * ringruns.STEP_SIZE, 4)))
+    band, guess = ringruns.band_and_guess(folder / "bands", corner, levels["vmid"], vdd, target)
+    start = round(guess - 0.5 * ringruns.STEP_SIZE, 4)
+    spice.run(folder / "step", "step", ringruns.step_deck(corner, band, start))
     _, lag = ringruns.step_figures(folder / "step", vdd)
+    below, kvco = ringruns.step_line(folder / "step", vdd, start)
+    vlock, cubic = tangent(start, below, kvco, target)
 
     # RUN IN LOCK
     spice.run(folder, "spur", spur_deck(corner, cubic, vlock, lag))
@@ -114,7 +108,8 @@ def main(argv=None):
     at_ring = measure.reference_spur(time, vring, FREF, kvco, READ_CYCLES)
     at_vctrl = measure.reference_spur(time, vctrl, FREF, kvco, READ_CYCLES)
 
-    print(f"# band {band}, lock point {vlock:.4f} V on the ring's cubic, ring lag {lag * 1e9:.2f} ns")
+    print(f"# band {band}, lock point {vlock:.4f} V on the ring's tangent from the step run at {start:.4f} V, "
+          f"ring lag {lag * 1e9:.2f} ns")
     print(f"# phase error per reference cycle (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
     print(f"# vctrl: fref component {at_vctrl['amplitude_v'] * 1e6:.1f} uV peak, {at_vctrl['dbc']:.2f} dBc without the "
           f"ring lag, drift {at_vctrl['slope_v_s'] * 1e-3:.2f} mV/us, periods within {at_vctrl['departure'] * 100:.1f} %")
