@@ -25,6 +25,7 @@ signoff: .venv/ready draw
 	  $(PYTHON) -m phasering.benchtimes build/signoff/$$(basename $$config .toml) || status=1; \
 	  test $$status -eq 0 || exit 1; \
 	done
+	$(PYTHON) -m phasering.benchtimes --total $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config))))
 
 # The layout is drawn afresh each time, since GDS is never committed.
 draw:

@@ -57,17 +57,9 @@ def longest(found):
     return max(found, key=lambda run: run[2])
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="a signoff run folder, for example build/signoff/pll")
-    args = parser.parse_args(argv)
-    try:
-        found = runs(args.folder)
-    except TimesError as error:
-        print(f"bench times: {error}", file=sys.stderr)
-        return 1
+def print_table(folder, found):
     table = sums(found)
-    print(f"== bench times in {args.folder} (one core a run)")
+    print(f"== bench times in {folder} (one core a run)")
     print(f"{'bench':40s} {'runs':>5s} {'CPU min':>9s}")
     for bench, (seconds, count) in table.items():
         print(f"{bench:40s} {count:5d} {seconds / 60:9.1f}")
@@ -75,6 +67,26 @@ def main(argv=None):
     bench, where, seconds = longest(found)
     print(f"{'sum':40s} {len(found):5d} {total / 60:9.1f}")
     print(f"longest run: {bench} at {where}, {seconds / 60:.1f} min")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folders", nargs="+", help="signoff run folders, for example build/signoff/pll")
+    parser.add_argument("--total", action="store_true", help="print only the sum over every folder and the longest run")
+    args = parser.parse_args(argv)
+    try:
+        found = {folder: runs(folder) for folder in args.folders}
+    except TimesError as error:
+        print(f"bench times: {error}", file=sys.stderr)
+        return 1
+    if not args.total:
+        for folder, rows in found.items():
+            print_table(folder, rows)
+        return 0
+    every = [(f"{folder}: {bench}", where, seconds) for folder, rows in found.items() for bench, where, seconds in rows]
+    bench, where, seconds = longest(every)
+    print(f"== bench minutes of {', '.join(args.folders)}: {sum(run[2] for run in every) / 60:.1f} in {len(every)} runs; "
+          f"longest run {bench} at {where}, {seconds / 60:.1f} min")
     return 0
 
 

@@ -117,10 +117,10 @@ def test_band_spread_step_worst_first_pair():
     assert ring.band_spread(freq, 1)[1] == pytest.approx(900 / 700)
 
 
-def test_kick_comes_after_twelve_periods_at_the_bottom_of_the_range():
+def test_kick_comes_after_ten_periods_at_the_bottom_of_the_range():
     assert ring.kick_time(800e6) == 15
-    assert ring.kick_time(500e6) == 24
-    assert ring.kick_time(300e6) == 40
+    assert ring.kick_time(500e6) == 20
+    assert ring.kick_time(400e6) == 25
 
 
 # BENCH IMPORTS

@@ -83,3 +83,18 @@ def test_fault_wrapper_is_not_counted_twice(tmp_path):
     make_run(faults / "run", "spec/model", "tt", 1010, 1690)
     table = benchtimes.sums(benchtimes.runs(tmp_path))
     assert table == {"faults/quarter/run/spec/model": [680.0, 1], "spec/model": [600.0, 1]}
+
+
+def test_total_over_folders(tmp_path, capsys):
+    make_run(tmp_path / "pll", "spec/ring", "tt", 0, 600)
+    make_run(tmp_path / "pll", "spec/spur", "tt", 0, 120)
+    make_run(tmp_path / "ring", "spec/ring_alone", "ff", 0, 900)
+    assert benchtimes.main(["--total", str(tmp_path / "pll"), str(tmp_path / "ring")]) == 0
+    line = capsys.readouterr().out.strip()
+    assert ": 27.0 in 3 runs" in line
+    assert line.endswith("spec/ring_alone at ff, 15.0 min")
+
+
+def test_total_fails_on_any_missing_folder(tmp_path):
+    make_run(tmp_path / "pll", "spec/ring", "tt", 0, 600)
+    assert benchtimes.main(["--total", str(tmp_path / "pll"), str(tmp_path / "absent")]) == 1

@@ -26,9 +26,9 @@ SPACING_RUN_NS = 20
 DECAY_TARGET = 800e6
 DECAY_LOW = 500e6
 KICK_NS = 15
-KICK_PERIODS = 12  # the kick comes after at least this many periods, so the tokens have spread
+KICK_PERIODS = 10  # the kick comes after at least this many periods, so the tokens have spread
 KICK_CURRENT = 100e-6
-KICK_CYCLES = 12
+KICK_CYCLES = 8  # about five decay times at 500 MHz
 
 
 def sweep_deck(corner, points, spacing_at=None):
