@@ -140,6 +140,8 @@ sits in the ring:
 
 The two decks of one transient a point add 123 s at tt, 122 s at ss and 129 s at ff to the ring
 bench's 24 sweep points (runs on a shared machine), and about 16 s to ``make ring`` for one band.
+No row reads the Charlie-model error, so the ring bench that signoff runs leaves these decks out
+and ``make ring`` runs them (every band, or the one that BAND names).
 
 With ideal 100 ps input edges on a lighter load (the stage bench's own deck), the model gives
 702 ps at tt, band 0, 0.85 V, 27 % short of the ring's 967 ps, because the slow ring edges

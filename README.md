@@ -84,7 +84,7 @@ Others:
 | `make lanes CORNER=ff` | ring, buffers and one selector driven by the ring at N = 5 and 8, start-up and all 18 moves |
 | `make spacing CORNER=tt SEED=3` | settled phase spacing of the ring and buffers at 800 MHz with one mismatch sample |
 | `make sensitivity CORNER=tt JOBS=4` | the spacing deck with a threshold offset on one device of stage 0 or buffer 0 at a time, and with mismatch on one device group at a time (six samples each): each device's and each group's share of the phase-step variance |
-| `make ring CORNER=ff BAND=5` | frequency and Kvco over the control range, the Charlie-model period beside each measured period, the token-offset decay and the spacing at vmid |
+| `make ring CORNER=ff` | frequency and Kvco of every band over the control range, the Charlie-model period beside each measured period and the token-offset decay; with `BAND=5`, one band and its spacing at vmid |
 | `make stage CORNER=ss` | Dff, Drr and the Charlie delay of a stage driven by stages and loaded as in the ring, its Charlie-model period, and the forward weight with ideal input edges |
 | `make drift CORNER=tt` | a band picked at one temperature and supply extreme, checked at the other |
 | `make spur CORNER=ss` | the loop in lock at 800 MHz with transistor detector, pump and filter around the fitted ring, and the reference spur from the control ripple |
