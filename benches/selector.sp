@@ -7,17 +7,20 @@ selector bench: nine buffered phases into one lane selector, 18 moves, start-up 
 .option method=trap
 
 * TIMING
-* A move lands on the fourth lane rise after its toggle at the latest, so 7.3 periods between
-* toggles leave the three settled rises that each move is judged on.
+* A move lands on the third or fourth lane rise after its toggle, and each move is judged on six
+* rises, so toggles come 6.3 periods apart: six rises and the T/9 that a move to the later phase
+* adds, with margin. The en synchroniser starts and stops the lane within four periods, so the
+* first toggle comes six periods after en rises, the restart 5.4 periods after en falls and the
+* end of the run six periods after the restart.
 .param tper={1/freq}
 .param tedge=100p
-.param spacing={7.3*tper}
+.param spacing={6.3*tper}
 .param t_en={8*tper}
-.param t_step={t_en+8*tper}
+.param t_step={t_en+6*tper}
 .param t_dir={t_step+8.5*spacing}
 .param t_park={t_step+18*spacing}
-.param t_restart={t_park+10.3*tper}
-.param t_stop={t_restart+10*tper}
+.param t_restart={t_park+5.4*tper}
+.param t_stop={t_restart+6*tper}
 
 * SUPPLIES
 Vbus vdd_bus 0 {vdd}

@@ -11,7 +11,11 @@ from phasering.waves import read_wrdata, require
 
 MOVES = 18
 STEP_TOLERANCE = 0.25  # share of one phase step T/9
-SYNC_PERIODS = 5  # lane periods the en and step synchronisers may take
+# The en synchroniser (two flops on phase 0 and one on phase 4 ahead of the enables) started the
+# lane 3.0 to 3.8 lane periods after en rose and stopped it 2.3 to 3.0 after en fell, in the
+# selector and lanes benches at every corner. A lane still running SYNC_PERIODS after en fell is
+# counted as a parked edge.
+SYNC_PERIODS = 4
 SETTLED_EDGES = 3  # last rising edges of a move window that must sit on the new tap
 MOVE_RISES = 6  # rising edges a move window must hold, so a move lands by the fourth
 RUNT_LOW, RUNT_HIGH = 0.1, 0.9  # rail bands as shares of the supply

@@ -1,4 +1,4 @@
-"""Tests of the lane figures on synthetic waveforms, and of the lanes bench timing and vctrl steps."""
+"""Tests of the lane figures on synthetic waveforms, and of the lanes bench timing, band search and vctrl steps."""
 
 import subprocess
 import sys
@@ -9,6 +9,7 @@ import pytest
 
 from phasering import lanes
 from phasering.benches import lanes as bench
+from phasering.benches import ringruns
 from phasering.measure import MeasureError
 from phasering.waves import WaveError
 
@@ -48,7 +49,7 @@ def ramp(time, edges, first=0.0):
 
 
 def lane_edges(start=0, wrong_direction=None, missing=None, extra=None, dropped=None,
-               short_high_after=None, short_high=0.3):
+               short_high_after=None, short_high=0.3, stops_after=2):
     """Lane rising and falling edges of a selector that follows the bench, with the faults asked."""
     moves = {}
     for index, toggle in enumerate(TOGGLES):
@@ -76,7 +77,7 @@ def lane_edges(start=0, wrong_direction=None, missing=None, extra=None, dropped=
         if pending:
             tap += pending.pop(0)
         rise = base + tap * STEP + DELAY
-        running = (T_EN + 2 * PERIOD < rise < T_PARK + 2 * PERIOD) or rise > T_RESTART + 2 * PERIOD
+        running = (T_EN + 2 * PERIOD < rise < T_PARK + stops_after * PERIOD) or rise > T_RESTART + 2 * PERIOD
         if not running or cycle == skip_next or rise + PERIOD > T_STOP:
             continue
         high = HIGH
@@ -222,6 +223,22 @@ def test_lane_held_high_when_parked_is_counted():
     figures = lanes.lane_figures(lane_run(held_high=(T_PARK, T_RESTART + PERIOD)))
 
     assert figures["park_edges"] == 1
+
+
+def test_lane_that_parks_within_the_synchroniser_bound_passes():
+    # last rise 3.4 periods after en falls, so the last fall comes before SYNC_PERIODS
+    figures = lanes.lane_figures(lane_run(stops_after=3.4))
+
+    assert figures["park_edges"] == 0
+    assert figures["bad_moves"] == 0
+
+
+@pytest.mark.parametrize("stops_after", [lanes.SYNC_PERIODS + 0.9, lanes.SYNC_PERIODS + 1.9])
+def test_lane_that_parks_late_is_counted(stops_after):
+    figures = lanes.lane_figures(lane_run(stops_after=stops_after))
+
+    assert figures["park_edges"] >= 1
+    assert figures["bad_moves"] == 0
 
 
 def test_runt_while_parked_is_counted():
@@ -404,14 +421,88 @@ def test_probe_moves_toward_the_target_and_stays_in_range():
 def test_schedule_follows_the_step_protocol(period):
     times = bench.schedule(period)
     toggles = times["toggles"]
+    windows = numpy.diff(numpy.append(toggles, times["park"]))
 
     assert len(toggles) == lanes.MOVES
     assert times["en"] > bench.RESET_UNTIL
-    assert toggles[0] - times["en"] >= 8 * period
-    assert numpy.min(numpy.diff(toggles)) >= 6 * period
+    assert toggles[0] - times["en"] >= (lanes.SYNC_PERIODS + 2) * period
+    # six rises in every window, with a move to the later phase and a bus 3 % slow
+    assert numpy.min(windows) >= (lanes.MOVE_RISES + 1 / 9) * period * (1 + bench.FREQUENCY_TOLERANCE)
     assert times["dir"] - toggles[8] == pytest.approx(3 * period)
     assert toggles[9] - times["dir"] >= 3 * period
+    assert times["restart"] - times["park"] >= (lanes.SYNC_PERIODS + 1) * period
+    assert times["stop"] - times["restart"] >= (lanes.SYNC_PERIODS + 2) * period
     assert toggles[-1] < times["park"] < times["restart"] < times["stop"]
+
+
+def test_schedule_is_in_lane_periods():
+    slow, fast = bench.schedule(2e-9), bench.schedule(1.25e-9)
+
+    for name in ("toggles", "dir", "park", "restart", "stop"):
+        assert numpy.asarray(slow[name]) - bench.RESET_UNTIL == pytest.approx(
+            (numpy.asarray(fast[name]) - bench.RESET_UNTIL) * 1.6)
+
+
+# BAND SEARCH
+
+# ring frequencies at vmid of bands 0 to 7, falling with the band
+AT_VMID = numpy.array([1029e6, 887e6, 778e6, 697e6, 628e6, 576e6, 532e6, 494e6])
+
+
+def probes(frequencies):
+    asked = []
+
+    def measured(band):
+        asked.append(band)
+        return frequencies[band]
+    return asked, measured
+
+
+@pytest.mark.parametrize("target", [400e6, 494e6, 500e6, 530e6, 600e6, 700e6, 800e6, 830e6, 950e6, 1029e6, 1200e6])
+def test_band_search_picks_the_band_of_the_full_sweep(target):
+    asked, measured = probes(AT_VMID)
+
+    assert bench.search_band(measured, target) == ringruns.choose_band(AT_VMID, target)
+    assert len(asked) <= 4
+
+
+def test_band_search_probes_the_path_of_a_binary_search():
+    asked, measured = probes(AT_VMID)
+
+    assert bench.search_band(measured, 800e6) == 2
+    assert asked == [3, 1, 2]
+
+
+@pytest.mark.parametrize("pair", [(2, 3), (3, 4)])
+def test_band_search_tie_goes_to_the_faster_band(pair):
+    target = 700e6
+    frequencies = AT_VMID.copy()
+    frequencies[pair[0]], frequencies[pair[1]] = target * 1.05, target / 1.05
+    frequencies[:pair[0]] = target * 1.05 * 1.1 ** numpy.arange(pair[0], 0, -1)
+    frequencies[pair[1] + 1:] = target / 1.05 / 1.1 ** numpy.arange(1, 8 - pair[1])
+    asked, measured = probes(frequencies)
+
+    assert bench.search_band(measured, target) == pair[0]
+
+
+@pytest.mark.parametrize("nearer, band", [(1.02, 5), (1.08, 6)])
+def test_band_search_takes_the_nearer_of_the_bracket(nearer, band):
+    target = 550e6
+    frequencies = AT_VMID.copy()
+    frequencies[5], frequencies[6] = target * nearer, target / 1.05
+    asked, measured = probes(frequencies)
+
+    assert bench.search_band(measured, target) == band
+
+
+@pytest.mark.parametrize("bad", [0.0, -5e8, numpy.nan])
+def test_band_search_refuses_a_bad_frequency(bad):
+    frequencies = AT_VMID.copy()
+    frequencies[3] = bad
+    asked, measured = probes(frequencies)
+
+    with pytest.raises(MeasureError):
+        bench.search_band(measured, 800e6)
 
 
 def test_pwl_alternates_through_100_ohm():

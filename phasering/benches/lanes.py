@@ -29,21 +29,49 @@ FREQUENCY_TOLERANCE = 0.03
 # LANE RUN TIMING
 # Times are in periods of N x 100 MHz. The control logic toggles at most every four reference
 # cycles and holds dir far longer than the selector needs; the moves here are packed as close as
-# the selector allows (dir held three lane periods, a move landing within four rising edges),
-# which costs less run time and leaves the selector less slack. The move spacing is not a whole
-# number of periods, so the toggles land at a new place in the lane cycle each time.
+# the selector allows, which costs less run time and leaves the selector less slack. A move lands
+# on the third or fourth lane rise after its toggle, and its window must hold lanes.MOVE_RISES
+# rises, so the spacing is six periods, plus T/9 for a move to the later phase and 3 % for the
+# bus frequency tolerance, rounded up. It is not a whole number of periods, so the toggles land
+# at a new place in the lane cycle each time. The en synchroniser starts and stops the lane
+# within lanes.SYNC_PERIODS, so the first toggle comes 2.5 periods after that bound, the end of
+# the run two periods after it and the restart 1.4 periods after it.
 RESET_UNTIL = 1e-9
 EN_AFTER = 4
-FIRST_STEP_AFTER = 8.5  # steps from eight ring cycles after en rose
+FIRST_STEP_AFTER = lanes.SYNC_PERIODS + 2.5
 MOVE_SPACING = 6.3
 DIR_HOLD = 3
-PARK_PERIODS = 5.4
-RESTART_PERIODS = 7
+PARK_PERIODS = lanes.SYNC_PERIODS + 1.4
+RESTART_PERIODS = lanes.SYNC_PERIODS + 2
 STEPS_PER_CYCLE = 50
 EDGE = 100e-12
 
 
 # BAND AND VCTRL
+
+def search_band(measured, target):
+    """Binary search over band[2:0] at vmid, as the control logic does, with measured(band) the
+    ring frequency of a band. The search ends holding the two bands that bracket the target, and
+    of the bands probed the one that choose_band picks wins."""
+    low, high, seen = 0, 7, {}
+    while low < high:
+        middle = (low + high) // 2
+        seen[middle] = ringruns.checked(measured(middle), middle)
+        if seen[middle] > target:
+            low = middle + 1
+        else:
+            high = middle
+    if low not in seen:
+        seen[low] = ringruns.checked(measured(low), low)
+    probed = sorted(seen)
+    return probed[ringruns.choose_band(numpy.array([seen[band] for band in probed]), target)]
+
+
+def band_frequency(folder, corner, band, vmid, vdd):
+    """Ring frequency of one band at vmid from a short run, as ringruns.bands_at_vmid reads it."""
+    spice.run(folder, "bands", ringruns.ring_deck(corner, [(band, vmid)], run=ringruns.BAND_RUN))
+    return float(ringruns.frequencies(folder, 1, vdd, ringruns.BAND_PERIODS)[0])
+
 
 def ring_frequencies(folder, corner, points, vdd, run, periods):
     """Ring frequency over the last periods of a run at each (band, vctrl) point, from one ngspice run."""
@@ -134,14 +162,21 @@ def main(argv=None):
     folder = spice.work_folder("lanes", corner)
     began = time.monotonic()
 
-    # BANDS AT VMID
+    # BAND SEARCH AT VMID
+    # A band probed for one N is not run again for the other.
     levels = ringruns.bias_levels(folder, corner)
     vmid = levels["vmid"]
-    (folder / "bands").mkdir(parents=True, exist_ok=True)
-    at_vmid = ringruns.bands_at_vmid(folder / "bands", corner, levels, vdd)
+    at_vmid = {}
+
+    def measured(band):
+        if band not in at_vmid:
+            at_vmid[band] = band_frequency(folder / f"band{band}", corner, band, vmid, vdd)
+        return at_vmid[band]
+
     targets = {divide: divide * FREF for divide in DIVIDES}
-    bands = {divide: ringruns.choose_band(at_vmid, target) for divide, target in targets.items()}
-    print(f"# ring at vmid {vmid:.3f} V, first cycles (MHz, bands 0 to 7): " + " ".join(f"{f / 1e6:.0f}" for f in at_vmid))
+    bands = {divide: search_band(measured, target) for divide, target in targets.items()}
+    print(f"# ring at vmid {vmid:.3f} V, first cycles (MHz): "
+          + ", ".join(f"band {band} {at_vmid[band] / 1e6:.0f}" for band in sorted(at_vmid)))
 
     # VCTRL FOR EACH N
     vctrls = {}
