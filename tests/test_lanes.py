@@ -462,14 +462,14 @@ def probes(frequencies):
 def test_band_search_picks_the_band_of_the_full_sweep(target):
     asked, measured = probes(AT_VMID)
 
-    assert bench.search_band(measured, target) == ringruns.choose_band(AT_VMID, target)
+    assert ringruns.search_band(measured, target)[0] == ringruns.choose_band(AT_VMID, target)
     assert len(asked) <= 4
 
 
 def test_band_search_probes_the_path_of_a_binary_search():
     asked, measured = probes(AT_VMID)
 
-    assert bench.search_band(measured, 800e6) == 2
+    assert ringruns.search_band(measured, 800e6)[0] == 2
     assert asked == [3, 1, 2]
 
 
@@ -482,7 +482,7 @@ def test_band_search_tie_goes_to_the_faster_band(pair):
     frequencies[pair[1] + 1:] = target / 1.05 / 1.1 ** numpy.arange(1, 8 - pair[1])
     asked, measured = probes(frequencies)
 
-    assert bench.search_band(measured, target) == pair[0]
+    assert ringruns.search_band(measured, target)[0] == pair[0]
 
 
 @pytest.mark.parametrize("nearer, band", [(1.02, 5), (1.08, 6)])
@@ -492,7 +492,7 @@ def test_band_search_takes_the_nearer_of_the_bracket(nearer, band):
     frequencies[5], frequencies[6] = target * nearer, target / 1.05
     asked, measured = probes(frequencies)
 
-    assert bench.search_band(measured, target) == band
+    assert ringruns.search_band(measured, target)[0] == band
 
 
 @pytest.mark.parametrize("bad", [0.0, -5e8, numpy.nan])
@@ -502,7 +502,7 @@ def test_band_search_refuses_a_bad_frequency(bad):
     asked, measured = probes(frequencies)
 
     with pytest.raises(MeasureError):
-        bench.search_band(measured, 800e6)
+        ringruns.search_band(measured, 800e6)[0]
 
 
 def test_pwl_alternates_through_100_ohm():

@@ -49,30 +49,6 @@ EDGE = 100e-12
 
 # BAND AND VCTRL
 
-def search_band(measured, target):
-    """Binary search over band[2:0] at vmid, as the control logic does, with measured(band) the
-    ring frequency of a band. The search ends holding the two bands that bracket the target, and
-    of the bands probed the one that choose_band picks wins."""
-    low, high, seen = 0, 7, {}
-    while low < high:
-        middle = (low + high) // 2
-        seen[middle] = ringruns.checked(measured(middle), middle)
-        if seen[middle] > target:
-            low = middle + 1
-        else:
-            high = middle
-    if low not in seen:
-        seen[low] = ringruns.checked(measured(low), low)
-    probed = sorted(seen)
-    return probed[ringruns.choose_band(numpy.array([seen[band] for band in probed]), target)]
-
-
-def band_frequency(folder, corner, band, vmid, vdd):
-    """Ring frequency of one band at vmid from a short run, as ringruns.bands_at_vmid reads it."""
-    spice.run(folder, "bands", ringruns.ring_deck(corner, [(band, vmid)], run=ringruns.BAND_RUN))
-    return float(ringruns.frequencies(folder, 1, vdd, ringruns.BAND_PERIODS)[0])
-
-
 def ring_frequencies(folder, corner, points, vdd, run, periods):
     """Ring frequency over the last periods of a run at each (band, vctrl) point, from one ngspice run."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -170,11 +146,11 @@ def main(argv=None):
 
     def measured(band):
         if band not in at_vmid:
-            at_vmid[band] = band_frequency(folder / f"band{band}", corner, band, vmid, vdd)
+            at_vmid[band] = ringruns.band_probe(folder / "bands", corner, band, vmid, vdd)
         return at_vmid[band]
 
     targets = {divide: divide * FREF for divide in DIVIDES}
-    bands = {divide: search_band(measured, target) for divide, target in targets.items()}
+    bands = {divide: ringruns.search_band(measured, target)[0] for divide, target in targets.items()}
     print(f"# ring at vmid {vmid:.3f} V, first cycles (MHz): "
           + ", ".join(f"band {band} {at_vmid[band] / 1e6:.0f}" for band in sorted(at_vmid)))
 

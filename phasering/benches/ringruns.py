@@ -291,7 +291,8 @@ def checked(frequency, band):
 
 def search_band(measured, target=TARGET):
     """Binary search over band[2:0] at vmid, as the control logic does, with measured(band) the
-    frequency of a band. The nearer of the last two probes wins, a tie going to the faster band."""
+    frequency of a band. The search ends holding the two bands that bracket the target, and of the
+    bands probed the one that choose_band picks wins."""
     low, high, seen = 0, 7, {}
     while low < high:
         middle = (low + high) // 2
@@ -302,7 +303,8 @@ def search_band(measured, target=TARGET):
             high = middle
     if low not in seen:
         seen[low] = checked(measured(low), low)
-    return min(seen, key=lambda band: (abs(numpy.log(seen[band] / target)), band)), seen
+    probed = sorted(seen)
+    return probed[choose_band(numpy.array([seen[band] for band in probed]), target)], seen
 
 
 def operating_point(folder, corner, sample, vdd):
