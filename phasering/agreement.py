@@ -30,6 +30,18 @@ def cycle_errors(ref_edges, fb_edges, period, cycles):
     return fb[first:first + cycles] - ref[:cycles]
 
 
+def window_moves(time, value, bounds):
+    """Change of a waveform over each window between consecutive bounds."""
+    time = _increasing(time, "time", 2)
+    value = _vector(value, "value")
+    if len(value) != len(time):
+        raise MeasureError(f"value has {len(value)} points, time {len(time)}")
+    bounds = _increasing(bounds, "bounds", 2)
+    if bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise MeasureError(f"windows from {bounds[0]:.4g} to {bounds[-1]:.4g} s lie outside the run")
+    return numpy.diff(numpy.interp(bounds, time, value))
+
+
 def half_difference(late, early):
     """Half of the late run's errors less the early run's, which cancels what the two runs share."""
     late = _vector(late, "late", 1)
@@ -49,6 +61,41 @@ def model_error_pct(model, run, initial_error):
     if not numpy.isfinite(initial_error) or initial_error == 0:
         raise MeasureError(f"initial_error: must be finite and not zero, got {initial_error}")
     return float(100 * numpy.max(numpy.abs(model - run)) / abs(initial_error))
+
+
+def fit_terms(run, base, terms, cycles):
+    """Weights of the terms that bring base + sum(weight x term) nearest the run over its first cycles,
+    by least squares. Each term is the model's change per unit of one input, cycle by cycle."""
+    run = _vector(run, "run", 1)
+    base = _vector(base, "base", 1)
+    terms = [_vector(term, f"term {index}", 1) for index, term in enumerate(terms)]
+    if not terms:
+        raise MeasureError("no term to fit")
+    if any(len(vector) != len(run) for vector in [base, *terms]):
+        raise MeasureError(f"run, base and terms differ in length ({[len(vector) for vector in [run, base, *terms]]})")
+    if isinstance(cycles, bool) or int(cycles) != cycles or not 1 <= cycles <= len(run):
+        raise MeasureError(f"cycles: must be a whole number from 1 to {len(run)}, got {cycles}")
+    matrix = numpy.column_stack(terms)[:int(cycles)]
+    scale = numpy.max(numpy.abs(matrix), axis=0)
+    if numpy.any(scale == 0) or numpy.linalg.matrix_rank(matrix / scale) < len(terms):
+        raise MeasureError(f"the {len(terms)} terms cannot be told apart over {cycles} cycles")
+    weights, *_ = numpy.linalg.lstsq(matrix / scale, (run - base)[:int(cycles)], rcond=None)
+    return weights / scale
+
+
+def step_error_pct(model, run, delays):
+    """Largest |model - run| from the first reference step on, in percent of that step. delays holds
+    the reference delay of each cycle, and the first step is the first cycle whose delay differs."""
+    delays = _vector(delays, "delays", 2)
+    model = _vector(model, "model", 1)
+    run = _vector(run, "run", 1)
+    if not len(model) == len(run) == len(delays):
+        raise MeasureError(f"model has {len(model)} cycles, run {len(run)}, delays {len(delays)}")
+    moved = numpy.flatnonzero(numpy.diff(delays)) + 1
+    if len(moved) == 0:
+        raise MeasureError("the reference never steps")
+    first = int(moved[0])
+    return model_error_pct(model[first:], run[first:], delays[first] - delays[first - 1])
 
 
 # LOOP FILTER

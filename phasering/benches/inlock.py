@@ -1,4 +1,4 @@
-"""Inlock bench: the whole transistor deck started in lock at 800 MHz, aligned and with a phase offset of each sign."""
+"""Inlock bench: the whole transistor deck started in lock at 800 MHz, aligned and then with a reference step of each sign."""
 
 import argparse
 import sys
@@ -6,22 +6,66 @@ import sys
 import numpy
 
 from .. import agreement, corners, measure, model, spice, waves
+from ..model.fit import Curve
 from . import blocks, parts, ringruns, whole
 
-OFFSET = 300e-12
+# One run of ten reference cycles after the release. The first four are aligned and give the
+# power and the lock window. The reference then moves 300 ps late, and three cycles on 600 ps
+# back, so that fb reads 300 ps late. A step back to the grid would leave the loop only 100 ps
+# to correct, which C1 could not show in three cycles under the tail of the first correction.
 CYCLES = 10
-RESPONSE_CYCLES = 3
-# The fit points only give the model its Kvco curve and the first vctrl guesses, so they run
-# half as long as the loop bench's.
-FIT_RUN = 16e-9
-FIT_PERIODS = 4
-TIMING_RUN = 28e-9
+ALIGNED = 4
+STEPS = ((5, 300e-12), (8, -300e-12))   # (cycle, reference delay from then on), later positive
+OFFSET = 300e-12
 MAX_STEP = 25e-12
 
+# Three ring points around vmid give the first guess at the lock point.
+GUESS_CONTROL = (-0.15, 0.0, 0.15)
+GUESS_RUN = 16e-9
+GUESS_PERIODS = 4
+STEP_PERIODS = 8
 
-# RING TIMING
-# The timing runs are the offset runs' own deck with hold kept on, so vctrl stays at its .ic value
-# and the first fb edge falls where it will in the offset runs.
+# The timing run is the whole deck's own with hold kept on, so vctrl stays at its .ic value. Its
+# first fb edge is moved to the lock frequency by scaling its time from the ring's release with the
+# ring period; that holds to about a tenth of the move, so a run further off than RETIME_LIMIT is
+# run again at the corrected vctrl.
+TIMING_RUN = 28e-9
+TIMING_RUNS = 3
+RETIME_LIMIT = 2e-3
+RING_RELEASE = ringruns.RESET_UNTIL + 50e-12
+
+# Units of the model's two start inputs, for the least-squares fit on the aligned cycles.
+FREQUENCY_UNIT = 1e-3
+OFFSET_UNIT = 10e-12
+
+
+def reference_delays(cycles=CYCLES, steps=STEPS):
+    """Delay of the reference edge of each cycle from 0, the edge held in lock, to cycles."""
+    delays = numpy.zeros(cycles + 1)
+    for cycle, delay in steps:
+        delays[cycle:] = delay
+    return delays
+
+
+# LOCK POINT
+
+def step_curve(folder, vctrl, vdd):
+    """Ring frequency before and after the step of a ring step run from vctrl, as [(vctrl, f), ...]."""
+    time, q0 = waves.require(waves.read_wrdata(folder / "step.txt"), "time", "v(q0)")
+    before = time < ringruns.STEP_AT
+    low = ringruns.settled_frequency(time[before], q0[before], vdd / 2, STEP_PERIODS, ringruns.SETTLE)
+    high = measure.frequency(time, q0, vdd / 2, STEP_PERIODS)
+    if not high > low:
+        raise measure.MeasureError(f"the ring step from {vctrl:.3f} V moved the ring from {low / 1e6:.2f} to {high / 1e6:.2f} MHz")
+    return [(vctrl, low), (vctrl + ringruns.STEP_SIZE, high)]
+
+
+def straight(curve, span=0.25):
+    """Points of the line through a two-point curve, reaching span beyond its middle either way."""
+    (v1, f1), (v2, f2) = curve
+    middle, slope = (v1 + v2) / 2, (f2 - f1) / (v2 - v1)
+    return [(middle - span, (f1 + f2) / 2 - span * slope), (middle + span, (f1 + f2) / 2 + span * slope)]
+
 
 def timing(folder, corner, band, vctrl, vdd, tolerances=None):
     """Ring frequency and the first fb edge of the deck with its lanes cut to their load, vctrl held."""
@@ -33,125 +77,164 @@ def timing(folder, corner, band, vctrl, vdd, tolerances=None):
     divided = measure.crossings(time, fb, vdd / 2, "rise")
     if len(divided) < 2:
         raise measure.MeasureError(f"the divider gave {len(divided)} rising edges in the timing run")
-    return measure.frequency(time, q0, vdd / 2, 16), divided[0]
+    delay = ringruns.clock_to_fb(measure.crossings(time, q0, vdd / 2, "rise"), divided, ringruns.DIVIDE)
+    return measure.frequency(time, q0, vdd / 2, 16), divided[0], delay
 
 
-def timing_delay(folder, vdd):
-    """Delay from the ring edge that ends a count to fb, in a timing run."""
-    time, q0, fb = waves.require(waves.read_wrdata(folder / "whole.txt"), "time", "v(xpll.q0)", "v(fb)")
-    return ringruns.clock_to_fb(measure.crossings(time, q0, vdd / 2, "rise"), measure.crossings(time, fb, vdd / 2, "rise"),
-                                ringruns.DIVIDE)
+def lock_point(folder, corner, band, vctrl, slope, target, vdd, tolerances=None):
+    """vctrl for the target on the whole deck, its first fb edge there and the divider delay, from
+    timing runs that start at vctrl and move by the ring's measured slope."""
+    for run in range(TIMING_RUNS):
+        (folder / f"timing_{run}").mkdir(exist_ok=True)
+        frequency, first_fb, delay = timing(folder / f"timing_{run}", corner, band, vctrl, vdd, tolerances)
+        share = frequency / target
+        if abs(share - 1) <= RETIME_LIMIT:
+            return vctrl + (target - frequency) / slope, RING_RELEASE + (first_fb - RING_RELEASE) * share, delay, share - 1
+        vctrl += (target - frequency) / slope
+    raise measure.MeasureError(f"{TIMING_RUNS} timing runs did not come within {RETIME_LIMIT:.1%} of {target / 1e6:.0f} MHz")
 
 
 # WHOLE DECK
 
-def offset_run(folder, corner, band, vlock, first_fb, offset, vdd, lanes, tolerances=None):
-    """Reference edges offset from the divided clock; positive offset means fb is late."""
+def whole_run(folder, corner, band, vlock, first_fb, vdd, max_step=MAX_STEP, tolerances=None):
+    """The whole deck started in lock, with the reference stepping as reference_delays gives."""
     period = 1 / whole.FREF
-    ref_delay = first_fb - offset - 50e-12
     release = first_fb + 1e-9
     stop = release + CYCLES * period + 2e-9
+    delays = reference_delays()
+    rises = first_fb - whole.EDGE / 2 + period * numpy.arange(len(delays) + 1) + numpy.append(delays, delays[-1])
     initial = {"xpll.vctrl": vlock, "xpll.xfilter.zero": vlock, "xpll.xpfd.qb_up": vdd, "xpll.xpfd.qb_dn": vdd}
     saved = ["v(ref)", "v(fb)", "v(lockwin)", "v(xpll.q0)", "v(xpll.xfilter.zero)", "v(xpll.vctrl)", "i(vdd)"]
-    text = whole.deck("inlock", corner, band, ringruns.DIVIDE, ref_delay, ringruns.RESET_UNTIL, release, 0, stop, saved, initial,
-                      max_step=MAX_STEP, lanes=lanes, tolerances=tolerances)
+    text = whole.deck("inlock", corner, band, ringruns.DIVIDE, list(rises[rises < stop]), ringruns.RESET_UNTIL, release, 0, stop,
+                      saved, initial, max_step=max_step, tolerances=tolerances)
     spice.run(folder, "whole", text)
+    return measure_run(folder, vdd, release)
+
+
+def measure_run(folder, vdd, release):
+    period = 1 / whole.FREF
     table = waves.read_wrdata(folder / "whole.txt")
     time, ref, fb, lockwin, q0, zero, current = waves.require(table, "time", "v(ref)", "v(fb)", "v(lockwin)", "v(xpll.q0)",
                                                               "v(xpll.xfilter.zero)", "i(vdd)")
     clock = measure.crossings(time, q0, vdd / 2, "rise")
     divided = measure.crossings(time, fb, vdd / 2, "rise")
-    counted = divided[divided > release - period]
     ref_edges = measure.crossings(time, ref, vdd / 2, "rise")
-    errors = measure.phase_errors(ref_edges, divided, period)
+    held, released = ref_edges[ref_edges < release], ref_edges[ref_edges > release]
+    if len(held) != 1 or len(released) < CYCLES:
+        raise measure.MeasureError(f"the reference gave {len(held)} edges before the release and {len(released)} after, "
+                                   f"need 1 and {CYCLES}")
+    edges = numpy.concatenate([held, released[:CYCLES]])
 
-    # The response is taken from the first reference edge after the release, past the charge that
-    # the hold switches give back when they open.
-    start = ref_edges[ref_edges > release][0]
+    # The flag is read half a period before each reference edge up to the first step, so every
+    # reading follows an aligned cycle. C1 is read half a period before each step and at the end.
+    steps = [cycle for cycle, _ in STEPS]
+    bounds = [edges[cycle] - period / 2 for cycle in steps] + [time[-1]]
     return {
-        "count_errors": measure.count_errors(clock, counted, ringruns.DIVIDE),
-        "periods": len(counted) - 1,
-        "delta": float(numpy.interp(start + RESPONSE_CYCLES * period, time, zero) - numpy.interp(start, time, zero)),
-        "ring_mhz": ringruns.DIVIDE / numpy.mean(numpy.diff(counted)) / 1e6,
-        "power": measure.average_power(time, -current, vdd, release, release + CYCLES * period),
-        "first_error": float(errors[numpy.argmin(numpy.abs(errors - offset))]),
-        "cycle_errors": agreement.cycle_errors(ref_edges[ref_edges >= start], divided, period, CYCLES),
-        # The flag is read half a period before each of the ten reference edges from the release on.
-        "lockwin_clear": measure.flag_clear_cycles(time, lockwin, vdd / 2, start - period, period, CYCLES),
+        "count_errors": measure.count_errors(clock, divided[divided > release - period], ringruns.DIVIDE),
+        "periods": len(divided[divided > release - period]) - 1,
+        "ring_mhz": ringruns.DIVIDE / numpy.mean(numpy.diff(divided[divided > release - period])) / 1e6,
+        "power": measure.average_power(time, -current, vdd, release, release + ALIGNED * period),
+        "first_error": float(agreement.cycle_errors(held, divided, period, 1)[0]),
+        "cycle_errors": agreement.cycle_errors(released, divided, period, CYCLES),
+        "lockwin_clear": measure.flag_clear_cycles(time, lockwin, vdd / 2, edges[0], period, steps[0]),
+        "readings": steps[0],
+        "c1_moves": agreement.window_moves(time, zero, bounds),
     }
+
+
+# LOOP MODEL
+
+def model_response(fit, band, errors):
+    """The model's errors over the run's cycles for the same reference, started at the run's first
+    error with its frequency error and offset fitted on the aligned cycles, and those two inputs."""
+    delays = reference_delays()[1:]
+    base = model.stepped_response(fit, band, ringruns.DIVIDE, float(errors[0]), delays)
+    terms = [(model.stepped_response(fit, band, ringruns.DIVIDE, float(errors[0]), delays, **{name: unit}) - base) / unit
+             for name, unit in (("frequency_error", FREQUENCY_UNIT), ("offset_s", OFFSET_UNIT))]
+    frequency_error, offset = agreement.fit_terms(errors, base, terms, ALIGNED)
+    response = model.stepped_response(fit, band, ringruns.DIVIDE, float(errors[0]), delays,
+                                      frequency_error=float(frequency_error), offset_s=float(offset))
+    return response, float(frequency_error), float(offset)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=corners.current())
     parser.add_argument("--chgtol", type=float, help="ngspice chgtol for the whole-deck runs, for convergence checks by hand")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step of the whole-deck run (s), "
+                        "for convergence checks by hand")
     args = parser.parse_args(argv)
     corner, vdd = args.corner, parts.supplies(args.corner)
     folder = spice.work_folder("inlock", corner)
     tolerances = {"chgtol": args.chgtol} if args.chgtol else None
     target = ringruns.DIVIDE * whole.FREF
 
-    # BAND, KVCO AND LOCK POINT
+    # BAND AND FIRST GUESS
     levels = ringruns.bias_levels(folder, corner)
     at_vmid = ringruns.bands_at_vmid(folder, corner, levels, vdd)
     band = ringruns.choose_band(at_vmid, target)
-    (folder / "fit").mkdir(exist_ok=True)
-    spice.run(folder / "fit", "fit", ringruns.ring_deck(corner, [(band, v) for v in ringruns.FIT_CONTROL], run=FIT_RUN))
-    fitted = ringruns.frequencies(folder / "fit", len(ringruns.FIT_CONTROL), vdd, FIT_PERIODS)
-    vlock, first_fb, spread = ringruns.lock_point(folder, corner, band, fitted, vdd,
-                                                  run_timing=lambda *point: timing(*point, tolerances=tolerances))
+    control = [levels["vmid"] + offset for offset in GUESS_CONTROL]
+    (folder / "guess").mkdir(exist_ok=True)
+    spice.run(folder / "guess", "guess", ringruns.ring_deck(corner, [(band, v) for v in control], run=GUESS_RUN))
+    guessed = ringruns.frequencies(folder / "guess", len(control), vdd, GUESS_PERIODS)
+    if not numpy.all(numpy.diff(guessed) > 0):
+        raise measure.MeasureError(f"band {band} does not speed up with vctrl: {numpy.round(guessed / 1e6, 1).tolist()} MHz")
+    guess = Curve(list(zip(control, guessed))).solve(target, control[0], control[-1])
+    if guess is None:
+        raise measure.MeasureError(f"band {band} does not reach {target / 1e6:.0f} MHz from {control[0]:.2f} to {control[-1]:.2f} V")
+
+    # RING STEP AND LOCK POINT
+    # The step spans the guess, so its two frequencies give the ring's slope at the lock point.
+    start = guess - ringruns.STEP_SIZE / 2
+    spice.run(folder / "step", "step", ringruns.step_deck(corner, band, start))
+    _, lag = ringruns.step_figures(folder / "step", vdd)
+    curve = step_curve(folder / "step", start, vdd)
+    slope = (curve[1][1] - curve[0][1]) / (curve[1][0] - curve[0][0])
+    first_vctrl = start + (target - curve[0][1]) / slope
+    vlock, first_fb, divider_delay, timing_error = lock_point(folder, corner, band, first_vctrl, slope, target, vdd, tolerances)
 
     # LOOP MODEL
-    spice.run(folder / "step", "step", ringruns.step_deck(corner, band, vlock))
-    _, lag = ringruns.step_figures(folder / "step", vdd)
+    # The linearised model reads the band's frequency and slope at the lock point only, so the
+    # band is the straight line through the ring step's two frequencies.
     figures, _ = blocks.run_blocks(folder / "blocks", corner, vlock, skews=(0.0,))
-    fit = blocks.loop_fit(corner, levels, band, list(zip(ringruns.FIT_CONTROL, fitted)), at_vmid, figures,
-                          timing_delay(folder / "timing_0", vdd), f"inlock bench at {corner}, schematic with estimated wire loads",
+    fit = blocks.loop_fit(corner, levels, band, straight(curve), at_vmid, figures, divider_delay,
+                          f"inlock bench at {corner}, schematic with estimated wire loads, band {band} straight through the ring step",
                           ring_lag_s=lag)
     fit.to_json(folder / "fit.json")
 
     # WHOLE DECK
-    # The aligned run holds the whole deck with its four lanes running and gives the count, the
-    # power and the lock window. The offset runs read only the loop, so their lanes are cut to the
-    # load they put on the phase lines.
-    aligned = offset_run(folder / "aligned", corner, band, vlock, first_fb, 0.0, vdd, "transistors", tolerances)
-    runs = {sign: offset_run(folder / ("late" if sign > 0 else "early"), corner, band, vlock, first_fb, sign * OFFSET, vdd, "load",
-                             tolerances) for sign in (1, -1)}
-    offsets = [sign * OFFSET for sign in runs]
-    deltas = [runs[sign]["delta"] for sign in runs]
+    run = whole_run(folder / "run", corner, band, vlock, first_fb, vdd, args.max_step, tolerances)
+    errors = run["cycle_errors"]
+    response, frequency_error, offset = model_response(fit, band, errors)
+    delays = reference_delays()
+    numpy.savetxt(folder / "agreement.txt", numpy.column_stack([delays[1:], errors, response]), header="reference_delay_s run_s model_s")
+    applied = [-(delay - delays[cycle - 1]) for cycle, delay in STEPS]
 
-    # The deck starts a few tenths of a percent off frequency and relaxes toward its own static offset.
-    # Half the difference of the two runs cancels both to first order, so it is compared with the
-    # model's response to the offset alone, started from the same first error.
-    half = agreement.half_difference(runs[1]["cycle_errors"], runs[-1]["cycle_errors"])
-    response = model.response(fit, band, ringruns.DIVIDE, float(half[0]), len(half))
-    numpy.savetxt(folder / "agreement.txt", numpy.column_stack([runs[1]["cycle_errors"], runs[-1]["cycle_errors"], half, response]),
-                  header="late_s early_s half_difference_s model_s")
-    print(f"# band {band}, vctrl {vlock:.4f} V for {target / 1e6:.0f} MHz (nearest timing run {spread / 1e3:.0f} kHz off), "
-          f"ring lag {lag * 1e9:.2f} ns")
-    for name, run in [("aligned, whole deck", aligned)] + [(f"offset {sign * OFFSET * 1e12:+.0f} ps, lanes cut to their load", run)
-                                                           for sign, run in runs.items()]:
-        print(f"# {name}: first error {run['first_error'] * 1e12:+.0f} ps, C1 moved {run['delta'] * 1e3:+.3f} mV in "
-              f"{RESPONSE_CYCLES} cycles, {run['periods']} fb periods counted at {run['ring_mhz']:.2f} MHz, "
-              f"{run['power'] * 1e3:.2f} mW, lockwin clear in {run['lockwin_clear']} of {CYCLES} cycles")
-    print(f"# aligned run phase error (ps): " + " ".join(f"{e * 1e12:.0f}" for e in aligned["cycle_errors"]))
+    print(f"# band {band}, vctrl {vlock:.4f} V for {target / 1e6:.0f} MHz (ring step from {start:.4f} V: "
+          f"{curve[0][1] / 1e6:.2f} and {curve[1][1] / 1e6:.2f} MHz, last timing run {timing_error:+.3%} off), "
+          f"ring lag {lag * 1e9:.2f} ns, max step {args.max_step * 1e12:g} ps")
+    print(f"# whole deck, four selectors on transistors: first error {run['first_error'] * 1e12:+.1f} ps, {run['periods']} fb "
+          f"periods counted at {run['ring_mhz']:.2f} MHz, {run['power'] * 1e3:.2f} mW over the {ALIGNED} aligned cycles, "
+          f"lockwin clear in {run['lockwin_clear']} of {run['readings']} readings after aligned cycles")
+    for (cycle, _), phase, move in zip(STEPS, applied, run["c1_moves"]):
+        print(f"# reference step at cycle {cycle}, fb {phase * 1e12:+.0f} ps: C1 moved {move * 1e3:+.4f} mV by the next step or the end")
     print(blocks.describe(fit, vlock))
-    print(f"# half difference of the runs (ps): " + " ".join(f"{e * 1e12:.0f}" for e in half))
-    print(f"# half sum, the drift that the runs share (ps): "
-          + " ".join(f"{e * 1e12:.0f}" for e in (runs[1]["cycle_errors"] + runs[-1]["cycle_errors"]) / 2))
-    print(f"# model (ps): " + " ".join(f"{e * 1e12:.0f}" for e in response))
+    print(f"# model inputs fitted on the aligned cycles: frequency error {frequency_error:+.4%}, offset {offset * 1e12:+.1f} ps")
+    print("# reference delay (ps): " + " ".join(f"{delay * 1e12:.0f}" for delay in delays[1:]))
+    print("# run phase error (ps): " + " ".join(f"{error * 1e12:.1f}" for error in errors))
+    print("# model (ps): " + " ".join(f"{error * 1e12:.1f}" for error in response))
     print(f"band = {band}")
-    print(f"count_errors = {aligned['count_errors'] + sum(run['count_errors'] for run in runs.values())}")
-    print(f"wrong_corrections = {measure.wrong_corrections(offsets, deltas)}")
-    print(f"power_mw = {aligned['power'] * 1e3:.3f}")
-    print(f"lockwin_clear_cycles = {aligned['lockwin_clear']}")
-    print(f"model_error_pct = {agreement.model_error_pct(response, half, OFFSET):.2f}")
+    print(f"count_errors = {run['count_errors']}")
+    print(f"wrong_corrections = {measure.wrong_corrections(applied, run['c1_moves'])}")
+    print(f"power_mw = {run['power'] * 1e3:.3f}")
+    print(f"lockwin_clear_cycles = {run['lockwin_clear']}")
+    print(f"model_error_pct = {agreement.step_error_pct(response, errors, delays[1:]):.2f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SpiceError, waves.WaveError, measure.MeasureError, corners.CornerError, ValueError) as error:
+    except (spice.SpiceError, waves.WaveError, measure.MeasureError, corners.CornerError, model.FitError, ValueError) as error:
         print(f"inlock bench failed: {error}", file=sys.stderr)
         sys.exit(1)

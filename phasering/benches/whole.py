@@ -9,6 +9,7 @@ from .. import measure, spice, waves
 from . import blocks, parts
 
 FREF = 100e6
+EDGE = 100e-12
 LANES = 4
 # Tolerance settings of the whole-deck studies, each (.option values, max step). ngspice's defaults
 # with 25 ps steps are what bench inlock uses; make loop runs at chgtol 1e-16.
@@ -59,6 +60,25 @@ def step(vdd, high_until, name, node):
     return [f"V{name} {node}_drive 0 pwl(0 {vdd:g} {high_until:g} {vdd:g} {high_until + 100e-12:g} 0)", f"R{name} {node}_drive {node} 100"]
 
 
+def reference(vdd, ref_delay):
+    """The reference through 100 Ohm with 100 ps edges, high half a period: a pulse train from ref_delay,
+    or where ref_delay is a list, a PWL source with a rising edge starting at each of its times."""
+    if numpy.ndim(ref_delay) == 0:
+        return [f"Vref ref_drive 0 pulse(0 {vdd:g} {ref_delay:g} 100p 100p {0.5 / FREF - 100e-12:g} {1 / FREF:g})",
+                "Rref ref_drive ref 100"]
+    rises = numpy.asarray(ref_delay, dtype=float)
+    if rises.ndim != 1 or len(rises) == 0 or not numpy.all(numpy.isfinite(rises)) or rises[0] <= 0:
+        raise ValueError("reference edges must be a list of positive times")
+    if numpy.any(numpy.diff(rises) <= 0.5 / FREF + EDGE):
+        raise ValueError("reference edges must be more than half a period and an edge apart")
+    points = ["0 0"]
+    for rise in rises:
+        points += [f"{rise:.12g} 0", f"{rise + EDGE:.12g} {vdd:g}", f"{rise + 0.5 / FREF:.12g} {vdd:g}",
+                   f"{rise + 0.5 / FREF + EDGE:.12g} 0"]
+    lines = ["Vref ref_drive 0 pwl("] + ["+ " + " ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return lines + ["+ )", "Rref ref_drive ref 100"]
+
+
 def constant(vdd, bit, name, node):
     return [f"V{name} {node}_drive 0 dc {level(vdd, bit):g}", f"R{name} {node}_drive {node} 100"]
 
@@ -67,13 +87,13 @@ def deck(title, corner, band, divide, ref_delay, reset_until, hold_until, preset
          lanes_on=True, max_step=10e-12, preset="mid", tolerances=None, lanes="transistors"):
     """The pll with its inputs; preset selects its level until preset_until, initial holds .ic values and
     tolerances any .option values (reltol, chgtol, ...) beyond ngspice's defaults. With lanes="load" the
-    four selectors are cut to the load they put on the phase lines (see lanes_cut)."""
+    four selectors are cut to the load they put on the phase lines (see lanes_cut). ref_delay is the
+    first reference edge, or a list of every reference edge for a reference that steps."""
     if lanes not in ("transistors", "load"):
         raise ValueError(f"lanes must be 'transistors' or 'load', not {lanes!r}")
     vdd = parts.supplies(corner)
     n = divide - 5
-    body = [f"Vdd vdd 0 dc {vdd:g}",
-            f"Vref ref_drive 0 pulse(0 {vdd:g} {ref_delay:g} 100p 100p {0.5 / FREF - 100e-12:g} {1 / FREF:g})", "Rref ref_drive ref 100"]
+    body = [f"Vdd vdd 0 dc {vdd:g}", *reference(vdd, ref_delay)]
     for bit, value in enumerate(parts.band_bits(band)):
         body += constant(vdd, value, f"b{bit}", f"b{bit}")
     body += constant(vdd, n & 1, "n0", "n0") + constant(vdd, n >> 1, "n1", "n1")

@@ -4,6 +4,6 @@ from .fit import FitError, LoopFit
 from .loop import margins
 from . import extract
 from .plant import Plant
-from .response import pull_in, response, static_offset
+from .response import pull_in, response, static_offset, stepped_response
 
-__all__ = ["FitError", "LoopFit", "Plant", "margins", "pull_in", "response", "static_offset"]
+__all__ = ["FitError", "LoopFit", "Plant", "margins", "pull_in", "response", "static_offset", "stepped_response"]

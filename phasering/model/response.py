@@ -48,6 +48,20 @@ def response(fit, band, divide, initial_error_s, cycles, frequency_error=0.0, of
     return _run(linearised(fit, band, vlock), band, divide, start, initial_error_s, cycles, offset_s, SLIP_ROOM)
 
 
+def stepped_response(fit, band, divide, initial_error_s, delays_s, frequency_error=0.0, offset_s=0.0):
+    """Phase error of each reference cycle (s, fb late positive) with reference edge k moved later by
+    delays_s[k], one cycle for each delay. The loop starts as in response, its first fb edge
+    initial_error_s after the first reference edge's place on the grid plus delays_s[0]."""
+    delays = numpy.asarray(delays_s, dtype=float)
+    if delays.ndim != 1 or len(delays) == 0 or not numpy.all(numpy.isfinite(delays)):
+        raise FitError("delays_s must be a list of finite reference delays, one a cycle")
+    ring = fit.ring(band)
+    vlock = _lock_point(fit, band, divide)
+    start = vlock + frequency_error * divide * fit.fref / ring.derivative(vlock)
+    return _run(linearised(fit, band, vlock), band, divide, start, initial_error_s, len(delays), offset_s, SLIP_ROOM,
+                delays)
+
+
 def pull_in(fit, band, divide, vctrl, initial_error_s, cycles, offset_s=0.0, slip_room=40):
     """Phase error of each reference cycle, in turn, of the loop closed at vctrl with C1 settled there,
     on the measured curves (not linearised), so that it slips cycles as the fitted loop would."""
@@ -63,12 +77,15 @@ def _lock_point(fit, band, divide):
     return vlock
 
 
-def _run(fit, band, divide, vctrl, initial_error_s, cycles, offset_s, slip_room):
+def _run(fit, band, divide, vctrl, initial_error_s, cycles, offset_s, slip_room, delays=None):
     if not (isinstance(cycles, int) and cycles >= 1):
         raise FitError(f"cycles must be a positive whole number, got {cycles!r}")
     period = 1 / fit.fref
     if abs(initial_error_s) >= 0.5 * period:
         raise FitError(f"initial error {initial_error_s} s is not within half a reference period")
+    delays = numpy.zeros(cycles) if delays is None else delays
+    if numpy.any(numpy.abs(numpy.diff(delays)) >= 0.5 * period) or abs(delays[0]) >= 0.5 * period:
+        raise FitError("a reference step must stay within half a reference period")
 
     plant = Plant(fit, divide=divide)
     plant.band = band
@@ -76,11 +93,12 @@ def _run(fit, band, divide, vctrl, initial_error_s, cycles, offset_s, slip_room)
     plant._skew = offset_s
     first = fit.bias_settle_s + 2 * period
     plant.time = first - period
-    plant.start(vctrl, first + initial_error_s)
+    plant.start(vctrl, first + delays[0] + initial_error_s)
 
     # A pull-in that slips cycles ends with fewer fb edges than reference edges, so the reference
-    # runs on a few periods past the cycles compared.
+    # runs on a few periods past the cycles compared, at its last delay.
     edges = first + period * numpy.arange(cycles + slip_room + 1)
+    edges += numpy.concatenate([delays, numpy.full(slip_room + 1, delays[-1])])
     plant.advance(edges[-1] + 0.25 * period, edges)
     return in_turn(edges[:cycles], numpy.array(plant.fb_edges), period)
 
