@@ -17,7 +17,9 @@ CYCLES = 10
 ALIGNED = 4
 STEPS = ((5, 300e-12), (8, -300e-12))   # (cycle, reference delay from then on), later positive
 OFFSET = 300e-12
-MAX_STEP = 25e-12
+# At ff, halving the step from 25 to 12.5 ps moved the phase errors by up to 7 ps and from 12.5 to
+# 6.25 ps by 0.6 ps. 12.5 ps costs no time at ff, where the solver's iterations set it.
+MAX_STEP = 12.5e-12
 
 # Three ring points around vmid give the first guess at the lock point.
 GUESS_CONTROL = (-0.15, 0.0, 0.15)
@@ -26,13 +28,12 @@ GUESS_PERIODS = 4
 STEP_PERIODS = 8
 
 # The timing run is the whole deck's own with hold kept on, so vctrl stays at its .ic value. Its
-# first fb edge is moved to the lock frequency by scaling its time from the ring's release with the
-# ring period; that holds to about a tenth of the move, so a run further off than RETIME_LIMIT is
-# run again at the corrected vctrl.
+# first fb edge is moved to the lock frequency by scaling its time from the first ring edge with
+# the ring period. Pairs of timing runs 0.3 to 3 % apart put that 4 to 6 ps short per percent of
+# the move, so a run further off than RETIME_LIMIT is run again at the corrected vctrl.
 TIMING_RUN = 28e-9
 TIMING_RUNS = 3
-RETIME_LIMIT = 2e-3
-RING_RELEASE = ringruns.RESET_UNTIL + 50e-12
+RETIME_LIMIT = 4e-3
 
 # Units of the model's two start inputs, for the least-squares fit on the aligned cycles.
 FREQUENCY_UNIT = 1e-3
@@ -67,29 +68,30 @@ def straight(curve, span=0.25):
     return [(middle - span, (f1 + f2) / 2 - span * slope), (middle + span, (f1 + f2) / 2 + span * slope)]
 
 
-def timing(folder, corner, band, vctrl, vdd, tolerances=None):
+def timing(folder, corner, band, vctrl, vdd, max_step=MAX_STEP, tolerances=None):
     """Ring frequency and the first fb edge of the deck with its lanes cut to their load, vctrl held."""
     initial = {"xpll.vctrl": vctrl, "xpll.xfilter.zero": vctrl, "xpll.xpfd.qb_up": vdd, "xpll.xpfd.qb_dn": vdd}
     text = whole.deck("inlock timing", corner, band, ringruns.DIVIDE, TIMING_RUN, ringruns.RESET_UNTIL, 2 * TIMING_RUN, 0,
-                      TIMING_RUN, ["v(xpll.q0)", "v(fb)"], initial, max_step=MAX_STEP, lanes="load", tolerances=tolerances)
+                      TIMING_RUN, ["v(xpll.q0)", "v(fb)"], initial, max_step=max_step, lanes="load", tolerances=tolerances)
     spice.run(folder, "whole", text)
     time, q0, fb = waves.require(waves.read_wrdata(folder / "whole.txt"), "time", "v(xpll.q0)", "v(fb)")
     divided = measure.crossings(time, fb, vdd / 2, "rise")
     if len(divided) < 2:
         raise measure.MeasureError(f"the divider gave {len(divided)} rising edges in the timing run")
-    delay = ringruns.clock_to_fb(measure.crossings(time, q0, vdd / 2, "rise"), divided, ringruns.DIVIDE)
-    return measure.frequency(time, q0, vdd / 2, 16), divided[0], delay
+    clock = measure.crossings(time, q0, vdd / 2, "rise")
+    delay = ringruns.clock_to_fb(clock, divided, ringruns.DIVIDE)
+    return measure.frequency(time, q0, vdd / 2, 16), clock[0], divided[0], delay
 
 
-def lock_point(folder, corner, band, vctrl, slope, target, vdd, tolerances=None):
+def lock_point(folder, corner, band, vctrl, slope, target, vdd, max_step=MAX_STEP, tolerances=None):
     """vctrl for the target on the whole deck, its first fb edge there and the divider delay, from
     timing runs that start at vctrl and move by the ring's measured slope."""
     for run in range(TIMING_RUNS):
         (folder / f"timing_{run}").mkdir(exist_ok=True)
-        frequency, first_fb, delay = timing(folder / f"timing_{run}", corner, band, vctrl, vdd, tolerances)
+        frequency, first_clock, first_fb, delay = timing(folder / f"timing_{run}", corner, band, vctrl, vdd, max_step, tolerances)
         share = frequency / target
         if abs(share - 1) <= RETIME_LIMIT:
-            return vctrl + (target - frequency) / slope, RING_RELEASE + (first_fb - RING_RELEASE) * share, delay, share - 1
+            return vctrl + (target - frequency) / slope, first_clock + (first_fb - first_clock) * share, delay, share - 1
         vctrl += (target - frequency) / slope
     raise measure.MeasureError(f"{TIMING_RUNS} timing runs did not come within {RETIME_LIMIT:.1%} of {target / 1e6:.0f} MHz")
 
@@ -161,7 +163,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=corners.current())
     parser.add_argument("--chgtol", type=float, help="ngspice chgtol for the whole-deck runs, for convergence checks by hand")
-    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step of the whole-deck run (s), "
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step of the whole-deck runs (s), "
                         "for convergence checks by hand")
     args = parser.parse_args(argv)
     corner, vdd = args.corner, parts.supplies(args.corner)
@@ -191,7 +193,8 @@ def main(argv=None):
     curve = step_curve(folder / "step", start, vdd)
     slope = (curve[1][1] - curve[0][1]) / (curve[1][0] - curve[0][0])
     first_vctrl = start + (target - curve[0][1]) / slope
-    vlock, first_fb, divider_delay, timing_error = lock_point(folder, corner, band, first_vctrl, slope, target, vdd, tolerances)
+    vlock, first_fb, divider_delay, timing_error = lock_point(folder, corner, band, first_vctrl, slope, target, vdd, args.max_step,
+                                                                tolerances)
 
     # LOOP MODEL
     # The linearised model reads the band's frequency and slope at the lock point only, so the

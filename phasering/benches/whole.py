@@ -11,8 +11,8 @@ from . import blocks, parts
 FREF = 100e6
 EDGE = 100e-12
 LANES = 4
-# Tolerance settings of the whole-deck studies, each (.option values, max step). ngspice's defaults
-# with 25 ps steps are what bench inlock uses; make loop runs at chgtol 1e-16.
+# Tolerance settings of the whole-deck studies, each (.option values, max step). Bench inlock runs
+# ngspice's defaults with 12.5 ps steps; make loop runs at chgtol 1e-16.
 TOLERANCE_SETTINGS = {
     "loose": ({}, 50e-12),
     "coarse": ({}, 25e-12),
