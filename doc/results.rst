@@ -269,13 +269,22 @@ pull-in at any corner, and run and unlinearised model entered the lock definitio
 cycles before a 250 ps reference step applied in lock, and model_error_pct is taken over 60
 cycles of the response to that step.
 
-Bench inlock finds its lock point on the deck of its offset runs, with hold on, so the first
-errors land within 3 ps of the applied offsets. Its aligned run is the whole transistor deck,
-four lanes enabled with 50 fF each, for ten reference cycles: it gives the count, the power
-(10.98 mW at tt, 9.74 at ss and 12.89 at ff) and the lock window, which stayed set in every cycle
-at every corner. The two offset runs, with the reference 300 ps ahead of fb and 300 ps behind,
-read only the loop, so the four selectors are cut to the load they put on the phase lines; their
-half difference is compared with the model, which carries the ring lag of the bench's own step.
+Bench inlock, in the run above, found its lock point on the deck of its offset runs, with hold
+on, so the first errors landed within 3 ps of the applied offsets. Its aligned run was the whole
+transistor deck, four lanes enabled with 50 fF each, for ten reference cycles: it gave the count,
+the power (10.98 mW at tt, 9.74 at ss and 12.89 at ff) and the lock window, which stayed set in
+every cycle at every corner. The two offset runs, with the reference 300 ps ahead of fb and
+300 ps behind, read only the loop, so the four selectors were cut to the load they put on the
+phase lines; their half difference was compared with the model, which carries the ring lag of
+the bench's own step.
+
+Since that run the bench runs the whole deck once a corner, at 12.5 ps steps (note on the inlock
+bench as one run). Four aligned cycles give the power and the lock window (five readings), the
+reference then moves 300 ps late and three cycles later 600 ps early, C1 gives the correction of
+each step, and the count is taken over all ten cycles. The model starts at the run's first
+error, with the frequency error and offset fitted on the aligned cycles, and is compared from the
+first step on. By hand (``signoff sim``, schematic) it gave the same verdicts, 10.96, 9.72 and
+12.88 mW and a model agreement of 0.75, 0.47 and 1.13 % at tt, ss and ff.
 
 The model bench's pump current is 20.5, 17.5 and 24.4 uA, its crossover at N = 8, 800 MHz 1.96,
 1.26 and 2.48 MHz, and the ring lag it measures 2.70, 3.44 and 1.95 ns at tt, ss and ff. Its

@@ -4,7 +4,7 @@ import pytest
 from phasering import agreement, waves
 from phasering.benches import inlock, ringruns, whole
 from phasering.measure import MeasureError, crossings, wrong_corrections
-from phasering.model import FitError, LoopFit, response, stepped_response
+from phasering.model import FitError, response, stepped_response
 
 from test_model import example_fit
 

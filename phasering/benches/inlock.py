@@ -16,7 +16,6 @@ from . import blocks, parts, ringruns, whole
 CYCLES = 10
 ALIGNED = 4
 STEPS = ((5, 300e-12), (8, -300e-12))   # (cycle, reference delay from then on), later positive
-OFFSET = 300e-12
 # At ff, halving the step from 25 to 12.5 ps moved the phase errors by up to 7 ps and from 12.5 to
 # 6.25 ps by 0.6 ps. 12.5 ps costs no time at ff, where the solver's iterations set it.
 MAX_STEP = 12.5e-12
@@ -29,7 +28,7 @@ STEP_PERIODS = 8
 
 # The timing run is the whole deck's own with hold kept on, so vctrl stays at its .ic value. Its
 # first fb edge is moved to the lock frequency by scaling its time from the first ring edge with
-# the ring period. Pairs of timing runs 0.3 to 3 % apart put that 4 to 6 ps short per percent of
+# the ring period. Pairs of timing runs 0.3 to 3 % apart put that up to 7 ps short per percent of
 # the move, so a run further off than RETIME_LIMIT is run again at the corrected vctrl.
 TIMING_RUN = 28e-9
 TIMING_RUNS = 3
