@@ -24,7 +24,6 @@ MAX_STEP = 12.5e-12
 GUESS_CONTROL = (-0.15, 0.0, 0.15)
 GUESS_RUN = 16e-9
 GUESS_PERIODS = 4
-STEP_PERIODS = 8
 
 # The timing run is the whole deck's own with hold kept on, so vctrl stays at its .ic value. Its
 # first fb edge is moved to the lock frequency by scaling its time from the first ring edge with
@@ -51,13 +50,10 @@ def reference_delays(cycles=CYCLES, steps=STEPS):
 
 def step_curve(folder, vctrl, vdd):
     """Ring frequency before and after the step of a ring step run from vctrl, as [(vctrl, f), ...]."""
-    time, q0 = waves.require(waves.read_wrdata(folder / "step.txt"), "time", "v(q0)")
-    before = time < ringruns.STEP_AT
-    low = ringruns.settled_frequency(time[before], q0[before], vdd / 2, STEP_PERIODS, ringruns.SETTLE)
-    high = measure.frequency(time, q0, vdd / 2, STEP_PERIODS)
-    if not high > low:
-        raise measure.MeasureError(f"the ring step from {vctrl:.3f} V moved the ring from {low / 1e6:.2f} to {high / 1e6:.2f} MHz")
-    return [(vctrl, low), (vctrl + ringruns.STEP_SIZE, high)]
+    low, gain = ringruns.step_line(folder, vdd, vctrl)
+    if not gain > 0:
+        raise measure.MeasureError(f"the ring step from {vctrl:.3f} V gave a gain of {gain / 1e6:.1f} MHz/V")
+    return [(vctrl, low), (vctrl + ringruns.STEP_SIZE, low + gain * ringruns.STEP_SIZE)]
 
 
 def straight(curve, span=0.25):
