@@ -20,7 +20,7 @@ OFFSET = 300e-12
 
 
 def prepare(folder, corner, vdd):
-    """Band, vctrl for 800 MHz and the first fb edge, as bench inlock finds them."""
+    """Band, vctrl for 800 MHz and the first fb edge, by secant steps over ring-and-divider timing runs."""
     levels = ringruns.bias_levels(folder, corner)
     at_vmid = ringruns.bands_at_vmid(folder, corner, levels, vdd)
     band = ringruns.choose_band(at_vmid, ringruns.DIVIDE * whole.FREF)
