@@ -378,3 +378,71 @@ review2-24 in signoff/pending.
        four lanes on phase 0 against all parked). The spacing bench loads every phase line with
        four copies of that input, which is the load of four lanes in any state.
      - Failure note on the selector's phase load; spacing bench; rows selector_* and lanes_*.
+
+Review of the drawn-ring landing
+--------------------------------
+
+The landing that redesigned the ring and drew it for the first time was reviewed from its layout,
+its extraction and a clean-clone CI run of commit 25201da. The spacing row is met at tt on the
+schematic, but the drawn ring runs at 0.51 to 0.60 of its schematic. Finding 35 is held in part.
+The others belong to the ring's second drawing and to the loop on its extraction, and stand in
+signoff/pending under the keys given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Case
+     - Outcome
+     - Row or test
+   * - 31
+     - A phase node is a three-ended net (stage k's output, stage k+1's forward input, stage
+       k-1's reverse inverter), so in the folded order it spans up to four pitches and carried 80
+       to 84 fF against 18.7 fF estimated.
+     - Open. The ring is to be drawn in two rows about a phase channel (review3-31).
+     - ring.toml extraction; ring_alone band ends at ss and ff.
+   * - 32
+     - The plan's wiring table did not give the speed row: at ss, band 0, 1.2 V the extracted
+       ring would run near 871 MHz against 880 before the bottom plates and inner nodes count.
+     - Open. The table becomes a budget of at most 145 ps of added period at that point, shared
+       by each node's cost per fF (review3-32).
+     - Tile extraction at ss; ring and ring_alone band ends.
+   * - 33
+     - The drawn ring's steps spread from 125 to 154 ps at ff with no mismatch (14.48 ps), from
+       3.9 fF of spread in phase-node wiring and unequal coupling.
+     - Open. Systematic step error at most 0.5 ps at every corner, phase nodes matched within
+       about 0.1 fF (ring:spec:spacing_drawn, review3-33).
+     - spacing_drawn at tt, ss and ff; spacing on the extracted ring.
+   * - 34
+     - With the drawn ring's layout key in pll.toml, the ring's wire estimate would be counted on
+       top of its extracted wiring in every bench.
+     - Open. One switch instances wires_ring for a schematic ring only (review3-34).
+     - pytest on the deck builders; f_max at ss on the extracted ring.
+   * - 35
+     - CI did not fit two cores. The idle clean-clone run of 25201da used 344 minutes of user CPU
+       time (bench sum 332.7 minutes, inlock at ff 29.3), about 175 minutes of a two-core
+       machine against CI's 120, before the extracted ring and the jitter bench.
+     - Held in part. The ring bench's Charlie-model decks run only in make ring, the loop fit
+       runs without the divider, the spur bench takes its band from the band search and its
+       stand-in from the ring step, the inlock bench runs the whole deck once a corner with
+       reference steps of each sign, and the selector and lanes benches pack their moves to
+       what the synchroniser needs. The clean-clone run of 1d9c9db used 185.2 minutes of user
+       CPU time with 189.9 bench minutes, and its longest run was lanes at ff, 12.9 minutes. The
+       bench sum and the longest run stay over budget (ci-bench-time). The ring and model
+       benches were not merged, because signoff takes each figure from the bench of its name
+       and the locked rows name both (ring-model-merge).
+     - Bench times printed by make check and the user CPU time printed by .ci/run (Results,
+       Run time).
+   * - 36
+     - The jitter plan asked for the impulse sensitivity function at both ends of every band, N
+       and corner, 200 to 650 bench minutes at a chgtol that resolves a 2.7 fC kick.
+     - Open. CI estimates the jitter row at ss at the lock points of N = 5 to 8, and make
+       sweeps covers both ends of every band (pll:spec:jitter, review-6).
+     - Jitter bench at ss; make sweeps record.
+   * - 37
+     - Documents lag the design: a tuning-curve plot of the first cut, and a README results
+       table from a run in which the logic bench still failed.
+     - Open. Plots and the README's table are to be taken from the last clean-clone CI run of
+       each landing (review3-37).
+     - README and doc/plots against the CI log named.

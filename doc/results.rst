@@ -302,14 +302,148 @@ Run time
 --------
 
 The whole CI run of 70aff13 took 43 minutes and its runs summed 262 bench minutes, but it shared
-the machine with a 144-minute convergence run, and benches whose decks did not change ran 1.4 to
-1.8 times longer than in the idle run of ac2859d (ring 23.4 against 13.0 minutes, spacing 34.1
-against 19.7). Its inlock bench took 51.4 minutes for three corners and 21.2 at ff, its loop
-bench 32.9 and its lanes bench 35.9. Against the idle run, the inlock bench now spends one
-whole-deck run with the selectors instead of two, and the loop bench adds a ring step and a
-phase step in lock. The budget of 180 bench minutes and 12 minutes a run is not met
-(pending row ci-bench-time): the inlock bench's aligned whole-deck run of ten cycles with the
-four selectors takes 7 to 11 minutes alone at ff.
+the machine with a 144-minute convergence run. An idle clean-clone run of 25201da on eight cores
+took 65 minutes, 344 minutes of user CPU time and 332.7 bench minutes for pll.toml (inlock at ff
+29.3 minutes), so a two-core machine would have needed about 175 minutes against CI's 120. The
+budget is now at most 200 minutes of user CPU time for the whole run and 180 bench minutes, with
+no run over 12 minutes. .ci/run prints the user CPU time of the whole run last, after make
+check's bench times.
+
+These cuts were made, each run at one corner or more against its figures before:
+
+- ring: the Charlie-model decks (about 1.7 minutes a corner) run only in ``make ring``, because no
+  row reads that error. The token kick comes after ten periods instead of twelve and the decay is
+  fitted over eight edges instead of twelve.
+- loop: the six fit points run the ring and buffers without the divider, whose delay comes from
+  the ring step run (0.84 instead of 1.51 minutes at tt, the same fitted frequencies).
+- spur: the band comes from the band search's probes, and the stand-in is the ring's tangent from
+  the step run that straddles a first guess of the lock point, instead of an eight-band sweep and
+  a six-point cubic.
+- inlock: one whole-deck run a corner with the four selectors on transistors and reference steps
+  of each sign, instead of the aligned run and two offset runs, at 12.5 ps steps from a
+  convergence run (note on the inlock bench as one run).
+- selector and lanes: toggles 6.3 lane periods apart and shorter start, park and restart spans,
+  set by the selector's synchroniser, and the lanes bench's bands from the band search (note on
+  the selector and lanes bench times).
+
+The ring and model sweeps stay apart. signoff takes each figure from the bench of its name, and
+the locked rows read f_min, f_max and band_overlap as ring figures and the loop rows as model
+figures, so one sweep cannot feed both while benches share no results (pending row
+ring-model-merge).
+
+Bench minutes, as make check prints them. Before is a signoff run of 25201da on this eight-core
+machine with four benches at a time and up to four other ngspice runs beside it. After is the
+idle clean-clone run of ``bash .ci/run`` of 1d9c9db on eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+   * - inlock
+     - 44.2
+     - 35.4
+   * - lanes
+     - 27.6
+     - 29.0
+   * - spacing (20 samples)
+     - 23.5
+     - 23.9
+   * - ring
+     - 20.5
+     - 14.2
+   * - loop
+     - 20.4
+     - 19.7
+   * - selector
+     - 14.7
+     - 11.3
+   * - model
+     - 11.7
+     - 14.0
+   * - drift
+     - 7.5
+     - 7.4
+   * - lockwin
+     - 7.0
+     - 7.0
+   * - spur
+     - 6.3
+     - 5.0
+   * - flow
+     - 6.2
+     - 6.3
+   * - pump
+     - 4.9
+     - 4.6
+   * - faults (model at tt, logic)
+     - 4.9
+     - 4.3
+   * - logic, preset
+     - 1.6
+     - 1.7
+   * - pll.toml
+     - 200.8
+     - 183.8
+   * - ring.toml (ring_alone)
+     - not run
+     - 6.2
+
+The run of 1d9c9db passed in 31.5 minutes with 185.2 minutes of user CPU time and 189.9 bench
+minutes. Its longest runs were lanes at ff (12.9 minutes), inlock at ff (12.4) and inlock at tt
+(12.0). Benches whose decks did not change ran up to 1.2 times longer than in the run before,
+because eight runs shared the machine instead of four. The user CPU time is met, and the bench
+sum and the longest run are not (pending row ci-bench-time). The whole-deck run with four
+selectors takes 8.7 to 9.7 minutes of the inlock bench at every corner, and the selectors hold
+2332 of its 3409 devices, so a selector with fewer devices is the lever left.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row met before is met after. The rows whose figures moved are below (before: the signoff
+run of 25201da; after: the CI run of 1d9c9db; schematic with estimated wire loads, model figures
+on the fit of the same run). Every other figure, the 20 spacing samples among them, came out the
+same to the printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - Why it moved
+   * - lane_pulse (T)
+     - 0.4003 / 0.3977
+     - 0.4026 / 0.4017
+     - 0.3927 / 0.3926
+     - moves packed closer, the shortest low time lands elsewhere in the lane cycle
+   * - ref_spur (dBc)
+     - -103.27 / -104.10
+     - -101.24 / -102.64
+     - -108.03 / -108.23
+     - Kvco from the ring step's tangent (694.6 against 705.6 MHz/V at tt)
+   * - model_agreement_deck (%)
+     - 2.64 / 0.75
+     - 2.16 / 0.47
+     - 1.31 / 1.14
+     - one run with steps of each sign against the model with the fitted frequency error and offset
+   * - power (mW)
+     - 10.975 / 10.955
+     -
+     -
+     - over the four aligned cycles instead of ten
+   * - token_decay (ns)
+     - 0.998 / 1.029
+     - 0.846 / 0.870
+     - 1.086 / 1.117
+     - decay fitted over eight edges
+   * - token_decay_low (ns)
+     - 1.718 / 1.764
+     - 1.493 / 1.534
+     - 2.068 / 2.143
+     - decay fitted over eight edges
 
 Ring run lengths
 ----------------

@@ -150,3 +150,51 @@ on the ss band plan. The two offset runs of the whole deck take about 9 minutes 
 mirror fault reruns the model bench at tt (12 minutes). The 60 minutes aimed at need a sum near
 370 minutes with the long benches started first. In this run the benches started in the order
 of their rows, the locked rows first, so the inlock bench started about 18 minutes in.
+
+Third round: two cores
+----------------------
+
+An idle clean-clone run of 25201da on eight cores passed in 65 minutes but used 344 minutes of
+user CPU time, so on a two-core machine CI would have needed about 175 of its 120 minutes. The
+budget became 200 user CPU minutes for the whole run and 180 bench minutes, with no run over 12.
+
+Cause
+~~~~~
+
+Four benches each swept or probed the ring before their own runs (loop, inlock, spur, lanes),
+the ring bench ran Charlie-model decks that no row reads, the inlock bench ran the whole deck
+three times a corner, and the selector and lanes benches left more than a move needs between
+their step toggles.
+
+Fix
+~~~
+
+- ring: the Charlie-model decks run only in ``make ring``, and the token kick comes after ten
+  periods and is fitted over eight edges (6.7 to 4.5 minutes a corner).
+- loop: the fit points run without the divider.
+- spur: band search probes and the ring step's tangent in place of the band sweep and the fit.
+- inlock: one whole-deck run a corner with reference steps of each sign (note on the inlock
+  bench as one run).
+- selector and lanes: moves 6.3 periods apart and shorter spans around them, and the lanes
+  bench's bands from the band search (note on the selector and lanes bench times).
+- .ci/run prints the user CPU time of the whole run last, and make check prints the bench
+  minutes of every configuration together.
+
+The clean-clone run of 1d9c9db on eight cores passed in 31.5 minutes with 185.2 minutes of user
+CPU time and 189.9 bench minutes (results notes, Run time). Eight runs at a time stretch each one:
+the lanes bench at ff took 12.9 minutes there, and the inlock bench 12.0 to 12.4 at tt and ff.
+
+What is left
+~~~~~~~~~~~~
+
+- The inlock bench's whole-deck run of ten cycles with four selectors takes 8.7 to 9.7 minutes
+  of its 11 to 12.4 at every corner. At ff its time is set by the Newton iterations (4.5 a time
+  point, 95 % of it in device evaluation), not by the step, and the selectors hold 2332 of the
+  deck's 3409 devices.
+- The lanes bench's N = 5 run costs 1.3 times its N = 8 run, because the solver's step follows
+  the ring's edges rather than the lane period, and at ff its time points rise by a quarter and
+  its iterations by 44 % against tt. A looser truncation tolerance made ff slower.
+- The spacing bench spends 9.5 of its 23.9 minutes in the four probes of each sample that find
+  its band and vctrl.
+- The ring and model sweeps cannot share one run while signoff takes each figure from the bench
+  of its name (pending row ring-model-merge).

@@ -53,9 +53,11 @@ logic bench fails three cold starts of its own; the fault is now on signoff/pend
 | control logic bench: failures, unknowns after reset | 3, 0 | | | 0, 0 | logic bench (706 checks, no corner; pending) |
 | cycles held in lock, whole transistor deck | 108 (ends at +1.5 ps; 10.98 mW; phases 1.49 ps from even) | | | at least 20 | settling run of `make loop CORNER=tt N=8` at the default chgtol, on a clean clone of commit 614d22f (loop record, third run; 1 h 50 min) |
 
-The whole CI run took 43 minutes on eight cores, sharing the machine with a long convergence run,
-and its bench runs sum to 262 minutes (pending row ci-bench-time). Random jitter and phase noise are not estimated yet, and the logic's flow
-is not built.
+That run took 43 minutes on eight cores, sharing the machine with a long convergence run. The
+benches have since been cut for a two-core machine: the idle clean-clone run of commit 1d9c9db
+passed in 31.5 minutes on eight cores with 185.2 minutes of user CPU time (at most 200) and 189.9
+bench minutes (at most 180, pending row ci-bench-time), and the rows whose figures moved are in
+doc/results.rst. Random jitter and phase noise are not estimated yet.
 
 ## Tools
 
@@ -97,8 +99,9 @@ Others:
 | `make plots` | the plots in doc/plots from the run folders in build/ |
 | `make layout` | the drawn ring into build/layout (Magic's device generators and klayout.db), then its DRC and LVS |
 
-`make check` prints the pending list, runs signoff and then prints the time of every bench run and
-their sum. CI runs `bash .ci/run`, which installs what it needs and calls `make check`.
+`make check` prints the pending list, runs signoff and then prints the time of every bench run,
+each configuration's sum and the sum over all of them. CI runs `bash .ci/run`, which installs what
+it needs, calls `make check` and prints the user CPU time of the whole run last.
 
 ## Layout
 
