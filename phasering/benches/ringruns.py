@@ -4,7 +4,7 @@ import os
 
 import numpy
 
-from .. import corners, measure, spice, waves
+from .. import corners, measure, spice, tokens, waves
 from ..model import extract
 from . import parts, whole
 
@@ -316,3 +316,67 @@ def operating_point(folder, corner, sample, vdd):
         raise measure.MeasureError(f"band {band} does not move with vctrl")
     vctrl = VMID + step * (TARGET - first) / (second - first)
     return band, float(numpy.clip(vctrl, 0.4, 1.3))
+
+
+# RING ALONE
+# The drawn ring with a buffer on every phase and nothing else. The buffers and the bias are not
+# drawn yet, so they come from their schematics.
+ALONE_CELLS = ["ring", "stage", "v2i"]
+ALONE_FIT_CYCLES = 10
+ALONE_FIT_DRIFT = 0.3e-12
+# The drawn ring may run well below the schematic, so a probe runs long enough for four periods at 250 MHz.
+ALONE_PROBE_NS = 24
+
+
+def alone_deck(title, corner, band, vctrl, stop, max_step, saved, netlist=None):
+    """The ring's own netlist (the extracted one under signoff, or the file netlist where given)
+    with a buffer on every phase."""
+    vdd = parts.supplies(corner)
+    phases = " ".join(f"p{k}" for k in range(parts.PHASES))
+    cells = f'.include "{netlist}"\n' if netlist else spice.netlist(ALONE_CELLS)
+    body = [f"Vdd vdd 0 dc {vdd:g}", f"Vctrl vctrl 0 dc {vctrl:.6g}", parts.control_sources(vdd, band), parts.bias_lines(),
+            f"Xring vctrl b0 b1 b2 rst ibias_v2i {phases} vdd 0 ring"]
+    body += [f"Xbuffer{k} p{k} q{k} vdd 0 buffer" for k in range(parts.PHASES)]
+    body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran {max_step / 2:.4g} {stop:.6g} 0 {max_step:.4g}", f"wrdata run.txt {' '.join(saved)}", "quit", ".endc"]
+    return "\n".join([f"* {title} at {corner}", corners.header(corner), cells, spice.upper("buffer", "bias"), "\n".join(body), ".end", ""])
+
+
+def alone_probe(folder, corner, band, vctrl, vdd, netlist=None):
+    """Frequency of the ring alone from PROBE_FROM_NS to ALONE_PROBE_NS at one band and control voltage."""
+    name = f"probe_b{band}_{vctrl:.4f}"
+    spice.run(folder / name, "probe", alone_deck("ring alone probe", corner, band, vctrl, ALONE_PROBE_NS * 1e-9, 25e-12, ["v(p0)"], netlist))
+    time, p0 = waves.require(waves.read_wrdata(folder / name / "run.txt"), "time", "v(p0)")
+    rising = measure.crossings(time, p0, vdd / 2, "rise")
+    rising = rising[rising >= PROBE_FROM_NS * 1e-9]
+    if len(rising) < 4:
+        raise measure.MeasureError(f"the probe at band {band}, {vctrl:.3f} V gave {len(rising)} rising edges")
+    return (len(rising) - 1) / (rising[-1] - rising[0])
+
+
+def alone_operating_point(folder, corner, vdd, netlist=None, probe=None):
+    """Band by the control logic's search at vmid, then vctrl by one secant step towards 800 MHz.
+    probe replaces alone_probe."""
+    probe = probe or alone_probe
+    band, seen = search_band(lambda band: probe(folder, corner, band, VMID, vdd, netlist))
+    first = seen[band]
+    step = SECOND_VCTRL_STEP if first < TARGET else -SECOND_VCTRL_STEP
+    second = probe(folder, corner, band, VMID + step, vdd, netlist)
+    if second == first:
+        raise measure.MeasureError(f"band {band} does not move with vctrl")
+    vctrl = VMID + step * (TARGET - first) / (second - first)
+    return band, float(numpy.clip(vctrl, 0.4, 1.3))
+
+
+def alone_spacing(folder, corner, band, vctrl, vdd, netlist=None, stop=RUN_NS * 1e-9):
+    """Frequency, settled spacing error, settled steps and settling time of one run of the ring
+    alone at STEPS_A_CYCLE steps a cycle."""
+    saved = [f"v(p{k})" for k in range(parts.PHASES)]
+    max_step = 1 / TARGET / STEPS_A_CYCLE
+    spice.run(folder, "spacing", alone_deck("ring alone", corner, band, vctrl, stop, max_step, saved, netlist))
+    table = waves.read_wrdata(folder / "run.txt")
+    time = waves.require(table, "time")[0]
+    ring = [measure.crossings(time, waves.require(table, f"v(p{k})")[0], vdd / 2, "rise") for k in range(parts.PHASES)]
+    frequency = measure.frequency(time, waves.require(table, "v(p0)")[0], vdd / 2, 8)
+    error, steps, tau = tokens.settled_spacing(ring, FIT_FROM_NS * 1e-9, ALONE_FIT_CYCLES, ALONE_FIT_DRIFT)
+    return frequency, error, steps, tau
