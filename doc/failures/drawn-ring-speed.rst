@@ -37,6 +37,124 @@ Phase spacing
 -------------
 
 At ff, where band 0 reaches 800 MHz, the spacing error is 14.48 ps against the row's 12 ps, with
-settled steps from 125.2 to 153.9 ps. The schematic gives 0.016 ps. The phase loads differ by 5 %
-and the phases no longer couple through the zone, so neither explains the uneven steps, and their
-cause is still open.
+settled steps from 125.2 to 153.9 ps. The schematic gives 0.016 ps.
+
+The error comes from the phase nodes' wiring, which is unequal in total and in how it divides
+between ground and coupling. We traced it by subtraction: the ring-alone spacing deck of the
+extracted ring is rerun with its capacitors changed one way at a time, each run 48 ns at band 0,
+vctrl 1.0207 V, ff, without mismatch. The figures below come from ``make draw`` and ``python -m
+phasering.benches.subtraction --corner ff --band 0 --vctrl 1.0207`` on commit 9138335, whose layout
+is that of commit c2841d0 (extracted, not a sign-off figure). Run without ``--band`` and
+``--vctrl``, the script finds the same operating point as the ring-alone bench.
+
+.. list-table:: Ring-alone deck at ff, band 0, 1.0207 V, extracted layout of commit c2841d0
+   :header-rows: 1
+
+   * - Extracted capacitors
+     - Frequency (MHz)
+     - Settled steps (ps)
+     - Spacing error (ps)
+   * - as extracted
+     - 795.6
+     - 125.18 to 153.86
+     - 14.48
+   * - every phase node brought to the largest total (83.66 fF) by a capacitor to ground
+     - 792.8
+     - 138.15 to 141.86
+     - 2.01
+   * - as above, with every coupling capacitor moved to ground on both its nets
+     - 715.2
+     - 155.17 to 155.55
+     - 0.19
+
+An earlier subtraction by hand on the same deck gave 14.46, 2.00 and 0.19 ps. The 14.48 ps
+above is the ring-alone bench's own figure.
+
+.. list-table:: Extracted wiring on each phase node (fF), same run
+   :header-rows: 1
+
+   * - Node
+     - Total
+     - To vdd and vss
+     - To other phases
+     - To other nets
+     - Added to equalise
+   * - p0
+     - 79.83
+     - 31.09
+     - 6.19
+     - 42.55
+     - 3.83
+   * - p1
+     - 83.42
+     - 36.59
+     - 4.98
+     - 41.86
+     - 0.24
+   * - p2
+     - 83.66
+     - 36.55
+     - 5.32
+     - 41.79
+     - 0
+   * - p3
+     - 83.46
+     - 35.42
+     - 5.13
+     - 42.91
+     - 0.20
+   * - p4
+     - 83.63
+     - 35.32
+     - 5.40
+     - 42.91
+     - 0.03
+   * - p5
+     - 83.46
+     - 34.45
+     - 5.17
+     - 43.84
+     - 0.20
+   * - p6
+     - 83.48
+     - 34.41
+     - 5.22
+     - 43.84
+     - 0.19
+   * - p7
+     - 80.77
+     - 30.88
+     - 6.24
+     - 43.64
+     - 2.89
+   * - p8
+     - 83.48
+     - 35.72
+     - 5.04
+     - 42.72
+     - 0.18
+
+The lines of p0 and p7 run over the V2I, so they carry 3.8 and 2.9 fF less than the largest,
+while the other seven lie within 0.24 fF of each other. Equalising the totals takes 12.5 of the
+14.5 ps away, about 3 ps of step error for each fF of imbalance at ff. The 2.0 ps left comes from
+the coupling: with equal totals, p0 and p7 still couple 6.2 fF to other phases against 5.0 to
+5.4 fF on the others, and their share to ground is 3 to 6 fF lower. A coupling capacitor loads its
+node by how far its neighbour moves at the same time, so equal totals with a different split still
+give different delays. With the coupling grounded as well the steps lie within 0.4 ps of each
+other. Note that grounding every coupling slows the ring to 715 MHz, so the last figure is taken
+at a lower frequency than the other two.
+
+The stages' inner nodes are not part of the error. The same run gives each stage the same wiring
+on them to within 0.25 fF (xp 13.96, xn 13.98 to 14.00, rb 16.57, pm 14.91 to 15.15, nm 19.65 to
+19.88, bottom plates sb0 11.52 to 11.55, sb1 14.32 and sb2 19.48 to 19.49 fF).
+
+The next ring must therefore meet two things on its extraction before its spacing is judged:
+
+- the nine phase nodes' total wiring within about 0.1 fF of each other, which at about 3 ps/fF
+  keeps this share of the systematic error near 0.3 ps, inside the 0.5 ps target;
+- every phase line with the same neighbours at the same spacing along its whole length, so that
+  its coupling to the other phases, to the bottom plates and to the inner nodes it passes
+  matches as well as its total. Equal totals alone left 2.0 ps here.
+
+The subtraction script prints both tables for any extraction, so each new layout is checked with
+it before the ring-alone bench is run.

@@ -98,6 +98,7 @@ Others:
 | `make deck DECK=benches/pfd.sp CORNER=ss` | one block bench deck, with the kit taken from PDK_ROOT |
 | `make plots` | the plots in doc/plots from the run folders in build/ |
 | `make layout` | the drawn ring into build/layout (Magic's device generators and klayout.db), then its DRC and LVS |
+| `make draw`, then `python -m phasering.benches.subtraction --corner ff --band 0 --vctrl 1.0207` | the extracted ring's wiring on every phase node and stage inner node, and the ring-alone spacing deck as extracted, with the phase nodes' wiring equalised, and equalised with the coupling grounded (without `--band` and `--vctrl`, the ring-alone bench's operating point) |
 
 `make check` prints the pending list, runs signoff and then prints the time of every bench run,
 each configuration's sum and the sum over all of them. CI runs `bash .ci/run`, which installs what
