@@ -427,9 +427,9 @@ signoff/pending under the keys given.
        runs without the divider, the spur bench takes its band from the band search and its
        stand-in from the ring step, the inlock bench runs the whole deck once a corner with
        reference steps of each sign, and the selector and lanes benches pack their moves to
-       what the synchroniser needs. The clean-clone run of 1d9c9db used 185.2 minutes of user
-       CPU time with 189.9 bench minutes, and its longest run was lanes at ff, 12.9 minutes. The
-       bench sum and the longest run stay over budget (ci-bench-time). The ring and model
+       what the synchroniser needs. The clean-clone run of 1d9c9db on two cores passed in 87
+       minutes with 163.5 minutes of user CPU time and 165.6 bench minutes; its longest run,
+       inlock at ff (12.8 minutes), stays over budget (ci-bench-time). The ring and model
        benches were not merged, because signoff takes each figure from the bench of its name
        and the locked rows name both (ring-model-merge).
      - Bench times printed by make check and the user CPU time printed by .ci/run (Results,

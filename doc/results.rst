@@ -393,8 +393,14 @@ idle clean-clone run of ``bash .ci/run`` of 1d9c9db on eight cores.
 The run of 1d9c9db passed in 31.5 minutes with 185.2 minutes of user CPU time and 189.9 bench
 minutes. Its longest runs were lanes at ff (12.9 minutes), inlock at ff (12.4) and inlock at tt
 (12.0). Benches whose decks did not change ran up to 1.2 times longer than in the run before,
-because eight runs shared the machine instead of four. The user CPU time is met, and the bench
-sum and the longest run are not (pending row ci-bench-time). The whole-deck run with four
+because eight runs shared the machine instead of four.
+
+The same commit was then run as a two-core machine would run it: a second clean clone, with
+``bash .ci/run`` held to two cores by ``taskset -c 0,1`` (so signoff ran two benches at a time),
+while other ngspice runs used the other six cores. It passed in 87.0 minutes against CI's 120,
+with 163.5 minutes of user CPU time and 165.6 bench minutes (pll.toml 160.2, ring.toml 5.4). Its
+longest run was inlock at ff, 12.8 minutes, and no other run passed 9. On two cores the user CPU
+time and the bench sum are met, and the longest run is not (pending row ci-bench-time). The whole-deck run with four
 selectors takes 8.7 to 9.7 minutes of the inlock bench at every corner, and the selectors hold
 2332 of its 3409 devices, so a selector with fewer devices is the lever left.
 

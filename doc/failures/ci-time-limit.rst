@@ -183,6 +183,9 @@ Fix
 The clean-clone run of 1d9c9db on eight cores passed in 31.5 minutes with 185.2 minutes of user
 CPU time and 189.9 bench minutes (results notes, Run time). Eight runs at a time stretch each one:
 the lanes bench at ff took 12.9 minutes there, and the inlock bench 12.0 to 12.4 at tt and ff.
+Held to two cores with ``taskset -c 0,1``, the same commit passed in 87.0 minutes with 163.5
+minutes of user CPU time and 165.6 bench minutes, and only the inlock bench at ff passed 12
+minutes (12.8).
 
 What is left
 ~~~~~~~~~~~~

@@ -55,8 +55,9 @@ logic bench fails three cold starts of its own; the fault is now on signoff/pend
 
 That run took 43 minutes on eight cores, sharing the machine with a long convergence run. The
 benches have since been cut for a two-core machine: the idle clean-clone run of commit 1d9c9db
-passed in 31.5 minutes on eight cores with 185.2 minutes of user CPU time (at most 200) and 189.9
-bench minutes (at most 180, pending row ci-bench-time), and the rows whose figures moved are in
+passed in 31.5 minutes on eight cores and, held to two cores, in 87 minutes with 163.5 minutes of
+user CPU time (at most 200) and 165.6 bench minutes (at most 180); its longest run, inlock at ff,
+took 12.8 minutes against 12 (pending row ci-bench-time). The rows whose figures moved are in
 doc/results.rst. Random jitter and phase noise are not estimated yet.
 
 ## Tools
