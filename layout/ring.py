@@ -1,4 +1,4 @@
-"""Draws the ring (nine stage tiles in folded order and the V2I) into build/layout."""
+"""Draws the ring (nine stage tiles in two rows about a phase channel, and the V2I) into build/layout."""
 
 import argparse
 import os
@@ -22,59 +22,73 @@ LAYERS = {
     "m4label": (71, 5), "m4pin": (71, 16),
 }
 
-# FOLDED ORDER
-# Stage k sits in tile position ORDER.index(k), so neighbouring stages are at most two tiles apart.
-ORDER = [0, 8, 1, 7, 2, 6, 3, 5, 4]
+# FLOORPLAN
+# Stages 0 to 4 run left to right in the upper row and stages 8 to 5 right to left in the lower
+# row, turned half round, with the V2I below stage 4. Every phase net then spans at most two
+# pitches, and the nets of stages 8, 0, 4 and 5 cross the phase channel between the rows.
+UPPER = [0, 1, 2, 3, 4]
+LOWER = [8, 7, 6, 5]
 STARTS_HIGH = {0, 3, 4, 7, 8}  # set tied to rst, rst tied to vss; the others the other way round
 
 # ROW PLANS
-# The stage is two halves stacked about the ring zone: the driver half below it (n row, channel,
-# p row) with the starving pair, keeper and band switches, and the logic half above it, drawn the same way
-# and mirrored, so both p rows face the zone. The logic half holds the input inverter, both enable
-# gates and the switch pair in signal order, so f, xp and xn stay inside it and only c, pm and nm
-# cross the zone. Gate partners share a column across a channel where the row orders line them up.
-DRIVE_ROWS = {
-    "n": [("tie", "vss"), ("nmos", ["Mkn0", "Mkn1", "Msb2", "Msb1", "Msb0", "Mkn2", "Mnst"]), ("tie", "vss")],
-    "p": [("tie", "vdd"), ("pmos", ["Mkp0", "Mkp1", "Mtb2", "Mtb1", "Mtb0", "Mkp2", "Mpst"]), ("tie", "vdd")],
-}
-LOGIC_ROWS = {
+# The output half faces the phase channel. It holds both enable gates, the switch pair, the
+# reverse inverter, the keeper and the band switches, with the MIM units above its right end, so
+# c, xp and xn never leave it. The drive half above holds the starving pair, the set and reset
+# inverters, the stack breaks and the long keeper devices, and is mirrored so its p row faces the
+# output half. The f gates come first, so the f port sits at the tile's left edge.
+OUT_ROWS = {
     "n": [("tie", "vss"),
-          ("nmos", ["Msn", "Min", "Mrn"]),
-          ("nlvt", ["Mun3", "Mun4", "Mun2", "Mun1"]),
+          ("nlvt", ["Mun1", "Mun2", "Mun3"]),
           ("nmos", ["Mnsw"]),
           ("nlvt", ["Mdn1", "Mdn2"]),
-          ("nmos", ["Mdn4", "Mdn3"]),
+          ("nmos", ["Mdn4", "Mrn", "Mkn1", "Mkn2", "Msb0", "Msb1", "Msb2"]),
           ("tie", "vss")],
     "p": [("tie", "vdd"),
-          ("pmos", ["Msp", "Mip", "Mrp", "Mup1", "Mup4", "Mup3", "Mup2", "Mpsw", "Mdp3", "Mdp2", "Mdp1", "Mdp4"]),
+          ("pmos", ["Mup2", "Mup3", "Mup4", "Mpsw", "Mdp3", "Mdp2", "Mdp4", "Mrp", "Mkp1", "Mkp2", "Mtb0", "Mtb1", "Mtb2"]),
           ("tie", "vdd")],
+}
+DRIVE_ROWS = {
+    "n": [("tie", "vss"), ("nmos", ["Mnst", "Mdn3"]), ("nlvt", ["Mun4"]), ("nmos", ["Msn", "Min", "Mkn0"]), ("tie", "vss")],
+    "p": [("tie", "vdd"), ("pmos", ["Mpst", "Mdp1", "Mup1", "Msp", "Mip", "Mkp0"]), ("tie", "vdd")],
 }
 V2I_ROWS = {
     "n": [("tie", "vss"), ("nmos", ["Mdn", "Mcn", "Mfix", "Mib"]), ("nlvt", ["Min"]), ("res", ["R"]), ("tie", "vss")],
     "p": [("tie", "vdd"), ("plvt", ["Mma", "Mda"]), ("pmos", ["Mdp"]), ("tie", "vdd")],
 }
-FINGERS = {"Mnst": 6, "Mpst": 6, "Mdp1": 6, "Mun4": 6, "Mpsw": 4}  # fingers chosen for the row height, not WMAX
 
-# Global tracks sit in the lowest rows of the driver and V2I channels, so they run straight through the tiles.
-GLOBAL_TRACKS = ["vbn", "vss", "b0", "b1", "b2", "vdd", "vbp"]
-CROSSING = ["c", "pm", "nm", "vdd", "vss"]       # across the ring zone from half to half
-DRIVE_UP = CROSSING                               # up through the p row into the ring zone
-DRIVE_DOWN = ["sb2", "sb1", "sb0", "c"]           # down through the n row to the MIM units
-LOGIC_UP = ["f", "r", "set", "rst"] + CROSSING
+# Finger widths (nm) are set by each row's height, and a device is folded only where it is taller.
+ROW_HEIGHT = {"out": 6000, "drive": 10800, "v2i": 10800}
+
+OUT_GLOBALS = ["vss", "b0", "b1", "b2"]
+DRIVE_GLOBALS = ["vbn", "vss", "vdd", "vbp"]   # lowest tracks of the drive and V2I channels, so they line up
+CROSSING = ["pm", "nm", "u2", "u3", "d1", "d3", "kp", "kn", "set", "rstb", "vdd", "vss"]
+PORTS = ["f", "r", "c"]                          # down through the output half's n row to the channel
+MIM_NETS = ["c", "sb2", "sb1", "sb0"]            # down through its n row to the MIM units
+TIES = ["set", "rst", "vss"]                     # up through the drive half's n row to the tie lines
 MIM_ARRAYS = [("sb2", 2, 2), ("sb1", 1, 2), ("sb0", 1, 1)]  # bottom-plate net, units across, units up
+SPACED = set()
 
 # RULES (nm)
-WMAX = 5000           # finger width limit when folding
 STUB = 330            # met3 stub width (via2 enclosure)
 STUB_PITCH = 630
+STACK_CLEARANCE = 700 # a via stack's met3 pad from other met3
 TRACK = 280           # met2 track height (via2 enclosure)
 TRACK_PITCH = 420
-ZONE_PITCH = 1000     # met4 lines of the ring zone, phase lines and vss shields in turn
-ZONE_MARGIN = 800
-ZONE_GAP = 1000       # between two phase wires sharing a line
 LINE = 300            # met4 line width
+LINE_PITCH = 1800     # phase line to its grounded neighbours, three met4 pitches
+CHANNEL_MARGIN = 1200
+CHANNEL_TRACKS = 4    # phase tracks, each between two grounded lines
+LINE_END = 400        # line past its outermost drop
+LINE_GAP = 1500       # between two phase lines on one track
+# TRIM
+# Extra line (nm) on each phase, from the extraction's figures, so every phase node carries the
+# same wiring.
+TRIM_NM = {}
 MIM_GAP = 1600        # between plates, for the MIM's spacing to other met3
-ZONE_COLUMN = 700     # between columns in the ring zone, with their via3 pads
+MIM_UNIT = 4960       # bottom plate of one unit
+MIM_X = 2800          # left end of the MIM arrays, 1.34 um clear of the c port
+MIM_PORT_GAP = 3200   # between the first two arrays, where the r port passes
+PORT_X = {"f": 400, "c": 1100}
 SLOT_MARGIN = 70      # metal kept inside its own slot
 DEVICE_GAP = 400      # between device cores
 GROUP_GAP = 1200      # between well or threshold groups
@@ -125,23 +139,18 @@ def read_subckt(path, name):
     return devices
 
 
-def fold(width_nm, fingers=None):
-    if fingers:
-        if width_nm % (10 * fingers):
-            raise SystemExit(f"w={width_nm} nm does not split into {fingers} fingers")
-        return fingers, width_nm // fingers
-    if width_nm <= WMAX:
-        return 1, width_nm
-    for fingers in range(2, 200):
-        if width_nm % (10 * fingers) == 0 and width_nm // fingers <= WMAX:
-            return fingers, width_nm // fingers
-    raise SystemExit(f"cannot fold w={width_nm} nm")
+def fold(width_nm, limit, fingers=1):
+    """Fewest fingers, at least fingers, whose width fits the row height limit on the 10 nm grid."""
+    for count in range(fingers, 200):
+        if width_nm % (10 * count) == 0 and width_nm // count <= limit:
+            return count, width_nm // count
+    raise SystemExit(f"cannot fold w={width_nm} nm into fingers of {limit} nm")
 
 
-def device_key(model, params, fingers=None):
+def device_key(model, params, limit):
     short = model.replace("sky130_fd_pr__", "")
     if short.startswith(("nfet", "pfet")):
-        fingers, finger = fold(um(params["w"]), fingers)
+        fingers, finger = fold(um(params["w"]), limit, int(params.get("nf", 1)))
         return f"{short}_w{finger}_l{um(params['l'])}_nf{fingers}"
     if short.startswith("cap_mim"):
         return f"{short}_w{um(params['w'])}_l{um(params['l'])}"
@@ -152,7 +161,6 @@ def device_key(model, params, fingers=None):
 
 # DEVICES FROM MAGIC
 def generator_call(key):
-    words = key.split("_")
     if key.startswith(("nfet", "pfet")):
         match = re.fullmatch(r"(.+)_w(\d+)_l(\d+)_nf(\d+)", key)
         return (f"magic::gencell sky130::sky130_fd_pr__{match[1]} inst_{key} w {int(match[2]) / 1000} "
@@ -182,7 +190,6 @@ def make_devices(keys, out):
         raise SystemExit(f"magic failed on the device generators, see {out.parent / 'devices.log'}")
 
 
-# GEOMETRY
 # GEOMETRY
 class Drawing:
     def __init__(self, layout, cell):
@@ -273,7 +280,7 @@ def terminals(device, kind):
 class Half:
     """n row, channel and mirrored p row. Through columns leave the channel across a row to its edge."""
 
-    def __init__(self, layout, library, name, devices, rows, globals_, up=(), down=(), high=()):
+    def __init__(self, layout, library, name, devices, rows, globals_, up=(), down=(), high=(), reserved=()):
         self.layout = layout
         self.library = library
         self.devices = devices
@@ -283,7 +290,11 @@ class Half:
         self.draw = Drawing(layout, self.cell)
         self.stubs = []      # (x, y where it leaves its device or None for a through column, net, side)
         self.through = []    # (x, net, side)
+        self.stacks = []     # (x, net) of via stacks to met4 columns
         self.rank = self.ranks(up, down, globals_, list(high))
+        for x, net, side in reserved:
+            self.stubs.append((x, None, net, side))
+            self.through.append((x, net, side))
         self.top = 0
         self.last = None
         self.placed = {"n": self.row("n")}
@@ -471,10 +482,19 @@ class Half:
         """Channel from base up, then the p row mirrored above it."""
         if base < self.top + 300:
             raise SystemExit(f"{self.cell.name}: channel base below the n row")
-        self.track_y = {net: base + rank * TRACK_PITCH + TRACK // 2 for net, rank in self.rank.items()}
+        # switching nets of the stage get a free track on either side
+        self.track_y = {}
+        slot, blank = 0, True
+        for net in sorted(self.rank, key=self.rank.get):
+            if net in SPACED and not blank:
+                slot += 1
+            self.track_y[net] = base + slot * TRACK_PITCH + TRACK // 2
+            slot += 1
+            blank = net in SPACED
+            slot += blank
         p_top = max(self.library[self.devices[name]["key"]].geometry.top
                     for kind, content in self.rows["p"] if kind != "tie" for name in content)
-        self.draw.mirror = base + len(self.rank) * TRACK_PITCH + 300 + p_top
+        self.draw.mirror = base + slot * TRACK_PITCH + 300 + p_top
         self.top = 0
         self.placed["p"] = self.row("p")
         self.p_mirror = self.draw.mirror
@@ -482,6 +502,29 @@ class Half:
         self.height = self.p_mirror - TAP[0] + 500
         self.bottom = TAP[0] - 500
         self.end = max(end for _, end in self.placed.values())
+
+    def free_at(self, x, net, y):
+        """Room at (x, y) for a via stack of net: no met3 of another net passing within a pitch."""
+        for other_x, y0, other, side in self.stubs:
+            if abs(other_x - x) >= STACK_CLEARANCE or (other == net and other_x == x):
+                continue
+            if other == net:
+                return False
+            edge = self.height if side == "p" else self.bottom
+            low, high = sorted((self.track_y[other], edge if y0 is None else y0))
+            if low - 500 <= y <= high + 500:
+                return False
+        return all(abs(other_x - x) >= STACK_CLEARANCE for other_x, _ in self.stacks)
+
+    def stack(self, x, net, side):
+        """Via stack from the net's track to a met4 column that leaves the half across its side."""
+        y = self.track_y[net]
+        self.stacks.append((x, net))
+        self.draw.via2(x, y)
+        self.draw.via3(x, y)
+        self.draw.box("m3", x - 190, y - 330, x + 190, y + 330)
+        edge = self.height if side == "p" else self.bottom
+        self.draw.box("m4", x - 190, y, x + 190, edge)
 
     def first(self, net):
         return min(x for x, _, other, _ in self.stubs if other == net)
@@ -554,79 +597,109 @@ class Half:
 
 
 
-def through_column(net, wants, start, zone, limit=10 ** 6, cheapest=False):
-    """A column for net free in every (half, side) of wants and clear of the ring zone's columns:
-    the first from start, or the one that lengthens the net's tracks least."""
-    free = lambda x: all(half.fits(x, net, side) for half, side in wants) and all(abs(x - z) >= ZONE_COLUMN for z in zone)
+def through_column(net, wants, start, stop, cheapest=False, trial=False):
+    """A column for net between start and stop, free in every (half, side) of wants: one of the net's
+    own stub columns where one is free, else the first free one, or the one that lengthens the net's
+    tracks least."""
+    free = lambda x: all(half.fits(x, net, side) for half, side in wants)
+    own = sorted({x for half, _ in wants for x, _, other, _ in half.stubs if other == net and start <= x < stop and free(x)})
+    candidates = sorted(set(own) | {x for x in range(start, stop, 10) if free(x)})
+    if not candidates:
+        if trial:
+            return None
+        raise SystemExit(f"no column for {net} between {start} and {stop}")
     if cheapest:
         ends = [[x for x, _, other, _ in half.stubs if other == net] for half, _ in wants]
         cost = lambda x: sum(max(xs + [x]) - min(xs + [x]) for xs in ends if xs)
-        start = min((x for x in range(start, max(half.end for half, _ in wants) + 5000, 10) if free(x)), key=cost)
-    own = sorted(x for half, _ in wants for x, _, other, _ in half.stubs if other == net and start <= x <= limit)
-    x = next((x for x in own if free(x)), start)
-    while not free(x):
-        x += 10
-        if x > limit:
-            raise SystemExit(f"no column for {net} below {limit}")
+        x = min(candidates, key=lambda x: (cost(x), x))
+    else:
+        x = own[0] if own else candidates[0]
+    if trial:
+        return x
     for half, side in wants:
         half.stubs.append((x, None, net, side))
         half.through.append((x, net, side))
     return x
 
 
+def met4_column(net, out, drive, start, stop, taken):
+    """A met4 column between the halves where both tracks of net have room for a via stack, placed
+    where it lengthens the tracks least."""
+    def cost(x):
+        total = 0
+        for half in (out, drive):
+            xs = [other_x for other_x, _, other, _ in half.stubs if other == net] + [x]
+            total += max(xs) - min(xs)
+        return total
+    own = {x for half in (out, drive) for x, _, other, _ in half.stubs if other == net}
+    found = [x for x in sorted(own | set(range(start, stop, 10)))
+             if start <= x < stop and all(abs(x - other) >= 700 for other in taken)
+             and out.free_at(x, net, out.track_y[net]) and drive.free_at(x, net, drive.track_y[net])]
+    if not found:
+        raise SystemExit(f"no met4 column for {net} between {start} and {stop}")
+    return min(found, key=lambda x: (cost(x), x))
+
+
 # STAGE
 class Stage:
-    """Driver half below the ring zone, logic half mirrored above it, MIM units below the driver half."""
+    """MIM units along the bottom edge, output half above them, drive half mirrored on top, so the two
+    p rows face each other."""
 
-    def __init__(self, layout, library, drive, logic, zone_lines):
+    def __init__(self, layout, library, out, drive):
         self.cell = layout.create_cell("stage")
         draw = Drawing(layout, self.cell)
-        self.zone = {}
-        for net in CROSSING:
-            self.zone[net] = through_column(net, [(drive, "p"), (logic, "p")], 600, self.zone.values(), cheapest=True)
-        for net in ["f", "r", "set", "rst"]:
-            self.zone[net] = through_column(net, [(logic, "p")], max(logic.first(net), 600), self.zone.values())
 
-        # MIM units under the driver half, each array's bottom plates reached by a column on its top row
+        # met4 columns between the halves
+        self.columns = {}
+        for net in CROSSING:
+            x = met4_column(net, out, drive, 300, max(out.end, drive.end), self.columns.values())
+            self.columns[net] = x
+            for half in (out, drive):
+                half.stubs.append((x, half.track_y[net], net, "p"))
+
+        # MIM arrays along the bottom, each reached by its reserved column over its top row, with the r
+        # port in the gap after the first array and the f and c ports left of them all
+        self.port = {net: x for x, net, side in out.through if net in PORTS}
         arrays = []
-        x = 0
-        for net, across, up in MIM_ARRAYS:
+        x = MIM_X
+        for index, (net, across, up) in enumerate(MIM_ARRAYS):
             cell = library[f"cap_mim_m3_1_w3100_l3100_x{across}_y{up}"]
             plates = shapes_of(layout, cell, "m3")
             dx = grid(x - min(b.left for b in plates))
-            top_row = max(b.top for b in plates)
-            column = None
-            for plate in sorted(b.moved(dx, 0) for b in plates if b.top == top_row):
-                try:
-                    column = through_column(net, [(drive, "n")], plate.left + 300, [], plate.right - 300)
-                    break
-                except SystemExit:
-                    continue
-            if column is None:
-                raise SystemExit(f"no column for {net} over its MIM array")
-            arrays.append((net, column, cell, dx))
-            x = max(b.right for b in plates) + dx + MIM_GAP
-        c_down = through_column("c", [(drive, "n")], drive.first("c"), [])
-        mim_right = x - MIM_GAP
-        self.width = max(drive.end, logic.end, mim_right, c_down + 600) + GROUP_GAP
-        drive.route(self.width)
-        logic.route(self.width)
-        self.zone_bottom = drive.height
-        self.zone_top = drive.height + 2 * ZONE_MARGIN + (zone_lines - 1) * ZONE_PITCH
-        self.cell.insert(db.CellInstArray(drive.cell.cell_index(), db.Trans(0, 0)))
-        self.cell.insert(db.CellInstArray(logic.cell.cell_index(),
-                                          db.Trans(db.Trans.M0, 0, self.zone_top + logic.height)))
-        for net in CROSSING:
-            x = self.zone[net]
-            draw.box("m3", x - STUB // 2, self.zone_bottom - 10, x + STUB // 2, self.zone_top + 10)
+            column = next(column for column, other, _ in out.through if other == net)
+            arrays.append((net, column, cell, dx, column))
+            right = x + max(b.right for b in plates) - min(b.left for b in plates)
+            x = right + (MIM_PORT_GAP if index == 0 else MIM_GAP)
+        self.tie = {net: through_column(net, [(drive, "n")], 300, right + 5000, cheapest=True) for net in TIES}
 
-        # MIM arrays with their top plates joined on met4 to the c column
-        bar_y = drive.bottom - 900
-        arrays_top = bar_y - 500
+        self.width = max([out.end, drive.end, right] + [column for _, column, *_ in arrays] + list(self.tie.values())) + GROUP_GAP
+        out.route(self.width)
+        drive.route(self.width)
+        for net, x in self.columns.items():
+            out.stack(x, net, "p")
+            drive.stack(x, net, "p")
+
+        # stacking: MIM arrays from y = 0, output half, drive half mirrored on top
+        arrays_height = max(cell.bbox().height() for _, _, cell, *_ in arrays)
+        arrays_bottom = 600
+        bar_y = arrays_bottom + arrays_height + 900
+        jog_y = [bar_y + 700 * (index + 1) for index in range(len(arrays))]
+        self.out_y = jog_y[-1] + 700 - out.bottom
+        out_top = self.out_y + out.height
+        self.drive_y = out_top + 1000 + drive.height
+        self.height = self.drive_y - drive.bottom
+        self.cell.insert(db.CellInstArray(out.cell.cell_index(), db.Trans(0, self.out_y)))
+        self.cell.insert(db.CellInstArray(drive.cell.cell_index(), db.Trans(db.Trans.M0, 0, self.drive_y)))
+        for net, x in self.columns.items():
+            draw.box("m4", x - 190, out_top - 10, x + 190, self.drive_y - drive.height + 10)
+        out_bottom = self.out_y + out.bottom
+        for net, x in self.port.items():
+            draw.box("m3", x - STUB // 2, 0, x + STUB // 2, out_bottom + 10)
+
+        # MIM arrays with their top plates joined on met4 to the c port column
         tops = []
-        for net, column, cell, dx in arrays:
-            box = cell.bbox()
-            dy = grid(arrays_top - box.top)
+        for (net, column, cell, dx, landing), jog in zip(arrays, jog_y):
+            dy = grid(arrays_bottom - cell.bbox().bottom)
             self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
             plates = [b.moved(dx, dy) for b in shapes_of(layout, cell, "m3")]
             for one in plates:
@@ -636,15 +709,205 @@ class Stage:
                     if one.left == other.left and one.top < other.bottom:
                         draw.box("m3", one.left, one.top - 10, one.right, other.bottom + 10)
             plate_top = max(b.top for b in plates)
-            draw.box("m3", column - STUB // 2, plate_top - 100, column + STUB // 2, drive.bottom + 10)
+            draw.box("m3", column - STUB // 2, jog - STUB // 2, column + STUB // 2, out_bottom + 10)
+            draw.box("m3", min(column, landing) - STUB // 2, jog - STUB // 2, max(column, landing) + STUB // 2, jog + STUB // 2)
+            draw.box("m3", landing - STUB // 2, plate_top - 100, landing + STUB // 2, jog + STUB // 2)
             tops += [b.moved(dx, dy) for b in shapes_of(layout, cell, "m4") if b.width() > 1000]
+        c_port = self.port["c"]
         for plate in tops:
-            draw.box("m4", plate.left, plate.bottom, plate.right, bar_y + 100)
-        draw.box("m4", min(c_down - 190, min(p.left for p in tops)), bar_y, max(c_down + 190, max(p.right for p in tops)), bar_y + 600)
-        draw.box("m3", c_down - STUB // 2, bar_y + 300 - 190, c_down + STUB // 2, drive.bottom + 10)
-        draw.via3(c_down, bar_y + 300)
-        self.bottom = min(arrays_top - max(cell.bbox().height() for _, _, cell, _ in arrays), drive.bottom)
-        self.height = self.zone_top + logic.height - logic.bottom
+            draw.box("m4", plate.left, plate.bottom, plate.right, bar_y)
+        draw.box("m4", c_port - 190, bar_y - 300, max(p.right for p in tops), bar_y + 300)
+        draw.via3(c_port, bar_y)
+
+
+# PHASE CHANNEL
+def phase(stage):
+    return f"p{(2 * stage) % 9}"
+
+
+def channel_plan(port, pitch, tracks):
+    """Drops of every phase net and a track for each, so that no drop from one row meets a drop
+    from the other and drops cross as few other phase lines as they can.
+    Returns ({net: [(x, row)]}, {net: track}, common length, {net: line start})."""
+    drops = {}
+    for position, stage in enumerate(UPPER):
+        for name, stage_net in (("c", stage), ("f", stage - 1), ("r", stage + 1)):
+            drops.setdefault(phase(stage_net % 9), []).append((position * pitch + port[name], "upper"))
+    for position, stage in enumerate(LOWER):
+        for name, stage_net in (("c", stage), ("f", stage - 1), ("r", stage + 1)):
+            drops.setdefault(phase(stage_net % 9), []).append(((position + 1) * pitch - port[name], "lower"))
+    spans = {net: (min(x for x, _ in ends), max(x for x, _ in ends)) for net, ends in drops.items()}
+    length = max(high - low for low, high in spans.values()) + 2 * LINE_END
+
+    def place(assignment):
+        """Line starts packed left to right on each track, or None where they overlap."""
+        starts = {}
+        for track in range(tracks):
+            end = None
+            for net in sorted((n for n in assignment if assignment[n] == track), key=lambda n: spans[n][0]):
+                low, high = spans[net]
+                start = high + LINE_END - length if end is None else max(high + LINE_END - length, end + LINE_GAP)
+                if start > low - LINE_END:
+                    return None
+                starts[net] = start
+                end = start + length
+        return starts
+
+    def cost(assignment, starts):
+        """Foreign phase lines crossed by drops, or None where drops of the two rows meet."""
+        crossed = 0
+        for net, ends in drops.items():
+            for x, row in ends:
+                passed = range(assignment[net]) if row == "upper" else range(assignment[net] + 1, tracks)
+                crossed += sum(1 for other in drops if other != net and assignment[other] in passed
+                               and starts[other] - 300 <= x <= starts[other] + length + 300)
+        for net, ends in drops.items():
+            for other, other_ends in drops.items():
+                for x, row in ends:
+                    for x2, row2 in other_ends:
+                        if row == "upper" and row2 == "lower" and abs(x - x2) < STUB_PITCH and assignment[net] >= assignment[other] \
+                                and net != other:
+                            return None
+        return crossed
+
+    nets = sorted(drops)
+    best = None
+    def search(index, assignment):
+        nonlocal best
+        if index == len(nets):
+            starts = place(assignment)
+            if starts is None:
+                return
+            crossed = cost(assignment, starts)
+            if crossed is not None and (best is None or crossed < best[0]):
+                best = (crossed, dict(assignment), starts)
+            return
+        for track in range(tracks):
+            assignment[nets[index]] = track
+            if place({n: t for n, t in assignment.items()}) is not None:
+                search(index + 1, assignment)
+            del assignment[nets[index]]
+    search(0, {})
+    if best is None:
+        raise SystemExit(f"no plan of the phase channel on {tracks} tracks")
+    return drops, best[1], length, best[2]
+
+
+def assemble(layout, tile, out, drive, bias):
+    ring = layout.create_cell("ring")
+    draw = Drawing(layout, ring)
+    pitch = tile.width
+    drops, track, length, starts = channel_plan(tile.port, pitch, CHANNEL_TRACKS)
+    for net, extra in TRIM_NM.items():
+        starts[net] -= extra // 2
+    lengths = {net: length + TRIM_NM.get(net, 0) for net in drops}
+    rows = 2 * CHANNEL_TRACKS + 1
+    channel = 2 * CHANNEL_MARGIN + (rows - 1) * LINE_PITCH
+    line_y = lambda row: channel - CHANNEL_MARGIN - row * LINE_PITCH   # row 0 is the top shield
+    phase_y = {net: line_y(2 * t + 1) for net, t in track.items()}
+
+    # rows of tiles, the lower one turned half round, and the V2I as the drive half below stage 4
+    for position in range(len(UPPER)):
+        ring.insert(db.CellInstArray(tile.cell.cell_index(), db.Trans(position * pitch, channel)))
+    for position in range(len(LOWER)):
+        ring.insert(db.CellInstArray(tile.cell.cell_index(), db.Trans(db.Trans.R180, (position + 1) * pitch, 0)))
+    lower_v2i = db.Trans(db.Trans.R180, (len(LOWER) + 1) * pitch, 0) * db.Trans(db.Trans.M0, 0, tile.drive_y)
+    ring.insert(db.CellInstArray(bias.cell.cell_index(), lower_v2i))
+    v2i_left = (len(LOWER) + 1) * pitch - bias.width
+    if v2i_left < len(LOWER) * pitch:
+        raise SystemExit("the V2I is wider than a tile")
+    lower_track = lambda net: -(tile.drive_y - drive.track_y[net])
+    for net in DRIVE_GLOBALS:
+        y = lower_track(net)
+        draw.box("m2", len(LOWER) * pitch - 10, y - TRACK // 2, v2i_left + 10, y + TRACK // 2)
+
+    # phase lines between grounded lines, drops from both rows
+    low = min(starts.values()) - 2000
+    high = max(starts[net] + lengths[net] for net in starts) + 2000
+    for row in range(0, rows, 2):
+        draw.box("m4", low, line_y(row) - LINE // 2, high, line_y(row) + LINE // 2)
+    for net, start in starts.items():
+        y = phase_y[net]
+        draw.box("m4", start, y - LINE // 2, start + lengths[net], y + LINE // 2)
+        for x, row in drops[net]:
+            if row == "upper":
+                draw.box("m3", x - STUB // 2, y - 190, x + STUB // 2, channel + 10)
+            else:
+                draw.box("m3", x - STUB // 2, -10, x + STUB // 2, y + 190)
+            draw.via3(x, y)
+
+    # tie lines along the outer edges, set and rst of each stage tied as its reset state asks
+    height = tile.height
+    tie_y = {"upper": {"vss": channel + height + 800, "rst": channel + height + 1800},
+             "lower": {"vss": -height - 800, "rst": -height - 1800}}
+    right = max((len(UPPER)) * pitch, high)
+    for row, lines in tie_y.items():
+        for y in lines.values():
+            draw.box("m4", -3000, y - LINE // 2, right, y + LINE // 2)
+    for row, stages, place in (("upper", UPPER, lambda p, x: (p * pitch + x, channel + height)),
+                               ("lower", LOWER, lambda p, x: ((p + 1) * pitch - x, -height))):
+        for position, stage in enumerate(stages):
+            high_start = stage in STARTS_HIGH
+            for port, line in (("set", "rst" if high_start else "vss"), ("rst", "vss" if high_start else "rst"), ("vss", "vss")):
+                x, edge = place(position, tile.tie[port])
+                y = tie_y[row][line]
+                draw.box("m3", x - STUB // 2, min(edge, y) - 190 * (y < edge), x + STUB // 2, max(edge, y) + 190 * (y > edge))
+                draw.via3(x, y)
+
+    # shared nets: band bits, supplies and rst at the left edge, vbp and vbn at the right
+    upper_out = lambda net: channel + tile.out_y + out.track_y[net]
+    lower_out = lambda net: -(tile.out_y + out.track_y[net])
+    upper_drive = lambda net: channel + tile.drive_y - drive.track_y[net]
+    left = min(low, 0) - 1000
+    columns = {}
+    for index, net in enumerate(["b0", "b1", "b2", "vdd", "vss", "rst"]):
+        x = left - index * 800
+        columns[net] = x
+        points = []
+        if net != "rst":
+            points += [upper_out(net), lower_out(net)]
+        if net in DRIVE_GLOBALS:
+            points += [upper_drive(net), lower_track(net)]
+        for y in points:
+            draw.box("m2", x - 185, y - TRACK // 2, 0, y + TRACK // 2)
+            draw.via2(x, y)
+        lines = [y for lines in tie_y.values() for name, y in lines.items() if name == net]
+        if net == "vss":
+            lines += [line_y(row) for row in range(0, rows, 2)]
+        for y in lines:
+            draw.via3(x, y)
+            draw.box("m4", x - 190, y - LINE // 2, -2990, y + LINE // 2)
+        top = max(points + lines)
+        bottom = min(points + lines)
+        draw.box("m3", x - STUB // 2, bottom - 190, x + STUB // 2, top + 190)
+    edge = max(len(UPPER) * pitch, high) + 1000
+    for index, net in enumerate(["vbn", "vbp"]):
+        x = edge + index * 800
+        for y, start in ((upper_drive(net), len(UPPER) * pitch), (lower_track(net), (len(LOWER) + 1) * pitch)):
+            draw.box("m2", start - 10, y - TRACK // 2, x + 185, y + TRACK // 2)
+            draw.via2(x, y)
+        draw.box("m3", x - STUB // 2, lower_track(net) - 190, x + STUB // 2, upper_drive(net) + 190)
+
+    # ports
+    for net in ["vctrl", "ibias"]:
+        x0, x1 = bias.spans[net]
+        centre = (x0 + x1) // 2
+        y = lower_v2i.trans(db.Point(centre, bias.track_y[net]))
+        draw.label(net, y.x, y.y)
+    for net in ["b0", "b1", "b2", "vdd", "vss"]:
+        draw.label(net, columns[net], lower_out(net) if net in OUT_GLOBALS else lower_track(net), "m3")
+    draw.label("rst", -2000, tie_y["upper"]["rst"], "m4")
+    for net, start in starts.items():
+        draw.label(net, start + 400, phase_y[net], "m4")
+
+    class Ring:
+        pass
+    result = Ring()
+    result.cell = ring
+    result.width = edge + 1000 - (left - 5 * 800 - 400)
+    result.height = 2 * height + channel + 2 * 2000
+    result.plan = (track, length, starts)
+    return result
 
 
 # TOP
@@ -652,9 +915,16 @@ def build(out_dir, only_stage):
     out_dir.mkdir(parents=True, exist_ok=True)
     stage = read_subckt(ROOT / "spice/stage.spice", "stage")
     v2i = read_subckt(ROOT / "spice/v2i.spice", "v2i")
-    for devices in (stage, v2i):
-        for name, device in devices.items():
-            device["key"] = device_key(device["model"], device["params"], FINGERS.get(name) if devices is stage else None)
+    half_of = {name: half for half, rows in (("out", OUT_ROWS), ("drive", DRIVE_ROWS)) for side in rows.values()
+               for kind, content in side if kind != "tie" for name in content}
+    placed = set(half_of)
+    missing = {n for n, d in stage.items() if "cap_mim" not in d["model"]} ^ placed
+    if missing:
+        raise SystemExit(f"devices not placed exactly once: {sorted(missing)}")
+    for name, device in stage.items():
+        device["key"] = device_key(device["model"], device["params"], ROW_HEIGHT[half_of.get(name, "out")])
+    for device in v2i.values():
+        device["key"] = device_key(device["model"], device["params"], ROW_HEIGHT["v2i"])
     keys = {d["key"] for d in list(stage.values()) + list(v2i.values()) if "cap_mim" not in d["key"]}
     for net, across, up in MIM_ARRAYS:
         units = sum(1 for d in stage.values() if "cap_mim" in d["key"] and d["nodes"] == ["c", net])
@@ -664,11 +934,6 @@ def build(out_dir, only_stage):
     unit = {d["key"] for d in stage.values() if "cap_mim" in d["key"]}
     if unit != {"cap_mim_m3_1_w3100_l3100"}:
         raise SystemExit(f"MIM units other than 3.1 x 3.1 um: {unit}")
-    placed = {n for rows in (DRIVE_ROWS, LOGIC_ROWS) for side in rows.values() for kind, content in side
-              if kind != "tie" for n in content}
-    missing = {n for n, d in stage.items() if "cap_mim" not in d["key"]} ^ placed
-    if missing:
-        raise SystemExit(f"devices not placed exactly once: {sorted(missing)}")
 
     devices_gds = out_dir / "devices.gds"
     make_devices(keys, devices_gds)
@@ -684,29 +949,43 @@ def build(out_dir, only_stage):
             cell.geometry = Geometry(layout, cell)
         library[key] = cell
 
-    zone_lines = 2 * (1 + ring_plan(None)) + 2  # phase lines (one more for the dummy stubs), shields and rst
-    bias = Half(layout, library, "v2i", v2i, V2I_ROWS, GLOBAL_TRACKS)
-    drive = Half(layout, library, "stage_drive", stage, DRIVE_ROWS, GLOBAL_TRACKS, DRIVE_UP, DRIVE_DOWN)
-    logic = Half(layout, library, "stage_logic", stage, LOGIC_ROWS, ["vss"], LOGIC_UP, high=["vdd"])
+    # reserved columns of the output half's n side: ports and the MIM arrays' bottom plates
+    reserved = [(PORT_X["f"], "f", "n"), (PORT_X["c"], "c", "n")]
+    x = MIM_X
+    for index, (net, across, up) in enumerate(MIM_ARRAYS):
+        width = layout.cell(f"cap_mim_m3_1_w3100_l3100_x{across}_y{up}").bbox().width()
+        reserved.append((x + MIM_UNIT // 2, net, "n"))
+        if index == 0:
+            reserved.append((x + width + MIM_PORT_GAP // 2, "r", "n"))
+        x += width + (MIM_PORT_GAP if index == 0 else MIM_GAP)
+    out = Half(layout, library, "stage_out", stage, OUT_ROWS, OUT_GLOBALS, CROSSING, PORTS + MIM_NETS[1:],
+               high=["vdd"], reserved=reserved)
+    drive = Half(layout, library, "stage_drive", stage, DRIVE_ROWS, DRIVE_GLOBALS, CROSSING, TIES)
+    bias = Half(layout, library, "v2i", v2i, V2I_ROWS, DRIVE_GLOBALS)
+    out.finish_rows(out.top + 300)
     base = max(drive.top, bias.top) + 300
     drive.finish_rows(base)
     bias.finish_rows(base)
-    logic.finish_rows(logic.top + 300)
-    tile = Stage(layout, library, drive, logic, zone_lines)
+    tile = Stage(layout, library, out, drive)
     bias.route(bias.end + GROUP_GAP)
+
     # the stage's own ports, for checks of the tile alone; the ring's top cell carries its own
     draw = Drawing(layout, tile.cell)
-    for net, x in tile.zone.items():
-        if net in ("f", "r", "c", "set", "rst", "vss", "vdd"):
-            draw.label(net, x, tile.zone_bottom + ZONE_MARGIN if net in CROSSING else tile.zone_top + 200, "m3")
-    for net in ["vbp", "vbn", "b0", "b1", "b2"]:
-        draw.label(net, 400, drive.track_y[net], "m2")
+    for net, x in tile.port.items():
+        draw.label(net, x, 300, "m3")
+    for net, x in tile.tie.items():
+        draw.label(net, x, tile.height - 300, "m3")
+    draw.label("vdd", tile.columns["vdd"], tile.out_y + out.height + 500, "m4")
+    for net in ["b0", "b1", "b2"]:
+        draw.label(net, 400, tile.out_y + out.track_y[net], "m2")
+    for net in ["vbp", "vbn"]:
+        draw.label(net, 400, tile.drive_y - drive.track_y[net], "m2")
     write(layout, tile.cell, out_dir / "stage.gds")
     for layer in ("m2label", "m2pin", "m3label", "m3pin"):
         tile.cell.shapes(layout.layer(*LAYERS[layer])).clear()
-    report = {"stage": (tile.width, tile.height - tile.bottom)}
+    report = {"stage": (tile.width, tile.height)}
     if not only_stage:
-        ring = assemble(layout, tile, drive, bias, zone_lines)
+        ring = assemble(layout, tile, out, drive, bias)
         write(layout, ring.cell, out_dir / "ring.gds")
         report["ring"] = (ring.width, ring.height)
     for name, (width, height) in report.items():
@@ -717,109 +996,6 @@ def write(layout, cell, path):
     options = db.SaveLayoutOptions()
     options.add_cell(cell.cell_index())
     layout.write(str(path), options)
-
-
-def ring_plan(tile):
-    """Ring wires by tile position; without a tile, the phase tracks that they need."""
-    nets = {}
-    for position, stage in enumerate(ORDER):
-        phase = lambda k: f"p{(2 * k) % 9}"
-        nets.setdefault(phase(stage), []).append((position, "c"))
-        nets.setdefault(phase(stage - 1), []).append((position, "f"))
-        nets.setdefault(phase(stage + 1), []).append((position, "r"))
-    if tile is None:
-        spans = {net: (min(p for p, _ in ends), max(p for p, _ in ends)) for net, ends in nets.items()}
-        longest = max(abs(ORDER.index(k) - ORDER.index((k + 1) % 9)) for k in range(9))
-        if longest > 2:
-            raise SystemExit(f"neighbouring stages {longest} tiles apart")
-        return max(sum(1 for a, b in spans.values() if a <= p <= b) for p in range(9))
-    return nets
-
-
-def assemble(layout, tile, drive, bias, zone_lines):
-    ring = layout.create_cell("ring")
-    draw = Drawing(layout, ring)
-    if bias.track_y["vbp"] != drive.track_y["vbp"]:
-        raise SystemExit("v2i and stage channels do not line up")
-    ring.insert(db.CellInstArray(bias.cell.cell_index(), db.Trans(0, 0)))
-    origin = bias.width
-    for position in range(9):
-        ring.insert(db.CellInstArray(tile.cell.cell_index(), db.Trans(origin + position * tile.width, 0)))
-    right = origin + 9 * tile.width
-    line_y = lambda row: tile.zone_bottom + ZONE_MARGIN + row * ZONE_PITCH
-
-    # ring zone: phase wires packed from the bottom, then the rst and vss lines
-    nets = ring_plan(tile)
-    column = lambda position, port: origin + position * tile.width + tile.zone[port]
-    spans = {net: (min(column(p, port) for p, port in ends) - 190, max(column(p, port) for p, port in ends) + 190)
-             for net, ends in nets.items()}
-    # dummy stubs: every phase wire runs on to the longest one's length, over the V2I too where needed,
-    # and the wires are packed into lines, each placed as far left as its line allows
-    longest = max(x1 - x0 for x0, x1 in spans.values())
-    rows = {}
-    reach = {}
-    ends = []
-    for net in sorted(spans, key=lambda n: spans[n][0]):
-        x0, x1 = spans[net]
-        for index in range(len(ends) + 1):
-            start = max(x1 - longest, 0 if index == len(ends) else ends[index] + ZONE_GAP)
-            if start <= x0 and start + longest <= right:
-                break
-        else:
-            raise SystemExit(f"no room for the dummy stub of {net}")
-        if index == len(ends):
-            ends.append(0)
-        ends[index] = start + longest
-        rows[net] = 2 * index + 1
-        reach[net] = (start, start + longest)
-    if 2 * len(ends) + 2 > zone_lines:
-        raise SystemExit(f"ring zone too small: {len(ends)} phase lines")
-
-    # a vss line either side of every phase line, so that no two phases couple through the zone
-    shields = list(range(0, zone_lines - 1, 2))
-    rows["rst"] = zone_lines - 1
-    rows["vss"] = shields[-1]
-    y = {net: line_y(row) for net, row in rows.items()}
-    for row in shields + [rows["rst"]]:
-        draw.box("m4", origin, line_y(row) - LINE // 2, right, line_y(row) + LINE // 2)
-    for net, (x0, x1) in reach.items():
-        draw.box("m4", x0, y[net] - LINE // 2, x1, y[net] + LINE // 2)
-
-    # port columns from the zone's edge to their line
-    # f and r columns cross the whole zone, as c does, whatever line they land on
-    def drop(x, port, net):
-        if port in ("f", "r"):
-            draw.box("m3", x - STUB // 2, tile.zone_bottom + ZONE_MARGIN // 2, x + STUB // 2, tile.zone_top + 10)
-        elif port not in CROSSING:
-            draw.box("m3", x - STUB // 2, y[net] - 190, x + STUB // 2, tile.zone_top + 10)
-        draw.via3(x, y[net])
-
-    for net, ends_ in nets.items():
-        for position, port in ends_:
-            drop(column(position, port), port, net)
-    for position, stage in enumerate(ORDER):
-        high = stage in STARTS_HIGH
-        for row in shields:
-            draw.via3(column(position, "vss"), line_y(row))
-        drop(column(position, "set"), "set", "rst" if high else "vss")
-        drop(column(position, "rst"), "rst", "vss" if high else "rst")
-
-    # ports
-    for net in ["vctrl", "ibias"]:
-        draw.label(net, bias.spans[net][0] + 185, bias.track_y[net])
-    for net in ["b0", "b1", "b2", "vdd", "vss"]:
-        draw.label(net, origin + 400, drive.track_y[net])
-    draw.label("rst", origin + 400, y["rst"], "m4")
-    for net in nets:
-        draw.label(net, spans[net][0] + 190, y[net], "m4")
-
-    class Ring:
-        pass
-    result = Ring()
-    result.cell = ring
-    result.width = right
-    result.height = max(tile.height, bias.height) - min(tile.bottom, bias.bottom)
-    return result
 
 
 def main():
