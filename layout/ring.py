@@ -83,7 +83,7 @@ LINE_GAP = 1500       # between two phase lines on one track
 # TRIM
 # Extra line (nm) on each phase, from the extraction's figures, so every phase node carries the
 # same wiring.
-TRIM_NM = {}
+TRIM_NM = {"p0": 100, "p1": 580, "p2": 16480, "p3": 17050, "p4": 6580, "p5": 6190, "p6": 17050, "p7": 3240}
 MIM_GAP = 1600        # between plates, for the MIM's spacing to other met3
 MIM_UNIT = 4960       # bottom plate of one unit
 MIM_X = 2800          # left end of the MIM arrays, 1.34 um clear of the c port
@@ -161,6 +161,7 @@ def device_key(model, params, limit):
 
 # DEVICES FROM MAGIC
 def generator_call(key):
+    words = key.split("_")
     if key.startswith(("nfet", "pfet")):
         match = re.fullmatch(r"(.+)_w(\d+)_l(\d+)_nf(\d+)", key)
         return (f"magic::gencell sky130::sky130_fd_pr__{match[1]} inst_{key} w {int(match[2]) / 1000} "
@@ -725,10 +726,11 @@ def phase(stage):
     return f"p{(2 * stage) % 9}"
 
 
-def channel_plan(port, pitch, tracks):
+def channel_plan(port, pitch, tracks, trim):
     """Drops of every phase net and a track for each, so that no drop from one row meets a drop
     from the other and drops cross as few other phase lines as they can.
-    Returns ({net: [(x, row)]}, {net: track}, common length, {net: line start})."""
+    Every line has the common length, and a trimmed one its trim more.
+    Returns ({net: [(x, row)]}, {net: track}, {net: line length}, {net: line start})."""
     drops = {}
     for position, stage in enumerate(UPPER):
         for name, stage_net in (("c", stage), ("f", stage - 1), ("r", stage + 1)):
@@ -737,7 +739,8 @@ def channel_plan(port, pitch, tracks):
         for name, stage_net in (("c", stage), ("f", stage - 1), ("r", stage + 1)):
             drops.setdefault(phase(stage_net % 9), []).append(((position + 1) * pitch - port[name], "lower"))
     spans = {net: (min(x for x, _ in ends), max(x for x, _ in ends)) for net, ends in drops.items()}
-    length = max(high - low for low, high in spans.values()) + 2 * LINE_END
+    common = max(high - low for low, high in spans.values()) + 2 * LINE_END
+    lengths = {net: common for net in drops}
 
     def place(assignment):
         """Line starts packed left to right on each track, or None where they overlap."""
@@ -746,11 +749,11 @@ def channel_plan(port, pitch, tracks):
             end = None
             for net in sorted((n for n in assignment if assignment[n] == track), key=lambda n: spans[n][0]):
                 low, high = spans[net]
-                start = high + LINE_END - length if end is None else max(high + LINE_END - length, end + LINE_GAP)
+                start = high + LINE_END - lengths[net] if end is None else max(high + LINE_END - lengths[net], end + LINE_GAP)
                 if start > low - LINE_END:
                     return None
                 starts[net] = start
-                end = start + length
+                end = start + lengths[net]
         return starts
 
     def cost(assignment, starts):
@@ -760,7 +763,7 @@ def channel_plan(port, pitch, tracks):
             for x, row in ends:
                 passed = range(assignment[net]) if row == "upper" else range(assignment[net] + 1, tracks)
                 crossed += sum(1 for other in drops if other != net and assignment[other] in passed
-                               and starts[other] - 300 <= x <= starts[other] + length + 300)
+                               and starts[other] - 300 <= x <= starts[other] + lengths[other] + 300)
         for net, ends in drops.items():
             for other, other_ends in drops.items():
                 for x, row in ends:
@@ -790,17 +793,20 @@ def channel_plan(port, pitch, tracks):
     search(0, {})
     if best is None:
         raise SystemExit(f"no plan of the phase channel on {tracks} tracks")
-    return drops, best[1], length, best[2]
+
+    # trims go on after the tracks are chosen, so the plan stays the one without them
+    lengths = {net: common + trim.get(net, 0) for net in drops}
+    starts = place(best[1])
+    if starts is None:
+        raise SystemExit("the trimmed phase lines do not fit on their tracks")
+    return drops, best[1], lengths, starts
 
 
 def assemble(layout, tile, out, drive, bias):
     ring = layout.create_cell("ring")
     draw = Drawing(layout, ring)
     pitch = tile.width
-    drops, track, length, starts = channel_plan(tile.port, pitch, CHANNEL_TRACKS)
-    for net, extra in TRIM_NM.items():
-        starts[net] -= extra // 2
-    lengths = {net: length + TRIM_NM.get(net, 0) for net in drops}
+    drops, track, lengths, starts = channel_plan(tile.port, pitch, CHANNEL_TRACKS, TRIM_NM)
     rows = 2 * CHANNEL_TRACKS + 1
     channel = 2 * CHANNEL_MARGIN + (rows - 1) * LINE_PITCH
     line_y = lambda row: channel - CHANNEL_MARGIN - row * LINE_PITCH   # row 0 is the top shield
@@ -906,7 +912,7 @@ def assemble(layout, tile, out, drive, bias):
     result.cell = ring
     result.width = edge + 1000 - (left - 5 * 800 - 400)
     result.height = 2 * height + channel + 2 * 2000
-    result.plan = (track, length, starts)
+    result.plan = (track, lengths, starts)
     return result
 
 
