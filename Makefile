@@ -8,7 +8,7 @@ PYTHON := .venv/bin/python
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending layout draw stage ring drift loop model logic lanes spacing sensitivity pump spur deck plots clean
+.PHONY: check test signoff pending layout draw layout-plot stage ring drift loop model logic lanes spacing sensitivity pump spur deck plots clean
 
 .venv/ready: requirements.txt
 	python3 -m venv .venv
@@ -34,6 +34,9 @@ draw:
 layout: draw
 	@test -f signoff/ring.toml || { echo "signoff/ring.toml is missing"; exit 1; }
 	signoff run signoff/ring.toml --only drc,lvs
+
+layout-plot: draw
+	$(KLAYOUT_PYTHON) layout/plot.py
 
 pending:
 	@echo "== open items (signoff/pending)"

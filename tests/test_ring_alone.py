@@ -6,7 +6,7 @@ from phasering.benches import ring_alone
 
 def linear(base_mhz, slope_mhz_per_v):
     """A probe whose band b runs at base_mhz[b] at vmid and moves by slope_mhz_per_v a volt."""
-    return lambda folder, corner, band, vctrl, vdd: (base_mhz[band] + slope_mhz_per_v * (vctrl - 0.85)) * 1e6
+    return lambda folder, corner, band, vctrl, vdd, schematic=False: (base_mhz[band] + slope_mhz_per_v * (vctrl - 0.85)) * 1e6
 
 
 # DECK
@@ -35,25 +35,93 @@ def test_deck_takes_signoff_netlist(monkeypatch, tmp_path):
 
 def test_operating_point_steps_up_from_a_slow_band(monkeypatch, tmp_path):
     monkeypatch.setattr(ring_alone, "probe", linear([1400, 1200, 1000, 780, 650, 520, 430, 360], 1000))
-    band, vctrl = ring_alone.operating_point(tmp_path, "tt", 1.8)
+    band, vctrl, lowest = ring_alone.operating_point(tmp_path, "tt", 1.8)
     assert band == 3
     assert vctrl == pytest.approx(0.87, abs=1e-6)
+    assert lowest == pytest.approx(780e6)
 
 
 def test_operating_point_steps_down_from_a_fast_band(monkeypatch, tmp_path):
     monkeypatch.setattr(ring_alone, "probe", linear([1400, 1200, 1000, 830, 650, 520, 430, 360], 1000))
-    band, vctrl = ring_alone.operating_point(tmp_path, "tt", 1.8)
+    band, vctrl, lowest = ring_alone.operating_point(tmp_path, "tt", 1.8)
     assert band == 3
     assert vctrl == pytest.approx(0.82, abs=1e-6)
+    assert lowest == pytest.approx(730e6)
 
 
 def test_operating_point_of_a_slow_ring_stops_at_the_top_of_the_range(monkeypatch, tmp_path):
     monkeypatch.setattr(ring_alone, "probe", linear([354, 330, 320, 300, 280, 260, 240, 220], 360))
-    band, vctrl = ring_alone.operating_point(tmp_path, "tt", 1.8)
+    band, vctrl, lowest = ring_alone.operating_point(tmp_path, "tt", 1.8)
     assert band == 0 and vctrl == 1.3
+    assert lowest == pytest.approx(354e6)
 
 
 def test_operating_point_fails_where_vctrl_does_nothing(monkeypatch, tmp_path):
     monkeypatch.setattr(ring_alone, "probe", linear([900, 850, 800, 780, 700, 650, 600, 550], 0))
     with pytest.raises(measure.MeasureError):
         ring_alone.operating_point(tmp_path, "tt", 1.8)
+
+
+def test_schematic_deck_takes_spice_files_beside_the_signoff_netlist(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    text = ring_alone.deck("ring alone", "tt", 0, 1.2, 24e-9, 25e-12, ["v(p0)"], schematic=True)
+    assert str(netlist) not in text
+    assert "spice/ring.spice" in text and "spice/stage.spice" in text and "spice/v2i.spice" in text
+
+
+# SPEED RATIO AND RUN LENGTH
+
+def test_speed_ratio_is_extracted_over_schematic():
+    assert ring_alone.speed_ratio(600e6, 1000e6) == pytest.approx(0.6)
+    assert ring_alone.speed_ratio(1000e6, 600e6) == pytest.approx(1 / 0.6)
+
+
+@pytest.mark.parametrize("extracted, schematic", [(0, 1e9), (6e8, 0), (float("nan"), 1e9), (6e8, -1e9)])
+def test_speed_ratio_refuses_a_missing_frequency(extracted, schematic):
+    with pytest.raises(measure.MeasureError):
+        ring_alone.speed_ratio(extracted, schematic)
+
+
+def test_spacing_stop_leaves_the_fit_its_cycles():
+    assert ring_alone.spacing_stop(800e6) == pytest.approx(40e-9)
+    assert ring_alone.spacing_stop(400e6) == pytest.approx(70e-9)
+    assert ring_alone.spacing_stop(2e9) == pytest.approx(38e-9)
+    with pytest.raises(measure.MeasureError):
+        ring_alone.spacing_stop(0)
+
+
+# PHASE-NODE WIRING
+
+def wiring_netlist(extra=""):
+    lines = [".subckt ring p0 p1 p2 p3 p4 p5 p6 p7 p8 vss", "X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15"]
+    lines += [f"Cw{k} p{k} vss {1 + k}e-15" for k in range(9)]
+    lines += ["Cw20 p0 p7 2e-15", "Cw21 xs0_xp p3 0.5f", "Cw22 xs0_xp vss 7e-15", extra, ".ends ring"]
+    return "\n".join(lines)
+
+
+def test_phase_wiring_sums_every_capacitor_on_a_node():
+    totals = ring_alone.phase_wiring(wiring_netlist())
+    assert totals["p0"] == pytest.approx(3e-15)
+    assert totals["p7"] == pytest.approx(10e-15)
+    assert totals["p3"] == pytest.approx(4.5e-15)
+    assert totals["p8"] == pytest.approx(9e-15)
+    assert totals["p1"] == pytest.approx(2e-15)
+
+
+def test_phase_wiring_of_a_schematic_is_none():
+    assert ring_alone.phase_wiring(".subckt ring p0 vss\nX0 a b c d nfet\n.ends ring\n") is None
+
+
+@pytest.mark.parametrize("extra", ["Cw30 p1 vss", "Cw30 p1 vss abc", "Cw30 p1 vss -1e-15"])
+def test_phase_wiring_refuses_a_garbled_capacitor(extra):
+    with pytest.raises(measure.MeasureError):
+        ring_alone.phase_wiring(wiring_netlist(extra))
+
+
+def test_phase_wiring_refuses_a_phase_without_wiring():
+    text = "\n".join(line for line in wiring_netlist().splitlines() if not line.startswith("Cw4 "))
+    with pytest.raises(measure.MeasureError):
+        ring_alone.phase_wiring(text)
