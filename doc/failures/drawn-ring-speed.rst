@@ -40,3 +40,26 @@ At ff, where band 0 reaches 800 MHz, the spacing error is 14.48 ps against the r
 settled steps from 125.2 to 153.9 ps. The schematic gives 0.016 ps. The phase loads differ by 5 %
 and the phases no longer couple through the zone, so neither explains the uneven steps, and their
 cause is still open.
+
+Two-row ring
+------------
+
+The ring was redrawn in two rows about a phase channel, with the switch pair, keeper, band switches
+and MIM units in the half that faces the channel, so c, xp and xn stay inside it (layout notes,
+Floorplan and Stage tile). The nine phase nodes now carry 82.85 to 82.86 fF, and the step error
+without mismatch is 0.312, 0.364 and 0.332 ps at tt, ss and ff (``signoff run signoff/ring.toml -j
+2`` at commit 6149b12, extracted layout). The uneven steps of the first drawn ring came from its
+unequal phase nodes and coupling, and matching the nodes removes them.
+
+The speed is not fixed. Band 0 at 1.2 V reaches 672.7, 555.6 and 842.4 MHz at tt, ss and ff, 0.47
+to 0.48 of the schematic, against 880 MHz at ss. Holding c, xp and xn in one half makes that half
+26 devices wide and moves the stack breaks and long keeper devices into the other half, so rb, the
+stack nodes and the keeper's inner nodes gain more wiring than c loses. Six layouts and a raised
+starving current (layout notes, Attempts on the speed target) left the tile alone between 547 and
+590 MHz at ss. The enable gates drive xp, xn and rb without starving, so a larger starving current
+gains little (619 MHz at twice the V2I's output mirror).
+
+The next step is a tile whose inner nodes are wired locally on li and met1, with devices that
+share their diffusion, in place of a met3 stub and a met2 track for every terminal. Until the ring
+reaches 800 MHz at tt and ss, spacing_drawn is measured at ff only, and the wrap-around fault
+cannot be shown caught.
