@@ -324,8 +324,15 @@ phase node. Only layout 3 was committed; the others were drawn from changed copi
 
 Each of these leaves the ring near 0.5 of its schematic. Meeting 880 MHz needs the wiring of xp,
 xn, rb and the phase nodes cut three to four times, which routing every terminal on a met3 stub to
-a met2 track cannot give. The generator's own metal already puts about 4 fF on xp, in the 6 um
-drain stripe of Mun1, the drains of Mun3 and Mup2 to Mup4 and the gate of Mpsw.
+a met2 track cannot give.
+
+The generators' own metal sets a floor below any routing. Magic's extraction of the generated
+devices alone, each apart and unwired (a scratch run on the flattened ``devices.gds`` of commit
+ab8d4ce), puts 4.0 fF on xp, 3.3 fF on xn, 4.2 fF on rb, 1.7 fF on f, 1.1 fF on r and 4.4 fF on c
+besides the MIM units, whose own plates add about 1.4 and 2.2 fF a unit. At the costs above, with
+the channel at 5 fF, that floor adds about 350 ps at ss over the bare schematic against the 273 ps
+allowed (band 0 at 1.2 V near 820 MHz). The budget therefore cannot be met by wiring the present
+stage, and the enable gates, which drive xp, xn and rb without starving, must change with it.
 
 Wire load the ring can carry
 ----------------------------
