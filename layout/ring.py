@@ -32,8 +32,8 @@ STARTS_HIGH = {0, 3, 4, 7, 8}  # set tied to rst, rst tied to vss; the others th
 
 # ROW PLANS
 # The output half faces the phase channel. It holds both enable gates, the switch pair, the
-# reverse inverter, the keeper and the band switches, with the MIM units above its right end, so
-# c, xp and xn never leave it. The drive half above holds the starving pair, the set and reset
+# reverse inverter, the keeper and the band switches, with the MIM units along the tile's edge
+# below it, so c, xp and xn never leave it. The drive half above holds the starving pair, the set and reset
 # inverters, the stack breaks and the long keeper devices, and is mirrored so its p row faces the
 # output half. The f gates come first, so the f port sits at the tile's left edge.
 OUT_ROWS = {
@@ -66,12 +66,12 @@ PORTS = ["f", "r", "c"]                          # down through the output half'
 MIM_NETS = ["c", "sb2", "sb1", "sb0"]            # down through its n row to the MIM units
 TIES = ["set", "rst", "vss"]                     # up through the drive half's n row to the tie lines
 MIM_ARRAYS = [("sb2", 2, 2), ("sb1", 1, 2), ("sb0", 1, 1)]  # bottom-plate net, units across, units up
-SPACED = set()
 
 # RULES (nm)
 STUB = 330            # met3 stub width (via2 enclosure)
 STUB_PITCH = 630
 STACK_CLEARANCE = 700 # a via stack's met3 pad from other met3
+COLUMN_SPACING = 700  # between met4 columns of the two halves
 TRACK = 280           # met2 track height (via2 enclosure)
 TRACK_PITCH = 420
 LINE = 300            # met4 line width
@@ -80,10 +80,6 @@ CHANNEL_MARGIN = 1200
 CHANNEL_TRACKS = 4    # phase tracks, each between two grounded lines
 LINE_END = 400        # line past its outermost drop
 LINE_GAP = 1500       # between two phase lines on one track
-# TRIM
-# Extra line (nm) on each phase, from the extraction's figures, so every phase node carries the
-# same wiring.
-TRIM_NM = {"p0": 100, "p1": 580, "p2": 16480, "p3": 17050, "p4": 6580, "p5": 6190, "p6": 17050, "p7": 3240}
 MIM_GAP = 1600        # between plates, for the MIM's spacing to other met3
 MIM_UNIT = 4960       # bottom plate of one unit
 MIM_X = 2800          # left end of the MIM arrays, 1.34 um clear of the c port
@@ -96,6 +92,11 @@ BBAR = (-400, -140)   # m1 bar under the devices
 RAIL = (-1120, -540)  # m1 power rail
 TAP = (-985, -575)    # tap diffusion under the rail
 IMPLANT_SPLIT = -450  # tap implant below, device implant above
+
+# TRIM
+# Line (nm) added to each phase from the extraction's figures, at about 0.105 fF per um, so that the
+# nine phase nodes carry the same wiring.
+TRIM_NM = {"p0": 100, "p1": 580, "p2": 16480, "p3": 17050, "p4": 6580, "p5": 6190, "p6": 17050, "p7": 3240}
 
 
 def um(value):
@@ -483,19 +484,10 @@ class Half:
         """Channel from base up, then the p row mirrored above it."""
         if base < self.top + 300:
             raise SystemExit(f"{self.cell.name}: channel base below the n row")
-        # switching nets of the stage get a free track on either side
-        self.track_y = {}
-        slot, blank = 0, True
-        for net in sorted(self.rank, key=self.rank.get):
-            if net in SPACED and not blank:
-                slot += 1
-            self.track_y[net] = base + slot * TRACK_PITCH + TRACK // 2
-            slot += 1
-            blank = net in SPACED
-            slot += blank
+        self.track_y = {net: base + rank * TRACK_PITCH + TRACK // 2 for net, rank in self.rank.items()}
         p_top = max(self.library[self.devices[name]["key"]].geometry.top
                     for kind, content in self.rows["p"] if kind != "tie" for name in content)
-        self.draw.mirror = base + slot * TRACK_PITCH + 300 + p_top
+        self.draw.mirror = base + len(self.rank) * TRACK_PITCH + 300 + p_top
         self.top = 0
         self.placed["p"] = self.row("p")
         self.p_mirror = self.draw.mirror
@@ -634,7 +626,7 @@ def met4_column(net, out, drive, start, stop, taken):
         return total
     own = {x for half in (out, drive) for x, _, other, _ in half.stubs if other == net}
     found = [x for x in sorted(own | set(range(start, stop, 10)))
-             if start <= x < stop and all(abs(x - other) >= 700 for other in taken)
+             if start <= x < stop and all(abs(x - other) >= COLUMN_SPACING for other in taken)
              and out.free_at(x, net, out.track_y[net]) and drive.free_at(x, net, drive.track_y[net])]
     if not found:
         raise SystemExit(f"no met4 column for {net} between {start} and {stop}")
@@ -668,12 +660,12 @@ class Stage:
             plates = shapes_of(layout, cell, "m3")
             dx = grid(x - min(b.left for b in plates))
             column = next(column for column, other, _ in out.through if other == net)
-            arrays.append((net, column, cell, dx, column))
+            arrays.append((net, column, cell, dx))
             right = x + max(b.right for b in plates) - min(b.left for b in plates)
             x = right + (MIM_PORT_GAP if index == 0 else MIM_GAP)
         self.tie = {net: through_column(net, [(drive, "n")], 300, right + 5000, cheapest=True) for net in TIES}
 
-        self.width = max([out.end, drive.end, right] + [column for _, column, *_ in arrays] + list(self.tie.values())) + GROUP_GAP
+        self.width = max([out.end, drive.end, right] + [column for _, column, _, _ in arrays] + list(self.tie.values())) + GROUP_GAP
         out.route(self.width)
         drive.route(self.width)
         for net, x in self.columns.items():
@@ -681,11 +673,10 @@ class Stage:
             drive.stack(x, net, "p")
 
         # stacking: MIM arrays from y = 0, output half, drive half mirrored on top
-        arrays_height = max(cell.bbox().height() for _, _, cell, *_ in arrays)
+        arrays_height = max(cell.bbox().height() for _, _, cell, _ in arrays)
         arrays_bottom = 600
         bar_y = arrays_bottom + arrays_height + 900
-        jog_y = [bar_y + 700 * (index + 1) for index in range(len(arrays))]
-        self.out_y = jog_y[-1] + 700 - out.bottom
+        self.out_y = bar_y + 2800 - out.bottom
         out_top = self.out_y + out.height
         self.drive_y = out_top + 1000 + drive.height
         self.height = self.drive_y - drive.bottom
@@ -699,7 +690,7 @@ class Stage:
 
         # MIM arrays with their top plates joined on met4 to the c port column
         tops = []
-        for (net, column, cell, dx, landing), jog in zip(arrays, jog_y):
+        for net, column, cell, dx in arrays:
             dy = grid(arrays_bottom - cell.bbox().bottom)
             self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
             plates = [b.moved(dx, dy) for b in shapes_of(layout, cell, "m3")]
@@ -710,9 +701,7 @@ class Stage:
                     if one.left == other.left and one.top < other.bottom:
                         draw.box("m3", one.left, one.top - 10, one.right, other.bottom + 10)
             plate_top = max(b.top for b in plates)
-            draw.box("m3", column - STUB // 2, jog - STUB // 2, column + STUB // 2, out_bottom + 10)
-            draw.box("m3", min(column, landing) - STUB // 2, jog - STUB // 2, max(column, landing) + STUB // 2, jog + STUB // 2)
-            draw.box("m3", landing - STUB // 2, plate_top - 100, landing + STUB // 2, jog + STUB // 2)
+            draw.box("m3", column - STUB // 2, plate_top - 100, column + STUB // 2, out_bottom + 10)
             tops += [b.moved(dx, dy) for b in shapes_of(layout, cell, "m4") if b.width() > 1000]
         c_port = self.port["c"]
         for plate in tops:
