@@ -10,7 +10,7 @@ the figure below with ``layout/plot.py``.
 .. figure:: plots/ring_layout.png
    :width: 100%
 
-   The ring of commit ab8d4ce, drawn by ``make draw`` and rendered by ``make layout-plot``. Stages
+   The ring of commit eb823a9, drawn by ``make draw`` and rendered by ``make layout-plot``. Stages
    0 to 4 run left to right in the upper row, stages 8 to 5 right to left in the lower row, turned
    half round, with the V2I below stage 4 and the phase channel between the rows. Stage tile
    37.76 x 74.75 um, ring 220.94 x 170.30 um.
@@ -21,12 +21,12 @@ Floorplan
 A phase node is a three-ended net: stage k drives the forward input of stage k+1 and the reverse
 inverter of stage k-1. With stages 0 to 4 in the upper row and stages 8 to 5 below stages 0 to 3,
 every phase net spans at most two pitches. The nets of stages 8, 0, 4 and 5 cross the channel and
-the others stay on one side of it. The lower row is turned half round, so both rows present their
-phase ports to the channel and each row runs from its f ports towards its r ports.
+the others stay on one side of it. The lower row is turned half round, so its tiles also present
+their ports to the channel and each stage keeps its f port on the side of the stage before it.
 
-Each tile's f port sits at its left edge and its r port near the middle. An inner net then spans
-one and a half pitches, which is also the span of the net of stage 5, the longest. The c port is
-free and sits beside the f port.
+Each tile's f port sits at its left edge and its r port 15.5 um in. An inner net then spans 60.4
+um (1.6 pitches), the longest, and the net of stage 5 spans 53.7 um. The c port is free and sits
+beside the f port.
 
 Stage tile
 ----------
@@ -96,7 +96,7 @@ met2 and met3 (V2I tracks and edge columns) and met4 (rst and the phases) in the
 Sizes, DRC and LVS
 ------------------
 
-The figures below come from commit 6149b12: ``signoff run signoff/ring.toml -j 2`` for the ring,
+The figures below come from commit eb823a9: ``signoff run signoff/ring.toml -j 2`` for the ring,
 and for the stage ``signoff extract`` and ``signoff run CONFIG --only drc,lvs`` with a scratch
 configuration of kind analog that holds the stage alone (``build/layout/stage.gds`` against
 ``spice/stage.spice``, with the ring configuration's corners).
@@ -135,7 +135,7 @@ sum of every capacitor that touches the node, to ground or to another net.
    :header-rows: 1
 
    * - Node
-     - This tile (ab8d4ce)
+     - This tile (eb823a9)
      - First drawn tile (c2841d0)
    * - c, f, r
      - 48.3, 15.0, 9.6
@@ -250,7 +250,8 @@ The ring-alone bench runs the extracted ring with the bias block and a buffer on
 nothing else. It probes band 0 at 1.2 V and band 7 at 0.5 V on the extraction, band 0 at 1.2 V on
 the schematic from ``spice/`` for the speed ratio, and then settles the ring at the band and
 control voltage nearest 800 MHz. The figures come from ``signoff run signoff/ring.toml -j 2`` at
-commit 6149b12 (extracted layout of commit ab8d4ce).
+commit eb823a9, whose extracted netlist is the same as that of commit ab8d4ce. The bench minutes
+are those of that run, two benches at a time on a shared machine.
 
 .. list-table:: Ring-alone bench, extracted ring
    :header-rows: 1
@@ -270,7 +271,7 @@ commit 6149b12 (extracted layout of commit ab8d4ce).
      - 0.472
      - band 0, 1.3 V, 695.6 MHz
      - 0.312
-     - 2.7
+     - 2.3
    * - ss
      - 555.6
      - 213.0

@@ -48,7 +48,7 @@ The ring was redrawn in two rows about a phase channel, with the switch pair, ke
 and MIM units in the half that faces the channel, so c, xp and xn stay inside it (layout notes,
 Floorplan and Stage tile). The nine phase nodes now carry 82.85 to 82.86 fF, and the step error
 without mismatch is 0.312, 0.364 and 0.332 ps at tt, ss and ff (``signoff run signoff/ring.toml -j
-2`` at commit 6149b12, extracted layout). The uneven steps of the first drawn ring came from its
+2`` at commit eb823a9, extracted layout). The uneven steps of the first drawn ring came from its
 unequal phase nodes and coupling, and matching the nodes removes them.
 
 The speed is not fixed. Band 0 at 1.2 V reaches 672.7, 555.6 and 842.4 MHz at tt, ss and ff, 0.47
