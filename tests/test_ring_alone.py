@@ -125,3 +125,19 @@ def test_phase_wiring_refuses_a_phase_without_wiring():
     text = "\n".join(line for line in wiring_netlist().splitlines() if not line.startswith("Cw4 "))
     with pytest.raises(measure.MeasureError):
         ring_alone.phase_wiring(text)
+
+
+def test_wiring_spread_in_either_order():
+    totals = {f"p{k}": (80 + 0.1 * k) * 1e-15 for k in range(9)}
+    smallest, spread = ring_alone.wiring_spread(totals)
+    assert smallest == pytest.approx(80e-15) and spread == pytest.approx(0.8e-15)
+    reversed_totals = {f"p{k}": (80.8 - 0.1 * k) * 1e-15 for k in range(9)}
+    smallest, spread = ring_alone.wiring_spread(reversed_totals)
+    assert smallest == pytest.approx(80e-15) and spread == pytest.approx(0.8e-15)
+
+
+def test_wiring_spread_refuses_a_missing_phase():
+    with pytest.raises(measure.MeasureError):
+        ring_alone.wiring_spread({f"p{k}": 80e-15 for k in range(8)})
+    with pytest.raises(measure.MeasureError):
+        ring_alone.wiring_spread({**{f"p{k}": 80e-15 for k in range(8)}, "p8": float("nan")})

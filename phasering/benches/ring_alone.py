@@ -126,6 +126,14 @@ def phase_wiring(text):
     return totals
 
 
+def wiring_spread(totals):
+    """Smallest phase-node wiring and the spread from it to the largest."""
+    values = list(totals.values())
+    if len(values) != parts.PHASES or not all(numpy.isfinite(value) and value > 0 for value in values):
+        raise measure.MeasureError(f"need wiring on {parts.PHASES} phase nodes, got {values}")
+    return min(values), max(values) - min(values)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=corners.current())
@@ -145,8 +153,9 @@ def main(argv=None):
     wiring = phase_wiring(Path(netlist).read_text()) if netlist else None
     if wiring:
         print("# phase-node wiring in fF: " + " ".join(f"{node} {value * 1e15:.2f}" for node, value in wiring.items()))
-        print(f"phase_wiring_min_ff = {min(wiring.values()) * 1e15:.3f}")
-        print(f"phase_wiring_spread_ff = {(max(wiring.values()) - min(wiring.values())) * 1e15:.3f}")
+        smallest, spread = wiring_spread(wiring)
+        print(f"phase_wiring_min_ff = {smallest * 1e15:.3f}")
+        print(f"phase_wiring_spread_ff = {spread * 1e15:.3f}")
 
     # settled steps at the band and control voltage nearest 800 MHz
     band, vctrl, lowest = operating_point(folder, args.corner, vdd)
