@@ -330,10 +330,13 @@ a met2 track cannot give.
 The generators' own metal sets a floor below any routing. Magic's extraction of the generated
 devices alone, each apart and unwired (a scratch run on the flattened ``devices.gds`` of commit
 ab8d4ce), puts 4.0 fF on xp, 3.3 fF on xn, 4.2 fF on rb, 1.7 fF on f, 1.1 fF on r and 4.4 fF on c
-besides the MIM units, whose own plates add about 1.4 and 2.2 fF a unit. At the costs above, with
-the channel at 5 fF, that floor adds about 350 ps at ss over the bare schematic against the 273 ps
-allowed (band 0 at 1.2 V near 820 MHz). The budget therefore cannot be met by wiring the present
-stage, and the enable gates, which drive xp, xn and rb without starving, must change with it.
+besides the MIM units, whose own plates add about 1.4 and 2.2 fF a unit. We put these figures on
+the stage's nets as capacitance to ground in a scratch netlist and ran it through the tile probe
+with 5 fF of channel: nine such tiles would run at 855.6 MHz at ss (1168.8 ps, 305 ps over the
+bare schematic) and 1042.2 MHz at tt, in band 0 at 1.2 V. The budget therefore cannot be met by
+wiring the present stage, even with no wiring at all, and the enable gates, which drive xp, xn
+and rb without starving, must change with it. At tt the same floor leaves room for 800 MHz, so a
+tile wired locally could bring the spacing row into reach there.
 
 Wire load the ring can carry
 ----------------------------

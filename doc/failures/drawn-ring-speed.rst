@@ -57,7 +57,10 @@ to 0.48 of the schematic, against 880 MHz at ss. Holding c, xp and xn in one hal
 stack nodes and the keeper's inner nodes gain more wiring than c loses. Six layouts and a raised
 starving current (layout notes, Attempts on the speed target) left the tile alone between 547 and
 590 MHz at ss. The enable gates drive xp, xn and rb without starving, so a larger starving current
-gains little (619 MHz at twice the V2I's output mirror).
+gains little (619 MHz at twice the V2I's output mirror). With only the generated devices' own
+metal on its nets and no wiring, nine tiles would run at 855.6 MHz at ss in band 0 at 1.2 V, so
+880 MHz needs a faster stage as well as a better layout (layout notes, Attempts on the speed
+target).
 
 The next step is a tile whose inner nodes are wired locally on li and met1, with devices that
 share their diffusion, in place of a met3 stub and a met2 track for every terminal. Until the ring
