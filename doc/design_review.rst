@@ -384,9 +384,9 @@ Review of the drawn-ring landing
 
 The landing that redesigned the ring and drew it for the first time was reviewed from its layout,
 its extraction and a clean-clone CI run of commit 25201da. The spacing row is met at tt on the
-schematic, but the drawn ring runs at 0.51 to 0.60 of its schematic. Finding 35 is held in part.
-The others belong to the ring's second drawing and to the loop on its extraction, and stand in
-signoff/pending under the keys given.
+schematic, but the drawn ring runs at 0.51 to 0.60 of its schematic. Findings 31 and 33 are held
+by the ring's second drawing, and 35 in part. The others stand in signoff/pending under the keys
+given.
 
 .. list-table::
    :header-rows: 1
@@ -400,20 +400,27 @@ signoff/pending under the keys given.
      - A phase node is a three-ended net (stage k's output, stage k+1's forward input, stage
        k-1's reverse inverter), so in the folded order it spans up to four pitches and carried 80
        to 84 fF against 18.7 fF estimated.
-     - Open. The ring is to be drawn in two rows about a phase channel (review3-31).
-     - ring.toml extraction; ring_alone band ends at ss and ff.
+     - Held. The ring is drawn in two rows about a phase channel, stages 0 to 4 above and 8 to 5
+       below, so every phase net spans at most two pitches, and its phase nodes carry 82.85 to
+       82.86 fF (layout notes).
+     - ring.toml extraction; ring_alone band ends at every corner (signoff run of commit eb823a9).
    * - 32
      - The plan's wiring table did not give the speed row: at ss, band 0, 1.2 V the extracted
        ring would run near 871 MHz against 880 before the bottom plates and inner nodes count.
-     - Open. The table becomes a budget of at most 145 ps of added period at that point, shared
-       by each node's cost per fF (review3-32).
-     - Tile extraction at ss; ring and ring_alone band ends.
+     - Open. The budget table in the layout notes gives every node's fF, ps per fF and ps. The
+       two-row ring's wiring adds 808 ps against 145 (555.6 MHz at ss), and the generated devices'
+       own metal alone would add 305 ps, so the stage must get faster as well (review3-32).
+     - Tile probe at ss (layout/tile_probe.py); ring_alone band ends.
    * - 33
      - The drawn ring's steps spread from 125 to 154 ps at ff with no mismatch (14.48 ps), from
        3.9 fF of spread in phase-node wiring and unequal coupling.
-     - Open. Systematic step error at most 0.5 ps at every corner, phase nodes matched within
-       about 0.1 fF (ring:spec:spacing_drawn, review3-33).
-     - spacing_drawn at tt, ss and ff; spacing on the extracted ring.
+     - Held for the step error. The subtraction script traced the first ring's 14.48 ps to its
+       phase-node wiring (2.01 ps with the totals equalised, 0.19 ps with the coupling grounded
+       as well), and the two-row ring, matched within 0.01 fF, gives 0.31 to 0.36 ps at every
+       corner. spacing_drawn stays open at tt and ss, where no band reaches 800 MHz
+       (ring:spec:spacing_drawn).
+     - Subtraction script (note on the drawn ring's speed); ring_alone step_error_ps at every
+       corner.
    * - 34
      - With the drawn ring's layout key in pll.toml, the ring's wire estimate would be counted on
        top of its extracted wiring in every bench.

@@ -315,7 +315,7 @@ def operating_point(folder, corner, sample, vdd):
     if second == first:
         raise measure.MeasureError(f"band {band} does not move with vctrl")
     vctrl = VMID + step * (TARGET - first) / (second - first)
-    return band, float(numpy.clip(vctrl, 0.4, 1.3))
+    return band, float(numpy.clip(vctrl, *ALONE_CONTROL)), min(first, second, TARGET)
 
 
 # RING ALONE
@@ -326,14 +326,18 @@ ALONE_FIT_CYCLES = 10
 ALONE_FIT_DRIFT = 0.3e-12
 # The drawn ring may run well below the schematic, so a probe runs long enough for four periods at 250 MHz.
 ALONE_PROBE_NS = 24
+ALONE_CONTROL = (0.4, 1.3)
 
 
-def alone_deck(title, corner, band, vctrl, stop, max_step, saved, netlist=None):
-    """The ring's own netlist (the extracted one under signoff, or the file netlist where given)
-    with a buffer on every phase."""
+def alone_deck(title, corner, band, vctrl, stop, max_step, saved, netlist=None, schematic=False):
+    """The ring's own netlist (the extracted one under signoff, the file netlist where given, or the
+    schematic from spice/ with schematic) with a buffer on every phase."""
     vdd = parts.supplies(corner)
     phases = " ".join(f"p{k}" for k in range(parts.PHASES))
-    cells = f'.include "{netlist}"\n' if netlist else spice.netlist(ALONE_CELLS)
+    if netlist:
+        cells = f'.include "{netlist}"\n'
+    else:
+        cells = spice.upper(*ALONE_CELLS) if schematic else spice.netlist(ALONE_CELLS)
     body = [f"Vdd vdd 0 dc {vdd:g}", f"Vctrl vctrl 0 dc {vctrl:.6g}", parts.control_sources(vdd, band), parts.bias_lines(),
             f"Xring vctrl b0 b1 b2 rst ibias_v2i {phases} vdd 0 ring"]
     body += [f"Xbuffer{k} p{k} q{k} vdd 0 buffer" for k in range(parts.PHASES)]
@@ -342,10 +346,11 @@ def alone_deck(title, corner, band, vctrl, stop, max_step, saved, netlist=None):
     return "\n".join([f"* {title} at {corner}", corners.header(corner), cells, spice.upper("buffer", "bias"), "\n".join(body), ".end", ""])
 
 
-def alone_probe(folder, corner, band, vctrl, vdd, netlist=None):
-    """Frequency of the ring alone from PROBE_FROM_NS to ALONE_PROBE_NS at one band and control voltage."""
-    name = f"probe_b{band}_{vctrl:.4f}"
-    spice.run(folder / name, "probe", alone_deck("ring alone probe", corner, band, vctrl, ALONE_PROBE_NS * 1e-9, 25e-12, ["v(p0)"], netlist))
+def alone_probe(folder, corner, band, vctrl, vdd, netlist=None, schematic=False, stop_ns=ALONE_PROBE_NS):
+    """Frequency of the ring alone from PROBE_FROM_NS to stop_ns at one band and control voltage."""
+    name = f"probe_b{band}_{vctrl:.4f}" + ("_schematic" if schematic else "")
+    spice.run(folder / name, "probe", alone_deck("ring alone probe", corner, band, vctrl, stop_ns * 1e-9, 25e-12, ["v(p0)"], netlist,
+                                                   schematic))
     time, p0 = waves.require(waves.read_wrdata(folder / name / "run.txt"), "time", "v(p0)")
     rising = measure.crossings(time, p0, vdd / 2, "rise")
     rising = rising[rising >= PROBE_FROM_NS * 1e-9]
@@ -355,8 +360,9 @@ def alone_probe(folder, corner, band, vctrl, vdd, netlist=None):
 
 
 def alone_operating_point(folder, corner, vdd, netlist=None, probe=None):
-    """Band by the control logic's search at vmid, then vctrl by one secant step towards 800 MHz.
-    probe replaces alone_probe."""
+    """Band by the control logic's search at vmid, then vctrl by one secant step towards 800 MHz,
+    held to 0.4 to 1.3 V, and a frequency that the ring runs at or above there, from which a spacing
+    run takes its length. probe replaces alone_probe."""
     probe = probe or alone_probe
     band, seen = search_band(lambda band: probe(folder, corner, band, VMID, vdd, netlist))
     first = seen[band]
@@ -365,7 +371,7 @@ def alone_operating_point(folder, corner, vdd, netlist=None, probe=None):
     if second == first:
         raise measure.MeasureError(f"band {band} does not move with vctrl")
     vctrl = VMID + step * (TARGET - first) / (second - first)
-    return band, float(numpy.clip(vctrl, 0.4, 1.3))
+    return band, float(numpy.clip(vctrl, *ALONE_CONTROL)), min(first, second, TARGET)
 
 
 def alone_spacing(folder, corner, band, vctrl, vdd, netlist=None, stop=RUN_NS * 1e-9):

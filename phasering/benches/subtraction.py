@@ -227,7 +227,7 @@ def main(argv=None):
 
     # OPERATING POINT
     if args.band is None:
-        band, vctrl = ringruns.alone_operating_point(folder, args.corner, vdd, netlist)
+        band, vctrl, _ = ringruns.alone_operating_point(folder, args.corner, vdd, netlist)
     else:
         band, vctrl = args.band, args.vctrl
     print(f"# band {band}, vctrl {vctrl:.4f} V, no mismatch")
