@@ -19,10 +19,13 @@ def need(path):
     return path
 
 
-def tuning_curves(pyplot):
-    figure, axes = pyplot.subplots(1, len(CORNERS), figsize=(9, 3.2), sharey=True)
+def tuning_curves(pyplot, runs=None, name=None):
+    """Tuning curves from the ring bench's tuning.csv of each corner under runs (make ring's build/ring
+    by default, or a signoff run's spec/ring), with name, the run, under the figure."""
+    runs = Path(runs) if runs else ROOT / "build" / "ring"
+    figure, axes = pyplot.subplots(1, len(CORNERS), figsize=(9, 3.4), sharey=True)
     for axis, corner in zip(axes, CORNERS):
-        path = need(ROOT / "build" / "ring" / corner / "tuning.csv")
+        path = need(runs / corner / "tuning.csv")
         control = [float(word) for word in path.read_text().split("\n")[0].lstrip("# ").split(",")[1:]]
         table = numpy.loadtxt(path, delimiter=",")
         for row in table:
@@ -32,7 +35,9 @@ def tuning_curves(pyplot):
         axis.set_xlabel("vctrl (V)")
     axes[0].set_ylabel("ring frequency (MHz)")
     axes[-1].legend(fontsize=6, loc="upper left")
-    figure.tight_layout()
+    if name:
+        figure.text(0.5, 0.01, name, ha="center", fontsize=7)
+    figure.tight_layout(rect=(0, 0.04 if name else 0, 1, 1))
     figure.savefig(PLOTS / "tuning_curves.png", dpi=90)
 
 
@@ -55,14 +60,19 @@ def lock_transient(pyplot, run="tt_n8"):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("plots", nargs="*", default=["tuning", "lock"])
+    parser.add_argument("--ring-runs", help="folder holding CORNER/tuning.csv, for example build/signoff/pll/spec/ring")
+    parser.add_argument("--name", help="the run that made the figures, printed under the tuning curves")
     args = parser.parse_args(argv)
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
     PLOTS.mkdir(parents=True, exist_ok=True)
     makers = {"tuning": tuning_curves, "lock": lock_transient}
-    for name in args.plots:
-        makers[name](pyplot)
+    for plot in args.plots:
+        if plot == "tuning":
+            tuning_curves(pyplot, args.ring_runs, args.name)
+        else:
+            makers[plot](pyplot)
     return 0
 
 

@@ -129,6 +129,22 @@ def test_band_and_guess_fails_where_vctrl_does_nothing(monkeypatch, tmp_path):
         ringruns.band_and_guess(tmp_path, "tt", 0.85, 1.8)
 
 
+def test_operating_point_gives_band_and_vctrl(monkeypatch, tmp_path):
+    # The spacing bench unpacks two values; a third would stop every sample run.
+    table = [1400, 1200, 1000, 780, 650, 520, 430, 360]
+    monkeypatch.setattr(ringruns, "spacing_probe",
+                        lambda folder, corner, sample, band, vctrl, vdd: (table[band] + 1000 * (vctrl - 0.85)) * 1e6)
+    point = ringruns.operating_point(tmp_path, "tt", 3, 1.8)
+    assert len(point) == 2
+    assert point[0] == 3 and point[1] == pytest.approx(0.87, abs=1e-6)
+
+
+def test_operating_point_holds_vctrl_to_its_range(monkeypatch, tmp_path):
+    monkeypatch.setattr(ringruns, "spacing_probe",
+                        lambda folder, corner, sample, band, vctrl, vdd: (354 - 10 * band + 360 * (vctrl - 0.85)) * 1e6)
+    assert ringruns.operating_point(tmp_path, "tt", None, 1.8) == (0, 1.3)
+
+
 # STEP RUN LINE
 
 def test_window_frequency_takes_an_even_number_of_periods():

@@ -315,7 +315,7 @@ def operating_point(folder, corner, sample, vdd):
     if second == first:
         raise measure.MeasureError(f"band {band} does not move with vctrl")
     vctrl = VMID + step * (TARGET - first) / (second - first)
-    return band, float(numpy.clip(vctrl, *ALONE_CONTROL)), min(first, second, TARGET)
+    return band, float(numpy.clip(vctrl, 0.4, 1.3))
 
 
 # RING ALONE
