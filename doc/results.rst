@@ -154,8 +154,8 @@ The spacing samples gave a worst of 11.02 ps (sample 5), a mean of 6.90 ps, and 
    Tuning curves of the schematic ring with estimated wires, three points a band, from the ring
    bench of the clean-clone run of commit 11f943a held to two cores (``python -m phasering.plots
    tuning --ring-runs build/signoff/pll/spec/ring --name ...`` in that clone). The shaded band is
-   500 to 800 MHz. That run's ring figures are those of the run above; it failed on the spacing
-   bench, which a merge had broken, fixed in the next commit.
+   500 to 800 MHz. That run is not the run of the tables on this page, and it failed on the
+   spacing bench, which a merge had broken (fixed in commit d7d6006); its ring bench ran whole.
 
 Project rows
 ------------
