@@ -57,7 +57,7 @@ V2I_ROWS = {
 }
 
 # Finger widths (nm) are set by each row's height, and a device is folded only where it is taller.
-ROW_HEIGHT = {"out": 6000, "drive": 10800, "v2i": 10800}
+ROW_HEIGHT = {"out": 3600, "drive": 7200, "v2i": 10800}
 
 OUT_GLOBALS = ["vss", "b0", "b1", "b2"]
 DRIVE_GLOBALS = ["vbn", "vss", "vdd", "vbp"]   # lowest tracks of the drive and V2I channels, so they line up
@@ -74,6 +74,8 @@ STACK_CLEARANCE = 700 # a via stack's met3 pad from other met3
 COLUMN_SPACING = 700  # between met4 columns of the two halves
 TRACK = 280           # met2 track height (via2 enclosure)
 TRACK_PITCH = 420
+TRACK_GAP = 300       # between two nets on one track
+LOCAL_TRACK = 140     # met2 track of a net inside the stage, widened to the via pads at its stubs
 LINE = 300            # met4 line width
 LINE_PITCH = 1800     # phase line to its grounded neighbours, three met4 pitches
 CHANNEL_MARGIN = 1200
@@ -82,7 +84,7 @@ LINE_END = 400        # line past its outermost drop
 LINE_GAP = 1500       # between two phase lines on one track
 MIM_GAP = 1600        # between plates, for the MIM's spacing to other met3
 MIM_UNIT = 4960       # bottom plate of one unit
-MIM_X = 2800          # left end of the MIM arrays, 1.34 um clear of the c port
+MIM_X = 12500         # left end of the MIM arrays, so the bottom plates rise near their switches
 MIM_PORT_GAP = 3200   # between the first two arrays, where the r port passes
 PORT_X = {"f": 400, "c": 1100}
 SLOT_MARGIN = 70      # metal kept inside its own slot
@@ -96,7 +98,7 @@ IMPLANT_SPLIT = -450  # tap implant below, device implant above
 # TRIM
 # Line (nm) added to each phase from the extraction's figures, at about 0.105 fF per um, so that the
 # nine phase nodes carry the same wiring.
-TRIM_NM = {"p0": 100, "p1": 580, "p2": 16480, "p3": 17050, "p4": 6580, "p5": 6190, "p6": 17050, "p7": 3240}
+TRIM_NM = {"p0": 210, "p1": 730, "p2": 16500, "p3": 17070, "p4": 6590, "p5": 6260, "p6": 17050, "p7": 3420, "p8": 280}
 
 
 def um(value):
@@ -138,6 +140,14 @@ def read_subckt(path, name):
     if not devices:
         raise SystemExit(f"no subcircuit {name} in {path}")
     return devices
+
+
+def ports_of(path, name):
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise SystemExit(f"no subcircuit {name} in {path}")
 
 
 def fold(width_nm, limit, fingers=1):
@@ -278,22 +288,98 @@ def terminals(device, kind):
     return gate, source, drain, True
 
 
+def fingers(key):
+    return int(key.rsplit("_nf", 1)[1])
+
+
+def item_plan(devices, item, kind, before):
+    """Stripe nets left to right and the gate of every finger, turned so that the first stripe
+    carries the net of the stripe to its left where it can."""
+    device = devices[item]
+    gate, top, bottom, _ = terminals(device, kind)
+    if before == top and before != bottom:
+        top, bottom = bottom, top
+    count = fingers(device["key"])
+    stripes = [bottom if i % 2 == 0 else top for i in range(count + 1)]
+    return {"name": item, "key": device["key"], "stripes": stripes, "gates": [gate] * count,
+            "nodes": [device["nodes"][0], device["nodes"][2]]}
+
+
+def plan_row(devices, row, side, outside):
+    """Items of one row, each with the nets that need a stub to the channel. A net joined to the
+    stripe of the item on its left needs none there, nor does a net whose every terminal lies in
+    the items so joined."""
+    supply = "vdd" if side == "p" else "vss"
+    total = {}
+    for device in devices.values():
+        for net in device["nodes"][:3]:
+            total[net] = total.get(net, 0) + 1
+    planned = []
+    groups = []   # net, terminals joined so far, item that carries the stub
+    before, joined = None, None
+    for kind, content in row:
+        if kind == "tie":
+            planned.append((kind, content))
+            before, joined = None, None
+            continue
+        items = []
+        for position, name in enumerate(content):
+            plan = item_plan(devices, name, kind, before)
+            nets = plan["stripes"]
+            plan["bridge"] = before is not None and nets[0] == before and before != supply
+            plan["stubs"] = set()
+
+            # an item that cannot join its left neighbour is turned to join its right one
+            following = devices[content[position + 1]]["nodes"] if position + 1 < len(content) else []
+            if not plan["bridge"] and len(nets) % 2 == 0 and nets[-1] not in following and nets[0] in following \
+                    and nets[0] != supply:
+                nets.reverse()
+
+            owner = {}
+            for net in dict.fromkeys(nets):
+                if net == supply:
+                    continue
+                if plan["bridge"] and net == before:
+                    group = joined
+                else:
+                    group = [net, 0, plan]
+                    groups.append(group)
+                group[1] += plan["nodes"].count(net)
+                owner[net] = group
+            before = nets[-1]
+            joined = owner.get(before)
+            items.append(plan)
+        planned.append((kind, items))
+    for net, occurrences, plan in groups:
+        if net in outside or occurrences < total.get(net, 0):
+            plan["stubs"].add(net)
+    return planned
+
+
 # TILE
 class Half:
     """n row, channel and mirrored p row. Through columns leave the channel across a row to its edge."""
 
-    def __init__(self, layout, library, name, devices, rows, globals_, up=(), down=(), high=(), reserved=()):
+    def __init__(self, layout, library, name, devices, rows, globals_, up=(), down=(), high=(), reserved=(),
+                 outside=None, tracks=None):
         self.layout = layout
         self.library = library
         self.devices = devices
         self.rows = rows
         self.globals = globals_ + list(high)
+        self.plans = None if outside is None else {side: plan_row(devices, rows[side], side, outside) for side in rows}
         self.cell = layout.create_cell(name)
         self.draw = Drawing(layout, self.cell)
         self.stubs = []      # (x, y where it leaves its device or None for a through column, net, side)
         self.through = []    # (x, net, side)
         self.stacks = []     # (x, net) of via stacks to met4 columns
+        self.low, self.high = list(globals_), list(high)
         self.rank = self.ranks(up, down, globals_, list(high))
+        if tracks:
+            missing = set(self.rank) - set(tracks)
+            if missing:
+                raise SystemExit(f"{name}: no track for {sorted(missing)}")
+            self.rank = dict(tracks)
         for x, net, side in reserved:
             self.stubs.append((x, None, net, side))
             self.through.append((x, net, side))
@@ -302,6 +388,14 @@ class Half:
         self.placed = {"n": self.row("n")}
 
     def stub_nets(self, side):
+        if self.plans:
+            for kind, content in self.plans[side]:
+                if kind == "tie":
+                    yield content
+                    continue
+                for plan in content:
+                    yield from list(dict.fromkeys(plan["gates"])) + sorted(plan["stubs"])
+            return
         for kind, content in self.rows[side]:
             if kind == "tie":
                 yield content
@@ -347,15 +441,21 @@ class Half:
     def row(self, side):
         x = 0
         placed = []
-        for kind, content in self.rows[side]:
+        self.last = None
+        for kind, content in (self.plans or self.rows)[side]:
             if kind == "tie":
                 x = self.tie(x, content, side)
+                self.last = None
                 continue
             x += GROUP_GAP if placed else 0
             start = x
-            self.last = None
+            if not self.plans:
+                self.last = None
             for name in content:
-                x = self.place_resistor(x, name) if kind == "res" else self.place(x, name, kind, side)
+                if self.plans:
+                    x = self.place_local(x, name, kind, side)
+                else:
+                    x = self.place_resistor(x, name) if kind == "res" else self.place(x, name, kind, side)
             placed.append((kind, start, x))
         return placed, x
 
@@ -459,6 +559,118 @@ class Half:
         self.top = max(self.top, geometry.top)
         return end
 
+    def place_local(self, x, plan, kind, side):
+        cell = self.library[plan["key"]]
+        geometry = cell.geometry
+        supply = "vdd" if kind.startswith("p") else "vss"
+        height = geometry.diff.height()
+        nets = plan["stripes"]
+        gate = plan["gates"][0]
+        last = self.last or {}
+        bridge = plan["bridge"] and last.get("net") == nets[0]
+
+        # roles: supply stripes down to the rail, one net on the bar below, the rest on met2 levels
+        rails = [i for i, net in enumerate(nets) if net == supply]
+        count = {net: nets.count(net) for net in nets if net != supply}
+        # Stubs leave from the top of the stripes, next to the channel, which keeps them short. A net
+        # with several stripes and no stub is joined on the bar below where no supply stripe is in the way.
+        joined = [n for n in count if n not in plan["stubs"] and count[n] > 1]
+        bar_net = joined[0] if joined and not rails else None
+        level_nets = [n for n in count if n != bar_net and (n in plan["stubs"] or count[n] > 1)]
+        room = (max(height - 210, 210) - 160) // 560 + 1
+        if len(level_nets) > room and bar_net is None and not rails:
+            bar_net = level_nets.pop(0)
+        if len(level_nets) > room:
+            raise SystemExit(f"{self.cell.name}: {plan['name']} is too short for {len(level_nets)} met2 levels")
+        level_y = {net: grid(max(height - 210, 210) - k * 560) for k, net in enumerate(level_nets)}
+
+        # columns: the gate first, then the stripe nets that leave the device
+        columns = {}
+        column = self.column(x + STUB_PITCH // 2, gate, side)
+        columns["gate"] = column
+        column += STUB_PITCH
+        for net in [n for n in [bar_net] + level_nets if n in plan["stubs"]]:
+            column = self.column(column, net, side)
+            columns[net] = column
+            column += STUB_PITCH
+        core = geometry.core
+        end = max(x + core.width() + DEVICE_GAP, column - STUB_PITCH // 2)
+        dx = grid(x + (end - x - core.width()) // 2 - core.left)
+        dy = -geometry.diff.bottom
+        self.draw.instance(cell, dx, dy)
+        lo, hi = x + SLOT_MARGIN, end - SLOT_MARGIN
+        stripes = [b.moved(dx, dy) for b in geometry.stripes]
+        pads = [b.moved(dx, dy) for b in geometry.pads]
+        gate_y = pads[0].center().y
+
+        # gate comb
+        if len(stripes) > 2:
+            poly = [b.moved(dx, dy) for b in geometry.poly_pads]
+            li = [b.moved(dx, dy) for b in geometry.li_pads]
+            if len(poly) > 1:
+                self.draw.box("poly", poly[0].left, poly[0].bottom, poly[-1].right, poly[0].top)
+            if len(li) > 1:
+                self.draw.box("li", li[0].left, li[0].bottom, li[-1].right, li[0].top)
+        column = columns["gate"]
+        self.draw.box("m1", min(pads[0].left, column - 170), pads[0].bottom, max(pads[-1].right, column + 170), pads[0].top)
+        self.draw.via1(column, gate_y)
+        self.draw.via2(column, gate_y)
+        self.stub(column, gate_y, gate, side)
+
+        # supply stripes to the rail
+        for i in rails:
+            self.draw.box("m1", stripes[i].left, RAIL[1] - 100, stripes[i].right, stripes[i].bottom)
+
+        # bar below the devices
+        if bar_net:
+            own = [stripes[i] for i, net in enumerate(nets) if net == bar_net]
+            for stripe in own:
+                self.draw.box("m1", stripe.left, BBAR[0], stripe.right, stripe.bottom)
+            left, right = own[0].left, own[-1].right
+            if bar_net in columns:
+                column = columns[bar_net]
+                left, right = min(left, column - 170), max(right, column + 170)
+                bar_y = (BBAR[0] + BBAR[1]) // 2
+                self.draw.via1(column, bar_y)
+                self.draw.via2(column, bar_y)
+                self.stub(column, bar_y, bar_net, side)
+            self.draw.box("m1", left, BBAR[0], right, BBAR[1])
+
+        # met2 levels over the stripes
+        for net, y in level_y.items():
+            own = [stripes[i] for i, other in enumerate(nets) if other == net]
+            for stripe in own:
+                self.draw.around("via1", stripe.center().x, y, 75, 75)
+                self.draw.around("m1", stripe.center().x, y, 130, 160)
+            left, right = own[0].center().x - 160, own[-1].center().x + 160
+            if net in columns:
+                column = columns[net]
+                left, right = min(left, column - 185), max(right, column + 185)
+                self.draw.via2(column, y)
+                self.stub(column, y, net, side)
+            if len(own) > 1 or net in columns:
+                self.draw.box("m2", max(lo, left), y - TRACK // 2, min(hi, right), y + TRACK // 2)
+
+        # shared net with the device to the left, joined on first metal between the two stripes
+        # The join stays clear of the via pads on both stripes, or covers them, so that it leaves no
+        # notch in first metal.
+        if bridge:
+            pads_on = last["pads"] + ([(level_y[nets[0]] - 160, level_y[nets[0]] + 160)] if nets[0] in level_y else [])
+            limit = min(last["height"], height)
+            top = min(limit, 400)
+            for bottom, pad_top in sorted(pads_on):
+                if bottom - 140 < top < pad_top:
+                    top = pad_top if pad_top <= limit else bottom - 140
+            if top < 200:
+                raise SystemExit(f"{self.cell.name}: no room to join {nets[0]} to the left of {plan['name']}")
+            self.draw.box("m1", last["stripe"].left, 0, stripes[0].right, top)
+
+        final = nets[-1]
+        self.last = {"net": final, "stripe": stripes[-1], "height": height,
+                     "pads": [(level_y[final] - 160, level_y[final] + 160)] if final in level_y else []}
+        self.top = max(self.top, geometry.top)
+        return end
+
     def place_resistor(self, x, name):
         device = self.devices[name]
         cell = self.library[device["key"]]
@@ -487,7 +699,7 @@ class Half:
         self.track_y = {net: base + rank * TRACK_PITCH + TRACK // 2 for net, rank in self.rank.items()}
         p_top = max(self.library[self.devices[name]["key"]].geometry.top
                     for kind, content in self.rows["p"] if kind != "tie" for name in content)
-        self.draw.mirror = base + len(self.rank) * TRACK_PITCH + 300 + p_top
+        self.draw.mirror = base + (max(self.rank.values()) + 1) * TRACK_PITCH + 300 + p_top
         self.top = 0
         self.placed["p"] = self.row("p")
         self.p_mirror = self.draw.mirror
@@ -538,7 +750,8 @@ class Half:
                       for net, xs in nets.items()}
         for net, (x0, x1) in self.spans.items():
             y = self.track_y[net]
-            draw.box("m2", x0, y - TRACK // 2, x1, y + TRACK // 2)
+            half = TRACK // 2 if net in self.globals or not self.plans else LOCAL_TRACK // 2
+            draw.box("m2", x0, y - half, x1, y + half)
         for x, y0, net, _ in self.stubs:
             if y0 is None:
                 continue
@@ -590,11 +803,72 @@ class Half:
 
 
 
-def through_column(net, wants, start, stop, cheapest=False, trial=False):
+def spans_of(half):
+    xs = {}
+    for x, _, net, _ in half.stubs:
+        xs.setdefault(net, []).append(x)
+    return {net: (min(v) - 185, max(v) + 185) for net, v in xs.items()}
+
+
+def pack_tracks(half, seen):
+    """Tracks of a drawn half with nets whose spans lie apart sharing one track: low globals at the
+    bottom, then each track filled from the left with every net that lies two tracks above the nets
+    whose n stubs meet its p stubs, then the high globals. A net keeps the widest span it has had in
+    earlier drawings, so that the packing settles."""
+    spans = spans_of(half)
+    for net, (x0, x1) in seen.items():
+        if net in spans:
+            spans[net] = (min(x0, spans[net][0]), max(x1, spans[net][1]))
+    seen.update(spans)
+    track = {net: index for index, net in enumerate(half.low)}
+    free = [net for net in spans if net not in track and net not in half.high]
+    below = {net: set() for net in spans}
+    for x, _, lower, side in half.stubs:
+        if side != "n":
+            continue
+        for other_x, _, upper, other_side in half.stubs:
+            if other_side == "p" and upper != lower and abs(other_x - x) < STUB_PITCH:
+                below[upper].add(lower)
+    row = len(half.low)
+    while free:
+        placed, end = [], None
+        for net in sorted(free, key=lambda n: spans[n][0]):
+            waiting = [other for other in below[net] if other in free or track.get(other, -10) > row - 2]
+            if waiting or (end is not None and spans[net][0] < end + TRACK_GAP):
+                continue
+            placed.append(net)
+            end = spans[net][1]
+        if not placed:
+            placed = [min(free, key=lambda n: spans[n][0])]
+        for net in placed:
+            track[net] = row
+            free.remove(net)
+        row += 1
+    for net in half.high:
+        needed = [track[other] + 2 for other in below.get(net, ()) if other in track]
+        track[net] = max([row] + needed)
+        row = track[net] + 1
+    return track
+
+
+def shared_track_clashes(half):
+    """Nets on one track whose spans come closer than the track gap."""
+    spans = spans_of(half)
+    clashes = []
+    nets = sorted(spans, key=lambda n: spans[n][0])
+    for index, net in enumerate(nets):
+        for other in nets[index + 1:]:
+            if half.rank[net] == half.rank[other] and spans[other][0] < spans[net][1] + TRACK_GAP:
+                clashes.append((net, other))
+    return clashes
+
+
+def through_column(net, wants, start, stop, cheapest=False, trial=False, stacks=()):
     """A column for net between start and stop, free in every (half, side) of wants: one of the net's
     own stub columns where one is free, else the first free one, or the one that lengthens the net's
     tracks least."""
-    free = lambda x: all(half.fits(x, net, side) for half, side in wants)
+    free = lambda x: all(half.fits(x, net, side) for half, side in wants) and \
+        all(abs(x - stack) >= STACK_CLEARANCE for stack in stacks)
     own = sorted({x for half, _ in wants for x, _, other, _ in half.stubs if other == net and start <= x < stop and free(x)})
     candidates = sorted(set(own) | {x for x in range(start, stop, 10) if free(x)})
     if not candidates:
@@ -645,7 +919,7 @@ class Stage:
         # met4 columns between the halves
         self.columns = {}
         for net in CROSSING:
-            x = met4_column(net, out, drive, 300, max(out.end, drive.end), self.columns.values())
+            x = met4_column(net, out, drive, 300, max(out.end, drive.end) + 3000, self.columns.values())
             self.columns[net] = x
             for half in (out, drive):
                 half.stubs.append((x, half.track_y[net], net, "p"))
@@ -663,7 +937,8 @@ class Stage:
             arrays.append((net, column, cell, dx))
             right = x + max(b.right for b in plates) - min(b.left for b in plates)
             x = right + (MIM_PORT_GAP if index == 0 else MIM_GAP)
-        self.tie = {net: through_column(net, [(drive, "n")], 300, right + 5000, cheapest=True) for net in TIES}
+        self.tie = {net: through_column(net, [(drive, "n")], 300, right + 5000, cheapest=True,
+                                        stacks=self.columns.values()) for net in TIES}
 
         self.width = max([out.end, drive.end, right] + [column for _, column, _, _ in arrays] + list(self.tie.values())) + GROUP_GAP
         out.route(self.width)
@@ -906,6 +1181,44 @@ def assemble(layout, tile, out, drive, bias):
 
 
 # TOP
+def draw_tile(devices_gds, keys, stage, v2i, tracks):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.read(str(devices_gds))
+    library = {}
+    for key in keys:
+        cell = layout.cell(key)
+        if cell is None:
+            raise SystemExit(f"generator gave no cell {key}")
+        if key.startswith(("nfet", "pfet")):
+            cell.geometry = Geometry(layout, cell)
+        library[key] = cell
+
+    # reserved columns of the output half's n side: ports and the MIM arrays' bottom plates
+    reserved = [(PORT_X["f"], "f", "n"), (PORT_X["c"], "c", "n")]
+    x = MIM_X
+    for index, (net, across, up) in enumerate(MIM_ARRAYS):
+        width = layout.cell(f"cap_mim_m3_1_w3100_l3100_x{across}_y{up}").bbox().width()
+        reserved.append((x + MIM_UNIT // 2, net, "n"))
+        if index == 0:
+            reserved.append((x + width + MIM_PORT_GAP // 2, "r", "n"))
+        x += width + (MIM_PORT_GAP if index == 0 else MIM_GAP)
+    outside = set(ports_of(ROOT / "spice/stage.spice", "stage")) | set(MIM_NETS)
+    out = Half(layout, library, "stage_out", stage, OUT_ROWS, [], CROSSING, PORTS + MIM_NETS[1:],
+               high=OUT_GLOBALS[::-1] + ["vdd"], reserved=reserved, outside=outside, tracks=tracks.get("out"))
+    drive = Half(layout, library, "stage_drive", stage, DRIVE_ROWS, DRIVE_GLOBALS, CROSSING, TIES, outside=outside,
+                 tracks=tracks.get("drive"))
+    bias = Half(layout, library, "v2i", v2i, V2I_ROWS, DRIVE_GLOBALS)
+    out.finish_rows(out.top + 300)
+    base = max(drive.top, bias.top) + 300
+    drive.finish_rows(base)
+    bias.finish_rows(base)
+    tile = Stage(layout, library, out, drive)
+    bias.route(bias.end + GROUP_GAP)
+
+    return layout, out, drive, bias, tile
+
+
 def build(out_dir, only_stage):
     out_dir.mkdir(parents=True, exist_ok=True)
     stage = read_subckt(ROOT / "spice/stage.spice", "stage")
@@ -932,37 +1245,19 @@ def build(out_dir, only_stage):
 
     devices_gds = out_dir / "devices.gds"
     make_devices(keys, devices_gds)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.read(str(devices_gds))
-    library = {}
-    for key in keys:
-        cell = layout.cell(key)
-        if cell is None:
-            raise SystemExit(f"generator gave no cell {key}")
-        if key.startswith(("nfet", "pfet")):
-            cell.geometry = Geometry(layout, cell)
-        library[key] = cell
 
-    # reserved columns of the output half's n side: ports and the MIM arrays' bottom plates
-    reserved = [(PORT_X["f"], "f", "n"), (PORT_X["c"], "c", "n")]
-    x = MIM_X
-    for index, (net, across, up) in enumerate(MIM_ARRAYS):
-        width = layout.cell(f"cap_mim_m3_1_w3100_l3100_x{across}_y{up}").bbox().width()
-        reserved.append((x + MIM_UNIT // 2, net, "n"))
-        if index == 0:
-            reserved.append((x + width + MIM_PORT_GAP // 2, "r", "n"))
-        x += width + (MIM_PORT_GAP if index == 0 else MIM_GAP)
-    out = Half(layout, library, "stage_out", stage, OUT_ROWS, OUT_GLOBALS, CROSSING, PORTS + MIM_NETS[1:],
-               high=["vdd"], reserved=reserved)
-    drive = Half(layout, library, "stage_drive", stage, DRIVE_ROWS, DRIVE_GLOBALS, CROSSING, TIES)
-    bias = Half(layout, library, "v2i", v2i, V2I_ROWS, DRIVE_GLOBALS)
-    out.finish_rows(out.top + 300)
-    base = max(drive.top, bias.top) + 300
-    drive.finish_rows(base)
-    bias.finish_rows(base)
-    tile = Stage(layout, library, out, drive)
-    bias.route(bias.end + GROUP_GAP)
+    # Nets share channel tracks where their spans lie apart. The columns follow the tracks, so the
+    # halves are drawn again from the last packing until no two nets on one track meet.
+    layout, out, drive, bias, tile = draw_tile(devices_gds, keys, stage, v2i, {})
+    seen = {"out": {}, "drive": {}}
+    for attempt in range(8):
+        tracks = {"out": pack_tracks(out, seen["out"]), "drive": pack_tracks(drive, seen["drive"])}
+        layout, out, drive, bias, tile = draw_tile(devices_gds, keys, stage, v2i, tracks)
+        clashes = shared_track_clashes(out) + shared_track_clashes(drive)
+        if not clashes:
+            break
+    else:
+        raise SystemExit(f"nets meet on a shared track: {clashes}")
 
     # the stage's own ports, for checks of the tile alone; the ring's top cell carries its own
     draw = Drawing(layout, tile.cell)
