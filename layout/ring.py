@@ -84,9 +84,13 @@ LINE_END = 400        # line past its outermost drop
 LINE_GAP = 1500       # between two phase lines on one track
 MIM_GAP = 1600        # between plates, for the MIM's spacing to other met3
 MIM_UNIT = 4960       # bottom plate of one unit
-MIM_X = 12500         # left end of the MIM arrays, so the bottom plates rise near their switches
+# The arrays start 7 um in, under the band switches' end of the rows, and end 6 um short of the
+# tile's right edge. A bottom plate at the edge couples to the next tile's f port, and the tiles at
+# the ends of a row, which have no such neighbour, then step unevenly (1.2 ps at 12.5 um in).
+MIM_X = 7000          # left end of the MIM arrays
 MIM_PORT_GAP = 3200   # between the first two arrays, where the r port passes
-PORT_X = {"f": 400, "c": 1100}
+PORT_X = {"f": 400, "c": 2000}
+PLATE_TAP_X = MIM_X + 3 * MIM_UNIT // 2  # c column down to the top-plate bar, over the first array
 SLOT_MARGIN = 70      # metal kept inside its own slot
 DEVICE_GAP = 400      # between device cores
 GROUP_GAP = 1200      # between well or threshold groups
@@ -98,7 +102,7 @@ IMPLANT_SPLIT = -450  # tap implant below, device implant above
 # TRIM
 # Line (nm) added to each phase from the extraction's figures, at about 0.105 fF per um, so that the
 # nine phase nodes carry the same wiring.
-TRIM_NM = {"p0": 210, "p1": 730, "p2": 16500, "p3": 17070, "p4": 6590, "p5": 6260, "p6": 17050, "p7": 3420, "p8": 280}
+TRIM_NM = {"p0": 350, "p1": 750, "p2": 15740, "p3": 15580, "p4": 5090, "p5": 4760, "p6": 15940, "p7": 3670, "p8": 410}
 
 
 def um(value):
@@ -926,7 +930,7 @@ class Stage:
 
         # MIM arrays along the bottom, each reached by its reserved column over its top row, with the r
         # port in the gap after the first array and the f and c ports left of them all
-        self.port = {net: x for x, net, side in out.through if net in PORTS}
+        self.port = {net: x for x, net, side in out.through if net in PORTS and (net, x) != ("c", PLATE_TAP_X)}
         arrays = []
         x = MIM_X
         for index, (net, across, up) in enumerate(MIM_ARRAYS):
@@ -951,7 +955,7 @@ class Stage:
         arrays_height = max(cell.bbox().height() for _, _, cell, _ in arrays)
         arrays_bottom = 600
         bar_y = arrays_bottom + arrays_height + 900
-        self.out_y = bar_y + 2800 - out.bottom
+        self.out_y = bar_y + 1000 - out.bottom
         out_top = self.out_y + out.height
         self.drive_y = out_top + 1000 + drive.height
         self.height = self.drive_y - drive.bottom
@@ -963,7 +967,7 @@ class Stage:
         for net, x in self.port.items():
             draw.box("m3", x - STUB // 2, 0, x + STUB // 2, out_bottom + 10)
 
-        # MIM arrays with their top plates joined on met4 to the c port column
+        # MIM arrays with their top plates joined on a met4 bar, which meets c over the first array
         tops = []
         for net, column, cell, dx in arrays:
             dy = grid(arrays_bottom - cell.bbox().bottom)
@@ -978,11 +982,11 @@ class Stage:
             plate_top = max(b.top for b in plates)
             draw.box("m3", column - STUB // 2, plate_top - 100, column + STUB // 2, out_bottom + 10)
             tops += [b.moved(dx, dy) for b in shapes_of(layout, cell, "m4") if b.width() > 1000]
-        c_port = self.port["c"]
         for plate in tops:
             draw.box("m4", plate.left, plate.bottom, plate.right, bar_y)
-        draw.box("m4", c_port - 190, bar_y - 300, max(p.right for p in tops), bar_y + 300)
-        draw.via3(c_port, bar_y)
+        draw.box("m4", min(p.left for p in tops), bar_y - 300, max(p.right for p in tops), bar_y + 300)
+        draw.box("m3", PLATE_TAP_X - STUB // 2, bar_y - 190, PLATE_TAP_X + STUB // 2, out_bottom + 10)
+        draw.via3(PLATE_TAP_X, bar_y)
 
 
 # PHASE CHANNEL
@@ -1195,7 +1199,7 @@ def draw_tile(devices_gds, keys, stage, v2i, tracks):
         library[key] = cell
 
     # reserved columns of the output half's n side: ports and the MIM arrays' bottom plates
-    reserved = [(PORT_X["f"], "f", "n"), (PORT_X["c"], "c", "n")]
+    reserved = [(PORT_X["f"], "f", "n"), (PORT_X["c"], "c", "n"), (PLATE_TAP_X, "c", "n")]
     x = MIM_X
     for index, (net, across, up) in enumerate(MIM_ARRAYS):
         width = layout.cell(f"cap_mim_m3_1_w3100_l3100_x{across}_y{up}").bbox().width()
