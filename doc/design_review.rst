@@ -401,23 +401,26 @@ given.
        k-1's reverse inverter), so in the folded order it spans up to four pitches and carried 80
        to 84 fF against 18.7 fF estimated.
      - Held. The ring is drawn in two rows about a phase channel, stages 0 to 4 above and 8 to 5
-       below, so every phase net spans at most two pitches, and its phase nodes carry 82.85 to
-       82.86 fF (layout notes).
-     - ring.toml extraction; ring_alone band ends at every corner (signoff run of commit eb823a9).
+       below, so every phase net spans at most two pitches, and its phase nodes carry 69.63 to
+       69.64 fF with the locally wired tile (82.85 to 82.86 fF with the two-row tile of commit
+       eb823a9; layout notes).
+     - ring.toml extraction; ring_alone band ends at every corner (signoff run of commit b0238b7).
    * - 32
      - The plan's wiring table did not give the speed row: at ss, band 0, 1.2 V the extracted
        ring would run near 871 MHz against 880 before the bottom plates and inner nodes count.
      - Open. The budget table in the layout notes gives every node's fF, ps per fF and ps. The
-       two-row ring's wiring adds 808 ps against 145 (555.6 MHz at ss), and the generated devices'
-       own metal alone would add 305 ps, so the stage must get faster as well (review3-32).
+       locally wired ring's wiring adds 635 ps against 145 (614.6 MHz at ss, signoff run of commit
+       b0238b7; 808 ps for the two-row ring), and the generated devices' own metal alone would add
+       305 ps, so the stage must get faster as well (review3-32).
      - Tile probe at ss (layout/tile_probe.py); ring_alone band ends.
    * - 33
      - The drawn ring's steps spread from 125 to 154 ps at ff with no mismatch (14.48 ps), from
        3.9 fF of spread in phase-node wiring and unequal coupling.
      - Held for the step error. The subtraction script traced the first ring's 14.48 ps to its
        phase-node wiring (2.01 ps with the totals equalised, 0.19 ps with the coupling grounded
-       as well), and the two-row ring, matched within 0.01 fF, gives 0.31 to 0.36 ps at every
-       corner. spacing_drawn stays open at tt and ss, where no band reaches 800 MHz
+       as well), and the two-row ring, matched within 0.01 fF, gave 0.31 to 0.36 ps at every
+       corner. The locally wired ring, matched to 0.010 fF, gives 0.29 to 0.47 ps (signoff run of
+       commit b0238b7). spacing_drawn stays open at tt and ss, where no band reaches 800 MHz
        (ring:spec:spacing_drawn).
      - Subtraction script (note on the drawn ring's speed); ring_alone step_error_ps at every
        corner.

@@ -10,10 +10,10 @@ the figure below with ``layout/plot.py``.
 .. figure:: plots/ring_layout.png
    :width: 100%
 
-   The ring of commit eb823a9, drawn by ``make draw`` and rendered by ``make layout-plot``. Stages
+   The ring of commit b0238b7, drawn by ``make draw`` and rendered by ``make layout-plot``. Stages
    0 to 4 run left to right in the upper row, stages 8 to 5 right to left in the lower row, turned
    half round, with the V2I below stage 4 and the phase channel between the rows. Stage tile
-   37.76 x 74.75 um, ring 220.94 x 170.30 um.
+   37.63 x 59.47 um, ring 218.02 x 139.74 um.
 
 Floorplan
 ---------
@@ -24,9 +24,8 @@ every phase net spans at most two pitches. The nets of stages 8, 0, 4 and 5 cros
 the others stay on one side of it. The lower row is turned half round, so its tiles also present
 their ports to the channel and each stage keeps its f port on the side of the stage before it.
 
-Each tile's f port sits at its left edge and its r port 15.5 um in. An inner net then spans 60.4
-um (1.6 pitches), the longest, and the net of stage 5 spans 53.7 um. The c port is free and sits
-beside the f port.
+Each tile's f port sits at its left edge, its c port 2.0 um in and its r port 19.7 um in. An inner
+net then spans 55.9 um (1.49 pitches), and the net of stage 5 spans 57.8 um, the longest.
 
 Stage tile
 ----------
@@ -38,19 +37,42 @@ an n row, a channel of met2 tracks and a mirrored p row, as in the first drawn r
 
 - The output half faces the phase channel. It holds both enable gates, the switch pair, the reverse
   inverter, the keeper and the band switches, so c, xp and xn never leave it. The f gates come
-  first, so f reaches its port at the tile's left edge.
+  first, so f reaches its port at the tile's left edge, and the band switches come last.
 - The MIM units lie along the tile's edge below the output half, in three arrays (4, 2 and 1
-  units) whose bottom plates are reached by columns reserved before the rows are placed. Their top
-  plates join on a met4 bar to the c port column. The r port passes in a 3.2 um gap between the
-  first two arrays, which keeps it 1.34 um clear of the plates (capm.11).
+  units) from 7.0 um in, so each bottom plate rises on its own column towards the band switches at
+  the right end of the rows. The bottom plates end 4.8 um short of the tile's right edge, because
+  a plate beside the next tile's f port would load the stages at the ends of a row unevenly
+  (Attempts on the speed target). The top plates join on a met4 bar, which meets c on a column of
+  its own over the first array. The f and c ports pass left of the arrays and the r port in a
+  3.2 um gap between the first two, 1.34 um clear of the plates (capm.11).
 - The drive half is mirrored above, so the two p rows face each other. It holds the starving pair,
   the set and reset inverters, the stack breaks (Mun4, Mup1, Mdp1, Mdn3) and the long keeper
   devices.
 - pm, nm, u2, u3, d1, d3, kp, kn, set, rstb, vdd and vss cross between the halves on met4 columns,
   each from a via stack on its track in one half to one in the other.
-- The drive half's channel holds vbn, vss, vdd and vbp as its lowest tracks, and the output half's
-  holds vss, b0, b1 and b2, so they run straight through abutted tiles. The V2I is drawn as a
-  half of its own with the drive half's lowest tracks.
+- The drive half's channel holds vbn, vss, vdd and vbp as its lowest tracks, so they line up with
+  the V2I, which is drawn as a half of its own. The output half's channel holds b2, b1, b0, vss and
+  vdd as its highest tracks, where the stubs from the n row, the ports and the bottom plates do not
+  cross them.
+
+The wiring inside a row is local:
+
+- Each device is turned so that its first stripe carries the net of the last stripe of the device
+  to its left, or, where it cannot, so that its last stripe carries a net of the device to its
+  right. Two such stripes are joined on met1 between the devices and need no column.
+- A net whose every terminal lies in one joined run needs no stub (u1 between Mun1 and Mun2, d2
+  between Mdp3 and Mdp2). Every other net leaves its device once, on a met3 stub from a met2 level
+  at the top of its stripes, next to the channel.
+- Nets whose spans lie apart share a channel track. The tracks are packed from the drawn stubs,
+  with a net two tracks above any net whose stub from the other row lands within a pitch, and the
+  halves are drawn again from the packing until no two nets on one track meet. The output half's
+  channel holds 17 tracks for 25 nets, and the drive half's 12 for 16.
+- A track of a net inside the stage is 0.14 um wide and widens to 0.28 um only at its vias.
+
+Series stacks are joined on met1 between neighbouring devices rather than drawn as one diffusion.
+A two-finger device from the generator carries its two gate pads 0.15 um apart, which poly.2 allows
+only once they are joined, so it cannot hold two gates of different nets. The fingers of one folded
+device share their diffusion as before.
 
 Devices are folded only where they are taller than their row:
 
@@ -61,17 +83,22 @@ Devices are folded only where they are taller than their row:
      - Finger height (um)
      - Folded devices
    * - output
-     - 6.0
-     - Mrp, Mdp2 and Mdp3 in two fingers, and Mpsw and Mnsw in the schematic's two
+     - 3.6
+     - Mpsw in four fingers, Mrp, Mdp2 and Mdp3 in three, Mnsw, Mun1, Mun2, Mrn and Msb2 in two
    * - drive
-     - 10.8
-     - Mnst and Mpst in four, Mdp1 in three, Mun4 in two
+     - 7.2
+     - Mnst in six, Mpst in five, Mdp1 in four, Mun4 in three, Mup1 in two
    * - V2I
      - 10.8
      - Mma in 16, Mda in 4, Mdn, Mcn and Mdp in 2
 
-The extracted ring holds 498 devices besides its MIM units (52 transistors a stage, and the V2I's
-29 transistors and resistor) against the schematic's 350, down from 672 in the first drawn ring.
+The extracted ring holds 633 devices besides its MIM units (67 transistors a stage, and the V2I's
+29 transistors and resistor) against the schematic's 350 and the 498 of the two-row ring of commit
+eb823a9. The shorter rows cost the extra fingers.
+
+The script reads every size from ``spice/stage.spice``. With every transistor of the stage 1.5 times
+as wide (a scratch change, not committed), the tile draws at 40.15 x 60.71 um, and the stage and the
+ring pass DRC and LVS against the widened schematic.
 
 Phase channel
 -------------
@@ -83,10 +110,10 @@ from one row meets a drop from the other, and so that drops cross as few other p
 can: p2 and p6 take the top track, p0, p4 and p8 the second, p5 and p1 the third and p7 and p3 the
 bottom one.
 
-Every line has the common length of 61.2 um, the span of the longest net with its end pads, and
+Every line has the common length of 58.6 um, the span of the longest net with its end pads, and
 runs on past its outermost drops where it is shorter. The lines then differ only by their drops,
-so each phase is trimmed by a further length of line (``TRIM_NM``, up to 17.05 um) computed from
-the extraction's figures at about 0.105 fF per um, in two passes.
+so each phase is trimmed by a further length of line (``TRIM_NM``, up to 15.94 um) computed from
+the extraction's figures at about 0.105 fF per um, in four passes.
 
 A vss and a rst line run along the outer edge of each row, and each stage ties its set and rst to
 them as its reset state asks. b0, b1, b2, vdd, vss and rst join the two rows in columns left of the
@@ -96,7 +123,7 @@ met2 and met3 (V2I tracks and edge columns) and met4 (rst and the phases) in the
 Sizes, DRC and LVS
 ------------------
 
-The figures below come from commit eb823a9: ``signoff run signoff/ring.toml -j 2`` for the ring,
+The figures below come from commit b0238b7: ``signoff run signoff/ring.toml -j 2`` for the ring,
 and for the stage ``signoff extract`` and ``signoff run CONFIG --only drc,lvs`` with a scratch
 configuration of kind analog that holds the stage alone (``build/layout/stage.gds`` against
 ``spice/stage.spice``, with the ring configuration's corners).
@@ -110,20 +137,19 @@ configuration of kind analog that holds the stage alone (``build/layout/stage.gd
      - DRC (Magic full, KLayout)
      - LVS
    * - stage
-     - 37.76 x 74.75
-     - 2823
+     - 37.63 x 59.47
+     - 2238
      - 0 and 0
      - match
    * - ring (nine stages and the V2I)
-     - 220.94 x 170.30
-     - 37583
+     - 218.02 x 139.74
+     - 30430
      - 0 and 0
      - match
 
-The ring's area is signoff's ``ring.area_um2`` figure. The tile is 8.6 um wider than the first
-drawn tile, because its output half holds 26 devices. The phase channel, the V2I's place in the
-lower row and the columns at both ends make the ring 13.3 times the tile's area, against 10.5 in
-the first drawn ring.
+The ring's area is signoff's ``ring.area_um2`` figure. The tile is 15.3 um lower than the two-row
+tile of commit eb823a9, because its rows are shorter and its channels hold fewer tracks, and the
+ring is 19% smaller.
 
 Extracted wiring
 ----------------
@@ -135,40 +161,42 @@ sum of every capacitor that touches the node, to ground or to another net.
    :header-rows: 1
 
    * - Node
-     - This tile (eb823a9)
-     - First drawn tile (c2841d0)
+     - Locally wired tile (b0238b7)
+     - Two-row tile (eb823a9)
    * - c, f, r
+     - 42.8, 11.1, 6.5
      - 48.3, 15.0, 9.6
-     - 42.3, 10.4, 5.2
    * - xp, xn
+     - 11.3, 13.0
      - 15.6, 17.1
-     - 13.9, 14.0
    * - rb
+     - 17.0
      - 21.3
-     - 16.6
    * - pm, nm
+     - 15.7, 15.7
      - 16.7, 17.7
-     - 14.3, 19.1
    * - sb0, sb1, sb2 (MIM bottom plates)
+     - 7.6, 13.2, 20.2
      - 12.7, 18.1, 25.3
-     - 11.5, 14.3, 19.5
    * - u1, u2, u3, d1, d2, d3
+     - 3.6, 19.7, 11.4, 18.1, 4.3, 17.1
      - 5.6, 18.9, 12.3, 20.7, 7.8, 13.2
-     - 4.8, 7.9, 7.0, 11.5, 7.0, 5.9
    * - cb, kp, kn
+     - 10.3, 10.5, 9.7
      - 16.6, 10.6, 14.0
-     - 16.0, 2.2, 3.6
 
-In the ring every phase node carries 82.85 to 82.86 fF (``ring_alone.phase_wiring_spread_ff`` =
-0.009 fF), of which 26.4 to 26.8 fF goes to the supplies and static nets, 17.2 fF to the MIM
-bottom plates, 29.5 fF to the stages' inner nodes and 9.3 to 9.7 fF to other phases. The coupling
-between phases is that of c to f and r inside a tile (4.6 to 4.7 fF for each pair), plus 0.4 fF
-more between p0 and p7 and between p1 and p8, whose nets cross the channel side by side. The first
-drawn ring carried 79.8 to 83.7 fF on its phase nodes, of which 5.0 to 6.2 fF went to other phases.
+Of c's 42.8 fF, 15.2 fF couple it to the bottom plates. In band 0 every bottom plate hangs behind
+its MIM unit, which is several times larger, so that share barely loads c. A scratch copy of the
+extracted tile without the c to sb capacitors runs 2.3 ps faster in the tile probe at ss, against
+391 ps for all of the phase nodes' wiring. The joined runs and the stubs from the tops of the stripes cut the enable and
+reverse nodes by a fifth to a quarter, but u2, d3 and the other crossing nets still carry a met4
+column and a track in each half.
 
-The new tile carries more wiring than the first. All of c's devices in one half make that half
-26 devices wide, so its tracks are longer, and the stack breaks and long keeper devices in the
-drive half add crossing columns to u2, u3, d1, d3, kp and kn.
+In the ring every phase node carries 69.63 to 69.64 fF (``ring_alone.phase_wiring_spread_ff`` =
+0.010 fF), of which 25.7 to 25.9 fF goes to the supplies and static nets, 16.1 to 16.2 fF to the
+MIM bottom plates, 22.9 fF to the stages' inner nodes and 4.6 to 4.8 fF to other phases (a scratch
+sum over ``signoff extract signoff/ring.toml`` at the same commit). The two-row ring of commit
+eb823a9 carried 82.85 to 82.86 fF, of which 9.3 to 9.7 fF went to other phases.
 
 Wiring budget
 -------------
@@ -177,9 +205,10 @@ The budget is one of added period at ss, band 0, vctrl 1.2 V. The schematic with
 runs at 1008 MHz there (991.7 ps) and the extracted ring must reach 880 MHz (1136.4 ps), so all
 extracted wiring together may add 145 ps, or 273 ps over the bare schematic (1158 MHz, 863.6 ps).
 Each node's cost was measured on nine copies of the extracted tile with 5 fF of channel on each
-phase node (``.venv/bin/python layout/tile_probe.py STAGE --without GROUP ...`` at commit 0914f4f). The
-copies run at 565.9 MHz (1767.0 ps), and the table gives the period each group's wiring adds,
-read as the period saved by taking it out alone.
+phase node (``.venv/bin/python layout/tile_probe.py STAGE --corner ss --without GROUP ...`` on the
+tile of commit b0238b7, extracted). The copies run at 625.2 MHz (1599.6 ps), against 565.9 MHz
+(1767.0 ps) for the two-row tile of commit eb823a9, and the table gives the period each group's
+wiring adds, read as the period saved by taking it out alone.
 
 .. list-table:: Wiring budget at ss, band 0, 1.2 V
    :header-rows: 1
@@ -193,55 +222,57 @@ read as the period saved by taking it out alone.
    * - phase nodes, wiring in the tile
      - 55 for both
      - 8 above the estimate's 18.7
-     - 72.9
-     - 6.8
-     - 496
+     - 60.4
+     - 6.5
+     - 391
    * - phase nodes, channel and trims
      -
      -
-     - 9.9
+     - 9.2
      - 6.85 (wire-load study)
-     - 68
+     - 63
    * - xp, xn
      - 40
      - 2.3 each
-     - 15.6, 17.1
-     - 6.3, 11.4
-     - 98, 195
+     - 11.3, 13.0
+     - 6.1, 12.7
+     - 69, 165
    * - rb
      - 15
      - 1.9
-     - 21.3
-     - 8.1
-     - 172
+     - 17.0
+     - 9.3
+     - 158
    * - pm, nm
      - 5
      - 8 together
-     - 16.7, 17.7
-     - 0.3, 0.9
-     - 5, 16
+     - 15.7, 15.7
+     - 0.6, 0.5
+     - 10, 8
    * - MIM bottom plates
      - 20
      - 6
-     - 56.1
-     - 3.4
-     - 190
+     - 41.0
+     - 3.5
+     - 143
    * - stack and keeper nodes
      - 10
      - 8
-     - 119.7
-     - 1.5 and 0.8
-     - 115 and 34
+     - 104.7
+     - 1.2 and 0.8
+     - 92 and 25
    * - all together
      - 145
      -
      -
      -
-     - 878 (taken out at once)
+     - 696 (taken out at once)
 
-The single removals add up to more than the 878 ps saved by taking every group out at once,
-because coupling between two groups counts in both. The extracted ring at ss adds 808 ps to the
-991.7 ps of the schematic, 5.6 times its budget.
+The channel row is the ring's phase-node total less the tile's c, f and r. The single removals add
+up to more than the 696 ps saved by taking every group out at once, because coupling between two
+groups counts in both. Against the two-row tile the wiring adds 182 ps less, most of it on the
+phase nodes, xn, rb and the bottom plates. The extracted ring at ss adds 635 ps to the 991.7 ps
+of the schematic, 4.4 times its budget.
 
 Extracted ring at every corner
 ------------------------------
@@ -250,8 +281,8 @@ The ring-alone bench runs the extracted ring with the bias block and a buffer on
 nothing else. It probes band 0 at 1.2 V and band 7 at 0.5 V on the extraction, band 0 at 1.2 V on
 the schematic from ``spice/`` for the speed ratio, and then settles the ring at the band and
 control voltage nearest 800 MHz. The figures come from ``signoff run signoff/ring.toml -j 2`` at
-commit eb823a9, whose extracted netlist is the same as that of commit ab8d4ce. The bench minutes
-are those of that run, two benches at a time on a shared machine.
+commit b0238b7 (extracted), with those of commit eb823a9 in brackets. The bench minutes are those
+of that run, two benches at a time on a machine shared with another job.
 
 .. list-table:: Ring-alone bench, extracted ring
    :header-rows: 1
@@ -265,47 +296,50 @@ are those of that run, two benches at a time on a shared machine.
      - Step error (ps)
      - Bench minutes
    * - tt
-     - 672.7
-     - 240.7
+     - 744.8 (672.7)
+     - 254.0 (240.7)
      - 1425.8
-     - 0.472
-     - band 0, 1.3 V, 695.6 MHz
-     - 0.312
-     - 2.3
+     - 0.522 (0.472)
+     - band 0, 1.246 V, 757.0 MHz
+     - 0.291 (0.312)
+     - 2.8 (2.3)
    * - ss
-     - 555.6
-     - 213.0
+     - 614.6 (555.6)
+     - 223.3 (213.0)
      - 1158.0
-     - 0.480
-     - band 0, 1.3 V, 568.1 MHz
-     - 0.364
-     - 2.4
+     - 0.531 (0.480)
+     - band 0, 1.3 V, 627.7 MHz
+     - 0.465 (0.364)
+     - 2.6 (2.4)
    * - ff
-     - 842.4
-     - 294.1
+     - 933.7 (842.4)
+     - 313.1 (294.1)
      - 1810.2
-     - 0.465
-     - band 0, 1.08 V, 791.1 MHz
-     - 0.332
-     - 3.6
+     - 0.516 (0.465)
+     - band 0, 0.9475 V, 801.1 MHz
+     - 0.306 (0.332)
+     - 5.2 (3.6)
 
 The step error is the settled spacing error without mismatch at the point where the ring ran. At ff
 that point lies within 2% of 800 MHz and the bench prints it as ``spacing_error_ps``, which meets
-spacing_drawn with 0.332 ps against 12 ps (14.48 ps on the first drawn ring). At tt and ss no band
-reaches 800 MHz inside the bench's control range, so spacing_drawn is not measured there. Band 7 at
-0.5 V stays under 450 MHz at ff, and the nine phase nodes match to 0.009 fF, but band 0 at 1.2 V
-reaches 555.6 MHz at ss against 880 MHz.
+spacing_drawn with 0.306 ps against 12 ps. At tt and ss no band reaches 800 MHz inside the bench's
+control range, so spacing_drawn is not measured there. At tt the bench settles the ring at 1.246 V,
+its linear estimate of the control voltage for 800 MHz, where the ring runs at 757.0 MHz. Band 7 at 0.5 V stays under 450 MHz at ff, the nine phase nodes match to 0.010 fF and the
+step error stays under 0.5 ps at every corner, but band 0 at 1.2 V reaches 614.6 MHz at ss against
+880 MHz. The ring holds 27% more devices than that of commit eb823a9, and its bench took up to 45%
+longer a corner in this run.
 
 The fault ``tests/faults/wraparound_long.patch`` routes p7 on an extra track to the channel's right
-end, 18.3 fF more than the other phases. In the same sign-off run its copy gave step errors of
-46.5, 53.1 and 51.4 ps at tt, ss and ff, and spacing_drawn 51.4 ps at ff. signoff reports the fault
+end, 18.7 fF more than the other phases. In the same sign-off run its copy gave step errors of
+42.2, 48.1 and 57.8 ps at tt, ss and ff, and spacing_drawn 57.8 ps at ff. signoff reports the fault
 as not caught, because spacing_drawn does not pass at tt and ss without it.
 
 Attempts on the speed target
 ----------------------------
 
 The tile alone was measured at ss, band 0, 1.2 V as nine copies with a channel estimate on each
-phase node. Only layout 3 was committed; the others were drawn from changed copies of the script.
+phase node. The first seven layouts are those of the two-row tile. Only layout 3 was committed
+(commit eb823a9); the others were drawn from changed copies of the script.
 
 #. MIM units above the right end of the output half, beside the drive half (49.6 x 75.8 um):
    580.8 MHz with 6 fF of channel. The MIM block pushed the tile wide.
@@ -337,6 +371,75 @@ bare schematic) and 1042.2 MHz at tt, in band 0 at 1.2 V. The budget therefore c
 wiring the present stage, even with no wiring at all, and the enable gates, which drive xp, xn
 and rb without starving, must change with it. At tt the same floor leaves room for 800 MHz, so a
 tile wired locally could bring the spacing row into reach there.
+
+The locally wired tile was reached in the steps below, each drawn from a changed copy of the script
+and measured alone with ``layout/tile_probe.py`` at ss, band 0, 1.2 V with 5 fF of channel
+(extracted). A step marked kept stays in the later ones.
+
+.. list-table:: Steps to the locally wired tile
+   :header-rows: 1
+
+   * - Layout
+     - Tile at ss (MHz)
+     - Outcome
+   * - rows of layout 3, neighbouring stripes of one net joined on met1, no stub for a net inside a
+       joined run, a channel holding only the nets that still have stubs
+     - 565.2
+     - kept
+   * - rows reordered to gather c, xn and xp, with and without shared tracks
+     - 529.0, 536.4
+     - dropped
+   * - band switches and the c devices at the left ends of the rows, then stubs from the stripe
+       tops and 0.14 um local tracks
+     - 518.0, 521.5, 537.5
+     - dropped
+   * - rows of layout 3 with shared tracks, stubs from the stripe tops and 0.14 um local tracks
+     - 585.5
+     - kept
+   * - output rows 3.6 um high (61 transistors a stage)
+     - 606.4
+     - kept
+   * - output rows 2.4 um high (68 transistors a stage)
+     - 607.0
+     - dropped, more devices for nothing
+   * - drive rows 7.2 um high (67 transistors a stage)
+     - 615.3
+     - kept
+   * - the keeper, band switches and switch pair first in both output rows
+     - 548.0
+     - dropped
+   * - the output half's global tracks at the top of its channel
+     - 616.5
+     - kept
+   * - devices turned to join their right neighbour, wider search for the met4 columns
+     - 617.0
+     - kept
+   * - MIM arrays one unit high (48.3 um wide tile)
+     - 613.4
+     - dropped
+   * - MIM arrays from 10.0 and from 12.5 um in
+     - 623.2, 629.2
+     - the second committed as c5a5491
+   * - c meeting the plate bar over the first array with its port 2.0 um in, then a 1.0 um gap
+       between the bar and the output half
+     - 632.6, 634.6
+     - kept
+   * - channel tracks at 0.56 um pitch
+     - 617.8, with met3 spacing errors
+     - dropped
+   * - MIM arrays from 7.0 um in
+     - 625.2
+     - committed as b0238b7
+
+Commit c5a5491 went through the ring configuration (``signoff run signoff/ring.toml -j 2``,
+extracted). Band 0 at 1.2 V reached 745.9, 616.1 and 933.6 MHz at tt, ss and ff, and the phase
+nodes matched to 0.002 fF, but the step error without mismatch rose to 1.206, 1.273 and 1.265 ps
+against the 0.5 ps target. Its bottom plates ended 1.2 um from the tile's right edge, beside the
+next tile's f port, so the stages at the ends of each row, which have no such neighbour on one
+side, stepped unevenly. With the arrays from 7.0 um in, the plates end 4.8 um short of the edge and
+a single ``signoff sim`` of the ring-alone bench at tt on that layout gave 0.373 ps, with band 0 at
+1.2 V at 744.8 MHz.
+The tile probe gives up 9 MHz of the 634.6 for it.
 
 Wire load the ring can carry
 ----------------------------
@@ -387,8 +490,9 @@ rising edges in the 20 ns run and was not measured.
 Not drawn yet
 -------------
 
-- A tile whose inner nodes meet the wiring budget, which needs local wiring on li and met1 in
-  place of a met3 stub and a met2 track for every terminal.
+- A tile whose inner nodes meet the wiring budget. The locally wired tile still leaves one stub
+  and a shared track for every net that crosses a row, and a met4 column for every net that
+  crosses between the halves.
 - The nine phase buffers, the bias and the rest of the PLL. The ring configuration simulates them
   from their schematics.
 - Density fill, a LEF view and antenna checks (signoff does not run antenna rules).

@@ -84,9 +84,10 @@ LINE_END = 400        # line past its outermost drop
 LINE_GAP = 1500       # between two phase lines on one track
 MIM_GAP = 1600        # between plates, for the MIM's spacing to other met3
 MIM_UNIT = 4960       # bottom plate of one unit
-# The arrays start 7 um in, under the band switches' end of the rows, and end 6 um short of the
-# tile's right edge. A bottom plate at the edge couples to the next tile's f port, and the tiles at
-# the ends of a row, which have no such neighbour, then step unevenly (1.2 ps at 12.5 um in).
+# The arrays start 7 um in, towards the band switches' end of the rows, and their bottom plates end
+# 4.8 um short of the tile's right edge. A plate at the edge couples to the next tile's f port, and
+# the stages at the ends of a row, which have no such neighbour, then step unevenly (1.2 ps with
+# the arrays from 12.5 um in).
 MIM_X = 7000          # left end of the MIM arrays
 MIM_PORT_GAP = 3200   # between the first two arrays, where the r port passes
 PORT_X = {"f": 400, "c": 2000}

@@ -180,7 +180,29 @@ metal on its nets and no wiring, nine tiles would run at 855.6 MHz at ss in band
 880 MHz needs a faster stage as well as a better layout (layout notes, Attempts on the speed
 target).
 
-The next step is a tile whose inner nodes are wired locally on li and met1, with devices that
-share their diffusion, in place of a met3 stub and a met2 track for every terminal. Until the ring
-reaches 800 MHz at tt and ss, spacing_drawn is measured at ff only, and the wrap-around fault
-cannot be shown caught.
+The next step was a tile whose inner nodes are wired locally, in place of a met3 stub and a met2
+track for every terminal.
+
+Locally wired tile
+------------------
+
+The tile was rewired so that a net leaves its row only where it must (layout notes, Stage tile).
+Neighbouring stripes of one net are joined on met1, a net inside a joined run gets no stub, stubs
+leave from the tops of the stripes, nets whose spans lie apart share a channel track, and the rows
+are lower, with more fingers. Nine copies of the tile alone run at 625.2 MHz at ss in band 0 at
+1.2 V, against 565.9 MHz for the two-row tile. The extracted ring reaches 744.8, 614.6 and 933.7 MHz
+at tt, ss and ff, 0.52 to 0.53 of the schematic, its phase nodes carry 69.63 fF and match to
+0.010 fF, and the step error without mismatch is 0.291, 0.465 and 0.306 ps (``signoff run
+signoff/ring.toml -j 2`` at commit b0238b7, extracted layout).
+
+A first version had its MIM arrays from 12.5 um in, with the bottom plates 1.2 um from the tile's
+right edge (commit c5a5491). It ran as fast, but its step error rose to 1.2 to 1.3 ps at every
+corner, because a plate beside the next tile's f port loads the stages at the ends of each row
+differently. The arrays now end 4.8 um short of the edge.
+
+The speed is still not fixed. The wiring adds 635 ps to the schematic's period at ss against the
+145 ps budget, and no band reaches 800 MHz at tt or ss, so spacing_drawn is still measured at ff
+only and the wrap-around fault still cannot be shown caught. Every net that crosses a row keeps a
+stub and a track, and every net that crosses between the halves a met4 column, and the generated
+devices' own metal alone would still leave the tile at 855.6 MHz at ss. The stage itself must get
+faster before the drawn ring can meet 880 MHz at ss.
