@@ -188,8 +188,8 @@ sum of every capacitor that touches the node, to ground or to another net.
 Of c's 42.8 fF, 15.2 fF couple it to the bottom plates. In band 0 every bottom plate hangs behind
 its MIM unit, which is several times larger, so that share barely loads c. A scratch copy of the
 extracted tile without the c to sb capacitors runs 2.3 ps faster in the tile probe at ss, against
-391 ps for all of the phase nodes' wiring. The joined runs and the stubs from the tops of the stripes cut the enable and
-reverse nodes by a fifth to a quarter, but u2, d3 and the other crossing nets still carry a met4
+391 ps for all of the phase nodes' wiring. The joined runs and the stubs from the tops of the
+stripes cut xp, xn and rb by 20 to 28%, but u2, d3 and the other crossing nets still carry a met4
 column and a track in each half.
 
 In the ring every phase node carries 69.63 to 69.64 fF (``ring_alone.phase_wiring_spread_ff`` =
@@ -324,10 +324,11 @@ The step error is the settled spacing error without mismatch at the point where 
 that point lies within 2% of 800 MHz and the bench prints it as ``spacing_error_ps``, which meets
 spacing_drawn with 0.306 ps against 12 ps. At tt and ss no band reaches 800 MHz inside the bench's
 control range, so spacing_drawn is not measured there. At tt the bench settles the ring at 1.246 V,
-its linear estimate of the control voltage for 800 MHz, where the ring runs at 757.0 MHz. Band 7 at 0.5 V stays under 450 MHz at ff, the nine phase nodes match to 0.010 fF and the
-step error stays under 0.5 ps at every corner, but band 0 at 1.2 V reaches 614.6 MHz at ss against
-880 MHz. The ring holds 27% more devices than that of commit eb823a9, and its bench took up to 45%
-longer a corner in this run.
+its linear estimate of the control voltage for 800 MHz, where the ring runs at 757.0 MHz. Band 7
+at 0.5 V stays under 450 MHz at ff, the nine phase nodes match to 0.010 fF and the step error
+stays under 0.5 ps at every corner, but band 0 at 1.2 V reaches 614.6 MHz at ss against 880 MHz.
+The ring holds 27% more devices than that of commit eb823a9, and its bench took up to 45% longer a
+corner in this run.
 
 The fault ``tests/faults/wraparound_long.patch`` routes p7 on an extra track to the channel's right
 end, 18.7 fF more than the other phases. In the same sign-off run its copy gave step errors of
@@ -405,7 +406,8 @@ and measured alone with ``layout/tile_probe.py`` at ss, band 0, 1.2 V with 5 fF 
    * - drive rows 7.2 um high (67 transistors a stage)
      - 615.3
      - kept
-   * - the keeper, band switches and switch pair first in both output rows
+   * - the switch pair and the keeper first in both output rows, the p row's band switches after
+       them
      - 548.0
      - dropped
    * - the output half's global tracks at the top of its channel
@@ -430,6 +432,9 @@ and measured alone with ``layout/tile_probe.py`` at ss, band 0, 1.2 V with 5 fF 
    * - MIM arrays from 7.0 um in
      - 625.2
      - committed as b0238b7
+   * - output rows 4.8 um high on the tile of b0238b7
+     - 616.8
+     - dropped
 
 Commit c5a5491 went through the ring configuration (``signoff run signoff/ring.toml -j 2``,
 extracted). Band 0 at 1.2 V reached 745.9, 616.1 and 933.6 MHz at tt, ss and ff, and the phase
