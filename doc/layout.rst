@@ -271,8 +271,8 @@ wiring adds, read as the period saved by taking it out alone.
 The channel row is the ring's phase-node total less the tile's c, f and r. The single removals add
 up to more than the 696 ps saved by taking every group out at once, because coupling between two
 groups counts in both. Against the two-row tile the wiring adds 182 ps less, most of it on the
-phase nodes, xn, rb and the bottom plates. The extracted ring at ss adds 635 ps to the 991.7 ps
-of the schematic, 4.4 times its budget.
+phase nodes (105 ps), the bottom plates (47 ps), xn (30 ps) and xp (29 ps). The extracted ring at
+ss adds 635 ps to the 991.7 ps of the schematic, 4.4 times its budget.
 
 Extracted ring at every corner
 ------------------------------
