@@ -62,7 +62,8 @@ The wiring inside a row is local:
   right. Two such stripes are joined on met1 between the devices and need no column.
 - A net whose every terminal lies in one joined run needs no stub (u1 between Mun1 and Mun2, d2
   between Mdp3 and Mdp2). Every other net leaves its device once, on a met3 stub from a met2 level
-  at the top of its stripes, next to the channel.
+  at the top of its stripes, next to the channel. A minimum device with no room for two levels
+  takes one net down to a met1 bar below it instead.
 - Nets whose spans lie apart share a channel track. The tracks are packed from the drawn stubs,
   with a net two tracks above any net whose stub from the other row lands within a pitch, and the
   halves are drawn again from the packing until no two nets on one track meet. The output half's
