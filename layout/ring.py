@@ -574,11 +574,11 @@ class Half:
         last = self.last or {}
         bridge = plan["bridge"] and last.get("net") == nets[0]
 
-        # roles: supply stripes down to the rail, one net on the bar below, the rest on met2 levels
+        # Supply stripes go down to the rail. Stubs leave from met2 levels at the top of the stripes,
+        # next to the channel, which keeps them short, and a net with several stripes and no stub is
+        # joined on the bar below where no supply stripe is in the way.
         rails = [i for i, net in enumerate(nets) if net == supply]
         count = {net: nets.count(net) for net in nets if net != supply}
-        # Stubs leave from the top of the stripes, next to the channel, which keeps them short. A net
-        # with several stripes and no stub is joined on the bar below where no supply stripe is in the way.
         joined = [n for n in count if n not in plan["stubs"] and count[n] > 1]
         bar_net = joined[0] if joined and not rails else None
         level_nets = [n for n in count if n != bar_net and (n in plan["stubs"] or count[n] > 1)]
@@ -656,9 +656,8 @@ class Half:
             if len(own) > 1 or net in columns:
                 self.draw.box("m2", max(lo, left), y - TRACK // 2, min(hi, right), y + TRACK // 2)
 
-        # shared net with the device to the left, joined on first metal between the two stripes
-        # The join stays clear of the via pads on both stripes, or covers them, so that it leaves no
-        # notch in first metal.
+        # The net shared with the device to the left is joined on met1 between the two stripes. The
+        # join stays clear of the via pads on both stripes, or covers them, to leave no met1 notch.
         if bridge:
             pads_on = last["pads"] + ([(level_y[nets[0]] - 160, level_y[nets[0]] + 160)] if nets[0] in level_y else [])
             limit = min(last["height"], height)
