@@ -338,6 +338,11 @@ wiring the present stage, even with no wiring at all, and the enable gates, whic
 and rb without starving, must change with it. At tt the same floor leaves room for 800 MHz, so a
 tile wired locally could bring the spacing row into reach there.
 
+A search of the stage and V2I sizes with a load model (note on the stage speed at ss) found no
+change that keeps the schematic rows and gains more than a few percent there. Widening the enable
+gates loads the phase nodes more than it speeds xp, xn and rb. With today's sizes the ring reaches
+880 MHz at ss with about 0.26 of this tile's wiring, which sets the target for local wiring.
+
 Wire load the ring can carry
 ----------------------------
 
