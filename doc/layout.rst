@@ -447,6 +447,12 @@ a single ``signoff sim`` of the ring-alone bench at tt on that layout gave 0.373
 1.2 V at 744.8 MHz.
 The tile probe gives up 9 MHz of the 634.6 for it.
 
+A search of the stage and V2I sizes with a load model (note on the stage speed at ss) found no
+change that keeps the schematic rows and gains more than a few percent there. Widening the enable
+gates loads the phase nodes more than it speeds xp, xn and rb. With today's sizes the ring reaches
+880 MHz at ss with about 0.26 of the two-row tile's wiring (commit b63c6ff), which sets the target for
+local wiring.
+
 Wire load the ring can carry
 ----------------------------
 
