@@ -413,6 +413,13 @@ time and the bench sum are met, and the longest run is not (pending row ci-bench
 selectors takes 8.7 to 9.7 minutes of the inlock bench at every corner, and the selectors hold
 2332 of its 3409 devices, so a selector with fewer devices is the lever left.
 
+A second two-core run, of commit b63c6ff (the same benches, with the wrap-around fault of the
+ring configuration added since), passed in 93.3 minutes with 172.0 minutes of user CPU time and
+174.5 bench minutes (pll.toml 160.5, ring.toml 14.0, of which the fault's copy took 7.0). Its
+longest run was inlock at tt, 12.2 minutes, and inlock at ff took 12.1, so the longest run is
+still over 12 (pending row ci-bench-time). The runs are those of 1d9c9db to within the spread of a shared machine (inlock 34.2 and 35.0
+minutes for its three corners, lanes 26.4 and 22.3, spacing 16.5 and 18.0).
+
 Figures before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~
 

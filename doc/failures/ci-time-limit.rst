@@ -186,6 +186,9 @@ the lanes bench at ff took 12.9 minutes there, and the inlock bench 12.0 to 12.4
 Held to two cores with ``taskset -c 0,1``, the same commit passed in 87.0 minutes with 163.5
 minutes of user CPU time and 165.6 bench minutes, and only the inlock bench at ff passed 12
 minutes (12.8).
+A second two-core run, of commit b63c6ff with the ring configuration's fault added, passed in
+93.3 minutes with 172.0 minutes of user CPU time and 174.5 bench minutes, with the inlock bench
+at 12.2 minutes at tt and 12.1 at ff.
 
 What is left
 ~~~~~~~~~~~~
