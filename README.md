@@ -17,19 +17,72 @@ at a time.
 
 The analog blocks are hand-written SPICE on the kit's devices (spice/, one block a file, the reason
 for each size beside the device). The control logic `pll_ctrl` is synthesisable SystemVerilog
-(rtl/), simulated in Icarus through cocotb with the loop model as its plant (tb/). The loop model
+(rtl/), simulated in Icarus through cocotb with the loop model as its plant (tb/), and taken
+through the kit's OpenROAD flow on sky130_fd_sc_hd by the flow bench. The loop model
 (phasering/model/) is a sampled model of detector, pump, filter, ring and divider whose every
-figure is measured by block benches at the corner it runs. The drawn ring, the logic's flow and
-the jitter estimate are not built yet; signoff/pending lists everything still owed.
+figure is measured by block benches at the corner it runs. The ring is drawn (layout/ring.py) and
+signed off on its own in signoff/ring.toml, but it reaches 800 MHz only at ff when extracted, so
+the PLL's rows still run on the schematic ring. The jitter estimate is not built yet.
+signoff/pending lists everything still owed.
+
+## Pinout
+
+The analog top `pll` (spice/pll.spice):
+
+| Port | Direction | Meaning |
+|---|---|---|
+| ref | in | reference, 100 MHz |
+| b0, b1, b2 | in | band code, 0 fastest |
+| n0, n1 | in | divider ratio, N = 5 + n |
+| rst_ring | in | ring, divider and selectors held in reset |
+| cp_hold | in | pump currents parked in the dummy branch |
+| cp_preset0, cp_preset1 | in | vctrl preset: 00 off, 01 vmid, 10 vlo, 11 vhi |
+| lane_en0..3 | in | lane enable; a disabled lane parks low |
+| lane_step0..3 | in | lane step, a toggle moves the lane one phase |
+| lane_dir0..3 | in | step direction, 1 is the later phase |
+| fb | out | divided ring clock, to the control logic |
+| lockwin | out | lock window, set while up and dn are both short |
+| lane0..3 | out | lane clocks, one of the nine phases each |
+| vdd, vss | supply | 1.8 V |
+
+The control logic `pll_ctrl` (rtl/) drives every input of `pll` except ref and reads fb and
+lockwin. Its own ports:
+
+| Port | Direction | Meaning |
+|---|---|---|
+| rst_n | in | asynchronous reset, active low |
+| ref_clk | in | reference, 100 MHz |
+| fb, lockwin | in | from the analog top; lockwin is sampled on the falling edge of fb |
+| reg_write, reg_address[1:0], reg_write_data[7:0] | in | register write, on the rising edge of ref_clk while reg_write is high |
+| reg_read_data[7:0] | out | the register at reg_address |
+| band[2:0], n[1:0], rst_ring, cp_hold, cp_preset[1:0] | out | to the analog top |
+| lane_en[3:0], lane_step[3:0], lane_dir[3:0] | out | to the analog top |
+| lock, lor, lol, cal_fail, band_found | out | status, as in the STATUS register |
+
+## Registers
+
+| Address | Name | Bits | Reset |
+|---|---|---|---|
+| 0 | CONTROL | 0 enable, 2:1 N - 5, 3 band override, 6:4 override band | enable 0, N = 8, no override |
+| 1 | TARGETS_LOW | 3:0 lane 0 target phase, 7:4 lane 1 target phase | 0 |
+| 2 | TARGETS_HIGH | 3:0 lane 2 target phase, 7:4 lane 3 target phase | 0 |
+| 3 | STATUS | 0 lock, 1 lor, 2 lol, 3 cal_fail, 4 band_found, 7:5 band; only bit 2 is written (a one clears lol) | 0 |
+
+A target above 8 is stored as 8. Writing CONTROL with a new N or a new override parks the lanes
+and restarts from the band search. Setting enable starts a cold start, and clearing it returns to
+reset with the ring held. The control logic notes give the start-up sequence and the timing of
+each step.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads (spice/wires.spice), simulated in
-ngspice 45, or from the loop model fitted to block runs of that schematic in the same bench.
-Nothing is extracted yet. Unless the last column says otherwise, the run is the whole CI run
-(`bash .ci/run`) on a clean clone of commit 70aff13; doc/results.rst has every row of it. That run
-ended SIGNOFF FAIL only because the loss-of-reference fault could not be shown caught while the
-logic bench fails three cold starts of its own; the fault is now on signoff/pending.
+Unless the last column says otherwise, every figure comes from the whole CI run (`bash .ci/run`)
+on a clean clone of commit b63c6ff, held to two cores, which ended SIGNOFF OPEN for pll.toml with
+only jitter and drift_margin open. The PLL's figures are from the schematic with estimated wire
+loads (spice/wires.spice), simulated in ngspice 45, or from the loop model fitted to block runs
+of that schematic in the same bench (marked model). The drawn ring's figures are extracted.
+doc/results.rst holds every row of an earlier run (commit 70aff13), some of whose figures have
+moved since (the cold start and the logic bench among them); where the two differ, the table
+below is the newer.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -37,28 +90,37 @@ logic bench fails three cold starts of its own; the fault is now on signoff/pend
 | phase spacing under mismatch, worst / mean of 20 samples (ps) | 11.02 / 6.90 | | | at most 12 | spacing bench |
 | smallest phase margin over N = 5 to 8 and every band (deg, model) | 61.05 | 57.28 | 57.48 | at least 50 | model bench |
 | crossover at N = 8, 800 MHz (MHz, model) | 1.961 | 1.259 | 2.475 | 1.6 to 2.4 at tt | model bench |
-| cold start to lock, later of flag and phase in 50 ps (us, control logic on the model) | 6.95 | 5.85 | 6.15 | at most 8 | model bench |
-| loss of reference flagged (reference periods) / relock (us) | 11.85 / 1.71 | 11.28 / 1.88 | 12.35 / 1.45 | at most 16 / at most 5 | model bench |
+| cold start to lock, later of flag and phase in 50 ps (us, control logic on the model) | 5.16 | 5.85 | 6.16 | at most 8 | model bench |
+| loss of reference flagged (reference periods) / relock (us) | 11.85 / 1.72 | 11.28 / 1.88 | 12.35 / 1.46 | at most 16 / at most 5 | model bench |
 | cycles held in lock, settling run (behavioural ring and divider with the ring lag) | 107 | 37 | 158 | at least 20 | loop bench |
 | settling run, model against the run on a 250 ps step in lock (%) | 1.22 | 5.38 | 1.13 | at most 20 | loop bench |
 | whole deck in lock: count errors, wrong corrections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | inlock bench |
-| whole deck in lock, model against the deck (%) | 2.64 | 2.16 | 1.31 | at most 20 | inlock bench |
+| whole deck in lock, model against the deck (%) | 0.75 | 0.47 | 1.14 | at most 20 | inlock bench |
 | whole deck in lock, cycles with the lock window clear | 0 | 0 | 0 | 0 | inlock bench |
-| supply power in lock at 800 MHz, four lanes (mW) | 10.98 | 9.74 | 12.89 | at most 12 at tt | inlock bench |
-| shortest lane pulse, ring-driven, N = 5 and 8 (T) | 0.4011 | 0.4024 | 0.3926 | at least 0.35 | lanes bench |
-| token offset decay near 800 MHz (ns) | 0.998 | 0.846 | 1.086 | at most 100 | ring bench |
+| supply power in lock at 800 MHz, four lanes (mW) | 10.955 | 9.716 | 12.884 | at most 12 at tt | inlock bench |
+| shortest lane pulse, ring-driven, N = 5 and 8 (T) | 0.3977 | 0.4017 | 0.3926 | at least 0.35 | lanes bench |
+| token offset decay near 800 MHz (ns) | 1.029 | 0.870 | 1.117 | at most 100 | ring bench |
 | pump balance, skew of zero net charge (ps) / gain error (%) | -2.36 / 8.4 | +8.57 / 9.1 | -1.37 / 10.3 | within 10 / at most 20 | pump bench |
-| reference spur at 800 MHz (dBc) | -103.27 | -101.24 | -108.03 | at most -35 | spur bench, `signoff sim signoff/pll.toml spur --corner CORNER` on commit 5011371 |
-| band drift margin over temperature and supply (%) | -4.43 | -11.97 | -6.19 | at least 0 | drift bench (pending) |
-| control logic bench: failures, unknowns after reset | 3, 0 | | | 0, 0 | logic bench (706 checks, no corner; pending) |
+| reference spur at 800 MHz (dBc) | -104.10 | -102.64 | -108.23 | at most -35 | spur bench |
+| band drift margin over temperature and supply (%) | -4.42 | -11.98 | -6.19 | at least 0 | drift bench (pending) |
+| control logic bench: failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench (no corner) |
+| control logic after the flow: route violations, setup / hold slack (ns), cell area (um2) | 0, 0.27 / 0.11, 15064 | | | 0, at least 0 | flow bench (slow and fast Liberty corners) |
 | cycles held in lock, whole transistor deck | 108 (ends at +1.5 ps; 10.98 mW; phases 1.49 ps from even) | | | at least 20 | settling run of `make loop CORNER=tt N=8` at the default chgtol, on a clean clone of commit 614d22f (loop record, third run; 1 h 50 min) |
 
-That run took 43 minutes on eight cores, sharing the machine with a long convergence run. The
-benches have since been cut for a two-core machine: the idle clean-clone run of commit 1d9c9db
-passed in 31.5 minutes on eight cores and, held to two cores, in 87 minutes with 163.5 minutes of
-user CPU time (at most 200) and 165.6 bench minutes (at most 180); its longest run, inlock at ff,
-took 12.8 minutes against 12 (pending row ci-bench-time). The rows whose figures moved are in
-doc/results.rst. Random jitter and phase noise are not estimated yet.
+The run took 93.3 minutes held to two cores, with 172.0 minutes of user CPU time (at most 200)
+and 174.5 bench minutes (at most 180). Its longest run, inlock at tt, took 12.2 minutes against
+12 (pending row ci-bench-time). Random jitter and phase noise are not estimated yet.
+
+The drawn ring, extracted, with the bias and the phase buffers from their schematics (ring-alone
+bench of signoff/ring.toml):
+
+| Figure | tt | ss | ff | Target | Run |
+|---|---|---|---|---|---|
+| band 0 at vctrl 1.2 V (MHz) | 744.8 | 614.6 | 933.7 | at least 880 at ss | `signoff run signoff/ring.toml -j 2` at commit b0238b7 |
+| band 7 at vctrl 0.5 V (MHz) | 254.0 | 223.3 | 313.1 | at most 450 at ff | same |
+| extracted over schematic, band 0 at 1.2 V | 0.522 | 0.531 | 0.516 | | same |
+| step error without mismatch (ps) | 0.291 | 0.465 | 0.306 | at most 0.5 | same |
+| spacing_drawn (ps) | not measured | not measured | 0.306 | at most 12 | same; no band reaches 800 MHz at tt and ss |
 
 ## Tools
 
