@@ -345,10 +345,10 @@ A capacitor on pm and nm was the largest gain of the sizing search, and it took 
 at the bottom of the range. We tried to connect such a reservoir only where it is wanted, first by
 the band bits and then by the control level. Each reservoir is an nfet 1 um long on pm (gate on
 the reservoir node, source, drain and body on vss) and a pfet of the same size on nm (source,
-drain and body on vdd), so W below is the width of each. Every figure in this section is the
-schematic with the load model on the locally wired tile (``layout/stage_load.py`` with a scratch
-copy of the stage, and of the V2I and ring where they change, on commit 7378b27), unless a bench
-is named.
+drain and body on vdd), so W below is the width of each. No MIM reservoir was tried. Every figure
+in this section is the schematic with the load model on the locally wired tile
+(``layout/stage_load.py`` with a scratch copy of the stage, and of the V2I and ring where they
+change, on commit 7378b27), unless a bench is named.
 
 Band-switched reservoir
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -589,34 +589,43 @@ Ring bench and spacing bench
 
 The ring bench (``python -m phasering.benches.ring --corner C``, schematic with the estimated
 wires) ran in a scratch checkout of commit 7378b27 whose spice/ held the changed V2I, ring and
-stage. The figures before the change are those of the same bench on commit 7378b27.
+stage. The figures before the change are those of the same bench on commit 7378b27 at tt and ff,
+and those of commit b63c6ff (Best candidate, above) at ss, whose spice/ is the same.
 
 .. list-table:: Ring bench, schematic, before and with the candidate
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
      - ff
    * - f_min (MHz, at most 500)
      - 342.13 and 352.63
+     - 300.2 and 310.05
      - 424.01 and 437.58
    * - f_max (MHz, at least 800)
      - 1232.39 and 1534.36
+     - 1008.5 and 1233.05
      - 1551.12 and 1980.82
    * - band_overlap (%, at least 25)
      - 68.55 and 79.79
+     - 58.33 and 74.04
      - 74.94 and 84.62
    * - token decay near 800 MHz (ns)
      - 1.029 and 1.031
+     - 0.870 and 0.894
      - 1.117 and 1.099
    * - token decay near 500 MHz (ns)
      - 1.764 and 1.762
+     - 1.534 and 1.558
      - 2.143 and 2.134
    * - smallest phase step of the sweep (T/9)
      - 0.992 and 0.993
+     - - and 0.946
      - 0.991 and 0.952
    * - band 0 Kvco between 0.85 and 1.2 V (MHz/V)
      - 566 and 1341
+     - - and 880
      - 895 and 2018
 
 The variant without Mkg gave nearly the same ring bench figures (tt: 352.64, 1531.10, 79.69, 1.035
@@ -649,12 +658,34 @@ and 1.767; ff: 437.51, 1977.10, 84.01, 1.098 and 2.134), but the spacing bench b
      - 11.022
      - 9.570
      - 7.853
+   * - 6
+     - 5.433
+     -
+     - 7.813
+   * - 7
+     - 6.667
+     -
+     - 7.847
+   * - 8
+     - 5.591
+     -
+     - 9.671
+   * - 9
+     - 3.236
+     -
+     - 5.721
+   * - 10
+     - 7.779
+     -
+     - 5.958
 
-The spacing bench (``.venv/bin/python -m phasering.benches.spacing --corner tt --seed K``) locked
-in band 2 at 0.836 to 0.864 V with the candidate and at 0.867 to 0.893 V before. Seed 5 gives the
-11.02 ps that the 20-sample run reports as its worst (results notes, Project rows). A partly
-open switch adds its own threshold mismatch to each stage's delay, so the switches must be fully
-open or fully closed at every lock point.
+The spacing bench (``.venv/bin/python -m phasering.benches.spacing --corner tt --seed K``) locked in
+band 2 at 0.836 to 0.864 V with the candidate and at 0.867 to 0.893 V before. Over seeds 1 to 10 the
+candidate gives a worst of 9.67 ps and a mean of 6.64 ps, against 11.02 and 6.67 ps before, so
+single seeds move but the spread as a whole does not. Without Mkg the mean of seeds 1 to 5 was 10.56
+ps, against 7.60 ps before. Seed 5 gives the 11.02 ps that the 20-sample run reports as its worst
+(results notes, Project rows). A partly open switch adds its own threshold mismatch to each stage's
+delay, so the switches must be fully open or fully closed at every lock point.
 
 vbp at -40 C, 1.71 V, band 0, 1.2 V (a DC sweep of the V2I with the bias block, schematic) is
 0.15 V at tt and ss process before and after, because the detector takes its current from a copy
@@ -682,8 +713,10 @@ What the candidate would break
 - Each stage gains about 100 um2 of gate and two switches, and the ring two more lines along the
   stages, so the tile and its phase wiring grow. The load model does not include that wiring.
 
-The drift, model and loop benches, the other corners of the spacing bench and the extraction of a
-drawn reservoir were not run.
+The drift bench at ss (``python -m phasering.benches.drift --corner ss``, schematic) gives
+-6.80% with the candidate against -11.98% on commit b63c6ff, so the row stays missed. The model and
+loop benches, the other corners of the spacing bench and the extraction of a drawn reservoir were
+not run.
 
 Outcome
 -------
@@ -692,8 +725,8 @@ Within the rules that the stage already carries (no smaller area for Mrp, Mdp2, 
 driver, a starving pfet below W/L 70, the f_min and token rows at ff and the loop's crossover at
 tt), sizing gains at most a few percent at the top of the range at ss. A reservoir on pm and nm
 switched by the band bits keeps band 7 starved but breaks the overlap of the band that holds it.
-Switched by the control level, it keeps the ring bench rows at tt and ff and the spacing row on
-five seeds at tt, and it gains 21% at ss at factor 1.0, which is still short of 880 MHz. With it
+Switched by the control level, it keeps the ring bench rows at tt, ss and ff and the spacing row
+on five seeds at tt, and it gains 21% at ss at factor 1.0, which is still short of 880 MHz. With it
 the ring reaches 880 MHz at ss with about 0.69 of the locally wired tile's wiring, against about
 0.34 without it, so the layout must still bring the wiring down, though by less. The candidate's
 gain near the lock points on the extracted ring and its threshold are the open points of that
