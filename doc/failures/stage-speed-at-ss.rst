@@ -631,7 +631,7 @@ and those of commit b63c6ff (Best candidate, above) at ss, whose spice/ is the s
 The variant without Mkg gave nearly the same ring bench figures (tt: 352.64, 1531.10, 79.69, 1.035
 and 1.767; ff: 437.51, 1977.10, 84.01, 1.098 and 2.134), but the spacing bench broke on it:
 
-.. list-table:: Spacing bench at tt, spacing_error_ps (ps, at most 12), schematic
+.. list-table:: Spacing bench at tt, error_ps (ps, at most 12), schematic
    :header-rows: 1
 
    * - Seed
