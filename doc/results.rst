@@ -417,8 +417,15 @@ A second two-core run, of commit b63c6ff (the same benches, with the wrap-around
 ring configuration added since), passed in 93.3 minutes with 172.0 minutes of user CPU time and
 174.5 bench minutes (pll.toml 160.5, ring.toml 14.0, of which the fault's copy took 7.0). Its
 longest run was inlock at tt, 12.2 minutes, and inlock at ff took 12.1, so the longest run is
-still over 12 (pending row ci-bench-time). The runs are those of 1d9c9db to within the spread of a shared machine (inlock 34.2 and 35.0
-minutes for its three corners, lanes 26.4 and 22.3, spacing 16.5 and 18.0).
+still over 12 (pending row ci-bench-time). The runs are those of 1d9c9db to within the spread
+of a shared machine (inlock 34.2 and 35.0 minutes for its three corners, lanes 26.4 and 22.3,
+spacing 16.5 and 18.0).
+
+The two-core run of commit 0d5ebcb, whose ring is the locally wired one (layout notes), gave the
+same figures as that of b63c6ff in every row of both configurations. It passed in 96.5 minutes
+with 178.3 minutes of user CPU time and 180.4 bench minutes, over the 180 by 0.4: ring.toml took
+16.9 minutes against 14.0, because the extracted ring holds 633 devices against 498, and pll.toml
+163.5 against 160.5 with no deck changed. Its longest run was inlock at ff, 12.7 minutes.
 
 Figures before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -189,6 +189,10 @@ minutes (12.8).
 A second two-core run, of commit b63c6ff with the ring configuration's fault added, passed in
 93.3 minutes with 172.0 minutes of user CPU time and 174.5 bench minutes, with the inlock bench
 at 12.2 minutes at tt and 12.1 at ff.
+With the locally wired ring (commit 0d5ebcb) the two-core run passed in 96.5 minutes with 178.3
+minutes of user CPU time and 180.4 bench minutes, so the bench sum is now 0.4 minutes over its
+budget. The ring configuration's runs grew from 14.0 to 16.9 minutes with the extracted ring's
+633 devices (498 before), and the inlock bench at ff took 12.7.
 
 What is left
 ~~~~~~~~~~~~

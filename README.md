@@ -76,8 +76,9 @@ each step.
 ## Results
 
 Unless the last column says otherwise, every figure comes from the whole CI run (`bash .ci/run`)
-on a clean clone of commit b63c6ff, held to two cores, which ended SIGNOFF OPEN for pll.toml with
-only jitter and drift_margin open. The PLL's figures are from the schematic with estimated wire
+on a clean clone of commit 0d5ebcb, held to two cores, which ended SIGNOFF OPEN for pll.toml with
+only jitter and drift_margin open and for ring.toml with spacing_drawn and its fault open (the
+run of commit b63c6ff gave the same PLL figures to the printed digit). The PLL's figures are from the schematic with estimated wire
 loads (spice/wires.spice), simulated in ngspice 45, or from the loop model fitted to block runs
 of that schematic in the same bench (marked model). The drawn ring's figures are extracted.
 doc/results.rst holds every row of an earlier run (commit 70aff13), some of whose figures have
@@ -107,8 +108,8 @@ below is the newer.
 | control logic after the flow: route violations, setup / hold slack (ns), cell area (um2) | 0, 0.27 / 0.11, 15064 | | | 0, at least 0 | flow bench (slow and fast Liberty corners) |
 | cycles held in lock, whole transistor deck | 108 (ends at +1.5 ps; 10.98 mW; phases 1.49 ps from even) | | | at least 20 | settling run of `make loop CORNER=tt N=8` at the default chgtol, on a clean clone of commit 614d22f (loop record, third run; 1 h 50 min) |
 
-The run took 93.3 minutes held to two cores, with 172.0 minutes of user CPU time (at most 200)
-and 174.5 bench minutes (at most 180). Its longest run, inlock at tt, took 12.2 minutes against
+The run took 96.5 minutes held to two cores, with 178.3 minutes of user CPU time (at most 200)
+and 180.4 bench minutes (at most 180). Its longest run, inlock at ff, took 12.7 minutes against
 12 (pending row ci-bench-time). Random jitter and phase noise are not estimated yet.
 
 The drawn ring, extracted, with the bias and the phase buffers from their schematics (ring-alone
@@ -116,7 +117,7 @@ bench of signoff/ring.toml):
 
 | Figure | tt | ss | ff | Target | Run |
 |---|---|---|---|---|---|
-| band 0 at vctrl 1.2 V (MHz) | 744.8 | 614.6 | 933.7 | at least 880 at ss | `signoff run signoff/ring.toml -j 2` at commit b0238b7 |
+| band 0 at vctrl 1.2 V (MHz) | 744.8 | 614.6 | 933.7 | at least 880 at ss | ring-alone bench |
 | band 7 at vctrl 0.5 V (MHz) | 254.0 | 223.3 | 313.1 | at most 450 at ff | same |
 | extracted over schematic, band 0 at 1.2 V | 0.522 | 0.531 | 0.516 | | same |
 | step error without mismatch (ps) | 0.291 | 0.465 | 0.306 | at most 0.5 | same |
