@@ -65,7 +65,8 @@ First review
      - 1 + C1/C2 = 30 (7.3 kOhm, 60 pF, 2.0 pF) and a 30 uA pump set by a voltage across
        res_high_po built from the filter resistor's own segment, so Icp R holds within 0.9% over
        the corners and crossings (benches/chargepump.sp, schematic).
-     - Model bench, margin and jitter at both ends of every band, every N and corner (review-6).
+     - Model bench, margin at both ends of every band, every N and corner; jitter there in make
+       sweeps (jitter-sweeps).
    * - 7
      - With nfet_01v8 the V2I input is 80 mV below threshold at vctrl = 0.5 V at ff and -40 C,
        and the margin at the bottom of a band collapses.
@@ -447,12 +448,14 @@ given.
    * - 36
      - The jitter plan asked for the impulse sensitivity function at both ends of every band, N
        and corner, 200 to 650 bench minutes at a chgtol that resolves a 2.7 fC kick.
-     - Open. CI estimates the jitter row at ss at the lock points of N = 5 to 8, and make
-       sweeps covers both ends of every band (pll:spec:jitter, review-6).
+     - Open. CI estimates the jitter row at ss at the lock points of N = 5 to 8, with the kick
+       size and tolerances set by a convergence run, and make sweeps covers both ends of every
+       band, N and corner (pll:spec:jitter, jitter-lock-points, jitter-sweeps).
      - Jitter bench at ss; make sweeps record.
    * - 37
      - Documents lag the design: a tuning-curve plot of the first cut, and a README results
        table from a run in which the logic bench still failed.
-     - Open. Plots and the README's table are to be taken from the last clean-clone CI run of
-       each landing (review3-37).
+     - Open in part. The README's table comes from the clean-clone run of commit 0d5ebcb and the
+       tuning curves from that of commit 11f943a, each named; doc/results.rst and the lock
+       transient are older (review3-37).
      - README and doc/plots against the CI log named.
