@@ -476,6 +476,22 @@ class Half:
         self.ties = getattr(self, "ties", []) + [(side, column)]
         return column + STUB_PITCH
 
+    def gate_comb(self, geometry, dx, dy, column, gate, side):
+        """Poly and li combs over a folded device's gate pads, the m1 pad bar and the gate's stub."""
+        pads = [b.moved(dx, dy) for b in geometry.pads]
+        if len(geometry.stripes) > 2:
+            poly = [b.moved(dx, dy) for b in geometry.poly_pads]
+            li = [b.moved(dx, dy) for b in geometry.li_pads]
+            if len(poly) > 1:
+                self.draw.box("poly", poly[0].left, poly[0].bottom, poly[-1].right, poly[0].top)
+            if len(li) > 1:
+                self.draw.box("li", li[0].left, li[0].bottom, li[-1].right, li[0].top)
+        gate_y = pads[0].center().y
+        self.draw.box("m1", min(pads[0].left, column - 170), pads[0].bottom, max(pads[-1].right, column + 170), pads[0].top)
+        self.draw.via1(column, gate_y)
+        self.draw.via2(column, gate_y)
+        self.stub(column, gate_y, gate, side)
+
     def place(self, x, name, kind, side):
         device = self.devices[name]
         cell = self.library[device["key"]]
@@ -507,23 +523,8 @@ class Half:
         self.draw.instance(cell, dx, dy)
         lo, hi = x + SLOT_MARGIN, end - SLOT_MARGIN
         stripes = [b.moved(dx, dy) for b in geometry.stripes]
-        pads = [b.moved(dx, dy) for b in geometry.pads]
 
-        # gate comb
-        if len(stripes) > 2:
-            poly = [b.moved(dx, dy) for b in geometry.poly_pads]
-            li = [b.moved(dx, dy) for b in geometry.li_pads]
-            if len(poly) > 1:
-                self.draw.box("poly", poly[0].left, poly[0].bottom, poly[-1].right, poly[0].top)
-            if len(li) > 1:
-                self.draw.box("li", li[0].left, li[0].bottom, li[-1].right, li[0].top)
-        pad = pads[0]
-        gate_y = pad.center().y
-        self.draw.box("m1", min(pad.left, columns["gate"] - 170), pad.bottom,
-                      max(pads[-1].right, columns["gate"] + 170), pad.top)
-        self.draw.via1(columns["gate"], gate_y)
-        self.draw.via2(columns["gate"], gate_y)
-        self.stub(columns["gate"], gate_y, gate, side)
+        self.gate_comb(geometry, dx, dy, columns["gate"], gate, side)
 
         # stripes taken down, to their bar or to the rail
         bottom = stripes[0::2]
@@ -605,22 +606,8 @@ class Half:
         self.draw.instance(cell, dx, dy)
         lo, hi = x + SLOT_MARGIN, end - SLOT_MARGIN
         stripes = [b.moved(dx, dy) for b in geometry.stripes]
-        pads = [b.moved(dx, dy) for b in geometry.pads]
-        gate_y = pads[0].center().y
 
-        # gate comb
-        if len(stripes) > 2:
-            poly = [b.moved(dx, dy) for b in geometry.poly_pads]
-            li = [b.moved(dx, dy) for b in geometry.li_pads]
-            if len(poly) > 1:
-                self.draw.box("poly", poly[0].left, poly[0].bottom, poly[-1].right, poly[0].top)
-            if len(li) > 1:
-                self.draw.box("li", li[0].left, li[0].bottom, li[-1].right, li[0].top)
-        column = columns["gate"]
-        self.draw.box("m1", min(pads[0].left, column - 170), pads[0].bottom, max(pads[-1].right, column + 170), pads[0].top)
-        self.draw.via1(column, gate_y)
-        self.draw.via2(column, gate_y)
-        self.stub(column, gate_y, gate, side)
+        self.gate_comb(geometry, dx, dy, columns["gate"], gate, side)
 
         # supply stripes to the rail
         for i in rails:
