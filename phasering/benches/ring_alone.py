@@ -118,7 +118,7 @@ def main(argv=None):
     print(f"settle_ns = {tau * 1e9:.2f}")
     if abs(frequency / ringruns.TARGET - 1) <= TOLERANCE:
         print(f"spacing_error_ps = {error * 1e12:.3f}")
-    elif vctrl in ringruns.ALONE_CONTROL:
+    elif vctrl in ringruns.CONTROL_RANGE:
         print("# 800 MHz lies outside the control range here, so spacing_error_ps is not printed")
     else:
         raise measure.MeasureError(f"the ring ran at {frequency / 1e6:.1f} MHz, over {TOLERANCE:.0%} "

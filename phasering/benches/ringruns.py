@@ -41,6 +41,7 @@ VMID = 0.85
 PROBE_NS = 14
 PROBE_FROM_NS = 6
 SECOND_VCTRL_STEP = 0.1
+CONTROL_RANGE = (0.4, 1.3)
 RUN_NS = 38
 FIT_FROM_NS = 10
 STEPS_A_CYCLE = 200
@@ -307,15 +308,23 @@ def search_band(measured, target=TARGET):
     return probed[choose_band(numpy.array([seen[band] for band in probed]), target)], seen
 
 
-def operating_point(folder, corner, sample, vdd):
-    band, seen = search_band(lambda band: spacing_probe(folder, corner, sample, band, VMID, vdd))
+def secant_point(frequency):
+    """Band by the control logic's search at vmid, then vctrl by one secant step towards 800 MHz,
+    held to CONTROL_RANGE, and a frequency that the ring runs at or above there. frequency(band,
+    vctrl) is the probe."""
+    band, seen = search_band(lambda band: frequency(band, VMID))
     first = seen[band]
     step = SECOND_VCTRL_STEP if first < TARGET else -SECOND_VCTRL_STEP
-    second = spacing_probe(folder, corner, sample, band, VMID + step, vdd)
+    second = frequency(band, VMID + step)
     if second == first:
         raise measure.MeasureError(f"band {band} does not move with vctrl")
     vctrl = VMID + step * (TARGET - first) / (second - first)
-    return band, float(numpy.clip(vctrl, 0.4, 1.3))
+    return band, float(numpy.clip(vctrl, *CONTROL_RANGE)), min(first, second, TARGET)
+
+
+def operating_point(folder, corner, sample, vdd):
+    band, vctrl, _ = secant_point(lambda band, vctrl: spacing_probe(folder, corner, sample, band, vctrl, vdd))
+    return band, vctrl
 
 
 # RING ALONE
@@ -326,7 +335,6 @@ ALONE_FIT_CYCLES = 10
 ALONE_FIT_DRIFT = 0.3e-12
 # The drawn ring may run well below the schematic, so a probe runs long enough for four periods at 250 MHz.
 ALONE_PROBE_NS = 24
-ALONE_CONTROL = (0.4, 1.3)
 
 
 def alone_deck(title, corner, band, vctrl, stop, max_step, saved, netlist=None, schematic=False):
@@ -360,18 +368,10 @@ def alone_probe(folder, corner, band, vctrl, vdd, netlist=None, schematic=False,
 
 
 def alone_operating_point(folder, corner, vdd, netlist=None, probe=None):
-    """Band by the control logic's search at vmid, then vctrl by one secant step towards 800 MHz,
-    held to 0.4 to 1.3 V, and a frequency that the ring runs at or above there, from which a spacing
-    run takes its length. probe replaces alone_probe."""
+    """secant_point on the ring alone; the frequency is where a spacing run takes its length from.
+    probe replaces alone_probe."""
     probe = probe or alone_probe
-    band, seen = search_band(lambda band: probe(folder, corner, band, VMID, vdd, netlist))
-    first = seen[band]
-    step = SECOND_VCTRL_STEP if first < TARGET else -SECOND_VCTRL_STEP
-    second = probe(folder, corner, band, VMID + step, vdd, netlist)
-    if second == first:
-        raise measure.MeasureError(f"band {band} does not move with vctrl")
-    vctrl = VMID + step * (TARGET - first) / (second - first)
-    return band, float(numpy.clip(vctrl, *ALONE_CONTROL)), min(first, second, TARGET)
+    return secant_point(lambda band, vctrl: probe(folder, corner, band, vctrl, vdd, netlist))
 
 
 def alone_spacing(folder, corner, band, vctrl, vdd, netlist=None, stop=RUN_NS * 1e-9):
