@@ -426,6 +426,10 @@ same figures as that of b63c6ff in every row of both configurations. It passed i
 with 178.3 minutes of user CPU time and 180.4 bench minutes, over the 180 by 0.4: ring.toml took
 16.9 minutes against 14.0, because the extracted ring holds 633 devices against 498, and pll.toml
 163.5 against 160.5 with no deck changed. Its longest run was inlock at ff, 12.7 minutes.
+On eight cores, the clean-clone run of commit dadbcd3 (the same benches, with the operating-point
+search written once) passed in 36.0 minutes with 184.7 minutes of user CPU time and 187.7 bench
+minutes, its longest run inlock at ff at 11.5 minutes, and printed the same figures as the run of
+0d5ebcb in all 49 bench runs.
 
 Figures before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~
