@@ -4,11 +4,12 @@ CORNER ?= tt
 BAND ?=
 N ?= 8
 SEED ?=
+RING ?= drawn
 PYTHON := .venv/bin/python
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending layout draw layout-plot stage ring drift loop model logic lanes spacing sensitivity pump spur deck plots clean
+.PHONY: check test signoff pending layout draw extract layout-plot stage ring drift loop model logic lanes spacing sensitivity pump spur deck plots clean
 
 .venv/ready: requirements.txt
 	python3 -m venv .venv
@@ -31,9 +32,16 @@ signoff: .venv/ready draw
 draw:
 	$(KLAYOUT_PYTHON) layout/ring.py
 
-layout: draw
+# The layout's checks, then the settling run and the inlock bench at tt on the extracted ring.
+layout: .venv/ready draw
 	@test -f signoff/ring.toml || { echo "signoff/ring.toml is missing"; exit 1; }
-	signoff run signoff/ring.toml --only drc,lvs
+	signoff run signoff/ring.toml --only drc,lvs,pex
+	signoff sim signoff/pll.toml loop --corner tt --out build/layout_loop
+	signoff sim signoff/pll.toml inlock --corner tt --out build/layout_inlock
+
+# The drawn ring's extraction for runs by hand (RING=schematic runs the schematic ring instead).
+extract: draw
+	signoff extract signoff/ring.toml ring
 
 layout-plot: draw
 	$(KLAYOUT_PYTHON) layout/plot.py
@@ -53,8 +61,8 @@ ring: .venv/ready
 drift: .venv/ready
 	$(PYTHON) -m phasering.benches.drift --corner $(CORNER)
 
-loop: .venv/ready
-	$(PYTHON) -m phasering.benches.whole_loop --corner $(CORNER) --divide $(N)
+loop: .venv/ready $(if $(filter schematic,$(RING)),,extract)
+	$(if $(filter schematic,$(RING)),,RING_NETLIST=build/extracted/ring.spice) $(PYTHON) -m phasering.benches.whole_loop --corner $(CORNER) --divide $(N)
 
 model: .venv/ready
 	$(PYTHON) -m phasering.benches.model --corner $(CORNER)

@@ -26,6 +26,10 @@ def work_folder(bench, corner):
     return folder
 
 
+# A schematic ring is three files. RING_NETLIST names a drawn ring's extraction for runs by hand.
+HIERARCHY = {"ring": ["ring", "stage", "v2i"]}
+
+
 def netlist(cells):
     """The leaf blocks: signoff's netlist of the bench's cells, else the project's files."""
     given = os.environ.get("SIGNOFF_NETLIST")
@@ -33,11 +37,35 @@ def netlist(cells):
         return f'.include "{given}"\n'
     lines = []
     for cell in cells:
-        path = ROOT / "spice" / f"{cell}.spice"
-        if not path.is_file():
-            raise SpiceError(f"{path} is missing")
-        lines.append(f'.include "{path}"')
+        if cell == "ring" and os.environ.get("RING_NETLIST"):
+            path = Path(os.environ["RING_NETLIST"])
+            if not path.is_file():
+                raise SpiceError(f"{path} is missing")
+            lines.append(f'.include "{path.resolve()}"')
+            continue
+        for name in HIERARCHY.get(cell, [cell]):
+            path = ROOT / "spice" / f"{name}.spice"
+            if not path.is_file():
+                raise SpiceError(f"{path} is missing")
+            lines.append(f'.include "{path}"')
     return "\n".join(lines) + "\n"
+
+
+def ring_drawn(cells):
+    """Whether the ring among the leaf blocks is drawn. An extraction is one flat subcircuit, so a
+    leaf netlist that defines the ring and no stage holds the drawn ring."""
+    if "ring" not in cells:
+        return False
+    given = os.environ.get("SIGNOFF_NETLIST") or os.environ.get("RING_NETLIST")
+    if not given:
+        return False
+    path = Path(given)
+    if not path.is_file():
+        raise SpiceError(f"{path} is missing")
+    text = path.read_text()
+    if not re.search(r"^\.subckt\s+ring\s", text, re.M | re.I):
+        raise SpiceError(f"{path} defines no ring")
+    return re.search(r"^\.subckt\s+stage\s", text, re.M | re.I) is None
 
 
 def upper(*names):

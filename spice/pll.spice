@@ -6,8 +6,8 @@
 Xbias vdd ibias_cp ibias_amp ibias_v2i vmid vlo vhi vdd vss bias
 
 * OSCILLATOR AND PHASE BUS
-Xring vctrl b0 b1 b2 rst_ring ibias_v2i p0 p1 p2 p3 p4 p5 p6 p7 p8 vdd vss ring
-Xring_wires p0 p2 p4 p6 p8 p1 p3 p5 p7 vss wires_ring
+* ring_wired adds the wire estimate to a schematic ring only (parts.ring_wired).
+Xring vctrl b0 b1 b2 rst_ring ibias_v2i p0 p1 p2 p3 p4 p5 p6 p7 p8 vdd vss ring_wired
 Xbuffer0 p0 q0 vdd vss buffer
 Xbuffer1 p1 q1 vdd vss buffer
 Xbuffer2 p2 q2 vdd vss buffer

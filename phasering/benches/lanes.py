@@ -11,7 +11,7 @@ from . import parts, ringruns
 
 FREF = 100e6
 DIVIDES = (8, 5)
-LEAVES = ["stage", "v2i", "bias", "buffer", "selector", "loopfilter"]
+LEAVES = ["ring", "bias", "buffer", "selector", "loopfilter"]
 BUS = [f"v(q{k})" for k in range(parts.PHASES)]
 SAVED = lanes.CONTROLS + BUS + lanes.ENABLES
 
@@ -121,7 +121,7 @@ def lane_deck(corner, band, vctrl, period, saved):
     step = period / STEPS_PER_CYCLE
     body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {step:.4g} {times['stop']:.6g} 0 {step:.4g}", f"wrdata lanes.txt {' '.join(saved)}", "quit", ".endc"]
-    return parts.deck("lanes", corner, LEAVES, ["ring", "pll", "wires"], "\n".join(body))
+    return parts.deck("lanes", corner, LEAVES, ["pll", "wires"], "\n".join(body))
 
 
 def lane_run(folder, corner, band, vctrl, period):

@@ -21,7 +21,7 @@ PUMP_STEP = 0.05
 PRESET_START = 0.55
 PRESET_AT = 20e-9
 BIAS_AT = 10e-9
-LEAVES = ["stage", "v2i", "bias", "buffer", "divider", "pfd", "chargepump", "loopfilter"]
+LEAVES = ["ring", "bias", "buffer", "divider", "pfd", "chargepump", "loopfilter"]
 LOGIC_FIGURES = ["cold_lock_flag_us", "cold_lock_phase_us", "lor_flag_ref_periods", "lor_runt_pulses", "lor_lanes_parked_low",
                  "relock_flag_us", "relock_phase_us"]
 # A time to lock is the later of the flag and the phase error entering the lock definition for good.

@@ -3,7 +3,8 @@
 from .. import corners, spice
 
 PHASES = 9
-LEAVES_RING = ["stage", "v2i", "bias", "buffer"]
+LEAVES_RING = ["ring", "bias", "buffer"]
+RING_PORTS = "vctrl b0 b1 b2 rst ibias p0 p1 p2 p3 p4 p5 p6 p7 p8 vdd vss"
 
 
 def supplies(name):
@@ -36,11 +37,19 @@ def bias_lines():
     ])
 
 
+def ring_wired(drawn):
+    """The ring as the PLL holds it. The schematic ring carries the wire estimate, and a drawn ring
+    carries its extracted wiring alone, so that no wiring is counted twice."""
+    lines = [f".subckt ring_wired {RING_PORTS}", f"Xring {RING_PORTS} ring"]
+    if not drawn:
+        lines.append(f"Xwires {' '.join(f'p{(2 * k) % PHASES}' for k in range(PHASES))} vss wires_ring")
+    return "\n".join(lines + [".ends ring_wired"])
+
+
 def ring_lines(band_nodes=("b0", "b1", "b2")):
-    """The ring with its wire load, its nine phase buffers and the phase bus wire load."""
+    """The ring with its wiring, its nine phase buffers and the phase bus wire load."""
     phases = " ".join(f"p{k}" for k in range(PHASES))
-    lines = [f"Xring vctrl {' '.join(band_nodes)} rst ibias_v2i {phases} vdd 0 ring"]
-    lines += [f"Xring_wires {' '.join(f'p{(2 * k) % PHASES}' for k in range(PHASES))} 0 wires_ring"]
+    lines = [f"Xring vctrl {' '.join(band_nodes)} rst ibias_v2i {phases} vdd 0 ring_wired"]
     lines += [f"Xbuffer{k} p{k} q{k} vdd 0 buffer" for k in range(PHASES)]
     lines += [f"Xbus {' '.join(f'q{k}' for k in range(PHASES))} 0 wires_phase"]
     lines += [f"Xclock_load{k} q{k} vdd 0 pll_clock_dummy" for k in range(PHASES)]
@@ -58,7 +67,9 @@ def control_sources(vdd, band):
 
 def deck(title, corner, leaves, upper, body, vdd=None, temp=None):
     where = corner + "".join(f" {value:g} {unit}" for value, unit in ((vdd, "V"), (temp, "C")) if value is not None)
-    return "\n".join([f"* {title} at {where}", corners.header(corner, vdd, temp), spice.netlist(leaves), spice.upper(*upper), body, ".end", ""])
+    ring = [ring_wired(spice.ring_drawn(leaves))] if "ring" in leaves else []
+    return "\n".join([f"* {title} at {where}", corners.header(corner, vdd, temp), spice.netlist(leaves), spice.upper(*upper), *ring,
+                      body, ".end", ""])
 
 
 def lane_loads(name, copies):

@@ -55,7 +55,7 @@ def sweep_deck(corner, points, spacing_at=None):
         phases = " ".join(f"v(q{k})" for k in range(parts.PHASES))
         body += [f"alter vctrl dc = {vctrl:g}", f"tran 1p {SPACING_RUN_NS}n 0 2p", f"wrdata spacing.txt {phases}"]
     body += ["quit", ".endc"]
-    return parts.deck("ring bench", corner, parts.LEAVES_RING, ["ring", "pll", "wires"], "\n".join(body))
+    return parts.deck("ring bench", corner, parts.LEAVES_RING, ["pll", "wires"], "\n".join(body))
 
 
 def band_spread(freq, middle):
@@ -111,7 +111,7 @@ def locate_deck(corner, band, vctrl, kick_ns=KICK_NS):
     body = twin_lines(vdd, band, vctrl)[:-1] + [
         ".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
         f"tran 4p {kick_ns + 3:g}n 0 8p", "wrdata locate.txt v(reference_p0)", "quit", ".endc"]
-    return parts.deck("ring kick locate", corner, parts.LEAVES_RING, ["ring", "pll", "wires"], "\n".join(body))
+    return parts.deck("ring kick locate", corner, parts.LEAVES_RING, ["pll", "wires"], "\n".join(body))
 
 
 def kick_deck(corner, band, vctrl, edge, stop):
@@ -125,7 +125,7 @@ def kick_deck(corner, band, vctrl, edge, stop):
         f"Ikick kicked_p0 0 pwl({pulse})",
         ".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
         f"tran 4p {stop:.6g} 0 8p", "wrdata kick.txt v(reference_p0) v(kicked_p0)", "quit", ".endc"]
-    return parts.deck("ring kick", corner, parts.LEAVES_RING, ["ring", "pll", "wires"], "\n".join(body))
+    return parts.deck("ring kick", corner, parts.LEAVES_RING, ["pll", "wires"], "\n".join(body))
 
 
 def token_decay(corner, band, vctrl, vdd, name="decay", target=DECAY_TARGET):

@@ -25,7 +25,7 @@ DIVIDE = 8
 RESET_UNTIL = 1e-9
 TIMING_RUN = 40e-9
 TIMING_RUNS = 3
-LEAVES_TIMING = ["stage", "v2i", "bias", "buffer", "divider"]
+LEAVES_TIMING = ["ring", "bias", "buffer", "divider"]
 
 # RING STEP
 STEP_AT = 24e-9
@@ -80,7 +80,7 @@ def ring_deck(corner, points, moved=None, run=24e-9, runs=None):
             body.append(f"alter vb{bit} dc = {level * vdd:g}")
         body += [f"alter vctrl dc = {vctrl:g}", f"tran 5p {stop:g} 0 14p", f"wrdata point{index}.txt v(q0)", "destroy all"]
     body += ["quit", ".endc"]
-    return parts.deck("ring fit", corner, parts.LEAVES_RING, ["ring", "pll", "wires"], "\n".join(body), **(moved or {}))
+    return parts.deck("ring fit", corner, parts.LEAVES_RING, ["pll", "wires"], "\n".join(body), **(moved or {}))
 
 
 def frequencies(folder, count, vdd, periods=8, settle=None):
@@ -159,7 +159,7 @@ def timing_deck(corner, band, vctrl):
              "Xdivider q0 n0 n1 rst quiet quiet fb lockwin vdd 0 divider",
              ".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran 5p {TIMING_RUN:g} 0 10p", "wrdata timing.txt v(q0) v(fb)", "quit", ".endc"]
-    return parts.deck("ring timing", corner, LEAVES_TIMING, ["ring", "pll", "wires"], "\n".join(body))
+    return parts.deck("ring timing", corner, LEAVES_TIMING, ["pll", "wires"], "\n".join(body))
 
 
 def timing(folder, corner, band, vctrl, vdd):
@@ -211,7 +211,7 @@ def step_deck(corner, band, vctrl):
             *parts.drive("n0", "n0", vdd), *parts.drive("n1", "n1", vdd), f"Vdrst drst_drive 0 pwl(0 {vdd:g} 3n {vdd:g} 3.1n 0)",
             "Rdrst drst_drive drst 100", "Vquiet quiet 0 dc 0", "Xdivider q0 n0 n1 drst quiet quiet fb lockwin vdd 0 divider",
             ".option klu", *parts.control_lines(f"tran 5p {STEP_RUN:g} 0 14p", "wrdata step.txt v(q0) v(fb)")]
-    return parts.deck("ring step and divider", corner, ["stage", "v2i", "bias", "buffer", "divider"], ["ring", "pll", "wires"], "\n".join(body))
+    return parts.deck("ring step and divider", corner, ["ring", "bias", "buffer", "divider"], ["pll", "wires"], "\n".join(body))
 
 
 def window_frequency(edges):
@@ -268,8 +268,9 @@ def spacing_deck(title, corner, sample, band, vctrl, stop, max_step, saved):
     body += [parts.lane_loads("lane_loads", LANES)] + [f"Xlanes{k} q{k} vdd 0 lane_loads" for k in range(parts.PHASES)]
     body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {max_step / 2:.4g} {stop:.6g} 0 {max_step:.4g}", f"wrdata run.txt {' '.join(saved)}", "quit", ".endc"]
+    ring = parts.ring_wired(spice.ring_drawn(parts.LEAVES_RING))
     return "\n".join([f"* {title} at {corner}", mismatch_header(corner, sample), spice.netlist(parts.LEAVES_RING),
-                      spice.upper("ring", "pll", "wires"), "\n".join(body), ".end", ""])
+                      spice.upper("pll", "wires"), ring, "\n".join(body), ".end", ""])
 
 
 def spacing_probe(folder, corner, sample, band, vctrl, vdd):
@@ -330,7 +331,7 @@ def operating_point(folder, corner, sample, vdd):
 # RING ALONE
 # The drawn ring with a buffer on every phase and nothing else. The buffers and the bias are not
 # drawn yet, so they come from their schematics.
-ALONE_CELLS = ["ring", "stage", "v2i"]
+ALONE_CELLS = ["ring"]
 ALONE_FIT_CYCLES = 10
 ALONE_FIT_DRIFT = 0.3e-12
 # The drawn ring may run well below the schematic, so a probe runs long enough for four periods at 250 MHz.
@@ -345,7 +346,7 @@ def alone_deck(title, corner, band, vctrl, stop, max_step, saved, netlist=None, 
     if netlist:
         cells = f'.include "{netlist}"\n'
     else:
-        cells = spice.upper(*ALONE_CELLS) if schematic else spice.netlist(ALONE_CELLS)
+        cells = spice.upper(*spice.HIERARCHY["ring"]) if schematic else spice.netlist(ALONE_CELLS)
     body = [f"Vdd vdd 0 dc {vdd:g}", f"Vctrl vctrl 0 dc {vctrl:.6g}", parts.control_sources(vdd, band), parts.bias_lines(),
             f"Xring vctrl b0 b1 b2 rst ibias_v2i {phases} vdd 0 ring"]
     body += [f"Xbuffer{k} p{k} q{k} vdd 0 buffer" for k in range(parts.PHASES)]

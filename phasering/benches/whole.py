@@ -21,7 +21,7 @@ TOLERANCE_SETTINGS = {
     "tight": ({"reltol": 1e-4, "chgtol": 1e-16}, 10e-12),
     "fine": ({"reltol": 1e-5, "chgtol": 1e-16}, 5e-12),
 }
-LEAVES = ["stage", "v2i", "bias", "buffer", "divider", "pfd", "chargepump", "loopfilter", "selector"]
+LEAVES = ["ring", "bias", "buffer", "divider", "pfd", "chargepump", "loopfilter", "selector"]
 PORTS = ("ref b0 b1 b2 n0 n1 rst_ring cp_hold cp_preset0 cp_preset1 lane_en0 lane_en1 lane_en2 lane_en3 "
          "lane_step0 lane_step1 lane_step2 lane_step3 lane_dir0 lane_dir1 lane_dir2 lane_dir3 fb lockwin lane0 lane1 lane2 lane3")
 
@@ -118,7 +118,7 @@ def deck(title, corner, band, divide, ref_delay, reset_until, hold_until, preset
     body.append(".save " + " ".join(saved))
     options = "".join(f" {name}={value:g}" for name, value in (tolerances or {}).items())
     body += [f".option method=trap klu{options}", ".control", "set wr_singlescale", "set wr_vecnames", f"tran {max_step / 2:g} {stop:.12g} 0 {max_step:g}", f"wrdata whole.txt {' '.join(saved)}", "quit", ".endc"]
-    return parts.deck(title, corner, LEAVES, ["ring", "pll", "wires"], "\n".join(body))
+    return parts.deck(title, corner, LEAVES, ["pll", "wires"], "\n".join(body))
 
 
 # RUN PROGRESS AND FIGURES

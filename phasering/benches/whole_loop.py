@@ -91,7 +91,7 @@ def prepare(folder, corner, divide, vdd, cycles, tolerances):
     initial = {"xpll.xpfd.qb_up": vdd, "xpll.xpfd.qb_dn": vdd}
     saved = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(lane0)", "i(vdd)", "v(xpll.up)", "v(xpll.dn)"]
     saved += [f"v(xpll.q{k})" for k in range(parts.PHASES)]  # the nine phases show the ring's token spacing
-    setup = {"corner": corner, "divide": divide, "band": band, "preset": preset, "vctrl_start": start_level, "chgtol": tolerances["chgtol"],
+    setup = {"corner": corner, "divide": divide, "ring": "drawn" if spice.ring_drawn(whole.LEAVES) else "schematic", "band": band, "preset": preset, "vctrl_start": start_level, "chgtol": tolerances["chgtol"],
              "ring_at_start_mhz": ring_frequency / 1e6,
              "release_ns": release * 1e9, "stop_ns": stop * 1e9}
     (folder / "setup.json").write_text(json.dumps(setup, indent=1) + "\n")
