@@ -30,3 +30,17 @@ def test_tangent_from_above_steps_down():
 def test_tangent_refuses_a_garbled_line(frequency, kvco):
     with pytest.raises(MeasureError):
         spur.tangent(0.82, frequency, kvco, 800e6)
+
+
+@pytest.mark.parametrize("vctrl, frequency, kvco", [
+    pytest.param(1.2089, 747.8e6, 231.3e6, id="above the range"),
+    pytest.param(0.52, 820e6, 300e6, id="below the range"),
+])
+def test_tangent_refuses_a_lock_point_outside_the_control_range(vctrl, frequency, kvco):
+    with pytest.raises(MeasureError, match="outside the control range"):
+        spur.tangent(vctrl, frequency, kvco, 800e6)
+
+
+def test_tangent_takes_a_lock_point_just_inside_the_control_range():
+    vlock, _ = spur.tangent(1.15, 788.5e6, 231.3e6, 800e6)
+    assert vlock == pytest.approx(1.15 + 11.5 / 231.3) and vlock < 1.2

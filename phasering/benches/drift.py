@@ -6,16 +6,17 @@ import sys
 import numpy
 
 from .. import corners, measure, spice, waves
-from . import ringruns
+from . import parts, ringruns
 
 EXTREMES = {"cold": {"vdd": 1.71, "temp": -40.0}, "hot": {"vdd": 1.89, "temp": 125.0}}
 TARGETS = (500e6, 800e6)
 # The band is picked from runs at vmid, and the picked band's range at the other extreme is read
 # from runs at 0.5 and 1.2 V, each over its last two periods, which cancels the two rising tokens.
-# The points at 0.5 V run near 200 MHz and settle last, so they run longest.
-PICK_RUN = 20e-9
+# The points at 0.5 V run near 150 MHz on the drawn ring and settle last, so they run longest, and
+# band 7 of the drawn ring runs near 230 MHz at vmid at either extreme.
+PICK_RUN = 24e-9
 RANGE = (0.5, 1.2)
-RANGE_RUNS = (26e-9, 20e-9)
+RANGE_RUNS = (32e-9, 20e-9)
 PERIODS = 2
 
 
@@ -42,7 +43,8 @@ def main(argv=None):
                for name, moved in EXTREMES.items()}
 
     worst = numpy.inf
-    print(f"# drift at {args.corner} process, schematic with the bias block: band picked at vmid, range at the other extreme")
+    kind = "drawn ring, extracted" if spice.ring_drawn(parts.LEAVES_RING) else "schematic"
+    print(f"# drift at {args.corner} process, {kind}, with the bias block: band picked at vmid, range at the other extreme")
     for picked, other in (("cold", "hot"), ("hot", "cold")):
         for target in TARGETS:
             band = ringruns.choose_band(at_vmid[picked], target)

@@ -15,7 +15,7 @@ from . import parts, ringruns
 FREF = 100e6
 DIVIDES = [5, 6, 7, 8]
 CONTROL = [0.5, 0.675, 0.85, 1.025, 1.2]
-LOCK_RANGE = (0.5, 1.2)
+LOCK_RANGE = ringruns.LOCK_RANGE
 RING_RUN = 16e-9
 PUMP_STEP = 0.05
 PRESET_START = 0.55

@@ -201,7 +201,8 @@ def main(argv=None):
         raise measure.MeasureError(f"a sweep point has a phase step of {smallest:.2f} T/9, so the ring does not hold four spread tokens")
     numpy.savetxt(folder / "tuning.csv", numpy.column_stack([list(bands), freq / 1e6]), delimiter=",", fmt="%.3f",
                   header="band," + ",".join(f"{v:g}" for v in CONTROL))
-    print(f"# ring frequency in MHz at {args.corner}, schematic with estimated wire loads")
+    kind = "drawn ring, extracted" if spice.ring_drawn(parts.LEAVES_RING) else "schematic with estimated wire loads"
+    print(f"# ring frequency in MHz at {args.corner}, {kind}")
     print("# band " + " ".join(f"{v:7.2f}V" for v in CONTROL))
     for band, row in zip(bands, freq):
         print(f"# {band:4d} " + " ".join(f"{f / 1e6:8.1f}" for f in row))
@@ -223,18 +224,28 @@ def main(argv=None):
         print(f"step_max = {step:.3f}")
         print(f"# smallest phase step over the sweep {smallest:.3f} T/9, nine distinct phases at every point")
 
-        band, vctrl = tokens.operating_point(CONTROL, freq, DECAY_TARGET, VMID)
-        decay, shift, period = token_decay(args.corner, band, vctrl, vdd)
-        print(f"# token kick in band {band} at vctrl {vctrl:.3f} V, {1e-6 / period:.1f} MHz, phase 0 edge moved {shift * 1e12:.2f} ps")
-        print(f"# token offset {decay.amplitude * 1e12:.2f} ps at the kicked edge, settling to {decay.settled * 1e12:.3f} ps, "
-              f"fit residual {decay.rms * 1e12:.3f} ps rms")
-        print(f"token_decay_ns = {decay.tau * 1e9:.3f}")
-        print(f"token_decay_cycles = {decay.tau / period:.2f}")
+        # A ring that no band brings to the kick's frequency leaves that decay unprinted, so its row
+        # fails as not measured while the band figures above still stand.
+        try:
+            band, vctrl = tokens.operating_point(CONTROL, freq, DECAY_TARGET, VMID)
+        except measure.MeasureError as error:
+            print(f"# token_decay_ns not measured: {error}")
+        else:
+            decay, shift, period = token_decay(args.corner, band, vctrl, vdd)
+            print(f"# token kick in band {band} at vctrl {vctrl:.3f} V, {1e-6 / period:.1f} MHz, phase 0 edge moved {shift * 1e12:.2f} ps")
+            print(f"# token offset {decay.amplitude * 1e12:.2f} ps at the kicked edge, settling to {decay.settled * 1e12:.3f} ps, "
+                  f"fit residual {decay.rms * 1e12:.3f} ps rms")
+            print(f"token_decay_ns = {decay.tau * 1e9:.3f}")
+            print(f"token_decay_cycles = {decay.tau / period:.2f}")
 
-        band, vctrl = tokens.operating_point(CONTROL, freq, DECAY_LOW, VMID)
-        decay, shift, period = token_decay(args.corner, band, vctrl, vdd, "decay_low", DECAY_LOW)
-        print(f"# token kick in band {band} at vctrl {vctrl:.3f} V, {1e-6 / period:.1f} MHz, phase 0 edge moved {shift * 1e12:.2f} ps")
-        print(f"token_decay_low_ns = {decay.tau * 1e9:.3f}")
+        try:
+            band, vctrl = tokens.operating_point(CONTROL, freq, DECAY_LOW, VMID)
+        except measure.MeasureError as error:
+            print(f"# token_decay_low_ns not measured: {error}")
+        else:
+            decay, shift, period = token_decay(args.corner, band, vctrl, vdd, "decay_low", DECAY_LOW)
+            print(f"# token kick in band {band} at vctrl {vctrl:.3f} V, {1e-6 / period:.1f} MHz, phase 0 edge moved {shift * 1e12:.2f} ps")
+            print(f"token_decay_low_ns = {decay.tau * 1e9:.3f}")
     else:
         steps, period = spacings(folder, vdd)
         print(f"freq_mhz = {1e-6 / period:.2f}")

@@ -10,8 +10,9 @@ from . import parts, whole
 
 # Six points hold the cubic stand-in over the control range.
 FIT_CONTROL = [0.4, 0.6, 0.8, 1.0, 1.2, 1.3]
-# The runs at vmid only pick the band (loop, inlock and lanes benches): 14 ns, the last four periods.
-BAND_RUN = 14e-9
+# The runs at vmid only pick the band (loop, inlock and lanes benches): 20 ns, the last four periods,
+# which band 7 of the drawn ring holds at ss (near 300 MHz).
+BAND_RUN = 20e-9
 BAND_PERIODS = 4
 
 # SHORT RUNS
@@ -38,10 +39,13 @@ STEP_SETTLE = 20e-9  # about six ring lags at ss
 # start, so the probes read from 6 ns and the fit starts at 10 ns.
 TARGET = 800e6
 VMID = 0.85
-PROBE_NS = 14
+# A probe holds four rising edges after PROBE_FROM_NS down to about 330 MHz, band 3 of the drawn ring at vmid at ss.
+PROBE_NS = 18
 PROBE_FROM_NS = 6
 SECOND_VCTRL_STEP = 0.1
 CONTROL_RANGE = (0.4, 1.3)
+# The control range of the frequency plan, where the pump's currents match.
+LOCK_RANGE = (0.5, 1.2)
 RUN_NS = 38
 FIT_FROM_NS = 10
 STEPS_A_CYCLE = 200

@@ -34,6 +34,9 @@ def tangent(vctrl, frequency, kvco, target):
     vlock = vctrl + (target - frequency) / kvco
     if abs(vlock - vctrl) > 4 * ringruns.STEP_SIZE:
         raise measure.MeasureError(f"the lock point {vlock:.3f} V lies far from the step run at {vctrl:.3f} V")
+    low, high = ringruns.LOCK_RANGE
+    if not low <= vlock <= high:
+        raise measure.MeasureError(f"the lock point {vlock:.3f} V lies outside the control range, {low:g} to {high:g} V")
     return vlock, numpy.array([frequency - kvco * vctrl, kvco, 0.0, 0.0])
 
 

@@ -66,14 +66,15 @@ def prepare(folder, corner, divide, vdd, cycles, tolerances):
     # PRESET BAND AND LEVEL
     levels = ringruns.bias_levels(folder, corner)
     spice.run(folder, "bands", ringruns.ring_deck(corner, [(band, levels["vmid"]) for band in range(8)]))
-    at_vmid = ringruns.frequencies(folder, 8, vdd)
+    # Four periods, since band 7 of the drawn ring runs near 300 MHz at vmid at ss.
+    at_vmid = ringruns.frequencies(folder, 8, vdd, periods=ringruns.BAND_PERIODS)
     band = ringruns.choose_band(at_vmid, target)
     preset = "mid"
     if band in (0, 7):
         end_level = levels[blocks.PRESET_LEVELS[blocks.end_preset(band)]]
         (folder / "end").mkdir(exist_ok=True)
         spice.run(folder / "end", "end", ringruns.ring_deck(corner, [(band, end_level)]))
-        preset = blocks.start_preset(band, at_vmid[band], float(ringruns.frequencies(folder / "end", 1, vdd)[0]), target)
+        preset = blocks.start_preset(band, at_vmid[band], float(ringruns.frequencies(folder / "end", 1, vdd, periods=ringruns.BAND_PERIODS)[0]), target)
     start_level = levels[blocks.PRESET_LEVELS[preset]]
 
     # TIMING AT THE START LEVEL
