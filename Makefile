@@ -5,6 +5,9 @@ BAND ?=
 N ?= 8
 SEED ?=
 RING ?= drawn
+# Benches by hand run on the drawn ring's extraction unless RING=schematic.
+RING_NEEDS := $(if $(filter schematic,$(RING)),,extract)
+RING_ENV := $(if $(filter schematic,$(RING)),,RING_NETLIST=build/extracted/ring.spice)
 PYTHON := .venv/bin/python
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -55,20 +58,20 @@ check: test pending signoff
 stage: .venv/ready
 	$(PYTHON) -m phasering.benches.stage --corner $(CORNER)
 
-ring: .venv/ready
-	$(PYTHON) -m phasering.benches.ring --corner $(CORNER) $(if $(BAND),--band $(BAND)) --charlie
+ring: .venv/ready $(RING_NEEDS)
+	$(RING_ENV) $(PYTHON) -m phasering.benches.ring --corner $(CORNER) $(if $(BAND),--band $(BAND)) --charlie
 
-drift: .venv/ready
-	$(PYTHON) -m phasering.benches.drift --corner $(CORNER)
+drift: .venv/ready $(RING_NEEDS)
+	$(RING_ENV) $(PYTHON) -m phasering.benches.drift --corner $(CORNER)
 
-loop: .venv/ready $(if $(filter schematic,$(RING)),,extract)
-	$(if $(filter schematic,$(RING)),,RING_NETLIST=build/extracted/ring.spice) $(PYTHON) -m phasering.benches.whole_loop --corner $(CORNER) --divide $(N)
+loop: .venv/ready $(RING_NEEDS)
+	$(RING_ENV) $(PYTHON) -m phasering.benches.whole_loop --corner $(CORNER) --divide $(N)
 
-model: .venv/ready
-	$(PYTHON) -m phasering.benches.model --corner $(CORNER)
+model: .venv/ready $(RING_NEEDS)
+	$(RING_ENV) $(PYTHON) -m phasering.benches.model --corner $(CORNER)
 
-spacing: .venv/ready
-	$(PYTHON) -m phasering.benches.spacing --corner $(CORNER) $(if $(SEED),--seed $(SEED))
+spacing: .venv/ready $(RING_NEEDS)
+	$(RING_ENV) $(PYTHON) -m phasering.benches.spacing --corner $(CORNER) $(if $(SEED),--seed $(SEED))
 
 sensitivity: .venv/ready
 	$(PYTHON) -m phasering.benches.sensitivity --corner $(CORNER) --jobs $(or $(JOBS),1)
@@ -76,15 +79,15 @@ sensitivity: .venv/ready
 pump: .venv/ready
 	$(PYTHON) -m phasering.benches.pump --corner $(CORNER)
 
-spur: .venv/ready
-	$(PYTHON) -m phasering.benches.spur --corner $(CORNER)
+spur: .venv/ready $(RING_NEEDS)
+	$(RING_ENV) $(PYTHON) -m phasering.benches.spur --corner $(CORNER)
 
 logic: .venv/ready
 	$(PYTHON) -m phasering.benches.logic
 	$(PYTHON) -m phasering.benches.flow
 
-lanes: .venv/ready
-	$(PYTHON) -m phasering.benches.lanes --corner $(CORNER)
+lanes: .venv/ready $(RING_NEEDS)
+	$(RING_ENV) $(PYTHON) -m phasering.benches.lanes --corner $(CORNER)
 
 deck: .venv/ready
 	@test -n "$(DECK)" || { echo "name a bench deck, for example make deck DECK=benches/pfd.sp CORNER=ss"; exit 1; }

@@ -428,8 +428,13 @@ given.
    * - 34
      - With the drawn ring's layout key in pll.toml, the ring's wire estimate would be counted on
        top of its extracted wiring in every bench.
-     - Open. One switch instances wires_ring for a schematic ring only (review3-34).
-     - pytest on the deck builders; f_max at ss on the extracted ring.
+     - Held. The ring enters every deck as ring_wired, which the benches define with the wire
+       estimate for a schematic ring and without it where the leaf netlist holds the flat
+       extraction (spice.ring_drawn). spice/pll.spice instances ring_wired, so the whole deck
+       takes the same switch. signoff/pll.toml names the ring's layout, and the ring bench at tt
+       prints the extracted ring's bands (745.6 MHz in band 0 at 1.2 V, against 1232.4 MHz for the
+       schematic with the estimate).
+     - tests/test_ring_wiring.py on the deck builders; the ring bench on the extracted ring.
    * - 35
      - CI did not fit two cores. The idle clean-clone run of 25201da used 344 minutes of user CPU
        time (bench sum 332.7 minutes, inlock at ff 29.3), about 175 minutes of a two-core

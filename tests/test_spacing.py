@@ -186,3 +186,36 @@ def test_step_line_gain_keeps_its_sign(tmp_path):
 def test_step_line_missing_file_raises(tmp_path):
     with pytest.raises(Exception):
         ringruns.step_line(tmp_path, 1.8, 0.8)
+
+
+# EARLY STOP AT THE TOP OF THE CONTROL RANGE
+
+class LongRun(Exception):
+    pass
+
+
+def stub_spacing(monkeypatch, tmp_path, vctrl, probed):
+    from phasering import measure, spice
+    from phasering.benches import ringruns, spacing
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(ringruns, "operating_point", lambda folder, corner, sample, vdd: (0, vctrl))
+    monkeypatch.setattr(ringruns, "spacing_probe", lambda folder, corner, sample, band, level, vdd: probed)
+
+    def long_run(*args, **kwargs):
+        raise LongRun()
+    monkeypatch.setattr(spice, "run", long_run)
+    return spacing, measure
+
+
+@pytest.mark.parametrize("probed", [756.4e6, 400e6])
+def test_ring_too_slow_at_the_top_stops_before_the_long_run(monkeypatch, tmp_path, probed):
+    spacing, measure = stub_spacing(monkeypatch, tmp_path, 1.3, probed)
+    with pytest.raises(measure.MeasureError, match="top of the control range"):
+        spacing.main(["--corner", "tt", "--seed", "1"])
+
+
+@pytest.mark.parametrize("vctrl, probed", [(1.3, 790e6), (1.3, 830e6), (1.1, 700e6)])
+def test_ring_within_reach_goes_on_to_the_long_run(monkeypatch, tmp_path, vctrl, probed):
+    spacing, _ = stub_spacing(monkeypatch, tmp_path, vctrl, probed)
+    with pytest.raises(LongRun):
+        spacing.main(["--corner", "tt", "--seed", "1"])

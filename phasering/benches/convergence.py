@@ -25,7 +25,7 @@ def prepare(folder, corner, vdd):
     at_vmid = ringruns.bands_at_vmid(folder, corner, levels, vdd)
     band = ringruns.choose_band(at_vmid, ringruns.DIVIDE * whole.FREF)
     (folder / "fit").mkdir(exist_ok=True)
-    spice.run(folder / "fit", "fit", ringruns.ring_deck(corner, [(band, v) for v in ringruns.FIT_CONTROL]))
+    spice.run(folder / "fit", "fit", ringruns.ring_deck(corner, [(band, v) for v in ringruns.FIT_CONTROL], run=ringruns.FIT_RUN))
     fitted = ringruns.frequencies(folder / "fit", len(ringruns.FIT_CONTROL), vdd)
     vlock, first_fb, _ = ringruns.lock_point(folder, corner, band, fitted, vdd)
     point = {"corner": corner, "band": band, "vlock": vlock, "first_fb": first_fb}

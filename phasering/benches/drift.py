@@ -43,7 +43,7 @@ def main(argv=None):
                for name, moved in EXTREMES.items()}
 
     worst = numpy.inf
-    kind = "drawn ring, extracted" if spice.ring_drawn(parts.LEAVES_RING) else "schematic"
+    kind = parts.ring_kind()
     print(f"# drift at {args.corner} process, {kind}, with the bias block: band picked at vmid, range at the other extreme")
     for picked, other in (("cold", "hot"), ("hot", "cold")):
         for target in TARGETS:

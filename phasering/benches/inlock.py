@@ -196,7 +196,7 @@ def main(argv=None):
     # band is the straight line through the ring step's two frequencies.
     figures, _ = blocks.run_blocks(folder / "blocks", corner, vlock, skews=(0.0,))
     fit = blocks.loop_fit(corner, levels, band, straight(curve), at_vmid, figures, divider_delay,
-                          f"inlock bench at {corner}, schematic with estimated wire loads, band {band} straight through the ring step",
+                          f"inlock bench at {corner}, {parts.ring_kind()}, band {band} straight through the ring step",
                           ring_lag_s=lag)
     fit.to_json(folder / "fit.json")
 

@@ -139,7 +139,7 @@ def main(argv=None):
 
     (folder / "fit").mkdir(exist_ok=True)
     # The divider delay comes from the step run, so the fit points run the ring and buffers alone.
-    spice.run(folder / "fit", "fit", ringruns.ring_deck(corner, [(band, v) for v in ringruns.FIT_CONTROL]))
+    spice.run(folder / "fit", "fit", ringruns.ring_deck(corner, [(band, v) for v in ringruns.FIT_CONTROL], run=ringruns.FIT_RUN))
     fitted = ringruns.frequencies(folder / "fit", len(ringruns.FIT_CONTROL), vdd)
     cubic, curve = ring_curve(fitted)
     residual = numpy.max(numpy.abs(numpy.polynomial.polynomial.polyval(ringruns.FIT_CONTROL, cubic) / fitted - 1))
@@ -153,7 +153,7 @@ def main(argv=None):
 
     figures, charges = blocks.run_blocks(folder / "blocks", corner, levels["vmid"])
     fit = blocks.loop_fit(corner, levels, band, curve, at_vmid, figures, delay,
-                          f"loop bench at {corner}, schematic with estimated wire loads", ring_lag_s=lag)
+                          f"loop bench at {corner}, {parts.ring_kind()}", ring_lag_s=lag)
     fit.to_json(folder / "fit.json")
 
     # SETTLING RUN

@@ -302,7 +302,7 @@ def main(argv=None):
     fit = LoopFit(corner=corner, fref=FREF, vdd=vdd, bands=bands, icp_up=icp_up, icp_dn=icp_dn, r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f,
                   pfd_reset_s=pfd_reset, pfd_delay_s=pfd_delay, divider_delay_s=divider_delay, vmid=levels["vmid"],
                   vlo=levels["vlo"], vhi=levels["vhi"], preset_settle_s=preset_time, bias_settle_s=bias_time, ring_lag_s=lag,
-                  source=f"model bench at {corner}, schematic with estimated wire loads")
+                  source=f"model bench at {corner}, {parts.ring_kind()}")
     fit_path = folder / "fit.json"
     fit.to_json(fit_path)
 
@@ -313,7 +313,7 @@ def main(argv=None):
     if vlock is None:
         raise FitError(f"band {band} does not hold 800 MHz inside the control range")
     nominal = margins(fit, band, 8, vlock)
-    print(f"# loop model at {corner}, fitted to block runs of the schematic with estimated wire loads")
+    print(f"# loop model at {corner}, fitted to block runs with the {parts.ring_kind()}")
     print(f"# filter R {r_ohm / 1e3:.3f} kOhm, C1 {c1_f * 1e12:.2f} pF, C2 {c2_f * 1e12:.3f} pF (worst misfit {misfit * 100:.2f} %)")
     print(f"# detector delay {pfd_delay * 1e12:.0f} ps, reset pulse {pfd_reset * 1e12:.0f} ps; divider delay {divider_delay * 1e12:.0f} ps; "
           f"ring lag {lag * 1e9:.2f} ns")

@@ -46,6 +46,11 @@ def ring_wired(drawn):
     return "\n".join(lines + [".ends ring_wired"])
 
 
+def ring_kind():
+    """How the ring under the bench is built, for the bench's printed labels."""
+    return "drawn ring, extracted" if spice.ring_drawn(LEAVES_RING) else "schematic with estimated wire loads"
+
+
 def ring_lines(band_nodes=("b0", "b1", "b2")):
     """The ring with its wiring, its nine phase buffers and the phase bus wire load."""
     phases = " ".join(f"p{k}" for k in range(PHASES))

@@ -201,7 +201,7 @@ def main(argv=None):
         raise measure.MeasureError(f"a sweep point has a phase step of {smallest:.2f} T/9, so the ring does not hold four spread tokens")
     numpy.savetxt(folder / "tuning.csv", numpy.column_stack([list(bands), freq / 1e6]), delimiter=",", fmt="%.3f",
                   header="band," + ",".join(f"{v:g}" for v in CONTROL))
-    kind = "drawn ring, extracted" if spice.ring_drawn(parts.LEAVES_RING) else "schematic with estimated wire loads"
+    kind = parts.ring_kind()
     print(f"# ring frequency in MHz at {args.corner}, {kind}")
     print("# band " + " ".join(f"{v:7.2f}V" for v in CONTROL))
     for band, row in zip(bands, freq):

@@ -8,8 +8,11 @@ from .. import corners, measure, spice, tokens, waves
 from ..model import extract
 from . import parts, whole
 
-# Six points hold the cubic stand-in over the control range.
+# Six points hold the cubic stand-in over the control range. Each runs 36 ns, so that its last
+# eight periods start after the ring settles down to about 280 MHz (band 0 of the drawn ring at
+# 0.4 V at ss).
 FIT_CONTROL = [0.4, 0.6, 0.8, 1.0, 1.2, 1.3]
+FIT_RUN = 36e-9
 # The runs at vmid only pick the band (loop, inlock and lanes benches): 20 ns, the last four periods,
 # which band 7 of the drawn ring holds at ss (near 300 MHz).
 BAND_RUN = 20e-9

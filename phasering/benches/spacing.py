@@ -33,6 +33,13 @@ def main(argv=None):
     folder = spice.work_folder("spacing", label)
 
     band, vctrl = ringruns.operating_point(folder, args.corner, args.seed, vdd)
+    # A ring that the secant step sends to the top of the control range is probed there first, so
+    # that a ring too slow for the target stops before the long run.
+    if vctrl >= ringruns.CONTROL_RANGE[1]:
+        reached = ringruns.spacing_probe(folder, args.corner, args.seed, band, vctrl, vdd)
+        if reached < ringruns.TARGET * (1 - TOLERANCE):
+            raise measure.MeasureError(f"band {band} runs at {reached / 1e6:.1f} MHz at the top of the control range "
+                                       f"({vctrl:g} V), over {TOLERANCE:.0%} below {ringruns.TARGET / 1e6:.0f} MHz")
     saved = [f"v(p{k})" for k in range(parts.PHASES)] + [f"v(q{k})" for k in range(parts.PHASES)]
     max_step = 1 / ringruns.TARGET / ringruns.STEPS_A_CYCLE
     text = ringruns.spacing_deck("spacing bench", args.corner, args.seed, band, vctrl, ringruns.RUN_NS * 1e-9, max_step, saved)
@@ -48,7 +55,8 @@ def main(argv=None):
 
     ring_error, ring_steps, ring_tau = tokens.settled_spacing(ring, ringruns.FIT_FROM_NS * 1e-9, FIT_CYCLES, FIT_DRIFT)
     error, steps, tau = tokens.settled_spacing(buffered, ringruns.FIT_FROM_NS * 1e-9, FIT_CYCLES, FIT_DRIFT)
-    print(f"# band {band}, vctrl {vctrl:.4f} V, seed {args.seed}, schematic with estimated wire loads")
+    kind = parts.ring_kind()
+    print(f"# band {band}, vctrl {vctrl:.4f} V, seed {args.seed}, {kind}")
     print("# settled ring steps in ps: " + " ".join(f"{step * 1e12:.2f}" for step in ring_steps))
     print("# settled buffered steps in ps: " + " ".join(f"{step * 1e12:.2f}" for step in steps))
     print(f"freq_mhz = {frequency / 1e6:.2f}")

@@ -20,9 +20,12 @@ for each size beside the device). The control logic `pll_ctrl` is synthesisable 
 (rtl/), simulated in Icarus through cocotb with the loop model as its plant (tb/), and taken
 through the kit's OpenROAD flow on sky130_fd_sc_hd by the flow bench. The loop model
 (phasering/model/) is a sampled model of detector, pump, filter, ring and divider whose every
-figure is measured by block benches at the corner it runs. The ring is drawn (layout/ring.py) and
-signed off on its own in signoff/ring.toml, but it reaches 800 MHz only at ff when extracted, so
-the PLL's rows still run on the schematic ring. The jitter estimate is not built yet.
+figure is measured by block benches at the corner it runs. The ring is drawn (layout/ring.py),
+signed off on its own in signoff/ring.toml, and every PLL bench that holds the ring runs on its
+extraction. Extracted, the ring reaches 800 MHz only at ff (745.6 MHz at tt and about 615 MHz at ss
+in band 0 at 1.2 V), so the PLL's rows at 800 MHz are missed at tt and ss and stand in
+signoff/pending. The buffers, selectors and loop blocks are not drawn and run as schematics. The
+jitter estimate is not built yet.
 signoff/pending lists everything still owed.
 
 ## Pinout
@@ -155,14 +158,18 @@ Others:
 | `make drift CORNER=tt` | a band picked at one temperature and supply extreme, checked at the other |
 | `make spur CORNER=ss` | the loop in lock at 800 MHz with transistor detector, pump and filter around the fitted ring, and the reference spur from the control ripple |
 | `make pump CORNER=tt` | the detector driving the pump held at vctrl, net charge a cycle against fb skew: the balance offset and the gain's linearity near lock |
-| `make loop CORNER=tt N=8` | the settling run on the whole transistor deck at chgtol 1e-16 (hours), with its record |
+| `make loop CORNER=tt N=8` | the settling run on the whole transistor deck at chgtol 1e-16 (hours), with its record and its progress once a minute |
 | `python -m phasering.benches.convergence --corner tt --prepare`, then `--setting charge` and `--compare` | the inlock deck for 30 reference cycles at one tolerance setting a run, and each setting's distance from the finest finished one |
 | `python -m phasering.benches.offset --corner tt --setting charge` | the deck with the selectors cut to their load for 25 cycles from the convergence study's lock point, and the static offset read from the net charge per cycle |
 | `make deck DECK=benches/lockwin_edges.sp CORNER=ss` | the lock window's four edges, the reference stepped 10 ps a cycle |
 | `make deck DECK=benches/pfd.sp CORNER=ss` | one block bench deck, with the kit taken from PDK_ROOT |
 | `make plots` | the plots in doc/plots from the run folders in build/ |
-| `make layout` | the drawn ring into build/layout (Magic's device generators and klayout.db), then its DRC and LVS |
+| `make layout` | the drawn ring into build/layout (Magic's device generators and klayout.db), its DRC, LVS and extraction, then the settling run and the inlock bench at tt on the extracted ring |
+| `make extract` | the drawn ring's extraction into build/extracted/ring.spice |
 | `make draw`, then `python -m phasering.benches.subtraction --corner ff --band 0 --vctrl 1.0207` | the extracted ring's wiring on every phase node and stage inner node, and the ring-alone spacing deck as extracted, with the phase nodes' wiring equalised, and equalised with the coupling grounded (without `--band` and `--vctrl`, the ring-alone bench's operating point) |
+
+The benches run by hand (ring, drift, loop, model, spacing, spur, lanes) take the drawn ring's
+extraction; `RING=schematic` runs them on the schematic ring with its wire estimate.
 
 `make check` prints the pending list, runs signoff and then prints the time of every bench run,
 each configuration's sum and the sum over all of them. CI runs `bash .ci/run`, which installs what
