@@ -35,12 +35,15 @@ signoff: .venv/ready draw
 draw:
 	$(KLAYOUT_PYTHON) layout/ring.py
 
-# The layout's checks, then the settling run and the inlock bench at tt on the extracted ring.
+# The layout's checks, then the settling run and the inlock bench at tt on the extracted ring. Both
+# benches run and print their rows, and the target fails if either misses a row.
 layout: .venv/ready draw
 	@test -f signoff/ring.toml || { echo "signoff/ring.toml is missing"; exit 1; }
 	signoff run signoff/ring.toml --only drc,lvs,pex
-	signoff sim signoff/pll.toml loop --corner tt --out build/layout_loop
-	signoff sim signoff/pll.toml inlock --corner tt --out build/layout_inlock
+	@status=0; \
+	signoff sim signoff/pll.toml loop --corner tt --out build/layout_loop || status=1; \
+	signoff sim signoff/pll.toml inlock --corner tt --out build/layout_inlock || status=1; \
+	exit $$status
 
 # The drawn ring's extraction for runs by hand (RING=schematic runs the schematic ring instead).
 extract: draw

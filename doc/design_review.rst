@@ -103,7 +103,13 @@ First review
      - blocks f_max after layout
      - wires_ring carries routing and MIM bottom-plate load, band spans are at least 1.5:1 and
        steps at most 1.25:1. The band plan is to be re-centred on the extracted ring.
-     - make ring CORNER=ss BAND=0 on the schematic. The same on the extracted ring (review-11).
+     - make ring CORNER=ss BAND=0 on the schematic and, since make ring takes the extraction, on
+       the extracted ring (commit 5bf283f with the Charlie decks on the schematic stage, as committed
+       after it): band 0 runs at 412.0, 534.1 and 614.7
+       MHz at 0.5, 0.85 and 1.2 V, the nine steps at vmid lie within 2.22 ps of T/9 without
+       mismatch, and the Charlie model on the schematic stage (without the extracted wiring)
+       predicts periods 39 to 43 % shorter. The band plan is not re-centred, because no band of
+       the extracted ring reaches 800 MHz at ss (review3-32).
    * - 12
      - A closed loop of every block as transistors overruns signoff's 30-minute run limit.
      - blocks lock_corners and the CI budget

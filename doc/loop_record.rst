@@ -201,6 +201,71 @@ nine phases end 1.49 ps from even with all four lanes running on phase 0. The lo
 this run is in plots/lock_transient.png (``make plots`` in the run's clone). Power matches the inlock
 bench's aligned run at tt (10.98 mW in the clean-clone run of commit 70aff13).
 
+Runs on the extracted ring
+--------------------------
+
+With the drawn ring's layout in pll.toml, make loop runs the whole deck on the ring's extraction
+(633 transistors and 2511 capacitors) with the bias, buffers, selectors and loop blocks as
+schematics. The three corners ran side by side, one core each, from a clean tree of commit ca119a7
+with the band choice of commit eadd565, at ngspice's default chgtol
+(``RING_NETLIST=build/extracted/ring.spice python -m phasering.benches.whole_loop --corner C --divide 8
+--chgtol 1e-14``, the script of make loop with its chgtol given, as for the third run). The
+figures are extracted-ring figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band preset, and the ring at the start level
+     - 0 at vhi (1.190 V), 742.9 MHz
+     - 0 at vhi (1.206 V), 615.5 MHz
+     - @FF_START@
+   * - reference edges with an fb edge within half a period, of about 250
+     - 247
+     - 200
+     - @FF_CYCLES@
+   * - cycles held in lock at the end
+     - 0
+     - 0
+     - @FF_LOCK@
+   * - phase error at the end
+     - +692 ps
+     - +22.8 ps (no lock)
+     - @FF_ERROR@
+   * - vctrl at the end
+     - 1.557 V
+     - 1.518 V
+     - @FF_VCTRL@
+   * - up and dn pulse widths, mean of the last 20 cycles
+     - 1603 ps and 237 ps
+     - 7441 ps and 312 ps
+     - @FF_PULSES@
+   * - power, last 20 cycles
+     - 13.58 mW
+     - 10.18 mW
+     - @FF_POWER@
+   * - spacing error of the nine phases, worst of the last 20 cycles
+     - 2.28 ps
+     - not measured (no phase-0 edge had all nine phases after it within one period)
+     - @FF_SPACING@
+   * - wall time, and simulated ns per wall second
+     - 9,191 s, 0.28
+     - 7,360 s, 0.34
+     - @FF_WALL@
+
+At tt and ss the band search ends in band 0, whose top lies below 800 MHz, so the sequencer
+presets vctrl to vhi and the pump drives it beyond the control range. At tt vctrl reached 1.557 V
+after 2.5 us and the ring was still 1 % slow: the error grew to 692 ps and the up pulses still
+ran 1.6 ns a cycle. At ss the pump stayed on for 7.4 ns of every 10 ns cycle, vctrl stopped at
+1.518 V, and 50 of the 250 reference edges found no fb edge within half a period, so fb kept
+slipping cycles. Neither is a lock,
+and both follow from the ring's speed (review3-32). The power at tt, 13.58 mW with vctrl at
+1.557 V and the ring just under 800 MHz, is above the 12 mW row, where the schematic ring took
+10.98 mW in lock, so the extracted wiring costs about 2.6 mW at tt.
+
 Tolerances of the whole deck
 ----------------------------
 

@@ -2,313 +2,464 @@ Results
 =======
 
 Every figure below comes from one whole run of ``bash .ci/run`` (which runs ``make check`` and so
-``signoff run signoff/pll.toml``) on a clean clone of commit 70aff13, on eight cores. All are on
-the schematic with estimated wire loads (spice/wires.spice), at the three corners of the locked
-limits: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
--40 C, low). Nothing is extracted. Rows marked model come from the loop model fitted to block runs
-of the same corner in the same bench. That run ended SIGNOFF FAIL for one reason: the planted
-loss-of-reference counter fault aims at the logic bench, which now fails three cold starts of its
-own (below), so the fault could not be shown caught, and it was not yet on the pending list. It is
-listed now (pll:faults:lor_counter_64). The run shared the machine with a long convergence run,
-so its bench times are not those of an idle machine.
+``signoff run`` of both configurations) on a clean clone of commit 5bf283f, held to five cores of the
+eight-core machine while three make loop runs used the other three. Every bench that holds the ring
+simulates the drawn ring's extraction (Magic, capacitance only) with its bias and phase buffers,
+and the other blocks run as schematics with the wire estimate of spice/wires.spice. The corners are
+those of the locked limits: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high)
+and ff (1.89 V, -40 C, low). Rows of the model bench come from the loop model fitted to block runs
+of the same corner in the same bench. The run ended SIGNOFF OPEN for pll.toml and for ring.toml,
+with every failed item on the pending list.
 
-Rows not met or not built
--------------------------
+The column Before is the clean-clone run of commit dadbcd3, the same benches on the schematic ring
+with its wire estimate, so that column shows what the drawing costs. A figure in parentheses was
+printed by its bench at a corner where the row was not judged, because the bench stopped later on
+the lock point at 800 MHz; -- is a figure that was not measured.
 
-- logic_bench: with cold start timed to the one lock definition (the later of the lock flag and
-  the phase error entering 50 ps for good), the scaled cold starts at ss, N = 8 with the ring fit
-  at 94, 95 and 96 % reach lock at 8.16, 8.32 and 8.41 us against the 8 us of cold_lock. The other
-  703 checks pass.
-- drift_margin (project row): missed at every corner since the ring's redesign (note on band
-  drift after the redesign).
-- ref_spur, jitter, route, setup_slack and hold_slack: their benches are not built.
+Rows missed or not measured
+---------------------------
 
-Specification rows
-------------------
+- The extracted ring reaches 745.6 MHz at tt and 614.7 MHz at ss in band 0 at 1.2 V (f_max), so
+  no band holds 800 MHz inside the control range there. Every row taken at the 800 MHz lock point
+  is not measured at tt and ss: the spacing samples, the lanes, the spur, the loop model's margin,
+  cold start, loss of reference and relock, the settling run and the inlock run. At ff the
+  extracted ring holds 800 MHz in band 0 near 0.95 V and every such row is met. The stage and its
+  tile have been worked on for speed over many recorded attempts (layout notes, Attempts on the
+  speed target; note on the stage speed at ss), and the item stands in signoff/pending
+  (review3-32).
+- bandwidth and power are held at tt, so neither is measured. At ff the crossover at N = 8 is
+  1.960 MHz against 2.475 MHz before, and the whole deck takes 13.98 mW in lock against 12.89 mW
+  on the schematic, about 1.1 mW for the extracted wiring. Kvco/f of the extracted ring over band
+  0's upper half at tt is 0.57 per V, inside the 0.50 to 0.61 per V of the schematic's bands near
+  800 MHz, so the loop filter and pump were left as they are.
+- drift_margin is missed at every corner (-17.74, -29.19 and -3.56 %), and further on the
+  extracted ring than on the schematic, because the 800 MHz target lies above band 0 at the cold
+  end (note on band drift after the redesign).
+- jitter: its bench is not built.
+- The pump fault aims at bandwidth, which is not measured at tt without the fault, so it cannot
+  be shown caught (pll:faults:pump_quarter_mirror). The three other faults are caught: the
+  preset drive without its PMOS half fails preset_high (about 98 to 291 mV against 10), the
+  loss-of-reference counter fault fails the logic bench, and the wrap-around phase line fails
+  spacing_drawn at ff.
+
+Rows of signoff/pll.toml
+------------------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Row
      - tt
      - ss
      - ff
      - Limit
-   * - slowest band at 0.5 V (MHz, ring)
-     - 342.1
-     - 300.2
-     - 424.0
+     - Before (tt / ss / ff)
+   * - f_min (MHz)
+     - 249.97
+     - 220.29
+     - 314.27
      - at most 500
-   * - fastest band at 1.2 V (MHz, ring)
-     - 1232.4
-     - 1008.5
-     - 1551.1
+     - 342.13 / 300.19 / 424.01
+   * - f_max (MHz)
+     - 745.59
+     - 614.69
+     - 934.16
      - at least 800
-   * - smallest overlap of adjacent bands (%, ring)
-     - 68.6
-     - 58.3
-     - 74.9
+     - 1232.39 / 1008.5 / 1551.12
+   * - band_overlap (%)
+     - 80.85
+     - 75.68
+     - 84.02
      - at least 25
-   * - phase spacing, worst of 20 mismatch samples (ps, spacing)
-     - 11.02
-     -
-     -
+     - 68.55 / 58.33 / 74.94
+   * - spacing (ps)
+     - --
+     - --
+     - --
      - at most 12
-   * - shortest lane pulse, ring-driven, N = 5 and 8 (T, lanes)
-     - 0.4011
-     - 0.4024
-     - 0.3926
+     - 11.022 / -- / --
+   * - spacing_stretch (ps)
+     - --
+     - --
+     - --
+     - at most 6
+     - 11.022 / -- / --
+   * - lane_pulse (T)
+     - --
+     - --
+     - (0.3807)
      - at least 0.35
-   * - bad lane moves of 18 (lanes)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - lane start phase (lanes)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - lane pulses while parked (lanes)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - smallest phase margin over N = 5 to 8 and every band (deg, model)
-     - 61.05
-     - 57.28
-     - 57.48
+     - 0.3977 / 0.4017 / 0.3926
+   * - ref_spur (dBc)
+     - --
+     - --
+     - (-103.46)
+     - at most -35
+     - -104.1 / -102.64 / -108.23
+   * - phase_margin (deg)
+     - --
+     - --
+     - (56.7)
      - at least 50
-   * - cold start to lock (us, model with the control logic)
-     - 6.95
-     - 5.85
-     - 6.15
+     - 61.05 / 57.28 / 57.48
+   * - cold_lock (us)
+     - --
+     - --
+     - (5.795)
      - at most 8
-   * - loss of reference flagged (reference periods, model)
-     - 11.85
-     - 11.28
-     - 12.35
+     - 5.155 / 5.854 / 6.155
+   * - lor_flag (reference periods)
+     - --
+     - --
+     - (11.93)
      - at most 16
-   * - short lane pulses at loss of reference (model)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - lanes held low without reference (model)
-     - 4
-     - 4
-     - 4
-     - 4
-   * - relock after the reference returns (us, model)
-     - 1.71
-     - 1.88
-     - 1.45
+     - 11.85 / 11.28 / 12.35
+   * - lor_runts
+     - --
+     - --
+     - (0)
+     - at most 0
+     - 0 / 0 / 0
+   * - lor_parked
+     - --
+     - --
+     - (4)
+     - at least 4
+     - 4 / 4 / 4
+   * - relock (us)
+     - --
+     - --
+     - (1.379)
      - at most 5
-   * - cycles held in lock at the end of the settling run (loop)
-     - 107
-     - 37
-     - 158
+     - 1.719 / 1.879 / 1.459
+   * - jitter (ps rms)
+     - 
+     - --
+     - 
+     - at most 10
+     - n/a / -- / n/a
+   * - jitter_stretch (ps rms)
+     - 
+     - --
+     - 
+     - at most 7
+     - n/a / -- / n/a
+   * - lock_tt
+     - --
+     - 
+     - 
      - at least 20
-   * - settling run, model against the run (%, loop)
-     - 1.22
-     - 5.38
-     - 1.13
+     - 107 / n/a / n/a
+   * - lock_corners
+     - --
+     - --
+     - (133)
+     - at least 20
+     - 107 / 37 / 158
+   * - model_agreement (%)
+     - --
+     - --
+     - (1.61)
      - at most 20
-   * - whole deck in lock, model against the deck (%, inlock)
-     - 2.64
-     - 2.16
-     - 1.31
+     - 1.22 / 5.38 / 1.13
+   * - model_agreement_deck (%)
+     - --
+     - --
+     - (1.11)
      - at most 20
-   * - divided-clock count errors, whole deck (inlock)
+     - 0.75 / 0.47 / 1.14
+   * - inlock_count
+     - --
+     - --
+     - (0)
+     - at most 0
+     - 0 / 0 / 0
+   * - inlock_correction
+     - --
+     - --
+     - (0)
+     - at most 0
+     - 0 / 0 / 0
+   * - power (mW)
+     - --
+     - 
+     - 
+     - at most 12
+     - 10.955 / n/a / n/a
+   * - logic_bench
      - 0
+     - 
+     - 
+     - at most 0
+     - 0 / n/a / n/a
+   * - logic_reset
      - 0
+     - 
+     - 
+     - at most 0
+     - 0 / n/a / n/a
+   * - route
      - 0
-     - 0
-   * - offsets corrected the wrong way, whole deck (inlock)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - supply power in lock at 800 MHz, four lanes (mW, inlock)
-     - 10.98
-     -
-     -
-     - at most 12 at tt
-   * - failed checks of the logic bench (logic, no corner)
-     - 3
-     -
-     -
-     - 0
-   * - outputs unknown after reset (logic, no corner)
-     - 0
-     -
-     -
-     - 0
-
-The spacing samples gave a worst of 11.02 ps (sample 5), a mean of 6.90 ps, and 6 of 20 within the
-6 ps stretch row. The same seeds by hand give the same figures.
-
-.. figure:: plots/tuning_curves.png
-   :width: 100%
-
-   Tuning curves of the schematic ring with estimated wires, three points a band, from the ring
-   bench of the clean-clone run of commit 11f943a held to two cores (``python -m phasering.plots
-   tuning --ring-runs build/signoff/pll/spec/ring --name ...`` in that clone). The shaded band is
-   500 to 800 MHz. That run is not the run of the tables on this page, and it failed on the
-   spacing bench, which a merge had broken (fixed in commit d7d6006); its ring bench ran whole.
-
-Project rows
-------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - token offset decay time constant near 800 MHz (ns, ring)
-     - 0.998
-     - 0.846
-     - 1.086
+     - 
+     - 
+     - at most 0
+     - 0 / n/a / n/a
+   * - setup_slack (ns)
+     - 0.27
+     - 
+     - 
+     - at least 0
+     - 0.27 / n/a / n/a
+   * - hold_slack (ns)
+     - 0.11
+     - 
+     - 
+     - at least 0
+     - 0.11 / n/a / n/a
+   * - token_decay (ns)
+     - --
+     - --
+     - (1.117)
      - at most 100
-   * - token offset decay time constant near 500 MHz (ns, ring)
-     - 1.718
-     - 1.493
-     - 2.068
+     - 1.029 / 0.87 / 1.117
+   * - token_decay_low (ns)
+     - 1.813
+     - 1.627
+     - 1.86
      - at most 100
-   * - crossover at N = 8, 800 MHz (MHz, model)
-     - 1.961
-     -
-     -
-     - 1.6 to 2.4 at tt
-   * - skew of zero net charge, worst of three vctrl (ps, pump)
+     - 1.764 / 1.534 / 2.143
+   * - pump_balance (ps)
      - -2.36
-     - +8.57
+     - 8.57
      - -1.37
-     - within 10
-   * - charge slope against pump current, largest error (%, pump)
+     - at least -10, at most 10
+     - -2.36 / 8.57 / -1.37
+   * - pump_gain (%)
      - 8.4
      - 9.1
      - 10.3
      - at most 20
-   * - lockwin flag, reference 5 ns ahead (lockwin)
+     - 8.4 / 9.1 / 10.3
+   * - bandwidth (MHz)
+     - --
+     - 
+     - 
+     - at least 1.6, at most 2.4
+     - 1.961 / n/a / n/a
+   * - inlock_lockwin
+     - --
+     - --
+     - (0)
+     - at most 0
+     - 0 / 0 / 0
+   * - lockwin_lead
      - 0
      - 0
      - 0
+     - at most 0
+     - 0 / 0 / 0
+   * - lockwin_lag
      - 0
-   * - lockwin flag, reference 5 ns behind (lockwin)
      - 0
      - 0
-     - 0
-     - 0
-   * - lockwin flag, aligned (lockwin)
+     - at most 0
+     - 0 / 0 / 0
+   * - lockwin_aligned
      - 1
      - 1
      - 1
+     - at least 1
+     - 1 / 1 / 1
+   * - lockwin_lead_inside
      - 1
-   * - lockwin flag, reference 55 ps ahead and 55 ps behind (lockwin)
-     - 1, 1
-     - 1, 1
-     - 1, 1
-     - 1, 1
-   * - lockwin flag, reference 155 ps ahead and 155 ps behind (lockwin)
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
-   * - cycles with lockwin clear, aligned whole deck in lock (inlock)
+     - 1
+     - 1
+     - at least 1
+     - 1 / 1 / 1
+   * - lockwin_lead_outside
      - 0
      - 0
      - 0
+     - at most 0
+     - 0 / 0 / 0
+   * - lockwin_lag_inside
+     - 1
+     - 1
+     - 1
+     - at least 1
+     - 1 / 1 / 1
+   * - lockwin_lag_outside
      - 0
-   * - vctrl from vlo after preset (mV, preset)
-     - 2.14
-     - 3.74
-     - 1.56
+     - 0
+     - 0
+     - at most 0
+     - 0 / 0 / 0
+   * - preset_low (mV)
+     - 2.13577
+     - 3.74186
+     - 1.55757
      - at most 10
-   * - vctrl from vhi after preset (mV, preset)
-     - 2.80
-     - 4.53
-     - 2.02
+     - 2.13577 / 3.74186 / 1.55757
+   * - preset_high (mV)
+     - 2.79711
+     - 4.52827
+     - 2.02173
      - at most 10
-   * - shortest lane pulse, pulse-driven (T, selector)
+     - 2.79711 / 4.52827 / 2.02173
+   * - selector_moves
+     - 0
+     - 0
+     - 0
+     - at most 0
+     - 0 / 0 / 0
+   * - selector_start
+     - 0
+     - 0
+     - 0
+     - at least 0, at most 0
+     - 0 / 0 / 0
+   * - selector_parked
+     - 0
+     - 0
+     - 0
+     - at most 0
+     - 0 / 0 / 0
+   * - selector_pulse (T)
      - 0.3841
      - 0.3747
      - 0.3948
      - at least 0.35
-   * - bad moves of 18, pulse-driven (selector)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - start phase, pulse-driven (selector)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - pulses while parked, pulse-driven (selector)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - band drift margin over temperature and supply (%, drift)
-     - -4.43
-     - -11.97
-     - -6.19
+     - 0.3841 / 0.3747 / 0.3948
+   * - drift_margin (%)
+     - -17.74
+     - -29.19
+     - -3.56
      - at least 0
+     - -4.42 / -11.98 / -6.19
+   * - lanes_moves
+     - --
+     - --
+     - (0)
+     - at most 0
+     - 0 / 0 / 0
+   * - lanes_start
+     - --
+     - --
+     - (0)
+     - at least 0, at most 0
+     - 0 / 0 / 0
+   * - lanes_parked
+     - --
+     - --
+     - (0)
+     - at most 0
+     - 0 / 0 / 0
 
-The lane rows come from the lanes bench: ring, buffers, the phase bus and one selector driven by
-the ring, with the three other lanes as three copies of the selector's phase input on every phase
-line. The selector bench drives the phases from pulse sources through the real buffers. The
-lock-window rows come from the detector and divider at 800 MHz, N = 8; the reset pulse of the
-detector there is 252 ps at tt, 329 ps at ss and 192 ps at ff.
+Nothing in the blocks changed between the two runs. The rows that do not hold the ring (pump,
+lockwin, preset, selector, logic and flow) therefore read the same, and the ring-holding rows
+moved by the extracted wiring alone. f_min and band_overlap stay met with margin: band 7 at 0.5 V
+runs at 220 to 314 MHz, and the bands overlap by 75.7 % or more.
 
-Closed loop
------------
+The drawn ring on its own
+-------------------------
+
+``signoff run signoff/ring.toml`` in the same clone after the CI run (the make check of that run
+stopped at pll.toml's fault item, since fixed in the pending list) gave zero DRC errors, an LVS
+match and the figures below from the ring-alone bench: the extracted ring with its nine buffers,
+the bias and buffers from their schematics, and the schematic ring beside it for the speed ratio.
+They are the figures of the signoff run of commit b0238b7 to the printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Target
+   * - band 0 at 1.2 V (MHz)
+     - 744.80
+     - 614.58
+     - 933.65
+     - at least 880 at ss
+   * - band 7 at 0.5 V (MHz)
+     - 254.04
+     - 223.34
+     - 313.14
+     - at most 450 at ff
+   * - extracted over schematic, band 0 at 1.2 V
+     - 0.5224
+     - 0.5307
+     - 0.5158
+     -
+   * - phase-node wiring, smallest and spread (fF)
+     - 69.626, 0.010
+     - 69.626, 0.010
+     - 69.626, 0.010
+     - spread about 0.1
+   * - step error without mismatch at the band and vctrl nearest 800 MHz (ps)
+     - 0.291 (757.0 MHz)
+     - 0.465 (627.7 MHz)
+     - 0.306 (801.1 MHz)
+     - at most 0.5
+   * - spacing_drawn (ps)
+     - --
+     - --
+     - 0.306
+     - at most 12
+
+spacing_drawn is taken at 800 MHz, which the extracted ring reaches only at ff
+(ring:spec:spacing_drawn), and the wrap-around fault cannot be shown caught while the row is not
+measured at tt and ss (ring:faults:wraparound_long).
+
+Closed loop at ff
+-----------------
 
 Bench loop is the settling run: the ring and divider are phase-domain stand-ins fitted from the
-transistor ring of the same run (a cubic over vctrl 0.4 to 1.3 V at the preset band), read
-through a first-order lag of the ring lag that the bench's own ring step measures (2.63, 3.31 and
-1.99 ns at tt, ss and ff), and the bias, detector, pump and filter are transistors. The loop
-starts with vctrl preset at vmid and fb 500 ps behind the reference. No cycle slipped in the
-pull-in at any corner, and run and unlinearised model entered the lock definition at 1.53 and
-1.55 us (tt), 2.23 and 2.27 us (ss) and 1.02 and 1.03 us (ff). Lock is counted over the 260
-cycles before a 250 ps reference step applied in lock, and model_error_pct is taken over 60
-cycles of the response to that step.
+transistor ring of the same run (a cubic over vctrl 0.4 to 1.3 V in the preset band, worst
+residual 1.18 % at ff), read through a first-order lag of the ring lag that the bench's own ring
+step measures (1.99 ns at ff), and the bias, detector, pump and filter are transistors. At ff the
+extracted ring runs at 727.8 MHz at vmid in band 0, so the loop starts 9 % slow and fb falls
+behind by about 1 ns a cycle before vctrl catches up. The run entered the lock definition at
+1.270 us and the unlinearised model at 1.280 us, with no slipped cycle, and held lock for 133
+cycles before the 250 ps reference step, with a model agreement of 1.61 %.
 
-Bench inlock, in the run above, found its lock point on the deck of its offset runs, with hold
-on, so the first errors landed within 3 ps of the applied offsets. Its aligned run was the whole
-transistor deck, four lanes enabled with 50 fF each, for ten reference cycles: it gave the count,
-the power (10.98 mW at tt, 9.74 at ss and 12.89 at ff) and the lock window, which stayed set in
-every cycle at every corner. The two offset runs, with the reference 300 ps ahead of fb and
-300 ps behind, read only the loop, so the four selectors were cut to the load they put on the
-phase lines; their half difference was compared with the model, which carries the ring lag of
-the bench's own step.
+Bench inlock runs the whole transistor deck once a corner, the ring as extracted, four lanes
+enabled with 50 fF each: four aligned cycles, then the reference 300 ps late and three cycles
+later 600 ps early. At ff it found band 0 at 0.9457 V for 800 MHz, counted ten fb periods with no
+error, drove both steps the right way (C1 moved -0.224 and +0.205 mV), kept the lock window set
+in all five readings and took 13.98 mW over the aligned cycles. The model, started at the run's
+first error with the frequency error (-0.030 %) and offset (+10.9 ps) fitted on the aligned
+cycles, follows it within 1.11 % of the applied offsets.
 
-Since that run the bench runs the whole deck once a corner, at 12.5 ps steps (note on the inlock
-bench as one run). Four aligned cycles give the power and the lock window (five readings), the
-reference then moves 300 ps late and three cycles later 600 ps early, C1 gives the correction of
-each step, and the count is taken over all ten cycles. The model starts at the run's first
-error, with the frequency error and offset fitted on the aligned cycles, and is compared from the
-first step on. By hand (``signoff sim``, schematic) it gave the same verdicts, 10.96, 9.72 and
-12.88 mW and a model agreement of 0.75, 0.47 and 1.13 % at tt, ss and ff.
-
-The model bench's pump current is 20.5, 17.5 and 24.4 uA, its crossover at N = 8, 800 MHz 1.96,
-1.26 and 2.48 MHz, and the ring lag it measures 2.70, 3.44 and 1.95 ns at tt, ss and ff. Its
-cold start and relock times are the later of the lock flag and the phase error entering the lock
-definition for good.
+The model bench's pump current at ff is 24.4 uA and its crossover at N = 8, 800 MHz 1.960 MHz
+(2.475 MHz on the schematic ring). Its smallest
+phase margin over N and band is 56.70 deg.
 
 Control logic
 -------------
 
-The logic bench (cocotb in Icarus around the loop model, on the fits in tests/cases) ran 706
-checks in 12 cases. Three fail, the scaled cold starts at ss listed above, and no output is
-unknown after reset.
+The logic bench (cocotb in Icarus around the loop model, on the fits in tests/cases) fails no
+check and leaves no output unknown after reset. The flow gives no route violation, 0.27 ns of
+setup slack and 0.11 ns of hold slack at the slow and fast Liberty corners with a 5% derate, and
+15064 um2 of cell area.
 
 Run time
 --------
+
+With the extracted ring in every bench that holds the ring, the run of 5bf283f, held to five
+cores, took 58.7 minutes, 250.1 minutes of user CPU time and 253.6 bench minutes for pll.toml
+(ring.toml was not reached in that run; it ran afterwards in the same clone), against 187.7 bench
+minutes for both configurations on the schematic ring (dadbcd3). Its longest run was lanes at ff,
+28.1 minutes. The extracted ring holds 633 transistors and 2511 capacitors, and the whole-deck
+runs at ff, where the ring reaches 800 MHz, grew: lanes 28.1 against 11.2 minutes and
+inlock 17.0 against 11.5 (CPU minutes of the two runs). At tt and ss most ring benches stop early at the band search, but the
+20 spacing samples at tt still ran their long run (49.7 bench minutes in all) before finding the
+ring at 751 to 760 MHz, and they now stop at a short probe when the secant step lies above the
+control range. The budget (200 user CPU minutes, 180 bench minutes, 12 minutes a run) is missed,
+and the item stands in signoff/pending (ci-bench-time).
+
+The earlier history follows.
 
 The whole CI run of 70aff13 took 43 minutes and its runs summed 262 bench minutes, but it shared
 the machine with a 144-minute convergence run. An idle clean-clone run of 25201da on eight cores

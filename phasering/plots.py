@@ -1,6 +1,7 @@
 """The datasheet plots, drawn from the run folders that make ring and make loop leave in build/."""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -19,25 +20,39 @@ def need(path):
     return path
 
 
-def tuning_curves(pyplot, runs=None, name=None):
+def tuning_table(path):
+    """Control levels and the (band, frequencies) rows of a ring bench's tuning.csv."""
+    need(path)
+    control = [float(word) for word in path.read_text().split("\n")[0].lstrip("# ").split(",")[1:]]
+    table = numpy.atleast_2d(numpy.loadtxt(path, delimiter=","))
+    if table.shape[1] != len(control) + 1:
+        raise ValueError(f"{path} has {table.shape[1] - 1} frequencies a band for {len(control)} control levels")
+    return control, table
+
+
+def tuning_curves(pyplot, runs=None, name=None, label="schematic", schematic=None):
     """Tuning curves from the ring bench's tuning.csv of each corner under runs (make ring's build/ring
-    by default, or a signoff run's spec/ring), with name, the run, under the figure."""
+    by default, or a signoff run's spec/ring), labelled label, with a schematic run's curves dashed
+    beside them where given, and name, the run, under the figure."""
     runs = Path(runs) if runs else ROOT / "build" / "ring"
-    figure, axes = pyplot.subplots(1, len(CORNERS), figsize=(9, 3.4), sharey=True)
+    figure, axes = pyplot.subplots(1, len(CORNERS), figsize=(9, 3.6), sharey=True)
     for axis, corner in zip(axes, CORNERS):
-        path = need(runs / corner / "tuning.csv")
-        control = [float(word) for word in path.read_text().split("\n")[0].lstrip("# ").split(",")[1:]]
-        table = numpy.loadtxt(path, delimiter=",")
+        control, table = tuning_table(runs / corner / "tuning.csv")
         for row in table:
-            axis.plot(control, row[1:], marker=".", label=f"band {int(row[0])}")
+            line, = axis.plot(control, row[1:], marker=".", label=f"band {int(row[0])}")
+            if schematic:
+                reference_control, reference = tuning_table(Path(schematic) / corner / "tuning.csv")
+                match = reference[reference[:, 0] == row[0]]
+                if len(match):
+                    axis.plot(reference_control, match[0, 1:], linestyle="--", linewidth=0.7, color=line.get_color())
         axis.axhspan(500, 800, color="0.9", zorder=0)
-        axis.set_title(f"{corner} (schematic)")
+        axis.set_title(f"{corner}: {label}" + (", schematic dashed" if schematic else ""), fontsize=9)
         axis.set_xlabel("vctrl (V)")
     axes[0].set_ylabel("ring frequency (MHz)")
     axes[-1].legend(fontsize=6, loc="upper left")
     if name:
         figure.text(0.5, 0.01, name, ha="center", fontsize=7)
-    figure.tight_layout(rect=(0, 0.04 if name else 0, 1, 1))
+    figure.tight_layout(rect=(0, 0.05 if name else 0, 1, 1))
     figure.savefig(PLOTS / "tuning_curves.png", dpi=90)
 
 
@@ -52,7 +67,10 @@ def lock_transient(pyplot, run="tt_n8"):
     lower.axhspan(-50, 50, color="0.9", zorder=0)
     lower.set_ylabel("fb - ref (ps)")
     lower.set_xlabel("time (us)")
-    upper.set_title(f"settling run, whole transistor deck, {run.replace('_n', ', N = ')} (schematic)")
+    setup = folder / "setup.json"
+    kind = json.loads(setup.read_text()).get("ring", "schematic") if setup.is_file() else "schematic"
+    kind = "extracted ring" if kind == "drawn" else "schematic"
+    upper.set_title(f"settling run, whole transistor deck, {run.replace('_n', ', N = ')} ({kind})")
     figure.tight_layout()
     figure.savefig(PLOTS / "lock_transient.png", dpi=90)
 
@@ -62,6 +80,9 @@ def main(argv=None):
     parser.add_argument("plots", nargs="*", default=["tuning", "lock"])
     parser.add_argument("--ring-runs", help="folder holding CORNER/tuning.csv, for example build/signoff/pll/spec/ring")
     parser.add_argument("--name", help="the run that made the figures, printed under the tuning curves")
+    parser.add_argument("--label", default="schematic", help="what the ring runs hold, for the tuning curves' titles")
+    parser.add_argument("--schematic-runs", help="a schematic run's CORNER/tuning.csv folder, drawn dashed beside the tuning curves")
+    parser.add_argument("--lock-run", default="tt_n8", help="make loop's run folder under build/whole_loop")
     args = parser.parse_args(argv)
     import matplotlib
     matplotlib.use("Agg")
@@ -70,7 +91,9 @@ def main(argv=None):
     makers = {"tuning": tuning_curves, "lock": lock_transient}
     for plot in args.plots:
         if plot == "tuning":
-            tuning_curves(pyplot, args.ring_runs, args.name)
+            tuning_curves(pyplot, args.ring_runs, args.name, args.label, args.schematic_runs)
+        elif plot == "lock":
+            lock_transient(pyplot, args.lock_run)
         else:
             makers[plot](pyplot)
     return 0

@@ -207,14 +207,14 @@ def stub_spacing(monkeypatch, tmp_path, vctrl, probed):
     return spacing, measure
 
 
-@pytest.mark.parametrize("probed", [756.4e6, 400e6])
-def test_ring_too_slow_at_the_top_stops_before_the_long_run(monkeypatch, tmp_path, probed):
-    spacing, measure = stub_spacing(monkeypatch, tmp_path, 1.3, probed)
-    with pytest.raises(measure.MeasureError, match="top of the control range"):
+@pytest.mark.parametrize("vctrl, probed", [(1.3, 756.4e6), (1.2484, 756.4e6), (1.3, 400e6)])
+def test_ring_too_slow_above_the_range_stops_before_the_long_run(monkeypatch, tmp_path, vctrl, probed):
+    spacing, measure = stub_spacing(monkeypatch, tmp_path, vctrl, probed)
+    with pytest.raises(measure.MeasureError, match="above the top of the control range"):
         spacing.main(["--corner", "tt", "--seed", "1"])
 
 
-@pytest.mark.parametrize("vctrl, probed", [(1.3, 790e6), (1.3, 830e6), (1.1, 700e6)])
+@pytest.mark.parametrize("vctrl, probed", [(1.3, 790e6), (1.25, 830e6), (1.2, 700e6), (0.87, 700e6)])
 def test_ring_within_reach_goes_on_to_the_long_run(monkeypatch, tmp_path, vctrl, probed):
     spacing, _ = stub_spacing(monkeypatch, tmp_path, vctrl, probed)
     with pytest.raises(LongRun):

@@ -33,13 +33,13 @@ def main(argv=None):
     folder = spice.work_folder("spacing", label)
 
     band, vctrl = ringruns.operating_point(folder, args.corner, args.seed, vdd)
-    # A ring that the secant step sends to the top of the control range is probed there first, so
-    # that a ring too slow for the target stops before the long run.
-    if vctrl >= ringruns.CONTROL_RANGE[1]:
+    # A secant step beyond the control range is probed first, so that a ring too slow for the
+    # target stops before the long run. The secant overshoots on the ring's compressing curve.
+    if vctrl > ringruns.LOCK_RANGE[1]:
         reached = ringruns.spacing_probe(folder, args.corner, args.seed, band, vctrl, vdd)
         if reached < ringruns.TARGET * (1 - TOLERANCE):
-            raise measure.MeasureError(f"band {band} runs at {reached / 1e6:.1f} MHz at the top of the control range "
-                                       f"({vctrl:g} V), over {TOLERANCE:.0%} below {ringruns.TARGET / 1e6:.0f} MHz")
+            raise measure.MeasureError(f"band {band} runs at {reached / 1e6:.1f} MHz at {vctrl:.3f} V, above the top of the "
+                                       f"control range, over {TOLERANCE:.0%} below {ringruns.TARGET / 1e6:.0f} MHz")
     saved = [f"v(p{k})" for k in range(parts.PHASES)] + [f"v(q{k})" for k in range(parts.PHASES)]
     max_step = 1 / ringruns.TARGET / ringruns.STEPS_A_CYCLE
     text = ringruns.spacing_deck("spacing bench", args.corner, args.seed, band, vctrl, ringruns.RUN_NS * 1e-9, max_step, saved)

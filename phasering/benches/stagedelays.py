@@ -6,6 +6,9 @@ from .. import measure, spice, waves
 from ..model import charlie
 from . import parts
 
+# The Charlie decks drive one schematic stage, whatever ring the bench beside them runs on.
+STAGE_LEAVES = ["stage", "v2i", "bias", "buffer"]
+
 RAMP = 100e-12
 EARLIEST = 1.2e-9     # first input edge, after the reset falls at 0.6 ns
 STEPS_A_GAP = 100
@@ -118,7 +121,7 @@ def charlie_deck(corner, runs):
             body.append(f"alter @{source}[pwl] = [ {' '.join(f'{value:.6g}' for value in values)} ]")
         body += [f"tran 5p {stop:.6g} 0 {gap / STEPS_A_GAP:.4g}", f"wrdata {name}.txt v(f) v(r) v(c)", "destroy all"]
     body += ["quit", ".endc"]
-    return parts.deck("stage between stages", corner, parts.LEAVES_RING, ["pll", "wires"], "\n".join(body))
+    return parts.deck("stage between stages", corner, STAGE_LEAVES, ["pll", "wires"], "\n".join(body))
 
 
 def _crossings(table, vdd, gap, first, rises, falls):

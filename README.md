@@ -78,41 +78,41 @@ each step.
 
 ## Results
 
-Unless the last column says otherwise, every figure comes from the whole CI run (`bash .ci/run`)
-on a clean clone of commit 0d5ebcb, held to two cores, which ended SIGNOFF OPEN for pll.toml with
-only jitter and drift_margin open and for ring.toml with spacing_drawn and its fault open (the
-run of commit b63c6ff gave the same PLL figures to the printed digit). The PLL's figures are from the schematic with estimated wire
-loads (spice/wires.spice), simulated in ngspice 45, or from the loop model fitted to block runs
-of that schematic in the same bench (marked model). The drawn ring's figures are extracted.
-doc/results.rst holds every row of an earlier run (commit 70aff13), some of whose figures have
-moved since (the cold start and the logic bench among them); where the two differ, the table
-below is the newer.
+Every figure comes from the whole CI run (`bash .ci/run`) on a clean clone of commit 5bf283f,
+held to five cores, unless the last column names another run. Every bench that holds the ring
+runs on the drawn ring's extraction, and the other blocks on their schematics with the wire
+estimate (spice/wires.spice), in ngspice 45. Rows marked model come from the loop model fitted to
+block runs in the same bench. The extracted ring reaches 800 MHz only at ff, so the rows taken at
+the 800 MHz lock point are not measured at tt and ss (--) and stand in signoff/pending. The
+column Schematic gives the same rows on the schematic ring with its wire estimate (clean-clone run
+of commit dadbcd3). doc/results.rst holds every row.
 
-| Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|
-| slowest band at 0.5 V / fastest band at 1.2 V (MHz) | 342.1 / 1232.4 | 300.2 / 1008.5 | 424.0 / 1551.1 | at most 500 / at least 800 | ring bench |
-| phase spacing under mismatch, worst / mean of 20 samples (ps) | 11.02 / 6.90 | | | at most 12 | spacing bench |
-| smallest phase margin over N = 5 to 8 and every band (deg, model) | 61.05 | 57.28 | 57.48 | at least 50 | model bench |
-| crossover at N = 8, 800 MHz (MHz, model) | 1.961 | 1.259 | 2.475 | 1.6 to 2.4 at tt | model bench |
-| cold start to lock, later of flag and phase in 50 ps (us, control logic on the model) | 5.16 | 5.85 | 6.16 | at most 8 | model bench |
-| loss of reference flagged (reference periods) / relock (us) | 11.85 / 1.72 | 11.28 / 1.88 | 12.35 / 1.46 | at most 16 / at most 5 | model bench |
-| cycles held in lock, settling run (behavioural ring and divider with the ring lag) | 107 | 37 | 158 | at least 20 | loop bench |
-| settling run, model against the run on a 250 ps step in lock (%) | 1.22 | 5.38 | 1.13 | at most 20 | loop bench |
-| whole deck in lock: count errors, wrong corrections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | inlock bench |
-| whole deck in lock, model against the deck (%) | 0.75 | 0.47 | 1.14 | at most 20 | inlock bench |
-| whole deck in lock, cycles with the lock window clear | 0 | 0 | 0 | 0 | inlock bench |
-| supply power in lock at 800 MHz, four lanes (mW) | 10.955 | 9.716 | 12.884 | at most 12 at tt | inlock bench |
-| shortest lane pulse, ring-driven, N = 5 and 8 (T) | 0.3977 | 0.4017 | 0.3926 | at least 0.35 | lanes bench |
-| token offset decay near 800 MHz (ns) | 1.029 | 0.870 | 1.117 | at most 100 | ring bench |
-| pump balance, skew of zero net charge (ps) / gain error (%) | -2.36 / 8.4 | +8.57 / 9.1 | -1.37 / 10.3 | within 10 / at most 20 | pump bench |
-| reference spur at 800 MHz (dBc) | -104.10 | -102.64 | -108.23 | at most -35 | spur bench |
-| band drift margin over temperature and supply (%) | -4.42 | -11.98 | -6.19 | at least 0 | drift bench (pending) |
-| control logic bench: failures, unknowns after reset | 0, 0 | | | 0, 0 | logic bench (no corner) |
-| control logic after the flow: route violations, setup / hold slack (ns), cell area (um2) | 0, 0.27 / 0.11, 15064 | | | 0, at least 0 | flow bench (slow and fast Liberty corners) |
-| cycles held in lock, whole transistor deck | 108 (ends at +1.5 ps; 10.98 mW; phases 1.49 ps from even) | | | at least 20 | settling run of `make loop CORNER=tt N=8` at the default chgtol, on a clean clone of commit 614d22f (loop record, third run; 1 h 50 min) |
+| Figure | tt | ss | ff | Limit | Schematic tt / ss / ff | Run |
+|---|---|---|---|---|---|---|
+| slowest band at 0.5 V (MHz) | 250.0 | 220.3 | 314.3 | at most 500 | 342.1 / 300.2 / 424.0 | ring bench |
+| fastest band at 1.2 V (MHz) | 745.6 | 614.7 | 934.2 | at least 800 | 1232.4 / 1008.5 / 1551.1 | ring bench |
+| phase spacing under mismatch, worst of 20 samples (ps) | -- | | | at most 12 | 11.02 | spacing bench |
+| smallest phase margin over N = 5 to 8 and every band (deg, model) | -- | -- | 56.70 | at least 50 | 61.05 / 57.28 / 57.48 | model bench |
+| crossover at N = 8, 800 MHz (MHz, model) | -- | -- | 1.960 | 1.6 to 2.4 at tt | 1.961 / 1.259 / 2.475 | model bench |
+| cold start to lock (us, control logic on the model) | -- | -- | 5.80 | at most 8 | 5.16 / 5.85 / 6.16 | model bench |
+| loss of reference flagged (reference periods) / relock (us) | -- | -- | 11.93 / 1.38 | at most 16 / at most 5 | 11.85 / 11.28 / 12.35 and 1.72 / 1.88 / 1.46 | model bench |
+| cycles held in lock, settling run | -- | -- | 133 | at least 20 | 107 / 37 / 158 | loop bench |
+| settling run, model against the run (%) | -- | -- | 1.61 | at most 20 | 1.22 / 5.38 / 1.13 | loop bench |
+| whole deck in lock: count errors, wrong corrections, lock window clear | -- | -- | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 at every corner | inlock bench |
+| whole deck in lock, model against the deck (%) | -- | -- | 1.11 | at most 20 | 0.75 / 0.47 / 1.14 | inlock bench |
+| supply power in lock at 800 MHz, four lanes (mW) | -- | | (13.98) | at most 12 at tt | 10.955 at tt, 12.884 at ff | inlock bench |
+| shortest lane pulse, ring-driven, N = 5 and 8 (T) | -- | -- | 0.3807 | at least 0.35 | 0.3977 / 0.4017 / 0.3926 | lanes bench |
+| token offset decay near 800 MHz / 500 MHz (ns) | -- / 1.813 | -- / 1.627 | 1.117 / 1.860 | at most 100 | 1.029 / 0.870 / 1.117 and 1.764 / 1.534 / 2.143 | ring bench |
+| pump balance, skew of zero net charge (ps) / gain error (%) | -2.36 / 8.4 | +8.57 / 9.1 | -1.37 / 10.3 | within 10 / at most 20 | the same | pump bench (no ring) |
+| reference spur at 800 MHz (dBc) | -- | -- | -103.46 | at most -35 | -104.10 / -102.64 / -108.23 | spur bench |
+| band drift margin over temperature and supply (%) | -17.74 | -29.19 | -3.56 | at least 0 | -4.42 / -11.98 / -6.19 | drift bench |
+| control logic bench: failures, unknowns after reset | 0, 0 | | | 0, 0 | the same | logic bench (no corner) |
+| control logic after the flow: route violations, setup / hold slack (ns), cell area (um2) | 0, 0.27 / 0.11, 15064 | | | 0, at least 0 | the same | flow bench (slow and fast Liberty corners) |
+| whole transistor deck, make loop N = 8: cycles held in lock | 0 (vctrl 1.557 V, +692 ps, 13.58 mW) | 0 (vctrl 1.518 V, fb slipping) | @FFLOOP@ | at least 20 | 108 at tt (commit 614d22f) | make loop at the default chgtol on the extracted ring (loop record, Runs on the extracted ring) |
 
-The run took 96.5 minutes held to two cores, with 178.3 minutes of user CPU time (at most 200)
-and 180.4 bench minutes (at most 180). Its longest run, inlock at ff, took 12.7 minutes against
+The figure in parentheses was printed by its bench at a corner that the row does not judge. The
+run took 58.7 minutes on five cores, with 250.1 minutes of user CPU time against 200 and 253.6
+bench minutes for pll.toml against 180; its longest run, lanes at ff, took 28.1 minutes against
 12 (pending row ci-bench-time). Random jitter and phase noise are not estimated yet.
 
 The drawn ring, extracted, with the bias and the phase buffers from their schematics (ring-alone
