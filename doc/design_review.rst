@@ -466,7 +466,8 @@ given.
    * - 37
      - Documents lag the design: a tuning-curve plot of the first cut, and a README results
        table from a run in which the logic bench still failed.
-     - Open in part. The README's table comes from the clean-clone run of commit 0d5ebcb and the
-       tuning curves from that of commit 11f943a, each named; doc/results.rst and the lock
-       transient are older (review3-37).
+     - Held. The README's results table and text, doc/results.rst and the tuning curves come
+       from the clean-clone CI run of commit 5bf283f (extracted ring) with the run of commit
+       dadbcd3 (schematic ring) beside them, each figure marked as extracted, schematic or model.
+       The lock transient comes from make loop, which runs outside CI, and names its run.
      - README and doc/plots against the CI log named.

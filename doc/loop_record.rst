@@ -198,7 +198,8 @@ to 247 it sits between +3.3 and +3.5 ps, and the last three cycles read 2.6, 2.0
 drift of about 0.6 ps a cycle that the lock definition's 5 ps allows. The late step of the
 first run, and the 5.1 ps of spacing error that the lanes' load gave the second, are gone: the
 nine phases end 1.49 ps from even with all four lanes running on phase 0. The lock transient of
-this run is in plots/lock_transient.png (``make plots`` in the run's clone). Power matches the inlock
+this run was in plots/lock_transient.png (``make plots`` in the run's clone), which now shows the
+run on the extracted ring at ff (next section). Power matches the inlock
 bench's aligned run at tt (10.98 mW in the clean-clone run of commit 70aff13).
 
 Runs on the extracted ring
@@ -222,49 +223,59 @@ figures are extracted-ring figures.
    * - band preset, and the ring at the start level
      - 0 at vhi (1.190 V), 742.9 MHz
      - 0 at vhi (1.206 V), 615.5 MHz
-     - @FF_START@
+     - 0 at vmid (0.842 V), 727.9 MHz
    * - reference edges with an fb edge within half a period, of about 250
      - 247
      - 200
-     - @FF_CYCLES@
+     - 250
    * - cycles held in lock at the end
      - 0
      - 0
-     - @FF_LOCK@
+     - 124 (from cycle 126, 1.29 us)
    * - phase error at the end
      - +692 ps
      - +22.8 ps (no lock)
-     - @FF_ERROR@
+     - -0.4 ps
    * - vctrl at the end
      - 1.557 V
      - 1.518 V
-     - @FF_VCTRL@
+     - 0.946 V
    * - up and dn pulse widths, mean of the last 20 cycles
      - 1603 ps and 237 ps
      - 7441 ps and 312 ps
-     - @FF_PULSES@
+     - 193 ps and 187 ps
    * - power, last 20 cycles
      - 13.58 mW
      - 10.18 mW
-     - @FF_POWER@
+     - 14.00 mW
    * - spacing error of the nine phases, worst of the last 20 cycles
      - 2.28 ps
      - not measured (no phase-0 edge had all nine phases after it within one period)
-     - @FF_SPACING@
+     - 3.10 ps
    * - wall time, and simulated ns per wall second
      - 9,191 s, 0.28
      - 7,360 s, 0.34
-     - @FF_WALL@
+     - 12,756 s, 0.20
 
 At tt and ss the band search ends in band 0, whose top lies below 800 MHz, so the sequencer
 presets vctrl to vhi and the pump drives it beyond the control range. At tt vctrl reached 1.557 V
 after 2.5 us and the ring was still 1 % slow: the error grew to 692 ps and the up pulses still
 ran 1.6 ns a cycle. At ss the pump stayed on for 7.4 ns of every 10 ns cycle, vctrl stopped at
 1.518 V, and 50 of the 250 reference edges found no fb edge within half a period, so fb kept
-slipping cycles. Neither is a lock,
-and both follow from the ring's speed (review3-32). The power at tt, 13.58 mW with vctrl at
-1.557 V and the ring just under 800 MHz, is above the 12 mW row, where the schematic ring took
-10.98 mW in lock, so the extracted wiring costs about 2.6 mW at tt.
+slipping cycles. Neither is a lock, and both follow from the ring's speed (review3-32). The
+power at tt, 13.58 mW with vctrl at 1.557 V and the ring just under 800 MHz, is above the 12 mW
+row, where the schematic ring took 10.98 mW in lock, so the extracted wiring costs about 2.6 mW
+at tt.
+
+At ff the band search ends in band 0, whose range holds 800 MHz, and the sequencer presets vctrl
+to vmid, where the ring runs 9 % slow. fb falls behind by about 1 ns a cycle until vctrl catches
+up, the phase error passes half a reference period between about 0.07 and 0.25 us (where the
+nearest-edge reading in the plot wraps to the other sign), and then falls steadily. The run enters
+the 50 ps window at cycle 126 (1.29 us) and holds it for the last 124 cycles, ending at -0.4 ps
+with vctrl at 0.946 V, close to the 0.9457 V that the inlock bench found at ff. The nine phases end
+3.10 ps from even, against 1.49 ps for the schematic ring's third run at tt, and the power is
+14.00 mW against the inlock bench's 13.98 mW at ff. The lock transient of this run is in
+plots/lock_transient.png.
 
 Tolerances of the whole deck
 ----------------------------

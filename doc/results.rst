@@ -8,8 +8,12 @@ simulates the drawn ring's extraction (Magic, capacitance only) with its bias an
 and the other blocks run as schematics with the wire estimate of spice/wires.spice. The corners are
 those of the locked limits: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high)
 and ff (1.89 V, -40 C, low). Rows of the model bench come from the loop model fitted to block runs
-of the same corner in the same bench. The run ended SIGNOFF OPEN for pll.toml and for ring.toml,
-with every failed item on the pending list.
+of the same corner in the same bench. That run's make check stopped at a
+mis-spaced key in the pending list. The clean-clone CI run of commit 420e26b (the same benches,
+with the spacing samples stopping at a probe and the key mended), held to seven cores, passed:
+it ended SIGNOFF OPEN for both configurations with every failed item on the pending list, and it
+gave the same figures as the run of 5bf283f in every row of pll.toml. ring.toml's figures below
+come from it.
 
 The column Before is the clean-clone run of commit dadbcd3, the same benches on the schematic ring
 with its wire estimate, so that column shows what the drawing costs. A figure in parentheses was
@@ -27,9 +31,10 @@ Rows missed or not measured
   tile have been worked on for speed over many recorded attempts (layout notes, Attempts on the
   speed target; note on the stage speed at ss), and the item stands in signoff/pending
   (review3-32).
-- bandwidth and power are held at tt, so neither is measured. At ff the crossover at N = 8 is
+- bandwidth and power are held at tt, so neither is measured on the extracted ring. At ff the crossover at N = 8 is
   1.960 MHz against 2.475 MHz before, and the whole deck takes 13.98 mW in lock against 12.89 mW
-  on the schematic, about 1.1 mW for the extracted wiring. Kvco/f of the extracted ring over band
+  on the schematic, about 1.1 mW for the extracted wiring, and make loop at tt, not locked with
+  the ring just under 800 MHz, took 13.58 mW against the row's 12 (loop record). Kvco/f of the extracted ring over band
   0's upper half at tt is 0.57 per V, inside the 0.50 to 0.61 per V of the schematic's bands near
   800 MHz, so the loop filter and pump were left as they are.
 - drift_margin is missed at every corner (-17.74, -29.19 and -3.56 %), and further on the
@@ -37,10 +42,11 @@ Rows missed or not measured
   end (note on band drift after the redesign).
 - jitter: its bench is not built.
 - The pump fault aims at bandwidth, which is not measured at tt without the fault, so it cannot
-  be shown caught (pll:faults:pump_quarter_mirror). The three other faults are caught: the
-  preset drive without its PMOS half fails preset_high (about 98 to 291 mV against 10), the
-  loss-of-reference counter fault fails the logic bench, and the wrap-around phase line fails
-  spacing_drawn at ff.
+  be shown caught (pll:faults:pump_quarter_mirror). For the same reason signoff cannot show the
+  wrap-around phase-line fault caught while spacing_drawn is not measured at tt and ss
+  (ring:faults:wraparound_long). The two other faults are caught: the preset drive without its
+  PMOS half fails preset_high (98.1 to 291.2 mV against 10), and the loss-of-reference counter
+  fault fails the logic bench (36 failed checks).
 
 Rows of signoff/pll.toml
 ------------------------
@@ -363,9 +369,8 @@ runs at 220 to 314 MHz, and the bands overlap by 75.7 % or more.
 The drawn ring on its own
 -------------------------
 
-``signoff run signoff/ring.toml`` in the same clone after the CI run (the make check of that run
-stopped at pll.toml's fault item, since fixed in the pending list) gave zero DRC errors, an LVS
-match and the figures below from the ring-alone bench: the extracted ring with its nine buffers,
+The run of 420e26b gave zero DRC errors, an LVS match and the figures below from the ring-alone
+bench (``signoff run signoff/ring.toml`` in the clone of 5bf283f gave the same): the extracted ring with its nine buffers,
 the bias and buffers from their schematics, and the schematic ring beside it for the speed ratio.
 They are the figures of the signoff run of commit b0238b7 to the printed digit.
 
@@ -407,6 +412,11 @@ They are the figures of the signoff run of commit b0238b7 to the printed digit.
      - --
      - 0.306
      - at most 12
+
+``make layout`` on a clean clone of commit 420e26b (one core, 10.4 minutes) drew the ring, passed
+DRC, LVS and extraction (30430 um2), and then ran the settling run and the inlock bench at tt on
+the extracted ring. Both stopped at the band search (band 0 does not reach 800 MHz), so make
+layout ended with an error, as it must while those rows are missed.
 
 spacing_drawn is taken at 800 MHz, which the extracted ring reaches only at ff
 (ring:spec:spacing_drawn), and the wrap-around fault cannot be shown caught while the row is not
@@ -458,6 +468,11 @@ inlock 17.0 against 11.5 (CPU minutes of the two runs). At tt and ss most ring b
 ring at 751 to 760 MHz, and they now stop at a short probe when the secant step lies above the
 control range. The budget (200 user CPU minutes, 180 bench minutes, 12 minutes a run) is missed,
 and the item stands in signoff/pending (ci-bench-time).
+
+The run of 420e26b, held to seven cores while a make loop run and make layout used the eighth,
+passed in 55.8 minutes with 270.9 minutes of user CPU time and 283.9 bench minutes (pll.toml
+265.4, ring.toml 18.4), its longest run lanes at ff at 30.2 minutes. The spacing samples took 34.5
+bench minutes instead of 49.7, and the other benches ran longer on the fully loaded machine.
 
 The earlier history follows.
 

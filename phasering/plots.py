@@ -56,7 +56,7 @@ def tuning_curves(pyplot, runs=None, name=None, label="schematic", schematic=Non
     figure.savefig(PLOTS / "tuning_curves.png", dpi=90)
 
 
-def lock_transient(pyplot, run="tt_n8"):
+def lock_transient(pyplot, run="tt_n8", name=None):
     folder = ROOT / "build" / "whole_loop" / run
     time, vctrl = numpy.loadtxt(need(folder / "vctrl.txt"), unpack=True)
     edges, errors = numpy.loadtxt(need(folder / "phase_errors.txt"), unpack=True)
@@ -71,7 +71,9 @@ def lock_transient(pyplot, run="tt_n8"):
     kind = json.loads(setup.read_text()).get("ring", "schematic") if setup.is_file() else "schematic"
     kind = "extracted ring" if kind == "drawn" else "schematic"
     upper.set_title(f"settling run, whole transistor deck, {run.replace('_n', ', N = ')} ({kind})")
-    figure.tight_layout()
+    if name:
+        figure.text(0.5, 0.01, name, ha="center", fontsize=7)
+    figure.tight_layout(rect=(0, 0.04 if name else 0, 1, 1))
     figure.savefig(PLOTS / "lock_transient.png", dpi=90)
 
 
@@ -79,7 +81,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("plots", nargs="*", default=["tuning", "lock"])
     parser.add_argument("--ring-runs", help="folder holding CORNER/tuning.csv, for example build/signoff/pll/spec/ring")
-    parser.add_argument("--name", help="the run that made the figures, printed under the tuning curves")
+    parser.add_argument("--name", help="the run that made the figures, printed under the plot")
     parser.add_argument("--label", default="schematic", help="what the ring runs hold, for the tuning curves' titles")
     parser.add_argument("--schematic-runs", help="a schematic run's CORNER/tuning.csv folder, drawn dashed beside the tuning curves")
     parser.add_argument("--lock-run", default="tt_n8", help="make loop's run folder under build/whole_loop")
@@ -93,7 +95,7 @@ def main(argv=None):
         if plot == "tuning":
             tuning_curves(pyplot, args.ring_runs, args.name, args.label, args.schematic_runs)
         elif plot == "lock":
-            lock_transient(pyplot, args.lock_run)
+            lock_transient(pyplot, args.lock_run, args.name)
         else:
             makers[plot](pyplot)
     return 0

@@ -108,15 +108,17 @@ of commit dadbcd3). doc/results.rst holds every row.
 | band drift margin over temperature and supply (%) | -17.74 | -29.19 | -3.56 | at least 0 | -4.42 / -11.98 / -6.19 | drift bench |
 | control logic bench: failures, unknowns after reset | 0, 0 | | | 0, 0 | the same | logic bench (no corner) |
 | control logic after the flow: route violations, setup / hold slack (ns), cell area (um2) | 0, 0.27 / 0.11, 15064 | | | 0, at least 0 | the same | flow bench (slow and fast Liberty corners) |
-| whole transistor deck, make loop N = 8: cycles held in lock | 0 (vctrl 1.557 V, +692 ps, 13.58 mW) | 0 (vctrl 1.518 V, fb slipping) | @FFLOOP@ | at least 20 | 108 at tt (commit 614d22f) | make loop at the default chgtol on the extracted ring (loop record, Runs on the extracted ring) |
+| whole transistor deck, make loop N = 8: cycles held in lock | 0 (vctrl 1.557 V, +692 ps, 13.58 mW) | 0 (vctrl 1.518 V, fb slipping) | 124 (ends at -0.4 ps; 14.00 mW; phases 3.10 ps from even) | at least 20 | 108 at tt (commit 614d22f) | make loop at the default chgtol on the extracted ring (loop record, Runs on the extracted ring) |
 
 The figure in parentheses was printed by its bench at a corner that the row does not judge. The
 run took 58.7 minutes on five cores, with 250.1 minutes of user CPU time against 200 and 253.6
 bench minutes for pll.toml against 180; its longest run, lanes at ff, took 28.1 minutes against
-12 (pending row ci-bench-time). Random jitter and phase noise are not estimated yet.
+12 (pending row ci-bench-time). The clean-clone CI run of commit 420e26b passed with the same
+figures in every row, in 55.8 minutes on seven cores with 270.9 minutes of user CPU time and 283.9
+bench minutes for both configurations. Random jitter and phase noise are not estimated yet.
 
 The drawn ring, extracted, with the bias and the phase buffers from their schematics (ring-alone
-bench of signoff/ring.toml):
+bench of signoff/ring.toml, clean-clone CI run of commit 420e26b):
 
 | Figure | tt | ss | ff | Target | Run |
 |---|---|---|---|---|---|
