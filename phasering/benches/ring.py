@@ -182,6 +182,22 @@ def print_charlie(corner, rows):
     print(f"charlie_error_pct = {charlie.worst(errors):.2f}")
 
 
+def print_decay(corner, freq, vdd, target, name, figure):
+    """The token decay near target, printed as FIGURE_ns. A ring that no band brings to target
+    leaves it unprinted, so its row fails as not measured while the band figures still stand."""
+    try:
+        band, vctrl = tokens.operating_point(CONTROL, freq, target, VMID)
+    except measure.MeasureError as error:
+        print(f"# {figure}_ns not measured: {error}")
+        return
+    decay, shift, period = token_decay(corner, band, vctrl, vdd, name, target)
+    print(f"# token kick in band {band} at vctrl {vctrl:.3f} V, {1e-6 / period:.1f} MHz, phase 0 edge moved {shift * 1e12:.2f} ps")
+    print(f"# token offset {decay.amplitude * 1e12:.2f} ps at the kicked edge, settling to {decay.settled * 1e12:.3f} ps, "
+          f"fit residual {decay.rms * 1e12:.3f} ps rms")
+    print(f"{figure}_ns = {decay.tau * 1e9:.3f}")
+    print(f"{figure}_cycles = {decay.tau / period:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=corners.current())
@@ -224,28 +240,8 @@ def main(argv=None):
         print(f"step_max = {step:.3f}")
         print(f"# smallest phase step over the sweep {smallest:.3f} T/9, nine distinct phases at every point")
 
-        # A ring that no band brings to the kick's frequency leaves that decay unprinted, so its row
-        # fails as not measured while the band figures above still stand.
-        try:
-            band, vctrl = tokens.operating_point(CONTROL, freq, DECAY_TARGET, VMID)
-        except measure.MeasureError as error:
-            print(f"# token_decay_ns not measured: {error}")
-        else:
-            decay, shift, period = token_decay(args.corner, band, vctrl, vdd)
-            print(f"# token kick in band {band} at vctrl {vctrl:.3f} V, {1e-6 / period:.1f} MHz, phase 0 edge moved {shift * 1e12:.2f} ps")
-            print(f"# token offset {decay.amplitude * 1e12:.2f} ps at the kicked edge, settling to {decay.settled * 1e12:.3f} ps, "
-                  f"fit residual {decay.rms * 1e12:.3f} ps rms")
-            print(f"token_decay_ns = {decay.tau * 1e9:.3f}")
-            print(f"token_decay_cycles = {decay.tau / period:.2f}")
-
-        try:
-            band, vctrl = tokens.operating_point(CONTROL, freq, DECAY_LOW, VMID)
-        except measure.MeasureError as error:
-            print(f"# token_decay_low_ns not measured: {error}")
-        else:
-            decay, shift, period = token_decay(args.corner, band, vctrl, vdd, "decay_low", DECAY_LOW)
-            print(f"# token kick in band {band} at vctrl {vctrl:.3f} V, {1e-6 / period:.1f} MHz, phase 0 edge moved {shift * 1e12:.2f} ps")
-            print(f"token_decay_low_ns = {decay.tau * 1e9:.3f}")
+        print_decay(args.corner, freq, vdd, DECAY_TARGET, "decay", "token_decay")
+        print_decay(args.corner, freq, vdd, DECAY_LOW, "decay_low", "token_decay_low")
     else:
         steps, period = spacings(folder, vdd)
         print(f"freq_mhz = {1e-6 / period:.2f}")
