@@ -14,6 +14,17 @@ class CornerError(ValueError):
     pass
 
 
+# CROSSINGS
+# Runs by hand only: signoff runs the locked corners. Supply and temperature cross the process,
+# and the passives go against the transistors.
+CROSSINGS = {
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40.0, "res": "high", "cap": "high"},
+    "ff_hot": {"process": "ff", "vdd": 1.71, "temp": 125.0, "res": "low", "cap": "low"},
+    "ss_rc_low": {"process": "ss", "vdd": 1.71, "temp": 125.0, "res": "low", "cap": "low"},
+    "ff_rc_high": {"process": "ff", "vdd": 1.89, "temp": -40.0, "res": "high", "cap": "high"},
+}
+
+
 def corners():
     """The corners of the locked limits, by name."""
     if not LIMITS.is_file():
@@ -28,7 +39,7 @@ def corners():
 
 
 def corner(name):
-    known = corners()
+    known = corners() | CROSSINGS
     if name not in known:
         raise CornerError(f"there is no corner {name!r}; there are {', '.join(known)}")
     return known[name]
@@ -67,6 +78,8 @@ def header(name, vdd=None, temp=None):
     """Model, temperature and supply lines for a deck: signoff's header when it runs the bench, else our own.
     vdd and temp move the corner's supply and temperature, for checks across the temperature range."""
     given = os.environ.get("SIGNOFF_HEADER")
+    if given and name in CROSSINGS:
+        raise CornerError(f"{name} is a crossing, which signoff does not run")
     if given:
         if os.environ.get("SIGNOFF_CORNER", name) != name:
             raise CornerError(f"signoff runs corner {os.environ.get('SIGNOFF_CORNER')}, not {name}")

@@ -39,6 +39,27 @@ def test_signoff_header_is_used_and_moved(monkeypatch, tmp_path):
         corners.header("tt")
 
 
+def test_crossings_cross_supply_temperature_and_passives(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    cold = corners.header("ss_cold")
+    assert ".temp -40\n" in cold and ".param vdd=1.71\n" in cold and "parameters_fet_ss" in cold
+    low = "\n".join(corners.model_lines("ss_rc_low"))
+    assert "parameters_res_low" in low and "parameters_cap_low" in low and "parameters_fet_ss" in low
+    high = "\n".join(corners.model_lines("ff_rc_high"))
+    assert "parameters_res_high" in high and "parameters_fet_ff" in high
+    assert corners.corner("ff_hot") == {"process": "ff", "vdd": 1.71, "temp": 125.0, "res": "low", "cap": "low"}
+    assert "ff_hot" not in corners.corners()
+
+
+def test_signoff_never_runs_a_crossing(monkeypatch, tmp_path):
+    given = tmp_path / "header.spice"
+    given.write_text(".include models\n.temp 125\n.param vdd=1.71\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(given))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    with pytest.raises(corners.CornerError):
+        corners.header("ss_cold")
+
+
 def test_printed_values():
     assert spice.values("f_min_mhz = 309.1\n# band 0\nlock_cycles = 106\n") == {"f_min_mhz": 309.1, "lock_cycles": 106.0}
 
