@@ -5,6 +5,10 @@ BAND ?=
 N ?= 8
 SEED ?=
 RING ?= drawn
+FOLDER ?= build/signoff
+RUN ?=
+RING_FOLDER ?=
+RING_RUN ?=
 # Benches by hand run on the drawn ring's extraction unless RING=schematic.
 RING_NEEDS := $(if $(filter schematic,$(RING)),,extract)
 RING_ENV := $(if $(filter schematic,$(RING)),,RING_NETLIST=build/extracted/ring.spice)
@@ -12,7 +16,7 @@ PYTHON := .venv/bin/python
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending layout draw extract layout-plot stage ring drift loop model logic lanes spacing sensitivity pump spur deck plots clean
+.PHONY: check test signoff pending layout draw extract layout-plot stage ring drift loop model logic lanes spacing sensitivity pump spur deck plots datasheet clean
 
 .venv/ready: requirements.txt
 	python3 -m venv .venv
@@ -98,6 +102,12 @@ deck: .venv/ready
 
 plots: .venv/ready
 	$(PYTHON) -m phasering.plots
+
+# KLayout's Python runs the generator, because it reads the drawn ring's size from the GDS. RING_FOLDER
+# and RING_RUN name another run's ring folder, for a run whose ring configuration did not finish.
+datasheet: draw
+	@test -n "$(RUN)" || { echo "name the run, for example make datasheet RUN=\"clean-clone CI run of commit X\""; exit 1; }
+	$(KLAYOUT_PYTHON) -m phasering.datasheet --folder $(FOLDER) --run "$(RUN)" $(if $(RING_FOLDER),--ring-folder $(RING_FOLDER) --ring-run "$(RING_RUN)")
 
 clean:
 	rm -rf build

@@ -166,6 +166,7 @@ Others:
 | `make deck DECK=benches/lockwin_edges.sp CORNER=ss` | the lock window's four edges, the reference stepped 10 ps a cycle |
 | `make deck DECK=benches/pfd.sp CORNER=ss` | one block bench deck, with the kit taken from PDK_ROOT |
 | `make plots` | the plots in doc/plots from the run folders in build/ |
+| `make datasheet RUN="clean-clone CI run of commit X"` | doc/datasheet.rst from a signoff run folder (FOLDER, default build/signoff) and the sources: pinout, registers, every row at tt, ss and ff with its margin, source and run, Kvco, area, the drawn ring's own figures and what is open |
 | `make layout` | the drawn ring into build/layout (Magic's device generators and klayout.db), its DRC, LVS and extraction, then the settling run and the inlock bench at tt on the extracted ring |
 | `make extract` | the drawn ring's extraction into build/extracted/ring.spice |
 | `make draw`, then `python -m phasering.benches.subtraction --corner ff --band 0 --vctrl 1.0207` | the extracted ring's wiring on every phase node and stage inner node, and the ring-alone spacing deck as extracted, with the phase nodes' wiring equalised, and equalised with the coupling grounded (without `--band` and `--vctrl`, the ring-alone bench's operating point) |
@@ -189,4 +190,4 @@ it needs, calls `make check` and prints the user CPU time of the whole run last.
 | tests/ | pytest cases (cases/ holds inputs the project writes) |
 | layout/ | the ring's layout script |
 | signoff/ | pll.toml, ring.toml for the drawn ring, the locked limits copies and the pending list |
-| doc/ | design review, loop record, results, control logic notes, the drawn ring, failure notes and plots |
+| doc/ | datasheet (generated), design review, loop record, results, control logic notes, the drawn ring, failure notes and plots |
