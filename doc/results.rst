@@ -422,6 +422,50 @@ spacing_drawn is taken at 800 MHz, which the extracted ring reaches only at ff
 (ring:spec:spacing_drawn), and the wrap-around fault cannot be shown caught while the row is not
 measured at tt and ss (ring:faults:wraparound_long).
 
+Charlie model on the extracted ring
+-----------------------------------
+
+``make ring`` prints the period that the Charlie model predicts beside every point of its sweep
+(eight bands at vctrl 0.5, 0.85 and 1.2 V). The model's stage delays come from decks of one
+schematic stage, driven by stages and loaded as in the ring with the wire estimate, because the
+extraction holds the ring as one netlist with no stage of its own. Against the extracted ring the
+error therefore holds the extracted wiring as well as the model's own error, which was -10.22 to
++1.65 % on the schematic ring (ring token notes, Charlie model). We ran ``make ring CORNER=tt``,
+``CORNER=ss`` and ``CORNER=ff`` on commit a439845, each on one shared core (14.7, 14.5 and 18.0 CPU
+minutes), on the ring that make extract gave. Their f_min, f_max, band_overlap and token decays
+equal those of the clean-clone CI run of commit 33a8a85 to the printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - charlie_error_pct (%)
+     - Error over the sweep (%)
+     - Band 0 at 0.5 / 0.85 / 1.2 V (%)
+     - Run
+   * - tt
+     - -45.37
+     - -45.37 to -25.61
+     - -45.37 / -42.94 / -39.99
+     - make ring CORNER=tt, commit a439845, extracted ring
+   * - ss
+     - -43.15
+     - -43.15 to -23.70
+     - -43.15 / -41.05 / -38.85
+     - make ring CORNER=ss, commit a439845, extracted ring
+   * - ff
+     - -46.70
+     - -46.70 to -28.05
+     - -46.70 / -44.21 / -40.92
+     - make ring CORNER=ff, commit a439845, extracted ring
+
+The model runs 24 to 47 % short of the extracted ring at every point, most in band 0 at 0.5 V and
+least in band 7 at 1.2 V. The slow bands carry more band capacitance, so the fixed wiring is a
+smaller share of their load. In band 0 at 1.2 V the model gives 804.9, 994.8 and 632.4 ps at tt,
+ss and ff, within 2 % of the schematic ring with its wire estimate (1232.4, 1008.5 and 1551.1 MHz,
+or 811.4, 991.6 and 644.7 ps, in the clean-clone CI run of commit dadbcd3), so nearly all of the
+error is the extracted wiring. No row reads the figure, and the specification sets no limit on it.
+
 Closed loop at ff
 -----------------
 

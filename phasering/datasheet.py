@@ -85,7 +85,7 @@ FIELDS = {
 
 # SOURCES
 # What each bench simulates, where its cells do not say it.
-BENCH_SOURCES = {"model": "model", "logic": "RTL", "flow": "gate level (flow)"}
+BENCH_SOURCES = {"model": "model", "loop": "{ring}, ring fitted", "logic": "RTL", "flow": "gate level (flow)"}
 ROW_SOURCES = {"loop.model_error_pct": "model against {ring}", "inlock.model_error_pct": "model against {ring}"}
 
 # DRAWN RING FIGURES (ring-alone bench)
@@ -365,7 +365,7 @@ def source(row, benches, drawn):
     if row["figure"] in ROW_SOURCES:
         return ROW_SOURCES[row["figure"]].format(ring=ring)
     if bench_name in BENCH_SOURCES:
-        return BENCH_SOURCES[bench_name]
+        return BENCH_SOURCES[bench_name].format(ring=ring)
     bench = benches.get(bench_name)
     if bench is None:
         raise DatasheetError(f"row {row['name']} reads bench {bench_name}, which the configuration does not hold")
@@ -533,10 +533,12 @@ def rows_section(runs, pll_rows, ring_rows, notes):
     text += paragraph("Every row of signoff/pll.toml (the locked rows of signoff/pll.limits.toml first) and of "
              "signoff/ring.toml is listed at tt, ss and ff with its limit. The margin is the distance inside "
              "the limit, negative where the row is missed, and where a row has both bounds it is taken to the "
-             "nearer one. A figure in parentheses was printed by its bench, but signoff did not judge the row, "
-             "because the bench gave no figure at another corner. Stretch rows are printed and gate nothing. "
-             "Source says what the figure was simulated on: the transistor schematics, the drawn ring's "
-             "extraction with the other blocks as schematics, or the loop model fitted to those block runs.")
+             "nearer one. A row with mismatch samples gives its worst sample. A figure in parentheses was printed by "
+             "its bench, but signoff did not judge the row, because the bench gave no figure at another corner. "
+             "Stretch rows are printed and gate nothing. Source says what the figure was simulated on: the "
+             "transistor schematics, the drawn ring's extraction with the other blocks as schematics, the "
+             "settling run's ring stand-in fitted to the extracted ring (ring fitted), or the loop model fitted "
+             "to block runs of the same bench.")
     text += list_table(["Run", "What it gave"], runs, [30, 70])
     for title, rows in (("signoff/pll.toml", pll_rows), ("signoff/ring.toml", ring_rows)):
         text += f"{title}:\n\n"
