@@ -431,9 +431,11 @@ schematic stage, driven by stages and loaded as in the ring with the wire estima
 extraction holds the ring as one netlist with no stage of its own. Against the extracted ring the
 error therefore holds the extracted wiring as well as the model's own error, which was -10.22 to
 +1.65 % on the schematic ring (ring token notes, Charlie model). We ran ``make ring CORNER=tt``,
-``CORNER=ss`` and ``CORNER=ff`` on commit a439845, each on one shared core (14.7, 14.5 and 18.0 CPU
-minutes), on the ring that make extract gave. Their f_min, f_max, band_overlap and token decays
-equal those of the clean-clone CI run of commit 33a8a85 to the printed digit.
+``CORNER=ss`` and ``CORNER=ff`` with the benches of commit a439845, tt at that commit and ss and ff
+with the datasheet generator committed on top of it, which changes no bench. Each ran on one shared
+core (14.7, 14.5 and 18.0 CPU minutes) on the ring that make extract gave. Their f_min, f_max,
+band_overlap and token decays equal those of the clean-clone CI run of commit 33a8a85 to the
+printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -447,17 +449,17 @@ equal those of the clean-clone CI run of commit 33a8a85 to the printed digit.
      - -45.37
      - -45.37 to -25.61
      - -45.37 / -42.94 / -39.99
-     - make ring CORNER=tt, commit a439845, extracted ring
+     - make ring CORNER=tt, benches of commit a439845, extracted ring
    * - ss
      - -43.15
      - -43.15 to -23.70
      - -43.15 / -41.05 / -38.85
-     - make ring CORNER=ss, commit a439845, extracted ring
+     - make ring CORNER=ss, benches of commit a439845, extracted ring
    * - ff
      - -46.70
      - -46.70 to -28.05
      - -46.70 / -44.21 / -40.92
-     - make ring CORNER=ff, commit a439845, extracted ring
+     - make ring CORNER=ff, benches of commit a439845, extracted ring
 
 The model runs 24 to 47 % short of the extracted ring at every point, most in band 0 at 0.5 V and
 least in band 7 at 1.2 V. The slow bands carry more band capacitance, so the fixed wiring is a

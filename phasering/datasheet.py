@@ -592,7 +592,7 @@ def gds_size(path):
 
 
 def size_text(size):
-    # Round half up: the 5 nm grid puts many edges on a half hundredth of a um.
+    # Sizes are rounded half up, because the 5 nm grid puts many edges on a half hundredth of a um.
     return " x ".join(f"{round(value + 1e-9, 2):.2f}" for value in size)
 
 
