@@ -12,7 +12,7 @@ PYTHON := .venv/bin/python
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending layout draw extract layout-plot stage ring drift loop model logic lanes spacing sensitivity pump spur deck plots clean
+.PHONY: check test signoff pending layout draw extract layout-plot stage ring drift loop model jitter logic lanes spacing sensitivity pump spur deck plots clean
 
 .venv/ready: requirements.txt
 	python3 -m venv .venv
@@ -72,6 +72,10 @@ loop: .venv/ready $(RING_NEEDS)
 
 model: .venv/ready $(RING_NEEDS)
 	$(RING_ENV) $(PYTHON) -m phasering.benches.model --corner $(CORNER)
+
+# The jitter estimate by hand at the lock points of N (for example N="5 6"), the step at the highest.
+jitter: .venv/ready $(RING_NEEDS)
+	$(RING_ENV) $(PYTHON) -m phasering.benches.model --corner $(CORNER) --jitter $(N) --no-logic
 
 spacing: .venv/ready $(RING_NEEDS)
 	$(RING_ENV) $(PYTHON) -m phasering.benches.spacing --corner $(CORNER) $(if $(SEED),--seed $(SEED))

@@ -77,6 +77,32 @@ def lock_transient(pyplot, run="tt_n8", name=None):
     figure.savefig(PLOTS / "lock_transient.png", dpi=90)
 
 
+def phase_noise(pyplot, table, name=None):
+    """Phase noise by source at the output with the loop closed, from a model bench's
+    phase_noise_nN.csv, labelled as the estimate it is."""
+    path = need(Path(table))
+    lines = path.read_text().split("\n")
+    title = lines[0].lstrip("# ")
+    names = lines[1].lstrip("# ").split(",")
+    data = numpy.loadtxt(path, delimiter=",")
+    if data.ndim != 2 or data.shape[1] != len(names) or names[0] != "offset_hz":
+        raise ValueError(f"{path} holds {data.shape} values for the columns {names}")
+    figure, axis = pyplot.subplots(figsize=(6.4, 3.8))
+    for column, source in enumerate(names[1:], start=1):
+        axis.semilogx(data[:, 0], data[:, column], linewidth=1.6 if source == "total" else 0.9,
+                      color="black" if source == "total" else None, label=source.replace("_", " and "))
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.set_ylim(max(data[:, 1:].min(), data[:, -1].max() - 80), data[:, 1:].max() + 5)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7, loc="lower left")
+    axis.set_title(f"ESTIMATE from device noise and the ring's ISF, {title}", fontsize=8)
+    if name:
+        figure.text(0.5, 0.01, name, ha="center", fontsize=7)
+    figure.tight_layout(rect=(0, 0.04 if name else 0, 1, 1))
+    figure.savefig(PLOTS / "phase_noise.png", dpi=80)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("plots", nargs="*", default=["tuning", "lock"])
@@ -85,6 +111,7 @@ def main(argv=None):
     parser.add_argument("--label", default="schematic", help="what the ring runs hold, for the tuning curves' titles")
     parser.add_argument("--schematic-runs", help="a schematic run's CORNER/tuning.csv folder, drawn dashed beside the tuning curves")
     parser.add_argument("--lock-run", default="tt_n8", help="make loop's run folder under build/whole_loop")
+    parser.add_argument("--noise-table", help="a model bench's phase_noise_nN.csv, for the phase noise plot")
     args = parser.parse_args(argv)
     import matplotlib
     matplotlib.use("Agg")
@@ -96,6 +123,10 @@ def main(argv=None):
             tuning_curves(pyplot, args.ring_runs, args.name, args.label, args.schematic_runs)
         elif plot == "lock":
             lock_transient(pyplot, args.lock_run, args.name)
+        elif plot == "phase_noise":
+            if not args.noise_table:
+                raise ValueError("the phase noise plot needs --noise-table")
+            phase_noise(pyplot, args.noise_table, args.name)
         else:
             makers[plot](pyplot)
     return 0

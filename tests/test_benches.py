@@ -162,7 +162,7 @@ def imported_benches(path):
 
 def test_bench_scripts_are_found():
     assert {"loop", "inlock", "whole_loop", "model", "spacing", "sensitivity"} <= bench_scripts()
-    assert not {"parts", "ringruns", "blocks", "whole"} & bench_scripts()
+    assert not {"parts", "ringruns", "blocks", "whole", "noiseruns"} & bench_scripts()
 
 
 @pytest.mark.parametrize("path", sorted(BENCHES.glob("*.py")), ids=lambda path: path.stem)

@@ -8,9 +8,10 @@ import time as clock
 import numpy
 
 from .. import corners, measure, spice, waves
-from ..model import FitError, LoopFit, extract, margins
+from ..model import FitError, LoopFit, extract, margins, noise
 from ..model.fit import Curve
-from . import parts, ringruns
+from ..model.loop import loop_delay, open_loop
+from . import noiseruns, parts, ringruns
 
 FREF = 100e6
 DIVIDES = [5, 6, 7, 8]
@@ -206,6 +207,90 @@ def print_table(rows):
                   f"{lock['icp_a'] * 1e6:7.2f}   {cells}")
 
 
+# JITTER
+# The row is held at ss, so the estimate runs there in signoff's runs; --jitter runs it by hand at
+# the lock points named, with the step at the highest of them.
+JITTER_CORNER = "ss"
+
+
+def jitter_points(fit, at_vmid, divides):
+    """Band and lock point of each N in the band that the search picks, None where it holds none."""
+    points = {}
+    for divide in divides:
+        band = ringruns.choose_band(at_vmid, divide * FREF)
+        vlock = fit.lock_point(band, divide * FREF, *LOCK_RANGE)
+        points[divide] = None if vlock is None else (band, vlock)
+    return points
+
+
+def jitter_sources(folder, corner, fit, divide, band, vlock):
+    """The noise sources of one lock point: the ring's from its ISF run and .noise of a stage, the
+    V2I's and bias's referred to vctrl, and the pump's with both currents on."""
+    ring = noiseruns.ring_sources(folder, corner, band, vlock, fit.ring(band)(vlock))
+    pump_white, pump_flicker, pump_misfit = noiseruns.pump_noise(folder, corner, vlock)
+    sources = noise.Sources(divide=divide, fref=FREF, kvco_hz_v=fit.ring(band).derivative(vlock), icp_a=fit.icp(vlock),
+                            reset_s=fit.pfd_reset_s, r_ohm=fit.r_ohm, c1_f=fit.c1_f, c2_f=fit.c2_f,
+                            temp_c=corners.corner(corner)["temp"], ring_white=ring["ring_white"], ring_flicker=ring["ring_flicker"],
+                            token_white=ring["token_white"], token_flicker=ring["token_flicker"], token_tau_s=ring["token_tau"],
+                            token_alternating=ring["token_alternating"],
+                            vctrl_white=ring["vctrl_white"], vctrl_flicker=ring["vctrl_flicker"], pump_white=pump_white,
+                            pump_flicker=pump_flicker)
+    gain = open_loop(sources.icp_a, sources.kvco_hz_v, divide, fit.r_ohm, fit.c1_f, fit.c2_f, loop_delay(fit), fit.ring_lag_s)
+    return sources, gain, ring, max(ring["misfit"], pump_misfit)
+
+
+def print_jitter(folder, corner, fit, at_vmid, divides, row):
+    """Jitter estimate at the lock point of each N. The row's figure is printed only where it is
+    the row's (row) and every N of the frequency plan has a lock point, since a worst over fewer
+    points would claim the ones not reached."""
+    print("# ESTIMATE: random jitter and phase noise from simulated sensitivities and device noise; ngspice has no periodic "
+          "noise analysis and its devices are silent in transient")
+    print(f"# estimate: reference assumed at {noise.REFERENCE_FLOOR_DBC:g} dBc/Hz with a flicker corner of "
+          f"{noise.REFERENCE_CORNER_HZ / 1e3:g} kHz; {parts.ring_kind()}")
+    points = jitter_points(fit, at_vmid, divides)
+    found = {}
+    frequency = noise.offsets()
+    print("# estimate:  N band vlock_V  f0_MHz   ring  token v2i_bias  pump resistor reference  total_ps  "
+          "free ring at 1 MHz (dBc/Hz)  ISF kicks  token decay (ns)")
+    for divide, point in points.items():
+        if point is None:
+            print(f"# estimate: N = {divide} has no lock point inside {LOCK_RANGE[0]} to {LOCK_RANGE[1]} V")
+            continue
+        band, vlock = point
+        sources, gain, ring, misfit = jitter_sources(folder / f"jitter_n{divide}", corner, fit, divide, band, vlock)
+        shares = noise.estimate(sources, gain, frequency)
+        found[divide] = shares
+        cells = " ".join(f"{shares[name] * 1e12:6.2f}" for name in noise.SOURCES)
+        print(f"# estimate: {divide:2d} {band:4d} {vlock:7.3f} {sources.f0 / 1e6:7.1f} {cells} {shares['total'] * 1e12:9.2f}  "
+              f"{float(noise.free_ring_dbc(sources, 1e6)):27.1f}  {len(ring['isf']):9d}  {ring['token_tau'] * 1e9:16.3f}")
+        print(f"# estimate: N = {divide}: ISF from {ring['isf'].min() * 1e-15 * 1e12:+.3f} to {ring['isf'].max() * 1e-15 * 1e12:+.3f} "
+              f"ps/fC, fit residual {ring['fit_rms'] * 1e15:.1f} fs; noise fits within {misfit * 100:.0f} %")
+        write_densities(folder / f"phase_noise_n{divide}.csv", sources, gain, frequency)
+    if not found:
+        print("# estimate: no N has a lock point, so there is no jitter estimate")
+        return
+    divide, shares = noise.worst(found)
+    print(f"# estimate: worst at N = {divide}, {shares['total'] * 1e12:.2f} ps rms over {noise.BAND[0] / 1e3:g} kHz to "
+          f"{noise.BAND[1] / 1e6:g} MHz")
+    missing = [divide for divide in DIVIDES if divide not in found]
+    if not row:
+        print("# estimate: run by hand, so jitter_ps is not printed")
+    elif missing:
+        print(f"# estimate: N = {', '.join(map(str, missing))} without a lock point, so jitter_ps is not printed")
+    else:
+        print(f"jitter_ps = {shares['total'] * 1e12:.3f}")
+
+
+def write_densities(path, sources, gain, frequency):
+    """Phase noise (dBc/Hz) of each source at the output, with the loop closed, for the plot."""
+    found = noise.densities(sources, gain, frequency)
+    names = list(found)
+    columns = [frequency] + [noise.dbc(found[name], sources.f0) for name in names]
+    columns.append(noise.dbc(sum(found.values()), sources.f0))
+    numpy.savetxt(path, numpy.column_stack(columns), delimiter=",", fmt="%.6g",
+                  header=f"estimate at N = {sources.divide}, f0 {sources.f0:g} Hz\noffset_hz," + ",".join(names) + ",total")
+
+
 # LOGIC CASES
 
 def logic_cases(fit_path):
@@ -265,7 +350,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=corners.current())
     parser.add_argument("--no-logic", action="store_true", help="stop after the margins")
+    parser.add_argument("--jitter", type=int, nargs="+", choices=DIVIDES, metavar="N",
+                        help="by hand: the jitter estimate at these N, with the step at the highest, and no row figures")
     args = parser.parse_args(argv)
+    step_divide = max(args.jitter) if args.jitter else 8
     corner, vdd = args.corner, parts.supplies(args.corner)
     folder = spice.work_folder("model", corner)
     started = clock.process_time(), clock.time()
@@ -291,11 +379,11 @@ def main(argv=None):
 
     # The step runs in the band the search would pick for 800 MHz, about its lock point.
     at_vmid = numpy.array([numpy.interp(levels["vmid"], CONTROL, row) for row in frequency])
-    band = ringruns.choose_band(at_vmid, 8 * FREF)
+    band = ringruns.choose_band(at_vmid, step_divide * FREF)
     curve = Curve(bands[band])
-    vstep = curve.solve(8 * FREF, CONTROL[0], CONTROL[-1])
+    vstep = curve.solve(step_divide * FREF, CONTROL[0], CONTROL[-1])
     if vstep is None:
-        raise FitError(f"band {band} does not reach 800 MHz inside {CONTROL[0]} to {CONTROL[-1]} V")
+        raise FitError(f"band {band} does not reach {step_divide * FREF / 1e6:.0f} MHz inside {CONTROL[0]} to {CONTROL[-1]} V")
     spice.run(folder, "step", ringruns.step_deck(corner, band, round(vstep - 0.5 * ringruns.STEP_SIZE, 4)))
     divider_delay, lag = ringruns.step_figures(folder, vdd)
 
@@ -305,6 +393,12 @@ def main(argv=None):
                   source=f"model bench at {corner}, {parts.ring_kind()}")
     fit_path = folder / "fit.json"
     fit.to_json(fit_path)
+
+    if args.jitter:
+        print_table(margin_table(fit))
+        print_jitter(folder, corner, fit, at_vmid, args.jitter, row=False)
+        print(f"# bench time {clock.time() - started[1]:.0f} s wall")
+        return 0
 
     # MARGINS
     rows = margin_table(fit)
@@ -329,6 +423,9 @@ def main(argv=None):
     print(f"icp_ua = {nominal['icp_a'] * 1e6:.3f}")
     print(f"ring_lag_ns = {lag * 1e9:.3f}")
     sys.stdout.flush()
+    if corner == JITTER_CORNER:
+        print_jitter(folder, corner, fit, at_vmid, DIVIDES, row=True)
+        sys.stdout.flush()
 
     # LOGIC
     if not args.no_logic:

@@ -6,8 +6,8 @@ import sys
 import numpy
 
 from .. import corners, measure, spice, tokens, waves
-from ..model import charlie
-from . import parts, stagedelays
+from ..model import charlie, noise
+from . import noiseruns, parts, stagedelays
 
 # The rows read only the ends of each band and the spread at vmid, so three points a band serve.
 # Each point runs 16 ns, as in the model bench: the bias settles in about 3 ns and the ring's
@@ -198,6 +198,35 @@ def print_decay(corner, freq, vdd, target, name, figure):
     print(f"{figure}_cycles = {decay.tau / period:.2f}")
 
 
+# PHASE NOISE
+
+def print_phase_noise(corner, freq, band, vdd):
+    """The free-running ring's phase noise at 1 MHz, estimated from its ISF and .noise of a stage,
+    at vmid in the given band, or else at the point nearest 800 MHz."""
+    if band is None:
+        try:
+            band, vctrl = tokens.operating_point(CONTROL, freq, DECAY_TARGET, VMID)
+        except measure.MeasureError as error:
+            print(f"# phase noise not estimated: {error}")
+            return
+        row = freq[band]
+    else:
+        vctrl, row = VMID, freq[0]
+    frequency = float(numpy.interp(vctrl, CONTROL, row))
+    kvco = float(numpy.interp(vctrl, 0.5 * (numpy.array(CONTROL[1:]) + CONTROL[:-1]), numpy.diff(row) / numpy.diff(CONTROL)))
+    folder = spice.work_folder("ring", corner) / f"phase_noise_b{band}"
+    ring = noiseruns.ring_sources(folder, corner, band, vctrl, frequency)
+    offset = 1e6
+    own = (ring["ring_white"] + ring["ring_flicker"] / offset) / (2 * numpy.pi * offset) ** 2
+    v2i = kvco ** 2 * (ring["vctrl_white"] + ring["vctrl_flicker"] / offset) / offset ** 2 / (2 * numpy.pi * frequency) ** 2
+    print(f"# ESTIMATE of the free-running ring's phase noise from its ISF ({len(ring['isf'])} kicks of "
+          f"{noiseruns.ISF_CHARGE * 1e15:g} fC) and .noise of a stage at {noiseruns.INSTANTS} instants; ngspice has no periodic noise "
+          "analysis and its devices are silent in transient")
+    print(f"# estimate: band {band}, vctrl {vctrl:.3f} V, {1e-6 / ring['period']:.1f} MHz, {parts.ring_kind()}; "
+          f"at 1 MHz {float(noise.dbc(own + v2i, 1 / ring['period'])):.1f} dBc/Hz with the V2I and bias")
+    print(f"phase_noise_estimate_dbc = {float(noise.dbc(own, 1 / ring['period'])):.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=corners.current())
@@ -229,6 +258,7 @@ def main(argv=None):
     # No row reads the Charlie-model error, so signoff's runs leave it out; make ring prints it.
     if args.charlie:
         print_charlie(args.corner, charlie_rows(args.corner, folder, points, freq))
+        print_phase_noise(args.corner, freq, args.band, vdd)
 
     if args.band is None:
         figures = measure.band_figures([(row[0], row[-1]) for row in freq])
