@@ -13,7 +13,7 @@ from . import parts
 # evenly over the cycle in any number of kicks. The lasting shift is read over two periods of
 # both edges of all nine phases ending just before the next kick, which holds every token twice
 # and so leaves out the token offsets.
-KICK_SETTLE = 12e-9
+KICK_SETTLE = 22e-9
 KICK_GAP = 3
 GOLDEN = (math.sqrt(5) - 1) / 2
 KICK_WIDTH = 20e-12
@@ -87,8 +87,8 @@ def isf_edges(folder, vdd):
 # the netlist that signoff gives, and reads the noise of a held node as a short-circuit current
 # through a 0 V source, turned into a voltage by a current-controlled source for .noise. KLU is
 # left out, since it breaks .noise.
-NOISE_SWEEP = "dec 5 1k 1g"
-FIT_BAND = (1e3, 100e6)
+NOISE_SWEEP = "dec 10 10k 50meg"
+FIT_BAND = noise.BAND
 
 
 def renamed(cell, name):
@@ -202,8 +202,8 @@ def pump_noise(folder, corner, vctrl):
 ISF_KICKS = 20
 ISF_CHARGE = 2.7e-15
 ISF_CHGTOL = None
-ISF_SKIP = 1.5  # periods left out after each kick
-ISF_FROM = 3    # periods before the first kick that the fit reads
+ISF_SKIP = 2.0  # periods left out after each kick
+ISF_FROM = 2    # periods before the first kick that the fit reads
 INSTANTS = 24
 
 
