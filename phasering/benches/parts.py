@@ -61,6 +61,19 @@ def ring_lines(band_nodes=("b0", "b1", "b2")):
     return "\n".join(lines)
 
 
+def twin_lines(vdd, band, vctrl, names=("reference", "kicked")):
+    """Two identical rings with their bias, buffers and loads, sharing supply, band bits and reset.
+
+    Both are solved on the same time steps, so their difference after a kick into one of them is
+    free of the time-step noise that two separate runs would leave."""
+    phases = " ".join(f"p{k}" for k in range(PHASES))
+    lines = [".subckt ring_copy vctrl b0 b1 b2 rst vdd " + phases, bias_lines(), ring_lines(), ".ends ring_copy",
+             f"Vdd vdd 0 dc {vdd:g}", f"Vctrl vctrl 0 dc {vctrl:.6g}", control_sources(vdd, band)]
+    for name in names:
+        lines.append(f"X{name} vctrl b0 b1 b2 rst vdd " + " ".join(f"{name}_p{k}" for k in range(PHASES)) + " ring_copy")
+    return lines
+
+
 def control_sources(vdd, band):
     """Band bits and the ring reset, driven through 100 Ohm like every bench input."""
     lines = []

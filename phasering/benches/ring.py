@@ -87,19 +87,6 @@ def smallest_step(folder, index, vdd):
 
 # TOKEN DECAY
 
-def twin_lines(vdd, band, vctrl):
-    """Two identical rings with their bias, buffers and loads, sharing supply, band bits and reset.
-
-    Both are solved on the same time steps, so their difference after a kick into one of them is
-    free of the time-step noise that two separate runs would leave."""
-    phases = " ".join(f"p{k}" for k in range(parts.PHASES))
-    lines = [".subckt ring_copy vctrl b0 b1 b2 rst vdd " + phases, parts.bias_lines(), parts.ring_lines(), ".ends ring_copy",
-             f"Vdd vdd 0 dc {vdd:g}", f"Vctrl vctrl 0 dc {vctrl:.6g}", parts.control_sources(vdd, band)]
-    for name in ("reference", "kicked"):
-        lines.append(f"X{name} vctrl b0 b1 b2 rst vdd " + " ".join(f"{name}_p{k}" for k in range(parts.PHASES)) + " ring_copy")
-    return lines
-
-
 def kick_time(target):
     """Time of the kick in ns for a ring near the target frequency."""
     return max(KICK_NS, KICK_PERIODS * 1e9 / target)
@@ -108,7 +95,7 @@ def kick_time(target):
 def locate_deck(corner, band, vctrl, kick_ns=KICK_NS):
     """One ring up to just past the kick, for the time of the rising edge that the kick will meet."""
     vdd = parts.supplies(corner)
-    body = twin_lines(vdd, band, vctrl)[:-1] + [
+    body = parts.twin_lines(vdd, band, vctrl)[:-1] + [
         ".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
         f"tran 4p {kick_ns + 3:g}n 0 8p", "wrdata locate.txt v(reference_p0)", "quit", ".endc"]
     return parts.deck("ring kick locate", corner, parts.LEAVES_RING, ["pll", "wires"], "\n".join(body))
@@ -121,7 +108,7 @@ def kick_deck(corner, band, vctrl, edge, stop):
     start = edge - flat / 2 - ramp
     pulse = (f"0 0 {start:.6g} 0 {start + ramp:.6g} {KICK_CURRENT:g} {start + ramp + flat:.6g} {KICK_CURRENT:g} "
              f"{start + 2 * ramp + flat:.6g} 0")
-    body = twin_lines(vdd, band, vctrl) + [
+    body = parts.twin_lines(vdd, band, vctrl) + [
         f"Ikick kicked_p0 0 pwl({pulse})",
         ".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
         f"tran 4p {stop:.6g} 0 8p", "wrdata kick.txt v(reference_p0) v(kicked_p0)", "quit", ".endc"]
