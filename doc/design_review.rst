@@ -201,8 +201,8 @@ below came with a failing run. No requirement was eased by any fix.
        cycles. Small pfets now tie an open plate to the stage output, and the start pattern was
        spread as well (case 14).
      - Row token_decay (ring bench, every corner). The spacing bench fits one exponential to the
-       settling and judges the settled steps (row spacing). The token-offset mode in the jitter
-       estimate belongs to the jitter work (phase-noise).
+       settling and judges the settled steps (row spacing). The jitter estimate carries the
+       token offset with its own restoring time, read from the ISF run's kicks (jitter notes).
    * - 14
      - The reset pattern put all four tokens in stages 0 to 3, which loads the slow mode of
        case 13 at every rst_ring.
@@ -459,8 +459,9 @@ given.
    * - 36
      - The jitter plan asked for the impulse sensitivity function at both ends of every band, N
        and corner, 200 to 650 bench minutes at a chgtol that resolves a 2.7 fC kick.
-     - Open. CI estimates the jitter row at ss at the lock points of N = 5 to 8, with the kick
-       size and tolerances set by a convergence run, and make sweeps covers both ends of every
+     - Open. The model bench estimates the jitter row at ss at the lock points of N = 5 to 8,
+       with the kick size and tolerances set by a convergence run (jitter notes), but it stops
+       before its fit at ss on the extracted ring; make sweeps is to cover both ends of every
        band, N and corner (pll:spec:jitter, jitter-lock-points, jitter-sweeps).
      - Jitter bench at ss; make sweeps record.
    * - 37

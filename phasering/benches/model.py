@@ -264,7 +264,8 @@ def print_jitter(folder, corner, fit, at_vmid, divides, row):
         print(f"# estimate: {divide:2d} {band:4d} {vlock:7.3f} {sources.f0 / 1e6:7.1f} {cells} {shares['total'] * 1e12:9.2f}  "
               f"{float(noise.free_ring_dbc(sources, 1e6)):27.1f}  {len(ring['isf']):9d}  {ring['token_tau'] * 1e9:16.3f}")
         print(f"# estimate: N = {divide}: ISF from {ring['isf'].min() * 1e-15 * 1e12:+.3f} to {ring['isf'].max() * 1e-15 * 1e12:+.3f} "
-              f"ps/fC, fit residual {ring['fit_rms'] * 1e15:.1f} fs; noise fits within {misfit * 100:.0f} %")
+              f"ps/fC, fit residual {ring['fit_rms'] * 1e15:.1f} fs; token offset "
+              f"{'alternating' if ring['token_alternating'] else 'of one sign'}; noise fits within {misfit * 100:.0f} %")
         write_densities(folder / f"phase_noise_n{divide}.csv", sources, gain, frequency)
     if not found:
         print("# estimate: no N has a lock point, so there is no jitter estimate")

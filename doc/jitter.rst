@@ -1,0 +1,216 @@
+Jitter estimate
+===============
+
+The jitter row holds the integrated jitter of the output from 10 kHz to 50 MHz at ss to 10 ps
+rms (stretch 7 ps). ngspice has no periodic noise analysis and its devices are silent in
+transient, so every jitter and phase noise figure in this project is an ESTIMATE from simulated
+sensitivities and device noise. The model bench (``phasering.benches.model``) makes it at ss, at
+the lock point of each N, with the loop transfer of the model it fits in the same run. The
+mathematics is in ``phasering.model.noise`` and the runs in ``phasering.benches.noiseruns``.
+
+Sources
+-------
+
+Each source is read from its own block, referred to a point of the loop and shaped there by the
+loop transfer of the fitted model, L(s) of the loop model notes at the lock point's Icp, Kvco and
+N. The sources are independent and add in power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Read from
+     - Enters the output as
+   * - ring (stage devices)
+     - ISF run of the ring and .noise of stage 0 at 24 instants of one cycle
+     - timing rate through 1 / (1 + L)
+   * - token offset
+     - the same ISF run, from the rising edges of p0 after each kick
+     - first-order restoring with its own time constant (see below)
+   * - V2I and bias
+     - .noise of the bias and V2I driving the starving gates of nine stages, vctrl as the input
+     - Kvco / s, then 1 / (1 + L)
+   * - pump
+     - .noise of the bias and pump with up and dn both on, the output held at the lock point
+     - scaled by the reset pulse over the reference period, 2 pi / Icp, then N L / (1 + L)
+   * - filter resistor
+     - 4kTR through R and C1 with C2 across, at the corner's temperature
+     - Kvco / s, then 1 / (1 + L)
+   * - reference
+     - assumed: -150 dBc/Hz floor at 100 MHz, flicker corner 10 kHz
+     - N L / (1 + L)
+
+Every noise density is fitted to A/f + B over 10 kHz to 50 MHz, which keeps flicker and thermal
+noise apart, and the bench prints the worst relative misfit. The V2I's noise is referred to vctrl
+twice, from vbn and from vbp, and the larger of the two is taken at each frequency.
+
+Ring sensitivity
+----------------
+
+One transient of the ring, as the ring benches build it (the V2I and bias, the nine buffers and
+the phase bus as load), runs from reset, and from 22 ns on 20 triangular current kicks of 2.7 fC
+and 20 ps go into p0. The kicks come 3.618 periods apart (three periods and the golden fraction),
+so their phases spread evenly over the cycle. Each kick's lasting shift is found against the
+same ring unkicked: every edge of both polarities of all nine phases is taken as its train's
+offset for its parity (the two tokens that share a train), plus its count times the period, plus
+the shifts of the kicks before it, and the shifts come out of one linear least-squares fit.
+Edges less than two periods after a kick are left out, because the kicked token's own offset is
+still settling there. The ISF is the lasting shift over the kick's charge, against the kick's
+phase from the last rising edge of p0.
+
+A kick moves the token in flight. A share of that move stays with all four tokens (the lasting
+shift, the common mode that sets the phase noise), and the rest is an offset of the kicked token
+against the others, which only the Charlie action restores. The first three rising edges of p0
+after each kick, less the lasting shift, are fitted to d exp(-m T / tau) with one tau for all
+kicks, once with the sign alternating from edge to edge (the two rising tokens of the phase set
+apart) and once with one sign, and the better fit is kept. On the extracted ring the offset moves
+both rising edges of p0 the same way and settles within a period (tau 0.68 to 1.1 ns), so it
+enters as a VCO-side source of its own with that restoring time. Where it alternates, the
+output's rising edges come in turn from the two rising tokens, so it would appear about f0/2 and,
+at even N, through the one token that fb counts.
+
+The stage's noise is read at 24 instants of the last cycle before the first kick. Stage 0 is
+held there with its forward input (p7), reverse input (p2) and output (p0) at their levels in
+the run, vbp and vbn held at the V2I's levels, and the noise current into its output is read
+through a 0 V source as a short-circuit current (a current-controlled source turns it into a
+voltage for .noise; it is a measurement element, not part of the IP). The stage comes from its
+schematic, since the extraction is flat. White noise enters through the rms of ISF times noise,
+and flicker through the cycle mean of ISF times the flicker amplitude. The mean is taken apart
+over the instants where the ISF is positive (the falling edge, pull-down devices) and negative
+(the rising edge, pull-up devices), and the two add in power, because those devices are
+independent and a single signed mean would let them cancel. The nine stages are uncorrelated and
+add in power.
+
+Convergence
+-----------
+
+The kick must keep the ring linear, which puts it near 1% of a phase node's charge, below
+ngspice's default chgtol of 10 fC. Four runs of the same 20 kicks (band 0, vctrl 1.1 V at ss,
+598 MHz, 200 steps a cycle, extracted ring, kicks from 12 ns and the first four left out) set the
+kick and the tolerances:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kick
+     - chgtol
+     - Time (s)
+     - ISF against 2.7 fC at chgtol 1e-16, rms (share of rms)
+     - Largest difference (share of peak)
+   * - 2.7 fC
+     - 1e-16
+     - 216
+     - reference
+     -
+   * - 2.7 fC
+     - default (10 fC)
+     - 189
+     - 0.016
+     - 0.015
+   * - 1.35 fC
+     - 1e-16
+     - 
+     - 0.044
+     - 0.048
+   * - 1.35 fC
+     - default (10 fC)
+     - 182
+     - 0.042
+     - 0.055
+
+The two kick sizes give the same ISF within about 4.4% rms, and the default chgtol moves it by
+about 1.5%, so the bench runs 2.7 fC at the default chgtol and 200 steps a cycle (the tool notes'
+least for jitter). The residual of the lasting-shift fit grows with the kick (134 fs at 2.7 fC,
+68 fs at 1.35 fC, with one period left out), so it comes from the ring's slower answer to the kick
+and not from the solver, and leaving out two periods rather than one moved the ISF by about 2% of
+its peak. A run at 400 steps a cycle was not made.
+
+Figures
+-------
+
+The estimate by hand on the extracted ring, at the reachable lock points (make jitter at commit
+0deea11). Every figure is an estimate in ps rms over 10 kHz to 50 MHz unless marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, N = 5
+     - ss, N = 6
+     - ff, N = 8
+   * - band, lock point
+     - 1, 0.891 V
+     - 0, 1.108 V
+     - 0, 0.947 V
+   * - ring in the ISF run (MHz)
+     - 498.8
+     - 599.7
+     - 800.5
+   * - crossover (MHz, model)
+     - 1.42
+     - 0.76
+     - 1.96
+   * - ISF rms (ps/fC), lasting-shift fit residual (fs)
+     - 0.446, 303
+     - 0.260, 170
+     - 0.211, 21
+   * - token offset restoring time (ns), of one sign
+     - 1.13
+     - 0.73
+     - 0.55
+   * - ring (stage devices)
+     - 3.38
+     - 2.94
+     - 2.52
+   * - token offset
+     - 0.12
+     - 0.06
+     - 0.28
+   * - V2I and bias
+     - 15.07
+     - 10.86
+     - 12.16
+   * - pump
+     - 1.06
+     - 0.82
+     - 0.83
+   * - filter resistor
+     - 1.45
+     - 1.02
+     - 1.11
+   * - reference (assumed)
+     - 0.12
+     - 0.09
+     - 0.15
+   * - total
+     - 15.55
+     - 11.33
+     - 12.50
+   * - free-running ring at 1 MHz, own devices (dBc/Hz)
+     - -103.9
+     - -106.9
+     - -100.3
+
+The ring's own devices stay inside their budget (6.4 ps, and -95 dBc/Hz at 1 MHz at ss), but the
+V2I and bias take 10.9 to 15.1 ps against their 3 ps, so the row would be missed at every point
+that can be estimated (note on the V2I and bias noise). N = 7 and 8 have no lock point at ss,
+since band 0 reaches only 614.7 MHz there. At N = 6 the lock point sits near the top of band 0,
+where Kvco/f is 0.31 per V and the crossover falls to 0.76 MHz. doc/plots/phase_noise.png shows
+the estimate by source at ss, N = 5, drawn by ``python -m phasering.plots phase_noise
+--noise-table build/model/ss/phase_noise_n5.csv`` from that run.
+
+In CI the model bench at ss stops before its fit, because no band reaches 800 MHz for the step,
+so it prints no jitter_ps today and the estimate costs nothing there. It prints jitter_ps only
+where every N = 5 to 8 has a lock point, since a worst over fewer points would claim the points
+not reached. Once it runs, each lock point costs one ISF run (135 to 202 s by hand) and three
+noise decks (about 2 s).
+
+Cross-check
+-----------
+
+CROSSCHECK
+
+Runs and what was not run
+-------------------------
+
+RUNS

@@ -25,7 +25,8 @@ signed off on its own in signoff/ring.toml, and every PLL bench that holds the r
 extraction. Extracted, the ring reaches 800 MHz only at ff (745.6 MHz at tt and about 615 MHz at ss
 in band 0 at 1.2 V), so the PLL's rows at 800 MHz are missed at tt and ss and stand in
 signoff/pending. The buffers, selectors and loop blocks are not drawn and run as schematics. The
-jitter estimate is not built yet.
+jitter row is an estimate from the ring's impulse sensitivity and the blocks' device noise, which
+the model bench makes at ss once the ring holds every N there (jitter notes).
 signoff/pending lists everything still owed.
 
 ## Pinout
@@ -115,7 +116,10 @@ run took 58.7 minutes on five cores, with 250.1 minutes of user CPU time against
 bench minutes for pll.toml against 180; its longest run, lanes at ff, took 28.1 minutes against
 12 (pending row ci-bench-time). The clean-clone CI run of commit 420e26b passed with the same
 figures in every row, in 55.8 minutes on seven cores with 270.9 minutes of user CPU time and 283.9
-bench minutes for both configurations. Random jitter and phase noise are not estimated yet.
+bench minutes for both configurations. Random jitter is not estimated in CI, because the model
+bench stops before its fit at ss. Estimated by hand on the extracted ring (make jitter at commit
+0deea11) it is 15.55 and 11.33 ps rms at N = 5 and 6 at ss and 12.50 ps at N = 8 at ff against
+the row's 10 ps, most of it from the V2I and bias (jitter notes; note on the V2I and bias noise).
 
 The drawn ring, extracted, with the bias and the phase buffers from their schematics (ring-alone
 bench of signoff/ring.toml, clean-clone CI run of commit 420e26b):
@@ -155,7 +159,9 @@ Others:
 | `make lanes CORNER=ff` | ring, buffers and one selector driven by the ring at N = 5 and 8, start-up and all 18 moves |
 | `make spacing CORNER=tt SEED=3` | settled phase spacing of the ring and buffers at 800 MHz with one mismatch sample |
 | `make sensitivity CORNER=tt JOBS=4` | the spacing deck with a threshold offset on one device of stage 0 or buffer 0 at a time, and with mismatch on one device group at a time (six samples each): each device's and each group's share of the phase-step variance |
-| `make ring CORNER=ff` | frequency and Kvco of every band over the control range, the Charlie-model period beside each measured period and the token-offset decay; with `BAND=5`, one band and its spacing at vmid |
+| `make ring CORNER=ff` | frequency and Kvco of every band over the control range, the Charlie-model period beside each measured period, the token-offset decay and the free-running ring's phase noise at 1 MHz (an estimate from its ISF and .noise of a stage); with `BAND=5`, one band, its spacing and its phase noise at vmid |
+| `make jitter CORNER=ss N="5 6"` | the model bench's fit with its step at the highest N, then the jitter estimate at the lock point of each N, by source |
+| `python -m phasering.benches.noisecheck --corner ss --band 0 --vctrl 1.10835 --isf build/model/ss/jitter_n6` | the ring's ISF estimate against a transient with seeded noise currents on every phase node |
 | `make stage CORNER=ss` | Dff, Drr and the Charlie delay of a stage driven by stages and loaded as in the ring, its Charlie-model period, and the forward weight with ideal input edges |
 | `make drift CORNER=tt` | a band picked at one temperature and supply extreme, checked at the other |
 | `make spur CORNER=ss` | the loop in lock at 800 MHz with transistor detector, pump and filter around the fitted ring, and the reference spur from the control ripple |
@@ -170,7 +176,7 @@ Others:
 | `make extract` | the drawn ring's extraction into build/extracted/ring.spice |
 | `make draw`, then `python -m phasering.benches.subtraction --corner ff --band 0 --vctrl 1.0207` | the extracted ring's wiring on every phase node and stage inner node, and the ring-alone spacing deck as extracted, with the phase nodes' wiring equalised, and equalised with the coupling grounded (without `--band` and `--vctrl`, the ring-alone bench's operating point) |
 
-The benches run by hand (ring, drift, loop, model, spacing, spur, lanes) take the drawn ring's
+The benches run by hand (ring, drift, loop, model, jitter, spacing, spur, lanes) take the drawn ring's
 extraction; `RING=schematic` runs them on the schematic ring with its wire estimate.
 
 `make check` prints the pending list, runs signoff and then prints the time of every bench run,
@@ -189,4 +195,4 @@ it needs, calls `make check` and prints the user CPU time of the whole run last.
 | tests/ | pytest cases (cases/ holds inputs the project writes) |
 | layout/ | the ring's layout script |
 | signoff/ | pll.toml, ring.toml for the drawn ring, the locked limits copies and the pending list |
-| doc/ | design review, loop record, results, control logic notes, the drawn ring, failure notes and plots |
+| doc/ | design review, loop record, results, control logic notes, the drawn ring, the jitter estimate, failure notes and plots |
