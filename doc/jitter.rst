@@ -109,7 +109,7 @@ kick and the tolerances:
      - 0.015
    * - 1.35 fC
      - 1e-16
-     - 
+     - 224
      - 0.044
      - 0.048
    * - 1.35 fC
@@ -119,11 +119,15 @@ kick and the tolerances:
      - 0.055
 
 The two kick sizes give the same ISF within about 4.4% rms, and the default chgtol moves it by
-about 1.5%, so the bench runs 2.7 fC at the default chgtol and 200 steps a cycle (the tool notes'
-least for jitter). The residual of the lasting-shift fit grows with the kick (134 fs at 2.7 fC,
-68 fs at 1.35 fC, with one period left out), so it comes from the ring's slower answer to the kick
-and not from the solver, and leaving out two periods rather than one moved the ISF by about 2% of
-its peak. A run at 400 steps a cycle was not made.
+about 1.6%, so the bench runs 2.7 fC at the default chgtol. The residual of the lasting-shift fit
+grows with the kick (103 fs at 2.7 fC and 53 fs at 1.35 fC, two periods left out), so it comes
+from the ring's slower answer to the kick rather than from the solver. Leaving out two periods
+rather than one moved the ISF by about 2% of its peak.
+
+The step was checked on the bench's own ISF run at ss, N = 6 (band 0, 1.108 V): the same deck at
+400 steps a cycle (313 s against 159 s) moves single kicks by up to 8% of the peak, but the ISF's
+rms by 0.3% and the ring's white and flicker rates by 0.4 and 0.7%, so the bench keeps 200 steps
+a cycle, the tool notes' least for jitter.
 
 Figures
 -------

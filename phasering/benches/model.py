@@ -424,13 +424,13 @@ def main(argv=None):
     print(f"icp_ua = {nominal['icp_a'] * 1e6:.3f}")
     print(f"ring_lag_ns = {lag * 1e9:.3f}")
     sys.stdout.flush()
-    if corner == JITTER_CORNER:
-        print_jitter(folder, corner, fit, at_vmid, DIVIDES, row=True)
-        sys.stdout.flush()
 
     # LOGIC
     if not args.no_logic:
         logic_cases(fit_path)
+    if corner == JITTER_CORNER:
+        sys.stdout.flush()
+        print_jitter(folder, corner, fit, at_vmid, DIVIDES, row=True)
     print(f"# bench time {clock.time() - started[1]:.0f} s wall, model and logic {clock.process_time() - started[0]:.1f} s CPU in Python")
     return 0
 
