@@ -66,8 +66,13 @@ kicks, once with the sign alternating from edge to edge (the two rising tokens o
 apart) and once with one sign, and the better fit is kept. On the extracted ring the offset moves
 both rising edges of p0 the same way and settles within a period (tau 0.68 to 1.1 ns), so it
 enters as a VCO-side source of its own with that restoring time. Where it alternates, the
-output's rising edges come in turn from the two rising tokens, so it would appear about f0/2 and,
-at even N, through the one token that fb counts.
+output's rising edges come in turn from the two rising tokens, so it appears about f0/2 and, at
+even N, through the one token that fb counts. The ring bench's token decay (1.117 ns at ff near
+800 MHz, 1.627 ns at ss near 500 MHz) follows the alternating offset of the two rising tokens,
+which three edges a kick cannot separate from the faster one-sign answer. Taken alternating at
+the ring bench's decay time instead, with the same kicks, the token offset's share falls from
+0.12, 0.06 and 0.28 ps to 0.04, 0.04 and 0.16 ps at the three points below, and no total moves
+by 0.01 ps.
 
 The stage's noise is read at 24 instants of the last cycle before the first kick. Stage 0 is
 held there with its forward input (p7), reverse input (p2) and output (p0) at their levels in
@@ -217,4 +222,39 @@ CROSSCHECK
 Runs and what was not run
 -------------------------
 
-RUNS
+Every run below is on the drawn ring's extraction (``make extract``), with the bias, buffers,
+stage and V2I of the noise decks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figures
+     - Run
+     - Commit
+   * - convergence (kick size and chgtol)
+     - ``noiseruns.isf_deck("ss", 0, 1.1, 1 / 600e6, 20, charge, chgtol)`` run by ``spice.run``, charge 2.7 and 1.35 fC, chgtol default and 1e-16
+     - 7b93b28 (kicks from 12 ns)
+   * - estimate at ss, N = 5 and 6
+     - ``make jitter CORNER=ss N="5 6"`` (916 s)
+     - 0deea11
+   * - estimate at ff, N = 8
+     - ``make jitter CORNER=ff N=8`` (951 s)
+     - 0deea11
+   * - step convergence
+     - the ss, N = 6 ISF deck of that run with both tran steps halved, run by ngspice
+     - 0deea11
+   * - V2I and bias breakdown
+     - the ss, N = 5 V2I noise deck of that run at 1 MHz, with the per-device contributions printed
+     - 0deea11
+   * - free-running ring at ss, band 0, vmid
+     - ``make ring CORNER=ss BAND=0``: -104.09 dBc/Hz at 1 MHz (phase_noise_estimate_dbc, 532.6 MHz), -91.0 dBc/Hz with the V2I and bias
+     - e78fa8b
+   * - cross-check
+     - ``python -m phasering.benches.noisecheck --corner ss --band 0 --vctrl 1.10835 --isf build/model/ss/jitter_n6``
+     - e6fd242
+
+Not run: the estimate at tt and on the schematic ring, ss at N = 7 and 8 (no lock point), ff at
+N = 5 to 7, both ends of every band (jitter-sweeps), and a clean-clone CI run with the estimate in
+(at ss the model bench stops before it). The buffers' and selectors' noise is left out of the
+estimate, and the cross-check covers the white part of the ring's noise only, not its flicker or
+the token offset.

@@ -233,3 +233,17 @@ def test_worst_lock_point_in_either_order(order):
     assert divide == 6 and shares["total"] == 7e-12
     with pytest.raises(FitError):
         noise.worst({})
+
+
+def test_known_isf_and_noise_give_known_phase_noise():
+    # A stage whose ISF is +-400 s/C (0.4 ps/fC) over half the cycle each and whose white noise is
+    # 1e-22 A^2/Hz throughout: rate 9 x 400^2 x 1e-22, and at 1 MHz from 600 MHz
+    # (2 pi 6e8)^2 x rate / (2 pi 1e6)^2 / 2.
+    sensitivity = numpy.array([400.0, 400.0, -400.0, -400.0])
+    white, _ = noise.cyclostationary(sensitivity, numpy.full(4, 1e-22), numpy.zeros(4))
+    point = sources(ring_white=noise.STAGES * white)
+    expected = 10 * math.log10(600 ** 2 * noise.STAGES * 400 ** 2 * 1e-22 / 2)
+    assert float(noise.free_ring_dbc(point, 1e6)) == pytest.approx(expected, abs=1e-9)
+    assert expected == pytest.approx(-105.86, abs=0.01)
+    jitter = noise.estimate(point, NO_LOOP)["ring"]
+    assert jitter == pytest.approx(math.sqrt(noise.STAGES * 1.6e-17 / (4 * math.pi ** 2) * (1e-4 - 2e-8)), rel=1e-3)
