@@ -14,12 +14,11 @@ from ..model import noise
 from . import noiseruns, parts
 
 # The noise is the stage's white short-circuit noise from .noise, averaged over the cycle, raised
-# by SCALE in power so that the ring's timing walk stands well above the solver's own error. It
-# stays linear: a 10 ps sample carries about 7 fC at 1e5, and a lasting shift is about a third of
-# the kick that makes it.
-SCALE = 1e5
-SAMPLE = 10e-12
-RUN = 200e-9
+# by SCALE in power so that the ring's timing walk (about 0.3 ps a period unscaled) stands well
+# above the solver's own error while it stays small against the period.
+SCALE = 10
+SAMPLE = 20e-12
+RUN = 150e-9
 LAGS = range(2, 21)
 
 
@@ -58,7 +57,7 @@ def kick_charge(deck):
     return peak * (end - start) / 2
 
 
-def check_deck(corner, band, vctrl, level, period):
+def check_deck(corner, band, vctrl, level, period, seed=1):
     """Two rings on the same time steps, one with a seeded gaussian current on every phase node."""
     vdd = parts.supplies(corner)
     deviation = math.sqrt(SCALE * level / (2 * SAMPLE))
@@ -68,7 +67,10 @@ def check_deck(corner, band, vctrl, level, period):
     body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {period / noiseruns.STEPS_A_CYCLE / 2:.4g} {RUN:g} 0 {period / noiseruns.STEPS_A_CYCLE:.4g}",
              f"wrdata check.txt {' '.join(saved)}", "quit", ".endc"]
-    return parts.deck("ring noise cross-check", corner, parts.LEAVES_RING, ["pll", "wires"], "\n".join(body))
+    text = parts.deck("ring noise cross-check", corner, parts.LEAVES_RING, ["pll", "wires"], "\n".join(body))
+    if ".option seed=1" not in text:
+        raise corners.CornerError("the corner's model lines hold no seed to set")
+    return text.replace(".option seed=1", f".option seed={seed}")
 
 
 def walk_rate(reference, noisy, period, lags=LAGS):
@@ -104,6 +106,7 @@ def main(argv=None):
     parser.add_argument("--band", type=int, required=True)
     parser.add_argument("--vctrl", type=float, required=True)
     parser.add_argument("--isf", required=True, help="an ISF run's folder at the same point, for example build/model/ss/jitter_n6")
+    parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
     vdd = parts.supplies(args.corner)
     started = clock.time()
@@ -112,8 +115,8 @@ def main(argv=None):
     rising = measure.crossings(table["time"], table["v(p0)"], vdd / 2, "rise")
     rate, level, period = predicted_rate(isf, vdd, float(numpy.median(numpy.diff(rising[-20:]))))
 
-    folder = spice.work_folder("noisecheck", args.corner)
-    spice.run(folder, "check", check_deck(args.corner, args.band, args.vctrl, level, period))
+    folder = spice.work_folder("noisecheck", f"{args.corner}_seed{args.seed}")
+    spice.run(folder, "check", check_deck(args.corner, args.band, args.vctrl, level, period, args.seed))
     waves_found = noiseruns.read_kicked(folder / "check.txt")
     time = waves_found["time"]
     measured = []
@@ -124,7 +127,7 @@ def main(argv=None):
         measured.append(walk_rate(reference, noisy, period)[0])
     found = float(numpy.mean(measured))
     print(f"# ESTIMATE check at {args.corner}, band {args.band}, vctrl {args.vctrl:.4f} V, {parts.ring_kind()}: stationary white "
-          f"current noise of {level:.3g} A^2/Hz x {SCALE:g} on every phase node, seeded by the corner's model lines")
+          f"current noise of {level:.3g} A^2/Hz x {SCALE:g} on every phase node, seed {args.seed}")
     print(f"# predicted from the ISF: timing rate {rate * SCALE:.4g} /Hz; transient: {found:.4g} /Hz "
           f"(phases {min(measured):.3g} to {max(measured):.3g}); ratio {found / (rate * SCALE):.3f}")
     print(f"# over {RUN * 1e9:g} ns at {noiseruns.STEPS_A_CYCLE} steps a cycle; check time {clock.time() - started:.0f} s")

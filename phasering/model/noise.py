@@ -1,11 +1,8 @@
 """Jitter and phase noise estimated from the ring's impulse sensitivity and the blocks' device noise.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
-here is an estimate from simulated sensitivities and device noise.
-
-Timing noise is carried as the one-sided spectral density of the output edges' timing error x
-(s^2/Hz). Phase noise in dBc/Hz at the output frequency f0 is then (2 pi f0)^2 S_x / 2, and the
-rms jitter over a band is the square root of the integral of S_x over it."""
+here is an estimate. Timing noise is the one-sided density of the output edges' timing error x
+(s^2/Hz); phase noise at f0 is (2 pi f0)^2 S_x / 2 in dBc/Hz."""
 
 import dataclasses
 import math
