@@ -19,7 +19,7 @@ from . import noiseruns, parts
 SCALE = 10
 SAMPLE = 20e-12
 RUN = 150e-9
-LAGS = range(2, 21)
+LAGS = range(2, 11)
 
 
 def isf_kicks(deck):
@@ -75,13 +75,14 @@ def check_deck(corner, band, vctrl, level, period, seed=1):
 
 def walk_rate(reference, noisy, period, lags=LAGS):
     """Timing-rate density (1/Hz) from the walk of the noisy ring's edges against the reference's:
-    the variance of the walk over a lag of k periods grows as rate k T / 2, and a constant takes
-    the token offsets, which do not grow."""
+    the mean square of the walk over a lag of k periods grows as rate k T / 2, and a constant takes
+    the token offsets, which do not grow. The mean step is not taken off, since over a short run
+    that would take part of the walk with it."""
     times, shifts = edge_pairs(reference, noisy, period)
     spread = []
     for lag in lags:
         steps = shifts[lag:] - shifts[:-lag]
-        spread.append(float(numpy.var(steps)))
+        spread.append(float(numpy.mean(steps ** 2)))
     slope, _ = numpy.polyfit(numpy.array(list(lags)) * period, spread, 1)
     if slope <= 0:
         raise measure.MeasureError("the noisy ring's edges do not walk away from the reference's")
@@ -106,7 +107,8 @@ def main(argv=None):
     parser.add_argument("--band", type=int, required=True)
     parser.add_argument("--vctrl", type=float, required=True)
     parser.add_argument("--isf", required=True, help="an ISF run's folder at the same point, for example build/model/ss/jitter_n6")
-    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--seeds", type=int, nargs="+", default=[1])
+    parser.add_argument("--reread", action="store_true", help="read the seeds' earlier runs instead of running them")
     args = parser.parse_args(argv)
     vdd = parts.supplies(args.corner)
     started = clock.time()
@@ -114,23 +116,29 @@ def main(argv=None):
     table = noiseruns.read_kicked(isf / "isf.txt")
     rising = measure.crossings(table["time"], table["v(p0)"], vdd / 2, "rise")
     rate, level, period = predicted_rate(isf, vdd, float(numpy.median(numpy.diff(rising[-20:]))))
-
-    folder = spice.work_folder("noisecheck", f"{args.corner}_seed{args.seed}")
-    spice.run(folder, "check", check_deck(args.corner, args.band, args.vctrl, level, period, args.seed))
-    waves_found = noiseruns.read_kicked(folder / "check.txt")
-    time = waves_found["time"]
-    measured = []
-    for k in range(parts.PHASES):
-        reference = measure.crossings(time, waves_found[f"v(reference_p{k})"], vdd / 2, "rise")
-        noisy = measure.crossings(time, waves_found[f"v(noisy_p{k})"], vdd / 2, "rise")
-        reference = reference[reference > noiseruns.KICK_SETTLE]
-        measured.append(walk_rate(reference, noisy, period)[0])
-    found = float(numpy.mean(measured))
     print(f"# ESTIMATE check at {args.corner}, band {args.band}, vctrl {args.vctrl:.4f} V, {parts.ring_kind()}: stationary white "
-          f"current noise of {level:.3g} A^2/Hz x {SCALE:g} on every phase node, seed {args.seed}")
-    print(f"# predicted from the ISF: timing rate {rate * SCALE:.4g} /Hz; transient: {found:.4g} /Hz "
-          f"(phases {min(measured):.3g} to {max(measured):.3g}); ratio {found / (rate * SCALE):.3f}")
-    print(f"# over {RUN * 1e9:g} ns at {noiseruns.STEPS_A_CYCLE} steps a cycle; check time {clock.time() - started:.0f} s")
+          f"current noise of {level:.3g} A^2/Hz x {SCALE:g} on every phase node; predicted from the ISF: timing rate "
+          f"{rate * SCALE:.4g} /Hz")
+
+    found = []
+    for seed in args.seeds:
+        folder = spice.work_folder("noisecheck", f"{args.corner}_seed{seed}")
+        if not args.reread:
+            spice.run(folder, "check", check_deck(args.corner, args.band, args.vctrl, level, period, seed))
+        waves_found = noiseruns.read_kicked(folder / "check.txt")
+        time = waves_found["time"]
+        measured = []
+        for k in range(parts.PHASES):
+            reference = measure.crossings(time, waves_found[f"v(reference_p{k})"], vdd / 2, "rise")
+            noisy = measure.crossings(time, waves_found[f"v(noisy_p{k})"], vdd / 2, "rise")
+            measured.append(walk_rate(reference[reference > noiseruns.KICK_SETTLE], noisy, period)[0])
+        found.append(float(numpy.mean(measured)))
+        print(f"# seed {seed}: transient {found[-1]:.4g} /Hz (phases {min(measured):.3g} to {max(measured):.3g}), "
+              f"ratio {found[-1] / (rate * SCALE):.3f}")
+    spread = numpy.std(found) / math.sqrt(len(found)) if len(found) > 1 else float("nan")
+    print(f"# mean of {len(found)} seeds: ratio {numpy.mean(found) / (rate * SCALE):.3f}, standard error "
+          f"{spread / (rate * SCALE):.3f}; {RUN * 1e9:g} ns a seed at {noiseruns.STEPS_A_CYCLE} steps a cycle; "
+          f"check time {clock.time() - started:.0f} s")
     return 0
 
 
