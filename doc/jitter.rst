@@ -47,8 +47,8 @@ twice, from vbn and from vbp, and the larger of the two is taken at each frequen
 Ring sensitivity
 ----------------
 
-One transient of the ring, as the ring benches build it (the V2I and bias, the nine buffers and
-the phase bus as load), runs from reset, and from 22 ns on 20 triangular current kicks of 2.7 fC
+One transient of the ring with its V2I and bias and the nine buffers as load, as the ring-alone
+bench builds it, runs from reset, and from 22 ns on 20 triangular current kicks of 2.7 fC
 and 20 ps go into p0. The kicks come 3.618 periods apart (three periods and the golden fraction),
 so their phases spread evenly over the cycle. Each kick's lasting shift is found against the
 same ring unkicked: every edge of both polarities of all nine phases is taken as its train's
@@ -64,7 +64,7 @@ against the others, which only the Charlie action restores. The first three risi
 after each kick, less the lasting shift, are fitted to d exp(-m T / tau) with one tau for all
 kicks, once with the sign alternating from edge to edge (the two rising tokens of the phase set
 apart) and once with one sign, and the better fit is kept. On the extracted ring the offset moves
-both rising edges of p0 the same way and settles within a period (tau 0.68 to 1.1 ns), so it
+both rising edges of p0 the same way and settles within a period (tau 0.55 to 1.13 ns), so it
 enters as a VCO-side source of its own with that restoring time. Where it alternates, the
 output's rising edges come in turn from the two rising tokens, so it appears about f0/2 and, at
 even N, through the one token that fb counts. The ring bench's token decay (1.117 ns at ff near
@@ -217,7 +217,46 @@ noise decks (about 2 s).
 Cross-check
 -----------
 
-CROSSCHECK
+The ring's estimate was checked once against a transient with noise in it, at ss, N = 6 (band 0,
+vctrl 1.10835 V, the point of the bench's ISF run). Two rings run on the same time steps, one of
+them with a seeded gaussian current (trrandom, 20 ps samples) into each of its nine phase nodes.
+The current's density is the stage's white short-circuit noise from .noise averaged over the
+cycle (6.74e-23 A^2/Hz), raised ten times in power so that the walk of the noisy ring's edges
+against the quiet ring's (about 1 ps a period) stands well above the solver's error. Through the
+ISF of the bench's run that noise predicts a timing rate of 3.891e-16 /Hz, nine times the cycle
+mean of ISF squared times the density. The transient gives the rate from the mean square of the
+walk over 2 to 10 periods, which grows as rate k T / 2, read on every phase and averaged. Each
+run holds only 77 periods after the rings settle, so four seeds were run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Transient rate (1/Hz)
+     - Transient over the ISF's prediction
+   * - 1
+     - 2.262e-16
+     - 0.581
+   * - 2
+     - 4.707e-16
+     - 1.210
+   * - 3
+     - 2.287e-16
+     - 0.588
+   * - 4
+     - 3.590e-16
+     - 0.923
+   * - mean
+     - 3.212e-16
+     - 0.825, standard error 0.131
+
+The transient agrees with the estimate within about 1.3 standard errors, 0.91 in jitter, so no
+factor of two or lost term stands between the ISF and the phase noise it predicts. The check
+covers the white part only, with stationary noise, and its rings carry the phase bus and clock
+loads beyond the buffers as in the token-decay runs, which the ISF run does not. Each seed took
+930 to 968 s. The seeds ran as ``python -m phasering.benches.noisecheck --corner ss --band 0
+--vctrl 1.10835 --isf build/model/ss/jitter_n6`` with seeds 1 to 4 (the deck of commit 647a845),
+and the table comes from ``--seeds 1 2 3 4 --reread`` at commit 5231d6d.
 
 Runs and what was not run
 -------------------------
@@ -250,8 +289,8 @@ stage and V2I of the noise decks from their schematics.
      - ``make ring CORNER=ss BAND=0``: -104.09 dBc/Hz at 1 MHz (phase_noise_estimate_dbc, 532.6 MHz), -91.0 dBc/Hz with the V2I and bias
      - e78fa8b
    * - cross-check
-     - ``python -m phasering.benches.noisecheck --corner ss --band 0 --vctrl 1.10835 --isf build/model/ss/jitter_n6``
-     - e6fd242
+     - ``python -m phasering.benches.noisecheck --corner ss --band 0 --vctrl 1.10835 --isf build/model/ss/jitter_n6``, four seeds, then ``--seeds 1 2 3 4 --reread``
+     - 5231d6d (the runs' deck at 647a845)
 
 Not run: the estimate at tt and on the schematic ring, ss at N = 7 and 8 (no lock point), ff at
 N = 5 to 7, both ends of every band (jitter-sweeps), and a clean-clone CI run with the estimate in
