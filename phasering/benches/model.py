@@ -378,7 +378,7 @@ def main(argv=None):
     spice.run(folder, "bias", bias_deck(corner))
     bias_time = bias_settle(folder)
 
-    # The step runs in the band the search would pick for 800 MHz, about its lock point.
+    # The step runs in the band the search would pick for 800 MHz (by hand, the highest N asked), about its lock point.
     at_vmid = numpy.array([numpy.interp(levels["vmid"], CONTROL, row) for row in frequency])
     band = ringruns.choose_band(at_vmid, step_divide * FREF)
     curve = Curve(bands[band])
