@@ -209,7 +209,9 @@ the estimate by source at ss, N = 5, drawn by ``python -m phasering.plots phase_
 --noise-table build/model/ss/phase_noise_n5.csv`` from that run.
 
 In CI the model bench at ss stops before its fit, because no band reaches 800 MHz for the step,
-so it prints no jitter_ps today and the estimate costs nothing there. It prints jitter_ps only
+so it prints no jitter_ps today and the estimate costs nothing there (``signoff sim
+signoff/pll.toml model --corner ss`` at commit b8d05a3 stopped at the step as before, and at ff,
+where the estimate does not run, it printed the same figures as the clean-clone CI run). It prints jitter_ps only
 where every N = 5 to 8 has a lock point, since a worst over fewer points would claim the points
 not reached. Once it runs, each lock point costs one ISF run (135 to 202 s by hand) and three
 noise decks (about 2 s).
