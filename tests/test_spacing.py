@@ -199,7 +199,9 @@ def stub_spacing(monkeypatch, tmp_path, vctrl, probed):
     from phasering.benches import ringruns, spacing
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(ringruns, "operating_point", lambda folder, corner, sample, vdd: (0, vctrl))
-    monkeypatch.setattr(ringruns, "spacing_probe", lambda folder, corner, sample, band, level, vdd: probed)
+    # The reach probe at band 0, 1.2 V passes, so only the secant step's probe can stop the bench.
+    monkeypatch.setattr(ringruns, "spacing_probe",
+                        lambda folder, corner, sample, band, level, vdd: 900e6 if (band, level) == (0, 1.2) else probed)
 
     def long_run(*args, **kwargs):
         raise LongRun()

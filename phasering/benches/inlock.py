@@ -167,6 +167,7 @@ def main(argv=None):
     target = ringruns.DIVIDE * whole.FREF
 
     # BAND AND FIRST GUESS
+    ringruns.reach(folder / "reach", corner, vdd, target, ringruns.REACH_TOLERANCE)
     levels = ringruns.bias_levels(folder, corner)
     at_vmid = ringruns.bands_at_vmid(folder, corner, levels, vdd)
     band = ringruns.choose_band(at_vmid, target)

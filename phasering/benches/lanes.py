@@ -137,6 +137,7 @@ def main(argv=None):
     corner, vdd = args.corner, parts.supplies(args.corner)
     folder = spice.work_folder("lanes", corner)
     began = time.monotonic()
+    ringruns.reach(folder / "reach", corner, vdd, max(DIVIDES) * FREF, FREQUENCY_TOLERANCE)
 
     # BAND SEARCH AT VMID
     # A band probed for one N is not run again for the other.

@@ -131,6 +131,7 @@ def main(argv=None):
     folder = spice.work_folder("loop", corner)
     target = DIVIDE * FREF
     started = clock.time()
+    ringruns.reach(folder / "reach", corner, vdd, target, ringruns.REACH_TOLERANCE)
 
     # RING AND BLOCK RUNS
     levels = ringruns.bias_levels(folder, corner)

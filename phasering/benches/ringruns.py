@@ -141,6 +141,28 @@ def band_and_guess(folder, corner, vmid, vdd, target=TARGET):
     return band, float(numpy.clip(guess, FIT_CONTROL[0], FIT_CONTROL[-1]))
 
 
+# REACH PROBE
+# No band search or lock point runs the ring faster than band 0 at the top of the control range,
+# so a ring short of the target there gives no figure whatever the search does. Benches that need
+# the target probe that setting first and stop before their other runs.
+REACH_BAND = 0
+REACH_TOLERANCE = 0.02
+
+
+def check_reach(frequency, target, tolerance, vctrl=LOCK_RANGE[1]):
+    """The reach probe's frequency, or MeasureError where it lies more than tolerance below target."""
+    checked(frequency, REACH_BAND)
+    if frequency < target * (1 - tolerance):
+        raise measure.MeasureError(f"band {REACH_BAND} does not reach {target / 1e6:.0f} MHz: it runs at {frequency / 1e6:.1f} MHz "
+                                   f"at {vctrl:.2f} V, the top of the control range, over {tolerance:.0%} below")
+    return frequency
+
+
+def reach(folder, corner, vdd, target, tolerance):
+    """check_reach on one BAND_RUN run of band 0 at the top of the control range."""
+    return check_reach(band_probe(folder, corner, REACH_BAND, LOCK_RANGE[1], vdd), target, tolerance)
+
+
 def bands_at_vmid(folder, corner, levels, vdd):
     """Frequency of every band at vmid from short runs, for the band choice."""
     spice.run(folder, "bands", ring_deck(corner, [(band, levels["vmid"]) for band in range(8)], run=BAND_RUN))

@@ -32,6 +32,9 @@ def main(argv=None):
     label = args.corner + ("" if args.seed is None else f"_seed{args.seed}")
     folder = spice.work_folder("spacing", label)
 
+    top = ringruns.LOCK_RANGE[1]
+    ringruns.check_reach(ringruns.spacing_probe(folder, args.corner, args.seed, ringruns.REACH_BAND, top, vdd), ringruns.TARGET,
+                         TOLERANCE, top)
     band, vctrl = ringruns.operating_point(folder, args.corner, args.seed, vdd)
     # A secant step beyond the control range is probed first, so that a ring too slow for the
     # target stops before the long run. The secant overshoots on the ring's compressing curve.
