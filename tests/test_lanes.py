@@ -1,5 +1,6 @@
 """Tests of the lane figures on synthetic waveforms, and of the lanes bench timing, band search and vctrl steps."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -441,6 +442,14 @@ def test_schedule_is_in_lane_periods():
     for name in ("toggles", "dir", "park", "restart", "stop"):
         assert numpy.asarray(slow[name]) - bench.RESET_UNTIL == pytest.approx(
             (numpy.asarray(fast[name]) - bench.RESET_UNTIL) * 1.6)
+
+
+@pytest.mark.parametrize("period, step", [(1.25e-9, 25e-12), (2e-9, 25e-12), (1e-9, 20e-12)])
+def test_lane_run_step_is_held_to_25_ps(period, step):
+    text = bench.lane_deck("tt", 5, 0.8, period, bench.SAVED)
+    words = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", text, re.M).groups()
+    assert float(words[0]) == pytest.approx(step) and float(words[2]) == pytest.approx(step)
+    assert float(words[1]) == pytest.approx(bench.schedule(period)["stop"], rel=1e-5)
 
 
 # BAND SEARCH

@@ -44,6 +44,10 @@ DIR_HOLD = 3
 PARK_PERIODS = lanes.SYNC_PERIODS + 1.4
 RESTART_PERIODS = lanes.SYNC_PERIODS + 2
 STEPS_PER_CYCLE = 50
+# The step also stays within 25 ps, the N = 8 value. At N = 5 the 40 ps of 50 steps a cycle made
+# the solver reject about 30 % of its time points on the ring's edges at ff, which cost 2.3 times
+# the run time of 25 ps steps.
+MAX_STEP = 25e-12
 EDGE = 100e-12
 
 
@@ -118,7 +122,7 @@ def lane_deck(corner, band, vctrl, period, saved):
     # the lane run's time.
     body += [parts.lane_loads("other_lane_inputs", 3)] + [f"Xother{k} q{k} vdd 0 other_lane_inputs" for k in range(parts.PHASES)]
 
-    step = period / STEPS_PER_CYCLE
+    step = min(period / STEPS_PER_CYCLE, MAX_STEP)
     body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {step:.4g} {times['stop']:.6g} 0 {step:.4g}", f"wrdata lanes.txt {' '.join(saved)}", "quit", ".endc"]
     return parts.deck("lanes", corner, LEAVES, ["pll", "wires"], "\n".join(body))
