@@ -208,3 +208,152 @@ What is left
   its band and vctrl.
 - The ring and model sweeps cannot share one run while signoff takes each figure from the bench
   of its name (pending row ring-model-merge).
+
+Fourth round: the drawn ring
+----------------------------
+
+With the extracted ring in every bench that holds the ring, the clean-clone CI run of commit
+33a8a85 spent 271.4 bench minutes on pll.toml's rows, 7.9 on its faults and 5.6 on ring.toml's
+bench, against 180. Five runs passed 12 minutes, all at ff: lanes 31.6, inlock 20.4, model 14.7,
+loop 14.3 and ring 12.5.
+
+Cause
+~~~~~
+
+At tt and ss the extracted ring does not reach 800 MHz (band 0 at 1.2 V: 745.6 and 614.7 MHz),
+so the benches that need the 800 MHz lock point cannot give a figure there. They still ran their
+band search, vctrl probes and fits before stopping, and the lanes bench ran a whole N = 8 lane run
+at a vctrl far above the control range (1.28 V at tt, 1.92 V at ss). Together with the 20 spacing
+samples at tt that came to about 87 bench minutes with no figure.
+
+At ff the lanes bench's N = 5 run took 21.4 minutes against 7.0 for N = 8. Its time step was
+held to 50 steps a lane period, 40 ps at 500 MHz, which is too long for the ring's edges, so the
+solver rejected a third of its time points and needed twice the Newton iterations of each kept
+point. The first 30 ns of the ff lane runs, run alone with ``rusage all``, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, largest step
+     - Seconds
+     - Points kept
+     - Points rejected
+     - Iterations
+   * - N = 5 (band 5, 0.823 V), 40 ps
+     - 139.2
+     - 1335
+     - 552
+     - 20117
+   * - N = 5, 25 ps
+     - 59.9
+     - 1333
+     - 207
+     - 9151
+   * - N = 5, 20 ps
+     - 70.1
+     - 1572
+     - 152
+     - 9554
+   * - N = 5, 12.5 ps
+     - 78.8
+     - 2426
+     - 0
+     - 11741
+   * - N = 8 (band 0, 0.945 V), 40 ps
+     - 142.8
+     - 1591
+     - 683
+     - 21269
+   * - N = 8, 25 ps
+     - 75.7
+     - 1426
+     - 354
+     - 10503
+   * - N = 8, 20 ps
+     - 71.3
+     - 1608
+     - 184
+     - 10040
+   * - N = 8, 12.5 ps
+     - 84.6
+     - 2438
+     - 0
+     - 12414
+
+Fix
+~~~
+
+- Reach probe: the spacing, lanes, loop and inlock benches first run band 0 at 1.2 V, the top of
+  the control range and the fastest setting inside it, in one short run. A ring more than 2 % short of 800 MHz there (3 % for the lanes bench, its own bus
+  tolerance) stops the bench with no figure before any other run. The lanes, loop and inlock
+  benches use the 20 ns band probe, and the spacing bench its own 18 ns probe with the sample's
+  mismatch and the lane loads. The probe costs 0.3 to 0.4 minutes at ff.
+- The lanes bench's lane runs are held to 25 ps steps, the N = 8 value, so N = 8 is unchanged.
+
+The probe is stricter than the checks it comes before. A ring that reaches 800 MHz only above
+1.2 V now stops at the probe, where before the spacing bench went on up to 1.3 V and the lanes
+bench to whatever vctrl its secant gave. Such a lock point lies outside the range in which the
+pump's currents match, and the loop could not hold it.
+
+We ran each changed bench on one core of its own with ``taskset -c 6 signoff sim
+signoff/pll.toml BENCH --corner C`` (core 7 for the loop bench at ff), at tt and ss with commit
+a01ed39 and at ff with commit 1651084. Minutes before are the run folders of the 33a8a85 run, in
+which eight runs shared the machine. The machine was shared with other work here too, and the same run varied by up to a third: the inlock bench at ff took 17.39 and 19.26
+minutes in two runs, and its band run 2.07 and 2.79.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt before / after
+     - ss before / after
+     - ff before / after
+   * - lanes
+     - 7.23 / 0.31
+     - 6.02 / 0.35
+     - 31.60 / 19.24
+   * - loop
+     - 6.06 / 0.42
+     - 5.90 / 0.28
+     - 14.33 / 14.38
+   * - inlock
+     - 3.52 / 0.39
+     - 3.19 / 0.36
+     - 20.45 / 17.39, 19.26
+   * - spacing, each of 20 samples
+     - 1.34 to 1.62 / 0.34
+     -
+     -
+
+At tt and ss every one of these benches now stops at the probe: band 0 runs at 745.4 MHz at tt
+and 614.8 MHz at ss, and the two spacing samples run at 745.0 and 734.8 MHz. None of them printed
+a figure there before. At ff the loop and inlock benches print the same lines as in the 33a8a85
+run. The lanes bench prints the same N = 8 figures, and the smallest N = 5 pulse moves from 0.3807
+to 0.3791 T with the shorter step, against a limit of at least 0.35 T. The same N = 5 deck at
+12.5 ps steps gave 0.3806 T, so the reading moves by up to 0.0016 T with the step, and 25 ps
+gives the lowest of the three. We kept 25 ps, the fastest step in the table above.
+
+From these runs we estimate about 222 bench minutes for a whole CI run, against 285 in the
+33a8a85 run and a budget of 180. pll.toml's rows fall from 271.4 to about 208.5 minutes, and the
+faults and ring.toml are unchanged. The estimate keeps each ff run at its minutes in the 33a8a85
+run plus the probe, less 12.0 minutes for the N = 5 lane run, and counts 0.34 minutes for each
+spacing sample. It is an estimate from single-bench runs, not a CI run. Runs over 12 minutes
+remain, all at ff: inlock about 20.8, lanes about 20.0, model 14.7, loop about 14.7 and ring 12.5.
+
+What is left
+~~~~~~~~~~~~
+
+- The model bench at tt and ss (11.0 and 9.6 minutes) still sweeps the ring before it finds no
+  lock point. The same probe would save about 20 bench minutes there.
+- The inlock bench at ff spends 11.5 to 12.4 minutes in its whole-deck run of ten cycles. That run
+  rejects no time point at 12.5 ps steps (the first 30 ns took 187 s, 2451 points, 4.9 iterations
+  a point), so the step is no lever, and the four transistor selectors remain the largest share
+  of its devices.
+- The lanes bench at ff still runs over 12 minutes, because each of its lane runs holds the
+  extracted ring for 130 lane periods (6.7 and 9.4 minutes).
+- The loop bench's settling run is held by its step, not by rejected points: its first 400 ns
+  at ff took 26.0 s at 20 ps steps and 49.5 s at 10 ps.
+- The spur bench at tt and ss (2.8 and 2.6 minutes) still runs its band search and ring step
+  before it finds the lock point outside the control range.
+- The loop, model and ring benches at ff run 12.5 to 15 minutes. Their ring sweeps and band runs
+  use the shared ring deck, whose step also sets the model bench's figures.

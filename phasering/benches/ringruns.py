@@ -142,9 +142,9 @@ def band_and_guess(folder, corner, vmid, vdd, target=TARGET):
 
 
 # REACH PROBE
-# No band search or lock point runs the ring faster than band 0 at the top of the control range,
-# so a ring short of the target there gives no figure whatever the search does. Benches that need
-# the target probe that setting first and stop before their other runs.
+# A lock point the loop can hold lies inside the control range, where band 0 at the top is the
+# fastest setting. Benches that need the target probe that setting first and stop before their
+# other runs where the ring falls short, since no figure they print could come from a held lock.
 REACH_BAND = 0
 REACH_TOLERANCE = 0.02
 
