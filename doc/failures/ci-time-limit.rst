@@ -290,6 +290,9 @@ Fix
   mismatch and the lane loads. The probe costs 0.3 to 0.4 minutes at ff.
 - The lanes bench's lane runs are held to 25 ps steps, the N = 8 value, so N = 8 is unchanged.
 
+The drift bench prints its margin at every corner (-17.74, -29.19 and -3.56 % at tt, ss and ff
+in the 33a8a85 run), so it has no probe.
+
 The probe is stricter than the checks it comes before. A ring that reaches 800 MHz only above
 1.2 V now stops at the probe, where before the spacing bench went on up to 1.3 V and the lanes
 bench to whatever vctrl its secant gave. Such a lock point lies outside the range in which the
