@@ -2,7 +2,7 @@ import numpy
 import pytest
 
 from phasering import measure, spice, waves
-from phasering.benches import inlock, lanes, loop, ringruns, spacing
+from phasering.benches import inlock, lanes, loop, ringruns, spacing, spur
 
 TARGET = 800e6
 
@@ -108,6 +108,7 @@ BENCHES = [
     (loop, ["--corner", "tt"]),
     (inlock, ["--corner", "tt"]),
     (spacing, ["--corner", "tt", "--seed", "1"]),
+    (spur, ["--corner", "tt"]),
 ]
 
 

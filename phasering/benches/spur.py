@@ -88,6 +88,7 @@ def main(argv=None):
     folder = spice.work_folder("spur", corner)
     target = DIVIDE * FREF
     started = clock.time()
+    ringruns.reach(folder / "reach", corner, vdd, target, ringruns.REACH_TOLERANCE)
 
     # BAND, KVCO AND LAG
     # The run stays within microvolts of its lock point, so the stand-in is the ring's tangent there,
