@@ -24,6 +24,19 @@ def test_kit_temperature_and_supply_come_from_the_corner(tmp_path):
     assert "Vdd vdd 0 {supply}" in text
 
 
+def test_crossings_set_process_supply_temperature_and_passives(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    path = write(tmp_path, "* bench\n.param vdd=1.8\n.include ../blocks/inverter.spice\nVdd vdd 0 {vdd}\n.end\n")
+    hot = deck.deck(path, "ff_hot")
+    assert ".temp 125\n" in hot and ".param vdd=1.71\n" in hot and ".param supply=1.71\n" in hot
+    assert ".param vdd=1.8" not in hot and hot.count(".param vdd=") == 1
+    assert "parameters_fet_ff" in hot and "parameters_res_low" in hot and "res_low__cap_low" in hot
+    cold = deck.deck(path, "ss_cold")
+    assert ".temp -40\n" in cold and "parameters_fet_ss" in cold and "parameters_cap_high" in cold
+    crossed = deck.deck(path, "ss_rc_low")
+    assert "parameters_fet_ss" in crossed and "parameters_res_low" in crossed and "res_nom" not in crossed
+
+
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         deck.deck(tmp_path / "absent.sp", "tt")
