@@ -53,9 +53,9 @@ Xdrive_up_on up up_on vdd vss chargepump_fall
 Xdrive_up_off upb up_off vdd vss chargepump_fall
 Xdrive_down_on dnb down_on vdd vss chargepump_rise
 Xdrive_down_off dn down_off vdd vss chargepump_rise
-XMP7 out up_on up_common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate and channel charge, low threshold conducts at out = 0.5 V
-XMP9 dummy up_off up_common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to MP7
-XMP8 up_common park up_leg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the current path on hold or preset, twice MP7 for headroom at ss
+XMP7 out up_on up_common vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ small gate and channel charge, low threshold conducts at out = 0.5 V, 1.5 um keeps the up source saturated at 1.2 V
+XMP9 dummy up_off up_common vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to MP7
+XMP8 up_common park up_leg vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ opens the current path on hold or preset, static, so wide for headroom at ss with the resistors low
 XMP10 dummy run up_leg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parks the current on hold or preset
 XMN8 out down_on down_common vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate and channel charge
 XMN10 dummy down_off down_common vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to MN8
