@@ -454,6 +454,21 @@ check and leaves no output unknown after reset. The flow gives no route violatio
 setup slack and 0.11 ns of hold slack at the slow and fast Liberty corners with a 5% derate, and
 15064 um2 of cell area.
 
+Corner crossings
+----------------
+
+Every block's shortest bench ran once by hand at the four crossings of process against supply,
+temperature and passives (ss at -40 C, ff at 125 C and 1.71 V, and each process with the
+resistors and capacitors of the other), as recorded in the notes Corner crossings. Three misses
+stand in signoff/pending: the lock window at ss and -40 C, the extracted ring's speed at ss and
+-40 C and at ss with the passives low, and the preset to vlo at ff, 125 C and 1.71 V. The pump's
+up source ran out of headroom at ss with the passives low (pump_balance 31.23 ps) and was
+mended with wider up-side switches. The pump rows above come from the CI run before that
+change. By hand after it, the pump bench gives -3.46, -4.51 and -1.53 ps of balance and 7.1, 9.0
+and 9.4 % of gain error at tt, ss and ff (note on the up source out of headroom at 1.2 V with
+the resistors low). The reference spur at ff moved from -103.46 to -94.30 dBc with it, and the
+model, loop and inlock benches were not rerun on the mended pump.
+
 Run time
 --------
 
