@@ -31,16 +31,17 @@ to 280 ps:
 Cause
 -----
 
-Each edge is the difference between the data copy's delay to the flip-flop's trip point and the
-clock copy's delay. The clock copy passes a long nfet and the data copy a long pfet, chosen
-because the nfet delay spreads more over the locked corners, where the slow process is also hot.
-At ss and -40 C the two move apart instead. The clock copy is 11 % faster than at ss (236.7
-ps against the 266.1 ps of the note Lock window far wider than the lock definition), while the
-data copy rises more slowly (420 ps from up to half supply, against 320 ps at tt). The
-flip-flop's input stage also trips later at the cold slow corner. In a copy of the edges deck
-that writes its waves, the flip-flop was set at tt once upd stood at 0.89 V on the clock edge,
-and at ss_cold it stayed clear with upd at 0.87 V. On the slow upd ramp that threshold costs
-tens of picoseconds.
+Each edge is the data copy's delay to the flip-flop's trip point less the clock copy's delay.
+The clock copy passes a long nfet and the data copy a long pfet, chosen because the nfet delay
+spreads more over the locked corners, where the slow process is also hot, so the difference
+spreads less than either. At ss and -40 C that compensation is gone. The clock copy is faster
+there than at ss (236.7 ps against the 266.1 ps of the note Lock window far wider than the lock
+definition), while the data copy takes 420 ps from up to half supply against 320 ps at tt. That
+is 31 % more where the clock copy takes 27 % more (236.7 against 186.6 ps), so the difference
+grows by about 37 %. The flip-flop's input stage also trips later at
+the cold slow corner. In a copy of the edges deck that writes its waves, the flip-flop was set
+at tt once upd stood at 0.89 V on the clock edge, and at ss_cold it stayed clear with upd at
+0.87 V. On the slow upd ramp that threshold costs tens of picoseconds.
 
 We tried an lvt pfet for the data delay in copies of the divider and the edges deck (not
 committed). At L = 0.4 um the window closed at tt, and at L = 0.9 um it opened to about 145 and
