@@ -476,7 +476,9 @@ headroom at 1.2 V with the resistors low), run by hand from a copy of the tree w
 
 The wider up switches carry more charge, and the reference spur at ff moved from -103.46 to
 -94.30 dBc (``RING_NETLIST=build/extracted/ring.spice python -m phasering.benches.spur --corner
-ff``, extracted ring, before and after the change), 59 dB inside the row's -35 dBc.
+ff``, extracted ring, before and after the change), 59 dB inside the row's -35 dBc. The model
+and inlock benches at ff gave 56.72 deg of phase margin and 1.35 % of model error after it,
+against 56.70 deg and 1.11 % before.
 
 The chargepump bench's up against down figure is its largest relative difference over the
 sweep from 0.5 to 1.2 V, and the same case runs in tests/test_crossings.py at ss_rc_low,

@@ -466,8 +466,10 @@ up source ran out of headroom at ss with the passives low (pump_balance 31.23 ps
 mended with wider up-side switches. The pump rows above come from the CI run before that
 change. By hand after it, the pump bench gives -3.46, -4.51 and -1.53 ps of balance and 7.1, 9.0
 and 9.4 % of gain error at tt, ss and ff (note on the up source out of headroom at 1.2 V with
-the resistors low). The reference spur at ff moved from -103.46 to -94.30 dBc with it, and the
-model, loop and inlock benches were not rerun on the mended pump.
+the resistors low). The reference spur at ff moved from -103.46 to -94.30 dBc with it. At ff
+the model bench gave 56.72 deg of phase margin against 56.70, and the inlock bench 1.35 % of
+model error against 1.11 % with its other rows unchanged. The loop bench was not rerun on the
+mended pump.
 
 Run time
 --------

@@ -80,8 +80,11 @@ after (by hand on the mended pump):
 The wider switches cost spur. The spur bench at ff on the extracted ring gave -103.46 dBc
 before and -94.30 dBc after, with the vctrl ripple at the reference frequency up from 3.30 to
 9.45 uV, still 59 dB inside the row's -35 dBc. tt and ss give no spur figure while the
-extracted ring does not reach 800 MHz there. The model, loop and inlock benches were not rerun
-on the mended pump.
+extracted ring does not reach 800 MHz there. At ff the model bench (by hand, extracted ring)
+moved from 56.70 to 56.72 deg of phase margin, 1.960 to 1.961 MHz of crossover and 5.795 to
+5.805 us of cold lock, and the inlock bench kept 0 count errors, 0 wrong corrections and the
+lock window set, with 13.982 mW and a model error of 1.35 % against 1.11 %. The loop bench was
+not rerun.
 
 tests/test_crossings.py keeps the case. It runs the static pump at ss_rc_low, ff_hot and ss and
 holds up against down within 5 % at 0.5, 0.85 and 1.2 V. Before the change it failed at
