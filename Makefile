@@ -4,6 +4,7 @@ CORNER ?= tt
 BAND ?=
 N ?= 8
 SEED ?=
+OPTIONS ?=
 RING ?= drawn
 # Benches by hand run on the drawn ring's extraction unless RING=schematic.
 RING_NEEDS := $(if $(filter schematic,$(RING)),,extract)
@@ -12,7 +13,7 @@ PYTHON := .venv/bin/python
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending layout draw extract layout-plot stage ring drift loop model logic lanes spacing sensitivity pump spur deck plots clean
+.PHONY: check test signoff pending layout draw extract layout-plot stage ring drift loop model logic lanes spacing sensitivity pump spur deck sweeps plots clean
 
 .venv/ready: requirements.txt
 	python3 -m venv .venv
@@ -95,6 +96,11 @@ lanes: .venv/ready $(RING_NEEDS)
 deck: .venv/ready
 	@test -n "$(DECK)" || { echo "name a bench deck, for example make deck DECK=benches/pfd.sp CORNER=ss"; exit 1; }
 	$(PYTHON) -m phasering.benches.deck $(DECK) --corner $(CORNER)
+
+# The loop model at every corner by N and band, and the settling run at the crossings. OPTIONS picks
+# corners, N and parts (python -m phasering.sweeps --help).
+sweeps: .venv/ready $(RING_NEEDS)
+	$(RING_ENV) $(PYTHON) -m phasering.sweeps $(OPTIONS)
 
 plots: .venv/ready
 	$(PYTHON) -m phasering.plots

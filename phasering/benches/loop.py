@@ -48,7 +48,7 @@ def reference_source(vdd, stop):
     return lines + ["+ )"]
 
 
-def settling_deck(corner, fit, levels, preset="mid", ring_lag=0.0):
+def settling_deck(corner, fit, levels, preset="mid", ring_lag=0.0, divide=DIVIDE):
     """Bias, detector, pump and filter on transistors around the ring and divider stand-ins. Steps of at
     most 20 ps: at tt, 40 ps steps saved a quarter of the time but moved the phase error by up to
     15 ps (3% of the initial error) and the end point by 5 ps."""
@@ -81,8 +81,8 @@ def settling_deck(corner, fit, levels, preset="mid", ring_lag=0.0):
         "Xfilter vctrl 0 loopfilter",
         "Xloop_wires vctrl up upb dn dnb fb 0 wires_loop",
         *lag,
-        f"Xring_standin vring run theta 0 ring_standin c0={c0:.9g} c1={c1:.9g} c2={c2:.9g} c3={c3:.9g} ndiv={DIVIDE} fref={FREF:g}",
-        f"Xdivider_standin theta fb vdd 0 divider_standin ndiv={DIVIDE} fref={FREF:g} offset={offset:.9g}",
+        f"Xring_standin vring run theta 0 ring_standin c0={c0:.9g} c1={c1:.9g} c2={c2:.9g} c3={c3:.9g} ndiv={divide} fref={FREF:g}",
+        f"Xdivider_standin theta fb vdd 0 divider_standin ndiv={divide} fref={FREF:g} offset={offset:.9g}",
         f".ic v(xpfd.qb_up)={vdd:g} v(xpfd.qb_dn)={vdd:g}",
         ".option method=trap klu",
         ".control", "set wr_singlescale", "set wr_vecnames",
@@ -126,10 +126,11 @@ def main(argv=None):
     just before the step. model_error_pct is taken over the RESPONSE_CYCLES cycles from the step on."""
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=corners.current())
+    parser.add_argument("--divide", type=int, default=DIVIDE, choices=[5, 6, 7, 8])
     args = parser.parse_args(argv)
     corner, vdd = args.corner, parts.supplies(args.corner)
-    folder = spice.work_folder("loop", corner)
-    target = DIVIDE * FREF
+    folder = spice.work_folder("loop", corner if args.divide == DIVIDE else f"{corner}_n{args.divide}")
+    target = args.divide * FREF
     started = clock.time()
 
     # RING AND BLOCK RUNS
@@ -159,7 +160,7 @@ def main(argv=None):
     # SETTLING RUN
     end_level = levels[blocks.PRESET_LEVELS[blocks.end_preset(band)]]
     preset = blocks.start_preset(band, at_vmid[band], float(numpy.polynomial.polynomial.polyval(end_level, cubic)), target)
-    spice.run(folder, "settling", settling_deck(corner, (ringruns.FIT_CONTROL, fitted), levels, preset, lag))
+    spice.run(folder, "settling", settling_deck(corner, (ringruns.FIT_CONTROL, fitted), levels, preset, lag, args.divide), progress=True)
     ref_edges, fb_edges, time, vctrl = edges_run(folder, vdd)
     period = 1 / FREF
     errors = measure.phase_errors(ref_edges[:STEP_CYCLE], fb_edges, period)
@@ -197,8 +198,8 @@ def main(argv=None):
     try:
         balance = agreement.balance_offset(blocks.BALANCE_SKEWS, charges)
         skew = balance - model.static_offset(fit, levels["vmid"])
-        pulled = model.pull_in(fit, band, DIVIDE, start, float(in_turn[0]), 2 * STEP_CYCLE, offset_s=skew)
-        response = model.response(fit, band, DIVIDE, float(stepped[0]), RESPONSE_CYCLES, offset_s=skew)
+        pulled = model.pull_in(fit, band, args.divide, start, float(in_turn[0]), 2 * STEP_CYCLE, offset_s=skew)
+        response = model.response(fit, band, args.divide, float(stepped[0]), RESPONSE_CYCLES, offset_s=skew)
     except ValueError as error:
         print(f"loop bench: no model response to compare: {error}", file=sys.stderr)
         return 1

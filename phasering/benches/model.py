@@ -265,8 +265,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=corners.current())
     parser.add_argument("--no-logic", action="store_true", help="stop after the margins")
+    parser.add_argument("--step-divide", type=int, default=8, choices=DIVIDES, help="N of the step run and the nominal figures")
     args = parser.parse_args(argv)
     corner, vdd = args.corner, parts.supplies(args.corner)
+    target = args.step_divide * FREF
     folder = spice.work_folder("model", corner)
     started = clock.process_time(), clock.time()
 
@@ -289,13 +291,13 @@ def main(argv=None):
     spice.run(folder, "bias", bias_deck(corner))
     bias_time = bias_settle(folder)
 
-    # The step runs in the band the search would pick for 800 MHz, about its lock point.
+    # The step runs in the band the search would pick for the target, about its lock point.
     at_vmid = numpy.array([numpy.interp(levels["vmid"], CONTROL, row) for row in frequency])
-    band = ringruns.choose_band(at_vmid, 8 * FREF)
+    band = ringruns.choose_band(at_vmid, target)
     curve = Curve(bands[band])
-    vstep = curve.solve(8 * FREF, CONTROL[0], CONTROL[-1])
+    vstep = curve.solve(target, CONTROL[0], CONTROL[-1])
     if vstep is None:
-        raise FitError(f"band {band} does not reach 800 MHz inside {CONTROL[0]} to {CONTROL[-1]} V")
+        raise FitError(f"band {band} does not reach {target / 1e6:.0f} MHz inside {CONTROL[0]} to {CONTROL[-1]} V")
     spice.run(folder, "step", ringruns.step_deck(corner, band, round(vstep - 0.5 * ringruns.STEP_SIZE, 4)))
     divider_delay, lag = ringruns.step_figures(folder, vdd)
 
@@ -309,10 +311,10 @@ def main(argv=None):
     # MARGINS
     rows = margin_table(fit)
     lowest = worst(rows)
-    vlock = fit.lock_point(band, 8 * FREF, *LOCK_RANGE)
+    vlock = fit.lock_point(band, target, *LOCK_RANGE)
     if vlock is None:
-        raise FitError(f"band {band} does not hold 800 MHz inside the control range")
-    nominal = margins(fit, band, 8, vlock)
+        raise FitError(f"band {band} does not hold {target / 1e6:.0f} MHz inside the control range")
+    nominal = margins(fit, band, args.step_divide, vlock)
     print(f"# loop model at {corner}, fitted to block runs with the {parts.ring_kind()}")
     print(f"# filter R {r_ohm / 1e3:.3f} kOhm, C1 {c1_f * 1e12:.2f} pF, C2 {c2_f * 1e12:.3f} pF (worst misfit {misfit * 100:.2f} %)")
     print(f"# detector delay {pfd_delay * 1e12:.0f} ps, reset pulse {pfd_reset * 1e12:.0f} ps; divider delay {divider_delay * 1e12:.0f} ps; "
@@ -321,7 +323,7 @@ def main(argv=None):
           f"preset settles in {preset_time * 1e9:.1f} ns, bias in {bias_time * 1e9:.0f} ns")
     print_table(rows)
     print(f"# smallest margin at N = {lowest['divide']}, band {lowest['band']}, {lowest['where']} ({lowest['vctrl']:.3f} V)")
-    print(f"# 800 MHz in band {band} at {vlock:.3f} V: Icp {nominal['icp_a'] * 1e6:.2f} uA, Kvco {nominal['kvco_hz_v'] / 1e6:.0f} MHz/V")
+    print(f"# {target / 1e6:.0f} MHz in band {band} at {vlock:.3f} V: Icp {nominal['icp_a'] * 1e6:.2f} uA, Kvco {nominal['kvco_hz_v'] / 1e6:.0f} MHz/V")
     print(f"phase_margin_deg = {lowest['phase_margin_deg']:.2f}")
     print(f"crossover_mhz = {nominal['crossover_hz'] / 1e6:.3f}")
     print(f"bandwidth_mhz = {nominal['bandwidth_hz'] / 1e6:.3f}")
