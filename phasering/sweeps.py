@@ -458,6 +458,94 @@ class Sweep:
         self.save()
 
 
+# RECORD TABLES
+
+STATUSES = ["fail", "not run", "pass"]
+
+
+def read_results(path):
+    """The run and its points from a results file; a file that is not one fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path}: no such results file")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise SweepError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("run"), dict) or not isinstance(data.get("points"), list):
+        raise SweepError(f"{path}: expected a run and a list of points")
+    for key in ("command", "commit", "ring"):
+        if key not in data["run"]:
+            raise SweepError(f"{path}: the run has no {key}")
+    for index, entry in enumerate(data["points"]):
+        if not isinstance(entry, dict) or set(point("", "", None, None, "")) - set(entry):
+            raise SweepError(f"{path}: point {index} is not a point")
+        if entry["status"] not in STATUSES:
+            raise SweepError(f"{path}: point {index} has status {entry['status']!r}")
+    return data["run"], data["points"]
+
+
+def table(header, rows):
+    """A simple reStructuredText table."""
+    cells = [header] + [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in cells[1:]]
+    return "\n".join(lines + [rule, ""])
+
+
+def number(entry, name, digits):
+    value = entry["figures"].get(name)
+    if value is None:
+        return "--"
+    return "inf" if isinstance(value, float) and math.isinf(value) else f"{value:.{digits}f}"
+
+
+def where(entry):
+    return [entry["corner"], entry["divide"] or "--", "--" if entry["band"] is None else entry["band"]]
+
+
+def tables(run, points):
+    """The record's tables: failures, points not run, then each part's figures."""
+    order = {corner: index for index, corner in enumerate(["tt", "ss", "ff", *corners.CROSSINGS])}
+    points = sorted(points, key=lambda entry: (order.get(entry["corner"], len(order)), entry["divide"] or 0,
+                                                -1 if entry["band"] is None else entry["band"]))
+    parts_order = ["fit", "margin", "logic", "loop"]
+    by_status = lambda status: sorted((entry for entry in points if entry["status"] == status),
+                                      key=lambda entry: parts_order.index(entry["part"]))
+    blocks = [f"Failures\n--------\n\n" + table(["Part", "Corner", "N", "Band", "Reason"],
+                                                 [[entry["part"], *where(entry), entry["reason"]] for entry in by_status("fail")]),
+              f"Not run\n-------\n\n" + table(["Part", "Corner", "N", "Band", "Reason"],
+                                               [[entry["part"], *where(entry), entry["reason"]] for entry in by_status("not run")])]
+    fits = [entry for entry in points if entry["part"] == "fit" and entry["status"] != "not run"]
+    blocks.append("Model fits\n----------\n\n" + table(
+        ["Corner", "Step N", "Band 0 at 1.2 V (MHz)", "Band 7 at 0.5 V (MHz)", "Crossover at step N (MHz)", "Ring lag (ns)", "Status"],
+        [[entry["corner"], entry["figures"].get("step_divide", "--"), number(entry, "band0_top_mhz", 1),
+          number(entry, "band7_bottom_mhz", 1), number(entry, "crossover_step_mhz", 3), number(entry, "ring_lag_ns", 3),
+          entry["status"]] for entry in fits]))
+    margin = [entry for entry in points if entry["part"] == "margin"]
+    blocks.append("Margins\n-------\n\n" + table(
+        ["Corner", "N", "Band", "vlock (V)", "PM lock", "PM 0.5 V", "PM 1.2 V", "fc lock (MHz)", "fc 0.5 V", "fc 1.2 V", "Status"],
+        [[*where(entry), number(entry, "vlock_v", 3), number(entry, "pm_lock_deg", 1), number(entry, "pm_low_end_deg", 1),
+          number(entry, "pm_high_end_deg", 1), number(entry, "fc_lock_mhz", 2), number(entry, "fc_low_end_mhz", 2),
+          number(entry, "fc_high_end_mhz", 2), entry["status"]] for entry in margin]))
+    logic = [entry for entry in points if entry["part"] == "logic"]
+    blocks.append("Cold start and relock\n---------------------\n\n" + table(
+        ["Corner", "N", "Cold start (us)", "Relock (us)", "Loss flagged (periods)", "Runts", "Lanes parked", "Status"],
+        [[entry["corner"], entry["divide"], number(entry, "cold_lock_us", 2), number(entry, "relock_us", 2),
+          number(entry, "lor_flag_ref_periods", 2), number(entry, "lor_runt_pulses", 0), number(entry, "lor_lanes_parked_low", 0),
+          entry["status"]] for entry in logic]))
+    loop = [entry for entry in points if entry["part"] == "loop"]
+    blocks.append("Settling run on transistors\n---------------------------\n\n" + table(
+        ["Corner", "N", "Band", "Cycles held", "Model error (%)", "Final error (ps)", "Final vctrl (V)", "Lock entry (us)", "Status"],
+        [[*where(entry), number(entry, "lock_cycles", 0), number(entry, "model_error_pct", 2), number(entry, "final_error_ps", 2),
+          number(entry, "final_vctrl_v", 3), number(entry, "pullin_run_lock_us", 3), entry["status"]] for entry in loop]))
+    heading = (f"Tables written by ``python -m phasering.sweeps --tables`` from the results of ``{run['command']}`` "
+               f"at commit {run['commit']} on the {run['ring']}.\n\n")
+    return heading + "\n".join(blocks)
+
+
 def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=corners.ROOT, capture_output=True, text=True).stdout.strip()
@@ -486,7 +574,11 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2, help="points run side by side, each on one core")
     parser.add_argument("--minutes", type=float, help="start no point after this many minutes")
     parser.add_argument("--folder", default=str(FOLDER))
+    parser.add_argument("--tables", metavar="RESULTS", help="print the record's tables from a results file and stop")
     args = parser.parse_args(argv)
+    if args.tables:
+        print(tables(*read_results(args.tables)), end="")
+        return 0
     chosen = names(args.corners, everywhere, "corners")
     crossings = names(args.crossings, everywhere, "crossings")
     divides = [int(divide) for divide in names(args.divides, list(map(str, DIVIDES)), "divides")]
