@@ -486,7 +486,9 @@ def read_results(path):
 
 
 def table(header, rows):
-    """A simple reStructuredText table."""
+    """A simple reStructuredText table, or a line saying there is none."""
+    if not rows:
+        return "None.\n"
     cells = [header] + [[str(cell) for cell in row] for row in rows]
     widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
     rule = "  ".join("=" * width for width in widths)

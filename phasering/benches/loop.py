@@ -149,8 +149,8 @@ def main(argv=None):
     vstep = model.fit.Curve(curve).solve(target, ringruns.FIT_CONTROL[0], ringruns.FIT_CONTROL[-1])
     if vstep is None:
         raise measure.MeasureError(f"band {band} does not reach {target / 1e6:.0f} MHz over the fit range")
-    spice.run(folder, "step", ringruns.step_deck(corner, band, round(vstep - 0.5 * ringruns.STEP_SIZE, 4)))
-    delay, lag = ringruns.step_figures(folder, vdd)
+    spice.run(folder, "step", ringruns.step_deck(corner, band, round(vstep - 0.5 * ringruns.STEP_SIZE, 4), args.divide))
+    delay, lag = ringruns.step_figures(folder, vdd, args.divide)
 
     figures, charges = blocks.run_blocks(folder / "blocks", corner, levels["vmid"])
     fit = blocks.loop_fit(corner, levels, band, curve, at_vmid, figures, delay,

@@ -298,8 +298,8 @@ def main(argv=None):
     vstep = curve.solve(target, CONTROL[0], CONTROL[-1])
     if vstep is None:
         raise FitError(f"band {band} does not reach {target / 1e6:.0f} MHz inside {CONTROL[0]} to {CONTROL[-1]} V")
-    spice.run(folder, "step", ringruns.step_deck(corner, band, round(vstep - 0.5 * ringruns.STEP_SIZE, 4)))
-    divider_delay, lag = ringruns.step_figures(folder, vdd)
+    spice.run(folder, "step", ringruns.step_deck(corner, band, round(vstep - 0.5 * ringruns.STEP_SIZE, 4), args.step_divide))
+    divider_delay, lag = ringruns.step_figures(folder, vdd, args.step_divide)
 
     fit = LoopFit(corner=corner, fref=FREF, vdd=vdd, bands=bands, icp_up=icp_up, icp_dn=icp_dn, r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f,
                   pfd_reset_s=pfd_reset, pfd_delay_s=pfd_delay, divider_delay_s=divider_delay, vmid=levels["vmid"],

@@ -209,13 +209,14 @@ def secant(points, target):
 
 # RING STEP
 
-def step_deck(corner, band, vctrl):
-    """Ring, buffers and divider at N = 8, with vctrl stepped up once the ring has spread its tokens."""
+def step_deck(corner, band, vctrl, divide=DIVIDE):
+    """Ring, buffers and divider at N, with vctrl stepped up once the ring has spread its tokens."""
     vdd = parts.supplies(corner)
     high = vctrl + STEP_SIZE
+    n = divide - 5
     body = [f"Vdd vdd 0 dc {vdd:g}", f"Vctrl vctrl 0 pwl(0 {vctrl:g} {STEP_AT:g} {vctrl:g} {STEP_AT + 100e-12:g} {high:g})",
             parts.control_sources(vdd, band), parts.bias_lines(), parts.ring_lines(),
-            *parts.drive("n0", "n0", vdd), *parts.drive("n1", "n1", vdd), f"Vdrst drst_drive 0 pwl(0 {vdd:g} 3n {vdd:g} 3.1n 0)",
+            *parts.drive("n0", "n0", (n & 1) * vdd), *parts.drive("n1", "n1", (n >> 1) * vdd), f"Vdrst drst_drive 0 pwl(0 {vdd:g} 3n {vdd:g} 3.1n 0)",
             "Rdrst drst_drive drst 100", "Vquiet quiet 0 dc 0", "Xdivider q0 n0 n1 drst quiet quiet fb lockwin vdd 0 divider",
             ".option klu", *parts.control_lines(f"tran 5p {STEP_RUN:g} 0 14p", "wrdata step.txt v(q0) v(fb)")]
     return parts.deck("ring step and divider", corner, ["ring", "bias", "buffer", "divider"], ["pll", "wires"], "\n".join(body))
@@ -242,14 +243,14 @@ def step_line(folder, vdd, vctrl):
     return below, (above - below) / STEP_SIZE
 
 
-def step_figures(folder, vdd):
+def step_figures(folder, vdd, divide=DIVIDE):
     time, q0, fb = waves.require(waves.read_wrdata(folder / "step.txt"), "time", "v(q0)", "v(fb)")
     clock_edges = measure.crossings(time, q0, vdd / 2, "rise")
     divided = measure.crossings(time, fb, vdd / 2, "rise")
     divided = divided[divided < STEP_AT]
     if len(divided) < 2:
         raise measure.MeasureError(f"the divider gave {len(divided)} rising edges before the step")
-    delay = clock_to_fb(clock_edges, divided, 8)
+    delay = clock_to_fb(clock_edges, divided, divide)
     return delay, extract.lag_time_constant(clock_edges, STEP_AT)
 
 

@@ -159,6 +159,7 @@ Others:
 | `make stage CORNER=ss` | Dff, Drr and the Charlie delay of a stage driven by stages and loaded as in the ring, its Charlie-model period, and the forward weight with ideal input edges |
 | `make drift CORNER=tt` | a band picked at one temperature and supply extreme, checked at the other |
 | `make spur CORNER=ss` | the loop in lock at 800 MHz with transistor detector, pump and filter around the fitted ring, and the reference spur from the control ripple |
+| `make sweeps` | the model bench's fit at tt, ss, ff and the four crossings, the loop model's margins for every N and band, the control logic's cold start and relock on each fit and N, and the loop bench's settling run at the crossings for each N that a band holds, two at a time with progress once a minute (`OPTIONS="--corners tt --parts model"` picks corners, N and parts); results in build/sweeps/results.json, and the last run in the sweep record |
 | `make pump CORNER=tt` | the detector driving the pump held at vctrl, net charge a cycle against fb skew: the balance offset and the gain's linearity near lock |
 | `make loop CORNER=tt N=8` | the settling run on the whole transistor deck at chgtol 1e-16 (hours), with its record and its progress once a minute |
 | `python -m phasering.benches.convergence --corner tt --prepare`, then `--setting charge` and `--compare` | the inlock deck for 30 reference cycles at one tolerance setting a run, and each setting's distance from the finest finished one |
