@@ -417,8 +417,9 @@ class Sweep:
                               for entry in task.points[:1]), flush=True)
 
     def guess(self, part):
+        # A point that stopped early on a failure says little about the time of one that runs to its end.
         times = [(task.finished - task.started) / 60 for task in self.tasks if task.part == part and task.finished
-                 and any(entry["status"] != "not run" for entry in task.points)]
+                 and task.points and task.points[0]["status"] == "pass"]
         return sum(times) / len(times) if times else GUESS_MINUTES[part]
 
     def report(self):
@@ -516,30 +517,30 @@ def tables(run, points):
     parts_order = ["fit", "margin", "logic", "loop"]
     by_status = lambda status: sorted((entry for entry in points if entry["status"] == status),
                                       key=lambda entry: parts_order.index(entry["part"]))
-    blocks = [f"Failures\n--------\n\n" + table(["Part", "Corner", "N", "Band", "Reason"],
+    blocks = [f"Failures\n~~~~~~~~\n\n" + table(["Part", "Corner", "N", "Band", "Reason"],
                                                  [[entry["part"], *where(entry), entry["reason"]] for entry in by_status("fail")]),
-              f"Not run\n-------\n\n" + table(["Part", "Corner", "N", "Band", "Reason"],
+              f"Not run\n~~~~~~~\n\n" + table(["Part", "Corner", "N", "Band", "Reason"],
                                                [[entry["part"], *where(entry), entry["reason"]] for entry in by_status("not run")])]
     fits = [entry for entry in points if entry["part"] == "fit" and entry["status"] != "not run"]
-    blocks.append("Model fits\n----------\n\n" + table(
+    blocks.append("Model fits\n~~~~~~~~~~\n\n" + table(
         ["Corner", "Step N", "Band 0 at 1.2 V (MHz)", "Band 7 at 0.5 V (MHz)", "Crossover at step N (MHz)", "Ring lag (ns)", "Status"],
         [[entry["corner"], entry["figures"].get("step_divide", "--"), number(entry, "band0_top_mhz", 1),
           number(entry, "band7_bottom_mhz", 1), number(entry, "crossover_step_mhz", 3), number(entry, "ring_lag_ns", 3),
           entry["status"]] for entry in fits]))
     margin = [entry for entry in points if entry["part"] == "margin"]
-    blocks.append("Margins\n-------\n\n" + table(
+    blocks.append("Margins\n~~~~~~~\n\n" + table(
         ["Corner", "N", "Band", "vlock (V)", "PM lock", "PM 0.5 V", "PM 1.2 V", "fc lock (MHz)", "fc 0.5 V", "fc 1.2 V", "Status"],
         [[*where(entry), number(entry, "vlock_v", 3), number(entry, "pm_lock_deg", 1), number(entry, "pm_low_end_deg", 1),
           number(entry, "pm_high_end_deg", 1), number(entry, "fc_lock_mhz", 2), number(entry, "fc_low_end_mhz", 2),
           number(entry, "fc_high_end_mhz", 2), entry["status"]] for entry in margin]))
     logic = [entry for entry in points if entry["part"] == "logic"]
-    blocks.append("Cold start and relock\n---------------------\n\n" + table(
+    blocks.append("Cold start and relock\n~~~~~~~~~~~~~~~~~~~~~\n\n" + table(
         ["Corner", "N", "Cold start (us)", "Relock (us)", "Loss flagged (periods)", "Runts", "Lanes parked", "Status"],
         [[entry["corner"], entry["divide"], number(entry, "cold_lock_us", 2), number(entry, "relock_us", 2),
           number(entry, "lor_flag_ref_periods", 2), number(entry, "lor_runt_pulses", 0), number(entry, "lor_lanes_parked_low", 0),
           entry["status"]] for entry in logic]))
     loop = [entry for entry in points if entry["part"] == "loop"]
-    blocks.append("Settling run on transistors\n---------------------------\n\n" + table(
+    blocks.append("Settling run on transistors\n~~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n" + table(
         ["Corner", "N", "Band", "Cycles held", "Model error (%)", "Final error (ps)", "Final vctrl (V)", "Lock entry (us)", "Status"],
         [[*where(entry), number(entry, "lock_cycles", 0), number(entry, "model_error_pct", 2), number(entry, "final_error_ps", 2),
           number(entry, "final_vctrl_v", 3), number(entry, "pullin_run_lock_us", 3), entry["status"]] for entry in loop]))
