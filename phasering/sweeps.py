@@ -29,7 +29,7 @@ WHERE = ["lock", "low end", "high end"]
 LOGIC_NAMES = model_bench.LOGIC_FIGURES + list(model_bench.LOCK_TIMES)
 LOOP_NAMES = ["band", "lock_cycles", "final_error_ps", "final_vctrl_v", "initial_error_ps", "pullin_run_lock_us"]
 LOOP_MODEL_NAMES = ["model_error_pct"]
-# First guesses of a point's wall time, replaced by the mean of the finished points of its part
+# First guesses of a point's wall time, replaced by the mean of its part's points that passed
 GUESS_MINUTES = {"model": 10.0, "loop": 15.0}
 MODEL_MINUTES = 60
 LOGIC_MINUTES = 25
