@@ -32,8 +32,8 @@ Failures come first, each with its reason. The tables below hold every point.
   have no margin, no cold start or relock and no settling run. At tt and ss this is the known
   shortfall of the extracted ring (row f_max).
 - The phase margin falls below 50 degrees at the top of the control range at the two hot
-  crossings with 1.71 V and low passives. At ff_hot this happens for 8 of the 10 band points of N = 6 to 8, lowest
-  44.4 degrees at 1.2 V in band 0 for N = 8. At ss_rc_low all 7 band points of N = 5 and 6 miss,
+  crossings with 1.71 V and low passives. At ff_hot this happens for 8 of the 10 band points of
+  N = 6 to 8, lowest 44.4 degrees at 1.2 V in band 0 for N = 8. At ss_rc_low all 7 band points of N = 5 and 6 miss,
   lowest 43.8 degrees at 1.2 V in band 1 for N = 6, and that band's lock point (1.151 V) has
   47.7 degrees. The ring's gain folds over near 1.2 V when hot with low supply, and the crossover
   falls onto the filter zero, which the low passives of these two crossings put near 455 kHz
@@ -47,8 +47,8 @@ Failures come first, each with its reason. The tables below hold every point.
   at 2.50 us in the run and 2.53 us in the model, but the bench steps the reference at cycle 260
   (2.6 us). Band 0 runs at 622.7 MHz at vmid against 700 MHz, 11% slow, and the end-band recount
   keeps the vmid preset, so the phase error runs past half a reference period within five cycles
-  before vctrl pulls the ring up. The model bench's cold start for the same corner and N,
-  with band search, takes 6.82 us and meets its row (failure note, Bench runs at the crossings).
+  before vctrl pulls the ring up. The cold start through the control logic on the model for
+  the same corner and N, band search included, takes 6.82 us and meets its row (failure note, Bench runs at the crossings).
 
 Two passing points lie near their limits. The settling run at ff_hot for N = 8 locks in band 0 at
 1.109 V, in the folded part of the range, and ends at -35.4 ps with the model 10.5% from the run.
@@ -87,7 +87,8 @@ smallest margin 56.70 degrees, crossover 1.960 MHz at N = 8, cold start 5.795 us
 Tables
 ------
 
-The tables below were written by ``python -m phasering.sweeps --tables`` from the results of ``python -m phasering.sweeps --minutes 95`` at commit b4bfca8 on the drawn ring, extracted.
+The tables below were written by ``python -m phasering.sweeps --tables`` from the results of
+``python -m phasering.sweeps --minutes 95`` at commit b4bfca8 on the drawn ring, extracted.
 
 Failures
 ~~~~~~~~
