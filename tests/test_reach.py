@@ -2,7 +2,7 @@ import numpy
 import pytest
 
 from phasering import measure, spice, waves
-from phasering.benches import inlock, lanes, loop, ringruns, spacing, spur
+from phasering.benches import inlock, lanes, loop, model, ringruns, spacing, spur
 
 TARGET = 800e6
 
@@ -109,6 +109,7 @@ BENCHES = [
     (inlock, ["--corner", "tt"]),
     (spacing, ["--corner", "tt", "--seed", "1"]),
     (spur, ["--corner", "tt"]),
+    (model, ["--corner", "tt"]),
 ]
 
 

@@ -353,11 +353,14 @@ def main(argv=None):
     parser.add_argument("--no-logic", action="store_true", help="stop after the margins")
     parser.add_argument("--jitter", type=int, nargs="+", choices=DIVIDES, metavar="N",
                         help="by hand: the jitter estimate at these N, with the step at the highest, and no row figures")
+    parser.add_argument("--step-divide", type=int, default=8, choices=DIVIDES, help="N of the step run and the nominal figures")
     args = parser.parse_args(argv)
-    step_divide = max(args.jitter) if args.jitter else 8
+    step_divide = max(args.jitter) if args.jitter else args.step_divide
     corner, vdd = args.corner, parts.supplies(args.corner)
+    target = step_divide * FREF
     folder = spice.work_folder("model", corner)
     started = clock.process_time(), clock.time()
+    ringruns.reach(folder / "reach", corner, vdd, target, ringruns.REACH_TOLERANCE)
 
     # BLOCK RUNS
     levels = ringruns.bias_levels(folder, corner)
@@ -378,15 +381,15 @@ def main(argv=None):
     spice.run(folder, "bias", bias_deck(corner))
     bias_time = bias_settle(folder)
 
-    # The step runs in the band the search would pick for 800 MHz (by hand, the highest N asked), about its lock point.
+    # The step runs in the band the search would pick for its target (800 MHz in signoff's runs), about its lock point.
     at_vmid = numpy.array([numpy.interp(levels["vmid"], CONTROL, row) for row in frequency])
-    band = ringruns.choose_band(at_vmid, step_divide * FREF)
+    band = ringruns.choose_band(at_vmid, target)
     curve = Curve(bands[band])
-    vstep = curve.solve(step_divide * FREF, CONTROL[0], CONTROL[-1])
+    vstep = curve.solve(target, CONTROL[0], CONTROL[-1])
     if vstep is None:
-        raise FitError(f"band {band} does not reach {step_divide * FREF / 1e6:.0f} MHz inside {CONTROL[0]} to {CONTROL[-1]} V")
-    spice.run(folder, "step", ringruns.step_deck(corner, band, round(vstep - 0.5 * ringruns.STEP_SIZE, 4)))
-    divider_delay, lag = ringruns.step_figures(folder, vdd)
+        raise FitError(f"band {band} does not reach {target / 1e6:.0f} MHz inside {CONTROL[0]} to {CONTROL[-1]} V")
+    spice.run(folder, "step", ringruns.step_deck(corner, band, round(vstep - 0.5 * ringruns.STEP_SIZE, 4), step_divide))
+    divider_delay, lag = ringruns.step_figures(folder, vdd, step_divide)
 
     fit = LoopFit(corner=corner, fref=FREF, vdd=vdd, bands=bands, icp_up=icp_up, icp_dn=icp_dn, r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f,
                   pfd_reset_s=pfd_reset, pfd_delay_s=pfd_delay, divider_delay_s=divider_delay, vmid=levels["vmid"],
@@ -404,10 +407,10 @@ def main(argv=None):
     # MARGINS
     rows = margin_table(fit)
     lowest = worst(rows)
-    vlock = fit.lock_point(band, 8 * FREF, *LOCK_RANGE)
+    vlock = fit.lock_point(band, target, *LOCK_RANGE)
     if vlock is None:
-        raise FitError(f"band {band} does not hold 800 MHz inside the control range")
-    nominal = margins(fit, band, 8, vlock)
+        raise FitError(f"band {band} does not hold {target / 1e6:.0f} MHz inside the control range")
+    nominal = margins(fit, band, step_divide, vlock)
     print(f"# loop model at {corner}, fitted to block runs with the {parts.ring_kind()}")
     print(f"# filter R {r_ohm / 1e3:.3f} kOhm, C1 {c1_f * 1e12:.2f} pF, C2 {c2_f * 1e12:.3f} pF (worst misfit {misfit * 100:.2f} %)")
     print(f"# detector delay {pfd_delay * 1e12:.0f} ps, reset pulse {pfd_reset * 1e12:.0f} ps; divider delay {divider_delay * 1e12:.0f} ps; "
@@ -416,7 +419,7 @@ def main(argv=None):
           f"preset settles in {preset_time * 1e9:.1f} ns, bias in {bias_time * 1e9:.0f} ns")
     print_table(rows)
     print(f"# smallest margin at N = {lowest['divide']}, band {lowest['band']}, {lowest['where']} ({lowest['vctrl']:.3f} V)")
-    print(f"# 800 MHz in band {band} at {vlock:.3f} V: Icp {nominal['icp_a'] * 1e6:.2f} uA, Kvco {nominal['kvco_hz_v'] / 1e6:.0f} MHz/V")
+    print(f"# {target / 1e6:.0f} MHz in band {band} at {vlock:.3f} V: Icp {nominal['icp_a'] * 1e6:.2f} uA, Kvco {nominal['kvco_hz_v'] / 1e6:.0f} MHz/V")
     print(f"phase_margin_deg = {lowest['phase_margin_deg']:.2f}")
     print(f"crossover_mhz = {nominal['crossover_hz'] / 1e6:.3f}")
     print(f"bandwidth_mhz = {nominal['bandwidth_hz'] / 1e6:.3f}")
