@@ -181,8 +181,12 @@ XMP10a ibias_amp gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 
 XMP10b ibias_amp gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units, 10.4 uA
 XMP10c ibias_amp gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units, 10.4 uA
 XMP10d ibias_amp gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units, 10.4 uA
-XMP11a ibias_v2i drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the string current, flat over temperature
-XMP11b ibias_v2i drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the string current, flat over temperature
-XMP11c ibias_v2i drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the string current, flat over temperature
-XMP11d ibias_v2i drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the string current, flat over temperature
+XMP11a ibias_v2i drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units, 21 uA, flat over temperature
+XMP11b ibias_v2i drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units, 21 uA, flat over temperature
+XMP11c ibias_v2i drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units, 21 uA, flat over temperature
+XMP11d ibias_v2i drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units, 21 uA, flat over temperature
+XMP11e ibias_v2i drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units, 21 uA, flat over temperature
+XMP11f ibias_v2i drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units, 21 uA, flat over temperature
+XMP11g ibias_v2i drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units, 21 uA, flat over temperature
+XMP11h ibias_v2i drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units, 21 uA, flat over temperature
 .ends

@@ -1,8 +1,12 @@
 .subckt v2i vctrl ibias vbp vbn vdd vss
 
 * FIXED SHARE
-XMib ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA diode, long for matching
-XMfix a ibias vss vss sky130_fd_pr__nfet_01v8 w=5.76 l=2 ad=1.67 as=1.67 pd=12.1 ps=12.1 $ 2.9x Mib, about 29 uA
+* Mib takes twice the reference current in two 2 um fingers. Each finger runs at the density of a
+* single 10 uA diode, so Mfix's gate sits where it did at every corner, and the noise of the
+* reference and of Mib reaches Mfix at 1.44 rather than 2.9 times. A third finger would not fit
+* the V2I's slot in the drawn ring.
+XMib ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ about 21 uA diode, long for matching
+XMfix a ibias vss vss sky130_fd_pr__nfet_01v8 w=5.76 l=2 ad=1.67 as=1.67 pd=12.1 ps=12.1 $ 1.44x Mib, about 29 uA
 
 * CONTROL SHARE
 * Small W/L with moderate degeneration makes the current grow faster than linearly with vctrl,

@@ -26,7 +26,7 @@ def block_lines(copy, vdd, vctrl):
     """A bias block and its pump's quiet controls, with the pump output held at vctrl."""
     return [f"Vdd vdd 0 dc {vdd:g}", "Vquiet quiet 0 dc 0",
             f"Xbias_{copy} vdd icp_{copy} iamp_{copy} iv2i_{copy} vmid_{copy} vlo_{copy} vhi_{copy} vdd 0 bias",
-            f"Xv2i_load_{copy} iv2i_{copy} iv2i_{copy} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            f"Xv2i_load_{copy} iv2i_{copy} iv2i_{copy} 0 0 {parts.V2I_LOAD}",
             f"Rhold_{copy} quiet hold_{copy} 100", f"Rpreset0_{copy} quiet preset0_{copy} 100",
             f"Rpreset1_{copy} quiet preset1_{copy} 100", f"Vout_{copy} out_{copy} 0 dc {vctrl:.6g}"]
 

@@ -75,7 +75,7 @@ def settling_deck(corner, fit, levels, preset="mid", ring_lag=0.0):
         "Rpreset0 preset0_drive preset0 100", "Rpreset1 preset1_drive preset1 100",
         f"Vrun run 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 100e-12:g} {vdd:g})",
         "Xbias vdd ibias_cp ibias_amp ibias_v2i vmid vlo vhi vdd 0 bias",
-        "Xv2i_load ibias_v2i ibias_v2i 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        f"Xv2i_load ibias_v2i ibias_v2i 0 0 {parts.V2I_LOAD}",
         "Xpfd ref fb up upb dn dnb vdd 0 pfd",
         "Xpump up upb dn dnb vctrl ibias_cp ibias_amp hold preset0 preset1 vmid vlo vhi vdd 0 chargepump",
         "Xfilter vctrl 0 loopfilter",

@@ -44,7 +44,7 @@ def pump_deck(corner):
     """Pump fed by the bias block, its output held by a swept source, up and then dn steered to it."""
     vdd = parts.supplies(corner)
     body = [f"Vdd vdd 0 dc {vdd:g}", "Xbias vdd ibias_cp ibias_amp ibias_v2i vmid vlo vhi vdd 0 bias",
-            f"Xv2i_load ibias_v2i ibias_v2i 0 0 {DIODE}",
+            f"Xv2i_load ibias_v2i ibias_v2i 0 0 {parts.V2I_LOAD}",
             *parts.drive("up", "up", 0), *parts.drive("upb", "upb", vdd),
             *parts.drive("dn", "dn", 0), *parts.drive("dnb", "dnb", vdd),
             *parts.drive("hold", "hold", 0), *parts.drive("p0", "preset0", 0), *parts.drive("p1", "preset1", 0),
@@ -96,7 +96,7 @@ def detector_deck(corner, vmid):
     period = 1 / FREF
     pulse = lambda delay: f"pulse(0 {vdd:g} {delay:g} 100p 100p {0.5 * period - 100e-12:g} {period:g})"
     body = [f"Vdd vdd 0 dc {vdd:g}", "Xbias vdd ibias_cp ibias_amp ibias_v2i vmid vlo vhi vdd 0 bias",
-            f"Xv2i_load ibias_v2i ibias_v2i 0 0 {DIODE}",
+            f"Xv2i_load ibias_v2i ibias_v2i 0 0 {parts.V2I_LOAD}",
             f"Vref ref_drive 0 {pulse(3e-9)}", "Rref ref_drive ref 100", f"Vfb fb_drive 0 {pulse(5e-9)}", "Rfb fb_drive fb 100",
             "Xpfd ref fb up upb dn dnb vdd 0 pfd",
             *parts.drive("hold", "hold", 0), *parts.drive("p0", "preset0", 0), *parts.drive("p1", "preset1", 0),
@@ -127,7 +127,7 @@ def preset_deck(corner, levels):
     for copy, sign in (("a", -1), ("b", 1)):
         start = levels["vmid"] + sign * PRESET_START
         body += [f"Xbias_{copy} vdd ibias_cp_{copy} ibias_amp_{copy} ibias_v2i_{copy} vmid_{copy} vlo_{copy} vhi_{copy} vdd 0 bias",
-                 f"Xv2i_load_{copy} ibias_v2i_{copy} ibias_v2i_{copy} 0 0 {DIODE}",
+                 f"Xv2i_load_{copy} ibias_v2i_{copy} ibias_v2i_{copy} 0 0 {parts.V2I_LOAD}",
                  *parts.drive(f"up_{copy}", f"up_{copy}", 0), *parts.drive(f"upb_{copy}", f"upb_{copy}", vdd),
                  *parts.drive(f"dn_{copy}", f"dn_{copy}", 0), *parts.drive(f"dnb_{copy}", f"dnb_{copy}", vdd),
                  *parts.drive(f"hold_{copy}", f"hold_{copy}", 0), *parts.drive(f"p1_{copy}", f"preset1_{copy}", 0),
@@ -157,7 +157,7 @@ def bias_deck(corner):
     body = [f"Vdd vdd 0 dc {vdd:g}", f"Ven en_drive 0 pwl(0 0 {BIAS_AT:g} 0 {BIAS_AT + 100e-12:g} {vdd:g})", "Ren en_drive en 100",
             "Xbias en ibias_cp ibias_amp ibias_v2i vmid vlo vhi vdd 0 bias",
             f"Xcp_load ibias_cp ibias_cp 0 0 {DIODE}", f"Xamp_load ibias_amp ibias_amp 0 0 {DIODE}",
-            f"Xv2i_load ibias_v2i ibias_v2i 0 0 {DIODE}",
+            f"Xv2i_load ibias_v2i ibias_v2i 0 0 {parts.V2I_LOAD}",
             *parts.control_lines("tran 1n 3u 0 2n", "wrdata bias.txt v(vmid) v(vlo) v(vhi) v(ibias_cp) v(ibias_amp) v(ibias_v2i)")]
     return parts.deck("bias start-up", corner, ["bias"], [], "\n".join(body))
 

@@ -180,7 +180,7 @@ def pump_noise_deck(corner, vctrl):
     lock, its output held at vctrl and sensed."""
     vdd = parts.supplies(corner)
     body = [f"Vdd vdd 0 dc {vdd:g}", "Xbias vdd ibias_cp ibias_amp ibias_v2i vmid vlo vhi vdd 0 bias",
-            "Xv2i_load ibias_v2i ibias_v2i 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            f"Xv2i_load ibias_v2i ibias_v2i 0 0 {parts.V2I_LOAD}",
             *parts.drive("up", "up", vdd), *parts.drive("upb", "upb", 0), *parts.drive("dn", "dn", vdd), *parts.drive("dnb", "dnb", 0),
             *parts.drive("hold", "hold", 0), *parts.drive("p0", "preset0", 0), *parts.drive("p1", "preset1", 0),
             "Xpump up upb dn dnb out ibias_cp ibias_amp hold preset0 preset1 vmid vlo vhi vdd 0 chargepump",

@@ -5,6 +5,7 @@ from .. import corners, spice
 PHASES = 9
 LEAVES_RING = ["ring", "bias", "buffer"]
 RING_PORTS = "vctrl b0 b1 b2 rst ibias p0 p1 p2 p3 p4 p5 p6 p7 p8 vdd vss"
+V2I_LOAD = "sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16"  # the V2I's Mib
 
 
 def supplies(name):

@@ -59,7 +59,7 @@ LANES = 4
 
 def levels_deck(corner, moved=None):
     vdd = (moved or {}).get("vdd") or parts.supplies(corner)
-    body = [f"Vdd vdd 0 dc {vdd:g}", parts.bias_lines(), "Xv2i_load ibias_v2i ibias_v2i 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    body = [f"Vdd vdd 0 dc {vdd:g}", parts.bias_lines(), f"Xv2i_load ibias_v2i ibias_v2i 0 0 {parts.V2I_LOAD}",
             ".control", "set wr_singlescale", "set wr_vecnames", "op", "print v(vmid) v(vlo) v(vhi)", "quit", ".endc"]
     return parts.deck("bias levels", corner, ["bias"], [], "\n".join(body), **(moved or {}))
 
