@@ -202,7 +202,9 @@ The estimate by hand on the extracted ring, at the reachable lock points (make j
 
 The ring's own devices stay inside their budget (6.4 ps, and -95 dBc/Hz at 1 MHz at ss), but the
 V2I and bias take 10.9 to 15.1 ps against their 3 ps, so the row would be missed at every point
-that can be estimated (note on the V2I and bias noise). N = 7 and 8 have no lock point at ss,
+that can be estimated (note on the V2I and bias noise). With the V2I's ibias diode at twice the
+reference current (commit 7cd1696) they take 13.39, 9.89 and 10.81 ps at the three points, and the
+totals fall to 13.92, 10.40 and 11.20 ps, with every other source within 0.03 ps of the table. N = 7 and 8 have no lock point at ss,
 since band 0 reaches only 614.7 MHz there. At N = 6 the lock point sits near the top of band 0,
 where Kvco/f is 0.31 per V and the crossover falls to 0.76 MHz. doc/plots/phase_noise.png shows
 the estimate by source at ss, N = 5, drawn by ``python -m phasering.plots phase_noise
@@ -281,6 +283,9 @@ stage and V2I of the noise decks from their schematics.
    * - estimate at ff, N = 8
      - ``make jitter CORNER=ff N=8`` (951 s)
      - 0deea11
+   * - estimate after the V2I change, ss, N = 5 and 6, and ff, N = 8
+     - ``make jitter CORNER=ss N="5 6"`` (856 s) and ``make jitter CORNER=ff N=8`` (970 s)
+     - 7cd1696
    * - step convergence
      - the ss, N = 6 ISF deck of that run with both tran steps halved, run by ngspice
      - 0deea11

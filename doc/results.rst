@@ -41,8 +41,8 @@ Rows missed or not measured
   extracted ring than on the schematic, because the 800 MHz target lies above band 0 at the cold
   end (note on band drift after the redesign).
 - jitter is not measured at ss, since the model bench stops before its fit there and N = 7 and 8
-  have no lock point. Estimated by hand on the extracted ring (make jitter at commit 0deea11) it
-  is 15.55 ps rms at N = 5 and 11.33 ps at N = 6 at ss, and 12.50 ps at N = 8 at ff, most of it
+  have no lock point. Estimated by hand on the extracted ring (make jitter at commit 7cd1696) it
+  is 13.92 ps rms at N = 5 and 10.40 ps at N = 6 at ss, and 11.20 ps at N = 8 at ff, most of it
   from the V2I and bias (jitter notes; note on the V2I and bias noise).
 - The pump fault aims at bandwidth, which is not measured at tt without the fault, so it cannot
   be shown caught (pll:faults:pump_quarter_mirror). For the same reason signoff cannot show the

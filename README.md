@@ -118,7 +118,7 @@ bench minutes for pll.toml against 180; its longest run, lanes at ff, took 28.1 
 figures in every row, in 55.8 minutes on seven cores with 270.9 minutes of user CPU time and 283.9
 bench minutes for both configurations. Random jitter is not estimated in CI, because the model
 bench stops before its fit at ss. Estimated by hand on the extracted ring (make jitter at commit
-0deea11) it is 15.55 and 11.33 ps rms at N = 5 and 6 at ss and 12.50 ps at N = 8 at ff against
+7cd1696) it is 13.92 and 10.40 ps rms at N = 5 and 6 at ss and 11.20 ps at N = 8 at ff against
 the row's 10 ps, most of it from the V2I and bias (jitter notes; note on the V2I and bias noise).
 
 The drawn ring, extracted, with the bias and the phase buffers from their schematics (ring-alone
