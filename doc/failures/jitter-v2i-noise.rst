@@ -25,8 +25,9 @@ Screening the candidates
 Each candidate was first run through the V2I noise deck of the estimate (bias and V2I from their
 schematics, nine starving gates as load) at the three lock points of the estimate. The V2I term
 was then integrated with the loop shaping of the commit 0deea11 estimate at the same point, which
-holds because the loop does not move. With the schematics unchanged this gives back 15.07, 10.86
-and 12.16 ps. The figures below are that term, in ps rms, from the A/f + B fit as the bench uses
+holds while the loop does not move. With the schematics unchanged this gives back 15.07, 10.86
+and 12.16 ps, and for the change that was made it gave the figures that make jitter printed
+afterwards. The figures below are that term, in ps rms, from the A/f + B fit as the bench uses
 it.
 
 .. list-table::
@@ -85,7 +86,7 @@ Filtering the bias block's mirror gate instead removes only the bias block, whos
 out smaller than Mib's. With Mib and Mfix at 4 um the fixed current fell by 3.1, 4.3 and 4.6 %
 at ss, ss_cold and ff_rc_high, because Mfix's drain then gains less from channel-length
 modulation. A wider Mfix would take back the 3 % but leave about 1.5 % of spread between
-corners, on which the drift row depends, and the V2I then measures 36.86 um, which was not
+corners, on which the drift row depends, and the V2I then measures about 36.9 um, which was not
 checked against the nwell spacing to the next tile. It is the next candidate. Narrower diodes at
 4 um (0.5 and 0.75 um for Mib) left the bias mirror 0.15 and 0.33 V at ss, and their lower noise
 came from a smaller current.
@@ -135,6 +136,12 @@ against 451, 455, 303 and 329 ns before.
    * - ring bench at ss: f_min, f_max (MHz), overlap (%), low-band token decay (ns)
      - 220.29, 614.69, 75.68, 1.627
      - 220.30, 614.69, 75.68, 1.628
+   * - ring-alone bench: spacing_drawn at ff, step error at tt and ss (ps)
+     - 0.306, 0.291, 0.465
+     - 0.305, 0.291, 0.465
+   * - ring-alone bench: band 0 at 1.2 V at tt, ss and ff (MHz)
+     - 744.80, 614.58, 933.65
+     - 744.80, 614.58, 932.77
    * - drift bench at ss: drift margin (%)
      - -29.19
      - -29.19 (every case as before)
@@ -147,9 +154,9 @@ the V2I's slot in the drawn ring has.
 Runs, on the drawn ring's extraction at commit 7cd1696 unless marked: make jitter CORNER=ss
 N="5 6" and make jitter CORNER=ff N=8; signoff sim signoff/pll.toml model --corner ff; signoff
 sim signoff/pll.toml ring --corner ff and --corner ss; signoff sim signoff/pll.toml drift
---corner ss; signoff run signoff/ring.toml --only drc,lvs. The before figures are those of the
-jitter notes (commit 0deea11) and of the clean-clone CI run of commit 33a8a85. The screening runs
-and the start-up transients were run by hand on scratch variants of the bias and V2I schematics
-of commit 1d13e47. Not rerun: the loop, inlock, lanes, spacing and spur benches at ff, the
-drift bench at ff, the ring-alone bench of the drawn ring's own configuration, and every
-bench at tt.
+--corner ss; signoff run signoff/ring.toml -j 2, whose DRC, LVS and extraction pass. The before
+figures are those of the jitter notes (commit 0deea11), of the clean-clone CI run of commit
+33a8a85, and for spacing_drawn at ff of signoff run signoff/ring.toml -j 2 at commit b0238b7.
+The screening runs and the start-up transients were run by hand on scratch variants of the bias
+and V2I schematics of commit 1d13e47. Not rerun: the loop, inlock, lanes, spacing and spur benches at ff, the
+drift bench at ff, and every bench of pll.toml at tt.
