@@ -520,6 +520,38 @@ the model bench gave 56.72 deg of phase margin against 56.70, and the inlock ben
 model error against 1.11 % with its other rows unchanged. The loop bench was not rerun on the
 mended pump.
 
+Release state
+-------------
+
+``signoff run --release`` applies the release bars, under which every open item fails. We ran it
+once on each configuration, each in its own clean clone, while other work shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Commit
+     - Verdict
+     - Checks
+   * - ring.toml (``-j 1``)
+     - a439845
+     - SIGNOFF FAIL, exit 1
+     - lock, DRC, LVS and extraction pass. spec fails on spacing_drawn, which is measured at ff
+       only (0.306 ps), and faults fails because wraparound_long cannot be shown caught while
+       spacing_drawn is unmeasured at tt and ss. ring.area_um2 is 30430. The band figures match the
+       clean-clone CI run of 420e26b to the printed digit.
+   * - pll.toml (``-j 4``)
+     - dd2967f
+     - SIGNOFF FAIL, exit 1
+     - lock passes. spec passes 23 of its 48 items: f_max is missed and the rows at the 800 MHz
+       lock point give no value at tt and ss, where every such bench now stops at its probe of
+       band 0 at 1.2 V (745.4 and 614.8 MHz). faults passes 2 of 3, pump_quarter_mirror being
+       the one that cannot be shown caught. spec took 2816 s and faults 505 s.
+
+Both failures are the open items of signoff/pending, and no other item failed. A release is
+therefore not cut. The items that stand are those that the ring's speed holds back (review3-32),
+drift_margin and jitter, each with its attempts in the notes it names.
+
 Run time
 --------
 
