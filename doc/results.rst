@@ -15,6 +15,19 @@ it ended SIGNOFF OPEN for both configurations with every failed item on the pend
 gave the same figures as the run of 5bf283f in every row of pll.toml. ring.toml's figures below
 come from it.
 
+The latest clean-clone CI run, of commit 1f504d5 on the shared eight-core machine, passed in
+35.1 minutes with 182.6 user CPU minutes and 198.6 bench minutes, both configurations SIGNOFF
+OPEN with every failed item on the pending list. Its figures differ from those below only where
+the pump's up-side switches were widened (corner crossings, below), the V2I's Mib went to two
+fingers (note on the V2I and bias noise) and the lanes bench took 25 ps steps. At ff: phase
+margin 56.72 deg, crossover 1.961 MHz, cold lock 5.805 us, settling-run model agreement 2.07 %,
+deck model agreement 1.27 %, deck power 14.005 mW, lane pulse 0.3812 T, spur -94.40 dBc, pump
+balance -3.46, -4.51 and -1.53 ps and gain error 7.1, 9.0 and 9.4 % at tt, ss and ff, and the
+ring-alone bench's band 0 at 1.2 V 932.77 MHz and spacing_drawn 0.305 ps. f_min, token_decay_low
+and the preset rows moved in their last printed digit (f_min 220.30 and 314.26 MHz at ss and ff),
+every other row figure is the same to the printed digit, and no row changed its verdict. The datasheet is
+generated from this run.
+
 The column Before is the clean-clone run of commit dadbcd3, the same benches on the schematic ring
 with its wire estimate, so that column shows what the drawing costs. A figure in parentheses was
 printed by its bench at a corner where the row was not judged, because the bench stopped later on

@@ -79,8 +79,8 @@ each step.
 
 ## Results
 
-Every figure comes from the whole CI run (`bash .ci/run`) on a clean clone of commit 5bf283f,
-held to five cores, unless the last column names another run. Every bench that holds the ring
+Every figure comes from the whole CI run (`bash .ci/run`) on a clean clone of commit 1f504d5,
+on the eight-core machine shared with other work, unless the last column names another run. Every bench that holds the ring
 runs on the drawn ring's extraction, and the other blocks on their schematics with the wire
 estimate (spice/wires.spice), in ngspice 45. Rows marked model come from the loop model fitted to
 block runs in the same bench. The extracted ring reaches 800 MHz only at ff, so the rows taken at
@@ -93,44 +93,45 @@ of commit dadbcd3). doc/results.rst holds every row.
 | slowest band at 0.5 V (MHz) | 250.0 | 220.3 | 314.3 | at most 500 | 342.1 / 300.2 / 424.0 | ring bench |
 | fastest band at 1.2 V (MHz) | 745.6 | 614.7 | 934.2 | at least 800 | 1232.4 / 1008.5 / 1551.1 | ring bench |
 | phase spacing under mismatch, worst of 20 samples (ps) | -- | | | at most 12 | 11.02 | spacing bench |
-| smallest phase margin over N = 5 to 8 and every band (deg, model) | -- | -- | 56.70 | at least 50 | 61.05 / 57.28 / 57.48 | model bench |
-| crossover at N = 8, 800 MHz (MHz, model) | -- | -- | 1.960 | 1.6 to 2.4 at tt | 1.961 / 1.259 / 2.475 | model bench |
-| cold start to lock (us, control logic on the model) | -- | -- | 5.80 | at most 8 | 5.16 / 5.85 / 6.16 | model bench |
+| smallest phase margin over N = 5 to 8 and every band (deg, model) | -- | -- | 56.72 | at least 50 | 61.05 / 57.28 / 57.48 | model bench |
+| crossover at N = 8, 800 MHz (MHz, model) | -- | -- | 1.961 | 1.6 to 2.4 at tt | 1.961 / 1.259 / 2.475 | model bench |
+| cold start to lock (us, control logic on the model) | -- | -- | 5.81 | at most 8 | 5.16 / 5.85 / 6.16 | model bench |
 | loss of reference flagged (reference periods) / relock (us) | -- | -- | 11.93 / 1.38 | at most 16 / at most 5 | 11.85 / 11.28 / 12.35 and 1.72 / 1.88 / 1.46 | model bench |
 | cycles held in lock, settling run | -- | -- | 133 | at least 20 | 107 / 37 / 158 | loop bench |
-| settling run, model against the run (%) | -- | -- | 1.61 | at most 20 | 1.22 / 5.38 / 1.13 | loop bench |
+| settling run, model against the run (%) | -- | -- | 2.07 | at most 20 | 1.22 / 5.38 / 1.13 | loop bench |
 | whole deck in lock: count errors, wrong corrections, lock window clear | -- | -- | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 at every corner | inlock bench |
-| whole deck in lock, model against the deck (%) | -- | -- | 1.11 | at most 20 | 0.75 / 0.47 / 1.14 | inlock bench |
-| supply power in lock at 800 MHz, four lanes (mW) | -- | | (13.98) | at most 12 at tt | 10.955 at tt, 12.884 at ff | inlock bench |
-| shortest lane pulse, ring-driven, N = 5 and 8 (T) | -- | -- | 0.3807 | at least 0.35 | 0.3977 / 0.4017 / 0.3926 | lanes bench |
-| token offset decay near 800 MHz / 500 MHz (ns) | -- / 1.813 | -- / 1.627 | 1.117 / 1.860 | at most 100 | 1.029 / 0.870 / 1.117 and 1.764 / 1.534 / 2.143 | ring bench |
-| pump balance, skew of zero net charge (ps) / gain error (%) | -2.36 / 8.4 | +8.57 / 9.1 | -1.37 / 10.3 | within 10 / at most 20 | the same | pump bench (no ring) |
-| reference spur at 800 MHz (dBc) | -- | -- | -103.46 | at most -35 | -104.10 / -102.64 / -108.23 | spur bench |
+| whole deck in lock, model against the deck (%) | -- | -- | 1.27 | at most 20 | 0.75 / 0.47 / 1.14 | inlock bench |
+| supply power in lock at 800 MHz, four lanes (mW) | -- | | (14.01) | at most 12 at tt | 10.955 at tt, 12.884 at ff | inlock bench |
+| shortest lane pulse, ring-driven, N = 5 and 8 (T) | -- | -- | 0.3812 | at least 0.35 | 0.3977 / 0.4017 / 0.3926 | lanes bench |
+| token offset decay near 800 MHz / 500 MHz (ns) | -- / 1.813 | -- / 1.628 | 1.117 / 1.860 | at most 100 | 1.029 / 0.870 / 1.117 and 1.764 / 1.534 / 2.143 | ring bench |
+| pump balance, skew of zero net charge (ps) / gain error (%) | -3.46 / 7.1 | -4.51 / 9.0 | -1.53 / 9.4 | within 10 / at most 20 | -2.36 / +8.57 / -1.37 and 8.4 / 9.1 / 10.3 before the pump's up-side switches were widened | pump bench (no ring) |
+| reference spur at 800 MHz (dBc) | -- | -- | -94.40 | at most -35 | -104.10 / -102.64 / -108.23 | spur bench |
 | band drift margin over temperature and supply (%) | -17.74 | -29.19 | -3.56 | at least 0 | -4.42 / -11.98 / -6.19 | drift bench |
 | control logic bench: failures, unknowns after reset | 0, 0 | | | 0, 0 | the same | logic bench (no corner) |
 | control logic after the flow: route violations, setup / hold slack (ns), cell area (um2) | 0, 0.27 / 0.11, 15064 | | | 0, at least 0 | the same | flow bench (slow and fast Liberty corners) |
 | whole transistor deck, make loop N = 8: cycles held in lock | 0 (vctrl 1.557 V, +692 ps, 13.58 mW) | 0 (vctrl 1.518 V, fb slipping) | 124 (ends at -0.4 ps; 14.00 mW; phases 3.10 ps from even) | at least 20 | 108 at tt (commit 614d22f) | make loop at the default chgtol on the extracted ring (loop record, Runs on the extracted ring) |
 
 The figure in parentheses was printed by its bench at a corner that the row does not judge. The
-run took 58.7 minutes on five cores, with 250.1 minutes of user CPU time against 200 and 253.6
-bench minutes for pll.toml against 180; its longest run, lanes at ff, took 28.1 minutes against
-12 (pending row ci-bench-time). The clean-clone CI run of commit 420e26b passed with the same
-figures in every row, in 55.8 minutes on seven cores with 270.9 minutes of user CPU time and 283.9
-bench minutes for both configurations. Random jitter is not estimated in CI, because the model
+run passed in 35.1 minutes with 182.6 minutes of user CPU time against the budget of 200, and
+198.6 bench minutes for both configurations against 180. Five runs at ff stay over 12 minutes,
+the longest lanes at 21.2 (pending row ci-bench-time). Against the earlier clean-clone runs of
+5bf283f and 420e26b, the figures at ff moved with the pump's wider up-side switches (corner
+crossings record), the V2I's Mib in two fingers (note on the V2I and bias noise) and the lanes
+bench's 25 ps steps, and no row changed its verdict. Random jitter is not estimated in CI, because the model
 bench stops before its fit at ss. Estimated by hand on the extracted ring (make jitter at commit
 7cd1696) it is 13.92 and 10.40 ps rms at N = 5 and 6 at ss and 11.20 ps at N = 8 at ff against
 the row's 10 ps, most of it from the V2I and bias (jitter notes; note on the V2I and bias noise).
 
 The drawn ring, extracted, with the bias and the phase buffers from their schematics (ring-alone
-bench of signoff/ring.toml, clean-clone CI run of commit 420e26b):
+bench of signoff/ring.toml, clean-clone CI run of commit 1f504d5):
 
 | Figure | tt | ss | ff | Target | Run |
 |---|---|---|---|---|---|
-| band 0 at vctrl 1.2 V (MHz) | 744.8 | 614.6 | 933.7 | at least 880 at ss | ring-alone bench |
+| band 0 at vctrl 1.2 V (MHz) | 744.8 | 614.6 | 932.8 | at least 880 at ss | ring-alone bench |
 | band 7 at vctrl 0.5 V (MHz) | 254.0 | 223.3 | 313.1 | at most 450 at ff | same |
-| extracted over schematic, band 0 at 1.2 V | 0.522 | 0.531 | 0.516 | | same |
-| step error without mismatch (ps) | 0.291 | 0.465 | 0.306 | at most 0.5 | same |
-| spacing_drawn (ps) | not measured | not measured | 0.306 | at most 12 | same; no band reaches 800 MHz at tt and ss |
+| extracted over schematic, band 0 at 1.2 V | 0.522 | 0.531 | 0.515 | | same |
+| step error without mismatch (ps) | 0.291 | 0.465 | 0.305 | at most 0.5 | same |
+| spacing_drawn (ps) | not measured | not measured | 0.305 | at most 12 | same; no band reaches 800 MHz at tt and ss |
 
 ## Tools
 
