@@ -104,7 +104,9 @@ RING_FIGURES = [
 PLOTS = [
     ("tuning_curves.png", "Tuning curves of every band at ss, tt and ff (make plots). The run that made them is named under the plot."),
     ("lock_transient.png", "Lock transient of the settling run on the whole transistor deck (make plots). The run is named under the plot."),
-    ("phase_noise.png", "Phase noise by source."),
+    ("phase_noise.png", "Phase noise by source at ss, N = 5, on the extracted ring: an estimate from simulated sensitivities "
+                        "and device noise, not a measurement (make jitter at commit 0deea11, before the V2I's Mib went to two "
+                        "fingers; jitter notes)."),
     ("ring_layout.png", "The drawn ring, rendered from make draw's GDS by make layout-plot (layout notes)."),
 ]
 
