@@ -472,3 +472,9 @@ given.
        dadbcd3 (schematic ring) beside them, each figure marked as extracted, schematic or model.
        The lock transient comes from make loop, which runs outside CI, and names its run.
      - README and doc/plots against the CI log named.
+   * - 38
+     - Documents called jitter and power not measured where runs by hand miss them, and gave the
+       spur bench's stand-ins as extracted.
+     - Held. Verdicts by hand lead their pending rows; the spur's source reads ring and divider
+       fitted.
+     - Datasheet generator tests.

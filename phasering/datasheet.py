@@ -85,7 +85,8 @@ FIELDS = {
 
 # SOURCES
 # What each bench simulates, where its cells do not say it.
-BENCH_SOURCES = {"model": "model", "loop": "{ring}, ring fitted", "logic": "RTL", "flow": "gate level (flow)"}
+BENCH_SOURCES = {"model": "model", "loop": "{ring}, ring fitted", "spur": "{ring}, ring and divider fitted", "logic": "RTL",
+                 "flow": "gate level (flow)"}
 ROW_SOURCES = {"loop.model_error_pct": "model against {ring}", "inlock.model_error_pct": "model against {ring}"}
 
 # DRAWN RING FIGURES (ring-alone bench)
@@ -311,6 +312,35 @@ def check_text(data, check):
     return "; ".join(f"{entry['status']}, {item['text']}" for item in entry.get("items", [])) or entry["status"]
 
 
+# A pending reason that opens with a verdict, such as "missed at ss, 13.92 ps rms against 10 (make
+# jitter at commit X)", judges the row at those corners from a run outside the sign-off run.
+VERDICT = re.compile(r"(missed|not met) at ((?:tt|ss|ff)(?:(?:, | and )(?:tt|ss|ff))*)\b")
+
+
+def verdict_by_hand(reason):
+    """(verdict, corners, lead) of a pending reason that opens with a verdict, or None when it opens
+    otherwise. The lead runs to the end of the sentence that names its run in parentheses."""
+    match = VERDICT.match(reason)
+    if not match:
+        return None
+    depth, named = 0, False
+    for index, char in enumerate(reason):
+        if char == "(":
+            depth += 1
+        elif char == ")":
+            depth -= 1
+            if depth < 0:
+                raise DatasheetError(f"unbalanced parentheses in the pending reason '{reason}'")
+            named = named or depth == 0
+        elif char == "." and depth == 0 and named and reason[index + 1:index + 2] in ("", " "):
+            return match.group(1), re.split(r", | and ", match.group(2)), reason[:index]
+    if depth:
+        raise DatasheetError(f"unbalanced parentheses in the pending reason '{reason}'")
+    if not named:
+        raise DatasheetError(f"the verdict of the pending reason '{reason}' names no run in parentheses")
+    return match.group(1), re.split(r", | and ", match.group(2)), reason.rstrip(".")
+
+
 def pending_rows(project):
     rows = {}
     for line in read(Path(project) / "signoff" / "pending").splitlines():
@@ -416,9 +446,11 @@ class Notes:
 
 
 def row_cells(project, config, run, run_label, notes, pending, stopped=None):
-    """[(row, cells, states, source, run label)] for every row of a configuration, where states holds
-    met, missed, printed, not measured or not held at each corner. stopped is the reason when the
-    run did not finish."""
+    """[(row, cells, states, source, run label, lead)] for every row of a configuration, where states
+    holds met, missed, printed, by hand, not measured or not held at each corner. A held corner
+    without a figure is judged by hand where the row's pending reason opens with a verdict at that
+    corner, and lead is then that verdict's words. stopped is the reason when the run did not
+    finish."""
     benches, drawn = configuration(project, config)
     if stopped:
         found_rows = [(row, {}) for row in rowtable.rows(project, config)]
@@ -434,7 +466,10 @@ def row_cells(project, config, run, run_label, notes, pending, stopped=None):
         # A stretch row shares its figure, and so its reason, with a row that has a pending entry.
         key = f"{config}:spec:{row['name']}"
         key = key if key in pending else keys.get(row["figure"], key)
-        cells, states = [], []
+        cells, states, lead = [], [], None
+        # The reason is read for a verdict only where a held corner has no figure from the run.
+        unjudged = any(corner in held(row) and corner not in found for corner in CORNERS)
+        verdict = verdict_by_hand(pending[key]) if unjudged and key in pending and not stopped else None
         for corner in CORNERS:
             if corner not in held(row):
                 reason = row.get("reason", "samples with mismatch run at the typical corner") + "."
@@ -445,6 +480,10 @@ def row_cells(project, config, run, run_label, notes, pending, stopped=None):
                 states.append("printed" if not judged else "missed" if margin(row, value) < 0 else "met")
                 cited = f" {notes.cite(f'{key}: {pending[key]}', key)}" if states[-1] == "missed" and key in pending else ""
                 cells.append(figure_text(row, value, judged) + cited)
+            elif verdict and corner in verdict[1]:
+                cells.append(f"{verdict[0]}, by hand {notes.cite(f'{key}: {pending[key]}', key)}")
+                states.append("by hand")
+                lead = verdict[2]
             else:
                 if stopped:
                     reason = notes.cite(stopped, f"{config}-stopped")
@@ -454,7 +493,7 @@ def row_cells(project, config, run, run_label, notes, pending, stopped=None):
                     reason = notes.cite("No row of signoff/pending names it.", "no-pending")
                 cells.append(f"not measured {reason}")
                 states.append("not measured")
-        result.append((row, cells, states, source(row, benches, drawn), run_label))
+        result.append((row, cells, states, source(row, benches, drawn), run_label, lead))
     return result
 
 
@@ -537,14 +576,17 @@ def rows_section(runs, pll_rows, ring_rows, notes):
              "the limit, negative where the row is missed, and where a row has both bounds it is taken to the "
              "nearer one. A row with mismatch samples gives its worst sample. A figure in parentheses was printed by "
              "its bench, but signoff did not judge the row, because the bench gave no figure at another corner. "
-             "Stretch rows are printed and gate nothing. Source says what the figure was simulated on: the "
-             "transistor schematics, the drawn ring's extraction with the other blocks as schematics, the "
-             "settling run's ring stand-in fitted to the extracted ring (ring fitted), or the loop model fitted "
-             "to block runs of the same bench.")
+             "A cell marked by hand has no figure from the run, and its verdict comes from the run by hand that its "
+             "note names. Stretch rows are printed and gate nothing. Source says what the figure was simulated on: "
+             "the transistor schematics, the drawn ring's extraction with the other blocks as schematics, the "
+             "settling run's ring stand-in fitted to the extracted ring (ring fitted), the spur bench's ring "
+             "stand-in, the extracted ring's tangent and lag from a step run of the same bench, driving a "
+             "behavioural divider (ring and divider fitted), or the loop model fitted to block runs of the same "
+             "bench.")
     text += list_table(["Run", "What it gave"], runs, [30, 70])
     for title, rows in (("signoff/pll.toml", pll_rows), ("signoff/ring.toml", ring_rows)):
         text += f"{title}:\n\n"
-        table = [[row_name(row), rowtable.limit(row)] + cells + [origin, label] for row, cells, _, origin, label in rows]
+        table = [[row_name(row), rowtable.limit(row)] + cells + [origin, label] for row, cells, _, origin, label, _ in rows]
         text += list_table(["Row", "Limit", "tt", "ss", "ff", "Source", "Run"], table, [18, 12, 16, 16, 16, 12, 6])
     return text
 
@@ -649,12 +691,14 @@ def open_section(pll_rows, ring_rows, pending):
     text = heading("Missed and not measured")
     text += "Each item below stands in signoff/pending with its reason and the runs that show it.\n\n"
     for config, rows in (("pll", pll_rows), ("ring", ring_rows)):
-        for row, _, states, _, _ in rows:
+        for row, _, states, _, _, lead in rows:
             if row.get("stretch"):
                 continue
             parts = [f"{kind} at {in_words(corner for corner, state in zip(CORNERS, states) if state == kind)}"
                      for kind in ("missed", "not measured") if kind in states]
-            if parts:
+            if lead:
+                text += bullet(f"{config}:spec:{row['name']}: {'; '.join([lead] + parts)}.")
+            elif parts:
                 text += bullet(f"{config}:spec:{row['name']}: {' and '.join(parts)}.")
     faults = [key for key in pending if ":faults:" in key]
     parts = [key for key in pending if ":" not in key]

@@ -61,7 +61,7 @@ pump_balance,ff,-9.1,ps,schematic
 power,tt,10.955,mW,schematic
 '''
 PENDING = '''# ROWS
-demo:spec:f_max               missed at tt: band 0 runs at 745.59 MHz
+demo:spec:f_max               missed on the ring at tt: band 0 runs at 745.59 MHz
 demo:spec:decay               not measured at tt and ss: no band reaches 800 MHz
 phase-noise                   not built yet
 '''
@@ -91,7 +91,7 @@ def project(tmp_path, values=VALUES):
 def cells(tmp_path, run, stopped=None):
     notes = datasheet.Notes()
     rows = datasheet.row_cells(tmp_path, "demo", run, "1", notes, datasheet.pending_rows(tmp_path), stopped)
-    return {row["name"]: (found, states, origin) for row, found, states, origin, _ in rows}, notes
+    return {row["name"]: (found, states, origin) for row, found, states, origin, _, _ in rows}, notes
 
 
 def test_known_run_gives_each_cell(tmp_path):
@@ -120,6 +120,64 @@ def test_stopped_run_gives_no_figure(tmp_path):
     found, notes = cells(tmp_path, run, "The run stopped before it finished.")
     assert found["f_max"][0] == ["not measured [#demo-stopped]_"] * 3
     assert "The run stopped before it finished." in notes.rst()
+
+
+JITTER = ("missed at ss, 13.92 ps rms at N = 5 against 10 (estimate by hand, make jitter at commit 7cd1696); "
+          "not estimated in CI. The model bench stops before its fit at ss (row f_max).")
+POWER = ("not met at tt. No band reaches 800 MHz there, and the whole deck near 800 MHz, out of lock, took "
+         "13.58 mW against 12 (make loop). The inlock bench stops at its probe (loop record).")
+
+
+def test_verdict_by_hand_runs_to_the_sentence_that_names_its_run():
+    assert datasheet.verdict_by_hand(JITTER) == (
+        "missed", ["ss"], "missed at ss, 13.92 ps rms at N = 5 against 10 (estimate by hand, make jitter at commit "
+        "7cd1696); not estimated in CI")
+    assert datasheet.verdict_by_hand(POWER) == (
+        "not met", ["tt"], "not met at tt. No band reaches 800 MHz there, and the whole deck near 800 MHz, out of lock, "
+        "took 13.58 mW against 12 (make loop)")
+    assert datasheet.verdict_by_hand("missed at tt and ss, 2.5 ps against 2 (make ring)")[1:] == (
+        ["tt", "ss"], "missed at tt and ss, 2.5 ps against 2 (make ring)")
+    assert datasheet.verdict_by_hand("missed at ss, tt and ff: 1.5 (a (nested) run). Then more.")[1] == ["ss", "tt", "ff"]
+
+
+@pytest.mark.parametrize("reason", ["not measured at tt and ss: no band reaches 800 MHz", "missed: -17.74 % (drift bench)",
+                                    "missed on the extracted ring: 745.59 MHz (CI)", "measured at ff only (0.306 ps, met)",
+                                    "missed at ttx (run)"])
+def test_other_reasons_give_no_verdict(reason):
+    assert datasheet.verdict_by_hand(reason) is None
+
+
+@pytest.mark.parametrize("reason", ["missed at ss, 13.92 ps against 10 by hand", "missed at ss, 13.92 (make jitter. more",
+                                    "not met at tt, 13.58 mW) against 12 (make loop)"])
+def test_verdict_without_its_run_or_with_broken_parentheses_fails(reason):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.verdict_by_hand(reason)
+
+
+def test_verdict_by_hand_fills_only_the_corners_without_a_figure(tmp_path):
+    run = project(tmp_path, VALUES.replace("power,tt,10.955,mW,schematic\n", ""))
+    (tmp_path / "signoff" / "pending").write_text(PENDING + f"demo:spec:power {POWER}\ndemo:spec:decay_stretch {JITTER}\n")
+    notes = datasheet.Notes()
+    rows = datasheet.row_cells(tmp_path, "demo", run, "1", notes, datasheet.pending_rows(tmp_path))
+    by_name = {row["name"]: (found, states, lead) for row, found, states, _, _, lead in rows}
+    assert by_name["power"][0][0] == "not met, by hand [#demo-spec-power]_"
+    assert by_name["power"][1] == ["by hand", "not held", "not held"]
+    assert by_name["power"][2].endswith("took 13.58 mW against 12 (make loop)")
+    # The stretch row's own pending row judges it at ss only; tt and ff stay unmeasured.
+    assert by_name["decay_stretch"][1] == ["not measured", "by hand", "not measured"]
+    # A row judged in the run keeps its figures, whatever its pending reason says.
+    assert by_name["f_max"][1] == ["missed", "printed", "met"]
+    # The list names the rows it is given as the pll configuration's.
+    text = datasheet.open_section(rows, [], datasheet.pending_rows(tmp_path)).replace("\n  ", " ")
+    assert f"- pll:spec:power: {POWER.split(' The inlock')[0]}\n" in text
+    assert "- pll:spec:f_max: missed at tt.\n" in text
+
+
+def test_spur_bench_names_its_stand_ins():
+    row = {"name": "ref_spur", "figure": "spur.ref_spur_dbc"}
+    assert datasheet.source(row, {}, {"ring"}) == "extracted, ring and divider fitted"
+    assert datasheet.source(row, {}, set()) == "schematic, ring and divider fitted"
+    assert datasheet.source({"name": "lock_tt", "figure": "loop.cycles_locked"}, {}, {"ring"}) == "extracted, ring fitted"
 
 
 @pytest.mark.parametrize("value, distance", [(8.57, 1.43), (-8.57, 1.43), (-2.36, 7.64), (2.36, 7.64), (-11.0, -1.0), (11.0, -1.0)])

@@ -101,11 +101,12 @@ of commit dadbcd3). doc/results.rst holds every row.
 | settling run, model against the run (%) | -- | -- | 2.07 | at most 20 | 1.22 / 5.38 / 1.13 | loop bench |
 | whole deck in lock: count errors, wrong corrections, lock window clear | -- | -- | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 at every corner | inlock bench |
 | whole deck in lock, model against the deck (%) | -- | -- | 1.27 | at most 20 | 0.75 / 0.47 / 1.14 | inlock bench |
-| supply power in lock at 800 MHz, four lanes (mW) | -- | | (14.01) | at most 12 at tt | 10.955 at tt, 12.884 at ff | inlock bench |
+| supply power in lock at 800 MHz, four lanes (mW) | not met, by hand (below) | | (14.01) | at most 12 at tt | 10.955 at tt, 12.884 at ff | inlock bench; make loop at tt |
+| integrated jitter, 10 kHz to 50 MHz, N = 5 to 8 (ps rms, estimate) | | missed, by hand (below) | | at most 10 at ss | not estimated | make jitter by hand |
 | shortest lane pulse, ring-driven, N = 5 and 8 (T) | -- | -- | 0.3812 | at least 0.35 | 0.3977 / 0.4017 / 0.3926 | lanes bench |
 | token offset decay near 800 MHz / 500 MHz (ns) | -- / 1.813 | -- / 1.628 | 1.117 / 1.860 | at most 100 | 1.029 / 0.870 / 1.117 and 1.764 / 1.534 / 2.143 | ring bench |
 | pump balance, skew of zero net charge (ps) / gain error (%) | -3.46 / 7.1 | -4.51 / 9.0 | -1.53 / 9.4 | within 10 / at most 20 | -2.36 / +8.57 / -1.37 and 8.4 / 9.1 / 10.3 before the pump's up-side switches were widened | pump bench (no ring) |
-| reference spur at 800 MHz (dBc) | -- | -- | -94.40 | at most -35 | -104.10 / -102.64 / -108.23 | spur bench |
+| reference spur at 800 MHz (dBc) | -- | -- | -94.40 | at most -35 | -104.10 / -102.64 / -108.23 | spur bench: bias, detector, pump and filter on transistors around two stand-ins, the ring as the extracted ring's tangent and lag from a step run of the same bench, and a behavioural divider |
 | band drift margin over temperature and supply (%) | -17.74 | -29.19 | -3.56 | at least 0 | -4.42 / -11.98 / -6.19 | drift bench |
 | control logic bench: failures, unknowns after reset | 0, 0 | | | 0, 0 | the same | logic bench (no corner) |
 | control logic after the flow: route violations, setup / hold slack (ns), cell area (um2) | 0, 0.27 / 0.11, 15064 | | | 0, at least 0 | the same | flow bench (slow and fast Liberty corners) |
@@ -117,10 +118,15 @@ run passed in 35.1 minutes with 182.6 minutes of user CPU time against the budge
 the longest lanes at 21.2 (pending row ci-bench-time). Against the earlier clean-clone runs of
 5bf283f and 420e26b, the figures at ff moved with the pump's wider up-side switches (corner
 crossings record), the V2I's Mib in two fingers (note on the V2I and bias noise) and the lanes
-bench's 25 ps steps, and no row changed its verdict. Random jitter is not estimated in CI, because the model
-bench stops before its fit at ss. Estimated by hand on the extracted ring (make jitter at commit
-7cd1696) it is 13.92 and 10.40 ps rms at N = 5 and 6 at ss and 11.20 ps at N = 8 at ff against
-the row's 10 ps, most of it from the V2I and bias (jitter notes; note on the V2I and bias noise).
+bench's 25 ps steps, and no row changed its verdict.
+
+Two rows have no figure from CI and are judged from runs by hand on the extracted ring:
+
+- jitter: missed at ss, 13.92 ps rms at N = 5 against 10 (estimate by hand, make jitter at commit
+  7cd1696); not estimated in CI. The same estimate gives 10.40 ps at N = 6 at ss and 11.20 ps at
+  N = 8 at ff, most of it from the V2I and bias (jitter notes; note on the V2I and bias noise).
+- power: not met at tt. No band reaches 800 MHz there, and the whole deck near 800 MHz, out of
+  lock, took 13.58 mW against 12 (make loop). The run is in the last row of the table above.
 
 The drawn ring, extracted, with the bias and the phase buffers from their schematics (ring-alone
 bench of signoff/ring.toml, clean-clone CI run of commit 1f504d5):
