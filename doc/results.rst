@@ -25,8 +25,12 @@ deck model agreement 1.27 %, deck power 14.005 mW, lane pulse 0.3812 T, spur -94
 balance -3.46, -4.51 and -1.53 ps and gain error 7.1, 9.0 and 9.4 % at tt, ss and ff, and the
 ring-alone bench's band 0 at 1.2 V 932.77 MHz and spacing_drawn 0.305 ps. f_min, token_decay_low
 and the preset rows moved in their last printed digit (f_min 220.30 and 314.26 MHz at ss and ff),
-every other row figure is the same to the printed digit, and no row changed its verdict. The datasheet is
-generated from this run.
+every other row figure is the same to the printed digit, and no row changed its verdict.
+
+The clean-clone CI run of commit 8bfed1e, whose benches and circuits are those of 1f504d5, printed
+the same figure in every row to the printed digit, and the datasheet is generated from it. On the
+same eight-core machine it took 54.1 minutes, 266.7 user CPU minutes and 268.0 bench minutes
+(Run time, below).
 
 The column Before is the clean-clone run of commit dadbcd3, the same benches on the schematic ring
 with its wire estimate, so that column shows what the drawing costs. A figure in parentheses was
@@ -582,6 +586,16 @@ inlock 17.0 against 11.5 (CPU minutes of the two runs). At tt and ss most ring b
 ring at 751 to 760 MHz, and they now stop at a short probe when the secant step lies above the
 control range. The budget (200 user CPU minutes, 180 bench minutes, 12 minutes a run) is missed,
 and the item stands in signoff/pending (ci-bench-time).
+
+The run of 1f504d5 passed in 35.1 minutes with 182.6 minutes of user CPU time and 198.6 bench
+minutes, its longest run lanes at ff at 21.2 minutes. The run of 8bfed1e, with the same benches
+and circuits on the same machine, took 54.1 minutes, 266.7 minutes of user CPU time and 268.0
+bench minutes (pll.toml 233.2, ring.toml 34.8), its longest run lanes at ff at 25.6 minutes, so
+the user CPU budget of 200 was missed there. With benches and circuits the same, the two runs
+differ by 84 user CPU minutes, so the margin under 200 that the run of 1f504d5 showed does not
+hold from one run to the next. The pump bench at tt, run alone on the idle machine after it
+(make pump CORNER=tt at commit 8bfed1e), took 2.6 CPU minutes against about 2.9 a corner in the
+run.
 
 The run of 420e26b, held to seven cores while a make loop run and make layout used the eighth,
 passed in 55.8 minutes with 270.9 minutes of user CPU time and 283.9 bench minutes (pll.toml

@@ -115,7 +115,10 @@ of commit dadbcd3). doc/results.rst holds every row.
 The figure in parentheses was printed by its bench at a corner that the row does not judge. The
 run passed in 35.1 minutes with 182.6 minutes of user CPU time against the budget of 200, and
 198.6 bench minutes for both configurations against 180. Five runs at ff stay over 12 minutes,
-the longest lanes at 21.2 (pending row ci-bench-time). Against the earlier clean-clone runs of
+the longest lanes at 21.2 (pending row ci-bench-time). The clean-clone CI run of 8bfed1e, with the
+same benches and circuits, printed the same figure in every row, and the datasheet is generated
+from it; on the same machine it took 54.1 minutes and 266.7 minutes of user CPU time, over the
+budget of 200, with 268.0 bench minutes. Against the earlier clean-clone runs of
 5bf283f and 420e26b, the figures at ff moved with the pump's wider up-side switches (corner
 crossings record), the V2I's Mib in two fingers (note on the V2I and bias noise) and the lanes
 bench's 25 ps steps, and no row changed its verdict.
