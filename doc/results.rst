@@ -53,17 +53,17 @@ Rows missed or not measured
   half at tt is 0.57 per V, inside the 0.50 to 0.61 per V of the schematic's bands near 800 MHz,
   so the loop filter and pump were left as they are.
 - power: not met at tt. No band reaches 800 MHz there, and the whole deck near 800 MHz, out of
-  lock, took 13.58 mW against 12 (make loop; loop record, Runs on the extracted ring, where the
-  schematic ring took 10.98 mW in lock). At ff the whole deck takes 13.98 mW in lock against
-  12.89 mW on the schematic, about 1.1 mW for the extracted wiring.
+  lock, took 13.58 mW against 12 (make loop). That run is in the loop record (Runs on the
+  extracted ring), where the schematic ring took 10.98 mW in lock. At ff the whole deck takes
+  13.98 mW in lock against 12.89 mW on the schematic, about 1.1 mW for the extracted wiring.
 - drift_margin is missed at every corner (-17.74, -29.19 and -3.56 %), and further on the
   extracted ring than on the schematic, because the 800 MHz target lies above band 0 at the cold
   end (note on band drift after the redesign).
 - jitter: missed at ss, 13.92 ps rms at N = 5 against 10 (estimate by hand, make jitter at
-  commit 7cd1696); not estimated in CI, since the model bench stops before its fit at ss and N = 7
-  and 8 have no lock point there. The same estimate on the extracted ring gives 10.40 ps at N = 6
-  at ss and 11.20 ps at N = 8 at ff, most of it from the V2I and bias (jitter notes; note on the
-  V2I and bias noise).
+  commit 7cd1696); not estimated in CI. The model bench stops before its fit at ss, and N = 7 and
+  8 have no lock point there. The same estimate on the extracted ring gives 10.40 ps at N = 6 at
+  ss and 11.20 ps at N = 8 at ff, most of it from the V2I and bias (jitter notes; note on the V2I
+  and bias noise).
 - The pump fault aims at bandwidth, which is not measured at tt without the fault, so it cannot
   be shown caught (pll:faults:pump_quarter_mirror). For the same reason signoff cannot show the
   wrap-around phase-line fault caught while spacing_drawn is not measured at tt and ss
