@@ -314,7 +314,8 @@ def check_text(data, check):
 
 # A pending reason that opens with a verdict, such as "missed at ss, 13.92 ps rms against 10 (make
 # jitter at commit X)", judges the row at those corners from a run outside the sign-off run.
-VERDICT = re.compile(r"(missed|not met) at ((?:tt|ss|ff)(?:(?:, | and )(?:tt|ss|ff))*)\b")
+CORNER_NAME = "(?:" + "|".join(CORNERS) + ")"
+VERDICT = re.compile(rf"(missed|not met) at ({CORNER_NAME}(?:(?:, | and ){CORNER_NAME})*)\b")
 
 
 def verdict_by_hand(reason):
@@ -323,6 +324,7 @@ def verdict_by_hand(reason):
     match = VERDICT.match(reason)
     if not match:
         return None
+    verdict, corners = match.group(1), re.split(r", | and ", match.group(2))
     depth, named = 0, False
     for index, char in enumerate(reason):
         if char == "(":
@@ -333,12 +335,12 @@ def verdict_by_hand(reason):
                 raise DatasheetError(f"unbalanced parentheses in the pending reason '{reason}'")
             named = named or depth == 0
         elif char == "." and depth == 0 and named and reason[index + 1:index + 2] in ("", " "):
-            return match.group(1), re.split(r", | and ", match.group(2)), reason[:index]
+            return verdict, corners, reason[:index]
     if depth:
         raise DatasheetError(f"unbalanced parentheses in the pending reason '{reason}'")
     if not named:
         raise DatasheetError(f"the verdict of the pending reason '{reason}' names no run in parentheses")
-    return match.group(1), re.split(r", | and ", match.group(2)), reason.rstrip(".")
+    return verdict, corners, reason.rstrip(".")
 
 
 def pending_rows(project):
