@@ -28,9 +28,8 @@ and the preset rows moved in their last printed digit (f_min 220.30 and 314.26 M
 every other row figure is the same to the printed digit, and no row changed its verdict.
 
 The clean-clone CI run of commit 8bfed1e, whose benches and circuits are those of 1f504d5, printed
-the same figure in every row to the printed digit, and the datasheet is generated from it. On the
-same eight-core machine it took 54.1 minutes, 266.7 user CPU minutes and 268.0 bench minutes
-(Run time, below).
+the same figure in every row to the printed digit, and the datasheet is generated from it. It and
+two runs of commit 90f0d7d missed the CI time budget (Run time, below).
 
 The column Before is the clean-clone run of commit dadbcd3, the same benches on the schematic ring
 with its wire estimate, so that column shows what the drawing costs. A figure in parentheses was
@@ -588,14 +587,38 @@ control range. The budget (200 user CPU minutes, 180 bench minutes, 12 minutes a
 and the item stands in signoff/pending (ci-bench-time).
 
 The run of 1f504d5 passed in 35.1 minutes with 182.6 minutes of user CPU time and 198.6 bench
-minutes, its longest run lanes at ff at 21.2 minutes. The run of 8bfed1e, with the same benches
-and circuits on the same machine, took 54.1 minutes, 266.7 minutes of user CPU time and 268.0
-bench minutes (pll.toml 233.2, ring.toml 34.8), its longest run lanes at ff at 25.6 minutes, so
-the user CPU budget of 200 was missed there. With benches and circuits the same, the two runs
-differ by 84 user CPU minutes, so the margin under 200 that the run of 1f504d5 showed does not
-hold from one run to the next. The pump bench at tt, run alone on the idle machine after it
-(make pump CORNER=tt at commit 8bfed1e), took 2.6 CPU minutes against about 2.9 a corner in the
-run.
+minutes, its longest run lanes at ff at 21.2 minutes. Three later clean-clone runs with the same
+benches and circuits missed the budget:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit, cores
+     - Minutes
+     - User CPU minutes
+     - Bench minutes (pll.toml, ring.toml)
+     - Longest run
+   * - 8bfed1e, eight
+     - 54.1
+     - 266.7
+     - 268.0 (233.2, 34.8)
+     - lanes at ff, 25.6
+   * - 90f0d7d, eight
+     - 57.6
+     - 278.2
+     - 279.4 (242.2, 37.2)
+     - lanes at ff, 26.8
+   * - 90f0d7d, two (``taskset -c 0,1``)
+     - 175.6
+     - 312.7
+     - 314.4 (268.5, 46.0)
+     - lanes at ff, 30.1
+
+All three printed the same figure in every row as the run of 1f504d5. The two-core run is over
+CI's 120 minutes as well as the budget of 200 user CPU minutes (note on the CI time limit, Fifth
+round; pending row ci-bench-time). The pump bench at tt, run alone on the idle machine (make pump
+CORNER=tt at commit 8bfed1e), took 2.6 CPU minutes against about 2.9 a corner in the eight-core
+run of 8bfed1e.
 
 The run of 420e26b, held to seven cores while a make loop run and make layout used the eighth,
 passed in 55.8 minutes with 270.9 minutes of user CPU time and 283.9 bench minutes (pll.toml

@@ -360,3 +360,26 @@ What is left
   before it finds the lock point outside the control range.
 - The loop, model and ring benches at ff run 12.5 to 15 minutes. Their ring sweeps and band runs
   use the shared ring deck, whose step also sets the model bench's figures.
+
+Fifth round: the same benches over budget
+-----------------------------------------
+
+The clean-clone CI run of 1f504d5 used 182.6 user CPU minutes. Three later clean-clone runs, with
+the same benches and circuits and the same figures in every row, used more: 266.7 (8bfed1e, eight
+cores), 278.2 (90f0d7d, eight cores) and 312.7 (90f0d7d held to two cores with ``taskset -c
+0,1``, 175.6 minutes against CI's 120). Results notes, Run time, gives each run's bench minutes.
+
+Cause
+~~~~~
+
+Not found. The benches did not change, and ngspice runs each deck with one thread. The growth is
+uneven. Between the run of 1f504d5 and the eight-core run of 90f0d7d, the drift bench went from
+19.1 to 38.6 bench minutes (50.9 on two cores), while the ring bench went only from 38.6 to 43.2.
+The pump bench at tt took 2.6 CPU minutes run alone on the idle machine, against about 2.9 a
+corner inside the eight-core run of 8bfed1e, so sharing the machine explains little of it.
+
+Fix
+~~~
+
+None yet. The budget is missed, and pending row ci-bench-time holds these runs. The levers
+listed above are still open, and the drift bench's time needs explaining first.

@@ -117,8 +117,9 @@ run passed in 35.1 minutes with 182.6 minutes of user CPU time against the budge
 198.6 bench minutes for both configurations against 180. Five runs at ff stay over 12 minutes,
 the longest lanes at 21.2 (pending row ci-bench-time). The clean-clone CI run of 8bfed1e, with the
 same benches and circuits, printed the same figure in every row, and the datasheet is generated
-from it; on the same machine it took 54.1 minutes and 266.7 minutes of user CPU time, over the
-budget of 200, with 268.0 bench minutes. Against the earlier clean-clone runs of
+from it. Later runs of the same benches missed the time budget: 266.7 user CPU minutes for
+8bfed1e and 278.2 for 90f0d7d on eight cores, and for 90f0d7d held to two cores 312.7 user CPU
+minutes and 175.6 minutes, against 200 and CI's 120 (results notes, Run time). Against the earlier clean-clone runs of
 5bf283f and 420e26b, the figures at ff moved with the pump's wider up-side switches (corner
 crossings record), the V2I's Mib in two fingers (note on the V2I and bias noise) and the lanes
 bench's 25 ps steps, and no row changed its verdict.
